@@ -1,0 +1,28 @@
+# ALRIC: tests, sign-off and plots
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: check test signoff loop oscillator plots
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# typical closed loop on transistors
+loop:
+	$(SIGNOFF) sim signoff/alric.toml loop --corner tt
+
+oscillator:
+	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
+
+# plots from the typical oscillator and loop runs
+plots: oscillator loop
+	$(PYTHON) bench/plots.py build/signoff/alric.sim.oscillator/spec/oscillator/tt build/signoff/alric.sim.loop/spec/loop/tt doc

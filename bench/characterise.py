@@ -1,0 +1,438 @@
+#!/usr/bin/env python3
+"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop."""
+
+import os
+import re
+import pathlib
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+from measure import (  # noqa: E402
+    MeasurementError, crossings, duty_pct, edges_per_cycle, frequency, lock_wander, phase_errors,
+    read_wrdata, swing_ratio,
+)
+from tuning import band_figures, crossing_voltage, gain_at, search_band  # noqa: E402
+
+TARGET = 2.56e9
+REFERENCE = 80e6
+PERIOD = 1 / REFERENCE
+RACE_LENGTH = 128
+RESOLUTION = TARGET / RACE_LENGTH
+CONTROL_MARGIN = 0.4
+STEP = 7.8e-12
+
+DIVIDE = 32
+PUMP_CODE = 32
+RESISTOR_CODE = 16
+
+# Loop start: divider and detector released on the reference grid, fb late on its first compared edge
+GRID_START = 5e-9
+RELEASED = GRID_START + 3 * PERIOD
+START_ERROR = 1.2e-9
+SMALL_ERROR = 0.2e-9
+LOOP_RUN = 3.5e-6
+SETTLING_STEP = 100e-12
+CHECK_CYCLES = 10
+LOCK_WINDOW = 40
+
+STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def code_bits(value, bits):
+    """Tie nets for a static code, least significant bit first."""
+    return " ".join(("hi" if (value >> bit) & 1 else "lo") for bit in range(bits))
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
+        for path in (self.header, self.netlist, STANDARD_CELLS):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+        self.cpu = 0.0
+
+    def prelude(self, title, top=False):
+        lines = [
+            f"* ALRIC {title}, corner {self.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {STANDARD_CELLS}",
+            f".include {ROOT / 'bench/coil.spice'}",
+        ]
+        if top:
+            lines.append(f".include {ROOT / 'circuits/alric.spice'}")
+        lines += [
+            ".option method=trap",
+            f"Vdd vdd 0 {self.vdd}",
+            f"Vbench vbench 0 {self.vdd}",
+            "Xtie_hi vbench 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
+            "Xtie_lo 0 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
+        ]
+        return lines
+
+    def simulate(self, name, lines):
+        deck = self.folder / f"{name}.spice"
+        log = self.folder / f"{name}.log"
+        deck.write_text("\n".join(lines + [".end", ""]))
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu += seconds
+        text = log.read_text(errors="replace")
+        # The kit's varactor model overflows cosh() on wild Newton steps of the operating point.
+        # ngspice rejects that step and converges, so only this exact message is let through.
+        bad = [line for line in text.splitlines()
+               if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix"))
+               and not TOLERATED.fullmatch(line.strip())]
+        if result.returncode != 0 or bad:
+            raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+        return seconds
+
+
+
+def oscillator_lines(corner, band, control, tail):
+    """Oscillator with its coil, bias, dividers and output buffer, control voltage fixed."""
+    bits = code_bits(band, 4)
+    lines = corner.prelude(f"oscillator, band {band}, vctrl {control}")
+    lines += [
+        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
+        f"Xvco vdd 0 vctrl {bits} ib_vco lp ln lct vco",
+        "Xcoil lp ln lct 0 coil",
+        "Xdiv4 vdd 0 lp ln ib_div div4p div4n cml_div4",
+        "Xdiv8 vdd 0 div4p div4n hi fb tspc_div8",
+        "Xout vdd 0 lp ln ib_buf out outbuf",
+        "Cload out 0 100f",
+        "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
+        "* pump reference input stands in for the charge pump",
+        "Xcp_mirror ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "* control node: source through the filter's own resistance and capacitance",
+        ("Rcontrol vcal vctrl 14.4k" if control is None else f"Vcontrol control 0 {control}\nRcontrol control vctrl 14.4k"),
+        "Ccontrol vctrl 0 1.3p",
+        ".ic v(lp)=0.9 v(ln)=0.3",
+        f".tran {STEP} {tail} 0 {STEP}",
+        ".save v(lp) v(ln) v(out) v(vcal) v(vctrl)",
+    ]
+    return lines
+
+
+def run_oscillator(corner, band, control, tail=14e-9, name=None):
+    """Frequency of one band at one control voltage (None: vctrl held at vcal)."""
+    label = name or f"osc_b{band}_{'vcal' if control is None else f'{control:.3f}'}"
+    data = corner.folder / f"{label}.txt"
+    lines = oscillator_lines(corner, band, control, tail)
+    lines += [
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} v(lp) v(ln) v(out) v(vcal) v(vctrl)",
+        ".endc",
+    ]
+    corner.simulate(label, lines)
+    t, wave = read_wrdata(data, ["lp", "ln", "out", "vcal", "vctrl"])
+    steady = t >= tail - 6e-9
+    differential = wave["lp"][steady] - wave["ln"][steady]
+    result = {
+        "frequency": frequency(t[steady], differential, 0.0, 12),
+        "vcal": float(np.mean(wave["vcal"][steady])),
+        "vctrl": float(np.mean(wave["vctrl"][steady])),
+        "t": t[steady],
+        "out": wave["out"][steady],
+    }
+    return result
+
+
+def control_points(vdd):
+    top = vdd - CONTROL_MARGIN
+    points = list(np.arange(CONTROL_MARGIN, top - 1e-6, 0.05)) + [top]
+    return [round(float(point), 4) for point in points]
+
+
+def find_band(corner):
+    """The band that the binary search picks, with vctrl preset to vcal."""
+    found = {}
+
+    def measured(code):
+        found[code] = run_oscillator(corner, code, None)
+        return found[code]["frequency"]
+
+    band, trials = search_band(measured, TARGET)
+    if band not in found:
+        measured(band)
+    return band, found
+
+
+def oscillator():
+    corner = Corner()
+    band, found = find_band(corner)
+    vcal = found[band]["vcal"]
+    step_voltages = control_points(corner.vdd)
+    curve = [run_oscillator(corner, band, v)["frequency"] for v in step_voltages]
+
+    low, high = [], []
+    for code in range(16):
+        if code == band:
+            low.append(curve[0])
+            high.append(curve[-1])
+            continue
+        low.append(run_oscillator(corner, code, step_voltages[0])["frequency"])
+        high.append(run_oscillator(corner, code, step_voltages[-1])["frequency"])
+    fmin, fmax, overlap, span = band_figures(low, high)
+
+    # pull range: from one resolution above the band's frequency at vcal to one step plus one resolution below
+    at_vcal = found[band]["frequency"]
+    band_step = float(np.mean(np.array(high[:-1]) - np.array(high[1:])))
+    pull_top = at_vcal + RESOLUTION
+    pull_bottom = at_vcal - band_step - RESOLUTION
+    lock_voltage = crossing_voltage(step_voltages, curve, TARGET)
+    figures = {
+        "fmin_ghz": fmin / 1e9,
+        "fmax_ghz": fmax / 1e9,
+        "overlap_ratio": overlap,
+        "lock_band": band,
+        "vcal_v": vcal,
+        "lock_vctrl_v": lock_voltage,
+        "band_step_mhz": band_step / 1e6,
+        "span_min_mhz": float(span.min()) / 1e6,
+        "margin_low_mhz": (pull_bottom - curve[0]) / 1e6,
+        "margin_high_mhz": (curve[-1] - pull_top) / 1e6,
+    }
+    for label, target in (("low", pull_bottom), ("high", pull_top)):
+        try:
+            voltage = crossing_voltage(step_voltages, curve, target)
+            figures[f"kvco_{label}_mhz_per_v"] = gain_at(step_voltages, curve, voltage) / 1e6
+        except MeasurementError as error:
+            print(f"note: Kvco at the {label} end of the pull range: {error}")
+
+    # output clock at the lock point
+    locked = run_oscillator(corner, band, lock_voltage, tail=20e-9, name="osc_output")
+    figures["out_swing_ratio"] = swing_ratio(locked["out"], corner.vdd)
+    figures["out_duty_pct"] = duty_pct(locked["t"], locked["out"], corner.vdd / 2)
+    figures["oscillator_cpu_s"] = corner.cpu
+
+    with open(corner.folder / "tuning.csv", "w") as stream:
+        stream.write("band,vctrl_v,frequency_hz\n")
+        for code in range(16):
+            stream.write(f"{code},{step_voltages[0]},{low[code]}\n{code},{step_voltages[-1]},{high[code]}\n")
+        for voltage, value in zip(step_voltages, curve):
+            stream.write(f"{band},{voltage},{value}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def lock_point(corner):
+    """Band that the search picks, vcal, and the band's tuning curve around its lock voltage."""
+    band, found = find_band(corner)
+    vcal = found[band]["vcal"]
+    points = {round(vcal, 4): found[band]["frequency"]}
+    voltage = round(vcal, 4)
+    while min(points.values()) >= TARGET:
+        voltage = round(voltage - 0.05, 4)
+        if voltage < CONTROL_MARGIN - 0.05:
+            raise MeasurementError(f"band {band} does not come down to {TARGET / 1e9} GHz")
+        points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
+    preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
+
+    # curve for the fitted oscillator, 0.25 V either side of the lock voltage
+    for step in range(-5, 6):
+        voltage = round(preset + 0.05 * step, 4)
+        if not any(abs(voltage - known) < 0.02 for known in points):
+            points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
+    voltages = sorted(points)
+    return band, vcal, preset, voltages, [points[v] for v in voltages]
+
+
+def release_lines(corner, shift, released):
+    """Reference, divider and detector releases on the reference grid; shift moves the reference alone."""
+    first = GRID_START + shift
+    detector = released + PERIOD / 2
+    return [
+        f"Vref ref_source 0 PULSE(0 {corner.vdd} {first - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
+        f"Vdiv_release div_source 0 PWL(0 0 {released - 50e-12:.6e} 0 {released + 50e-12:.6e} {corner.vdd})",
+        "Xdiv_buffer div_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
+        f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {detector - 50e-12:.6e} {corner.vdd} {detector + 50e-12:.6e} 0)",
+        "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def vector(name):
+    return "i(vdd)" if name == "vdd" else f"v({name})"
+
+
+def finish(corner, label, lines, save):
+    data = corner.folder / f"{label}.txt"
+    lines += [
+        ".save " + " ".join(vector(name) for name in save),
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} " + " ".join(vector(name) for name in save), ".endc",
+    ]
+    seconds = corner.simulate(label, lines)
+    t, wave = read_wrdata(data, list(save))
+    return t, wave, seconds
+
+
+def transistor_loop(corner, label, band, preset, shift, stop, save):
+    """Whole loop on transistors with static codes, started from a preset control voltage."""
+    lines = corner.prelude("closed loop on transistors", top=True)
+    lines += release_lines(corner, shift, RELEASED)
+    lines += [
+        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {code_bits(PUMP_CODE, 6)} "
+        f"{code_bits(RESISTOR_CODE, 5)} lo hi div_rst_n pfd_rst alric",
+        "Xcoil lp ln lct 0 coil",
+        "Cload out 0 100f",
+        f".ic v(vctrl)={preset:.4f} v(xalric.vc1)={preset:.4f} v(lp)=0.9 v(ln)=0.3",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
+    ]
+    return finish(corner, label, lines, save)
+
+
+def settling_loop(corner, voltages, frequencies, preset):
+    """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
+    the transistor oscillator's tuning curve at this corner.
+
+    The fitted divider is a phase integrator: its excess phase in fb cycles is the integral of
+    (f - 2.56 GHz) / 32, so the node stays small and keeps its accuracy over the whole run.
+    """
+    table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(voltages, frequencies))
+    offset = ((GRID_START + START_ERROR) * REFERENCE) % 1.0
+    lines = corner.prelude("settling run, fitted oscillator and divider")
+    lines += release_lines(corner, 0.0, RELEASED)
+    lines += [
+        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
+        "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold pfd",
+        f"Xpump vdd 0 up upb dn dnb hi hold {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",
+        f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
+        "* mirror inputs of the blocks that are not simulated here",
+    ]
+    for pin in ("ib_vco", "ib_div", "ib_buf"):
+        lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    lines += [
+        f"Bfrequency frequency 0 V = pwl(v(vctrl), {table})",
+        f"Bphase 0 phase I = (v(frequency) - {TARGET / 1e9}) * {1e9 / DIVIDE}",
+        "Cphase phase 0 1",
+        f"Bdivider fb_wave 0 V = {corner.vdd / 2} * (1 + sin(2 * pi * ({REFERENCE} * time + v(phase) - {offset:.6f})))",
+        "Xfb_buffer fb_wave 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
+        f".ic v(vctrl)={preset:.4f} v(vc1)={preset:.4f} v(phase)=0",
+        f".tran 10p {LOOP_RUN:.6e} 0 {SETTLING_STEP}",
+    ]
+    return finish(corner, "loop_settling", lines, ["ref", "fb", "vctrl", "vc1", "phase"])
+
+
+def loop():
+    corner = Corner()
+    band, vcal, preset, voltages, frequencies = lock_point(corner)
+    half = corner.vdd / 2
+    compared_from = RELEASED + PERIOD / 2
+
+    # settling run
+    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset)
+    ref_edges = crossings(t, wave["ref"], half, "rise")
+    compared = ref_edges[ref_edges > compared_from]
+    errors = phase_errors(compared, crossings(t, wave["fb"], half, "rise"))
+    wander = lock_wander(errors, LOCK_WINDOW)
+    with open(corner.folder / "phase.csv", "w") as stream:
+        stream.write("t_s,phase_error_s\n")
+        for when, error in zip(compared, errors):
+            stream.write(f"{when:.6e},{error:.6e}\n")
+    decimate = max(1, t.size // 4000)
+    with open(corner.folder / "control.csv", "w") as stream:
+        stream.write("t_s,vctrl_v,vc1_v\n")
+        for index in range(0, t.size, decimate):
+            stream.write(f"{t[index]:.6e},{wave['vctrl'][index]:.5f},{wave['vc1'][index]:.5f}\n")
+
+    # ten cycles on transistors, started near lock
+    stop = RELEASED + PERIOD + 2e-9
+    t, wave, _ = transistor_loop(corner, "loop_release", band, preset, 0.0, stop, ["ref", "fb", "lp", "ln"])
+    fb_edges = crossings(t, wave["fb"], half, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASED]
+    if fb_edges.size == 0:
+        raise MeasurementError("no fb edge after the divider's release")
+    ref_edges = crossings(t, wave["ref"], half, "rise")
+    shift = (fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))]) - SMALL_ERROR
+    free = (t > RELEASED - 15e-9) & (t < RELEASED)
+    start_offset = frequency(t[free], wave["lp"][free] - wave["ln"][free], 0.0, 20) - TARGET
+
+    stop = RELEASED + (CHECK_CYCLES + 1.5) * PERIOD
+    t, wave, check_cpu = transistor_loop(corner, "loop_transistor", band, preset, shift, stop,
+                                         ["ref", "fb", "out", "xalric.vc1", "vdd"])
+    ref_edges = crossings(t, wave["ref"], half, "rise")
+    compared = ref_edges[ref_edges > compared_from]
+    check_errors = phase_errors(compared, crossings(t, wave["fb"], half, "rise"))
+    counts = edges_per_cycle(crossings(t, wave["out"], half, "rise"), compared)
+    first = np.searchsorted(t, compared[0])
+    correction = float(wave["xalric.vc1"][-1] - wave["xalric.vc1"][first])
+    window = t >= compared[-6]
+    power = -float(np.trapezoid(wave["vdd"][window], t[window]) / (t[window][-1] - t[window][0])) * corner.vdd
+    simulated = t[-1]
+
+    figures = {
+        "lock_wander_ps": wander * 1e12,
+        "start_error_ps": errors[0] * 1e12,
+        "power_mw": power * 1e3,
+        "out_edges_min": float(np.min(counts)),
+        "out_edges_max": float(np.max(counts)),
+        "check_start_error_ps": check_errors[0] * 1e12,
+        "check_vc1_change_mv": correction * 1e3,
+        "lock_band": band,
+        "vcal_v": vcal,
+        "preset_v": preset,
+        "start_offset_mhz": start_offset / 1e6,
+        "settling_run_us": LOOP_RUN * 1e6,
+        "settling_cpu_s": settling_cpu,
+        "check_run_ns": (simulated - RELEASED) * 1e9,
+        "check_cpu_s": check_cpu,
+        "transistor_loop_estimate_min": check_cpu / simulated * LOOP_RUN / 60,
+        "bench_cpu_s": corner.cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print("note: lock_wander_ps and start_error_ps come from the settling run: detector, pump, filter and bias on "
+          "transistors, oscillator and dividers behavioural, fitted to the transistor oscillator at this corner")
+    print("note: power_mw, out_edges_* and check_* come from the run of every block on transistors, started near lock")
+
+    # the ten-cycle transistor run must count 32 and correct its error the right way
+    if np.any(counts != DIVIDE):
+        raise MeasurementError(f"the transistor loop gave {counts.tolist()} output edges per reference cycle")
+    if abs(check_errors[0]) < 50e-12 or np.sign(correction) != np.sign(check_errors[0]):
+        raise MeasurementError(f"the transistor loop started {check_errors[0] * 1e12:.0f} ps off and moved vc1 by "
+                               f"{correction * 1e3:.2f} mV, which is not a correction of the right sign")
+
+
+def main(argv):
+    benches = {"oscillator": oscillator, "loop": loop}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    started = time.time()
+    try:
+        benches[argv[1]]()
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"note: {argv[1]} took {time.time() - started:.0f} s of wall time")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

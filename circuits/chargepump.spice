@@ -1,0 +1,194 @@
+* ALRIC charge pump: steered current DAC with a replica branch held at vc1
+
+.subckt chargepump vdd vss up upb dn dnb en hold icp0 icp1 icp2 icp3 icp4 icp5 ib vctrl vc1
+
+* reference from ib
+* ib diode sits near vdd-0.7 V at 20 uA, 3.33 uA a finger
+XMPIB ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* 16.7 uA (4 LSB) into the nmos reference
+XMPREF nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* 3.33 uA into the nmos cascode bias
+XMPVCN vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos reference, wide-swing cascode
+* 4 units of the DAC source and cascode
+XMNREF nref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMNREFC nbias vcn nref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* weak diode puts the source drains about 0.2 V above vss
+XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pmos reference
+XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMPREFC pbias vcp pref vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* one unit sets the pmos cascode bias
+XMNVS nvcp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNVSC vcp vcn nvcp vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* code bits
+XMNIC0 icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC0 icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIC1 icpb1 icp1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC1 icpb1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIC2 icpb2 icp2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC2 icpb2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIC3 icpb3 icp3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC3 icpb3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIC4 icpb4 icp4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC4 icpb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNIC5 icpb5 icp5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPIC5 icpb5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* source gates follow the code, off units are pulled to their rail
+XMNGN0 gn0 icp0 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN0 gn0 icpb0 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF0 gn0 icpb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP0 gp0 icp0 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP0 gp0 icpb0 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF0 gp0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGN1 gn1 icp1 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN1 gn1 icpb1 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF1 gn1 icpb1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP1 gp1 icp1 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP1 gp1 icpb1 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF1 gp1 icp1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGN2 gn2 icp2 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN2 gn2 icpb2 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF2 gn2 icpb2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP2 gp2 icp2 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP2 gp2 icpb2 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF2 gp2 icp2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGN3 gn3 icp3 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN3 gn3 icpb3 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF3 gn3 icpb3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP3 gp3 icp3 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP3 gp3 icpb3 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF3 gp3 icp3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGN4 gn4 icp4 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN4 gn4 icpb4 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF4 gn4 icpb4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP4 gp4 icp4 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP4 gp4 icpb4 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF4 gp4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGN5 gn5 icp5 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGN5 gn5 icpb5 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNOFF5 gn5 icpb5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNGP5 gp5 icp5 pbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPGP5 gp5 icpb5 pbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPOFF5 gp5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* dn DAC, unit 4.17 uA at W/L = 4/2
+XMNS0 ns gn0 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNS1 ns gn1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNS2 ns gn2 vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMNS3 ns gn3 vss vss sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMNS4 ns gn4 vss vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XMNS5 ns gn5 vss vss sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+* one cascode for all bits keeps the switched node small (pd about 0.1 pF)
+XMNC pd vcn ns vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* up DAC, unit 4.17 uA at W/L = 16/1
+XMPS0 ps gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS1 ps gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPS2 ps gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+XMPS3 ps gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=128 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
+XMPS4 ps gp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
+XMPS5 ps gp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=512 nf=32 ad=74.24 as=78.88 pd=521.28 ps=553.86
+XMPC pu vcp ps vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
+
+* pump gating
+XMNEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPEN enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNG1 run enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNG2 run hold vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMPG1 rung enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG2 run hold rung vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNRB runb run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRB runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switch drivers
+* one gate each from the true and the complement, so the aligned edges stay aligned
+XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMPUP2 upg upb upm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMNUP3 upgb up upn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNUP4 upn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPUP3 upgb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPUP4 upgb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDN1 dng dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNDN2 dng runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPDN1 dnm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMPDN2 dng dnb dnm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMNDN3 dngb dn dnn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNDN4 dnn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDN3 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* steering switches, equal n and p gate area so the injected charges cancel
+XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
+* input stage tails, 8.3 uA each
+XMNT tn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* nmos pair, output into gp
+XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMP3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP4 gp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pmos pair, output into gn
+XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* floating class-AB control between gp and gn, 8.3 uA
+XMPF gp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMNF gn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNAB gp vbn2 gn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPAB gn vbp2 gp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* translinear stacks set the quiescent current to 6 x 4.17 uA
+XMPSB vbn2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNSB2 vbn2 vbn2 sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNSB1 sn sn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNSP vbp2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPSP2 vbp2 vbp2 sp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPSP1 sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* output devices
+XMPO rep gp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMNO rep gn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* miller capacitors and rep decoupling
+XCCP rep gp sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCCN rep gn sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+XCREP rep vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* wire loads (estimate)
+CVCTRL vctrl vss 10f
+CREP rep vss 8f
+CGP gp vss 3f
+CGN gn vss 3f
+CPU pu vss 4f
+CPD pd vss 4f
+CNBIAS nbias vss 6f
+CPBIAS pbias vss 6f
+CNS ns vss 4f
+CPS ps vss 4f
+CVCN vcn vss 4f
+CVCP vcp vss 4f
+CVC1 vc1 vss 5f
+CUPG upg vss 3f
+CUPGB upgb vss 3f
+CDNG dng vss 3f
+CDNGB dngb vss 3f
+CIB ib vss 5f
+
+.ends chargepump

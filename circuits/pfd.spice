@@ -1,0 +1,134 @@
+* pfd: phase-frequency detector with aligned complementary outputs and reference-loss hold
+
+* Unit gates take their widths as parameters. Minimum-length devices throughout
+* because every gate here is on a timing path. Default widths give a roughly
+* balanced gate for a fan-out of two or three.
+
+* inverter
+.subckt pfd_inv in out vdd vss wn=0.42 wp=0.84
+XMN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* two-input nand
+.subckt pfd_nand2 a b y vdd vss wn=0.64 wp=0.84
+XMNA y a mid vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* three-input nand
+.subckt pfd_nand3 a b c y vdd vss wn=0.84 wp=0.84
+XMNA y a mid1 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mid1 b mid2 vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC mid2 c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* two-input nor
+.subckt pfd_nor2 a b y vdd vss wn=0.42 wp=1.68
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB y b mid vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* and-or-invert, y = !(a.b + c)
+.subckt pfd_aoi21 a b c y vdd vss wn=0.84 wp=1.68
+XMNA y a mid vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mid b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* single device, so half the stacked pair
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn/2} nf=1 ad={wn/2*0.29} as={wn/2*0.29} pd={2*(wn/2+0.29)} ps={2*(wn/2+0.29)}
+XMPA top a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB top b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
+* rising-edge flip-flop with active-low clear
+* Six-nand edge-triggered structure, static so that a stopped clock loses no
+* state. wclear and wout size the gates on the clear path (X2, X6, X5).
+.subckt pfd_dff d clk clearb q vdd vss wclear=0.84 wout=0.84
+X1 n4 n2 n1 vdd vss pfd_nand2
+X2 n1 clk clearb n2 vdd vss pfd_nand3 wn={wclear} wp={wclear}
+X3 n2 clk n4 n3 vdd vss pfd_nand3
+X4 n3 d clearb n4 vdd vss pfd_nand3
+X5 n2 qb q vdd vss pfd_nand2 wn={wout} wp={wout}
+X6 q n3 clearb qb vdd vss pfd_nand3 wn={wclear} wp={wclear}
+.ends
+
+* complementary output with alignment latch
+* The complement path uses an always-on transmission gate in place of an
+* inverter so that both paths have two stages. The cross-coupled pair on the
+* outputs then pulls the two edges through the midpoint together.
+.subckt pfd_align in out outb vdd vss
+XA in true vdd vss pfd_inv
+* pass gate matched to the delay of XA
+XTN in vdd comp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP in vss comp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* drivers for 15 fF of switch gate, pfet width sets the crossing balance
+XB true out vdd vss pfd_inv wn=1 wp=2.4
+XC comp outb vdd vss pfd_inv wn=1 wp=2.4
+* regenerative pair, about half a driver so the drivers still win
+XL1 out outb vdd vss pfd_inv wn=0.64 wp=1.26
+XL2 outb out vdd vss pfd_inv wn=0.64 wp=1.26
+.ends
+
+.subckt pfd vdd vss ref fb rst up upb dn dnb hold
+
+* detector flops
+* Clear path upsized because its delay is most of the reset pulse width.
+XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68
+XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68
+
+* reset gate
+* No delay stage is added. The loop through this gate and the flop clear
+* already gives about 250 ps of overlap at tt, and clearb stays low for
+* about 300 ps, so both flops clear fully before it is released.
+* wide stack, it drives six clear inputs
+XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=2 wp=1.68
+
+* output alignment
+* A buffer takes the pass gate and driver load off the flop, so the outputs
+* are swapped on the align cell to restore polarity. The buffer is twice
+* minimum because slow edges here shrink short pulses more than long ones
+* and bend the transfer.
+XBUP upq upqb vdd vss pfd_inv wn=0.84 wp=1.68
+XBDN dnq dnqb vdd vss pfd_inv wn=0.84 wp=1.68
+XAUP upqb upb up vdd vss pfd_align
+XADN dnqb dnb dn vdd vss pfd_align
+
+* hold detection
+* The sample flops are clocked through two inverters and ref gets a dummy
+* inverter, so that ref and fb see the same load and the lock offset stays
+* near zero. The dn copy is taken after the output driver and a nor, which
+* keeps it well behind the sampling edge (hold margin).
+* minimum inverters, light loads
+XSF1 fb fbb vdd vss pfd_inv
+XSF2 fbb fbsample vdd vss pfd_inv
+XSR1 ref refdummy vdd vss pfd_inv
+* The sample clear lasts only as long as the up pulse, so this nor is
+* widened to pull the six clear inputs down well inside it.
+XSCLR up rst sampleclearb vdd vss pfd_nor2 wn=0.84 wp=1.68
+XSDNB dn rst dnsampleb vdd vss pfd_nor2 wn=0.84 wp=1.68
+XSDN dnsampleb dnsample vdd vss pfd_inv
+* default flop sizes, not on a critical path
+XS1 dnsample fbsample sampleclearb sample1 vdd vss pfd_dff
+XS2 sample1 fbsample sampleclearb sample2 vdd vss pfd_dff
+* minimum buffer for the 5 fF hold load
+XH1 sample2 holdb vdd vss pfd_inv
+XH2 holdb hold vdd vss pfd_inv
+
+* wire loads (estimate)
+Cw1 clearb vss 3f
+Cw2 upq vss 2f
+Cw3 dnq vss 2f
+Cw4 sampleclearb vss 2f
+Cw5 up vss 2f
+Cw6 upb vss 2f
+Cw7 dn vss 2f
+Cw8 dnb vss 2f
+Cw9 hold vss 1f
+.ends
