@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop oscillator plots
+.PHONY: check test signoff loop oscillator plots blocks
 
 check: test signoff
 
@@ -26,3 +26,16 @@ oscillator:
 # plots from the typical oscillator and loop runs
 plots: oscillator loop
 	$(PYTHON) bench/plots.py build/signoff/alric.sim.oscillator/spec/oscillator/tt build/signoff/alric.sim.loop/spec/loop/tt doc
+
+# block testbenches at one corner (CORNER=tt|ss|ff), each run in build/blocks
+CORNER ?= tt
+BLOCK_BENCHES := $(wildcard bench/blocks/*_tb.spice)
+
+blocks:
+	@mkdir -p build/blocks
+	$(PYTHON) bench/corner.py $(CORNER) > build/blocks/corner.spice
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/.spiceinit
+	@for deck in $(BLOCK_BENCHES); do \
+	    echo "== $$deck ($(CORNER))"; \
+	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \
+	done

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop."""
 
+import copy
 import os
 import re
 import pathlib
@@ -70,7 +71,21 @@ class Corner:
         for path in (self.header, self.netlist, STANDARD_CELLS):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
+        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         self.cpu = 0.0
+
+    def at_temperature(self, temperature):
+        """A copy of this corner whose header sets another temperature, process and supply unchanged."""
+        text = self.header.read_text()
+        lines = [line for line in text.splitlines() if line.lower().startswith(".temp")]
+        if len(lines) != 1:
+            raise SimulationError(f"{self.header} has {len(lines)} .temp lines, expected one")
+        moved = copy.copy(self)
+        moved.header = self.folder / f"header_{temperature}.spice"
+        moved.header.write_text(text.replace(lines[0], f".temp {temperature}"))
+        moved.name = f"{self.name} at {temperature} C"
+        moved.cpu = 0.0
+        return moved
 
     def prelude(self, title, top=False):
         lines = [
@@ -223,6 +238,19 @@ def oscillator():
             figures[f"kvco_{label}_mhz_per_v"] = gain_at(step_voltages, curve, voltage) / 1e6
         except MeasurementError as error:
             print(f"note: Kvco at the {label} end of the pull range: {error}")
+
+    # the searched band after the chip moves to the other temperature extreme
+    for temperature in (-40, 125):
+        if abs(temperature - corner.temperature) < 1:
+            continue
+        moved = corner.at_temperature(temperature)
+        bottom = run_oscillator(moved, band, step_voltages[0], name=f"drift_{temperature}_low")["frequency"]
+        top = run_oscillator(moved, band, step_voltages[-1], name=f"drift_{temperature}_high")["frequency"]
+        margin = min(TARGET - bottom, top - TARGET) / 1e6
+        if margin < figures.get("drift_margin_mhz", np.inf):
+            figures["drift_margin_mhz"] = margin
+            figures["drift_temperature_c"] = temperature
+        corner.cpu += moved.cpu
 
     # output clock at the lock point
     locked = run_oscillator(corner, band, lock_voltage, tail=20e-9, name="osc_output")

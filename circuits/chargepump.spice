@@ -11,23 +11,23 @@ XMPREF nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=5 ad=3.48 as=3.4
 XMPVCN vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos reference, wide-swing cascode
-* 4 units of the DAC source and cascode
+* 4 DAC source units, cascode at the density of the shared DAC cascode at code 32
 XMNREF nref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMNREFC nbias vcn nref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * weak diode puts the source drains about 0.2 V above vss
 XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos reference
+* pmos reference, same scheme
 XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 XMPREFC pbias vcp pref vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-* one unit sets the pmos cascode bias
+* weak diode on one unit puts the pmos source drains about 0.2 V below vdd
 XMNVS nvcp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNVSC vcp vcn nvcp vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPVCP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* code bits
+* code bit inverters, minimum size
 XMNIC0 icpb0 icp0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPIC0 icpb0 icp0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNIC1 icpb1 icp1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -41,7 +41,7 @@ XMPIC4 icpb4 icp4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.2
 XMNIC5 icpb5 icp5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPIC5 icpb5 icp5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* source gates follow the code, off units are pulled to their rail
+* source gates follow the code, off units are pulled to their rail (minimum size, no dc current)
 XMNGN0 gn0 icp0 nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPGN0 gn0 icpb0 nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNOFF0 gn0 icpb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -98,7 +98,7 @@ XMPS4 ps gp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=16 ad=37.12 as=41.
 XMPS5 ps gp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=512 nf=32 ad=74.24 as=78.88 pd=521.28 ps=553.86
 XMPC pu vcp ps vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 
-* pump gating
+* pump gating, run = en and not hold, minimum size because it is static
 XMNEN enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPEN enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNG1 run enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -108,8 +108,8 @@ XMPG2 run hold rung vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 
 XMNRB runb run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPRB runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* switch drivers
-* one gate each from the true and the complement, so the aligned edges stay aligned
+* switch drivers, one gate each from the true and the complement so the aligned edges stay aligned
+* nor pull-ups are 12 um to roughly match the nand fall into about 60 fF of switch gates
 XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -128,6 +128,7 @@ XMPDN3 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * steering switches, equal n and p gate area so the injected charges cancel
+* lvt at 16/0.35 keeps the drop under 40 mV at code 32 over the vctrl range
 XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -163,10 +164,10 @@ XMNSB1 sn sn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=
 XMNSP vbp2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPSP2 vbp2 vbp2 sp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPSP1 sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* output devices
+* output devices carry the full code-63 current either way
 XMPO rep gp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 XMNO rep gn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-* miller capacitors and rep decoupling
+* 1 pF miller capacitors and 1 pF on rep
 XCCP rep gp sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCCN rep gn sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCREP rep vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22

@@ -2,7 +2,7 @@
 
 .subckt loopfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset
 
-* control inverters
+* control inverters, minimum size
 XMNI0 rselb0 rsel0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI0 rselb0 rsel0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNI1 rselb1 rsel1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,7 +55,7 @@ XR1_1 seg1_1 tap0 vss sky130_fd_pr__res_high_po W=1.41 L=2.7
 * 0.9 kOhm
 XR0_0 tap0 vc1 vss sky130_fd_pr__res_high_po W=1.41 L=2.7
 
-* bypass switches, on while the bit is 0
+* bypass switches, on while the bit is 0, lvt so each stays near 55 Ohm at mid-rail
 XMNB4 vctrl rselb4 tap3 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMPB4 vctrl rsel4 tap3 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMNB3 tap3 rselb3 tap2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
@@ -68,15 +68,16 @@ XMNB0 tap0 rselb0 vc1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=8 ad=5.8 as
 XMPB0 tap0 rsel0 vc1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * preset switches, standard threshold and long channel to keep the off leakage low
+* vc1 settles to 1 mV of vcal in about 0.26 us at ss
 XMNP1 vc1 preset vcal vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XMPP1 vc1 presetb vcal vdd sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XMNP2 vctrl preset vcal vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPP2 vctrl presetb vcal vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
-* C2
+* C2, 1.24 pF of MIM plus about 60 fF of switches and wiring
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
 
-* C1, ten 5 pF units
+* C1, ten 4.87 pF units, since the on-switches at code 16 add about 1.3 pF
 XC1_0 vc1 vss sky130_fd_pr__cap_mim_m3_1 W=49.2 L=49.2
 XC1_1 vc1 vss sky130_fd_pr__cap_mim_m3_1 W=49.2 L=49.2
 XC1_2 vc1 vss sky130_fd_pr__cap_mim_m3_1 W=49.2 L=49.2

@@ -1,7 +1,7 @@
 * bias cell testbench
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/bias.spice
+.include ../../circuits/bias.spice
 
 * supplies
 * The bias cell, the mirror loads and the enable buffer each get their own source,

@@ -1,9 +1,9 @@
 * bias cell testbench, vcal against the oscillator's span midpoint
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/vco.spice
-.include /work/main/circuits/bias.spice
-.include /work/main/bench/coil.spice
+.include ../../circuits/vco.spice
+.include ../../circuits/bias.spice
+.include ../coil.spice
 
 * lock band at each corner: 7 at tt, 4 at ss, 11 at ff
 .param band=7

@@ -1,8 +1,8 @@
 * chargepump testbench: Iup and Idn against vctrl, hold leakage, charge per cycle into the loop filter
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/chargepump.spice
-.include /work/main/circuits/loopfilter.spice
+.include ../../circuits/chargepump.spice
+.include ../../circuits/loopfilter.spice
 
 .param tref=12.5n tpulse=200p tdiff=100p tstart=20n
 

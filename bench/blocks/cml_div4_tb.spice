@@ -1,6 +1,6 @@
 * cml_div4 testbench, tank-like sine in, 640 MHz CML out
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/circuits/cml_div4.spice
+.include ../../build/blocks/corner.spice
+.include ../../circuits/cml_div4.spice
 
 .param fin=2.56G amp=0.5 vcm=0.6
 

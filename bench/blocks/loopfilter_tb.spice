@@ -1,7 +1,7 @@
 * loopfilter testbench: ladder R, preset settling, impedance at vctrl
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/loopfilter.spice
+.include ../../circuits/loopfilter.spice
 
 * supplies
 Vdd vdd 0 {vdd}

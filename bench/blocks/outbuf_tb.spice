@@ -1,6 +1,6 @@
 * outbuf testbench, tank-like sine in, 100 fF CMOS out
-.include /work/main/build/dev/header_tt.spice
-.include /work/main/circuits/outbuf.spice
+.include ../../build/blocks/corner.spice
+.include ../../circuits/outbuf.spice
 
 .param fin=2.56G amp=0.5 vcm=0.6 vos=0 h2=0
 

@@ -1,8 +1,8 @@
 * pfd testbench: reset pulse, transfer, lost reference and clear
 
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/pfd.spice
+.include ../../circuits/pfd.spice
 
 * Every stop and force time defaults past the end of the run. step = 1 swaps
 * the periodic fb for a list of edges with a new offset every cycle.

@@ -1,7 +1,7 @@
 * tspc_div8 testbench, release delay and reset behaviour
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/tspc_div8.spice
+.include ../../circuits/tspc_div8.spice
 
 .param fin=640e6 amp=0.25 vcm='vdd-0.25'
 .param trel=4n tassert=30n

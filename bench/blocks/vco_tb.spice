@@ -1,8 +1,8 @@
 * vco testbench: band table at both control limits, Kvco at the lock band
-.include /work/main/build/dev/header_tt.spice
+.include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include /work/main/circuits/vco.spice
-.include /work/main/bench/coil.spice
+.include ../../circuits/vco.spice
+.include ../coil.spice
 
 * supplies and bias
 * The buffers get their own supply, so i(vdd) is the oscillator alone.

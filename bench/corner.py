@@ -1,0 +1,37 @@
+#!/usr/bin/env python3
+"""Model header of one corner for the block testbenches: corner.py tt|ss|ff > build/blocks/corner.spice"""
+
+import os
+import sys
+
+CORNERS = {
+    "tt": ("tt", "nom", "typical", 27, 1.8),
+    "ss": ("ss", "high", "high", 125, 1.71),
+    "ff": ("ff", "low", "low", -40, 1.89),
+}
+
+
+def header(name):
+    process, passives, rescap, temperature, vdd = CORNERS[name]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+    lines = [f"* corner {name}"]
+    lines += [f".param {param}=0" for param in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {param}=1" for param in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {kit}/continuous/parameters_fet_{process}.spice",
+              f".include {kit}/continuous/parameters_res_{passives}.spice",
+              f".include {kit}/continuous/parameters_cap_{passives}.spice"]
+    lines += [f".include {kit}/continuous/models_{kind}.spice"
+              for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {kit}/corners/{process}.spice",
+              f".include {kit}/corners/{process}/specialized_cells.spice",
+              f".include {kit}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {kit}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              f".temp {temperature}",
+              f".param vdd={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in CORNERS:
+        sys.exit(__doc__)
+    sys.stdout.write(header(sys.argv[1]))
