@@ -23,8 +23,8 @@ loop:
 oscillator:
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
 
-# plots from the typical oscillator and loop runs
-plots: oscillator loop
+# plots from the typical runs that `make oscillator loop` leaves
+plots:
 	$(PYTHON) bench/plots.py build/signoff/alric.sim.oscillator/spec/oscillator/tt build/signoff/alric.sim.loop/spec/loop/tt doc
 
 # block testbenches at one corner (CORNER=tt|ss|ff), each run in build/blocks
@@ -39,3 +39,8 @@ blocks:
 	    echo "== $$deck ($(CORNER))"; \
 	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \
 	done
+
+# bring-up: the behavioural loop with one block at a time on transistors
+.PHONY: bringup
+bringup:
+	$(PYTHON) bench/behavioural/swap.py

@@ -40,7 +40,7 @@ def lock(run, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=110, sharex=True)
     top.plot([r["t_s"] * 1e6 for r in phase], [r["phase_error_s"] * 1e12 for r in phase], ".-", ms=2, lw=0.6)
     top.set_ylabel("t(fb) - t(ref) (ps)")
-    top.set_title("Transistor loop at tt, schematic", fontsize=9)
+    top.set_title("Settling run at tt, schematic: transistor detector, pump, filter, bias;\nfitted oscillator and dividers", fontsize=8)
     bottom.plot([r["t_s"] * 1e6 for r in control], [r["vctrl_v"] for r in control], lw=0.6, label="vctrl")
     bottom.plot([r["t_s"] * 1e6 for r in control], [r["vc1_v"] for r in control], lw=0.8, label="vc1")
     bottom.set_xlabel("time (us)")

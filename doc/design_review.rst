@@ -105,8 +105,10 @@ that the covering bench or part is not built yet and the item stands in ``signof
        0.7 mV/K and the relock keeps the band.
      - serious
      - Add temperature drift after calibration to the pull budget and size the span for it.
-     - A row that locks at each temperature extreme in the band found at the other.
-       See the state in ``signoff/pending`` (``review-drift-after-calibration``).
+     - Row ``drift_after_calibration`` of the oscillator bench: the searched band is run at the
+       other temperature extreme and 2.56 GHz must stay inside its control range. Run in CI. In a
+       first run of the schematic the band searched at ss and 125 °C kept 14.5 MHz to its lower
+       control limit at -40 °C, because this oscillator rises by about 8 MHz on cooling.
    * - R3
      - Releasing the detector on the same reference edge that the divider aligns to turns a
        0.7 ns lag into an 11.8 ns lead.
