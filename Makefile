@@ -23,9 +23,12 @@ loop:
 oscillator:
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
 
-# plots from the typical runs that `make oscillator loop` leaves
+# plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run
+OSCILLATOR_RUN ?= build/signoff/alric.sim.oscillator/spec/oscillator/tt
+LOOP_RUN ?= build/signoff/alric.sim.loop/spec/loop/tt
+
 plots:
-	$(PYTHON) bench/plots.py build/signoff/alric.sim.oscillator/spec/oscillator/tt build/signoff/alric.sim.loop/spec/loop/tt doc
+	$(PYTHON) bench/plots.py $(OSCILLATOR_RUN) $(LOOP_RUN) doc
 
 # block testbenches at one corner (CORNER=tt|ss|ff), each run in build/blocks
 CORNER ?= tt

@@ -32,7 +32,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Varactor span of at least five band steps, slices with staggered bias, ``vcal`` from a
        replica of the tank's common mode, Icp·R set on the geometric mean of the measured Kvco.
      - Oscillator bench at every corner prints Kvco at both ends of the pull range and the margin
-       to the control limits. Run in CI. The model's bandwidth at both ends is pending (``model``).
+       to the control limits. Run in CI. The margins are at least 10.5 MHz, but Kvco at the low end
+       is 113 MHz/V at tt and 101 MHz/V at ff, outside the plan's ±20 %. The bandwidth and peaking
+       rows that judge it wait for the model (``model``).
    * - DR3
      - A transistor loop started from ``vcal`` needs a long run, and a 20-cycle window passed at
        the turn of an undershoot.
@@ -40,7 +42,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Preset ``vctrl`` and ``vc1`` to the oscillator's own lock voltage in the searched band, start
        1 to 2 ns off, judge lock over the last 40 cycles with a measure that sees a slow drift.
      - Loop bench prints the start error, start frequency offset, run length and CPU time. The lock
-       measure's unit tests fail a slow exponential and an undershoot turning point. Run in CI.
+       measure's unit tests fail a slow exponential and an undershoot turning point. Run in CI and
+       met at tt, ss and ff. A whole transistor run would take over two hours a corner, so the bench
+       uses the two-run form with a settling run around a fitted oscillator.
    * - DR4
      - Sampling ``ref`` on ``fb`` freezes in lock, so the reference monitor declared a lost
        reference in normal lock.
@@ -51,7 +55,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - No bench looked at the output clock, which could stick or run at 35/65 into 100 fF.
      - serious
      - Rows for the output swing and duty cycle, and 32 output edges per reference cycle in lock.
-     - Oscillator bench (``output_swing``, ``output_duty``) and the loop bench's edge count. Run in CI.
+     - Oscillator bench (``output_swing``, ``output_duty``) and the loop bench's edge count. Run in CI
+       and met at tt, ss and ff.
    * - DR6
      - A reference lost mid-search left a trial code as the stored band, and with no ``fb`` the
        start handshake hung with ``cal_busy`` high.
@@ -65,8 +70,10 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - serious
      - Every TSPC stage is reset, with its reset state chosen for the first ``fb`` edge. The
        detector's ``hold`` stops the pump within two ``fb`` periods of the last reference edge.
-     - Both are in the first-cut circuits. The divider's release from each state and the held
-       voltage shift feed the model's relock. Pending (``model``).
+     - Both are in the first-cut circuits. In the block testbenches the first ``fb`` edge comes
+       12.36 ns after release at tt with a spread of ±0.7 ns, and ``hold`` rises 38 ns after the last
+       reference edge, which is three ``fb`` periods and not two. The relock that both feed is
+       pending (``model``).
    * - DR8
      - With the reference stopped, status reads need the stopped clock, so a host read ``lock``
        while the oscillator ran 6 to 13 MHz off.
@@ -84,8 +91,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - serious
      - The bias cell's opamp forces a resistor-ratio share of vdd across a ``res_high_po``
        resistor, so Icp·R follows only the supply.
-     - In the first-cut bias cell. The pump and bias bench that prints Icp·R at every corner is
-       pending (``alric:spec:bandwidth``).
+     - In the first-cut bias cell, whose testbench gives an output current of 0.501·vdd/R at tt, ss
+       and ff. The pump and bias bench that prints Icp·R at every corner is pending
+       (``alric:spec:bandwidth``).
    * - DR11
      - The budgets left out the slow pole near the zero (0.58 µs), so acquisition to 20 ps takes
        3.5 to 4 µs at the slow corner.

@@ -16,9 +16,39 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice of the first-cut transistor circuits. None comes from the model or an extracted layout, because neither exists yet. The runs are the benches of `bench/characterise.py`, run by `signoff` as named in each line.
+Every figure below comes from schematic simulation in ngspice of the first-cut transistor circuits. None comes from the model or an extracted layout, because neither exists yet. The benches are those of `bench/characterise.py`, and the loop bench's two runs are described under "Loop bench".
 
-RESULTS_TABLE
+The figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/alric.toml`, 8 cores), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low).
+
+| Row | Limit | tt | ss | ff | Bench and run |
+|---|---|---|---|---|---|
+| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.331 | 2.240 | 2.399 | oscillator |
+| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.815 | 2.742 | 2.862 | oscillator |
+| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | oscillator |
+| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | oscillator |
+| Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | oscillator |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, the project's row) | at least 0 MHz | 33.7 | 14.5 | 59.7 | oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 2.7 | 4.0 | 2.3 | loop, settling run |
+| Start phase error (`lock_start`) | at least 500 ps | 1312 | 1478 | 1174 | loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 15.0 | 12.0 | 18.8 | loop, transistor run |
+| Output edges per reference cycle | 32 | 32 | 32 | 32 | loop, transistor run |
+
+The oscillator bench also prints figures for information, which no row judges.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band picked by the search, at `vcal` | 6 | 3 | 9 |
+| `vcal` (V) | 0.885 | 0.817 | 0.968 |
+| Lock voltage in that band (V) | 0.749 | 0.658 | 0.899 |
+| Band step (MHz) | 25.4 | 27.5 | 23.2 |
+| Smallest varactor span (MHz) | 104 | 89 | 114 |
+| Margin from the pull range to the control limits, low and high (MHz) | 14.8, 45.7 | 10.5, 40.2 | 18.5, 47.0 |
+| Kvco at the low and high ends of the pull range (MHz/V) | 113, 148 | 126, 137 | 101, 133 |
+| Static phase error of the settling run, mean of the last 40 cycles (ps) | -28 | -38 | -25 |
+| Transistor run: start error and change of `vc1` | +200 ps, +3.8 mV | +200 ps, +2.7 mV | +200 ps, +6.1 mV |
+| Oscillator at the preset voltage in the whole loop, off target (MHz) | -2.0 | -2.6 | -1.9 |
+
+Kvco at the low end of the pull range is 25 to 33 % below the plan's 150 MHz/V at tt and ff, outside the plan's ±20 %. No row judges it yet, and the bandwidth and peaking rows that it feeds wait for the model.
 
 Rows that are not met or not built yet are listed in `signoff/pending` with their reasons, which CI prints.
 
@@ -26,7 +56,7 @@ Rows that are not met or not built yet are listed in `signoff/pending` with thei
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block has a labelled group of estimated wire loads, and the reason for each size is next to the device.
 
-| Block | First cut | Supply current at tt |
+| Block | First cut | Supply current at tt, block testbench |
 |---|---|---|
 | `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Four cascoded 20 µA sinks, start-up, `vcal` = (20/23)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
 | `pfd` | Static edge-triggered flops, an AOI21 reset (about 250 ps pulse), cross-coupled alignment latches on `up/upb` and `dn/dnb`, and `hold` from two `fb`-clocked samples of `dn` | 0.05 mA |
@@ -49,7 +79,15 @@ The whole loop on transistors costs about 22 ms of CPU per 7.8 ps time step, so 
 
 The lock figure is the peak-to-peak phase error t(fb) - t(ref) over the last 40 reference cycles, raised to the peak-to-peak over the last 80 cycles or to the drift still to come from the means of the last three windows, whichever is larger. So a slow exponential or an undershoot caught at its turning point fails.
 
-RUNTIME_TABLE
+CPU time of the loop bench in that run, each corner on one core while the other five benches ran beside it:
+
+| Corner | Settling run, 3.5 µs | Transistor run, 144 ns | Whole bench | Whole transistor loop for 3.5 µs, estimated from the transistor run |
+|---|---|---|---|---|
+| tt | 624 s | 419 s | 1404 s | 131 min |
+| ss | 588 s | 421 s | 1364 s | 132 min |
+| ff | 757 s | 400 s | 1613 s | 125 min |
+
+The oscillator bench took 900, 818 and 982 s at tt, ss and ff, and the whole of `.ci/run` took 36 minutes.
 
 ## Commands
 
@@ -66,6 +104,10 @@ On a fresh machine of this kind (ngspice 45, the SKY130 PDK under `$PDK_ROOT` an
 `.ci/run` does the same from a clean clone, installing what it needs first.
 
 The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows stay open in `signoff/pending` the verdict is SIGNOFF OPEN.
+
+![Tuning curves at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
+
+Both plots come from the typical runs of that same `.ci/run` (`make plots` with `OSCILLATOR_RUN` and `LOOP_RUN` set to its folders).
 
 ## Documents
 
