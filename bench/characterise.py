@@ -44,8 +44,6 @@ CHECK_CYCLES = 10
 LOCK_WINDOW = 40
 
 STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
 TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh")
 
 
@@ -60,7 +58,7 @@ def code_bits(value, bits):
 
 class Corner:
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
@@ -71,7 +69,7 @@ class Corner:
         for path in (self.header, self.netlist, STANDARD_CELLS):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
-        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
 
     def at_temperature(self, temperature):
@@ -125,7 +123,6 @@ class Corner:
         if result.returncode != 0 or bad:
             raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
         return seconds
-
 
 
 def oscillator_lines(corner, band, control, tail):
