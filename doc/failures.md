@@ -40,6 +40,16 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The first `outbuf` inverter stopped toggling at ss with 0.2 V inputs because the cross-coupled pairs held their state. The first two inverters were enlarged.
 - A Miller feedback resistor across each TSPC input inverter would have been over 300 µm of `res_high_po`. The inverters are biased from a replica inverter through 41 kΩ resistors instead.
 
+## Charge pump and loop filter
+
+- A plain five-transistor replica buffer collapsed the replica node to 0.1 V, because it cannot source the whole pump current while both currents are steered into it. The buffer has a class-AB output stage with a floating control.
+- A regular `pfet_01v8` has a threshold near 1.0 V, so the pump's `ib` pin sat 1.2 V below vdd and PMOS input pairs had no range. The PMOS side uses `pfet_01v8_lvt`.
+- Regular-threshold bypass gates in the resistor ladder reached 1.1 kΩ at mid-rail. They are wider LVT gates of about 55 Ω.
+- A cascode for each DAC bit put about 1 pF on the switched nodes, which did not settle within a 200 ps pulse. One shared cascode per side keeps them small.
+- The PMOS source sat close to triode and the UP current sloped by about 4 µA/V with `vctrl`. The PMOS unit was widened and its cascode lengthened.
+- One buffer driving `dn` of two pumps in the testbench skewed `dn` against `up`. Each pump instance has its own buffer.
+- Equal UP and DN pulses still leave +2 to +8 fC per cycle in the pump's testbench, which the settling runs show as a static phase error of -25 to -38 ps. The cause is not found yet, and the static phase error row waits for the detector bench.
+
 ## Benches
 
 - The oscillator bench stopped on its first deck with "Error: ... out of range for cosh". The kit's varactor model evaluates cosh() on wild Newton steps of the operating point, ngspice rejects the step and converges. The bench lets exactly that message through and still stops on any other error line.
