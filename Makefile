@@ -35,9 +35,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard bench/blocks/*_tb.spice)
 
 blocks:
-	@mkdir -p build/blocks
-	$(PYTHON) bench/corner.py $(CORNER) > build/blocks/corner.spice
-	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/blocks/.spiceinit
+	$(PYTHON) bench/corner.py $(CORNER) build/blocks
 	@for deck in $(BLOCK_BENCHES); do \
 	    echo "== $$deck ($(CORNER))"; \
 	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \

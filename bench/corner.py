@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Model header of one corner for the block testbenches: corner.py tt|ss|ff > build/blocks/corner.spice"""
+"""Model header and ngspice start-up file of one corner for the plain decks: corner.py tt|ss|ff FOLDER"""
 
 import os
+import pathlib
 import sys
 
 CORNERS = {
@@ -9,6 +10,7 @@ CORNERS = {
     "ss": ("ss", "high", "high", 125, 1.71),
     "ff": ("ff", "low", "low", -40, 1.89),
 }
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def header(name):
@@ -31,7 +33,17 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def prepare(name, folder):
+    """Write corner.spice and .spiceinit into folder and return the header's path."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / "corner.spice"
+    path.write_text(header(name))
+    return path
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in CORNERS:
+    if len(sys.argv) != 3 or sys.argv[1] not in CORNERS:
         sys.exit(__doc__)
-    sys.stdout.write(header(sys.argv[1]))
+    prepare(sys.argv[1], sys.argv[2])

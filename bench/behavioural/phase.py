@@ -12,6 +12,9 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parent.parent
+sys.path.insert(0, str(REPO / "bench"))
+
+from corner import SPICEINIT  # noqa: E402
 
 TREF = 12.5e-9
 WINDOW = 40
@@ -131,8 +134,10 @@ def run_deck(work, overrides):
             sys.exit(f"no .param {name} in the deck")
     (work / "alric_tb.spice").write_text(deck)
 
+    (work / ".spiceinit").write_text(SPICEINIT)
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    env = {"SPICE_USERINIT_DIR": str(REPO / "build" / "dev"), "PATH": "/usr/local/bin:/usr/bin:/bin"}
+    env = {"SPICE_USERINIT_DIR": str(work), "PATH": "/usr/local/bin:/usr/bin:/bin"}
     result = subprocess.run(["ngspice", "-b", "alric_tb.spice"], cwd=work, env=env,
                             capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -17,13 +17,14 @@ HERE = pathlib.Path(__file__).resolve().parent
 REPO = HERE.parent.parent
 sys.path.insert(0, str(REPO / "bench"))
 
+from corner import prepare  # noqa: E402
 from measure import MeasurementError, crossings, lock_wander, phase_errors, read_wrdata  # noqa: E402
 
 BLOCKS = ["pfd", "chargepump", "loopfilter", "bias", "cml_div4", "tspc_div8", "outbuf", "vco"]
 REFERENCE = "behavioural"
-HEADER = REPO / "build" / "dev" / "header_tt.spice"
 OUTPUT = REPO / "build" / "swap"
-ENVIRONMENT = {"SPICE_USERINIT_DIR": str(REPO / "build" / "dev"), "PATH": "/usr/local/bin:/usr/bin:/bin"}
+HEADER = OUTPUT / "corner.spice"
+ENVIRONMENT = {"SPICE_USERINIT_DIR": str(OUTPUT), "PATH": "/usr/local/bin:/usr/bin:/bin"}
 
 SUPPLY = 1.8
 WINDOW = 40
@@ -186,6 +187,7 @@ def main():
     if unknown:
         parser.error(f"unknown blocks {unknown}")
 
+    prepare("tt", OUTPUT)
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         ran = list(pool.map(lambda block: run(block, args.stop or RUN_LENGTH.get(block, DEFAULT_LENGTH),
                                               not args.measure), args.blocks))
