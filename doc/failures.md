@@ -56,3 +56,6 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - A whole transistor loop costs about 22 ms of CPU per time step at 7.8 ps, so 3 µs would take about 2.5 hours. The loop bench uses the two-run form: a settling run with the oscillator and dividers fitted to the transistor oscillator, and a ten-cycle run of every block on transistors.
 - The behavioural loop dithered by about ±5 ps per cycle at ngspice's default `trtol`, which is numerical. The behavioural deck runs at `trtol` = 1.
 - Releasing the detector on the same reference edge as the divider let the detector count that edge with no `fb` partner, and the loop slipped a cycle. The detector is released on the falling reference edge between.
+- In the bring-up runs, including a transistor block's file after the behavioural blocks changed nothing, because ngspice keeps the first of two subcircuits of one name. The bring-up script writes a copy of the behavioural blocks without the swapped one.
+- Started from `uic`, the oscillator's tail gate filter began above vdd and the tank died within 10 ns. The oscillator's bring-up run starts from its operating point with the control voltage and a tank kick held.
+- The bring-up scripts first read their model header and ngspice start-up file from an uncommitted folder, so they could not run on a clean clone. Both now come from `bench/corner.py`.
