@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop."""
+"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic."""
 
-import copy
-import os
-import re
 import pathlib
-import resource
-import subprocess
 import sys
 import time
 
@@ -19,6 +14,7 @@ from measure import (  # noqa: E402
     MeasurementError, crossings, duty_pct, edges_per_cycle, frequency, lock_wander, phase_errors,
     read_wrdata, swing_ratio,
 )
+from simulation import Corner, SimulationError, code_bits  # noqa: E402
 from tuning import band_figures, crossing_voltage, gain_at, search_band  # noqa: E402
 
 TARGET = 2.56e9
@@ -42,87 +38,6 @@ LOOP_RUN = 3.5e-6
 SETTLING_STEP = 100e-12
 CHECK_CYCLES = 10
 LOCK_WINDOW = 40
-
-STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh")
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def code_bits(value, bits):
-    """Tie nets for a static code, least significant bit first."""
-    return " ".join(("hi" if (value >> bit) & 1 else "lo") for bit in range(bits))
-
-
-class Corner:
-    def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(name)]
-        if missing:
-            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "corner")
-        for path in (self.header, self.netlist, STANDARD_CELLS):
-            if not path.is_file():
-                raise SimulationError(f"{path} is missing")
-        self.temperature = float(os.environ["SIGNOFF_TEMP"])
-        self.cpu = 0.0
-
-    def at_temperature(self, temperature):
-        """A copy of this corner whose header sets another temperature, process and supply unchanged."""
-        text = self.header.read_text()
-        lines = [line for line in text.splitlines() if line.lower().startswith(".temp")]
-        if len(lines) != 1:
-            raise SimulationError(f"{self.header} has {len(lines)} .temp lines, expected one")
-        moved = copy.copy(self)
-        moved.header = self.folder / f"header_{temperature}.spice"
-        moved.header.write_text(text.replace(lines[0], f".temp {temperature}"))
-        moved.name = f"{self.name} at {temperature} C"
-        moved.cpu = 0.0
-        return moved
-
-    def prelude(self, title, top=False):
-        lines = [
-            f"* ALRIC {title}, corner {self.name}",
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {STANDARD_CELLS}",
-            f".include {ROOT / 'bench/coil.spice'}",
-        ]
-        if top:
-            lines.append(f".include {ROOT / 'circuits/alric.spice'}")
-        lines += [
-            ".option method=trap",
-            f"Vdd vdd 0 {self.vdd}",
-            f"Vbench vbench 0 {self.vdd}",
-            "Xtie_hi vbench 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",
-            "Xtie_lo 0 0 0 vbench vbench lo sky130_fd_sc_hd__buf_2",
-        ]
-        return lines
-
-    def simulate(self, name, lines):
-        deck = self.folder / f"{name}.spice"
-        log = self.folder / f"{name}.log"
-        deck.write_text("\n".join(lines + [".end", ""]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu += seconds
-        text = log.read_text(errors="replace")
-        # The kit's varactor model overflows cosh() on wild Newton steps of the operating point.
-        # ngspice rejects that step and converges, so only this exact message is let through.
-        bad = [line for line in text.splitlines()
-               if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix"))
-               and not TOLERATED.fullmatch(line.strip())]
-        if result.returncode != 0 or bad:
-            raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
-        return seconds
 
 
 def oscillator_lines(corner, band, control, tail):
@@ -444,8 +359,21 @@ def loop():
                                f"{correction * 1e3:.2f} mV, which is not a correction of the right sign")
 
 
+def bench_module(name):
+    """Bench kept in a module of its own, imported only when it runs."""
+    def run():
+        __import__(name).run()
+    return run
+
+
 def main(argv):
-    benches = {"oscillator": oscillator, "loop": loop}
+    benches = {
+        "oscillator": oscillator,
+        "loop": loop,
+        "detector": bench_module("detector"),
+        "model": bench_module("models"),
+        "logic": bench_module("logic"),
+    }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)
         return 2
