@@ -1,0 +1,824 @@
+// Self-checking testbench of alric_ctrl around the real-number model of the analog IP
+`timescale 1ns/1fs
+
+module alric_tb;
+
+  localparam real TARGET_HZ = 2.56e9;
+  localparam real STEP_HZ = 24.0e6;
+  localparam real FB_PERIOD = 12.5;
+
+  // reference
+  logic ref_clk = 1'b0;
+  real  ref_period = 12.5;
+  bit   ref_stop = 1'b0;
+  bit   ref_stop_high = 1'b0;
+  bit   ref_held = 1'b0;
+  int   skip_edges = 0;
+
+  // DUT and model
+  logic       rst_n;
+  logic       reg_we = 1'b0;
+  logic [2:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic [7:0] reg_rdata;
+  logic       bias_en;
+  logic [3:0] band;
+  logic [5:0] icp;
+  logic [4:0] rsel;
+  logic       preset;
+  logic       pump_en;
+  logic       div_rst_n;
+  logic       pfd_rst;
+  logic       lock;
+  logic       ref_lost;
+  logic       cal_busy;
+  logic       cal_fail;
+  logic       band_valid;
+  logic       fb_missing;
+  logic       fb;
+  logic       wide;
+  logic       fb_model;
+  logic       wide_model;
+
+  // bench-driven fb and wide for the monitor sweep
+  bit   fb_from_bench = 1'b0;
+  logic fb_bench = 1'b0;
+  real  fb_offset = 0.0;
+
+  assign fb   = fb_from_bench ? fb_bench : fb_model;
+  assign wide = fb_from_bench ? 1'b0 : wide_model;
+
+  alric_ctrl dut (
+    .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
+  );
+
+  alric_model model (
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .fb(fb_model), .wide(wide_model)
+  );
+
+  // Reference generator. A stop holds the clock at the chosen level until released, and the
+  // first edge after a stop low is a rising edge at the moment of release.
+  initial
+    forever begin
+      ref_clk = 1'b1;
+      #(ref_period / 2.0);
+      if (ref_stop && ref_stop_high) begin
+        ref_held = 1'b1;
+        wait (!ref_stop);
+        ref_held = 1'b0;
+      end
+      ref_clk = 1'b0;
+      #(ref_period / 2.0);
+      if (ref_stop && !ref_stop_high) begin
+        ref_held = 1'b1;
+        wait (!ref_stop);
+        ref_held = 1'b0;
+      end
+      if (skip_edges > 0) begin
+        #(ref_period * skip_edges);
+        skip_edges = 0;
+      end
+    end
+
+  // bench fb: the reference delayed by fb_offset
+  always @(posedge ref_clk)
+    if (fb_from_bench) begin
+      fb_bench <= #(fb_offset) 1'b1;
+      fb_bench <= #(fb_offset + FB_PERIOD / 2.0) 1'b0;
+    end
+
+  // Checks and results
+
+  string case_name = "";
+  int    checks = 0;
+  int    failures = 0;
+  int    seed = 1;
+  bit    verbose = 1'b0;
+
+  task automatic check(input bit condition, input string message);
+    checks++;
+    if (!condition) begin
+      failures++;
+      $display("LOGIC FAIL %s %s", case_name, message);
+    end else if (verbose)
+      $display("LOGIC PASS %s %s", case_name, message);
+  endtask
+
+  task automatic figure(input string name, input real value);
+    $display("LOGIC FIGURE %s %g", name, value);
+  endtask
+
+  // Repeatable pseudo-random numbers from a seed, the same in every simulator
+  function automatic int unsigned scramble(input int unsigned value);
+    value = value * 32'h9e3779b1 + 32'h7f4a7c15;
+    value = (value ^ (value >> 15)) * 32'h85ebca6b;
+    value = (value ^ (value >> 13)) * 32'hc2b2ae35;
+    return value ^ (value >> 16);
+  endfunction
+
+  function automatic real target_hz;
+    return 32.0 / (ref_period * 1.0e-9);
+  endfunction
+
+  function automatic real resolution_hz;
+    return target_hz() / (dut.band_search.race_length);
+  endfunction
+
+  // Virtual bank: during the search the oscillator is forced to a chosen frequency for each
+  // trial band, so decisions can be placed at any distance from the target.
+  bit  virtual_bank = 1'b0;
+  real bank_frequency [16];
+
+  task automatic place_bank(input int boundary, input real offset_hz, input real step_hz);
+    for (int code = 0; code < 16; code++)
+      bank_frequency[code] = target_hz() + offset_hz + (boundary - code) * step_hz;
+    virtual_bank = 1'b1;
+    force_band_frequency();
+  endtask
+
+  task automatic force_band_frequency;
+    real offset;
+    if (virtual_bank && preset) begin
+      offset = bank_frequency[band] - TARGET_HZ;
+      model.force_offset_hz = (offset == 0.0) ? 1.0 : offset;
+    end
+  endtask
+
+  always @(band, preset)
+    force_band_frequency();
+
+  // Decisions of the search: the oscillator frequency during each gate against the target
+  real gate_frequency;
+  int  wrong_decisions = 0;
+
+  always @(posedge ref_clk)
+    if (dut.band_search.gate && dut.band_search.cycles == dut.band_search.race_length / 2)
+      gate_frequency = model.frequency;
+
+  always @(posedge ref_clk)
+    if (dut.band_search.state == 3 && dut.band_search.answered && dut.band_search.done_sync
+        && !dut.band_search.abort && !dut.band_search.race_void && !dut.band_search.late
+        && !dut.band_search.end_race && rst_n)
+      if ((gate_frequency - target_hz() > resolution_hz() && !dut.band_search.fast) ||
+          (target_hz() - gate_frequency > resolution_hz() && dut.band_search.fast)) begin
+        wrong_decisions++;
+        $display("LOGIC NOTE %s band %0d at %.2f MHz from the target read %s", case_name, band,
+                 (gate_frequency - target_hz()) / 1.0e6, dut.band_search.fast ? "fast" : "slow");
+      end
+
+  // Loop release: band and pull (oscillator under preset minus target) when band_valid rises
+  real     release_pull;
+  int      release_band;
+  int      releases = 0;
+
+  always @(posedge band_valid) begin
+    release_band = band;
+    release_pull = (virtual_bank ? bank_frequency[band] : model.frequency) - target_hz();
+    releases++;
+  end
+
+  // fb edges since the last reference edge, for the loss reaction time
+  int fb_edges_since_ref = 0;
+  always @(posedge fb) fb_edges_since_ref++;
+  always @(posedge ref_clk) fb_edges_since_ref = 0;
+
+  // Pump activity inside a window: a detector pulse that reaches an enabled pump, or pump_en rising
+  bit pump_window = 1'b0;
+  int pump_pulses = 0;
+  always @(model.up, model.dn, model.hold, pump_en)
+    if (pump_window && (model.up === 1'b1 || model.dn === 1'b1) && pump_en !== 1'b0 && model.hold !== 1'b1)
+      pump_pulses++;
+  always @(posedge pump_en)
+    if (pump_window)
+      pump_pulses++;
+
+  // lock rising inside a window
+  bit lock_window = 1'b0;
+  int early_locks = 0;
+  always @(posedge lock)
+    if (lock_window)
+      early_locks++;
+
+  // Trace of the sequence, printed with +verbose
+  always @(dut.sequencer.state)
+    if (verbose)
+      $display("LOGIC NOTE %s %.1f ns sequencer state %0d band %0d valid %b fb %.2f MHz", case_name, $realtime,
+               dut.sequencer.state, band, band_valid, model.frequency / 32.0e6);
+
+  always @(posedge ref_clk)
+    if (verbose && dut.band_search.state == 3 && dut.band_search.answered && dut.band_search.done_sync)
+      $display("LOGIC NOTE %s %.1f ns race band %0d count %0d void %b late %b", case_name, $realtime, band,
+               dut.band_search.count, dut.band_search.race_void, dut.band_search.late);
+
+  // Helpers
+
+  task automatic wait_until_time(input realtime limit);
+    if ($realtime < limit) #(limit - $realtime);
+  endtask
+
+  task automatic wait_for_band_valid(input realtime limit, output bit seen);
+    while (!band_valid && !cal_fail && $realtime < limit) #25;
+    seen = band_valid;
+  endtask
+
+  task automatic wait_for_lock(input realtime limit, output bit seen);
+    while (!lock && $realtime < limit) #25;
+    seen = lock;
+  endtask
+
+  task automatic wait_for_fail(input realtime limit, output bit seen);
+    while (!cal_fail && $realtime < limit) #25;
+    seen = cal_fail;
+  endtask
+
+  task automatic write_register(input int address, input int data);
+    @(negedge ref_clk);
+    reg_addr = address[2:0];
+    reg_wdata = data[7:0];
+    reg_we = 1'b1;
+    @(negedge ref_clk);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input int address, output int data);
+    @(negedge ref_clk);
+    reg_addr = address[2:0];
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic clear_knobs;
+    virtual_bank = 1'b0;
+    model.force_offset_hz = 0.0;
+    model.force_vctrl = 0.0;
+    model.static_error_s = 0.0;
+    model.fb_stuck = 1'b0;
+    model.div4_phase = -1.0;
+  endtask
+
+  // Reset with a random delay, so the reference, fb and release phases differ from run to run
+  task automatic power_up(input int run_seed);
+    int delay_ps;
+    // a running loop is first preset through a recalibration, so the band never moves under the pump
+    if (rst_n && pump_en && !ref_stop) begin
+      write_register(3, 1);
+      repeat (4) @(posedge ref_clk);
+    end
+    rst_n = 1'b0;
+    delay_ps = scramble(run_seed) % 12500;
+    #(20.0 + delay_ps / 1000.0);
+    rst_n = 1'b1;
+    repeat (3) @(posedge ref_clk);
+  endtask
+
+  task automatic stop_reference(input bit high);
+    ref_stop_high = high;
+    ref_stop = 1'b1;
+    wait (ref_held);
+  endtask
+
+  // Cases
+
+  // Outputs seen unknown while watched, one bit each
+  bit        watch_unknown = 1'b0;
+  bit [14:0] unknown_seen = '0;
+
+  function automatic bit [14:0] unknown_mask;
+    return {$isunknown(reg_rdata), $isunknown(bias_en), $isunknown(band), $isunknown(icp), $isunknown(rsel),
+            $isunknown(preset), $isunknown(pump_en), $isunknown(div_rst_n), $isunknown(pfd_rst), $isunknown(lock),
+            $isunknown(ref_lost), $isunknown(cal_busy), $isunknown(cal_fail), $isunknown(band_valid),
+            $isunknown(fb_missing)};
+  endfunction
+
+  always @(reg_rdata, bias_en, band, icp, rsel, preset, pump_en, div_rst_n, pfd_rst, lock, ref_lost, cal_busy,
+           cal_fail, band_valid, fb_missing, watch_unknown)
+    if (watch_unknown) begin
+      unknown_seen |= unknown_mask();
+      if (verbose && unknown_mask() != 0)
+        $display("LOGIC NOTE %s %.1f ns unknown outputs %b", case_name, $realtime, unknown_mask());
+    end
+
+  // Reset from power-up with the reference running, then a cold start, every output watched
+  task automatic case_reset;
+    int unknown;
+    int value;
+    bit seen;
+    clear_knobs();
+    #(3 * ref_period);
+    watch_unknown = 1'b1;
+    rst_n = 1'b1;
+    wait_for_lock(40000.0, seen);
+    check(seen, "cold start reaches lock");
+    read_register(0, value);
+    check(value == 38, $sformatf("icp resets to 38, read %0d", value));
+    read_register(1, value);
+    check(value == 16, $sformatf("rsel resets to 16, read %0d", value));
+    watch_unknown = 1'b0;
+    unknown = $countones(unknown_seen);
+    figure("unknown_outputs", unknown);
+    check(unknown == 0, $sformatf("%0d outputs unknown from 3 cycles into reset to lock (%b)", unknown, unknown_seen));
+  endtask
+
+  // Boundaries: the decision at one trial band sees the given error, its neighbours one band
+  // step further away
+  task automatic case_boundaries(input real resolutions);
+    bit seen;
+    int boundary;
+    real offset;
+    for (int sign = -1; sign <= 1; sign += 2)
+      for (int run = 0; run < 20; run++) begin
+        clear_knobs();
+        boundary = 2 + (scramble(seed * 1000 + run * 2 + (sign + 1) / 2) % 12);
+        offset = sign * resolutions * TARGET_HZ / 128.0;
+        place_bank(boundary, offset, STEP_HZ);
+        wrong_decisions = 0;
+        power_up(seed * 7919 + run * 31 + sign);
+        wait_for_band_valid($realtime + 15000.0, seen);
+        check(seen && !cal_fail, $sformatf("search ends with a band (boundary %0d, %+.1f resolutions, run %0d)",
+                                            boundary, sign * resolutions, run));
+        check(wrong_decisions == 0, $sformatf("%0d wrong decisions over the resolution (boundary %0d, run %0d)",
+                                              wrong_decisions, boundary, run));
+        check(release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz(),
+              $sformatf("pull %.1f MHz of band %0d inside [-resolution, step + resolution] (run %0d)",
+                        release_pull / 1.0e6, release_band, run));
+      end
+  endtask
+
+  // Race length. In the first two layouts the trial bands next to the target sit one resolution
+  // less 1 MHz above or below it. In the third every band above the target sits at +(resolution
+  // - 1 MHz) and every band below at -(resolution - 1 MHz), so every decision is that close.
+  task automatic case_race_length(input int length);
+    bit seen;
+    int boundary;
+    real resolution;
+    real offset;
+    resolution = TARGET_HZ / length;
+    for (int layout = 0; layout < 3; layout++)
+      for (int run = 0; run < (layout == 2 ? 5 : 10); run++) begin
+        clear_knobs();
+        boundary = 3 + (scramble(seed * 4000 + run * 3 + layout + length) % 10);
+        if (layout == 2) begin
+          for (int code = 0; code < 16; code++)
+            bank_frequency[code] = target_hz() + (code <= boundary ? 1.0 : -1.0) * (resolution - 1.0e6);
+          virtual_bank = 1'b1;
+          force_band_frequency();
+        end else begin
+          offset = layout ? (STEP_HZ - resolution + 1.0e6) : (resolution - 1.0e6);
+          place_bank(boundary, offset, STEP_HZ);
+        end
+        wrong_decisions = 0;
+        power_up(seed * 613 + run * 17 + layout);
+        if (length == 256) write_register(3, 2);
+        wait_for_band_valid($realtime + 25000.0, seen);
+        check(seen && !cal_fail, $sformatf("search at M = %0d ends with a band (layout %0d, run %0d)", length, layout, run));
+        check(wrong_decisions == 0, $sformatf("%0d wrong decisions at M = %0d (layout %0d, run %0d)", wrong_decisions,
+                                              length, layout, run));
+        check(release_pull >= -resolution && release_pull <= STEP_HZ + resolution,
+              $sformatf("pull %.1f MHz of band %0d at M = %0d inside the pull range (layout %0d, run %0d)",
+                        release_pull / 1.0e6, release_band, length, layout, run));
+      end
+  endtask
+
+  // Reference stopped for 10 us in each phase of the search, then a new search
+  task automatic case_search_loss;
+    bit seen;
+    int reference_band;
+    real reference_pull;
+    realtime returned;
+    clear_knobs();
+    power_up(seed);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    reference_band = release_band;
+    reference_pull = release_pull;
+    check(seen, $sformatf("undisturbed search picks band %0d (pull %.1f MHz)", reference_band, reference_pull / 1.0e6));
+
+    for (int phase = 0; phase < 6; phase++) begin
+      clear_knobs();
+      power_up(seed + phase + 1);
+      if (phase == 0)
+        #(200 + (scramble(seed + phase) % 400));
+      else if (phase == 1)
+        wait (dut.band_search.state == 1 && dut.band_search.cycles == 3);
+      else begin
+        repeat (phase - 2) begin
+          wait (dut.band_search.gate);
+          wait (!dut.band_search.gate);
+        end
+        wait (dut.band_search.gate && dut.band_search.cycles == 40 + (scramble(seed + phase) % 60));
+      end
+      releases = 0;
+      stop_reference(scramble(seed + 10 * phase) % 2);
+      #10000;
+      check(!band_valid, $sformatf("no band_valid during a loss in phase %0d", phase));
+      ref_stop = 1'b0;
+      returned = $realtime;
+      wait_for_band_valid(returned + 20000.0, seen);
+      check(seen && !cal_fail, $sformatf("new search after a loss in phase %0d", phase));
+      check(release_band == reference_band || (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz()),
+            $sformatf("band %0d after a loss in phase %0d, undisturbed %0d", release_band, phase, reference_band));
+      check(releases == 1, $sformatf("one band released after a loss in phase %0d, saw %0d", phase, releases));
+      wait_for_lock(returned + 20000.0, seen);
+      check(seen, $sformatf("lock within 20 us of the return in phase %0d (%.2f us)", phase, ($realtime - returned) / 1000.0));
+    end
+  endtask
+
+  // fb missing: the watchdog ends the search
+  task automatic case_fb_missing;
+    bit seen;
+    realtime started;
+    realtime limit;
+    for (int length = 128; length <= 256; length *= 2) begin
+      clear_knobs();
+      model.fb_stuck = 1'b1;
+      power_up(seed + length);
+      started = $realtime;
+      if (length == 256) write_register(3, 2);
+      limit = started + (64 + 2 * length + 16 + 8) * ref_period;
+      wait_for_fail(limit, seen);
+      check(seen && fb_missing && !band_valid,
+            $sformatf("fb held low at M = %0d gives cal_fail and fb_missing within the watchdog", length));
+      check(!cal_busy, "cal_busy falls with the watchdog");
+    end
+
+    // fb stops in the third race
+    clear_knobs();
+    power_up(seed + 3);
+    repeat (2) begin
+      wait (dut.band_search.gate);
+      wait (!dut.band_search.gate);
+    end
+    wait (dut.band_search.state == 1);
+    model.fb_stuck = 1'b1;
+    started = $realtime;
+    wait_for_fail(started + (2 * 128 + 16 + 8) * ref_period, seen);
+    check(seen && fb_missing && !band_valid, "fb lost in the third race gives cal_fail and fb_missing within the watchdog");
+  endtask
+
+  // Status outputs during a 10 us loss
+  task automatic case_status_loss;
+    bit seen;
+    int lost_edges;
+    int lock_edges;
+    realtime returned;
+    clear_knobs();
+    power_up(seed);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    for (int level = 0; level < 2; level++) begin
+      #2000;
+      check(lock && !ref_lost, "locked with the reference present");
+      stop_reference(level);
+      lost_edges = -1;
+      lock_edges = -1;
+      while (fb_edges_since_ref < 20 && (lost_edges < 0 || lock_edges < 0)) begin
+        @(posedge fb);
+        #0.1;
+        if (ref_lost && lost_edges < 0) lost_edges = fb_edges_since_ref;
+        if (!lock && lock_edges < 0) lock_edges = fb_edges_since_ref;
+      end
+      check(lost_edges >= 0 && lost_edges <= 7,
+            $sformatf("ref_lost %0d fb cycles after the reference stopped %s", lost_edges, level ? "high" : "low"));
+      check(lock_edges >= 0 && lock_edges <= 8,
+            $sformatf("lock falls %0d fb cycles after the reference stopped %s", lock_edges, level ? "high" : "low"));
+      #10000;
+      check(ref_lost && !lock && !pump_en, "ref_lost high, lock and pump_en low through the loss");
+      ref_stop = 1'b0;
+      returned = $realtime;
+      #200;
+      check(!ref_lost, "ref_lost falls within 200 ns of the return");
+      check(!lock, "no lock straight after the return");
+      wait_for_lock(returned + 10000.0, seen);
+      check(seen && band_valid && !cal_busy, $sformatf("lock again %.2f us after the return, band kept",
+                                                     ($realtime - returned) / 1000.0));
+    end
+  endtask
+
+  // Lock must not show for an oscillator off target, and must show for a settled loop with offset
+  task automatic case_lock_offset;
+    bit seen;
+    realtime released;
+    real held [3];
+    held[0] = 3.0e6;
+    held[1] = 5.0e6;
+    held[2] = -5.0e6;
+    for (int index = 0; index < 3; index++) begin
+      clear_knobs();
+      power_up(seed + index);
+      wait_for_band_valid($realtime + 20000.0, seen);
+      wait (pump_en);
+      model.force_offset_hz = held[index];
+      released = $realtime;
+      wait_for_lock(released + 20000.0, seen);
+      check(!seen, $sformatf("no lock in 20 us with the oscillator held %.0f MHz off", held[index] / 1.0e6));
+    end
+
+    // control limit
+    clear_knobs();
+    power_up(seed + 5);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wait (pump_en);
+    model.force_vctrl = 0.4;
+    wait_for_lock($realtime + 20000.0, seen);
+    check(!seen, $sformatf("no lock in 20 us with vctrl held at the control limit (%.0f MHz off)",
+                           (model.frequency - target_hz()) / 1.0e6));
+
+    // a trial band within 5 MHz of the target during the search
+    clear_knobs();
+    place_bank(5, 3.0e6, STEP_HZ);
+    power_up(seed + 6);
+    released = $realtime;
+    while (!band_valid && !cal_fail && $realtime < 20000.0 + released) begin
+      #25;
+      if (lock) break;
+    end
+    check(!lock && band_valid, "lock stays low through a search with a trial band 3 MHz from the target");
+
+    // settled loop with 40 ps of static error
+    clear_knobs();
+    model.static_error_s = 40.0e-12;
+    power_up(seed + 7);
+    released = $realtime;
+    wait_for_lock(released + 20000.0, seen);
+    check(seen, $sformatf("lock with 40 ps of static error (%.2f us from reset)", ($realtime - released) / 1000.0));
+    #3000;
+    check(lock, "lock holds with 40 ps of static error");
+    figure("static_error_phase_ps", model.phase_error * 1.0e12);
+  endtask
+
+  // Relock over several phases of the unreset 640 MHz clock
+  task automatic case_relock_phase;
+    bit seen;
+    realtime returned;
+    real first_error;
+    clear_knobs();
+    power_up(seed);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    for (int phase = 0; phase < 8; phase++) begin
+      model.div4_phase = phase / 8.0;
+      stop_reference(1'b0);
+      #10000;
+      ref_stop = 1'b0;
+      returned = $realtime;
+      wait (!pfd_rst);
+      @(posedge pump_en);
+      @(posedge model.up, posedge model.dn);
+      #3;
+      first_error = model.phase_error;
+      check(first_error > -1.5e-9 && first_error < 1.5e-9,
+            $sformatf("first phase error %.2f ns after relock at 640 MHz phase %.3f", first_error * 1.0e9, phase / 8.0));
+      wait_for_lock(returned + 8000.0, seen);
+      check(seen, $sformatf("lock %.2f us after the return at 640 MHz phase %.3f", ($realtime - returned) / 1000.0, phase / 8.0));
+    end
+  endtask
+
+  // Reference return at every fb phase: no pump pulse before the release, no early lock
+  task automatic case_return_phase;
+    bit seen;
+    realtime returned;
+    realtime released;
+    clear_knobs();
+    power_up(seed);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    for (int step = 0; step < 25; step++) begin
+      stop_reference(1'b0);
+      #10000;
+      @(posedge fb_model);
+      #(0.5 * step);
+      pump_pulses = 0;
+      pump_window = 1'b1;
+      ref_stop = 1'b0;
+      returned = $realtime;
+      early_locks = lock;
+      lock_window = 1'b1;
+      @(negedge pfd_rst);
+      pump_window = 1'b0;
+      released = $realtime;
+      check(pump_pulses == 0,
+            $sformatf("no pump pulse between the return and the release (return %.1f ns after fb, %0d pulses)",
+                      0.5 * step, pump_pulses));
+      #(256 * ref_period);
+      lock_window = 1'b0;
+      check(early_locks == 0, $sformatf("no lock before the relock settles (return %.1f ns after fb)", 0.5 * step));
+      wait_for_lock(returned + 8000.0, seen);
+      check(seen, $sformatf("relock %.2f us after a return %.1f ns after fb", ($realtime - returned) / 1000.0, 0.5 * step));
+    end
+  endtask
+
+  // Short outages inside each gate
+  task automatic case_gate_outage;
+    bit seen;
+    int reference_band;
+    int lengths [4];
+    lengths[0] = 1;
+    lengths[1] = 3;
+    lengths[2] = 10;
+    lengths[3] = 40;
+    clear_knobs();
+    power_up(seed);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    reference_band = release_band;
+    for (int gate = 0; gate < 4; gate++)
+      for (int index = 0; index < 4; index++) begin
+        clear_knobs();
+        power_up(seed + 10 * gate + index);
+        repeat (gate) begin
+          wait (dut.band_search.gate);
+          wait (!dut.band_search.gate);
+        end
+        wait (dut.band_search.gate && dut.band_search.cycles == 10 + (scramble(seed + gate * 4 + index) % 100));
+        @(negedge ref_clk);
+        skip_edges = lengths[index];
+        wait_for_band_valid($realtime + 20000.0, seen);
+        if (cal_fail)
+          check(!band_valid, $sformatf("cal_fail without a band after %0d missing edges in gate %0d", lengths[index], gate + 1));
+        else
+          check(seen && (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz()),
+                $sformatf("band %0d (pull %.1f MHz, undisturbed %0d) after %0d missing edges in gate %0d",
+                          release_band, release_pull / 1.0e6, reference_band, lengths[index], gate + 1));
+      end
+  endtask
+
+  // Monitor sweep: fb locked to the reference at offsets over a whole cycle in 25 ps steps
+  task automatic case_monitor_sweep;
+    bit seen;
+    bit lost;
+    clear_knobs();
+    power_up(seed);
+    write_register(2, 16 + 7);
+    fb_offset = 0.0;
+    fb_from_bench = 1'b1;
+    wait (dut.sequencer.state == 4 && !dut.sequencer.handshake_busy);
+    lost = 1'b0;
+    for (int step = 0; step < 500; step++) begin
+      fb_offset = 0.025 * step;
+      repeat (8) begin
+        @(posedge ref_clk);
+        lost |= ref_lost || dut.loss_flag;
+      end
+    end
+    check(!lost, "no ref_lost with fb swept over a whole reference cycle in 25 ps steps");
+    check(lock, "lock holds through the sweep");
+    fb_from_bench = 1'b0;
+  endtask
+
+  // A loop held 5 MHz fast for 20 us
+  task automatic case_fast_loop;
+    bit seen;
+    bit lost;
+    clear_knobs();
+    power_up(seed);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wait (pump_en);
+    model.force_offset_hz = 5.0e6;
+    lost = 1'b0;
+    seen = 1'b0;
+    repeat (1600) begin
+      @(posedge ref_clk);
+      lost |= ref_lost || dut.loss_flag;
+      seen |= lock;
+    end
+    check(!lost, "no ref_lost with the loop held 5 MHz fast for 20 us");
+    check(!seen, "no lock with the loop held 5 MHz fast for 20 us");
+  endtask
+
+  // A reference too slow for the search ends in cal_fail
+  task automatic case_slow_reference;
+    bit seen;
+    clear_knobs();
+    ref_period = 50.0;
+    power_up(seed);
+    wait_for_fail($realtime + 100000.0, seen);
+    check(seen && !band_valid, "a 20 MHz reference ends in cal_fail");
+    check(!ref_lost, "no ref_lost with a 20 MHz reference");
+    ref_period = 12.5;
+  endtask
+
+  // A reference outside the bank's reach
+  task automatic case_reach(input real reference_hz);
+    bit seen;
+    clear_knobs();
+    ref_period = 1.0e9 / reference_hz;
+    power_up(seed);
+    wait_for_fail($realtime + 30000.0, seen);
+    check(seen && !band_valid, $sformatf("a %.1f MHz reference (%.3f GHz) sets cal_fail", reference_hz / 1.0e6,
+                                        target_hz() / 1.0e9));
+    figure("cal_fail", cal_fail);
+    ref_period = 12.5;
+  endtask
+
+  // Registers, override and recalibration while running
+  task automatic case_registers;
+    bit seen;
+    int value;
+    int searched;
+    clear_knobs();
+    power_up(seed);
+    read_register(3, value);
+    check(value == 0, $sformatf("control resets to 0, read %0d", value));
+    read_register(2, value);
+    check(value[4] == 1'b0, "band override resets off");
+    write_register(0, 37);
+    write_register(1, 21);
+    read_register(0, value);
+    check(value == 37 && icp == 37, $sformatf("icp written 37, read %0d, output %0d", value, icp));
+    read_register(1, value);
+    check(value == 21 && rsel == 21, $sformatf("rsel written 21, read %0d, output %0d", value, rsel));
+    write_register(0, 38);
+    write_register(1, 16);
+    write_register(6, 255);
+    read_register(6, value);
+    check(value == 0, "unused address reads 0");
+
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    searched = band;
+    read_register(4, value);
+    check(value == 8'b0001_0001, $sformatf("status reads band_valid and lock, read %b", value[7:0]));
+    read_register(5, value);
+    check(value == band, $sformatf("band reads %0d, output %0d", value, band));
+
+    // Override while running takes effect at the recalibration. The neighbour across the
+    // target's band boundary is the other band that the model can pull to the target.
+    write_register(2, 16 + (searched ^ 1));
+    #1000;
+    check(band == searched && lock, "override write alone leaves the running loop alone");
+    write_register(3, 1);
+    @(posedge ref_clk);
+    @(posedge ref_clk);
+    #1;
+    check(!band_valid && cal_busy && !lock && preset && !pump_en, "recalibrate clears band_valid and lock and presets the loop");
+    wait_for_band_valid($realtime + 5000.0, seen);
+    check(seen && band == (searched ^ 1), $sformatf("override band %0d taken, output %0d", searched ^ 1, band));
+
+    // back to the search
+    write_register(2, 0);
+    write_register(3, 1);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    check(seen && (band == searched || (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz())),
+          $sformatf("recalibration while running finds band %0d (first search %0d, pull %.1f MHz)", band, searched,
+                    release_pull / 1.0e6));
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "lock after the recalibration");
+    read_register(3, value);
+    check(value == 0, "recalibrate reads back 0");
+    write_register(3, 2);
+    read_register(3, value);
+    check(value == 2, $sformatf("race length 256 reads back, read %0d", value));
+  endtask
+
+  // Case selection
+
+  initial begin
+    string name;
+    if (!$value$plusargs("case=%s", name))
+      $fatal(1, "no +case= given");
+    void'($value$plusargs("seed=%d", seed));
+    verbose = $test$plusargs("verbose");
+    case_name = name;
+    // an event at time 0, so the asynchronous resets act before any clock runs
+    rst_n = 1'b0;
+    #0;
+    model.div4_phase = -1.0;
+
+    if (name == "reset") case_reset();
+    else if (name == "registers") case_registers();
+    else if (name == "boundary_half") case_boundaries(0.5);
+    else if (name == "boundary_one") case_boundaries(1.0);
+    else if (name == "boundary_one_half") case_boundaries(1.5);
+    else if (name == "race_length_128") case_race_length(128);
+    else if (name == "race_length_256") case_race_length(256);
+    else if (name == "search_loss") case_search_loss();
+    else if (name == "fb_missing") case_fb_missing();
+    else if (name == "status_loss") case_status_loss();
+    else if (name == "lock_offset") case_lock_offset();
+    else if (name == "relock_phase") case_relock_phase();
+    else if (name == "return_phase") case_return_phase();
+    else if (name == "gate_outage") case_gate_outage();
+    else if (name == "monitor_sweep") case_monitor_sweep();
+    else if (name == "fast_loop") case_fast_loop();
+    else if (name == "slow_reference") case_slow_reference();
+    else if (name == "reach_high") case_reach(92.5e6);
+    else if (name == "reach_low") case_reach(68.0e6);
+    else $fatal(1, "unknown case %s", name);
+
+    $display("LOGIC CASE %s checks=%0d failures=%0d", case_name, checks, failures);
+    $finish;
+  end
+
+  // A case that hangs ends here and fails
+  initial begin
+    realtime limit;
+    limit = 2.0e6;
+    void'($value$plusargs("limit_ns=%f", limit));
+    #(limit);
+    check(1'b0, $sformatf("case still running after %.0f us of simulated time", limit / 1000.0));
+    $display("LOGIC CASE %s checks=%0d failures=%0d", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,100 @@
+// Real-number model of the ALRIC analog IP, ports as the transistor top with ref as ref_clk
+`timescale 1ns/1fs
+
+module alric_model (
+  input  logic       ref_clk,
+  input  logic       en,
+  input  logic [3:0] band,
+  input  logic [5:0] icp,
+  input  logic [4:0] rsel,
+  input  logic       preset,
+  input  logic       pump_en,
+  input  logic       div_rst_n,
+  input  logic       pfd_rst,
+  output logic       fb,
+  output logic       wide
+);
+  // Bench knobs, inactive as set here
+  real force_offset_hz = 0.0;
+  real force_vctrl = 0.0;
+  real static_error_s = 0.0;
+  logic fb_stuck = 1'b0;
+  real div4_phase = -1.0;
+
+  // Observables
+  real vctrl;
+  real vc1;
+  real frequency;
+  real phase_error;
+  int compared;
+  logic up;
+  logic dn;
+  logic hold;
+
+  logic ready;
+  real vcal;
+  real current;
+  real segment_start;
+  real segment_a;
+  real segment_b;
+  real segment_c;
+  real segment_tau;
+  int segment_count;
+  real frequency_low;
+  real frequency_high;
+  real rate_origin;
+  real rate_start;
+  real rate_a;
+  real rate_b;
+  real rate_c;
+  real rate_tau;
+  int rate_count;
+  int rises;
+  real rise_time;
+
+  alric_bias bias (
+    .en(en), .ready(ready), .vcal(vcal)
+  );
+
+  alric_pfd pfd (
+    .ref_clk(ref_clk), .fb(fb), .rst(pfd_rst), .static_error_s(static_error_s),
+    .up(up), .dn(dn), .hold(hold), .wide(wide), .phase_error(phase_error), .compared(compared)
+  );
+
+  alric_chargepump pump (
+    .up(up), .dn(dn), .hold(hold), .pump_en(pump_en), .ready(ready), .icp(icp), .current(current)
+  );
+
+  alric_loopfilter filter (
+    .current(current), .preset(preset), .vcal(vcal), .rsel(rsel), .force_vctrl(force_vctrl),
+    .hold(hold), .pump_en(pump_en), .ref_clk(ref_clk), .vctrl(vctrl), .vc1(vc1),
+    .segment_start(segment_start), .segment_a(segment_a), .segment_b(segment_b),
+    .segment_c(segment_c), .segment_tau(segment_tau), .segment_count(segment_count)
+  );
+
+  alric_vco vco (
+    .ready(ready), .band(band), .preset(preset), .pump_en(pump_en), .ref_clk(ref_clk),
+    .force_offset_hz(force_offset_hz),
+    .segment_start(segment_start), .segment_a(segment_a), .segment_b(segment_b),
+    .segment_c(segment_c), .segment_tau(segment_tau), .segment_count(segment_count),
+    .frequency(frequency), .frequency_low(frequency_low), .frequency_high(frequency_high),
+    .rate_origin(rate_origin), .rate_start(rate_start), .rate_a(rate_a), .rate_b(rate_b),
+    .rate_c(rate_c), .rate_tau(rate_tau), .rate_count(rate_count)
+  );
+
+  alric_cml_div4 div4 (
+    .rate_origin(rate_origin), .rate_start(rate_start), .rate_a(rate_a), .rate_b(rate_b),
+    .rate_c(rate_c), .rate_tau(rate_tau), .rate_count(rate_count),
+    .div_rst_n(div_rst_n), .div4_phase(div4_phase), .rises(rises), .rise_time(rise_time)
+  );
+
+  alric_tspc_div8 div8 (
+    .rises(rises), .rise_time(rise_time), .rst_n(div_rst_n), .fb_stuck(fb_stuck),
+    .frequency_low(frequency_low), .frequency_high(frequency_high), .fb(fb)
+  );
+
+  // Assertion failures so far, for the benches to print
+  function automatic int assertion_errors();
+    return pump.errors + filter.errors + vco.errors + div8.errors;
+  endfunction
+endmodule

@@ -1,0 +1,120 @@
+// Cold start of the control logic with the model: reset released at t = 0, 80 MHz reference
+`timescale 1ns/1fs
+
+module cold_start_tb;
+  localparam logic [2:0] CONTROL_ADDRESS = 3'd3;
+  localparam real RELEASE_S = 1.0e-12;
+  localparam real CHECK_S = 0.5e-6;
+
+  logic ref_clk = 1'b0;
+  logic rst_n;
+  logic reg_we = 1'b0;
+  logic [2:0] reg_addr = 3'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic [7:0] reg_rdata;
+  logic bias_en;
+  logic [3:0] band;
+  logic [5:0] icp;
+  logic [4:0] rsel;
+  logic preset;
+  logic pump_en;
+  logic div_rst_n;
+  logic pfd_rst;
+  logic lock;
+  logic ref_lost;
+  logic cal_busy;
+  logic cal_fail;
+  logic band_valid;
+  logic fb_missing;
+  logic fb;
+  logic wide;
+
+  int race = 128;
+  real ref_hz = 80.0e6;
+  real period = 12.5e-9;
+  real hold_us = 10.0;
+  real max_us = 60.0;
+  string trace_file;
+  realtime band_valid_at = -1.0;
+  real final_error;
+  real settled_at;
+
+  alric_ctrl ctrl (
+    .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
+  );
+
+  alric_model model (
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .fb, .wide
+  );
+
+  phase_monitor monitor (.ref_clk, .fb);
+
+  always #(period * 0.5e9) ref_clk = !ref_clk;
+
+  always @(posedge band_valid)
+    if (band_valid_at < 0.0)
+      band_valid_at = $realtime;
+
+  initial begin
+    void'($value$plusargs("race=%d", race));
+    void'($value$plusargs("ref_hz=%f", ref_hz));
+    period = 1.0 / ref_hz;
+    monitor.period_s = period;
+    void'($value$plusargs("hold_us=%f", hold_us));
+    void'($value$plusargs("max_us=%f", max_us));
+    if (race != 128 && race != 256)
+      $fatal(1, "cold_start_tb: +race must be 128 or 256");
+    if ($value$plusargs("trace=%s", trace_file)) begin
+      monitor.trace = $fopen(trace_file, "w");
+      $fwrite(monitor.trace, "t_s,phase_error_s\n");
+    end
+
+    // Reset pulse of 1 ps, and every time printed counts from its release
+    rst_n = 1'b0;
+    #(RELEASE_S * 1.0e9) rst_n = 1'b1;
+
+    // race length
+    if (race == 256) begin
+      @(negedge ref_clk);
+      @(negedge ref_clk);
+      @(negedge ref_clk);
+      reg_addr = CONTROL_ADDRESS;
+      reg_wdata = 8'b10;
+      reg_we = 1'b1;
+      @(negedge ref_clk);
+      reg_we = 1'b0;
+      @(negedge ref_clk);
+      if (reg_rdata[1] !== 1'b1)
+        $fatal(1, "%m: the control register did not take the race length of 256");
+    end
+
+    // Run until the error has stayed under 20 ps for hold_us, or has settled somewhere else
+    while ($realtime < max_us * 1.0e3 && !(band_valid_at >= 0.0 && (monitor.settled_for() >= hold_us * 1.0e-6
+                                                                   || monitor.wander(hold_us * 1.0e-6) < 2.0e-12)))
+      #(CHECK_S * 1.0e9);
+    final_error = monitor.final_error(40);
+    settled_at = monitor.settled_near(final_error);
+
+    $display("race_length = %0d", race);
+    $display("ref_hz = %.6e", ref_hz);
+    $display("band = %0d", band);
+    $display("band_valid = %0d", band_valid);
+    $display("search_us = %.4f", band_valid_at < 0.0 ? -1.0 : band_valid_at * 1.0e-3 - RELEASE_S * 1.0e6);
+    $display("cal_fail = %0d", cal_fail);
+    $display("lock = %0d", lock);
+    $display("vctrl_v = %.4f", model.vctrl);
+    $display("final_phase_error_ps = %.3f", final_error * 1.0e12);
+    $display("acquisition_us = %.4f", settled_at < 0.0 ? -1.0 : (settled_at - RELEASE_S) * 1.0e6);
+    $display("assertion_errors = %0d", model.assertion_errors());
+    if (monitor.trace != 0)
+      $fclose(monitor.trace);
+    if (monitor.settled_for() < hold_us * 1.0e-6)
+      $fatal(1, "cold_start_tb: phase error not under 20 ps for %0.1f us by %0.1f us, it ends at %0.1f ps",
+             hold_us, $realtime * 1.0e-3, final_error * 1.0e12);
+    $display("cold_start_us = %.4f", (monitor.streak_start - RELEASE_S) * 1.0e6);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,90 @@
+// ALRIC control logic, reference (ref_clk) and divided oscillator (fb) domains
+module alric_ctrl (
+  input  logic       ref_clk,
+  input  logic       fb,
+  input  logic       rst_n,
+  input  logic       wide,
+  input  logic       reg_we,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic       bias_en,
+  output logic [3:0] band,
+  output logic [5:0] icp,
+  output logic [4:0] rsel,
+  output logic       preset,
+  output logic       pump_en,
+  output logic       div_rst_n,
+  output logic       pfd_rst,
+  output logic       lock,
+  output logic       ref_lost,
+  output logic       cal_busy,
+  output logic       cal_fail,
+  output logic       band_valid,
+  output logic       fb_missing
+);
+
+  logic       ref_rst_n;
+  logic       fb_rst_n;
+  logic       override_enable;
+  logic [3:0] override_band;
+  logic       long_race;
+  logic       recalibrate;
+  logic       loss_flag;
+  logic       ref_silent;
+  logic       clear_request;
+  logic       clear_ack;
+  logic       running;
+  logic       search_start;
+  logic       search_abort;
+  logic       search_done;
+  logic       search_fail;
+  logic       search_fb_missing;
+  logic [3:0] search_band;
+  logic       pump_run;
+  logic       lock_hold;
+  logic       locked;
+  logic       ref_lost_sync;
+
+  // reset release, one per domain
+  synchroniser ref_reset (.clk(ref_clk), .rst_n, .d(1'b1), .q(ref_rst_n));
+  synchroniser fb_reset (.clk(fb), .rst_n, .d(1'b1), .q(fb_rst_n));
+
+  registers registers (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .write_enable(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
+    .icp, .rsel, .override_enable, .override_band, .long_race, .recalibrate,
+    .band, .band_valid, .cal_busy, .cal_fail, .fb_missing,
+    .lock(locked && !lock_hold), .ref_lost(ref_lost_sync)
+  );
+
+  sequencer sequencer (
+    .clk(ref_clk), .rst_n(ref_rst_n),
+    .recalibrate, .override_enable, .override_band, .loss_flag, .clear_ack,
+    .search_band, .search_done, .search_fail, .search_fb_missing,
+    .search_start, .search_abort, .clear_request, .running,
+    .bias_en, .band, .band_valid, .preset, .pump_run, .div_rst_n, .pfd_rst,
+    .cal_busy, .cal_fail, .fb_missing, .lock_hold
+  );
+
+  band_search band_search (
+    .ref_clk, .ref_rst_n, .fb, .fb_rst_n,
+    .start(search_start), .abort(search_abort), .long_race, .ref_silent,
+    .band(search_band), .done(search_done), .fail(search_fail), .fb_missing(search_fb_missing)
+  );
+
+  ref_monitor ref_monitor (
+    .ref_clk, .ref_rst_n, .fb, .fb_rst_n, .running, .clear_request,
+    .ref_lost, .loss_flag, .ref_silent, .clear_ack
+  );
+
+  lock_detect lock_detect (.clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .lock(locked));
+
+  synchroniser ref_lost_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_sync));
+
+  // The fb-domain loss flag gates both outputs directly, because the reference clock that
+  // would otherwise clear them may be the one that stopped.
+  assign pump_en = pump_run && !loss_flag;
+  assign lock    = locked && pump_run && !loss_flag;
+
+endmodule

@@ -1,0 +1,193 @@
+// Start-up and relock sequencer on the reference clock. After reset it settles the bias with
+// the filter preset, runs the band search (or takes the override band), re-aligns the divider
+// and detector and releases the loop. A loss seen while running keeps the band and goes
+// through the same re-alignment with no search, unless no band was ever completed, in which
+// case it starts again from bias settling.
+module sequencer (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       recalibrate,
+  input  logic       override_enable,
+  input  logic [3:0] override_band,
+  input  logic       loss_flag,
+  input  logic       clear_ack,
+  input  logic [3:0] search_band,
+  input  logic       search_done,
+  input  logic       search_fail,
+  input  logic       search_fb_missing,
+  output logic       search_start,
+  output logic       search_abort,
+  output logic       clear_request,
+  output logic       running,
+  output logic       bias_en,
+  output logic [3:0] band,
+  output logic       band_valid,
+  output logic       preset,
+  output logic       pump_run,
+  output logic       div_rst_n,
+  output logic       pfd_rst,
+  output logic       cal_busy,
+  output logic       cal_fail,
+  output logic       fb_missing,
+  output logic       lock_hold
+);
+
+  localparam int BIAS_CYCLES = 64;
+  localparam int RETURN_CYCLES = 4;
+  localparam int ALIGN_CYCLES = 4;
+
+  typedef enum logic [2:0] {SETTLE, SEARCH, ALIGN, RELEASE, RUN, LOSS, FAIL} state_t;
+
+  state_t     state;
+  logic [5:0] cycles;
+  logic       relocking;
+  logic       loss_sync;
+  logic       ack_sync;
+  logic       handshake_busy;
+  logic       loss_seen;
+  logic       detector_release;
+
+  synchroniser loss_synchroniser (.clk, .rst_n, .d(loss_flag), .q(loss_sync));
+  synchroniser ack_synchroniser (.clk, .rst_n, .d(clear_ack), .q(ack_sync));
+
+  // The flag of a loss that we are already handling stays set until the pump is back, so it
+  // only counts while no clear is in flight and outside the relock's own re-alignment.
+  assign handshake_busy = clear_request || ack_sync;
+  assign loss_seen = loss_sync && !handshake_busy && !relocking;
+
+  // clear request and acknowledge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      clear_request <= 1'b0;
+    else if (ack_sync)
+      clear_request <= 1'b0;
+    else if ((state == LOSS && cycles == 6'(RETURN_CYCLES - 1) && !band_valid) ||
+             (state == RELEASE && relocking) || (state == FAIL && recalibrate))
+      clear_request <= 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state            <= SETTLE;
+      cycles           <= '0;
+      relocking        <= 1'b0;
+      bias_en          <= 1'b0;
+      band             <= 4'd8;
+      band_valid       <= 1'b0;
+      preset           <= 1'b1;
+      pump_run         <= 1'b0;
+      div_rst_n        <= 1'b0;
+      detector_release <= 1'b0;
+      cal_busy         <= 1'b1;
+      cal_fail         <= 1'b0;
+      fb_missing       <= 1'b0;
+      search_start     <= 1'b0;
+    end else begin
+      search_start <= 1'b0;
+      bias_en      <= 1'b1;
+
+      if (recalibrate) begin
+        state            <= SETTLE;
+        cycles           <= '0;
+        relocking        <= 1'b0;
+        band_valid       <= 1'b0;
+        preset           <= 1'b1;
+        pump_run         <= 1'b0;
+        div_rst_n        <= 1'b1;
+        detector_release <= 1'b0;
+        cal_busy         <= 1'b1;
+        cal_fail         <= 1'b0;
+        fb_missing       <= 1'b0;
+      end else if (loss_seen && state != LOSS && state != FAIL) begin
+        state            <= LOSS;
+        cycles           <= '0;
+        pump_run         <= 1'b0;
+        detector_release <= 1'b0;
+        div_rst_n        <= 1'b1;
+      end else
+        case (state)
+          SETTLE: begin
+            div_rst_n <= 1'b1;
+            if (cycles != 6'(BIAS_CYCLES - 1))
+              cycles <= cycles + 6'd1;
+            else if (!handshake_busy) begin
+              if (override_enable) begin
+                state      <= ALIGN;
+                cycles     <= '0;
+                band       <= override_band;
+                band_valid <= 1'b1;
+              end else begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+              end
+            end
+          end
+
+          SEARCH: begin
+            band <= search_band;
+            if (search_done) begin
+              cycles <= '0;
+              if (search_fail) begin
+                state      <= FAIL;
+                cal_busy   <= 1'b0;
+                cal_fail   <= 1'b1;
+                fb_missing <= search_fb_missing;
+              end else begin
+                state      <= ALIGN;
+                band_valid <= 1'b1;
+              end
+            end
+          end
+
+          ALIGN: begin
+            div_rst_n <= 1'b0;
+            cycles    <= cycles + 6'd1;
+            if (cycles == 6'(ALIGN_CYCLES - 1)) begin
+              state            <= RELEASE;
+              div_rst_n        <= 1'b1;
+              detector_release <= 1'b1;
+            end
+          end
+
+          RELEASE: begin
+            state    <= RUN;
+            preset   <= 1'b0;
+            pump_run <= 1'b1;
+            cal_busy <= 1'b0;
+          end
+
+          RUN:
+            if (relocking && !handshake_busy)
+              relocking <= 1'b0;
+
+          LOSS: begin
+            cycles <= cycles + 6'd1;
+            if (cycles == 6'(RETURN_CYCLES - 1)) begin
+              cycles <= '0;
+              if (band_valid) begin
+                state     <= ALIGN;
+                relocking <= 1'b1;
+              end else begin
+                state    <= SETTLE;
+                preset   <= 1'b1;
+                cal_busy <= 1'b1;
+              end
+            end
+          end
+
+          FAIL: ;
+
+          default: state <= SETTLE;
+        endcase
+    end
+
+  // The detector is released on the falling reference edge after the divider, so its first
+  // comparison pairs the divider's first fb edge with the next rising reference edge.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) pfd_rst <= 1'b1;
+    else        pfd_rst <= !detector_release;
+
+  assign search_abort = state == SEARCH && (recalibrate || loss_seen);
+  assign running = state == RUN;
+  assign lock_hold = !pump_run || loss_sync;
+
+endmodule

@@ -1,15 +1,141 @@
 # Control logic
 
-The control logic `alric_ctrl` is not written yet. It will be synthesisable SystemVerilog clocked by `ref` (80 MHz) and `fb`, with a start-up sequencer, the four-step band search, lock and reference monitors, a register block and the relock path that keeps the band. This page holds the rules that the circuits and benches already assume, so that the logic is built to them.
+`alric_ctrl` starts the PLL, picks the oscillator band, watches lock and the reference, and brings the loop back after a lost reference without a new search. It is synthesisable SystemVerilog in `rtl/`, one module a file, and runs in two clock domains: the reference (`ref_clk`, 80 MHz) and the divided oscillator (`fb`, 73 to 92 MHz while calibrating). The reference pin is called `ref_clk` because `ref` is a SystemVerilog keyword.
 
-## Loop release
+| Module | Domain | Job |
+|---|---|---|
+| `sequencer` | ref | Bias settling, search or override, divider and detector release, run, loss handling |
+| `band_search` | ref and fb | Four-step binary search with gated `fb` counts |
+| `lock_detect` | ref | `lock` from the detector's `wide` flag |
+| `ref_monitor` | fb | `ref_lost` and the sticky loss flag |
+| `registers` | ref | Register port |
+| `synchroniser` | any | Two-flop synchroniser, used for every crossing and for each domain's reset release |
 
-The divider and detector are released in two steps. `div_rst_n` rises on a reference edge, and the TSPC divider's reset state puts its first `fb` edge one reference period later (8 cycles of its 640 MHz input, 12.36 ns at tt in the divider's testbench, spread ±0.7 ns over the input's phase). `pfd_rst` falls on the falling reference edge between, so the detector's first comparison pairs that `fb` edge with the next reference edge. A detector released on the same edge as the divider can count a reference edge that has no `fb` partner and turn a 0.7 ns lag into an 11.8 ns lead. Relock must be simulated over several phases of the unreset 640 MHz clock.
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 80 MHz reference |
+| `fb` | in | 1 | Divided oscillator |
+| `rst_n` | in | 1 | Asynchronous power-on reset, active low. Each domain releases it through its own synchroniser |
+| `wide` | in | 1 | Detector flag, phase error above the window (about 0.8 ns) in the last cycle |
+| `reg_we`, `reg_addr`, `reg_wdata` | in | 1, 3, 8 | Register write, sampled on the rising `ref_clk` edge |
+| `reg_rdata` | out | 8 | Register read, combinational from `reg_addr` |
+| `bias_en` | out | 1 | Analog `en`, high from the first reference cycle after reset |
+| `band` | out | 4 | Oscillator bank code, higher is lower frequency |
+| `icp`, `rsel` | out | 6, 5 | Pump current and loop resistor codes from the registers |
+| `preset` | out | 1 | Holds `vctrl` and `vc1` at `vcal` during calibration |
+| `pump_en` | out | 1 | Pump enable, forced low at once by the loss flag |
+| `div_rst_n` | out | 1 | Divider reset, active low |
+| `pfd_rst` | out | 1 | Detector reset, changes on the falling `ref_clk` edge |
+| `lock` | out | 1 | Loop locked, masked at once by the loss flag |
+| `ref_lost` | out | 1 | Reference missing, from the `fb` domain |
+| `cal_busy` | out | 1 | Cold start or recalibration in progress |
+| `cal_fail` | out | 1 | Search failed, the pump stays off |
+| `band_valid` | out | 1 | A search or override has completed and `band` may be used |
+| `fb_missing` | out | 1 | The search failed because `fb` never counted |
+
+The status outputs are direct pins because reading them through the register port needs the reference, which is exactly what may be missing.
+
+## Registers
+
+Writes take effect on the rising reference edge with `reg_we` high. Reads need the reference running.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | `icp` | [5:0] pump current code, LSB 4.17 µA | 38 (158 µA) | read and write |
+| 1 | `rsel` | [4:0] loop resistor code, LSB 0.9 kΩ | 16 (14.4 kΩ) | read and write |
+| 2 | `band_override` | [4] enable, [3:0] band | 0, 8 | read and write |
+| 3 | `control` | [0] recalibrate (reads 0), [1] race length, 0 for 128 and 1 for 256 | 0 | read and write |
+| 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost` | | read only |
+| 5 | `band` | [3:0] band in use | | read only |
+
+Addresses 6 and 7 read 0. The override and the race length are taken when a calibration starts, so a change while the loop runs needs a write of 1 to `recalibrate`. Recalibration restarts from bias settling with the filter preset, because the band may only change under `preset`.
+
+## Start-up and run
+
+After reset the sequencer holds `preset` high for 64 reference cycles while the bias and oscillator start. It then runs the search, or takes the override band at once, and sets `band_valid`. To release the loop it holds `div_rst_n` low for 4 cycles with `pfd_rst` high, raises `div_rst_n` on a rising reference edge and drops `pfd_rst` on the falling edge after it. The divider's reset state puts its first `fb` edge one reference period after the release, so the detector's first comparison pairs that edge with the next rising reference edge. On that edge `preset` falls and the pump is enabled.
+
+| State | `preset` | `pump_en` | `div_rst_n` | `pfd_rst` | Leaves when |
+|---|---|---|---|---|---|
+| settle | 1 | 0 | 1 | 1 | 64 cycles done |
+| search | 1 | 0 | 1 | 1 | search done or failed |
+| align | 1 on cold start, 0 on relock | 0 | 0 | 1 | 4 cycles done |
+| release | as align | 0 | 1 | falls mid-cycle | next cycle |
+| run | 0 | 1 | 1 | 0 | loss or recalibrate |
+| loss | held | 0 | 1 | 1 | 4 cycles after the reference returns |
+| fail | 1 | 0 | 1 | 1 | recalibrate or reset |
+
+## Band search
+
+Each of the four steps sets a trial code (8 first), waits 8 reference cycles and opens a gate of M reference cycles (M = 128, or 256 from the `control` register). The gate crosses into the `fb` domain through one synchroniser, so both of its edges see the same latency and the 11-bit `fb` counter counts the `fb` edges inside exactly M reference periods, to within one. A count of M or more means the trial band is fast, so the code keeps that bit and the search moves to more capacitance. For example, at M = 128 a band 30 MHz below 2.56 GHz counts 126 or 127 and reads slow. The count resolves ε = 2.56 GHz / M (20 MHz at 128), so the band left by the search has its frequency at `vcal` between -ε and one band step plus ε from the target.
+
+A race is void when the reference toggle seen by `ref_monitor` stays unchanged for 4 `fb` samples while the gate is open, or when the `fb` side takes more than 12 reference cycles to answer the opening gate (an oscillator that started late). A void race is run once more, and a second void in a row ends the search with `cal_fail`. When all four decisions point the same way (codes 0 and 15) one more race runs at the end code. At code 0 it fails if the band reads slow, and at code 15 it fails if the count reaches M + M/64, because the loop cannot pull a band that far down. A race that gets no answer from the `fb` side within 2M + 16 reference cycles of its start ends the search with `cal_fail` and `fb_missing`. The gate only opens once the `fb` side has closed the previous one, so a stale result can never complete a race.
+
+A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and the second race decides. Two missing edges in one gate already give four unchanged samples near the target and void the race. The repeat costs one race (1.75 µs at M = 128) in searches that pass close to the target. Without it, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target.
 
 ## Lock detection
 
-`lock` is taken from the phase, not from counts. It is set after many consecutive reference cycles whose `up` and `dn` pulses are short, and cleared on repeated long pulses or a cycle slip. A count of `fb` against `ref` over 32 cycles cannot tell a loop stuck 44 MHz off (1.7 %) from a locked one. The logic bench must include a loop held 5 MHz off.
+`wide` passes a two-flop synchroniser into the reference domain. 256 reference cycles in a row without `wide` set `lock`, and `wide` in 4 of the last 16 cycles clears it. While the pump is off or a loss is pending, `lock` and its counters are held at zero. With a window of about ±0.8 ns an oscillator 1.6 MHz or more off target slips through the window in fewer than 256 cycles, so it never shows lock, and a settled loop shows lock about 3.2 µs after its phase settles.
 
-## Reference monitor
+## Reference monitor and relock
 
-While the bias settles and the band search runs, the pump is off, so `ref_monitor` must see 64 `fb` cycles with no change of the divided reference before it sets `ref_lost`. With four cycles, a 20 MHz reference is flagged as lost between every pair of its toggles and the search restarts for ever. The logic bench must include a 20 MHz reference, which must end in `cal_fail`.
+In the reference domain a two-bit counter makes a ref/4 square wave that changes on every second reference edge. `ref_monitor` samples it through two `fb` flops. Of every two samples one is at least 6.25 ns from a transition, so in lock a run without change is at most two samples long. While the loop runs, 4 samples without change set `ref_lost`. During settling and search the pump is off and we wait for 64, so that a 20 MHz reference still finishes its search (and fails it). `ref_lost` falls at the first change after the reference returns.
+
+`ref_lost` also sets a sticky loss flag in the `fb` domain, which forces `pump_en` and `lock` low at once. This matters when the reference returns: the detector's `hold` falls at the first reference edge while `fb` has an arbitrary phase, and without the flag the pump would run until the sequencer had seen the loss. The sequencer sees the synchronised flag, drops its own pump enable and clears the lock counters, waits 4 cycles and then takes one of two paths:
+
+- With `band_valid` set it re-aligns the divider and detector as at start-up, keeps the band and `vctrl` (no preset, no search), and re-enables the pump.
+- With `band_valid` clear (a loss during settling or search) it starts again from bias settling.
+
+Only the sequencer clears the flag, with a request and acknowledge pair built from two-flop synchronisers. On relock the request goes out when the pump is re-enabled, so `pump_en` rises two or three `fb` cycles after the detector's release. On the cold-start path, and on a recalibration out of a failed search, it goes out as bias settling starts, and the search waits for it. The flag is cleared on the rising edge of the request only, and a new loss wins over a clear, so a loss that starts during the handshake stays flagged.
+
+## Clock-domain crossings
+
+| Signal | From | To | Crossing |
+|---|---|---|---|
+| `rst_n` release | pin | ref, fb | reset synchroniser each |
+| ref/4 toggle | ref | fb | synchroniser |
+| gate | ref | fb | synchroniser |
+| race done | fb | ref | synchroniser, qualifies the held count and void flag |
+| run state (monitor threshold) | ref | fb | synchroniser |
+| loss clear request | ref | fb | synchroniser |
+| loss clear acknowledge, loss flag, `ref_lost` | fb | ref | synchroniser each |
+| `wide` | detector | ref | synchroniser |
+
+The `fb` count and void flag are read in the reference domain only after the synchronised race-done, and they hold still until the next gate opens.
+
+## Synthesis
+
+Yosys (`read_slang`, `synth`, `dfflibmap` and `abc` on the sky130_fd_sc_hd tt Liberty) maps `alric_ctrl` to 656 cells and about 7210 µm², of which 165 are flip-flops, with no latch. The logic bench repeats this run and fails on a latch, an unmapped cell or a synthesis error.
+
+## Logic bench
+
+`python3 bench/characterise.py logic` synthesises the RTL, compiles it with the real-number model (`model/`) and the testbench `bench/logic/alric_tb.sv` in Icarus, and runs each case below at seed 1. The randomly resolving synchroniser (`bench/logic/synchroniser_random.sv`) replaces the RTL's in the cases marked random: its first flop takes a random value when its input moved within 50 ps of the clock edge. The bench prints one line a case and the figures `failures` (failed checks over all cases), `calibration_fail_flag` (1 when both unreachable references set `cal_fail`) and `unknown_outputs` (outputs X or Z after reset in the reset case). A compile error, a crash, a missing case result or a line it cannot parse ends the bench with an error.
+
+Several cases place the oscillator by forcing its frequency for each trial band during the search (a virtual bank with the 24 MHz band step), so decisions can be put at a chosen distance from the target. A decision is wrong when the frequency error is over ε and the count points the other way. A band is right when its frequency at `vcal` minus the target lies in [-ε, 24 MHz + ε].
+
+| Case | Review item | What it runs | Passes when |
+|---|---|---|---|
+| `reset` | DR8 | Power-on reset with the reference running, then a cold start | No output X or Z from 3 cycles into reset until lock, lock within 40 µs, `icp` and `rsel` read 38 and 16 |
+| `registers` | | Writes and reads of every register, override and recalibration while running | Values read back, outputs follow, override band taken, search repeated with a right band and lock |
+| `boundary_half`, `boundary_one`, `boundary_one_half` | DR1 | Virtual bank with a boundary trial at ±0.5ε, ±ε, ±1.5ε, 20 seeds each sign | No wrong decision, right band |
+| `race_length_128`, `race_length_256` | DR9 | Virtual banks with the trial bands next to the target at +(ε - 1 MHz) or -(ε - 1 MHz), 10 seeds each, and a bank with every band at ±(ε - 1 MHz) from the target, 5 seeds | No wrong decision, right band |
+| `search_loss` | DR6 | Reference stopped for 10 µs in bias settling, in the settle cycles and mid-race in each step | No `band_valid` during the loss, one new search, a right band, lock within 20 µs of the return |
+| `fb_missing` | DR6 | `fb` held low from the start at M = 128 and 256, and from the third race | `cal_fail` and `fb_missing` within 2M + 16 cycles of the race start (plus 8 for the sequencer) |
+| `status_loss` | DR8, DR4 | Lock, reference stopped low and then high for 10 µs | `ref_lost` within 7 and `lock` low within 8 `fb` cycles of the last reference edge, both recover after relock |
+| `lock_offset` | R1, DR12 | Oscillator held 3 MHz, 5 MHz and -5 MHz off and `vctrl` held at 0.4 V, each for 20 µs, a trial band 3 MHz from the target, and a settled loop with 40 ps of static error | No lock in the first four and during the search, lock with 40 ps |
+| `relock_phase` | R3 | 10 µs losses with the 640 MHz clock at 8 phases at the release | First phase error within ±1.5 ns, lock within 8 µs of the return |
+| `return_phase` | DR13 | 10 µs losses with the return at every `fb` phase in 0.5 ns steps | No pump current and no `pump_en` between the return and the release, no lock until 256 cycles after the release, lock within 8 µs |
+| `gate_outage` | DR14 | 1, 3, 10 and 40 missing reference edges inside each of the four gates | A right band, or `cal_fail` without `band_valid` |
+| `monitor_sweep` | DR4, DR16, random | `fb` from the testbench at the reference's frequency, offset swept over a whole cycle in 25 ps steps, 8 cycles each | No `ref_lost` and no loss flag, lock holds |
+| `fast_loop` | DR16, random | Loop held 5 MHz fast for 20 µs | No `ref_lost`, no lock |
+| `slow_reference` | R4 | 20 MHz reference | `cal_fail` without `band_valid`, no `ref_lost` |
+| `reach_high`, `reach_low` | | 92.5 MHz and 68 MHz references (2.96 and 2.18 GHz) | `cal_fail` without `band_valid` |
+
+Every error or warning that the model's assertions print counts as one more failed check. The whole bench takes under two minutes of CPU.
+
+### Results
+
+At seed 1 the bench gives `failures = 0`, `calibration_fail_flag = 1` and `unknown_outputs = 0`, and every case passes. Before marginal races were repeated, one check of `gate_outage` failed as described under Band search.
+
+`ref_lost` rose 7 `fb` cycles after the last reference edge when the reference stopped low and 6 when it stopped high, so the 7-cycle limit is met with no spare cycle.

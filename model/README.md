@@ -1,0 +1,126 @@
+# Real-number model
+
+`alric_model` stands in for the analog IP when the control logic is simulated in Icarus. It has the ports of the transistor top, with `ref` renamed `ref_clk`, and one SystemVerilog module for each block. The model is event driven and never toggles the 2.56 GHz oscillator. Between two changes of the pump current the loop filter has a closed-form solution, and the oscillator phase is the exact integral of the frequency along it, so the `fb` edges carry no integration error beyond the 1 fs time step, and a 20 µs closed-loop run takes about 1 s of CPU.
+
+## How it works
+
+The loop filter publishes `vctrl` as a segment, `vctrl(t) = a + b·s + c·exp(-s/τ)` with `s` counted from the segment's start, every time the pump current, the preset, `vcal`, `rsel` or `force_vctrl` changes. With a constant current `I` into C2 and R in series with C1, τ is R·C1·C2/(C1 + C2) and `b` is I/(C1 + C2). Under preset both capacitors relax to `vcal` with `preset_tau_s`.
+
+The oscillator maps each `vctrl` segment through the line of the tuning table that it is on, which gives a frequency segment of the same form. It starts a new segment whenever `vctrl` reaches the next table point, so the frequency is exact between points. The divide-by-4 integrates that frequency in closed form and finds each edge time by Newton's method. While the divider is in reset it creates no events at all, and after a release it creates only every fourth 640 MHz rising edge, because only those move `fb`.
+
+We find crossings (table points, compliance limits) by Newton's method inside a bracket that reaches 100 ns ahead at most (50 ns for the pump limits). If there is none, the block looks again at the end of that window. A search over the whole future costs more than it saves in vvp.
+
+## Blocks
+
+| File | Block | What it models |
+|---|---|---|
+| `alric.sv` | package | Parameters, the file reader and the crossing solver. It must come first in the file list, because Icarus needs a package before its users |
+| `alric_bias.sv` | `bias` | `ready` rises `start_s` after `en`, `vcal` is `preset_v` |
+| `alric_pfd.sv` | `pfd` | Tri-state detector with a `reset_pulse_s` reset pulse. Edges that arrive during the reset pulse are lost. `hold` rises at the `fb` edge that ends `hold_fb_cycles` periods of `fb` with no `ref` edge and falls at the next `ref` edge. `wide` is the OR of two flops that sample `up` and `dn` `wide_window_s + reset_pulse_s` after their own edges, so it is set for a cycle whose error exceeds `wide_window_s`. `pfd_rst` clears everything |
+| `alric_chargepump.sv` | `chargepump` | Net current `icp/38 · (pump_up_a·up - pump_dn_a·dn) + pump_leak_a`. `pump_en` low, `hold` high or the bias not ready leave only the leakage |
+| `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift |
+| `alric_vco.sv` | `vco` | Frequency from the tuning table by band and `vctrl`, stopped until the bias is ready |
+| `alric_cml_div4.sv` | `cml_div4` | The unreset 640 MHz phase, with rising edges at oscillator phases 4k |
+| `alric_tspc_div8.sv` | `tspc_div8` | After `div_rst_n` rises, `fb` rises `div_prop_s` after the 8th 640 MHz rising edge, then toggles every 4 edges (divide by 32) |
+
+The pump's compliance is applied in the filter, because only the filter knows when `vctrl` gets there. When a driving pump takes `vctrl` to `pump_high_v` (or `pump_low_v`), `vctrl` stays there and C1 charges through R, until the pump current changes.
+
+The detector's offset works as a skew of its inputs. The settled loop sits at `static_error_s` when that knob is nonzero, else at `detector_offset_s` when the file gives a nonzero value, else at the offset that the pump mismatch gives over the reset pulse.
+
+The held shift is set, not simulated. The pump's own pulses before `hold` rises still run, but when `hold` falls after a loss of 1 µs or more in a running loop, the charge on C1 is changed so that `vctrl` settles `held_shift_v` away from its value at the last `ref` edge before the loss. Leakage is counted against a 10 µs loss, so a 10 µs loss gives exactly `held_shift_v`. Shorter holds, such as a cycle slip with `hold_fb_cycles` at 2, keep their own charge.
+
+## Parameters
+
+At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name value` in SI units, `#` starts a comment, and an unknown name, a missing file or a line that is not exactly a name and a number is a `$fatal`. Names left out keep the built-in value.
+
+| Name | Built in | Where the value comes from |
+|---|---|---|
+| `vdd` | 1.8 | tt supply |
+| `pump_up_a`, `pump_dn_a` | 158 µA | pump code 38 |
+| `pump_low_v`, `pump_high_v` | 0.4, 1.4 V | control range of the oscillator bench |
+| `pump_leak_a` | 1 nA | budget (0.2 mV in 10 µs) |
+| `r_unit_ohm`, `r_switch_ohm` | 900, 0 Ω | 14.4 kΩ at code 16 |
+| `c1_f`, `c2_f` | 50 pF, 1.3 pF | filter |
+| `reset_pulse_s` | 250 ps | first-cut detector |
+| `detector_offset_s` | -28 ps | tt settling run, mean of the last 40 cycles |
+| `hold_fb_cycles` | 3 | first-cut detector |
+| `wide_window_s` | 0.8 ns | lock detector window |
+| `div_prop_s` | 0.64 ns | tt divider testbench, 12.36 ns on average from release to `fb` |
+| `held_shift_v` | -50 mV | budget |
+| `preset_v` | 0.885 V | tt `vcal` |
+| `preset_tau_s` | 100 ns | budget |
+| `start_s` | 0.8 µs | budget |
+
+The oscillator reads `+model_tuning=PATH`, lines `band vctrl_v frequency_hz`. Every band 0 to 15 needs at least 3 points, rising in `vctrl` in file order. The frequency is linear between points and flat beyond the ends. Without a file the table is built from the tt figures with 1/f² linear in capacitance: a 21-point varactor curve in band 6 from 0.4 to 1.4 V, plus one bank unit a band. It covers 2.330 to 2.827 GHz, with a 25 MHz step at 2.56 GHz, spans of 97 MHz (band 15) to 150 MHz (band 0), band 6 at 2.56 GHz at 0.749 V and Kvco of 113 to 146 MHz/V over band 6's pull range. The top of the bank is 12 MHz above the tt oscillator bench, because a pure capacitance construction scales both the step and the span with f³.
+
+## Observables and knobs
+
+Every name below is inside `alric_model`.
+
+| Name | Type | Meaning |
+|---|---|---|
+| `vctrl`, `vc1` | real (V) | Updated at every filter event and every `ref` edge |
+| `frequency` | real (Hz) | Oscillator, updated at every segment and every `ref` edge |
+| `phase_error` | real (s) | t(fb) - t(ref) of the last pair that the detector compared, at its inputs, positive when `fb` is late |
+| `compared` | int | Count of compared pairs, so a bench can wait on each one |
+| `up`, `dn`, `hold` | logic | Detector outputs |
+| `force_offset_hz` | real knob | Nonzero: the oscillator runs at 2.56 GHz plus this, whatever `vctrl` is |
+| `force_vctrl` | real knob | Nonzero: `vctrl` and `vc1` are both held at this voltage, and released from it |
+| `static_error_s` | real knob | Nonzero: the settled loop sits this far from zero |
+| `fb_stuck` | logic knob | 1 holds `fb` low |
+| `div4_phase` | real knob | At or above 0: the 640 MHz phase at every release of `div_rst_n`, with a rising edge at 0. It starts at -1, which keeps the oscillator's own phase, because 0 is a valid phase |
+
+`assertion_errors()` returns the number of assertion failures so far.
+
+## Assertions
+
+| Rule | Block | Check |
+|---|---|---|
+| Control voltage inside the rails | `loopfilter` | `vctrl` and `vc1` within 0 to `vdd` at every segment and every `ref` edge |
+| Pump never on both ways past the reset pulse | `chargepump` | `up` and `dn` together for at most `reset_pulse_s` + 1 ps |
+| Band changes only under preset | `vco` | A band change with `pump_en` high is an error, one with `preset` low a warning |
+| Divider period in range | `tspc_div8` | `fb` periods after the first inside 32 periods of the table's highest frequency +2 % to its lowest -2 % |
+| Pull at loop release inside the varactor window | `vco` | When `pump_en` rises, 32 times the measured reference frequency lies between the band's frequencies at `pump_low_v` and `pump_high_v` |
+
+## Testbenches
+
+Every top compiles with all of `model/*.sv` in sorted order, and the loop benches need `rtl/*.sv` too. `$fatal` ends a run with exit code 1, and each top prints its figures as `name = number`.
+
+| Top | What it runs | Plusargs (default) | Prints |
+|---|---|---|---|
+| `step_tb` | The model alone with band 6, `icp` 38, `rsel` 16 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). Loop constants for a linear check |
+| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, `cold_start_us` |
+| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+
+`cold_start_us` is the time from reset release to the first `ref` cycle after which every |t(fb) - t(ref)| stays under 20 ps, and `relock_us` the same from the first returning `ref` edge. The error is measured at the model's ports, with the `fb` edge nearest each `ref` edge, and a cycle without one counts as a full period. A run stops once the error has stayed under 20 ps for `hold_us`, or once it has settled elsewhere (under 2 ps peak-to-peak for `hold_us`). In the second case the top prints `final_phase_error_ps` and `acquisition_us` (the time to settle within 20 ps of its own final value) and then fails, because the row's figure is not met.
+
+```
+iverilog -g2012 -o step_tb.vvp -s step_tb model/*.sv
+vvp -n step_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +vpreset=0.749 +start_error_s=1.2e-9 +cycles=280 +out=step.csv
+
+iverilog -g2012 -o cold_start_tb.vvp -s cold_start_tb model/*.sv rtl/*.sv
+vvp -n cold_start_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +race=128
+
+iverilog -g2012 -o relock_tb.vvp -s relock_tb model/*.sv rtl/*.sv
+vvp -n relock_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +div4_phase=0.25
+```
+
+`linear_check.py` runs `step_tb` and compares its phase step with the continuous-time linear loop (Icp/2π, Z(s) of R, C1 and C2, Kvco/s, 1/N), after removing the settled offset. It fails above 5 % of the step.
+
+```
+build/venv/bin/python3 model/linear_check.py --params model_params.txt --start-error 0.2e-9
+```
+
+## Runs at the built-in values
+
+These runs use the built-in parameters and table, with the RTL as it stood. CPU time is for one core of this machine, which other jobs shared, so it varies by about a third.
+
+| Run | Result | CPU |
+|---|---|---|
+| `linear_check.py`, 200 ps step, 400 cycles | largest difference 4.3 % of the step, undershoot 10.8 % in both | 0.9 s with the compile |
+| `step_tb`, 1.2 ns step, 1600 cycles (20 µs) | settles at -28.1 ps | 1.0 to 1.4 s |
+| `cold_start_tb`, race 128 | band 6, search 7.91 µs, settles at -28.1 ps from 10.38 µs, `cold_start_us` not met | 1.0 to 1.4 s |
+| `cold_start_tb`, race 256 | band 7, search 14.31 µs, settles at -28.1 ps from 16.39 µs, not met | 1.0 to 1.1 s |
+| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -50.0 mV, settles at -28.1 ps after 1.55, 1.80, 1.98 and 2.13 µs, `relock_us` not met | 1.1 to 2.1 s each |
+
+With `detector_offset_s 0` in a parameter file the same runs meet the 20 ps rule. Cold start takes 10.38 µs (band 6) at race 128 and 16.41 µs (band 7) at race 256, and relock takes 1.56, 1.81, 1.99 and 2.13 µs at the four phases.
