@@ -1,10 +1,10 @@
 * ALRIC 2.56 GHz integer-N PLL, top level
 .subckt alric vdd vss ref lp ln lct out fb vctrl en band0 band1 band2 band3
-+ icp0 icp1 icp2 icp3 icp4 icp5 rsel0 rsel1 rsel2 rsel3 rsel4 preset pump_en div_rst_n pfd_rst
++ icp0 icp1 icp2 icp3 icp4 icp5 rsel0 rsel1 rsel2 rsel3 rsel4 preset pump_en div_rst_n pfd_rst wide
 
 Xbias vdd vss en ib_cp ib_vco ib_div ib_buf vcal bias
 
-Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold pfd
+Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold wide pfd
 Xpump vdd vss up upb dn dnb pump_en hold icp0 icp1 icp2 icp3 icp4 icp5 ib_cp vctrl vc1 chargepump
 Xfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset loopfilter
 
@@ -25,4 +25,5 @@ Cw_dn dn vss 3f
 Cw_dnb dnb vss 3f
 Cw_vctrl vctrl vss 10f
 Cw_vcal vcal vss 10f
+Cw_wide wide vss 5f
 .ends alric

@@ -127,16 +127,22 @@ XMNDN4 dnn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 p
 XMPDN3 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* steering switches, equal n and p gate area so the injected charges cancel
-* lvt at 16/0.35 keeps the drop under 40 mV at code 32 over the vctrl range
+* steering switches
+* The two gates of a pair swing together, so both pairs are off through the
+* middle of each edge and pu and pd float. Whatever the replica-side pair
+* releases into them then goes to vctrl on the next make. At equal sizes the
+* pmos share of it rose with the lock voltage and left +2 fC per cycle at ff,
+* so the replica-side pmos is halved and its nmos trimmed to 15 um, which
+* holds the net charge at each corner's lock voltage within 0.7 fC.
+* vctrl side: lvt at 16/0.35 keeps the drop under 40 mV over the vctrl range
 XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
 * input stage tails, 8.3 uA each

@@ -1,4 +1,4 @@
-* pfd: phase-frequency detector with aligned complementary outputs and reference-loss hold
+* pfd: phase-frequency detector with aligned complementary outputs, reference-loss hold and phase window
 
 * Unit gates take their widths as parameters. Minimum-length devices throughout
 * because every gate here is on a timing path. Default widths give a roughly
@@ -76,7 +76,23 @@ XL1 out outb vdd vss pfd_inv wn=0.64 wp=1.26
 XL2 outb out vdd vss pfd_inv wn=0.64 wp=1.26
 .ends
 
-.subckt pfd vdd vss ref fb rst up upb dn dnb hold
+* delay of about 1.4 ns for the wide window
+* Most of the delay is the RC of a high_po resistor into gate capacitance,
+* which moves about 15 % over the corners where a gate chain moves 2:1. The
+* nmos and pmos capacitors together keep the load even over the swing.
+* xhigh_po is avoided because its voltage coefficient overflows on the wild
+* Newton steps of the whole loop's operating point.
+.subckt pfd_delay in out vdd vss
+XD1 in slowb vdd vss pfd_inv
+* 25 kOhm, sets the window with the capacitors below
+XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=24
+* about 100 fF together
+XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XD2 slow out vdd vss pfd_inv
+.ends
+
+.subckt pfd vdd vss ref fb rst up upb dn dnb hold wide
 
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
@@ -101,25 +117,40 @@ XAUP upqb upb up vdd vss pfd_align
 XADN dnqb dnb dn vdd vss pfd_align
 
 * hold detection
-* The sample flops are clocked through two inverters and ref gets a dummy
+* The sample flop is clocked through two inverters and ref gets a dummy
 * inverter, so that ref and fb see the same load and the lock offset stays
 * near zero. The dn copy is taken after the output driver and a nor, which
-* keeps it well behind the sampling edge (hold margin).
+* keeps it well behind the sampling edge (hold margin), so each fb edge sees
+* the dn left by the fb edge before it. hold therefore rises at the second fb
+* edge with no ref edge between, and the next ref edge clears it through up.
 * minimum inverters, light loads
 XSF1 fb fbb vdd vss pfd_inv
 XSF2 fbb fbsample vdd vss pfd_inv
 XSR1 ref refdummy vdd vss pfd_inv
 * The sample clear lasts only as long as the up pulse, so this nor is
-* widened to pull the six clear inputs down well inside it.
+* widened to pull the clear inputs down well inside it.
 XSCLR up rst sampleclearb vdd vss pfd_nor2 wn=0.84 wp=1.68
 XSDNB dn rst dnsampleb vdd vss pfd_nor2 wn=0.84 wp=1.68
 XSDN dnsampleb dnsample vdd vss pfd_inv
-* default flop sizes, not on a critical path
+* default flop size, not on a critical path
 XS1 dnsample fbsample sampleclearb sample1 vdd vss pfd_dff
-XS2 sample1 fbsample sampleclearb sample2 vdd vss pfd_dff
 * minimum buffer for the 5 fF hold load
-XH1 sample2 holdb vdd vss pfd_inv
+XH1 sample1 holdb vdd vss pfd_inv
 XH2 holdb hold vdd vss pfd_inv
+
+* phase window
+* wide is set when upq or dnq is still high as its own clock edge comes back
+* through a delay line, which takes the reset pulse plus about 1 ns of phase
+* error. Both delay lines load ref and fb alike.
+XWDR ref refdelayed vdd vss pfd_delay
+XWDF fb fbdelayed vdd vss pfd_delay
+XWRST rst rstb vdd vss pfd_inv
+* default flop size, the window holds for a whole reference cycle
+XWUP upq refdelayed rstb wideup vdd vss pfd_dff
+XWDN dnq fbdelayed rstb widedn vdd vss pfd_dff
+XWOR wideup widedn wideb vdd vss pfd_nor2
+* minimum buffer for the logic's synchroniser input
+XWB wideb wide vdd vss pfd_inv
 
 * wire loads (estimate)
 Cw1 clearb vss 3f
@@ -131,4 +162,7 @@ Cw6 upb vss 2f
 Cw7 dn vss 2f
 Cw8 dnb vss 2f
 Cw9 hold vss 1f
+Cw10 wide vss 1f
+Cw11 refdelayed vss 1f
+Cw12 fbdelayed vss 1f
 .ends

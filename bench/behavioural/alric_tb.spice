@@ -46,7 +46,7 @@ Vrsel3 rsel3 0 0
 Vrsel4 rsel4 0 {supply}
 
 Xbias vdd vss en ib_cp ib_vco ib_div ib_buf vcal bias
-Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold pfd
+Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold wide pfd
 Xchargepump vdd vss up upb dn dnb pump_en hold icp0 icp1 icp2 icp3 icp4 icp5 ib_cp vctrl vc1 chargepump lsb={lsb}
 Xloopfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset loopfilter
 Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco lp ln lct vco kvco={kvco}

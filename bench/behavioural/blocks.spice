@@ -38,7 +38,7 @@ Cshape out 0 1p
 .ends logic_delay
 
 * phase-frequency detector
-.subckt pfd vdd vss ref fb rst up upb dn dnb hold params: delay=0.3n reset_delay=0.2n
+.subckt pfd vdd vss ref fb rst up upb dn dnb hold wide params: delay=0.3n reset_delay=0.2n window=1n
 Bref r 0 V = logic(level(v(ref), v(vdd), v(vss)))
 Bfb f 0 V = logic(level(v(fb), v(vdd), v(vss)))
 Brst x 0 V = logic(level(v(rst), v(vdd), v(vss)))
@@ -69,6 +69,17 @@ Bhold_clear hold_clear 0 V = max(v(x), logic(v(up_q)))
 Xhold_master dn_late f hold_clear hold_m logic_latch low=1
 Xhold_slave hold_m f hold_clear hold_q logic_latch
 Bhold hold vss V = (v(vdd)-v(vss))*logic(v(hold_q))
+
+* phase window
+* Each flop state is sampled once more after its own edge, delayed by the
+* window plus the reset delay, so wide holds for one cycle.
+Xref_window r ref_late logic_delay delay={window+reset_delay}
+Xfb_window f fb_late logic_delay delay={window+reset_delay}
+Xwide_up_master up_q ref_late x wide_up_m logic_latch low=1
+Xwide_up_slave wide_up_m ref_late x wide_up logic_latch
+Xwide_dn_master dn_q fb_late x wide_dn_m logic_latch low=1
+Xwide_dn_slave wide_dn_m fb_late x wide_dn logic_latch
+Bwide wide vss V = (v(vdd)-v(vss))*max(logic(v(wide_up)), logic(v(wide_dn)))
 .ends pfd
 
 * charge pump

@@ -11,17 +11,19 @@ Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
 Vcal vcal 0 0.9
 
-* Two runs: pulses first, then one run for the ramps at codes 32, 16 and 63 (0 to 42 us)
+* Two runs: pulses first, then one run for the ramps at codes 38, 16 and 63 (0 to 42 us)
 * and the hold levels (42 to 43 us). A .dc sweep needs gmin stepping at every point here.
 Vhi hi_in 0 {vdd}
 Vlo lo_in 0 0
 Vc0 c0_in 0 pwl(0 0 28u 0 28.01u {vdd})
+Vc12 c12_in 0 pwl(0 {vdd} 14u {vdd} 14.01u 0 28u 0 28.01u {vdd})
 Vc4 c4_in 0 pwl(0 0 14u 0 14.01u {vdd})
 Vc5 c5_in 0 pwl(0 {vdd} 14u {vdd} 14.01u 0 28u 0 28.01u {vdd})
 Vhold hold_in 0 pwl(0 0 42u 0 42.01u {vdd})
 XBHI hi_in 0 0 vlogic vlogic hi sky130_fd_sc_hd__buf_2
 XBLO lo_in 0 0 vlogic vlogic lo sky130_fd_sc_hd__buf_2
 XBC0 c0_in 0 0 vlogic vlogic c0 sky130_fd_sc_hd__buf_2
+XBC12 c12_in 0 0 vlogic vlogic c12 sky130_fd_sc_hd__buf_2
 XBC4 c4_in 0 0 vlogic vlogic c4 sky130_fd_sc_hd__buf_2
 XBC5 c5_in 0 0 vlogic vlogic c5 sky130_fd_sc_hd__buf_2
 XBH hold_in 0 0 vlogic vlogic hold sky130_fd_sc_hd__buf_2
@@ -33,10 +35,10 @@ Vua sw ua 0
 Vub sw ub 0
 Iba iba 0 20u
 Ibb ibb 0 20u
-XUA vdd 0 hi lo lo hi hi hold c0 c0 c0 c0 c4 c5 iba ua sw chargepump
-XUB vdd 0 lo hi hi lo hi hold c0 c0 c0 c0 c4 c5 ibb ub sw chargepump
+XUA vdd 0 hi lo lo hi hi hold c0 c12 c12 c0 c4 c5 iba ua sw chargepump
+XUB vdd 0 lo hi hi lo hi hold c0 c12 c12 c0 c4 c5 ibb ub sw chargepump
 
-* 200 ps pulses at 80 MHz, equal (e) and up 100 ps longer (d), code 32, R code 16
+* 200 ps pulses at 80 MHz, equal (e) and up 100 ps longer (d), code 38, R code 16
 Vupe upe_in 0 pulse(0 {vdd} {tstart} 50p 50p {tpulse} {tref})
 Vupbe upbe_in 0 pulse({vdd} 0 {tstart} 50p 50p {tpulse} {tref})
 Vupd upd_in 0 pulse(0 {vdd} {tstart} 50p 50p {tpulse+tdiff} {tref})
@@ -57,12 +59,12 @@ XBPRE pre_in 0 0 vlogic vlogic preset sky130_fd_sc_hd__buf_2
 Vdde vdd dde 0
 Ibe ibe 0 20u
 Vqe pe fe 0
-XPE dde 0 upe upbe dne dnbe hi lo lo lo lo lo lo hi ibe pe c1e chargepump
+XPE dde 0 upe upbe dne dnbe hi lo lo hi hi lo lo hi ibe pe c1e chargepump
 XFE vdd 0 fe c1e vcal lo lo lo lo hi preset loopfilter
 
 Ibd ibd 0 20u
 Vqd pd fd 0
-XPD vdd 0 upd upbd dnd dnbd hi lo lo lo lo lo lo hi ibd pd c1d chargepump
+XPD vdd 0 upd upbd dnd dnbd hi lo lo hi hi lo lo hi ibd pd c1d chargepump
 XFD vdd 0 fd c1d vcal lo lo lo lo hi preset loopfilter
 
 * Gear, because trapezoidal ringing on the capacitive vctrl node biases the charge integral.
@@ -71,7 +73,7 @@ XFD vdd 0 fd c1d vcal lo lo lo lo hi preset loopfilter
 .control
 set noaskquit
 
-echo "== pulses at code 32: charge per cycle (fC), cycles 6 to 10"
+echo "== pulses at code 38: charge per cycle (fC), cycles 6 to 10"
 tran 5p 145n 0 20p
 meas tran qe integ i(vqe) from=82.5n to=145n
 meas tran qd integ i(vqd) from=82.5n to=145n
@@ -93,20 +95,27 @@ alter @vdnb[pulse] = [ 1.8 1.8 20n 50p 50p 200p 1 ]
 tran 10n 43u 0 50n
 let iup = -i(vua) * 1e6
 let idn = i(vub) * 1e6
-let mis = (iup - idn) / (iup + idn) * 200
+* The small term keeps the first point, where both currents are zero, from dividing by zero.
+let mis = (iup - idn) / (iup + idn + 1e-9) * 200
 let vtop = v(vdd)[0] - 0.4
 
-echo "== code 32 ramp: Iup, Idn (uA) and mismatch (%)"
-meas tran iup32_0v4 find iup when v(sw)=0.4 rise=1
-meas tran idn32_0v4 find idn when v(sw)=0.4 rise=1
-meas tran iup32_0v9 find iup when v(sw)=0.9 rise=1
-meas tran idn32_0v9 find idn when v(sw)=0.9 rise=1
-meas tran iup32_top find iup when v(sw)=vtop rise=1
-meas tran idn32_top find idn when v(sw)=vtop rise=1
-meas tran t32a when v(sw)=0.4 rise=1
-meas tran t32b when v(sw)=vtop rise=1
-meas tran mis32_max max mis from=t32a to=t32b
-meas tran mis32_min min mis from=t32a to=t32b
+echo "== code 38 ramp: Iup, Idn (uA) and mismatch (%)"
+meas tran iup38_0v4 find iup when v(sw)=0.4 rise=1
+meas tran idn38_0v4 find idn when v(sw)=0.4 rise=1
+meas tran iup38_0v65 find iup when v(sw)=0.65 rise=1
+meas tran idn38_0v65 find idn when v(sw)=0.65 rise=1
+meas tran iup38_0v75 find iup when v(sw)=0.75 rise=1
+meas tran idn38_0v75 find idn when v(sw)=0.75 rise=1
+meas tran iup38_0v9 find iup when v(sw)=0.9 rise=1
+meas tran idn38_0v9 find idn when v(sw)=0.9 rise=1
+meas tran iup38_0v95 find iup when v(sw)=0.95 rise=1
+meas tran idn38_0v95 find idn when v(sw)=0.95 rise=1
+meas tran iup38_top find iup when v(sw)=vtop rise=1
+meas tran idn38_top find idn when v(sw)=vtop rise=1
+meas tran t38a when v(sw)=0.4 rise=1
+meas tran t38b when v(sw)=vtop rise=1
+meas tran mis38_max max mis from=t38a to=t38b
+meas tran mis38_min min mis from=t38a to=t38b
 
 echo "== code 16 ramp"
 meas tran iup16_0v4 find iup when v(sw)=0.4 fall=1

@@ -1,4 +1,4 @@
-* pfd testbench: reset pulse, transfer, lost reference and clear
+* pfd testbench: reset pulse, transfer, phase window, lost reference and clear
 
 .include ../../build/blocks/corner.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -9,7 +9,7 @@
 .param step=1
 .param ref_stop=1u ref_back=2u
 .param ref_high=1u ref_high_end=2u
-.param fb_stop=1u
+.param fb_stop=1u fb_delay=2n fb_period=12.5n
 .param rst_on=1u rst_off=2u rst2_on=3u rst2_off=4u
 .param period=12.5n width=6.15n edge=100p
 .csparam vhalf={vdd/2}
@@ -29,7 +29,7 @@ Xrefbuf refforced 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 * feedback path
 * Same gates as the reference path, so a zero offset is coincident at the pins.
 * Offsets by cycle from 2 ns: 0, 0, 0, +1 ns, -1 ns, +20, -20, +10, -10, +5, -5 ps.
-Vfbpulse fbpulse fbstep PULSE(0 {vdd*(1-step)} 2n {edge} {edge} {width} {period})
+Vfbpulse fbpulse fbstep PULSE(0 {vdd*(1-step)} {fb_delay} {edge} {edge} {width} {fb_period})
 Vfbstep fbstep 0 PWL(0 0 2000p 0 2100p {vdd*step} 8250p {vdd*step} 8350p 0 14500p 0 14600p
 + {vdd*step} 20750p {vdd*step} 20850p 0 27000p 0 27100p {vdd*step} 33250p {vdd*step} 33350p 0 40500p 0
 + 40600p {vdd*step} 46750p {vdd*step} 46850p 0 51000p 0 51100p {vdd*step} 57250p {vdd*step} 57350p 0
@@ -49,7 +49,7 @@ Vrstin rstin 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {rst_on} 0 {rst_on+100p} {vdd} {rst_o
 Xrstbuf rstin 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
 * device under test
-Xpfd vdd_pfd 0 ref fb rst up upb dn dnb hold pfd
+Xpfd vdd_pfd 0 ref fb rst up upb dn dnb hold wide pfd
 
 * charge pump switch gates
 Cup up 0 15f
@@ -57,6 +57,9 @@ Cupb upb 0 15f
 Cdn dn 0 15f
 Cdnb dnb 0 15f
 Chold hold 0 5f
+
+* synchroniser input
+Cwide wide 0 5f
 
 .option method=trap
 
@@ -106,6 +109,9 @@ meas tran t_dnb_r when v(dnb)=$&vh rise=1 td=25.5n
 meas tran t_ref when v(ref)=$&vh rise=1 td=25.5n
 meas tran i_avg avg i(vpfd) from=14n to=39n
 meas tran hold_max max v(hold) from=1.5n to=137n
+* wide in lock, away from the two 1 ns cycles and the cycle after each
+meas tran wide_lock_a max v(wide) from=1.5n to=39n
+meas tran wide_lock_b max v(wide) from=68n to=137n
 let width_mismatch = (t_up_f - t_up_r) - (t_dn_f - t_dn_r)
 let skew_up_rise = t_up_r - t_upb_f
 let skew_up_fall = t_up_f - t_upb_r
@@ -115,7 +121,91 @@ let ref_to_up = t_up_r - t_ref
 let supply_ua = -i_avg * 1e6
 print width_mismatch ref_to_up
 print skew_up_rise skew_up_fall skew_dn_rise skew_dn_fall
-print supply_ua hold_max
+print supply_ua hold_max wide_lock_a wide_lock_b
+
+* fb drifts 50 ps a cycle from 0.5 ns late, then from 0.5 ns early. wide is
+* read 6 ns after each ref edge, when both window flops have sampled. Note
+* that > redirects output in a control line, so comparisons use gt and lt.
+echo "=== phase window"
+alterparam step = 0
+foreach side 1 -1
+  let fb_delay_side = 2n + $side*0.5n
+  let fb_period_side = 12.5n + $side*50p
+  alterparam fb_delay = $&fb_delay_side
+  alterparam fb_period = $&fb_period_side
+  reset
+  tran 20p 290n 0 20p
+  let last_low = -1
+  let first_high = -1
+  let reversals = 0
+  let k = 1
+  while k lt 22
+    let start = 2n + k*12.5n - 3n
+    let at = 2n + k*12.5n + 6n
+    let t_ref_k = -1
+    let t_fb_k = -1
+    let wide_k = -1
+    meas tran t_ref_k when v(ref)=$&vh rise=1 td=$&start
+    meas tran t_fb_k when v(fb)=$&vh rise=1 td=$&start
+    meas tran wide_k find v(wide) at=$&at
+    let offset = t_fb_k - t_ref_k
+    echo "cycle $&k offset $&offset wide $&wide_k"
+    if k eq 1
+      let inside = wide_k
+    end
+    if k eq 20
+      let outside = wide_k
+    end
+    if wide_k gt vh
+      if first_high lt 0
+        let first_high = abs(offset)
+      end
+    else
+      let last_low = abs(offset)
+      if first_high gt 0
+        let reversals = reversals + 1
+      end
+    end
+    let k = k + 1
+  end
+  let window = -1
+  if first_high gt 0
+    let window = (last_low + first_high) / 2
+  end
+  * Vectors belong to the plot of one run, so the results leave as variables.
+  if $side gt 0
+    set late = ( $&window $&inside $&outside $&reversals )
+  else
+    set early = ( $&window $&inside $&outside $&reversals )
+  end
+end
+let window_late = $late[1]
+let wide_inside_late = $late[2]
+let wide_outside_late = $late[3]
+let reversals_late = $late[4]
+let window_early = $early[1]
+let wide_inside_early = $early[2]
+let wide_outside_early = $early[3]
+let reversals_early = $early[4]
+print window_late window_early reversals_late reversals_early
+print wide_inside_late wide_inside_early wide_outside_late wide_outside_early
+
+* fb 2 MHz fast (82 MHz) from 2 ns early, drifting to 8 ns early. rst covers
+* the first ref edge so that the first comparison starts 2 ns apart.
+echo "=== acquisition"
+alterparam fb_delay = 12.5n
+let fb_period_fast = 1/82e6
+alterparam fb_period = $&fb_period_fast
+alterparam rst_on = 1.5n
+alterparam rst_off = 10n
+reset
+tran 20p 262n 0 20p
+meas tran hold_acquisition max v(hold) from=12n to=262n
+print hold_acquisition
+alterparam fb_delay = 2n
+alterparam fb_period = 12.5n
+alterparam rst_on = 1u
+alterparam rst_off = 2u
 
 * ref stopped low after 27 ns and back at 114.5 ns, then stopped high after
 * 127 ns and back at 214.5 ns
@@ -140,7 +230,10 @@ let low_hold_rise = t_hold_r1 - 27n
 let low_hold_fall = t_hold_f1 - 114.5n
 let high_hold_rise = t_hold_r2 - 127n
 let high_hold_fall = t_hold_f2 - 214.5n
+let hold_fb_periods_low = low_hold_rise / 12.5n
+let hold_fb_periods_high = high_hold_rise / 12.5n
 print hold_lock low_hold_rise low_hold_fall high_hold_rise high_hold_fall
+print hold_fb_periods_low hold_fb_periods_high
 
 * rst with dn and hold high at 80 ns, then with up high at 110 ns (fb stopped)
 echo "=== clear"
