@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop oscillator plots blocks
+.PHONY: check test signoff loop oscillator detector model logic plots blocks
 
 check: test signoff
 
@@ -22,6 +22,15 @@ loop:
 
 oscillator:
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
+
+detector:
+	$(SIGNOFF) sim signoff/alric.toml detector --corner tt
+
+model:
+	$(SIGNOFF) sim signoff/alric.toml model --corner tt
+
+logic:
+	$(SIGNOFF) sim signoff/alric.toml logic --corner tt
 
 # plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run
 OSCILLATOR_RUN ?= build/signoff/alric.sim.oscillator/spec/oscillator/tt

@@ -26,7 +26,7 @@ CONTROL_MARGIN = 0.4
 STEP = 7.8e-12
 
 DIVIDE = 32
-PUMP_CODE = 32
+PUMP_CODE = 38
 RESISTOR_CODE = 16
 
 # Loop start: divider and detector released on the reference grid, fb late on its first compared edge
@@ -34,7 +34,7 @@ GRID_START = 5e-9
 RELEASED = GRID_START + 3 * PERIOD
 START_ERROR = 1.2e-9
 SMALL_ERROR = 0.2e-9
-LOOP_RUN = 3.5e-6
+LOOP_RUN = 4.0e-6
 SETTLING_STEP = 100e-12
 CHECK_CYCLES = 10
 LOCK_WINDOW = 40
@@ -238,7 +238,7 @@ def transistor_loop(corner, label, band, preset, shift, stop, save):
     lines += release_lines(corner, shift, RELEASED)
     lines += [
         f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {code_bits(PUMP_CODE, 6)} "
-        f"{code_bits(RESISTOR_CODE, 5)} lo hi div_rst_n pfd_rst alric",
+        f"{code_bits(RESISTOR_CODE, 5)} lo hi div_rst_n pfd_rst wide alric",
         "Xcoil lp ln lct 0 coil",
         "Cload out 0 100f",
         f".ic v(vctrl)={preset:.4f} v(xalric.vc1)={preset:.4f} v(lp)=0.9 v(ln)=0.3",
@@ -247,7 +247,7 @@ def transistor_loop(corner, label, band, preset, shift, stop, save):
     return finish(corner, label, lines, save)
 
 
-def settling_loop(corner, voltages, frequencies, preset):
+def settling_loop(corner, voltages, frequencies, preset, load):
     """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
     the transistor oscillator's tuning curve at this corner.
 
@@ -260,7 +260,7 @@ def settling_loop(corner, voltages, frequencies, preset):
     lines += release_lines(corner, 0.0, RELEASED)
     lines += [
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold pfd",
+        "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold wide pfd",
         f"Xpump vdd 0 up upb dn dnb hi hold {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",
         f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
         "* mirror inputs of the blocks that are not simulated here",
@@ -268,12 +268,18 @@ def settling_loop(corner, voltages, frequencies, preset):
     for pin in ("ib_vco", "ib_div", "ib_buf"):
         lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += [
+        "* Bench capacitor in place of the oscillator's control input, which loads vctrl with its",
+        "* varactor wells. The fitted oscillator draws no current of its own.",
+        f"Cvco_input vctrl 0 {load:.4e}",
         f"Bfrequency frequency 0 V = pwl(v(vctrl), {table})",
         f"Bphase 0 phase I = (v(frequency) - {TARGET / 1e9}) * {1e9 / DIVIDE}",
         "Cphase phase 0 1",
         f"Bdivider fb_wave 0 V = {corner.vdd / 2} * (1 + sin(2 * pi * ({REFERENCE} * time + v(phase) - {offset:.6f})))",
         "Xfb_buffer fb_wave 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
         f".ic v(vctrl)={preset:.4f} v(vc1)={preset:.4f} v(phase)=0",
+        "* At the default trtol the 100 ps step lets the trapezoid rule add about 3 fC to every",
+        "* pump pulse, which shows as 25 ps of static phase error. trtol = 1 removes it.",
+        ".option trtol=1",
         f".tran 10p {LOOP_RUN:.6e} 0 {SETTLING_STEP}",
     ]
     return finish(corner, "loop_settling", lines, ["ref", "fb", "vctrl", "vc1", "phase"])
@@ -281,12 +287,19 @@ def settling_loop(corner, voltages, frequencies, preset):
 
 def loop():
     corner = Corner()
+    import detector
+    import models
+
     band, vcal, preset, voltages, frequencies = lock_point(corner)
     half = corner.vdd / 2
     compared_from = RELEASED + PERIOD / 2
 
+    # control input's load at the lock voltage
+    load = detector.operating_point(corner, band, preset)["load"]
+    print(f"vco_input_pf = {load * 1e12:.6g}")
+
     # settling run
-    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset)
+    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load)
     ref_edges = crossings(t, wave["ref"], half, "rise")
     compared = ref_edges[ref_edges > compared_from]
     errors = phase_errors(compared, crossings(t, wave["fb"], half, "rise"))
@@ -300,6 +313,14 @@ def loop():
         stream.write("t_s,vctrl_v,vc1_v\n")
         for index in range(0, t.size, decimate):
             stream.write(f"{t[index]:.6e},{wave['vctrl'][index]:.5f},{wave['vc1'][index]:.5f}\n")
+
+    # model from the settling run's start
+    settled_times, settled_errors = models.phase_record(compared, crossings(t, wave["fb"], half, "rise"))
+    model_error = models.step_error(corner, band, preset, voltages, frequencies, settled_times, settled_errors,
+                                    PUMP_CODE, load)
+    print(f"model_error_pct = {model_error:.4g}")
+    print("note: model_error_pct is the largest gap per cycle between the settling run and the real-number model "
+          "started alike (step_tb), as a share of the start error, both with vco_input_pf on vctrl beside the filter's C2")
 
     # ten cycles on transistors, started near lock
     stop = RELEASED + PERIOD + 2e-9
@@ -348,7 +369,8 @@ def loop():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: lock_wander_ps and start_error_ps come from the settling run: detector, pump, filter and bias on "
-          "transistors, oscillator and dividers behavioural, fitted to the transistor oscillator at this corner")
+          "transistors, oscillator and dividers behavioural, fitted to the transistor oscillator's tuning curve at "
+          "this corner, with a capacitor of vco_input_pf for its control input")
     print("note: power_mw, out_edges_* and check_* come from the run of every block on transistors, started near lock")
 
     # the ten-cycle transistor run must count 32 and correct its error the right way

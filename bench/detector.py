@@ -389,6 +389,8 @@ def detector_run(corner, label, offsets, lock, load, ports):
         "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
         "Cw_vctrl vctrl 0 10f", "Cw_vcal vcal 0 10f",
         f".ic v(vctrl)={lock:.4f} v(vc1)={lock:.4f}",
+        "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
+        ".option trtol=1",
         f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
     ]
     return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1"])

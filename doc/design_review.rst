@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases through it by hand and reported only faults they could show. A second reading of
-the plan and the specification added the cases R1 to R4. Each line below gives the failing case,
-its severity, the fix and the test or run that covers it, with its state today. "Pending" means
+concrete cases through it by hand and reported only faults they could show (DR1 to DR11). A second
+reading of the plan and the specification added the cases R1 to R4, and a review of the first loop
+and the changed plan added DR12 to DR16. Each line below gives the failing case, its severity, the
+fix and the test or run that covers it, with its state today. Logic bench cases are named as the
+bench prints them (``python3 bench/characterise.py logic``, see ``doc/logic.md``). "Pending" means
 that the covering bench or part is not built yet and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -22,8 +24,10 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - serious
      - Gated count. A gate of M reference cycles crosses into the ``fb`` domain through one
        synchroniser, so both edges see the same latency and the count is exact to one.
-     - Logic bench at target plus and minus 0.5, 1 and 1.5 resolutions, 20 seeds each, and the
-       model's check at loop release. Pending (``logic``, ``model``).
+     - Logic bench cases ``boundary_half``, ``boundary_one`` and ``boundary_one_half`` (target at
+       ±0.5, ±1 and ±1.5 resolutions, 20 seeds each sign): no wrong decision and every band's pull in
+       [-ε, step + ε]. The model asserts that the pull at loop release lies inside the varactor
+       window. Met.
    * - DR2
      - The varactor curve is narrow and shifts by 0.11 V at the process corners, so with a fixed
        ``vcal`` Kvco ran from 52 to 171 MHz/V over the pull range and the bandwidth row failed.
@@ -32,9 +36,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Varactor span of at least five band steps, slices with staggered bias, ``vcal`` from a
        replica of the tank's common mode, Icp·R set on the geometric mean of the measured Kvco.
      - Oscillator bench at every corner prints Kvco at both ends of the pull range and the margin
-       to the control limits. Run in CI. The margins are at least 10.5 MHz, but Kvco at the low end
-       is 113 MHz/V at tt and 101 MHz/V at ff, outside the plan's ±20 %. The bandwidth and peaking
-       rows that judge it wait for the model (``model``).
+       to the control limits. The model bench prints ``bandwidth_mhz`` and ``peaking_db`` at both ends
+       of the pull range at every corner, with Kvco from the transistor oscillator's tuning and the
+       measured pump current, resistor and capacitors. Met at tt, ss and ff.
    * - DR3
      - A transistor loop started from ``vcal`` needs a long run, and a 20-cycle window passed at
        the turn of an undershoot.
@@ -42,94 +46,136 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Preset ``vctrl`` and ``vc1`` to the oscillator's own lock voltage in the searched band, start
        1 to 2 ns off, judge lock over the last 40 cycles with a measure that sees a slow drift.
      - Loop bench prints the start error, start frequency offset, run length and CPU time. The lock
-       measure's unit tests fail a slow exponential and an undershoot turning point. Run in CI and
-       met at tt, ss and ff. A whole transistor run would take over two hours a corner, so the bench
-       uses the two-run form with a settling run around a fitted oscillator.
+       measure's unit tests fail a slow exponential and an undershoot turning point. Met at tt, ss
+       and ff in the two-run form.
    * - DR4
      - Sampling ``ref`` on ``fb`` freezes in lock, so the reference monitor declared a lost
        reference in normal lock.
      - serious
-     - Sample a divide-by-4 toggle of ``ref`` through two ``fb`` flops.
-     - Logic bench with the offset swept over a whole cycle. Pending (``logic``).
+     - Sample a ref/4 toggle of ``ref`` through two ``fb`` flops.
+     - Logic bench ``monitor_sweep``, offset swept over a whole cycle in 25 ps steps with randomly
+       resolving synchronisers, and ``status_loss``, reference stopped high and low. Met.
    * - DR5
      - No bench looked at the output clock, which could stick or run at 35/65 into 100 fF.
      - serious
      - Rows for the output swing and duty cycle, and 32 output edges per reference cycle in lock.
-     - Oscillator bench (``output_swing``, ``output_duty``) and the loop bench's edge count. Run in CI
-       and met at tt, ss and ff.
+     - Oscillator bench (``output_swing``, ``output_duty``) and the loop bench's edge count. Met at
+       tt, ss and ff.
    * - DR6
      - A reference lost mid-search left a trial code as the stored band, and with no ``fb`` the
        start handshake hung with ``cal_busy`` high.
      - serious
      - ``band_valid`` set only when a search or override completes, abort on loss, a watchdog of
        2M + 16 reference cycles that ends with ``cal_fail`` and ``fb_missing``.
-     - Logic bench with the reference stopped in each phase of the search. Pending (``logic``).
+     - Logic bench ``search_loss`` (reference stopped for 10 µs in bias settling, the settle cycles
+       and mid-race in each step) and ``fb_missing``. Met.
    * - DR7
      - Relock at ss took up to 4.18 µs because a divider with only its first stage reset restarted
        up to 10.9 ns off and the pump dumped DN for 62 to 75 ns before the loss was seen.
      - serious
      - Every TSPC stage is reset, with its reset state chosen for the first ``fb`` edge. The
        detector's ``hold`` stops the pump within two ``fb`` periods of the last reference edge.
-     - Both are in the first-cut circuits. In the block testbenches the first ``fb`` edge comes
-       12.36 ns after release at tt with a spread of ±0.7 ns, and ``hold`` rises 38 ns after the last
-       reference edge, which is three ``fb`` periods and not two. The relock that both feed is
-       pending (``model``).
+     - ``hold`` now rises two ``fb`` periods after the last reference edge (``pfd_tb``). The model
+       bench takes the divider's release delay at several phases of the 640 MHz clock, the ``hold``
+       delay and the held-voltage shift over a loss and a return from transistor runs at the same
+       corner, and its relock is the worst of eight 640 MHz phases. Met at tt, ss and ff.
    * - DR8
      - With the reference stopped, status reads need the stopped clock, so a host read ``lock``
        while the oscillator ran 6 to 13 MHz off.
      - serious
      - ``lock``, ``ref_lost``, ``cal_busy`` and ``cal_fail`` are direct outputs, and ``lock`` is
-       taken in the ``fb`` domain and gated by ``ref_lost``.
-     - Logic bench with a 10 µs loss. Pending (``logic``).
+       masked at once by the ``fb``-domain loss flag.
+     - Logic bench ``status_loss``: ``ref_lost`` rises 7 ``fb`` cycles after a stop low and 6 after a
+       stop high, ``lock`` falls within 8, both recover after relock. The reset test covers the new
+       outputs. Met.
    * - DR9
      - A race of 64 needs more pull than the span, and 256 at an end band took cold start to 20.7 µs.
      - serious
      - Race lengths 128 and 256 only. The datasheet gives the longer cold start.
-     - Logic bench at both lengths and the model's cold start at 256. Pending (``logic``, ``model``).
+     - Logic bench ``race_length_128`` and ``race_length_256``. Met. The model bench's cold start at
+       256 with the reference in an end band is not run yet (``review-race-256``).
    * - DR10
      - A self-biased ``res_high_po`` reference moved Icp·R by 0.78 to 1.33 over corners.
      - serious
      - The bias cell's opamp forces a resistor-ratio share of vdd across a ``res_high_po``
        resistor, so Icp·R follows only the supply.
-     - In the first-cut bias cell, whose testbench gives an output current of 0.501·vdd/R at tt, ss
-       and ff. The pump and bias bench that prints Icp·R at every corner is pending
-       (``alric:spec:bandwidth``).
+     - The model bench measures the pump current at the nominal code and the ladder's resistance
+       at every corner, and its bandwidth uses their product. The crossing corners are pending
+       (``crossing-corners``).
    * - DR11
      - The budgets left out the slow pole near the zero (0.58 µs), so acquisition to 20 ps takes
        3.5 to 4 µs at the slow corner.
      - minor
      - Budgets restated with the slow tail.
-     - Model cold start and relock at every corner. Pending (``model``).
-   * - R1
-     - ``lock_detect`` counts ``fb`` against ``ref`` over 32 cycles and accepts ±1, so a loop
-       stuck 44 MHz off (vctrl at its limit) reports lock while it slips cycles.
+     - Model bench cold start and relock at tt, ss and ff. Met. The runs with the reference at both
+       ends of the pull range are not run yet (``review-pull-ends``).
+   * - DR12
+     - A ±0.8 ns ``wide`` window with 64 clean cycles lets an oscillator 5 MHz off set ``lock`` once
+       every 6.4 µs, and ``lock`` could rise during the search.
      - serious
-     - Lock from phase: set after many consecutive reference cycles with short ``up`` and ``dn``
-       pulses, clear on repeated long pulses or a cycle slip.
-     - Logic bench with a 5 MHz error. Pending (``review-lock-from-phase``).
+     - 256 clean cycles set ``lock``, ``wide`` in 4 of any 16 clears it, ``lock`` held clear while
+       the pump is off or a loss is flagged.
+     - Logic bench ``lock_offset``: no lock 3 and ±5 MHz off, at a control limit, or with a trial
+       band 3 MHz off during the search, and lock with 40 ps of static error. The detector's
+       ``wide`` window measured by the model bench is 0.98 to 1.08 ns. Met.
+   * - DR13
+     - When the reference returns, ``hold`` falls with ``fb`` at any phase and the pump ran one to
+       three cycles before the sequencer saw the loss, and ``lock`` could read 1 through the relock.
+     - serious
+     - A sticky ``fb``-domain loss flag forces ``pump_en`` low and masks ``lock`` at once, cleared
+       only by the sequencer through a request and acknowledge.
+     - Logic bench ``return_phase``: return at every ``fb`` phase in 0.5 ns steps, no pump pulse
+       between the return and the release and no lock before 256 cycles after the release. The
+       model's relock takes the held shift from a transistor run with both the loss and the
+       return. Met.
+   * - DR14
+     - An outage under 64 ``fb`` cycles during a race was never flagged, so 40 missing edges left a
+       band five steps off with ``band_valid`` set.
+     - serious
+     - A race is void when the toggle is silent for 4 ``fb`` cycles with its gate open, a void
+       race is repeated once and a second void ends in ``cal_fail``. The ``fb`` counter has 11 bits.
+     - Logic bench ``gate_outage``: 1, 3, 10 and 40 missing edges in each of the four gates. One
+       missing edge is too short to void a race and first left a band 31.6 MHz off with
+       ``band_valid`` set, so a race that reads fast by one count or less is now repeated once
+       (``doc/logic.md``). Met.
+   * - DR15
+     - At pump code 32 the bandwidth fell to 1.38 MHz at the low end of the pull range at ff.
+     - serious
+     - ``icp`` resets to 38 (158 µA).
+     - Register reset value in ``rtl/registers.sv`` (checked by the logic bench's ``reset`` case),
+       code 38 in every bench, and the model bench's bandwidth and peaking at both ends of the
+       pull range at every corner. Met.
+   * - DR16
+     - A toggle that changes only on every fourth edge gives runs of three unchanged samples, and
+       one metastable resolution makes a false ``ref_lost``.
+     - serious
+     - The toggle changes on every second reference edge (ref/4), margin 6.25 ns, threshold 4.
+     - Logic bench ``monitor_sweep`` and ``fast_loop`` (loop held 5 MHz fast for 20 µs), both with
+       randomly resolving synchronisers. Met.
+   * - R1
+     - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
+       stuck 44 MHz off.
+     - serious
+     - Lock from the phase, through the detector's ``wide`` output.
+     - Logic bench ``lock_offset``. Met.
    * - R2
      - A band calibrated at ss and 125 °C with the loop near its control limit can run out of
-       varactor range when the chip cools to -40 °C, because the tank's common mode rises about
-       0.7 mV/K and the relock keeps the band.
+       varactor range when the chip cools to -40 °C, because the relock keeps the band.
      - serious
      - Add temperature drift after calibration to the pull budget and size the span for it.
-     - Row ``drift_after_calibration`` of the oscillator bench: the searched band is run at the
-       other temperature extreme and 2.56 GHz must stay inside its control range. Run in CI. In a
-       first run of the schematic the band searched at ss and 125 °C kept 14.5 MHz to its lower
-       control limit at -40 °C, because this oscillator rises by about 8 MHz on cooling.
+     - Row ``drift_after_calibration`` of the oscillator bench. Met at tt, ss and ff.
    * - R3
      - Releasing the detector on the same reference edge that the divider aligns to turns a
        0.7 ns lag into an 11.8 ns lead.
      - serious
-     - The divider's reset state puts its first ``fb`` edge one reference period after the
-       release, and ``pfd_rst`` is released on the falling reference edge between.
-     - The divider's reset state is in the first-cut circuit and the loop bench starts this way.
-       The sequencer rule and the relock over several 640 MHz phases are pending
-       (``review-release-edge``).
+     - The divider's first ``fb`` edge comes one reference period after the release, and
+       ``pfd_rst`` falls on the falling reference edge between.
+     - Sequencer (``doc/logic.md``), logic bench ``relock_phase`` over eight phases of the 640 MHz
+       clock (first phase error within ±0.73 ns), and the model bench's relock over eight phases.
+       Met.
    * - R4
-     - A 20 MHz reference makes ``ref_monitor`` flag a loss between every pair of toggles, so the
-       search restarts forever and ``cal_fail`` never sets.
+     - A 20 MHz reference made ``ref_monitor`` flag a loss between every pair of toggles, so the
+       search restarted for ever and ``cal_fail`` never set.
      - serious
-     - During settling and search, ``ref_lost`` only after 64 silent ``fb`` cycles, since the pump
-       is off then. The logic bench gets a 20 MHz reference.
-     - Pending (``review-slow-reference``).
+     - ``ref_lost`` only after 64 silent ``fb`` cycles during settling and search.
+     - Logic bench ``slow_reference``. Met.

@@ -4,27 +4,28 @@
 // Every block reads the parameter file again, which gives each the same values because they
 // share these variables. The file sorts ahead of the blocks, as Icarus needs a package first.
 package alric;
-  // Typical values from the tt schematic benches. pump_leak_a, held_shift_v, preset_tau_s
-  // and start_s are budget figures, because no bench has measured them yet.
+  // Typical values, typed in from tt runs of the model and detector benches on the schematic.
+  // pump_leak_a is a budget figure and pump_low_v and pump_high_v the pump's planned range.
+  // c2_f carries the oscillator's control input (1.43 pF) beside the filter's own 1.30 pF.
   real vdd = 1.8;
-  real pump_up_a = 158.0e-6;
-  real pump_dn_a = 158.0e-6;
+  real pump_up_a = 161.9e-6;
+  real pump_dn_a = 161.7e-6;
   real pump_low_v = 0.4;
   real pump_high_v = 1.4;
   real pump_leak_a = 1.0e-9;
-  real r_unit_ohm = 900.0;
+  real r_unit_ohm = 909.0;
   real r_switch_ohm = 0.0;
   real c1_f = 50.0e-12;
-  real c2_f = 1.3e-12;
-  real reset_pulse_s = 250.0e-12;
-  real detector_offset_s = -28.0e-12;
-  int hold_fb_cycles = 3;
-  real wide_window_s = 0.8e-9;
-  real div_prop_s = 0.64e-9;
-  real held_shift_v = -0.05;
-  real preset_v = 0.885;
-  real preset_tau_s = 100.0e-9;
-  real start_s = 0.8e-6;
+  real c2_f = 2.73e-12;
+  real reset_pulse_s = 262.0e-12;
+  real detector_offset_s = -5.9e-12;
+  int hold_fb_cycles = 2;
+  real wide_window_s = 1.075e-9;
+  real div_prop_s = 0.533e-9;
+  real held_shift_v = -0.022;
+  real preset_v = 0.886;
+  real preset_tau_s = 67.5e-9;
+  real start_s = 0.9e-6;
 
   parameter real NOMINAL_CODE = 38.0;
   parameter real TARGET_HZ = 2.56e9;

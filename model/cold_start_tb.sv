@@ -65,6 +65,8 @@ module cold_start_tb;
     monitor.period_s = period;
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("max_us=%f", max_us));
+    if (max_us < 40.0)
+      $fatal(1, "cold_start_tb: +max_us must be at least 40, twice the cold-start limit");
     if (race != 128 && race != 256)
       $fatal(1, "cold_start_tb: +race must be 128 or 256");
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -111,10 +113,16 @@ module cold_start_tb;
     $display("assertion_errors = %0d", model.assertion_errors());
     if (monitor.trace != 0)
       $fclose(monitor.trace);
-    if (monitor.settled_for() < hold_us * 1.0e-6)
-      $fatal(1, "cold_start_tb: phase error not under 20 ps for %0.1f us by %0.1f us, it ends at %0.1f ps",
-             hold_us, $realtime * 1.0e-3, final_error * 1.0e12);
-    $display("cold_start_us = %.4f", (monitor.streak_start - RELEASE_S) * 1.0e6);
+    // A loop that never stays under 20 ps gets the run's whole length, a bound that no row can pass
+    if (monitor.settled_for() < hold_us * 1.0e-6) begin
+      $display("settled = 0");
+      $display("note: the phase error did not stay under 20 ps for %0.1f us within the %0.1f us run, it ends at %0.1f ps",
+               hold_us, max_us, final_error * 1.0e12);
+      $display("cold_start_us = %.4f", max_us);
+    end else begin
+      $display("settled = 1");
+      $display("cold_start_us = %.4f", (monitor.streak_start - RELEASE_S) * 1.0e6);
+    end
     $finish;
   end
 endmodule

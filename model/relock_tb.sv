@@ -82,6 +82,8 @@ module relock_tb;
     void'($value$plusargs("loss_us=%f", loss_us));
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("max_us=%f", max_us));
+    if (max_us < 8.0)
+      $fatal(1, "relock_tb: +max_us must be at least 8, twice the relock limit");
     if (race != 128 && race != 256)
       $fatal(1, "relock_tb: +race must be 128 or 256");
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -140,10 +142,16 @@ module relock_tb;
     $display("assertion_errors = %0d", model.assertion_errors());
     if (monitor.trace != 0)
       $fclose(monitor.trace);
-    if (monitor.settled_for() < hold_us * 1.0e-6)
-      $fatal(1, "relock_tb: phase error not under 20 ps for %0.1f us by %0.1f us after the return, it ends at %0.1f ps",
-             hold_us, ($realtime - returned_at) * 1.0e-3, final_error * 1.0e12);
-    $display("relock_us = %.4f", (monitor.streak_start - returned_at * 1.0e-9) * 1.0e6);
+    // A relock that never stays under 20 ps gets the run's whole length, a bound that no row can pass
+    if (monitor.settled_for() < hold_us * 1.0e-6) begin
+      $display("settled = 0");
+      $display("note: the phase error did not stay under 20 ps for %0.1f us within %0.1f us of the return, it ends at %0.1f ps",
+               hold_us, max_us, final_error * 1.0e12);
+      $display("relock_us = %.4f", max_us);
+    end else begin
+      $display("settled = 1");
+      $display("relock_us = %.4f", (monitor.streak_start - returned_at * 1.0e-9) * 1.0e6);
+    end
     $finish;
   end
 endmodule

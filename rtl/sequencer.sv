@@ -32,14 +32,14 @@ module sequencer (
   output logic       lock_hold
 );
 
-  localparam int BIAS_CYCLES = 64;
+  localparam int BIAS_CYCLES = 128;
   localparam int RETURN_CYCLES = 4;
   localparam int ALIGN_CYCLES = 4;
 
   typedef enum logic [2:0] {SETTLE, SEARCH, ALIGN, RELEASE, RUN, LOSS, FAIL} state_t;
 
   state_t     state;
-  logic [5:0] cycles;
+  logic [6:0] cycles;
   logic       relocking;
   logic       loss_sync;
   logic       ack_sync;
@@ -61,7 +61,7 @@ module sequencer (
       clear_request <= 1'b0;
     else if (ack_sync)
       clear_request <= 1'b0;
-    else if ((state == LOSS && cycles == 6'(RETURN_CYCLES - 1) && !band_valid) ||
+    else if ((state == LOSS && cycles == 7'(RETURN_CYCLES - 1) && !band_valid) ||
              (state == RELEASE && relocking) || (state == FAIL && recalibrate))
       clear_request <= 1'b1;
 
@@ -107,8 +107,8 @@ module sequencer (
         case (state)
           SETTLE: begin
             div_rst_n <= 1'b1;
-            if (cycles != 6'(BIAS_CYCLES - 1))
-              cycles <= cycles + 6'd1;
+            if (cycles != 7'(BIAS_CYCLES - 1))
+              cycles <= cycles + 7'd1;
             else if (!handshake_busy) begin
               if (override_enable) begin
                 state      <= ALIGN;
@@ -140,8 +140,8 @@ module sequencer (
 
           ALIGN: begin
             div_rst_n <= 1'b0;
-            cycles    <= cycles + 6'd1;
-            if (cycles == 6'(ALIGN_CYCLES - 1)) begin
+            cycles    <= cycles + 7'd1;
+            if (cycles == 7'(ALIGN_CYCLES - 1)) begin
               state            <= RELEASE;
               div_rst_n        <= 1'b1;
               detector_release <= 1'b1;
@@ -160,8 +160,8 @@ module sequencer (
               relocking <= 1'b0;
 
           LOSS: begin
-            cycles <= cycles + 6'd1;
-            if (cycles == 6'(RETURN_CYCLES - 1)) begin
+            cycles <= cycles + 7'd1;
+            if (cycles == 7'(RETURN_CYCLES - 1)) begin
               cycles <= '0;
               if (band_valid) begin
                 state     <= ALIGN;

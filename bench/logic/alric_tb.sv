@@ -372,7 +372,9 @@ module alric_tb;
         wrong_decisions = 0;
         power_up(seed * 613 + run * 17 + layout);
         if (length == 256) write_register(3, 2);
-        wait_for_band_valid($realtime + 25000.0, seen);
+        // At M = 256 a bank with every band one resolution off repeats each marginal race, so the
+        // search may run ten races of about 3.4 us
+        wait_for_band_valid($realtime + (length == 256 ? 40000.0 : 25000.0), seen);
         check(seen && !cal_fail, $sformatf("search at M = %0d ends with a band (layout %0d, run %0d)", length, layout, run));
         check(wrong_decisions == 0, $sformatf("%0d wrong decisions at M = %0d (layout %0d, run %0d)", wrong_decisions,
                                               length, layout, run));
@@ -436,7 +438,7 @@ module alric_tb;
       power_up(seed + length);
       started = $realtime;
       if (length == 256) write_register(3, 2);
-      limit = started + (64 + 2 * length + 16 + 8) * ref_period;
+      limit = started + (128 + 2 * length + 16 + 8) * ref_period;
       wait_for_fail(limit, seen);
       check(seen && fb_missing && !band_valid,
             $sformatf("fb held low at M = %0d gives cal_fail and fb_missing within the watchdog", length));

@@ -1,0 +1,915 @@
+"""Model bench: block simulations at the corner, the real-number model with the logic, and the linear loop."""
+
+import math
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+import characterise
+import detector
+from measure import MeasurementError, crossings, frequency, phase_errors, read_wrdata
+from simulation import Corner, SimulationError, code_bits
+from tuning import crossing_voltage, search_band
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop as linear  # noqa: E402
+
+TARGET = characterise.TARGET
+PERIOD = characterise.PERIOD
+DIVIDE = characterise.DIVIDE
+RESOLUTION = characterise.RESOLUTION
+PUMP_CODE = 38
+RESISTOR_CODE = 16
+OTHER_RESISTOR_CODE = 8
+CLOCK_640 = TARGET / 4
+
+OSCILLATOR_TAIL = 8.5e-9
+FREQUENCY_WINDOW = 4.5e-9
+FREQUENCY_CYCLES = 9
+LOSS = 10e-6
+LOOP_DELAY = 2e-9
+RELOCK_PHASES = tuple(k / 8 for k in range(8))
+CURVE_BELOW = 0.6
+CURVE_ABOVE = 0.45
+
+# kit load on a block output that the deck does not simulate
+MIRROR_LOAD = "sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+
+
+def bias_lines(name, used=("ib_cp",)):
+    """Bias cell whose unused current outputs sink into mirror-input loads."""
+    outputs = {pin: f"{pin}_{name}" for pin in ("ib_cp", "ib_vco", "ib_div", "ib_buf")}
+    lines = [f"Xbias_{name} vdd 0 hi {outputs['ib_cp']} {outputs['ib_vco']} {outputs['ib_div']} "
+             f"{outputs['ib_buf']} vcal_{name} bias"]
+    for pin, node in outputs.items():
+        if pin not in used:
+            lines.append(f"X{node}_load {node} {node} vdd vdd {MIRROR_LOAD}")
+    return lines, outputs, f"vcal_{name}"
+
+
+def subcircuit_ports(corner, name):
+    """Port list of a cell as the corner's netlist defines it."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\s+(.*)$", re.IGNORECASE)
+    for line in corner.netlist.read_text().splitlines():
+        found = pattern.match(line.strip())
+        if found:
+            return found.group(1).split()
+    raise SimulationError(f"no .subckt {name} in {corner.netlist}")
+
+
+def detector_instance(corner, name, ref, fb, rst, prefix):
+    """A pfd instance for whichever port list the netlist has, with or without `wide`."""
+    ports = subcircuit_ports(corner, "pfd")
+    nodes = {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "rst": rst}
+    line = [f"X{name}"]
+    for port in ports:
+        line.append(nodes.get(port, f"{prefix}{port}"))
+    return " ".join(line + ["pfd"]), "wide" in ports
+
+
+def run_wrdata(corner, label, lines, vectors, analysis_vectors=None):
+    """Run a deck and read the vectors that it writes with wrdata."""
+    data = corner.folder / f"{label}.txt"
+    written = analysis_vectors or vectors
+    lines = lines + [
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} " + " ".join(written), ".endc",
+    ]
+    corner.simulate(label, lines)
+    return read_wrdata(data, list(vectors))
+
+
+# Tuning
+
+def oscillator_deck(corner, band, control, tail, kick=(0.9, 0.3)):
+    """The oscillator bench's deck, with vctrl driven through 100 ohm.
+
+    The tank rectifies a few uA into vctrl, which moves the node by tens of mV through the
+    oscillator bench's 14.4 kOhm. The model's table is in the DC voltage at the node, so we
+    drive it stiffly and record the mean that the node really has.
+    """
+    lines = characterise.oscillator_lines(corner, band, control, tail)
+    index = [i for i, line in enumerate(lines) if line.startswith("Vcontrol")]
+    if len(index) != 1:
+        raise SimulationError("the oscillator deck has no single Vcontrol line to replace")
+    lines[index[0]] = f"Vcontrol control 0 {control:.4f}\nRcontrol control vctrl 100"
+    lines = [f".ic v(lp)={kick[0]} v(ln)={kick[1]}" if line.startswith(".ic ") else line
+             for line in lines if not line.startswith(".save")]
+    return lines + [".save v(lp) v(ln) v(vctrl)"]
+
+
+def oscillator_point(corner, band, control, tail=OSCILLATOR_TAIL, kick=(0.9, 0.3), label=None):
+    label = label or f"tune_b{band}_{control:.3f}"
+    lines = oscillator_deck(corner, band, control, tail, kick)
+    t, wave = run_wrdata(corner, label, lines, ["lp", "ln", "vctrl"], ["v(lp)", "v(ln)", "v(vctrl)"])
+    differential = wave["lp"] - wave["ln"]
+    steady = t >= tail - FREQUENCY_WINDOW
+    return {
+        "frequency": frequency(t[steady], differential[steady], 0.0, FREQUENCY_CYCLES),
+        "vctrl": float(np.mean(wave["vctrl"][steady])),
+        "t": t, "differential": differential, "lp": wave["lp"], "ln": wave["ln"],
+    }
+
+
+def build_tuning(at_preset, curve_voltages, curve_frequencies, searched):
+    """Every band's curve from its frequency at vcal and the searched band's curve.
+
+    A band's tank capacitance is its bank plus the varactor, and 1/f^2 is linear in the
+    capacitance, so each band gets the searched band's change of 1/f^2 with vctrl added
+    to its own 1/f^2 at vcal.
+    """
+    at_preset = np.asarray(at_preset, dtype=float)
+    curve_frequencies = np.asarray(curve_frequencies, dtype=float)
+    if at_preset.size != 16 or np.any(~np.isfinite(at_preset)) or np.any(at_preset <= 0):
+        raise MeasurementError("need a positive frequency at vcal for each of the 16 bands")
+    if curve_frequencies.size != len(curve_voltages) or curve_frequencies.size < 3:
+        raise MeasurementError("need the searched band at three or more control voltages")
+    if np.any(np.diff(curve_voltages) <= 0) or np.any(np.diff(curve_frequencies) <= 0):
+        raise MeasurementError("the searched band's curve does not rise with vctrl")
+    change = curve_frequencies ** -2.0 - at_preset[searched] ** -2.0
+    table = {}
+    for band in range(16):
+        inverse = at_preset[band] ** -2.0 + change
+        if np.any(inverse <= 0):
+            raise MeasurementError(f"band {band} does not fit the searched band's curve")
+        table[band] = inverse ** -0.5
+    return table
+
+
+def write_tuning(path, voltages, table):
+    with open(path, "w") as stream:
+        stream.write("# band vctrl_v frequency_hz\n")
+        for band in range(16):
+            for voltage, value in zip(voltages, table[band]):
+                stream.write(f"{band} {voltage:.5f} {value:.1f}\n")
+
+
+def pull_range(table, band, preset_frequency, span=0.05):
+    """Control voltages at both ends of the pull range of a band, and the oscillator gain there.
+
+    The search leaves the oscillator between one resolution above the target and one band step
+    plus one resolution below it, where the step is the mean spacing of the bank at vcal. The
+    gain is the slope over `span` either side of each end, because a single 50 mV segment of
+    the table carries a few percent of scatter.
+    """
+    voltages, curve = np.asarray(table["voltages"], dtype=float), np.asarray(table["bands"][band], dtype=float)
+    step = float(np.mean(-np.diff(table["at_preset"])))
+    ends = {}
+    for name, target in (("low", preset_frequency - step - RESOLUTION), ("high", preset_frequency + RESOLUTION)):
+        voltage = crossing_voltage(voltages, curve, target)
+        if voltage - span < voltages[0] or voltage + span > voltages[-1]:
+            raise MeasurementError(f"the {name} end of the pull range, {voltage:.3f} V, is within {span} V "
+                                   "of the end of the table")
+        rise = np.interp(voltage + span, voltages, curve) - np.interp(voltage - span, voltages, curve)
+        ends[name] = (voltage, float(rise / (2 * span)))
+    return ends, step
+
+
+# Block decks
+
+def preset_run(corner):
+    """Bias, filter and pump under preset from 0 V: vcal and the settling time constant."""
+    bias, outputs, vcal = bias_lines("preset")
+    lines = corner.prelude("preset of the loop filter to vcal")
+    lines += bias
+    lines += [
+        f"Xpump vdd 0 lo hi lo hi lo lo {code_bits(PUMP_CODE, 6)} {outputs['ib_cp']} vctrl vc1 chargepump",
+        f"Xfilter vdd 0 vctrl vc1 {vcal} {code_bits(RESISTOR_CODE, 5)} hi loopfilter",
+        ".ic v(vctrl)=0 v(vc1)=0",
+        ".tran 0.5n 600n 0 1n",
+    ]
+    t, wave = run_wrdata(corner, "preset", lines, ["vctrl", "vc1", "vcal"], ["v(vctrl)", "v(vc1)", f"v({vcal})"])
+    final = float(wave["vcal"][-1])
+    return final, max(settling_tau(t, wave[name], final) for name in ("vctrl", "vc1"))
+
+
+def settling_tau(t, v, final):
+    """Time constant of the tail of a settling waveform, from where its error falls from 30 % to 5 %.
+
+    The start is left out because the vcal buffer slews there.
+    """
+    t = np.asarray(t, dtype=float)
+    error = np.abs(np.asarray(v, dtype=float) - final)
+    start = error[0]
+    if not np.isfinite(start) or start <= 0 or t.size != error.size or t.size < 3:
+        raise MeasurementError("the settling waveform is empty, garbled or starts at its final value")
+    if error[-1] > 0.01 * start:
+        raise MeasurementError(f"still {error[-1] / start * 100:.1f} % of the step from {final:.4f} V at the end")
+    late = [t[np.flatnonzero(error > level * start)[-1] + 1] for level in (0.30, 0.05)]
+    return (late[1] - late[0]) / math.log(6.0)
+
+
+def pump_run(corner, lock_voltage):
+    """Pump with UP on, with DN on, and held with the filter: currents and compliance."""
+    lines = corner.prelude("pump currents and compliance")
+    for name, (up, dn, enable, hold) in {"up": ("hi", "lo", "hi", "lo"), "dn": ("lo", "hi", "hi", "lo"),
+                                         "held": ("lo", "hi", "lo", "hi")}.items():
+        bias, outputs, vcal = bias_lines(name)
+        lines += bias
+        upb = "lo" if up == "hi" else "hi"
+        dnb = "lo" if dn == "hi" else "hi"
+        lines += [
+            f"Vmeasure_{name} sweep vctrl_{name} 0",
+            f"Xpump_{name} vdd 0 {up} {upb} {dn} {dnb} {enable} {hold} {code_bits(PUMP_CODE, 6)} "
+            f"{outputs['ib_cp']} vctrl_{name} vc1_{name} chargepump",
+        ]
+        if name == "held":
+            lines.append(f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter")
+        else:
+            lines.append(f"Rtie_{name} vc1_{name} vctrl_{name} 1")
+    # A slow ramp in place of a DC sweep, which needs gmin stepping at every point. The
+    # capacitance at an open pump output draws well under 0.1 % of its current at this rate.
+    top = corner.vdd - 0.05
+    leak_file = corner.folder / "pump_leak.txt"
+    data = corner.folder / "pump.txt"
+    names = ["up", "dn"]
+    lines += [
+        f"Vsweep sweep 0 PWL(0 {lock_voltage:.4f} 1u 0.05 3u {top:.4f})",
+        ".control", "set wr_singlescale", "set numdgt=12", "op",
+        f"echo $&i(Vmeasure_held) > {leak_file.name}",
+        "tran 2n 3u 1u 4n",
+        f"wrdata {data.name} v(sweep) " + " ".join(f"i(Vmeasure_{name})" for name in names),
+        ".endc",
+    ]
+    corner.simulate("pump", lines)
+    _, wave = read_wrdata(data, ["sweep"] + names)
+    v = wave["sweep"]
+    leak = leak_file.read_text().split()
+    if len(leak) != 1:
+        raise MeasurementError(f"{leak_file}: expected one current, read {leak!r}")
+
+    # current into vctrl from the circuit, positive when it raises vctrl
+    into = {name: -wave[name] for name in names}
+    at = {name: float(np.interp(lock_voltage, v, into[name])) for name in names}
+    at["held"] = -float(leak[0])
+    if at["up"] <= 0 or at["dn"] >= 0:
+        raise MeasurementError(f"pump at {lock_voltage:.3f} V: UP gives {at['up']:.3e} A, DN {at['dn']:.3e} A")
+    low, high = compliance(v, into["up"], -into["dn"], lock_voltage)
+    return {"pump_up_a": at["up"], "pump_dn_a": -at["dn"], "pump_low_v": low, "pump_high_v": high,
+            "pump_leak_a": at["held"]}
+
+
+def compliance(v, up, dn, lock_voltage, share=0.9):
+    """Lowest and highest vctrl around the lock voltage where both currents keep `share` of their value there."""
+    v = np.asarray(v, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if v.size < 2 or up.shape != v.shape or dn.shape != v.shape or np.any(np.diff(v) <= 0):
+        raise MeasurementError("the pump sweep must rise in vctrl, with both currents at every point")
+    if not v[0] <= lock_voltage <= v[-1]:
+        raise MeasurementError(f"the lock voltage {lock_voltage:.3f} V is outside the sweep")
+    references = [float(np.interp(lock_voltage, v, current)) for current in (up, dn)]
+    if min(references) <= 0:
+        raise MeasurementError(f"the pump gives {references[0]:.3e} A up and {references[1]:.3e} A down")
+    good = (up >= share * references[0]) & (dn >= share * references[1])
+    start = int(np.argmin(np.abs(v - lock_voltage)))
+    if not good[start]:
+        raise MeasurementError(f"the pump is below {share:.0%} of its current at the lock voltage {lock_voltage:.3f} V")
+    low, high = start, start
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < v.size - 1 and good[high + 1]:
+        high += 1
+    return float(v[low]), float(v[high])
+
+
+def filter_run(corner, lock_voltage):
+    """Small-signal admittances of the filter at 1 MHz around the lock voltage: R, C1 and C2."""
+    bias, outputs, vcal = bias_lines("filter", used=())
+    lines = corner.prelude("loop filter R, C1 and C2")
+    lines += bias
+    cases = {"c2": (RESISTOR_CODE, "vctrl"), "c1": (RESISTOR_CODE, "vc1"), "other": (OTHER_RESISTOR_CODE, "vctrl")}
+    for name, (code, driven) in cases.items():
+        held = "vc1" if driven == "vctrl" else "vctrl"
+        lines += [
+            f"Vdrive_{name} {driven}_{name} 0 DC {lock_voltage:.4f} AC 1",
+            f"Vhold_{name} {held}_{name} 0 DC {lock_voltage:.4f}",
+            f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(code, 5)} lo loopfilter",
+        ]
+    data = corner.folder / "filter.txt"
+    lines += [
+        ".ac lin 1 1meg 1meg",
+        ".control", "run",
+        *[f"let y_{name} = -i(Vdrive_{name})" for name in cases],
+        *[f"let {part}_{name} = {part}(y_{name})" for name in cases for part in ("real", "imag")],
+        f"echo {' '.join(f'$&real_{name} $&imag_{name}' for name in cases)} > {data.name}",
+        ".endc",
+    ]
+    corner.simulate("filter", lines)
+    text = data.read_text()
+    numbers = [float(value) for value in re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", text)]
+    if len(numbers) != 6:
+        raise MeasurementError(f"{data}: expected three complex admittances, read {text.strip()!r}")
+    omega = 2 * math.pi * 1e6
+    admittance = {name: complex(numbers[2 * i], numbers[2 * i + 1]) for i, name in enumerate(cases)}
+    resistance = 1 / admittance["c2"].real
+    other = 1 / admittance["other"].real
+    unit = (resistance - other) / (RESISTOR_CODE - OTHER_RESISTOR_CODE)
+    return {
+        "r_unit_ohm": unit,
+        "r_switch_ohm": resistance - RESISTOR_CODE * unit,
+        "c1_f": admittance["c1"].imag / omega,
+        "c2_f": admittance["c2"].imag / omega,
+        "resistance": resistance,
+    }
+
+
+def clock_source(name, node, edges, vdd):
+    """A bench clock from a list of (rise, fall) times, through a kit buffer."""
+    points = ["0 0"]
+    for rise, fall in edges:
+        points += [f"{rise - 50e-12:.6e} 0", f"{rise + 50e-12:.6e} {vdd}", f"{fall - 50e-12:.6e} {vdd}", f"{fall + 50e-12:.6e} 0"]
+    return [f"V{name} {name}_source 0 PWL({' '.join(points)})",
+            f"X{name}_buffer {name}_source 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"]
+
+
+def loss_run(corner, lock_voltage, c1, c2):
+    """Detector, pump, filter and bias locked, reference lost and back: reset pulse, hold and held shift.
+
+    fb keeps running when ref stops low. The pump is disabled a little after the loss, as the
+    logic's loss flag does, and ref returns with the pump still off. We simulate a short loss and
+    add the measured leakage for the rest of the 10 us.
+    """
+    locked, lost = 4, 6
+    last = 5e-9 + (locked - 1) * PERIOD
+    back = last + lost * PERIOD + 4.3e-9
+    stop = back + 2 * PERIOD
+    ref = [(5e-9 + k * PERIOD, 5e-9 + (k + 0.5) * PERIOD) for k in range(locked)]
+    ref += [(back + k * PERIOD, back + (k + 0.5) * PERIOD) for k in range(2)]
+    fb = [(5e-9 + k * PERIOD, 5e-9 + (k + 0.5) * PERIOD) for k in range(int((stop - 5e-9) / PERIOD))]
+    disable = last + 5 * PERIOD
+    bias, outputs, vcal = bias_lines("loss")
+    detector, _ = detector_instance(corner, "pfd", "ref", "fb", "lo", "pfd_")
+    lines = corner.prelude("reference loss and return, detector, pump and filter")
+    lines += bias
+    lines += clock_source("ref", "ref", ref, corner.vdd)
+    lines += clock_source("fb", "fb", fb, corner.vdd)
+    lines += [
+        f"Vpump_enable enable_source 0 PWL(0 {corner.vdd} {disable:.6e} {corner.vdd} {disable + 100e-12:.6e} 0)",
+        "Xenable_buffer enable_source 0 0 vbench vbench pump_en sky130_fd_sc_hd__buf_2",
+        detector,
+        f"Xpump vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb pump_en pfd_hold {code_bits(PUMP_CODE, 6)} "
+        f"{outputs['ib_cp']} vctrl vc1 chargepump",
+        f"Xfilter vdd 0 vctrl vc1 {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
+        f".ic v(vctrl)={lock_voltage:.4f} v(vc1)={lock_voltage:.4f}",
+        f".tran 5p {stop:.6e} 0 50p",
+    ]
+    names = ["ref", "fb", "up", "dn", "hold", "vctrl", "vc1"]
+    t, wave = run_wrdata(corner, "loss", lines, names,
+                         ["v(ref)", "v(fb)", "v(pfd_up)", "v(pfd_dn)", "v(pfd_hold)", "v(vctrl)", "v(vc1)"])
+    half = corner.vdd / 2
+
+    # reset pulse of the locked cycles, the first two left to settle
+    widths = []
+    for name in ("up", "dn"):
+        rises = crossings(t, wave[name], half, "rise")
+        falls = crossings(t, wave[name], half, "fall")
+        for rise in rises[(rises > 5e-9 + 1.5 * PERIOD) & (rises < last + 1e-9)]:
+            after = falls[falls > rise]
+            if after.size == 0:
+                raise MeasurementError(f"a {name} pulse at {rise * 1e9:.2f} ns has no end")
+            widths.append(after[0] - rise)
+    if len(widths) < 2 * (locked - 2):
+        raise MeasurementError(f"found {len(widths)} reset pulses in {locked - 2} locked cycles")
+    pulse = float(np.mean(widths))
+    if pulse > 1e-9:
+        raise MeasurementError(f"reset pulses of {pulse * 1e9:.2f} ns are not reset pulses")
+
+    # hold after the last reference edge
+    ref_rises = crossings(t, wave["ref"], half, "rise")
+    last_ref = ref_rises[ref_rises < last + PERIOD / 2][-1]
+    hold_rises = crossings(t, wave["hold"], half, "rise")
+    hold_rises = hold_rises[hold_rises > last_ref]
+    if hold_rises.size == 0:
+        raise MeasurementError("hold never rose after the reference stopped")
+    fb_rises = crossings(t, wave["fb"], half, "rise")
+    cycles = int(np.sum((fb_rises > last_ref + PERIOD / 2) & (fb_rises < hold_rises[0])))
+
+    # Held voltage from the last reference edge to the end, as the charge on both capacitors,
+    # so that we need not wait for vctrl and vc1 to meet.
+    def held(index):
+        return (c1 * wave["vc1"][index] + c2 * wave["vctrl"][index]) / (c1 + c2)
+    shift = float(held(-1) - held(int(np.searchsorted(t, last_ref))))
+    return {"reset_pulse_s": pulse, "hold_fb_cycles": cycles, "shift_simulated_v": shift,
+            "simulated_loss_s": back - last_ref}
+
+
+def window_run(corner):
+    """The detector alone, fb stepping through offsets on both sides: the `wide` window."""
+    detector, has_wide = detector_instance(corner, "pfd", "ref", "fb", "lo", "pfd_")
+    if not has_wide:
+        raise MeasurementError("the pfd in the netlist has no `wide` port")
+    offsets = np.round(np.arange(0.70e-9, 1.501e-9, 0.05e-9), 13)
+    plan = list(offsets) + list(-offsets)
+    first = 5e-9
+    ref = [(first + k * PERIOD, first + (k + 0.5) * PERIOD) for k in range(len(plan) + 3)]
+    fb = [(first + k * PERIOD, first + (k + 0.5) * PERIOD) for k in range(2)]
+    fb += [(first + (k + 2) * PERIOD + offset, first + (k + 2.5) * PERIOD + offset) for k, offset in enumerate(plan)]
+    stop = first + (len(plan) + 2.8) * PERIOD
+    lines = corner.prelude("detector window")
+    lines += clock_source("ref", "ref", ref, corner.vdd)
+    lines += clock_source("fb", "fb", fb, corner.vdd)
+    lines += [detector]
+    for pin in ("up", "upb", "dn", "dnb"):
+        lines.append(f"Cload_{pin} pfd_{pin} 0 15f")
+    lines.append(f".tran 5p {stop:.6e} 0 100p")
+    t, wave = run_wrdata(corner, "window", lines, ["wide"], ["v(pfd_wide)"])
+    samples = np.array([np.interp(first + (k + 2) * PERIOD + 0.6 * PERIOD, t, wave["wide"]) for k in range(len(plan))])
+    flagged = samples > corner.vdd / 2
+    return [window_threshold(offsets, flagged[:offsets.size]), window_threshold(offsets, flagged[offsets.size:])]
+
+
+def window_threshold(offsets, flags):
+    """Midpoint between the largest offset left clear and the smallest one flagged, offsets rising."""
+    offsets = np.asarray(offsets, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if offsets.size < 2 or flags.shape != offsets.shape or np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("need rising offsets with one flag each")
+    if flags[0] or not flags[-1] or np.any(np.diff(flags.astype(int)) < 0):
+        raise MeasurementError(f"`wide` over offsets {offsets[0] * 1e9:.2f} to {offsets[-1] * 1e9:.2f} ns "
+                               f"is {flags.astype(int).tolist()}, not one step from clear to set")
+    index = int(np.argmax(flags))
+    return float((offsets[index - 1] + offsets[index]) / 2)
+
+
+def divider_run(corner, amplitude, common):
+    """Divide-by-4 and divide-by-8 released at four phases of the 640 MHz clock."""
+    bias, outputs, _ = bias_lines("divider", used=("ib_div",))
+    phases = 4
+    settle, gap = 3e-9, 15e-9
+    cycle = math.ceil((settle + gap) * CLOCK_640) / CLOCK_640
+    releases = [settle + k * cycle + (k / phases) / CLOCK_640 for k in range(phases)]
+    points = ["0 0"]
+    for release in releases:
+        points += [f"{release - 50e-12:.6e} 0", f"{release + 50e-12:.6e} {corner.vdd}",
+                   f"{release + gap - 50e-12:.6e} {corner.vdd}", f"{release + gap + 50e-12:.6e} 0"]
+    stop = releases[-1] + gap
+    lines = corner.prelude("divider release at several phases")
+    lines += bias
+    lines += [
+        "* tank-like drive at the oscillator's own swing, through 50 ohm",
+        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {TARGET} 0 0 0)",
+        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {TARGET} 0 0 180)",
+        "Rinp inp_source inp 50",
+        "Rinn inn_source inn 50",
+        f"Xdiv4 vdd 0 inp inn {outputs['ib_div']} div4p div4n cml_div4",
+        "Xdiv8 vdd 0 div4p div4n div_rst_n fb tspc_div8",
+        "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
+        f"Vrelease release_source 0 PWL({' '.join(points)})",
+        "Xrelease_buffer release_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
+        f".tran 5p {stop:.6e} 0 {characterise.STEP}",
+    ]
+    t, wave = run_wrdata(corner, "divider", lines, ["div4p", "div4n", "fb", "rst"],
+                         ["v(div4p)", "v(div4n)", "v(fb)", "v(div_rst_n)"])
+    half = corner.vdd / 2
+    clock = crossings(t, wave["div4p"] - wave["div4n"], 0.0, "rise")
+    released = crossings(t, wave["rst"], half, "rise")
+    fb_rises = crossings(t, wave["fb"], half, "rise")
+    if released.size != phases:
+        raise MeasurementError(f"found {released.size} releases of div_rst_n, expected {phases}")
+    return release_delays(released, clock, fb_rises, gap)
+
+
+def release_delays(releases, clock, fb_rises, gap):
+    """First fb edge after each release, against the 640 MHz edge that completed its count.
+
+    Returns the mean delay from that clock edge to fb, the clock edges counted after each
+    release (8 when the first edge after the release counts) and each release-to-fb time.
+    """
+    delays, first_edges, counts = [], [], []
+    for release in releases:
+        after = fb_rises[(fb_rises > release) & (fb_rises < release + gap)]
+        if after.size != 1:
+            raise MeasurementError(f"{after.size} fb edges after the release at {release * 1e9:.2f} ns")
+        edges = clock[(clock > release) & (clock < after[0])]
+        if edges.size == 0 or not np.any(clock <= release):
+            raise MeasurementError("no 640 MHz edge around a release")
+        delays.append(after[0] - edges[-1])
+        counts.append(int(edges.size))
+        first_edges.append(float(after[0] - release))
+    return {"div_prop_s": float(np.mean(delays)), "counts": counts, "first_edges": first_edges}
+
+
+def start_run(corner, band, vcal):
+    """Bias and oscillator from en rising, vctrl under preset: the time until the tail current is up.
+
+    The tank is symmetric, so nothing in a noiseless run starts it and the tail current
+    settles without the cost of a running oscillator. The build-up of the swing is
+    taken separately from a small kick.
+    """
+    bits = code_bits(band, 4)
+    lines = corner.prelude("start-up of bias and oscillator")
+    lines += [
+        f"Venable enable_source 0 PWL(0 0 20n 0 20.1n {corner.vdd})",
+        "Xenable_buffer enable_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2",
+        f"Vdd_vco vdd_vco 0 {corner.vdd}",
+        "Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf vcal bias",
+        f"Xvco vdd_vco 0 vctrl {bits} ib_vco lp ln lct vco",
+        "Xcoil lp ln lct 0 coil",
+        f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} hi loopfilter",
+        f"Xpump vdd 0 lo hi lo hi lo lo {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",
+    ]
+    for pin in ("ib_div", "ib_buf"):
+        lines.append(f"X{pin}_load {pin} {pin} vdd vdd {MIRROR_LOAD}")
+    lines += [f".ic v(vctrl)={vcal:.4f} v(vc1)={vcal:.4f}", ".tran 1n 3u 0 5n"]
+    t, wave = run_wrdata(corner, "start", lines, ["tail", "lp", "ln"], ["i(Vdd_vco)", "v(lp)", "v(ln)"])
+    if np.max(np.abs(wave["lp"] - wave["ln"])) > 0.05:
+        raise MeasurementError("the tank started on its own in the symmetric start-up run")
+    return rise_time(t, -wave["tail"], 20e-9, 2.8e-6)
+
+
+def rise_time(t, current, start, settled_from, share=0.9):
+    """Time from `start` until the current last rises through `share` of its mean after `settled_from`."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if t.size != current.size or t.size < 3 or not np.any(t > settled_from):
+        raise MeasurementError("the current record is garbled or too short")
+    final = float(np.mean(current[t > settled_from]))
+    if final <= 0 or abs(current[-1] - final) > 0.01 * final:
+        raise MeasurementError(f"the current has not settled by {t[-1] * 1e6:.2f} us")
+    below = np.flatnonzero(current < share * final)
+    if below.size == 0 or below[-1] + 1 >= t.size:
+        raise MeasurementError("the current never rises through its threshold")
+    return float(t[below[-1] + 1] - start)
+
+
+def build_up(result, kick):
+    """Time from the kick until the tank's swing is 90 % of its settled swing, to within a cycle."""
+    t, differential = result["t"], result["differential"]
+    peaks = []
+    rises = crossings(t, differential, 0.0, "rise")
+    for start, stop in zip(rises[:-1], rises[1:]):
+        window = (t >= start) & (t < stop)
+        peaks.append(((start + stop) / 2, np.ptp(differential[window]) / 2))
+    if len(peaks) < 12:
+        raise MeasurementError("too few tank cycles to see the build-up")
+    settled = np.mean([peak for _, peak in peaks[-5:]])
+    if settled < 10 * kick:
+        raise MeasurementError("the tank's swing did not grow from the kick")
+    above = [when for when, peak in peaks if peak >= 0.9 * settled]
+    return above[0], settled
+
+
+# Real-number model and logic in Icarus
+
+def model_sources():
+    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.parent.name == "model" for path in sources):
+        raise SimulationError("no SystemVerilog model in model/")
+    if not any(path.parent.name == "rtl" for path in sources):
+        raise SimulationError("no control logic in rtl/")
+    return sources
+
+
+_compiled = set()
+
+
+def icarus(corner, top, plusargs, label=None):
+    """Compile one testbench top with every model and RTL file, run it, return its output."""
+    label = label or top
+    binary = corner.folder / f"{top}.vvp"
+    log = corner.folder / f"{label}.log"
+    if (corner.folder, top) not in _compiled:
+        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + [str(p) for p in model_sources()],
+                                  capture_output=True, text=True)
+        if compiled.returncode != 0:
+            log.write_text(compiled.stdout + compiled.stderr)
+            raise SimulationError(f"iverilog {top}: {compiled.stderr.strip()[:300]}")
+        _compiled.add((corner.folder, top))
+    ran = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=corner.folder)
+    log.write_text(ran.stdout + ran.stderr)
+    text = ran.stdout + ran.stderr
+    if ran.returncode != 0 or re.search(r"^(FATAL|ERROR)", text, re.MULTILINE):
+        bad = [line for line in text.splitlines() if re.search(r"fatal|error", line, re.IGNORECASE)]
+        raise SimulationError(f"vvp {label}: exit {ran.returncode}: {'; '.join(bad[:3])}")
+    errors = printed(text, "assertion_errors", label)
+    if any(count != 0 for count in errors):
+        raise SimulationError(f"vvp {label}: {int(max(errors))} assertion errors in the model")
+    return text
+
+
+def kept_run(corner, top, plusargs, label, failures):
+    """An Icarus run whose failure is noted and whose output is still returned.
+
+    The bench raises the noted failures after printing, so that a failed rule leaves the
+    other figures in the log.
+    """
+    try:
+        return icarus(corner, top, plusargs, label=label)
+    except SimulationError as error:
+        failures.append(str(error))
+        log = corner.folder / f"{label}.log"
+        return log.read_text() if log.exists() else ""
+
+
+def last_printed(text, name):
+    """The last value printed as `name = number`, or None."""
+    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    return float(values[-1]) if values else None
+
+
+def printed(text, name, label):
+    """Values printed by a testbench as `name = number`, in order."""
+    values = [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)]
+    if not values:
+        raise MeasurementError(f"{label} printed no {name}")
+    return values
+
+
+# Bench
+
+def write_parameters(path, parameters):
+    with open(path, "w") as stream:
+        stream.write("# ALRIC model parameters from block simulations at this corner, SI units\n")
+        for name, value in parameters.items():
+            stream.write(f"{name} {value:.6g}\n")
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def blocks(corner):
+    """Every block simulation that the model needs, at this corner."""
+    vcal, tau = preset_run(corner)
+
+    # every band at vcal, then the searched band in 50 mV steps
+    at_preset = [oscillator_point(corner, band, vcal)["frequency"] for band in range(16)]
+    band, _ = search_band(lambda code: at_preset[code], TARGET)
+    # The curve is taken in the band that an exact search at vcal picks. The model's gated
+    # search can end one band off, and that band's curve then comes from the construction.
+    # Points far below or above vcal are left out to save time, since the pull range and
+    # the slope either side of its ends lie within 0.5 V below and 0.25 V above it.
+    voltages, curve = [], []
+    for voltage in characterise.control_points(corner.vdd):
+        if not vcal - CURVE_BELOW <= voltage <= vcal + CURVE_ABOVE:
+            continue
+        point = oscillator_point(corner, band, voltage)
+        voltages.append(point["vctrl"])
+        curve.append(point["frequency"])
+    table = build_tuning(at_preset, voltages, curve, band)
+    lock_voltage = crossing_voltage(voltages, curve, TARGET)
+
+    # control input's load and the detector's offset, both at the lock voltage
+    point = detector.operating_point(corner, band, lock_voltage)
+    _, offsets, charges, _ = detector.offset_sweep(corner, point, detector.pfd_ports(corner.netlist))
+    offset = detector.zero_crossing(offsets, charges)
+
+    pump = pump_run(corner, lock_voltage)
+    passive = filter_run(corner, lock_voltage)
+    loss = loss_run(corner, lock_voltage, passive["c1_f"], passive["c2_f"])
+    # The varactor wells sit on vctrl and load it about as much as the filter's C2 does, so
+    # c2_f carries both.
+    c2 = passive["c2_f"] + point["load"]
+    late, early = window_run(corner)
+
+    # start-up, the swing's build-up from a 10 mV kick standing in for noise
+    kick = 0.01
+    kicked = oscillator_point(corner, band, vcal, tail=10e-9, label=f"tune_b{band}_kick",
+                              kick=(0.6 + kick / 2, 0.6 - kick / 2))
+    swing_up, swing = build_up(kicked, kick)
+    tail_up = start_run(corner, band, vcal)
+    amplitude = float(np.ptp(kicked["lp"][kicked["t"] > 7e-9])) / 2
+    common = float(np.mean(kicked["lp"][kicked["t"] > 7e-9]))
+    divider = divider_run(corner, amplitude, common)
+
+    # the rest of the 10 us loss at the held pump's leakage
+    leak_time = LOSS - loss["simulated_loss_s"]
+    parameters = {
+        "vdd": corner.vdd,
+        **{name: pump[name] for name in ("pump_up_a", "pump_dn_a", "pump_low_v", "pump_high_v", "pump_leak_a")},
+        **{name: passive[name] for name in ("r_unit_ohm", "r_switch_ohm", "c1_f")},
+        "c2_f": c2,
+        "reset_pulse_s": loss["reset_pulse_s"],
+        "detector_offset_s": offset,
+        "hold_fb_cycles": loss["hold_fb_cycles"],
+        "wide_window_s": (late + early) / 2,
+        "div_prop_s": divider["div_prop_s"],
+        "held_shift_v": loss["shift_simulated_v"] + pump["pump_leak_a"] * leak_time / (passive["c1_f"] + c2),
+        "preset_v": vcal,
+        "preset_tau_s": tau,
+        "start_s": tail_up + swing_up,
+    }
+    figures = {
+        "curve_band": band,
+        "lock_vctrl_v": lock_voltage,
+        "preset_v": vcal,
+        "pump_up_ua": pump["pump_up_a"] * 1e6,
+        "pump_dn_ua": pump["pump_dn_a"] * 1e6,
+        "pump_low_v": pump["pump_low_v"],
+        "pump_high_v": pump["pump_high_v"],
+        "loop_r_kohm": passive["resistance"] / 1e3,
+        "c1_pf": passive["c1_f"] * 1e12,
+        "c2_filter_pf": passive["c2_f"] * 1e12,
+        "vco_input_pf": point["load"] * 1e12,
+        "detector_offset_ps": offset * 1e12,
+        "detector_lock_vctrl_v": point["lock"],
+        "reset_pulse_ps": loss["reset_pulse_s"] * 1e12,
+        "hold_fb_cycles": loss["hold_fb_cycles"],
+        "wide_late_ns": late * 1e9,
+        "wide_early_ns": early * 1e9,
+        "div_prop_ps": divider["div_prop_s"] * 1e12,
+        "div_first_edge_early_ps": (PERIOD - min(divider["first_edges"])) * 1e12,
+        "div_first_edge_late_ps": (max(divider["first_edges"]) - PERIOD) * 1e12,
+        "held_shift_mv": parameters["held_shift_v"] * 1e3,
+        "preset_tau_ns": tau * 1e9,
+        "start_us": parameters["start_s"] * 1e6,
+        "tank_swing_v": swing,
+    }
+    extra = [count for count in divider["counts"] if count != 8]
+    if extra:
+        print(f"note: the divider's first fb edge followed 640 MHz edge {extra} after the release at "
+              f"{len(extra)} of {len(divider['counts'])} phases, not the 8th")
+    tuning = {"voltages": voltages, "bands": table, "at_preset": at_preset}
+    return parameters, tuning, figures
+
+
+def run():
+    started = cpu_seconds()
+    corner = Corner()
+    parameters, tuning, figures = blocks(corner)
+    params_path = corner.folder / "model_params.txt"
+    tuning_path = corner.folder / "model_tuning.txt"
+    write_parameters(params_path, parameters)
+    write_tuning(tuning_path, tuning["voltages"], tuning["bands"])
+    plusargs = [f"+model_params={params_path}", f"+model_tuning={tuning_path}"]
+
+    # cold start and relock on the model with the logic
+    failures = []
+    text = kept_run(corner, "cold_start_tb", plusargs, "cold_start_tb", failures)
+    cold = last_printed(text, "cold_start_us")
+    band = int(printed(text, "band", "cold_start_tb")[-1])
+    search = printed(text, "search_us", "cold_start_tb")[-1]
+    relocks = []
+    for phase in RELOCK_PHASES:
+        label = f"relock_{phase:.3f}"
+        text = kept_run(corner, "relock_tb", plusargs + [f"+div4_phase={phase}"], label, failures)
+        relocks.append(last_printed(text, "relock_us"))
+
+    # linear loop at both ends of the pull range, in the band that the search picked
+    resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
+    current = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
+    ends, step = pull_range(tuning, band, tuning["at_preset"][band])
+    results = {}
+    for name, (voltage, gain) in ends.items():
+        loop = linear.Loop(icp=current, r=resistance, c1=parameters["c1_f"], c2=parameters["c2_f"],
+                           kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD)
+        results[name] = (linear.bandwidth(loop), linear.peaking_db(loop), voltage, gain)
+
+    for name in ("low", "high"):
+        print(f"bandwidth_mhz = {results[name][0] / 1e6:.4f}")
+    for name in ("low", "high"):
+        print(f"peaking_db = {results[name][1]:.3f}")
+    if cold is not None:
+        print(f"cold_start_us = {cold:.4g}")
+    if None not in relocks:
+        print(f"relock_us = {max(relocks):.4g}")
+    summary = {
+        "bandwidth_low_mhz": results["low"][0] / 1e6,
+        "bandwidth_high_mhz": results["high"][0] / 1e6,
+        "peaking_low_db": results["low"][1],
+        "peaking_high_db": results["high"][1],
+        "kvco_low_mhz_per_v": results["low"][3] / 1e6,
+        "kvco_high_mhz_per_v": results["high"][3] / 1e6,
+        "pull_low_v": results["low"][2],
+        "pull_high_v": results["high"][2],
+        "band_step_mhz": step / 1e6,
+        "search_band": band,
+        "search_us": search,
+        **{f"relock_phase_{phase * 1000:03.0f}_us": value for phase, value in zip(RELOCK_PHASES, relocks)
+           if value is not None},
+        **figures,
+    }
+    for name, value in summary.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_cpu_s = {cpu_seconds() - started:.1f}")
+    print("note: bandwidth_mhz and peaking_db come from the linear loop model (first the low end of the pull "
+          "range, then the high end), with Kvco from the tuning table in the band that the model's search picked "
+          "and Icp, R, C1 and C2 with the oscillator's input from the block simulations at this corner, with the loop budget's 2 ns of loop delay")
+    print("note: cold_start_us and relock_us come from the real-number model with the control logic in Icarus; "
+          f"relock_us is the worst of {len(RELOCK_PHASES)} phases of the 640 MHz clock at the release")
+    print("note: c2_f in the model parameters and in the linear loop is c2_filter_pf plus vco_input_pf, the "
+          "transistor oscillator's control input at the lock voltage, from the charge that each control step draws")
+    print("note: detector_offset_ps is fb - ref at zero net pump charge per cycle, from open-loop runs of the "
+          "transistor detector, pump and filter at the lock voltage without mismatch, and the model's loop settles there")
+    if failures:
+        raise SimulationError(f"{len(failures)} of {1 + len(RELOCK_PHASES)} model runs failed: " + " | ".join(failures))
+
+
+# Model against the transistor settling run
+
+def phase_record(ref_edges, fb_edges):
+    """Reference edge times and t(fb) - t(ref) for every cycle that has its fb edge."""
+    errors = phase_errors(ref_edges, fb_edges)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    half = 0.5 * np.median(np.diff(ref_edges))
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    found = np.searchsorted(fb_edges, ref_edges + half) - np.searchsorted(fb_edges, ref_edges - half)
+    times = ref_edges[found > 0]
+    if times.size != errors.size:
+        raise MeasurementError(f"{times.size} paired reference edges for {errors.size} phase errors")
+    return times, errors
+
+
+def read_phase_csv(path):
+    """A `t_s,phase_error_s` record with its header."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0].strip() != "t_s,phase_error_s":
+        raise MeasurementError(f"{path}: no t_s,phase_error_s header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            rows.append([float(fields[0]), float(fields[1])])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}:{number}: not a time and an error: {line[:60]!r}") from None
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected two fields")
+    if not rows:
+        raise MeasurementError(f"{path}: no cycles")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def model_error_pct(reference, model, start_error, tolerance=1e-9):
+    """Largest cycle-by-cycle gap between two phase-error records, as a share of the start error.
+
+    Each record is (reference edge times, errors). Both must hold the same cycles, matched
+    by time within `tolerance`.
+    """
+    times = []
+    errors = []
+    for name, (when, error) in (("first", reference), ("second", model)):
+        when = np.asarray(when, dtype=float)
+        error = np.asarray(error, dtype=float)
+        if when.ndim != 1 or when.shape != error.shape or when.size == 0:
+            raise MeasurementError(f"{name} record: times and errors must be equal, non-empty series")
+        if not (np.all(np.isfinite(when)) and np.all(np.isfinite(error))):
+            raise MeasurementError(f"{name} record holds NaN or infinity")
+        times.append(when)
+        errors.append(error)
+    if times[0].size != times[1].size:
+        raise MeasurementError(f"the records hold {times[0].size} and {times[1].size} cycles")
+    misaligned = np.abs(times[0] - times[1]) > tolerance
+    if np.any(misaligned):
+        cycle = int(np.argmax(misaligned))
+        raise MeasurementError(f"cycle {cycle} is at {times[0][cycle] * 1e9:.3f} ns in one record and "
+                               f"{times[1][cycle] * 1e9:.3f} ns in the other")
+    if not np.isfinite(start_error) or start_error == 0:
+        raise MeasurementError(f"start error must be finite and nonzero, got {start_error!r}")
+    return float(np.max(np.abs(errors[1] - errors[0])) / abs(start_error) * 100)
+
+
+def step_error(corner, band, preset, voltages, frequencies, times, errors, pump_code, load):
+    """Model from the settling run's start, compared with it cycle by cycle.
+
+    The model gets the settling run's fitted curve as its band's table, its preset voltage,
+    start error and cycle count, and the pump and filter measured here at the same corner. Its
+    c2_f is the filter's C2 plus `load`, the capacitor that stands in for the oscillator's control
+    input in the settling run.
+    The detector's offset is left at 0, which moves the model's settled error from the settling
+    run's by that offset (about 23 ps at tt, 2 % of the start error). Every other parameter keeps
+    the model's typical value, since a phase step in lock does not reach them.
+    """
+    if pump_code != PUMP_CODE:
+        raise MeasurementError(f"step_tb runs pump code {PUMP_CODE}, the settling run {pump_code}")
+    if not np.isfinite(load) or load < 0:
+        raise MeasurementError(f"the control input's load must be a capacitance, got {load!r}")
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.size < 3 or voltages.size != frequencies.size:
+        raise MeasurementError("the settling run's curve needs three or more points")
+    lock_voltage = crossing_voltage(voltages, frequencies, TARGET)
+    pump = pump_run(corner, lock_voltage)
+    passive = filter_run(corner, lock_voltage)
+    parameters = {"vdd": corner.vdd, "detector_offset_s": 0.0,
+                  **{name: pump[name] for name in ("pump_up_a", "pump_dn_a", "pump_low_v", "pump_high_v")},
+                  **{name: passive[name] for name in ("r_unit_ohm", "r_switch_ohm", "c1_f")},
+                  "c2_f": passive["c2_f"] + load}
+    params_path = corner.folder / "step_params.txt"
+    tuning_path = corner.folder / "step_tuning.txt"
+    write_parameters(params_path, parameters)
+    with open(tuning_path, "w") as stream:
+        stream.write(f"# band {band} is the settling run's fitted curve, and the other bands repeat it "
+                     "to fill the table, because step_tb never leaves its band\n")
+        for code in range(16):
+            for voltage, value in zip(voltages, frequencies):
+                stream.write(f"{code} {voltage:.5f} {value:.1f}\n")
+    record = corner.folder / "step_phase.csv"
+    icarus(corner, "step_tb", [f"+model_params={params_path}", f"+model_tuning={tuning_path}",
+                               f"+vpreset={preset:.5f}", f"+start_error_s={errors[0]:.6e}",
+                               f"+cycles={len(errors)}", f"+band={band}", f"+out={record}"])
+    model_times, model_errors = read_phase_csv(record)
+    return model_error_pct((times, errors), (model_times, model_errors), errors[0])

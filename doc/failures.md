@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, its cause and the fix. They were met in schematic simulations of the first cut, at the corner named where it mattered.
+Each note gives what failed, its cause and the fix. They were met in schematic simulations of the circuits, in Icarus runs of the logic and the model, and in the benches, at the corner named where it mattered.
 
 ## Oscillator
 
@@ -28,6 +28,10 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - `fb` clocked three flops against one on `ref`, so the buffer edge on `fb` was slower and the UP and DN widths differed by 55 ps in lock. The sample flops are clocked through two inverters and `ref` carries a dummy inverter.
 - A minimum-size NOR turned the 240 ps UP pulse into a 120 ps clear of the sample flops, and `hold` did not fall when `ref` returned. The NOR was widened.
 - Slow buffer edges shrank short pulses more than long ones, which gave a 21 ps transfer error at 1 ns. The output buffer was doubled (now 14 ps).
+- `hold` rose three `fb` periods after the last reference edge, because two sample flops sat in series. One sample flop now gives 2.04 to 2.07 periods at tt, ss and ff.
+- A delay chain of gates for the `wide` window moved 2:1 over the corners. A `res_high_po` resistor into about 100 fF of gate capacitance gives 0.975 to 1.075 ns.
+- The whole-loop release run stopped on an overflow in the voltage coefficient of a `res_xhigh_po` delay resistor during the operating point. The delay lines use `res_high_po`.
+- In the detector testbench's control block, `>` redirected output to a file instead of comparing. The comparisons use `gt` and `lt`.
 
 ## Dividers and output buffer
 
@@ -48,7 +52,8 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - A cascode for each DAC bit put about 1 pF on the switched nodes, which did not settle within a 200 ps pulse. One shared cascode per side keeps them small.
 - The PMOS source sat close to triode and the UP current sloped by about 4 µA/V with `vctrl`. The PMOS unit was widened and its cascode lengthened.
 - One buffer driving `dn` of two pumps in the testbench skewed `dn` against `up`. Each pump instance has its own buffer.
-- Equal UP and DN pulses still leave +2 to +8 fC per cycle in the pump's testbench, which the settling runs show as a static phase error of -25 to -38 ps. The cause is not found yet, and the static phase error row waits for the detector bench.
+- The settling runs ended 25 to 38 ps early (fb leading), which looked like +2 to +8 fC per cycle left by the pump. Most of it was numerical. At ngspice's default `trtol` of 7 and a 100 ps maximum step the trapezoid rule adds +2.8 to +3.9 fC to each pump pulse, while the same deck with 5 to 20 ps steps or `trtol` = 1 leaves -0.6 fC. The settling run and the detector bench run at `trtol` = 1. The detector bench's static error at tt fell from -22.9 to -5.9 ps with it, and the flat transfer between ±20 ps that it had shown went away.
+- The pump still left +2.1 fC per cycle at ff at its 0.90 V lock voltage (-13 ps). Both switch pairs are off through the middle of each edge, and the channel charge that the replica-side PMOS releases into the floating `pu` and `pd` nodes reaches `vctrl` at the next make, more so at higher control voltages. The replica-side PMOS was halved to 8 µm and its NMOS trimmed to 15 µm, which leaves +3.9, +3.9 and -1.1 ps at the tt, ss and ff lock voltages in the detector and pump testbench.
 
 ## Benches
 
@@ -59,3 +64,36 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - In the bring-up runs, including a transistor block's file after the behavioural blocks changed nothing, because ngspice keeps the first of two subcircuits of one name. The bring-up script writes a copy of the behavioural blocks without the swapped one.
 - Started from `uic`, the oscillator's tail gate filter began above vdd and the tank died within 10 ns. The oscillator's bring-up run starts from its operating point with the control voltage and a tank kick held.
 - The bring-up scripts first read their model header and ngspice start-up file from an uncommitted folder, so they could not run on a clean clone. Both now come from `bench/corner.py`.
+
+## Control logic
+
+- One missing reference edge inside the first gate raised band 8's count from 126 or 127 to 128, so it read fast, and the search left it with `band_valid` set and 31.6 MHz below the target (logic bench, case `gate_outage`). One missing edge stretches the ref/4 toggle to three `fb` samples, under the void threshold of four, and lengthens the gate by one count. A race that reads fast by one count or less is now run once more and the second race decides.
+- With the start-up time that the model bench measures (0.9 µs at tt, 1.07 µs at ss) in the model, the oscillator started inside the first gate after the 64-cycle bias settling, and the logic bench's boundary cases made wrong decisions. Bias settling is now 128 reference cycles (1.6 µs).
+- The repeated marginal races made the search at M = 256 with every band one resolution off run up to ten races (about 34 µs), past the testbench's 25 µs wait, which counted it as a search without a band. That case now waits 40 µs at M = 256.
+- `lock` fell one reference cycle after `pump_en`, because the enable was taken from a register. `lock` is now gated directly by the pump enable and the loss flag.
+- Testbench: `rst_n` was set in its declaration, which gives no event at time 0, so the `fb`-domain flops stayed unknown and the first search failed. The testbench drives `rst_n` low at time 0.
+- Testbench: register writes right after reset were lost while the reset synchroniser still held the logic, so the runs at M = 256 ran at 128 without a word. The testbench waits three cycles after reset.
+- Testbench: resetting a running loop moved the band with the pump enabled, which the model's assertion rejects. The testbench recalibrates first so that `preset` is up.
+- Icarus 13 mis-compares strings in a `case` statement at run time, and rejects `string.getc()` inside expressions. The bench and the model use `if` chains and string indexing.
+
+## Real-number model
+
+- The model made an event at every 640 MHz edge, and a 20 µs run took 2.4 s in vvp. The divider now computes only the edges that move `fb`, and none in reset.
+- Bisection in the crossing solver took up to 200 steps a call. It uses Newton's method inside a bracket that looks at most 100 ns ahead.
+- vvp crashed on a `return` inside nested loops of an automatic function. The loops end on flags.
+- The relock testbench waited for a reference edge while the reference was stopped, and never ended. It resumes the reference on its own grid.
+- The held-voltage shift was first applied when `hold` rose, so a cycle slip would also have received it. It is applied only when `hold` falls after a loss of at least 1 µs.
+
+## Model, detector and loop benches
+
+- The model's cold start and relock stopped with an error when the phase error settled outside 20 ps, so a bench run printed no figure at all. The testbenches now print the run's whole length (60 µs) as the figure, a bound that no row passes, with a note, and the model bench prints every other figure first.
+- The model bench left out the oscillator's 1.4 pF control input from C2, and the settling run's fitted oscillator put nothing on `vctrl`. Both measure it at the lock voltage now. With it the model's bandwidth rose by about 0.15 MHz and its peaking by about 0.2 dB.
+
+- A pump sweep with `.dc` needed gmin stepping at every point and took 580 s of CPU. The model bench takes one operating point and a 3 µs ramp (19 s).
+- Through the oscillator bench's 14.4 kΩ source the tank's rectified current moved `vctrl` from 0.82 to 0.98 V around a 0.886 V set point, so tuning points were off by tens of millivolts. The model bench drives `vctrl` through 100 Ω and records its mean.
+- Band 15's frequency window was sized for 2.56 GHz and held too few cycles at 2.33 GHz. It is a fixed 4.5 ns window.
+- At ss the divider's first edge came 13.15 ns after release, after the measurement window had closed. The window runs until the next reset.
+- The loss run waited for `vctrl` and `vc1` to equalise and took 197 s. The shift is taken from the charge-weighted voltage (30 s).
+- The charge taken from the pump's output current moved the detector bench's zero crossing by about 2 ps with the time step, because ngspice takes first-order steps at source breakpoints. The charge comes from the filter's node voltages over whole cycles, which agree within 0.01 ps for 0.4 and 1 ns steps.
+- The oscillator's control input loads `vctrl` with about 1.4 pF at the lock voltage, more than C2, because the varactor wells sit on `vctrl`. The detector bench measures it from the charge of each control step and loads its runs with it.
+- The detector bench's first deck released `pfd_rst` at a negative time, because the reference grid started at 5 ns. The grid starts at 10 ns.

@@ -54,11 +54,11 @@ Addresses 6 and 7 read 0. The override and the race length are taken when a cali
 
 ## Start-up and run
 
-After reset the sequencer holds `preset` high for 64 reference cycles while the bias and oscillator start. It then runs the search, or takes the override band at once, and sets `band_valid`. To release the loop it holds `div_rst_n` low for 4 cycles with `pfd_rst` high, raises `div_rst_n` on a rising reference edge and drops `pfd_rst` on the falling edge after it. The divider's reset state puts its first `fb` edge one reference period after the release, so the detector's first comparison pairs that edge with the next rising reference edge. On that edge `preset` falls and the pump is enabled.
+After reset the sequencer holds `preset` high for 128 reference cycles (1.6 µs) while the bias and oscillator start. The model bench measures the start-up at 0.75 to 1.07 µs over the corners, so the first 64-cycle wait let the oscillator start inside the first gate and spoil its count. It then runs the search, or takes the override band at once, and sets `band_valid`. To release the loop it holds `div_rst_n` low for 4 cycles with `pfd_rst` high, raises `div_rst_n` on a rising reference edge and drops `pfd_rst` on the falling edge after it. The divider's reset state puts its first `fb` edge one reference period after the release, so the detector's first comparison pairs that edge with the next rising reference edge. On that edge `preset` falls and the pump is enabled.
 
 | State | `preset` | `pump_en` | `div_rst_n` | `pfd_rst` | Leaves when |
 |---|---|---|---|---|---|
-| settle | 1 | 0 | 1 | 1 | 64 cycles done |
+| settle | 1 | 0 | 1 | 1 | 128 cycles done |
 | search | 1 | 0 | 1 | 1 | search done or failed |
 | align | 1 on cold start, 0 on relock | 0 | 0 | 1 | 4 cycles done |
 | release | as align | 0 | 1 | falls mid-cycle | next cycle |

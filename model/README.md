@@ -36,20 +36,20 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | Name | Built in | Where the value comes from |
 |---|---|---|
 | `vdd` | 1.8 | tt supply |
-| `pump_up_a`, `pump_dn_a` | 158 µA | pump code 38 |
+| `pump_up_a`, `pump_dn_a` | 161.9, 161.7 µA | model bench at tt, pump code 38 |
 | `pump_low_v`, `pump_high_v` | 0.4, 1.4 V | control range of the oscillator bench |
 | `pump_leak_a` | 1 nA | budget (0.2 mV in 10 µs) |
-| `r_unit_ohm`, `r_switch_ohm` | 900, 0 Ω | 14.4 kΩ at code 16 |
-| `c1_f`, `c2_f` | 50 pF, 1.3 pF | filter |
-| `reset_pulse_s` | 250 ps | first-cut detector |
-| `detector_offset_s` | -28 ps | tt settling run, mean of the last 40 cycles |
-| `hold_fb_cycles` | 3 | first-cut detector |
-| `wide_window_s` | 0.8 ns | lock detector window |
-| `div_prop_s` | 0.64 ns | tt divider testbench, 12.36 ns on average from release to `fb` |
-| `held_shift_v` | -50 mV | budget |
-| `preset_v` | 0.885 V | tt `vcal` |
-| `preset_tau_s` | 100 ns | budget |
-| `start_s` | 0.8 µs | budget |
+| `r_unit_ohm`, `r_switch_ohm` | 909, 0 Ω | model bench at tt, 14.54 kΩ at code 16 |
+| `c1_f`, `c2_f` | 50 pF, 2.73 pF | model bench at tt, C2 with the oscillator's control input (1.30 + 1.43 pF) |
+| `reset_pulse_s` | 262 ps | model bench at tt |
+| `detector_offset_s` | -5.9 ps | detector bench at tt, no mismatch |
+| `hold_fb_cycles` | 2 | detector testbench |
+| `wide_window_s` | 1.075 ns | model bench at tt |
+| `div_prop_s` | 0.533 ns | model bench at tt |
+| `held_shift_v` | -22 mV | model bench at tt |
+| `preset_v` | 0.886 V | tt `vcal` |
+| `preset_tau_s` | 67.5 ns | model bench at tt |
+| `start_s` | 0.9 µs | model bench at tt |
 
 The oscillator reads `+model_tuning=PATH`, lines `band vctrl_v frequency_hz`. Every band 0 to 15 needs at least 3 points, rising in `vctrl` in file order. The frequency is linear between points and flat beyond the ends. Without a file the table is built from the tt figures with 1/f² linear in capacitance: a 21-point varactor curve in band 6 from 0.4 to 1.4 V, plus one bank unit a band. It covers 2.330 to 2.827 GHz, with a 25 MHz step at 2.56 GHz, spans of 97 MHz (band 15) to 150 MHz (band 0), band 6 at 2.56 GHz at 0.749 V and Kvco of 113 to 146 MHz/V over band 6's pull range. The top of the bank is 12 MHz above the tt oscillator bench, because a pure capacitance construction scales both the step and the span with f³.
 
@@ -92,7 +92,7 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, `cold_start_us` |
 | `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
 
-`cold_start_us` is the time from reset release to the first `ref` cycle after which every |t(fb) - t(ref)| stays under 20 ps, and `relock_us` the same from the first returning `ref` edge. The error is measured at the model's ports, with the `fb` edge nearest each `ref` edge, and a cycle without one counts as a full period. A run stops once the error has stayed under 20 ps for `hold_us`, or once it has settled elsewhere (under 2 ps peak-to-peak for `hold_us`). In the second case the top prints `final_phase_error_ps` and `acquisition_us` (the time to settle within 20 ps of its own final value) and then fails, because the row's figure is not met.
+`cold_start_us` is the time from reset release to the first `ref` cycle after which every |t(fb) - t(ref)| stays under 20 ps, and `relock_us` the same from the first returning `ref` edge. The error is measured at the model's ports, with the `fb` edge nearest each `ref` edge, and a cycle without one counts as a full period. A run stops once the error has stayed under 20 ps for `hold_us`, or once it has settled elsewhere (under 2 ps peak-to-peak for `hold_us`). In the second case the top prints `settled = 0`, `final_phase_error_ps`, `acquisition_us` (the time to settle within 20 ps of its own final value) and, as `cold_start_us` or `relock_us`, the run's whole length `max_us`, which is a lower bound that no row can pass. `max_us` must be at least twice the row's limit.
 
 ```
 iverilog -g2012 -o step_tb.vvp -s step_tb model/*.sv
@@ -113,14 +113,12 @@ build/venv/bin/python3 model/linear_check.py --params model_params.txt --start-e
 
 ## Runs at the built-in values
 
-These runs use the built-in parameters and table, with the RTL as it stood. CPU time is for one core of this machine, which other jobs shared, so it varies by about a third.
+These runs use the built-in parameters and table, with the RTL as it stands. CPU time is for one core of this machine, which other jobs shared, so it varies by about a third.
 
 | Run | Result | CPU |
 |---|---|---|
-| `linear_check.py`, 200 ps step, 400 cycles | largest difference 4.3 % of the step, undershoot 10.8 % in both | 0.9 s with the compile |
-| `step_tb`, 1.2 ns step, 1600 cycles (20 µs) | settles at -28.1 ps | 1.0 to 1.4 s |
-| `cold_start_tb`, race 128 | band 6, search 7.91 µs, settles at -28.1 ps from 10.38 µs, `cold_start_us` not met | 1.0 to 1.4 s |
-| `cold_start_tb`, race 256 | band 7, search 14.31 µs, settles at -28.1 ps from 16.39 µs, not met | 1.0 to 1.1 s |
-| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -50.0 mV, settles at -28.1 ps after 1.55, 1.80, 1.98 and 2.13 µs, `relock_us` not met | 1.1 to 2.1 s each |
+| `cold_start_tb`, race 128 | band 6, search 12.23 µs from reset release, settles at -6.0 ps, `cold_start_us` = 14.74 | 1.0 to 1.5 s |
+| `cold_start_tb`, race 256 | band 6, search 15.12 µs, `cold_start_us` = 17.83 | 1.0 to 1.5 s |
+| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.50, 1.11, 1.48 and 1.71 | 1.1 to 2.1 s each |
 
-With `detector_offset_s 0` in a parameter file the same runs meet the 20 ps rule. Cold start takes 10.38 µs (band 6) at race 128 and 16.41 µs (band 7) at race 256, and relock takes 1.56, 1.81, 1.99 and 2.13 µs at the four phases.
+An earlier `linear_check.py` run at the first built-in values (C2 of 1.3 pF, a 200 ps step, 400 cycles) gave a largest difference of 4.3 % of the step from the linear loop, with an undershoot of 10.8 % in both.
