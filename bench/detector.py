@@ -41,7 +41,7 @@ MEASURED_HOLD = 2.5e-9
 # gets its own run, with the inner offset straight from the operating point, where that error
 # only scales the charge and leaves its zero in place.
 OFFSET_RUNS = ((-20e-12, -60e-12), (20e-12, 60e-12))
-FAR_OFFSET = 150e-12
+FAR_OFFSETS = (150e-12, 300e-12, 600e-12)
 SETTLING_CYCLES = 2
 MEASURED_CYCLES = 4
 GRID_START = 10e-9
@@ -433,10 +433,12 @@ def offset_sweep(corner, point, ports):
     # offsets around zero, and further out only when the charge keeps one sign
     runs = list(OFFSET_RUNS)
     results = [offset_run(corner, f"offsets_{index}", group, point, ports) for index, group in enumerate(runs)]
-    charges = np.concatenate([result[1] for result in results])
-    if np.all(charges > 0) or np.all(charges < 0):
-        runs.append((-FAR_OFFSET if charges[0] > 0 else FAR_OFFSET,))
-        results.append(offset_run(corner, "offsets_far", runs[-1], point, ports))
+    for far in FAR_OFFSETS:
+        charges = np.concatenate([result[1] for result in results])
+        if not (np.all(charges > 0) or np.all(charges < 0)):
+            break
+        runs.append((-far if charges[0] > 0 else far,))
+        results.append(offset_run(corner, f"offsets_far_{far * 1e12:.0f}ps", runs[-1], point, ports))
     nominal = np.concatenate(runs)
     offsets, charges, phasors = (np.concatenate([result[column] for result in results]) for column in range(3))
     return nominal, offsets, charges, phasors
