@@ -46,8 +46,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Preset ``vctrl`` and ``vc1`` to the oscillator's own lock voltage in the searched band, start
        1 to 2 ns off, judge lock over the last 40 cycles with a measure that sees a slow drift.
      - Loop bench prints the start error, start frequency offset, run length and CPU time. The lock
-       measure's unit tests fail a slow exponential and an undershoot turning point. Met at tt, ss
-       and ff in the two-run form.
+       measure's unit tests fail a slow exponential and an undershoot turning point. In the
+       two-run form a 4 µs settling run met the row at tt and ff (3.6 ps) and missed it at ss
+       (15.8 ps, still drifting). The run is now 5.5 µs, which gives 1.2 ps at ss.
    * - DR4
      - Sampling ``ref`` on ``fb`` freezes in lock, so the reference monitor declared a lost
        reference in normal lock.

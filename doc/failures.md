@@ -86,6 +86,8 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 
 ## Model, detector and loop benches
 
+- In the CI run with the oscillator's control input on `vctrl` and `trtol` = 1, the ss settling run was still drifting after 4 µs (-22 ps, about 1 ps every 0.25 µs), so its lock figure was 15.8 ps and the `lock` row failed at ss. The tail follows the slow pole near the filter's zero (R·C1 is 0.96 µs at ss). The settling run was lengthened to 5.5 µs at every corner.
+
 - The model's cold start and relock stopped with an error when the phase error settled outside 20 ps, so a bench run printed no figure at all. The testbenches now print the run's whole length (60 µs) as the figure, a bound that no row passes, with a note, and the model bench prints every other figure first.
 - The model bench left out the oscillator's 1.4 pF control input from C2, and the settling run's fitted oscillator put nothing on `vctrl`. Both measure it at the lock voltage now. With it the model's bandwidth rose by about 0.15 MHz and its peaking by about 0.2 dB.
 
