@@ -40,13 +40,11 @@ CHECK_CYCLES = 10
 LOCK_WINDOW = 40
 
 
-def oscillator_lines(corner, band, control, tail):
-    """Oscillator with its coil, bias, dividers and output buffer, control voltage fixed."""
-    bits = code_bits(band, 4)
-    lines = corner.prelude(f"oscillator, band {band}, vctrl {control}")
-    lines += [
+def oscillator_stages(band):
+    """Oscillator with its coil, bias, dividers, output buffer and their loads, vctrl left open."""
+    return [
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xvco vdd 0 vctrl {bits} ib_vco lp ln lct vco",
+        f"Xvco vdd 0 vctrl {code_bits(band, 4)} ib_vco lp ln lct vco",
         "Xcoil lp ln lct 0 coil",
         "Xdiv4 vdd 0 lp ln ib_div div4p div4n cml_div4",
         "Xdiv8 vdd 0 div4p div4n hi fb tspc_div8",
@@ -55,6 +53,14 @@ def oscillator_lines(corner, band, control, tail):
         "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
         "* pump reference input stands in for the charge pump",
         "Xcp_mirror ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ]
+
+
+def oscillator_lines(corner, band, control, tail):
+    """Oscillator with its coil, bias, dividers and output buffer, control voltage fixed."""
+    lines = corner.prelude(f"oscillator, band {band}, vctrl {control}")
+    lines += oscillator_stages(band)
+    lines += [
         "* control node: source through the filter's own resistance and capacitance",
         ("Rcontrol vcal vctrl 14.4k" if control is None else f"Vcontrol control 0 {control}\nRcontrol control vctrl 14.4k"),
         "Ccontrol vctrl 0 1.3p",

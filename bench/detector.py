@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import (  # noqa: E402
     MeasurementError, _increasing, _series, crossings, frequency, phase_errors, read_wrdata,
 )
+import characterise  # noqa: E402
 from simulation import STANDARD_CELLS, Corner, code_bits  # noqa: E402
 from tuning import crossing_voltage, search_band  # noqa: E402
 
@@ -227,17 +228,8 @@ def prelude(corner, title):
 def oscillator_lines(corner, band, source, series, stop):
     """Oscillator with its coil, bias and next stages, vctrl driven from the source element named Vcontrol."""
     lines = prelude(corner, f"detector bench oscillator, band {band}")
+    lines += characterise.oscillator_stages(band)
     lines += [
-        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xvco vdd 0 vctrl {code_bits(band, 4)} ib_vco lp ln lct vco",
-        "Xcoil lp ln lct 0 coil",
-        "Xdiv4 vdd 0 lp ln ib_div div4p div4n cml_div4",
-        "Xdiv8 vdd 0 div4p div4n hi fb tspc_div8",
-        "Xout vdd 0 lp ln ib_buf out outbuf",
-        "Cload out 0 100f",
-        "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
-        "* pump reference input stands in for the charge pump",
-        "Xcp_mirror ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "* control node: the filter's C2 behind a source resistance",
         source,
         f"Rcontrol control vctrl {series}",

@@ -624,6 +624,24 @@ def printed(text, name, label):
 
 # Bench
 
+def review_references(at_preset, band, step):
+    """Reference frequencies of the review runs, in Hz.
+
+    pull_low and pull_high put the target at the two ends of the pull range of `band` (one
+    band step plus one resolution below its frequency at vcal, and one resolution above it),
+    end_high and end_low put it half a band step below the frequency at vcal of code 0 (the
+    highest band) and of code 15 (the lowest).
+    """
+    if step <= 0:
+        raise MeasurementError(f"band step {step / 1e6:.2f} MHz: the bank's frequency does not fall with the code")
+    return {
+        "pull_low": (at_preset[band] - step - RESOLUTION) / DIVIDE,
+        "pull_high": (at_preset[band] + RESOLUTION) / DIVIDE,
+        "end_high": (at_preset[0] - step / 2) / DIVIDE,
+        "end_low": (at_preset[-1] - step / 2) / DIVIDE,
+    }
+
+
 def write_parameters(path, parameters):
     with open(path, "w") as stream:
         stream.write("# ALRIC model parameters from block simulations at this corner, SI units\n")
@@ -742,22 +760,46 @@ def run():
     write_tuning(tuning_path, tuning["voltages"], tuning["bands"])
     plusargs = [f"+model_params={params_path}", f"+model_tuning={tuning_path}"]
 
-    # cold start and relock on the model with the logic
+    # cold start and relock on the model with the logic, at 80 MHz
     failures = []
     text = kept_run(corner, "cold_start_tb", plusargs, "cold_start_tb", failures)
-    cold = last_printed(text, "cold_start_us")
+    colds = {"nominal": last_printed(text, "cold_start_us")}
     band = int(printed(text, "band", "cold_start_tb")[-1])
     search = printed(text, "search_us", "cold_start_tb")[-1]
-    relocks = []
+    relocks = {}
     for phase in RELOCK_PHASES:
         label = f"relock_{phase:.3f}"
         text = kept_run(corner, "relock_tb", plusargs + [f"+div4_phase={phase}"], label, failures)
-        relocks.append(last_printed(text, "relock_us"))
+        relocks[("nominal", phase)] = last_printed(text, "relock_us")
+
+    # The target at both ends of the pull range of that band, which the search leaves when its
+    # count errs by one. The noiseless model's search never errs, so the band is held by the
+    # override register, and the cold start is the 80 MHz search time plus the time from the
+    # held band's band_valid to a phase error under 20 ps (the filter sits at the preset
+    # through either, so the release starts from the same state). Then race 256 with the
+    # target in the middle of each end band.
+    _, step = pull_range(tuning, band, tuning["at_preset"][band])
+    references = review_references(tuning["at_preset"], band, step)
+    held = [f"+override={band}"]
+    for case in ("pull_low", "pull_high"):
+        reference = f"+ref_hz={references[case]:.6e}"
+        text = kept_run(corner, "cold_start_tb", plusargs + held + [reference], f"cold_start_{case}", failures)
+        start, ready = last_printed(text, "cold_start_us"), last_printed(text, "search_us")
+        colds[case] = None if None in (start, ready) else search + start - ready
+        for phase in RELOCK_PHASES:
+            label = f"relock_{case}_{phase:.3f}"
+            text = kept_run(corner, "relock_tb", plusargs + held + [reference, f"+div4_phase={phase}"], label, failures)
+            relocks[(case, phase)] = last_printed(text, "relock_us")
+    race256 = {}
+    for case in ("end_high", "end_low"):
+        text = kept_run(corner, "cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"],
+                        f"cold_start_race256_{case}", failures)
+        race256[case] = (last_printed(text, "cold_start_us"), int(printed(text, "band", case)[-1]))
 
     # linear loop at both ends of the pull range, in the band that the search picked
     resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
     current = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
-    ends, step = pull_range(tuning, band, tuning["at_preset"][band])
+    ends, _ = pull_range(tuning, band, tuning["at_preset"][band])
     results = {}
     for name, (voltage, gain) in ends.items():
         loop = linear.Loop(icp=current, r=resistance, c1=parameters["c1_f"], c2=parameters["c2_f"],
@@ -768,10 +810,10 @@ def run():
         print(f"bandwidth_mhz = {results[name][0] / 1e6:.4f}")
     for name in ("low", "high"):
         print(f"peaking_db = {results[name][1]:.3f}")
-    if cold is not None:
-        print(f"cold_start_us = {cold:.4g}")
-    if None not in relocks:
-        print(f"relock_us = {max(relocks):.4g}")
+    if None not in colds.values():
+        print(f"cold_start_us = {max(colds.values()):.4g}")
+    if None not in relocks.values():
+        print(f"relock_us = {max(relocks.values()):.4g}")
     summary = {
         "bandwidth_low_mhz": results["low"][0] / 1e6,
         "bandwidth_high_mhz": results["high"][0] / 1e6,
@@ -784,8 +826,14 @@ def run():
         "band_step_mhz": step / 1e6,
         "search_band": band,
         "search_us": search,
-        **{f"relock_phase_{phase * 1000:03.0f}_us": value for phase, value in zip(RELOCK_PHASES, relocks)
-           if value is not None},
+        **{f"cold_start_{case}_us": value for case, value in colds.items() if value is not None},
+        **{f"reference_{case}_mhz": value / 1e6 for case, value in references.items()},
+        **{f"relock_{case}_us": max(relocks[(case, phase)] for phase in RELOCK_PHASES)
+           for case in colds if None not in (relocks[(case, phase)] for phase in RELOCK_PHASES)},
+        **{f"relock_phase_{phase * 1000:03.0f}_us": relocks[("nominal", phase)] for phase in RELOCK_PHASES
+           if relocks[("nominal", phase)] is not None},
+        **{f"cold_start_race256_{case}_us": value for case, (value, _) in race256.items() if value is not None},
+        **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items()},
         **figures,
     }
     for name, value in summary.items():
@@ -794,14 +842,21 @@ def run():
     print("note: bandwidth_mhz and peaking_db come from the linear loop model (first the low end of the pull "
           "range, then the high end), with Kvco from the tuning table in the band that the model's search picked "
           "and Icp, R, C1 and C2 with the oscillator's input from the block simulations at this corner, with the loop budget's 2 ns of loop delay")
-    print("note: cold_start_us and relock_us come from the real-number model with the control logic in Icarus; "
-          f"relock_us is the worst of {len(RELOCK_PHASES)} phases of the 640 MHz clock at the release")
+    print("note: cold_start_us and relock_us come from the real-number model with the control logic in Icarus, "
+          "each the worst over three references (80 MHz, and the target at the low and at the high end of the pull "
+          f"range of the band searched at 80 MHz), relock_us also over {len(RELOCK_PHASES)} phases of the 640 MHz "
+          "clock at the release; at the pull-range ends the band is held by the override register and "
+          "cold_start_pull_*_us is the 80 MHz search time plus the held run's time from band_valid to lock")
+    print("note: cold_start_race256_*_us are cold starts at race length 256 with the target in the middle of the "
+          "highest (end_high, code 0) and lowest (end_low, code 15) band, from the model; they are recorded, and "
+          "the cold-start row is judged at the reset race length of 128")
     print("note: c2_f in the model parameters and in the linear loop is c2_filter_pf plus vco_input_pf, the "
           "transistor oscillator's control input at the lock voltage, from the charge that each control step draws")
     print("note: detector_offset_ps is fb - ref at zero net pump charge per cycle, from open-loop runs of the "
           "transistor detector, pump and filter at the lock voltage without mismatch, and the model's loop settles there")
     if failures:
-        raise SimulationError(f"{len(failures)} of {1 + len(RELOCK_PHASES)} model runs failed: " + " | ".join(failures))
+        runs = 3 * (1 + len(RELOCK_PHASES)) + len(race256)
+        raise SimulationError(f"{len(failures)} of {runs} model runs failed: " + " | ".join(failures))
 
 
 # Model against the transistor settling run

@@ -32,6 +32,14 @@ package alric;
 
   string parameter_file = "";
 
+  // A line of a parameter or tuning file up to its '#' comment or its newline
+  function automatic string without_comment(string line);
+    for (int i = 0; i < line.len(); i++)
+      if (line[i] == 8'h23 || line[i] == 8'h0a)
+        return line.substr(0, i - 1);
+    return line;
+  endfunction
+
 
   task automatic load_parameters;
     int stream;
@@ -51,11 +59,7 @@ package alric;
     line_number = 0;
     while ($fgets(line, stream) > 0) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == 8'h23 || line[i] == 8'h0a) begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = without_comment(line);
       name = "";
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count <= 0 || name == "")

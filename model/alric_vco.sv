@@ -86,11 +86,7 @@ module alric_vco (
     line_number = 0;
     while ($fgets(line, stream) > 0) begin
       line_number++;
-      for (int i = 0; i < line.len(); i++)
-        if (line[i] == 8'h23 || line[i] == 8'h0a) begin
-          line = line.substr(0, i - 1);
-          break;
-        end
+      line = without_comment(line);
       count = $sscanf(line, "%d %f %f %s", code, voltage, value, extra);
       if (count <= 0)
         continue;

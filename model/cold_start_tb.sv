@@ -2,15 +2,14 @@
 `timescale 1ns/1fs
 
 module cold_start_tb;
-  localparam logic [2:0] CONTROL_ADDRESS = 3'd3;
   localparam real RELEASE_S = 1.0e-12;
   localparam real CHECK_S = 0.5e-6;
 
   logic ref_clk = 1'b0;
   logic rst_n;
-  logic reg_we = 1'b0;
-  logic [2:0] reg_addr = 3'd0;
-  logic [7:0] reg_wdata = 8'd0;
+  logic reg_we;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic bias_en;
   logic [3:0] band;
@@ -29,7 +28,6 @@ module cold_start_tb;
   logic fb;
   logic wide;
 
-  int race = 128;
   real ref_hz = 80.0e6;
   real period = 12.5e-9;
   real hold_us = 10.0;
@@ -52,6 +50,8 @@ module cold_start_tb;
 
   phase_monitor monitor (.ref_clk, .fb);
 
+  start_writes setup (.ref_clk, .rst_n, .reg_rdata, .reg_we, .reg_addr, .reg_wdata);
+
   always #(period * 0.5e9) ref_clk = !ref_clk;
 
   always @(posedge band_valid)
@@ -59,7 +59,6 @@ module cold_start_tb;
       band_valid_at = $realtime;
 
   initial begin
-    void'($value$plusargs("race=%d", race));
     void'($value$plusargs("ref_hz=%f", ref_hz));
     period = 1.0 / ref_hz;
     monitor.period_s = period;
@@ -67,8 +66,6 @@ module cold_start_tb;
     void'($value$plusargs("max_us=%f", max_us));
     if (max_us < 40.0)
       $fatal(1, "cold_start_tb: +max_us must be at least 40, twice the cold-start limit");
-    if (race != 128 && race != 256)
-      $fatal(1, "cold_start_tb: +race must be 128 or 256");
     if ($value$plusargs("trace=%s", trace_file)) begin
       monitor.trace = $fopen(trace_file, "w");
       $fwrite(monitor.trace, "t_s,phase_error_s\n");
@@ -78,21 +75,6 @@ module cold_start_tb;
     rst_n = 1'b0;
     #(RELEASE_S * 1.0e9) rst_n = 1'b1;
 
-    // race length
-    if (race == 256) begin
-      @(negedge ref_clk);
-      @(negedge ref_clk);
-      @(negedge ref_clk);
-      reg_addr = CONTROL_ADDRESS;
-      reg_wdata = 8'b10;
-      reg_we = 1'b1;
-      @(negedge ref_clk);
-      reg_we = 1'b0;
-      @(negedge ref_clk);
-      if (reg_rdata[1] !== 1'b1)
-        $fatal(1, "%m: the control register did not take the race length of 256");
-    end
-
     // Run until the error has stayed under 20 ps for hold_us, or has settled somewhere else
     while ($realtime < max_us * 1.0e3 && !(band_valid_at >= 0.0 && (monitor.settled_for() >= hold_us * 1.0e-6
                                                                    || monitor.wander(hold_us * 1.0e-6) < 2.0e-12)))
@@ -100,8 +82,9 @@ module cold_start_tb;
     final_error = monitor.final_error(40);
     settled_at = monitor.settled_near(final_error);
 
-    $display("race_length = %0d", race);
+    $display("race_length = %0d", setup.race);
     $display("ref_hz = %.6e", ref_hz);
+    $display("override = %0d", setup.override);
     $display("band = %0d", band);
     $display("band_valid = %0d", band_valid);
     $display("search_us = %.4f", band_valid_at < 0.0 ? -1.0 : band_valid_at * 1.0e-3 - RELEASE_S * 1.0e6);

@@ -2,16 +2,15 @@
 `timescale 1ns/1fs
 
 module relock_tb;
-  localparam logic [2:0] CONTROL_ADDRESS = 3'd3;
   localparam real RELEASE_S = 1.0e-12;
   localparam real CHECK_S = 0.5e-6;
 
   logic ref_clk = 1'b0;
   logic ref_running = 1'b1;
   logic rst_n;
-  logic reg_we = 1'b0;
-  logic [2:0] reg_addr = 3'd0;
-  logic [7:0] reg_wdata = 8'd0;
+  logic reg_we;
+  logic [2:0] reg_addr;
+  logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic bias_en;
   logic [3:0] band;
@@ -30,7 +29,6 @@ module relock_tb;
   logic fb;
   logic wide;
 
-  int race = 128;
   real ref_hz = 80.0e6;
   real period = 12.5e-9;
   real div4_phase = -1.0;
@@ -60,6 +58,8 @@ module relock_tb;
 
   phase_monitor monitor (.ref_clk, .fb);
 
+  start_writes setup (.ref_clk, .rst_n, .reg_rdata, .reg_we, .reg_addr, .reg_wdata);
+
   // The reference stops low and comes back on its own grid
   always begin
     #(period * 0.5e9);
@@ -73,7 +73,6 @@ module relock_tb;
       vctrl_at_release = model.vctrl;
 
   initial begin
-    void'($value$plusargs("race=%d", race));
     void'($value$plusargs("ref_hz=%f", ref_hz));
     period = 1.0 / ref_hz;
     monitor.period_s = period;
@@ -84,8 +83,6 @@ module relock_tb;
     void'($value$plusargs("max_us=%f", max_us));
     if (max_us < 8.0)
       $fatal(1, "relock_tb: +max_us must be at least 8, twice the relock limit");
-    if (race != 128 && race != 256)
-      $fatal(1, "relock_tb: +race must be 128 or 256");
     if ($value$plusargs("trace=%s", trace_file)) begin
       monitor.trace = $fopen(trace_file, "w");
       $fwrite(monitor.trace, "t_s,phase_error_s\n");
@@ -94,17 +91,6 @@ module relock_tb;
     rst_n = 1'b0;
     #(RELEASE_S * 1.0e9) rst_n = 1'b1;
 
-    if (race == 256) begin
-      repeat (3) @(negedge ref_clk);
-      reg_addr = CONTROL_ADDRESS;
-      reg_wdata = 8'b10;
-      reg_we = 1'b1;
-      @(negedge ref_clk);
-      reg_we = 1'b0;
-      @(negedge ref_clk);
-      if (reg_rdata[1] !== 1'b1)
-        $fatal(1, "%m: the control register did not take the race length of 256");
-    end
 
     // Lock first, at whatever static error the loop settles to
     while ($realtime < max_us * 1.0e3 && !(band_valid && monitor.wander(locked_us * 1.0e-6) < 2.0e-12))
@@ -131,7 +117,9 @@ module relock_tb;
     settled_at = monitor.settled_near(final_error);
 
     $display("div4_phase = %.4f", div4_phase);
+    $display("race_length = %0d", setup.race);
     $display("ref_hz = %.6e", ref_hz);
+    $display("override = %0d", setup.override);
     $display("band = %0d", band);
     $display("ref_lost_seen = %0d", ref_lost_seen);
     $display("held_shift_mv = %.3f", (vctrl_at_release - vctrl_at_stop) * 1.0e3);

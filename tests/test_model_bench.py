@@ -274,3 +274,24 @@ def test_last_printed_takes_the_last_value_or_none():
     text = "relock_us = 3.5\nnoise\nrelock_us = 4.25\n"
     assert models.last_printed(text, "relock_us") == pytest.approx(4.25)
     assert models.last_printed("FATAL: phase error not under 20 ps\n", "relock_us") is None
+
+
+# References of the review runs
+
+def test_review_references_known_answer():
+    # sixteen bands 24 MHz apart from 2.74 GHz down, the search left in band 6 at 2.596 GHz
+    at_preset = [2.74e9 - 24e6 * code for code in range(16)]
+    references = models.review_references(at_preset, 6, 24e6)
+    resolution = models.RESOLUTION
+    assert references["pull_low"] == pytest.approx((2.596e9 - 24e6 - resolution) / 32)
+    assert references["pull_high"] == pytest.approx((2.596e9 + resolution) / 32)
+    assert references["end_high"] == pytest.approx((2.74e9 - 12e6) / 32)
+    assert references["end_low"] == pytest.approx((2.38e9 - 12e6) / 32)
+    assert references["pull_low"] < 2.596e9 / 32 < references["pull_high"]
+    assert references["end_low"] < references["end_high"]
+
+
+@pytest.mark.parametrize("step", [0.0, -24e6])
+def test_review_references_reject_a_rising_bank(step):
+    with pytest.raises(MeasurementError):
+        models.review_references([2.5e9 + 24e6 * code for code in range(16)], 6, step)

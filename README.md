@@ -33,8 +33,8 @@ The figures come from one run of `.ci/run` on a clean clone (`signoff run signof
 | Model against the settling run (`model_agreement`) | at most 20 % of the start error | 12.8 | 14.6 | 11.8 | model and schematic, loop |
 | Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 22.9 | 32.5 | 19.9 | schematic, detector |
 | Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -69.9 | -66.3 | -74.8 | schematic, detector |
-| Cold start to a phase error under 20 ps (`cold_start`) | at most 20 µs (stretch 12) | 13.2 | 12.5 | 14.1 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases (`relock`) | at most 4 µs | 1.78 | 1.94 | 1.49 | model, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 13.2 | 12.5 | 14.1 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.78 | 1.94 | 1.49 | model, model |
 | Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.03, 2.35 | 1.98, 2.13 | 1.84, 2.45 | model (linear loop), model |
 | Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.17, 1.07 | 0.97, 0.93 | 1.52, 1.28 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
@@ -129,7 +129,7 @@ This is the open-loop method of the plan, run for each of 8 mismatch samples at 
 
 ### Model bench
 
-The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), and `model/loop.py` for bandwidth and peaking at both ends of the pull range. These figures are estimates from the model.
+The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py` for bandwidth and peaking at both ends of the pull range. These figures are estimates from the model.
 
 ### Logic bench
 

@@ -89,8 +89,10 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | Top | What it runs | Plusargs (default) | Prints |
 |---|---|---|---|
 | `step_tb` | The model alone with band 6, `icp` 38, `rsel` 16 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). Loop constants for a linear check |
-| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, `cold_start_us` |
-| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, `cold_start_us` |
+| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+
+Both loop tops make their register writes through `start_writes`, during the bias settling after reset: the race length from `+race` (128 or 256) and, with `+override` from 0 to 15, a band held by the override register in place of the search. Each write is read back, and a register that does not take it ends the run.
 
 `cold_start_us` is the time from reset release to the first `ref` cycle after which every |t(fb) - t(ref)| stays under 20 ps, and `relock_us` the same from the first returning `ref` edge. The error is measured at the model's ports, with the `fb` edge nearest each `ref` edge, and a cycle without one counts as a full period. A run stops once the error has stayed under 20 ps for `hold_us`, or once it has settled elsewhere (under 2 ps peak-to-peak for `hold_us`). In the second case the top prints `settled = 0`, `final_phase_error_ps`, `acquisition_us` (the time to settle within 20 ps of its own final value) and, as `cold_start_us` or `relock_us`, the run's whole length `max_us`, which is a lower bound that no row can pass. `max_us` must be at least twice the row's limit.
 
