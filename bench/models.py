@@ -1,5 +1,6 @@
 """Model bench: block simulations at the corner, the real-number model with the logic, and the linear loop."""
 
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -37,6 +38,8 @@ LOOP_DELAY = 2e-9
 RELOCK_PHASES = tuple(k / 8 for k in range(8))
 CURVE_BELOW = 0.6
 CURVE_ABOVE = 0.45
+# ngspice runs at once in the block simulations, each on one thread
+WORKERS = 3
 
 # kit load on a block output that the deck does not simulate
 MIRROR_LOAD = "sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
@@ -570,18 +573,24 @@ def model_sources():
 _compiled = set()
 
 
-def icarus(corner, top, plusargs, label=None):
-    """Compile one testbench top with every model and RTL file, run it, return its output."""
-    label = label or top
+def compile_top(corner, top):
+    """Compile one testbench top with every model and RTL file, once per run folder."""
     binary = corner.folder / f"{top}.vvp"
-    log = corner.folder / f"{label}.log"
     if (corner.folder, top) not in _compiled:
         compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + [str(p) for p in model_sources()],
                                   capture_output=True, text=True)
         if compiled.returncode != 0:
-            log.write_text(compiled.stdout + compiled.stderr)
+            (corner.folder / f"{top}_compile.log").write_text(compiled.stdout + compiled.stderr)
             raise SimulationError(f"iverilog {top}: {compiled.stderr.strip()[:300]}")
         _compiled.add((corner.folder, top))
+    return binary
+
+
+def icarus(corner, top, plusargs, label=None):
+    """Run one compiled testbench top and return its output."""
+    label = label or top
+    binary = compile_top(corner, top)
+    log = corner.folder / f"{label}.log"
     ran = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=corner.folder)
     log.write_text(ran.stdout + ran.stderr)
     text = ran.stdout + ran.stderr
@@ -659,45 +668,57 @@ def blocks(corner):
     """Every block simulation that the model needs, at this corner."""
     vcal, tau = preset_run(corner)
 
-    # every band at vcal, then the searched band in 50 mV steps
-    at_preset = [oscillator_point(corner, band, vcal)["frequency"] for band in range(16)]
-    band, _ = search_band(lambda code: at_preset[code], TARGET)
-    # The curve is taken in the band that an exact search at vcal picks. The model's gated
-    # search can end one band off, and that band's curve then comes from the construction.
-    # Points far below or above vcal are left out to save time, since the pull range and
-    # the slope either side of its ends lie within 0.5 V below and 0.25 V above it.
-    voltages, curve = [], []
-    for voltage in characterise.control_points(corner.vdd):
-        if not vcal - CURVE_BELOW <= voltage <= vcal + CURVE_ABOVE:
-            continue
-        point = oscillator_point(corner, band, voltage)
-        voltages.append(point["vctrl"])
-        curve.append(point["frequency"])
-    table = build_tuning(at_preset, voltages, curve, band)
-    lock_voltage = crossing_voltage(voltages, curve, TARGET)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        # every band at vcal, then the searched band in 50 mV steps
+        at_preset = [point["frequency"] for point in
+                     pool.map(lambda band: oscillator_point(corner, band, vcal), range(16))]
+        band, _ = search_band(lambda code: at_preset[code], TARGET)
+        # The curve is taken in the band that an exact search at vcal picks. The model's gated
+        # search can end one band off, and that band's curve then comes from the construction.
+        # Points far below or above vcal are left out to save time, since the pull range and
+        # the slope either side of its ends lie within 0.5 V below and 0.25 V above it.
+        wanted = [voltage for voltage in characterise.control_points(corner.vdd)
+                  if vcal - CURVE_BELOW <= voltage <= vcal + CURVE_ABOVE]
+        points = list(pool.map(lambda voltage: oscillator_point(corner, band, voltage), wanted))
+        voltages = [point["vctrl"] for point in points]
+        curve = [point["frequency"] for point in points]
+        table = build_tuning(at_preset, voltages, curve, band)
+        lock_voltage = crossing_voltage(voltages, curve, TARGET)
 
-    # control input's load and the detector's offset, both at the lock voltage
-    point = detector.operating_point(corner, band, lock_voltage)
-    _, offsets, charges, _ = detector.offset_sweep(corner, point, detector.pfd_ports(corner.netlist))
-    offset = detector.zero_crossing(offsets, charges)
+        # the other blocks need nothing from each other, apart from the filter's values for the loss run
+        # and the tank's swing for the divider run
+        def offset_run():
+            point = detector.operating_point(corner, band, lock_voltage)
+            _, offsets, charges, _ = detector.offset_sweep(corner, point, detector.pfd_ports(corner.netlist))
+            return point, detector.zero_crossing(offsets, charges)
 
-    pump = pump_run(corner, lock_voltage)
-    passive = filter_run(corner, lock_voltage)
-    loss = loss_run(corner, lock_voltage, passive["c1_f"], passive["c2_f"])
+        def filter_and_loss():
+            passive = filter_run(corner, lock_voltage)
+            return passive, loss_run(corner, lock_voltage, passive["c1_f"], passive["c2_f"])
+
+        # start-up, the swing's build-up from a 10 mV kick standing in for noise
+        kick = 0.01
+
+        def start_and_divider():
+            kicked = oscillator_point(corner, band, vcal, tail=10e-9, label=f"tune_b{band}_kick",
+                                      kick=(0.6 + kick / 2, 0.6 - kick / 2))
+            amplitude = float(np.ptp(kicked["lp"][kicked["t"] > 7e-9])) / 2
+            common = float(np.mean(kicked["lp"][kicked["t"] > 7e-9]))
+            return kicked, divider_run(corner, amplitude, common)
+
+        detected = pool.submit(offset_run)
+        pumped = pool.submit(pump_run, corner, lock_voltage)
+        filtered = pool.submit(filter_and_loss)
+        windowed = pool.submit(window_run, corner)
+        started = pool.submit(start_run, corner, band, vcal)
+        divided = pool.submit(start_and_divider)
+        (point, offset), pump, (passive, loss) = detected.result(), pumped.result(), filtered.result()
+        (late, early), tail_up, (kicked, divider) = windowed.result(), started.result(), divided.result()
+
     # The varactor wells sit on vctrl and load it about as much as the filter's C2 does, so
     # c2_f carries both.
     c2 = passive["c2_f"] + point["load"]
-    late, early = window_run(corner)
-
-    # start-up, the swing's build-up from a 10 mV kick standing in for noise
-    kick = 0.01
-    kicked = oscillator_point(corner, band, vcal, tail=10e-9, label=f"tune_b{band}_kick",
-                              kick=(0.6 + kick / 2, 0.6 - kick / 2))
     swing_up, swing = build_up(kicked, kick)
-    tail_up = start_run(corner, band, vcal)
-    amplitude = float(np.ptp(kicked["lp"][kicked["t"] > 7e-9])) / 2
-    common = float(np.mean(kicked["lp"][kicked["t"] > 7e-9]))
-    divider = divider_run(corner, amplitude, common)
 
     # the rest of the 10 us loss at the held pump's leakage
     leak_time = LOSS - loss["simulated_loss_s"]
@@ -760,41 +781,48 @@ def run():
     write_tuning(tuning_path, tuning["voltages"], tuning["bands"])
     plusargs = [f"+model_params={params_path}", f"+model_tuning={tuning_path}"]
 
-    # cold start and relock on the model with the logic, at 80 MHz
+    # cold start on the model with the logic, at 80 MHz
     failures = []
     text = kept_run(corner, "cold_start_tb", plusargs, "cold_start_tb", failures)
     colds = {"nominal": last_printed(text, "cold_start_us")}
     band = int(printed(text, "band", "cold_start_tb")[-1])
     search = printed(text, "search_us", "cold_start_tb")[-1]
-    relocks = {}
-    for phase in RELOCK_PHASES:
-        label = f"relock_{phase:.3f}"
-        text = kept_run(corner, "relock_tb", plusargs + [f"+div4_phase={phase}"], label, failures)
-        relocks[("nominal", phase)] = last_printed(text, "relock_us")
 
-    # The target at both ends of the pull range of that band, which the search leaves when its
-    # count errs by one. The noiseless model's search never errs, so the band is held by the
-    # override register, and the cold start is the 80 MHz search time plus the time from the
-    # held band's band_valid to a phase error under 20 ps (the filter sits at the preset
-    # through either, so the release starts from the same state). Then race 256 with the
-    # target in the middle of each end band.
+    # Relocks at 80 MHz, then the target at both ends of the pull range of that band, which the
+    # search leaves when its count errs by one. The noiseless model's search never errs, so the
+    # band is held by the override register, and the cold start is the 80 MHz search time plus
+    # the time from the held band's band_valid to a phase error under 20 ps (the filter sits at
+    # the preset through either, so the release starts from the same state). Then race 256 with
+    # the target in the middle of each end band.
     _, step = pull_range(tuning, band, tuning["at_preset"][band])
     references = review_references(tuning["at_preset"], band, step)
     held = [f"+override={band}"]
+    runs = {}
+    for phase in RELOCK_PHASES:
+        runs[("relock", "nominal", phase)] = ("relock_tb", plusargs + [f"+div4_phase={phase}"], f"relock_{phase:.3f}")
     for case in ("pull_low", "pull_high"):
         reference = f"+ref_hz={references[case]:.6e}"
-        text = kept_run(corner, "cold_start_tb", plusargs + held + [reference], f"cold_start_{case}", failures)
-        start, ready = last_printed(text, "cold_start_us"), last_printed(text, "search_us")
-        colds[case] = None if None in (start, ready) else search + start - ready
+        runs[("cold", case, None)] = ("cold_start_tb", plusargs + held + [reference], f"cold_start_{case}")
         for phase in RELOCK_PHASES:
-            label = f"relock_{case}_{phase:.3f}"
-            text = kept_run(corner, "relock_tb", plusargs + held + [reference, f"+div4_phase={phase}"], label, failures)
-            relocks[(case, phase)] = last_printed(text, "relock_us")
-    race256 = {}
+            runs[("relock", case, phase)] = ("relock_tb", plusargs + held + [reference, f"+div4_phase={phase}"],
+                                             f"relock_{case}_{phase:.3f}")
     for case in ("end_high", "end_low"):
-        text = kept_run(corner, "cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"],
-                        f"cold_start_race256_{case}", failures)
-        race256[case] = (last_printed(text, "cold_start_us"), int(printed(text, "band", case)[-1]))
+        runs[("race256", case, None)] = ("cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"],
+                                         f"cold_start_race256_{case}")
+    compile_top(corner, "relock_tb")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        texts = dict(zip(runs, pool.map(lambda run: kept_run(corner, *run, failures), runs.values())))
+
+    relocks, race256 = {}, {}
+    for (kind, case, phase), text in texts.items():
+        if kind == "relock":
+            relocks[(case, phase)] = last_printed(text, "relock_us")
+        elif kind == "cold":
+            start, ready = last_printed(text, "cold_start_us"), last_printed(text, "search_us")
+            colds[case] = None if None in (start, ready) else search + start - ready
+        else:
+            found = re.findall(r"^band = (\d+)$", text, re.MULTILINE)
+            race256[case] = (last_printed(text, "cold_start_us"), int(found[-1]) if found else None)
 
     # linear loop at both ends of the pull range, in the band that the search picked
     resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
@@ -833,7 +861,7 @@ def run():
         **{f"relock_phase_{phase * 1000:03.0f}_us": relocks[("nominal", phase)] for phase in RELOCK_PHASES
            if relocks[("nominal", phase)] is not None},
         **{f"cold_start_race256_{case}_us": value for case, (value, _) in race256.items() if value is not None},
-        **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items()},
+        **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items() if chosen is not None},
         **figures,
     }
     for name, value in summary.items():
@@ -855,8 +883,7 @@ def run():
     print("note: detector_offset_ps is fb - ref at zero net pump charge per cycle, from open-loop runs of the "
           "transistor detector, pump and filter at the lock voltage without mismatch, and the model's loop settles there")
     if failures:
-        runs = 3 * (1 + len(RELOCK_PHASES)) + len(race256)
-        raise SimulationError(f"{len(failures)} of {runs} model runs failed: " + " | ".join(failures))
+        raise SimulationError(f"{len(failures)} of {1 + len(runs)} model runs failed: " + " | ".join(failures))
 
 
 # Model against the transistor settling run

@@ -4,8 +4,8 @@ import copy
 import os
 import pathlib
 import re
-import resource
 import subprocess
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -36,6 +36,7 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
         self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
+        self.lock = threading.Lock()
 
     def at_temperature(self, temperature):
         """A copy of this corner whose header sets another temperature, process and supply unchanged."""
@@ -73,18 +74,21 @@ class Corner:
         deck = self.folder / f"{name}.spice"
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end", ""]))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # CPU time of this child alone, since a bench may run several decks at once
         with open(log, "w") as stream:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu += seconds
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                       stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu += seconds
         text = log.read_text(errors="replace")
         # The kit's varactor model overflows cosh() on wild Newton steps of the operating point.
         # ngspice rejects that step and converges, so only this exact message is let through.
         bad = [line for line in text.splitlines()
                if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix"))
                and not TOLERATED.fullmatch(line.strip())]
-        if result.returncode != 0 or bad:
-            raise SimulationError(f"{deck.name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+        if process.returncode != 0 or bad:
+            raise SimulationError(f"{deck.name}: ngspice exit {process.returncode}: {'; '.join(bad[:3])}")
         return seconds
