@@ -4,21 +4,36 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop oscillator detector model logic plots blocks
+.PHONY: check test signoff loop loop-whole oscillator detector model logic plots blocks divider
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, because the loop bench leaves cores idle for most of
+# its hour. Each one's report follows when all have ended.
 signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # typical closed loop on transistors
 loop:
 	$(SIGNOFF) sim signoff/alric.toml loop --corner tt
+
+# The loop bench, and beside it every block on transistors for 4 us from the settling run's
+# start, with the drawn divider. The whole run takes about two hours of one core, so it runs
+# from a configuration in build/ that lengthens the loop bench's time-out.
+loop-whole: layout
+	printf 'include = "signoff/alric.toml"\nname = "alric-whole"\npatience = 4\n' > build/loop_whole.toml
+	env -u ALRIC_WHOLE_US ALRIC_LOOP=whole $(SIGNOFF) sim build/loop_whole.toml loop --corner tt --out build/loop_whole
 
 oscillator:
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
@@ -31,6 +46,9 @@ model:
 
 logic:
 	$(SIGNOFF) sim signoff/alric.toml logic --corner tt
+
+divider:
+	$(SIGNOFF) sim signoff/cml_div4.toml divider --corner tt
 
 # plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run
 OSCILLATOR_RUN ?= build/signoff/alric.sim.oscillator/spec/oscillator/tt
@@ -49,6 +67,17 @@ blocks:
 	    echo "== $$deck ($(CORNER))"; \
 	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \
 	done
+
+# drawn divider: GDS from its klayout.db script, and a picture of it
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: layout layout-plot
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/cml_div4.py build/gds/cml_div4.gds
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cml_div4.gds doc/cml_div4_layout.png
 
 # bring-up: the behavioural loop with one block at a time on transistors
 .PHONY: bringup

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic."""
+"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic|divider."""
 
+import concurrent.futures
 import pathlib
 import sys
 import time
@@ -253,7 +254,7 @@ def transistor_loop(corner, label, band, preset, shift, stop, save):
     return finish(corner, label, lines, save)
 
 
-def settling_loop(corner, voltages, frequencies, preset, load):
+def settling_loop(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, label="loop_settling"):
     """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
     the transistor oscillator's tuning curve at this corner.
 
@@ -286,30 +287,21 @@ def settling_loop(corner, voltages, frequencies, preset, load):
         "* At the default trtol the 100 ps step lets the trapezoid rule add about 3 fC to every",
         "* pump pulse, which shows as 25 ps of static phase error. trtol = 1 removes it.",
         ".option trtol=1",
-        f".tran 10p {LOOP_RUN:.6e} 0 {SETTLING_STEP}",
+        f".tran 10p {stop:.6e} 0 {SETTLING_STEP}",
     ]
-    return finish(corner, "loop_settling", lines, ["ref", "fb", "vctrl", "vc1", "phase"])
+    return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", "phase"])
 
 
-def loop():
-    corner = Corner()
-    import detector
+def settling_part(corner, band, preset, voltages, frequencies, load):
+    """Settling run, its phase and control records, and the model started alike."""
     import models
 
-    band, vcal, preset, voltages, frequencies = lock_point(corner)
     half = corner.vdd / 2
-    compared_from = RELEASED + PERIOD / 2
-
-    # control input's load at the lock voltage
-    load = detector.operating_point(corner, band, preset)["load"]
-    print(f"vco_input_pf = {load * 1e12:.6g}")
-
-    # settling run
     t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load)
     ref_edges = crossings(t, wave["ref"], half, "rise")
-    compared = ref_edges[ref_edges > compared_from]
-    errors = phase_errors(compared, crossings(t, wave["fb"], half, "rise"))
-    wander = lock_wander(errors, LOCK_WINDOW)
+    compared = ref_edges[ref_edges > RELEASED + PERIOD / 2]
+    fb_edges = crossings(t, wave["fb"], half, "rise")
+    errors = phase_errors(compared, fb_edges)
     with open(corner.folder / "phase.csv", "w") as stream:
         stream.write("t_s,phase_error_s\n")
         for when, error in zip(compared, errors):
@@ -320,15 +312,14 @@ def loop():
         for index in range(0, t.size, decimate):
             stream.write(f"{t[index]:.6e},{wave['vctrl'][index]:.5f},{wave['vc1'][index]:.5f}\n")
 
-    # model from the settling run's start
-    settled_times, settled_errors = models.phase_record(compared, crossings(t, wave["fb"], half, "rise"))
-    model_error = models.step_error(corner, band, preset, voltages, frequencies, settled_times, settled_errors,
-                                    PUMP_CODE, load)
-    print(f"model_error_pct = {model_error:.4g}")
-    print("note: model_error_pct is the largest gap per cycle between the settling run and the real-number model "
-          "started alike (step_tb), as a share of the start error, both with vco_input_pf on vctrl beside the filter's C2")
+    settled = models.phase_record(compared, fb_edges)
+    model_error = models.step_error(corner, band, preset, voltages, frequencies, *settled, PUMP_CODE, load)
+    return {"errors": errors, "settled": settled, "model_error": model_error, "cpu": settling_cpu}
 
-    # ten cycles on transistors, started near lock
+
+def release_part(corner, band, preset):
+    """The first fb edge after the divider's release on transistors, and the oscillator's offset before it."""
+    half = corner.vdd / 2
     stop = RELEASED + PERIOD + 2e-9
     t, wave, _ = transistor_loop(corner, "loop_release", band, preset, 0.0, stop, ["ref", "fb", "lp", "ln"])
     fb_edges = crossings(t, wave["fb"], half, "rise")
@@ -336,40 +327,82 @@ def loop():
     if fb_edges.size == 0:
         raise MeasurementError("no fb edge after the divider's release")
     ref_edges = crossings(t, wave["ref"], half, "rise")
-    shift = (fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))]) - SMALL_ERROR
+    release_offset = fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))]
     free = (t > RELEASED - 15e-9) & (t < RELEASED)
-    start_offset = frequency(t[free], wave["lp"][free] - wave["ln"][free], 0.0, 20) - TARGET
+    return release_offset, frequency(t[free], wave["lp"][free] - wave["ln"][free], 0.0, 20) - TARGET
 
+
+def transistor_part(corner, band, preset, release_offset):
+    """Ten cycles of every block on transistors, started near lock."""
+    half = corner.vdd / 2
     stop = RELEASED + (CHECK_CYCLES + 1.5) * PERIOD
-    t, wave, check_cpu = transistor_loop(corner, "loop_transistor", band, preset, shift, stop,
+    t, wave, check_cpu = transistor_loop(corner, "loop_transistor", band, preset, release_offset - SMALL_ERROR, stop,
                                          ["ref", "fb", "out", "xalric.vc1", "vdd"])
     ref_edges = crossings(t, wave["ref"], half, "rise")
-    compared = ref_edges[ref_edges > compared_from]
+    compared = ref_edges[ref_edges > RELEASED + PERIOD / 2]
     check_errors = phase_errors(compared, crossings(t, wave["fb"], half, "rise"))
     counts = edges_per_cycle(crossings(t, wave["out"], half, "rise"), compared)
     first = np.searchsorted(t, compared[0])
     correction = float(wave["xalric.vc1"][-1] - wave["xalric.vc1"][first])
     window = t >= compared[-6]
     power = -float(np.trapezoid(wave["vdd"][window], t[window]) / (t[window][-1] - t[window][0])) * corner.vdd
-    simulated = t[-1]
+    return {"check_errors": check_errors, "counts": counts, "correction": correction, "power": power,
+            "simulated": t[-1], "cpu": check_cpu}
 
+
+def loop():
+    import loop_whole
+    whole = loop_whole.requested()
+    corner = Corner()
+    import detector
+
+    band, vcal, preset, voltages, frequencies = lock_point(corner)
+
+    # control input's load at the lock voltage
+    load = detector.operating_point(corner, band, preset)["load"]
+    print(f"vco_input_pf = {load * 1e12:.6g}")
+
+    # The settling run and the transistor runs need nothing from each other, so they run side by
+    # side, one ngspice process each, to keep the bench's wall time inside CI's hour.
+    # A whole run takes the settling run's start error from a short settling run of its own, so
+    # that it need not wait for the long one.
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        settling = pool.submit(settling_part, corner, band, preset, voltages, frequencies, load)
+        release_offset, start_offset = release_part(corner, band, preset)
+        transistor = pool.submit(transistor_part, corner, band, preset, release_offset)
+        if whole:
+            def whole_part():
+                t, wave, _ = settling_loop(corner, voltages, frequencies, preset, load,
+                                           stop=RELEASED + 2.5 * PERIOD, label="loop_settling_start")
+                ref_edges = crossings(t, wave["ref"], corner.vdd / 2, "rise")
+                start = phase_errors(ref_edges[ref_edges > RELEASED + PERIOD / 2],
+                                     crossings(t, wave["fb"], corner.vdd / 2, "rise"))[0]
+                return loop_whole.run(corner, band, preset, release_offset, lambda: settling.result()["settled"],
+                                      *whole, start_error=start)
+            whole_run = pool.submit(whole_part)
+        settled, checked = settling.result(), transistor.result()
+
+    errors, check_errors, counts = settled["errors"], checked["check_errors"], checked["counts"]
+    print(f"model_error_pct = {settled['model_error']:.4g}")
+    print("note: model_error_pct is the largest gap per cycle between the settling run and the real-number model "
+          "started alike (step_tb), as a share of the start error, both with vco_input_pf on vctrl beside the filter's C2")
     figures = {
-        "lock_wander_ps": wander * 1e12,
+        "lock_wander_ps": lock_wander(errors, LOCK_WINDOW) * 1e12,
         "start_error_ps": errors[0] * 1e12,
-        "power_mw": power * 1e3,
+        "power_mw": checked["power"] * 1e3,
         "out_edges_min": float(np.min(counts)),
         "out_edges_max": float(np.max(counts)),
         "check_start_error_ps": check_errors[0] * 1e12,
-        "check_vc1_change_mv": correction * 1e3,
+        "check_vc1_change_mv": checked["correction"] * 1e3,
         "lock_band": band,
         "vcal_v": vcal,
         "preset_v": preset,
         "start_offset_mhz": start_offset / 1e6,
         "settling_run_us": LOOP_RUN * 1e6,
-        "settling_cpu_s": settling_cpu,
-        "check_run_ns": (simulated - RELEASED) * 1e9,
-        "check_cpu_s": check_cpu,
-        "transistor_loop_estimate_min": check_cpu / simulated * LOOP_RUN / 60,
+        "settling_cpu_s": settled["cpu"],
+        "check_run_ns": (checked["simulated"] - RELEASED) * 1e9,
+        "check_cpu_s": checked["cpu"],
+        "transistor_loop_estimate_min": checked["cpu"] / checked["simulated"] * LOOP_RUN / 60,
         "bench_cpu_s": corner.cpu,
     }
     for name, value in figures.items():
@@ -382,9 +415,13 @@ def loop():
     # the ten-cycle transistor run must count 32 and correct its error the right way
     if np.any(counts != DIVIDE):
         raise MeasurementError(f"the transistor loop gave {counts.tolist()} output edges per reference cycle")
-    if abs(check_errors[0]) < 50e-12 or np.sign(correction) != np.sign(check_errors[0]):
+    if abs(check_errors[0]) < 50e-12 or np.sign(checked["correction"]) != np.sign(check_errors[0]):
         raise MeasurementError(f"the transistor loop started {check_errors[0] * 1e12:.0f} ps off and moved vc1 by "
-                               f"{correction * 1e3:.2f} mV, which is not a correction of the right sign")
+                               f"{checked['correction'] * 1e3:.2f} mV, which is not a correction of the right sign")
+
+    # whole loop on transistors from the settling run's start
+    if whole:
+        whole_run.result()
 
 
 def bench_module(name):
@@ -401,6 +438,7 @@ def main(argv):
         "detector": bench_module("detector"),
         "model": bench_module("models"),
         "logic": bench_module("logic"),
+        "divider": bench_module("divider"),
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)

@@ -65,17 +65,4 @@ XRK2 ck2n vrep vss sky130_fd_pr__res_high_po w=0.35 l=19
 XL2M vdd vss outn outp ck2p ck2n m2qp m2qn vbn cml_div4_latch wc=3 wd=4 wx=8 wt=20 nft=4 rl=8.5 skew=0.09
 XL2S vdd vss m2qp m2qn ck2n ck2p outp outn vbn cml_div4_latch wc=3 wd=4 wx=8 wt=20 nft=4 rl=8.5
 
-* wire loads (estimate), inputs include the MIM bottom plate
-CW1 inp vss 2f
-CW2 inn vss 2f
-CW3 ck1p vss 2f
-CW4 ck1n vss 2f
-CW5 s1qp vss 3f
-CW6 s1qn vss 3f
-CW7 m1qp vss 2f
-CW8 m1qn vss 2f
-CW9 outp vss 5f
-CW10 outn vss 5f
-CW11 m2qp vss 2f
-CW12 m2qn vss 2f
 .ends cml_div4

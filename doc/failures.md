@@ -99,3 +99,18 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The charge taken from the pump's output current moved the detector bench's zero crossing by about 2 ps with the time step, because ngspice takes first-order steps at source breakpoints. The charge comes from the filter's node voltages over whole cycles, which agree within 0.01 ps for 0.4 and 1 ns steps.
 - The oscillator's control input loads `vctrl` with about 1.4 pF at the lock voltage, more than C2, because the varactor wells sit on `vctrl`. The detector bench measures it from the charge of each control step and loads its runs with it.
 - The detector bench's first deck released `pfd_rst` at a negative time, because the reference grid started at 5 ns. The grid starts at 10 ns.
+
+- With a 5.5 µs settling run the loop bench ran its settling run, the release run and the ten-cycle transistor run one after another, and at ff it had not finished after its 60 minutes in a whole CI run (the settling run alone took 1500 to 1700 s of CPU). The settling run and the transistor runs need nothing from each other, so they now run side by side. That CI run was stopped after 76 minutes, with the second of its three planted faults still running. The model bench runs its block simulations and its Icarus runs three at a time, which brought it from about 10 to about 7 minutes, and the configurations run at once.
+- With several ngspice runs at once, the CPU time taken from the difference of `RUSAGE_CHILDREN` counted the other runs' children too. Each run's CPU time comes from its own `wait4`.
+
+## Drawn divider
+
+- Contacts placed from centres off the 5 nm grid had their edges rounded apart, and Magic reported `mcon.1`, `mcon.2` and `met1.5`. Centres are snapped to the grid before the half widths are added.
+- A PMOS gate contact sat 0.14 µm from the p-diffusion (`licon.9`, `psdm.5a`). The gap is now 0.17 µm.
+- At the corners of a substrate ring the side tap strips overlapped the bottom strip, so their contacts overlapped (`licon.1`, `licon.2`). The side strips now start above the rail.
+- The clock common-mode device was more than 15 µm from a p-tap (`LU.2`). It has a local p-tap to vss.
+- A via2 sat at the edge of a MIM's capm (`capm.8`, `via2.4`). The bottom plate extends below the capacitor and the via2 is 0.45 µm from capm.
+- A met3 landing of a via3 stack had 0.16 µm² of area (`met3.6`). It is 0.5 by 0.5 µm.
+- Each of the three bias PMOS had its own `lvtn` and `psdm`, 0.24 and 0.35 µm apart (`lvtn.2`, `psdm.1` in the kit's KLayout deck). They share one rectangle. A KLayout run without `-rd feol=1 -rd beol=1` had missed it.
+- `rpm` on the 0.35 µm resistors was 0.75 µm wide, under the 1.27 µm minimum (`rpm.1a`). It is 1.27 µm wide, and the resistor pitch is 2.2 µm to keep `rpm.2`.
+- A first cut of the wire-load group out of the schematic matched `.ends cml_div4` inside `.ends cml_div4_latch` and left the block defined twice. Only the top level's group is removed.
