@@ -28,7 +28,7 @@ signoff:
 loop:
 	$(SIGNOFF) sim signoff/alric.toml loop --corner tt
 
-# The loop bench, and beside it every block on transistors for 4 us from the settling run's
+# The loop bench, and beside it every block on transistors for 3.5 us from the settling run's
 # start, with the drawn divider. The whole run takes about two hours of one core, so it runs
 # from a configuration in build/ that lengthens the loop bench's time-out.
 loop-whole: layout

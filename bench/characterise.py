@@ -2,6 +2,7 @@
 """ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic|divider."""
 
 import concurrent.futures
+import os
 import pathlib
 import sys
 import time
@@ -443,6 +444,10 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)
         return 2
+    # The loop bench's settling run is the longest chain of a whole sign-off, so every other
+    # bench steps back in priority and leaves it a core of its own.
+    if argv[1] != "loop":
+        os.nice(5)
     started = time.time()
     try:
         benches[argv[1]]()

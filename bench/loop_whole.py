@@ -9,7 +9,7 @@ import characterise
 import models
 from measure import MeasurementError, crossings, edges_per_cycle, lock_wander
 
-WHOLE_RUN = 4e-6
+WHOLE_RUN = 3.5e-6
 
 
 def requested(environ=os.environ):

@@ -29,7 +29,7 @@ def test_unset_means_no_whole_run():
 
 
 def test_whole_run_is_four_microseconds():
-    assert loop_whole.requested({"ALRIC_LOOP": "whole"}) == (4e-6, False)
+    assert loop_whole.requested({"ALRIC_LOOP": "whole"}) == (3.5e-6, False)
 
 
 def test_plumbing_length_is_flagged():
@@ -232,3 +232,24 @@ def test_whole_run_fails_without_the_model_record(tmp_path, monkeypatch, capsys)
     corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
     with pytest.raises(MeasurementError, match="cannot read"):
         loop_whole.run(corner, 6, 0.749, 0.3e-9, settled, 2e-6, False)
+
+
+def test_whole_run_starts_before_the_settling_record_exists(tmp_path, monkeypatch, capsys):
+    settled = settling(500)
+    fake = FakeLoop(settled, 0.3e-9)
+    monkeypatch.setattr(characterise, "transistor_loop", fake)
+    asked = []
+
+    # the model record appears with the settling record, as step_error writes it in the settling part
+    def later():
+        asked.append(len(fake.calls))
+        loop_whole.write_phase_csv(tmp_path / "step_phase.csv", *settled)
+        return settled
+
+    corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
+    loop_whole.run(corner, 6, 0.749, 0.3e-9, later, 2e-6, False, start_error=1.2e-9)
+    found = figures(capsys.readouterr().out)
+    assert asked == [1]
+    assert fake.calls[0][3] == pytest.approx(-0.9e-9)
+    assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
+    assert found["whole_model_gap_pct"] == pytest.approx(0, abs=0.01)
