@@ -2,7 +2,6 @@
 """ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic|divider."""
 
 import concurrent.futures
-import os
 import pathlib
 import sys
 import time
@@ -201,11 +200,13 @@ def lock_point(corner):
         points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
     preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
 
-    # curve for the fitted oscillator, 0.25 V either side of the lock voltage
-    for step in range(-5, 6):
-        voltage = round(preset + 0.05 * step, 4)
-        if not any(abs(voltage - known) < 0.02 for known in points):
-            points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
+    # curve for the fitted oscillator, 0.25 V either side of the lock voltage, three runs at a
+    # time because the settling run waits for it
+    wanted = [round(preset + 0.05 * step, 4) for step in range(-5, 6)]
+    wanted = [voltage for voltage in wanted if not any(abs(voltage - known) < 0.02 for known in points)]
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        for voltage, point in zip(wanted, pool.map(lambda voltage: run_oscillator(corner, band, voltage), wanted)):
+            points[voltage] = point["frequency"]
     voltages = sorted(points)
     return band, vcal, preset, voltages, [points[v] for v in voltages]
 
@@ -444,10 +445,6 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)
         return 2
-    # The loop bench's settling run is the longest chain of a whole sign-off, so every other
-    # bench steps back in priority and leaves it a core of its own.
-    if argv[1] != "loop":
-        os.nice(5)
     started = time.time()
     try:
         benches[argv[1]]()
