@@ -108,7 +108,9 @@ def run(corner, band, preset, release_offset, settled, length, plumbing, start_e
     window = lock_window(errors.size, plumbing)
     wander, static = lock_figures(errors, window)
     model = models.read_phase_csv(corner.folder / "step_phase.csv")
-    counts = edges_per_cycle(crossings(t, wave["out"], half, "rise"), compared)[-window:]
+    fb_edges = crossings(t, wave["fb"], half, "rise")
+    released = fb_edges[fb_edges > characterise.RELEASED]
+    counts = edges_per_cycle(crossings(t, wave["out"], half, "rise"), released)[-window:]
 
     figures = {
         "whole_lock_wander_ps": wander * 1e12,
@@ -132,5 +134,5 @@ def run(corner, band, preset, release_offset, settled, length, plumbing, start_e
           "of the model (step_tb) from the whole run, as a share of whole_start_error_ps")
 
     if np.any(counts != characterise.DIVIDE):
-        raise MeasurementError(f"the whole run gave {counts.tolist()} output edges per reference cycle in its last "
+        raise MeasurementError(f"the whole run gave {counts.tolist()} output edges per fb period in its last "
                                f"{window} cycles")

@@ -221,7 +221,7 @@ def test_plumbing_run_says_so(tmp_path, monkeypatch, capsys):
 
 
 def test_whole_run_fails_on_a_missing_output_edge(tmp_path, monkeypatch, capsys):
-    with pytest.raises(MeasurementError, match="output edges per reference cycle"):
+    with pytest.raises(MeasurementError, match="output edges per fb period"):
         whole_run(tmp_path, monkeypatch, capsys, 2e-6, False, drop_out_edge=True)
 
 
