@@ -96,8 +96,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Logic bench ``race_length_128`` and ``race_length_256``. Met. The model bench runs a cold
        start at race 256 with the target in the middle of band 0 and of band 15 at every corner and
        prints ``cold_start_race256_end_high_us`` and ``cold_start_race256_end_low_us`` (model, not
-       a row: the cold-start row is judged at the reset race of 128). At tt (one ``signoff sim`` run
-       of the model bench) they are 22.8 and 26.1 µs, above the 20 µs that holds at race 128.
+       a row: the cold-start row is judged at the reset race of 128). In the CI run of the README's
+       results they are 22 to 28 µs, above the 20 µs that holds at race 128.
    * - DR10
      - A self-biased ``res_high_po`` reference moved Icp·R by 0.78 to 1.33 over corners.
      - serious
@@ -114,9 +114,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Model bench cold start and relock at tt, ss and ff with the target at 2.56 GHz and at both
        ends of the pull range of the searched band (band held by the override register, since the
        noiseless model's search never errs by the count that leaves it there). ``cold_start_us``
-       and ``relock_us`` are the worst of the three. At tt (one ``signoff sim`` run of the model
-       bench): cold start 13.22 / 13.65 / 12.79 µs and relock 1.78 / 1.87 / 1.73 µs (2.56 GHz, low
-       end, high end). Met.
+       and ``relock_us`` are the worst of the three, and the README's results give each at tt, ss and
+       ff. Met.
    * - DR12
      - A ±0.8 ns ``wide`` window with 64 clean cycles lets an oscillator 5 MHz off set ``lock`` once
        every 6.4 µs, and ``lock`` could rise during the search.
