@@ -794,7 +794,7 @@ def run():
     # the time from the held band's band_valid to a phase error under 20 ps (the filter sits at
     # the preset through either, so the release starts from the same state). Then race 256 with
     # the target in the middle of each end band.
-    _, step = pull_range(tuning, band, tuning["at_preset"][band])
+    ends, step = pull_range(tuning, band, tuning["at_preset"][band])
     references = review_references(tuning["at_preset"], band, step)
     held = [f"+override={band}"]
     runs = {}
@@ -827,7 +827,6 @@ def run():
     # linear loop at both ends of the pull range, in the band that the search picked
     resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
     current = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
-    ends, _ = pull_range(tuning, band, tuning["at_preset"][band])
     results = {}
     for name, (voltage, gain) in ends.items():
         loop = linear.Loop(icp=current, r=resistance, c1=parameters["c1_f"], c2=parameters["c2_f"],
