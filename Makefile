@@ -50,6 +50,11 @@ logic:
 divider:
 	$(SIGNOFF) sim signoff/cml_div4.toml divider --corner tt
 
+# alric_ctrl through the OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim signoff/alric.toml flow --corner tt
+
 # plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run
 OSCILLATOR_RUN ?= build/signoff/alric.sim.oscillator/spec/oscillator/tt
 LOOP_RUN ?= build/signoff/alric.sim.loop/spec/loop/tt

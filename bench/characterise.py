@@ -444,6 +444,7 @@ def main(argv):
         "model": bench_module("models"),
         "logic": bench_module("logic"),
         "divider": bench_module("divider"),
+        "flow": bench_module("flow"),
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: characterise.py {'|'.join(benches)}", file=sys.stderr)
