@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop loop-whole oscillator detector model logic plots blocks divider
+.PHONY: check test signoff loop loop-whole oscillator detector model logic plots blocks divider phase-noise
 
 check: test layout signoff
 
@@ -61,6 +61,12 @@ LOOP_RUN ?= build/signoff/alric.sim.loop/spec/loop/tt
 
 plots:
 	$(PYTHON) bench/plots.py $(OSCILLATOR_RUN) $(LOOP_RUN) doc
+
+# phase noise by source from the typical run that `make model` leaves
+MODEL_RUN ?= build/signoff/alric.sim.model/spec/model/tt
+
+phase-noise:
+	$(PYTHON) model/noise.py plot $(MODEL_RUN)/phase_noise.csv doc/phase_noise_tt.png
 
 # block testbenches at one corner (CORNER=tt|ss|ff), each run in build/blocks
 CORNER ?= tt

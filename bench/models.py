@@ -12,6 +12,7 @@ import numpy as np
 
 import characterise
 import detector
+import noise_loop
 from measure import MeasurementError, crossings, frequency, phase_errors, read_wrdata
 from simulation import Corner, SimulationError, code_bits
 from tuning import crossing_voltage, search_band
@@ -781,6 +782,10 @@ def run():
     write_tuning(tuning_path, tuning["voltages"], tuning["bands"])
     plusargs = [f"+model_params={params_path}", f"+model_tuning={tuning_path}"]
 
+    # noise runs for the budget, beside the Icarus runs
+    noise_thread = concurrent.futures.ThreadPoolExecutor(1)
+    noise_runs = noise_thread.submit(noise_loop.measure, corner, figures["curve_band"], figures["lock_vctrl_v"])
+
     # cold start on the model with the logic, at 80 MHz
     failures = []
     text = kept_run(corner, "cold_start_tb", plusargs, "cold_start_tb", failures)
@@ -827,11 +832,12 @@ def run():
     # linear loop at both ends of the pull range, in the band that the search picked
     resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
     current = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
-    results = {}
+    results, loops = {}, {}
     for name, (voltage, gain) in ends.items():
         loop = linear.Loop(icp=current, r=resistance, c1=parameters["c1_f"], c2=parameters["c2_f"],
                            kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD)
         results[name] = (linear.bandwidth(loop), linear.peaking_db(loop), voltage, gain)
+        loops[name] = loop
 
     for name in ("low", "high"):
         print(f"bandwidth_mhz = {results[name][0] / 1e6:.4f}")
@@ -841,6 +847,11 @@ def run():
         print(f"cold_start_us = {max(colds.values()):.4g}")
     if None not in relocks.values():
         print(f"relock_us = {max(relocks.values()):.4g}")
+    try:
+        noise_loop.report(corner, noise_runs.result(), loops, parameters)
+    except (SimulationError, ValueError) as error:
+        failures.append(f"noise budget: {error}")
+    noise_thread.shutdown()
     summary = {
         "bandwidth_low_mhz": results["low"][0] / 1e6,
         "bandwidth_high_mhz": results["high"][0] / 1e6,
