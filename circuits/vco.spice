@@ -37,13 +37,27 @@ XVN gate_n vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
 
 * tail mirror, 1:225, 5/1 units at the same density
 XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* gate filter, about 23 kohm into 10 pF, corner near 0.7 MHz
-XRT ib tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=25
+* gate filter, about 92 kohm into 10 pF, corner near 0.17 MHz
+* Most of the tail's noise is the bias cell's mirror noise, and the loop passes it above about
+* 2 MHz, so we put the corner a decade below the loop bandwidth.
+XRT ib tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=100
 * 0.8 pF, the tail gate itself adds about 9 pF
 XCT tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 4.5 mA, L = 1 um for low flicker noise and output conductance. The current is set by
 * start-up at ss and 125 C in the lowest band, where the coil alone is down to 245 ohm.
 XPT lct tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1125 nf=225 ad=163.9 as=163.9 pd=1196 ps=1196
+
+* filter bypass at start-up
+* Through XRT alone the gate settles with a tau near 0.9 us. XNS shorts XRT from the moment the
+* bias comes up until XCD has charged, so the bias cell's 20 uA slews the gate in 0.3 to 0.5 us.
+* XND resets the timer only once ib has risen past about 0.8 V, about 3 us after en falls at tt.
+* After a shorter off time the restart goes through XRT, about 1.5 us to 90 % at tt.
+XPM done ib vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA copy of the reference
+XND done ib vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that XPM wins with ib at 0.47 to 0.52 V
+XCD done vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, opens the bypass 0.6 to 1.4 us after ib comes up
+XIPD arm done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIND arm done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS tail_gate arm ib vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for its source at 0.47 V, small for a short turn-off kick
 
 * cross-coupled pair
 * 192 um each, moderate inversion, small-signal loop gain 2.3 to 3.5 at ss and 125 C
@@ -102,6 +116,8 @@ Cwn ln vss 5f
 Cwt lct vss 10f
 Cwc vctrl vss 5f
 Cwg tail_gate vss 2f
+Cwd done vss 2f
+Cwa arm vss 2f
 Cwb0 band0 vss 2f
 Cwb1 band1 vss 3f
 Cwb2 band2 vss 5f

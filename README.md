@@ -72,11 +72,11 @@ The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 3
 
 | Highest input frequency divided by exactly 4 (GHz) | tt | ss | ff |
 |---|---|---|---|
-| Schematic without wire loads, an earlier form of the bench (20 µA fixed, search up to 6 GHz) | at least 5.95 | at least 5.95 | at least 5.95 |
+| Schematic without wire loads (`signoff sim ... divider --schematic`) | 9.92 | 7.25 | 12.93 |
 | Extraction, in that CI run | 6.98 | 5.11 | 9.12 |
-| Bias current from `ib` in the extraction's run (µA) | 20.1 | 16.2 | 25.0 |
+| Bias current from `ib` in both runs (µA) | 20.1 | 16.2 | 25.0 |
 
-The schematic figures are lower bounds, because every step of that search passed up to its 6 GHz top, and they come from `signoff sim signoff/cml_div4.toml divider --schematic` runs before the bench took the bias block's current and searched up to 16 GHz. A one-off run of the schematic at tt still divided by 4 at 9 GHz and by 8 at 12 GHz. The schematic has not been run with the bench's final form, because those runs could not finish beside the CI runs.
+The schematic figures come from `signoff sim` runs of the divider bench with `--schematic` at each corner, from a configuration in `build/` that includes `signoff/cml_div4.toml`, on the same commit as the CI run's benches. The schematic has no wire loads, so the extraction's wiring capacitance (8 to 15 fF on each latch output) is the only difference, and it takes 30 % off the top frequency at every corner. Just above its limit the divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
 
 ![Drawn divider](doc/cml_div4_layout.png)
 
@@ -106,7 +106,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | `pfd` | Static edge-triggered flops, an AOI21 reset (about 260 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance (window 0.98 to 1.08 ns over the corners) | 0.08 mA |
 | `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units with shared cascodes, `en` low or `hold` high steering both currents into the replica. The replica-side switches are smaller than the `vctrl` side, which balances the charge that the floating switch nodes pass to `vctrl` | 0.30 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
-| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with about 1.4 pF | 4.6 mA |
+| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with about 1.4 pF | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
 | `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release | 0.12 mA |
 | `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |

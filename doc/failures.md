@@ -117,3 +117,24 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - Each of the three bias PMOS had its own `lvtn` and `psdm`, 0.24 and 0.35 µm apart (`lvtn.2`, `psdm.1` in the kit's KLayout deck). They share one rectangle. A KLayout run without `-rd feol=1 -rd beol=1` had missed it.
 - `rpm` on the 0.35 µm resistors was 0.75 µm wide, under the 1.27 µm minimum (`rpm.1a`). It is 1.27 µm wide, and the resistor pitch is 2.2 µm to keep `rpm.2`.
 - A first cut of the wire-load group out of the schematic matched `.ends cml_div4` inside `.ends cml_div4_latch` and left the block defined twice. Only the top level's group is removed.
+
+## Logic flow
+
+- `check_setup` flagged `rst_n` and `wide` as inputs with no input delay, and the `wide` synchroniser's first flop as an unconstrained endpoint, because the two inputs had only a `set_max_delay`. They now have a zero input delay against their capture clock (both clocks for `rst_n`), keep the maximum delay with `-ignore_clock_latency`, and have no hold check.
+- The router's `5_route_drc.rpt` is an empty file when there is no violation, so it cannot tell zero from a report that was never written. The flow bench reads the route stage's `detailedroute__route__drc_errors` metric instead and fails when it is missing.
+
+## Noise budget
+
+- The kicks' phase steps came out at 50 to 240 mrad, because the zero crossings were numbered by rounding with the nominal period, which slipped over about 200 cycles (the real period was 0.28 % longer). Crossings are numbered by their order.
+- After each kick the phase kept moving for 5 to 8 cycles (about 0.6 decay per cycle), and a run without kicks still drifted by about 12 mrad over 15 cycles, from the tank's amplitude recovery and a slow drift of the varactor bias. Each step is read from a local fit around its kick with a slope, a curvature and a decay shared by all kicks.
+- `.noise` aborted when its input source had no AC value, and `wrdata` then found no vector, because the spectrum is in the plot `noise1`. The input source has `AC 1` and the bench writes `noise1.onoise_spectrum`.
+- With the tank nodes held by sources, the coil's series resistance showed as 4kT/3.2 Ω at low frequency, about 100 times its effect at 2.56 GHz. The white level around the carrier is read at f0.
+- The tail noise rolls off above the tail gate filter's corner, so a fit of w + k/f to the spectra gave inconsistent correlations between the tank nodes, and a least-squares fit of a2/f² + a3/f³ over 10 kHz to 40 MHz gave a negative a2. The budget uses the simulated density itself. The form is printed for information and meets the density at 1 MHz.
+- Holding every node of the detector at its crossing also held `vdd`, and ngspice reported a singular matrix. Nodes that the deck's own sources drive are left out.
+- The held node's DC current, taken as the charge-to-time gain, had the wrong sign at the TSPC input inverter, which sits at its trip point and is driven through its Miller capacitance. The gain is the node's capacitance from an AC run times the slope.
+- Scaling the pump's on-state noise by its on-time share overstated the slow noise of the DAC mirror gates (about 0.8 ps instead of 0.23 ps at tt). The budget takes the noise charge of one reset pulse a cycle.
+- `pytest.approx` has a default absolute tolerance of 1e-12, so checks of densities and jitter below 1e-12 passed at any value. The tests set `abs=0` where the values are that small.
+- `bench/noise.py` and `model/noise.py` both import as `noise`, and the model bench puts `model/` first on its path. Both are loaded by file path under separate names.
+- The first budget gave 1.84 ps of jitter at ff against 1.5 ps (1.12 ps at tt), 1.82 ps of it from the oscillator, whose free-running L(1 MHz) was -96.2 dBc/Hz. A per-device `.noise` of the tank's common-mode current at ff put about 97 % of it in the tail mirror's reference path (the bias cell's NMOS and PMOS mirrors and opamp pair, and the oscillator's own diode `XPB`), which the 1:225 mirror multiplies and the tail gate filter passed up to its 0.7 MHz corner. The loop suppresses little of it between 0.1 and 1 MHz, which is where most of the integral lay, so taking the simulated density in place of the a2/f² + a3/f³ form moved the figure by under 1 %. The filter resistor went from 23 to 92 kΩ (corner 0.17 MHz), which gave 0.87, 0.59 and 0.51 ps at ff, tt and ss in model bench runs of that change.
+- Through the 92 kΩ alone the tail gate would settle with a time constant of about 0.9 µs, past the logic's 1.6 µs of bias settling at ss. A diode-connected LVT NMOS across the resistor stopped conducting near its threshold and left the rest to the resistor (2.0 µs to 90 % at ff, not settled after 3 µs at ss). A bypass gated by an RC copy of `ib` fed its discharge current into `ib` and held the tail about 4 % low for several µs. The bypass is now an NMOS switch held on by a timer (a 1 µA copy of the reference into 0.8 pF and an inverter) for 0.6 to 1.4 µs after `ib` comes up, and the tail reaches 90 % in 0.3 to 0.6 µs.
+- Open: the timer re-arms only after `en` has been low for about 3 µs at tt, because `ib` rises slowly through the larger resistor. After a shorter reset the oscillator restarts through the filter, about 1.5 µs to 90 % at tt against 0.7 µs with the old filter. Only a tt transient of the bias cell and the oscillator was run for this. A clean fix needs `en` inside the oscillator, which is a new port.
