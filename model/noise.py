@@ -300,13 +300,14 @@ def read_table(path):
 
 
 def plot(table, out):
+    table = pathlib.Path(table)
+    f, spectra = read_table(table)
+
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = pathlib.Path(table)
-    f, spectra = read_table(table)
     figures = jitter(f, {name: spectra[name] for name in SOURCES})
     figure, axes = plt.subplots(figsize=(6, 4.2), dpi=110)
     for name in SOURCES:
