@@ -121,16 +121,15 @@ def oscillator():
     band, found = find_band(corner)
     vcal = found[band]["vcal"]
     step_voltages = control_points(corner.vdd)
-    curve = [run_oscillator(corner, band, v)["frequency"] for v in step_voltages]
 
-    low, high = [], []
-    for code in range(16):
-        if code == band:
-            low.append(curve[0])
-            high.append(curve[-1])
-            continue
-        low.append(run_oscillator(corner, code, step_voltages[0])["frequency"])
-        high.append(run_oscillator(corner, code, step_voltages[-1])["frequency"])
+    # the searched band's curve and every other band at both ends, three runs at a time
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        curve_runs = [pool.submit(run_oscillator, corner, band, voltage) for voltage in step_voltages]
+        end_runs = {(code, end): pool.submit(run_oscillator, corner, code, step_voltages[end])
+                    for code in range(16) if code != band for end in (0, -1)}
+        curve = [run.result()["frequency"] for run in curve_runs]
+        low = [curve[0] if code == band else end_runs[(code, 0)].result()["frequency"] for code in range(16)]
+        high = [curve[-1] if code == band else end_runs[(code, -1)].result()["frequency"] for code in range(16)]
     fmin, fmax, overlap, span = band_figures(low, high)
 
     # pull range: from one resolution above the band's frequency at vcal to one step plus one resolution below
