@@ -104,8 +104,11 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - The bias cell's opamp forces a resistor-ratio share of vdd across a ``res_high_po``
        resistor, so Icp·R follows only the supply.
      - The model bench measures the pump current at the nominal code and the ladder's resistance
-       at every corner, and its bandwidth uses their product. The crossing corners are pending
-       (``crossing-corners``).
+       at every corner, and its bandwidth uses their product. Met at tt, ss and ff. At the crossing
+       corners (one run each, outside CI) Icp·R at codes 38 and 16 was 0.94 of tt at ss and -40 °C,
+       0.96 with low passives at ss and 1.05 with high passives at ff, each within 1 % of its supply
+       ratio, and 0.99 at ff, 125 °C and 1.71 V, 4 % above its supply ratio because the pump's UP
+       current is 5 % above DN there (``crossing-ff-hot`` in ``signoff/pending``).
    * - DR11
      - The budgets left out the slow pole near the zero (0.58 µs), so acquisition to 20 ps takes
        3.5 to 4 µs at the slow corner.

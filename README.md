@@ -16,85 +16,81 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone (`signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml`, 8 cores), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). In every bench of `signoff/alric.toml` the CML divide-by-4 is simulated from its extracted layout (capacitance only) and every other block from its schematic. The source column says whether a figure comes from those ngspice simulations (extraction and schematic), from the divider's extraction alone, or from the real-number model (`model/`) with parameters that the same bench simulated at that corner.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Two runs of `.ci/run` on clean clones serve here, each on 8 cores. In the first, on commit e417463 and beside a `make loop-whole` run, every bench finished but the oscillator bench at ff, which reached its 40-minute time-out, so that run failed, and `signoff/cml_div4.toml` ended SIGNOFF PASS. It was stopped during its planted faults. The second, on commit 21eabf2, runs the oscillator bench's tuning points three at a time and gives the oscillator and loop benches longer time-outs, and it ran the oscillator bench at every corner in 21 to 24 minutes. When these results were written, 49 minutes into that run, it had finished the oscillator, detector and logic benches and was still running the loop, model and flow benches, so its verdict is not recorded here. The tables take the oscillator bench from the second run and every other bench from the first. Apart from the oscillator bench's scheduling and the time-outs the two commits run the same circuits and benches, and every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Source, bench |
-|---|---|---|---|---|---|
-| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.330 | 2.239 | 2.398 | extraction and schematic, oscillator |
-| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.814 | 2.740 | 2.860 | extraction and schematic, oscillator |
-| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | extraction and schematic, oscillator |
-| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | extraction and schematic, oscillator |
-| Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, the project's row) | at least 0 MHz | 34.7 | 15.7 | 60.6 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 2.0 | 1.1 | 3.4 | extraction and schematic, loop, settling run of 5.5 µs |
-| Start phase error (`lock_start`) | at least 500 ps | 1314 | 1492 | 1176 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 15.1 | 12.1 | 19.0 | extraction and schematic, loop, transistor run |
-| Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 12.8 | 14.5 | 11.9 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 23.2 | 32.7 | 19.8 | extraction and schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -70.0 | -66.4 | -75.1 | extraction and schematic, detector |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 15.3 | 14.9 | 16.2 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.90 | 2.00 | 1.57 | model, model |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 1.93, 2.32 | 2.08, 2.21 | 1.82, 2.47 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.20, 1.08 | 0.94, 0.91 | 1.53, 1.27 | model (linear loop), model |
-| Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
-| Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
-| Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
-| Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
-| Integrated jitter (`jitter`) | at most 1.5 ps | | | | not built, listed in `signoff/pending` |
-
-The same run gives these figures for information, which no row judges.
-
-| Figure | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 3 | 9, 9 | oscillator, model |
-| Time from reset release to the end of the model's search (µs), bias settling of 1.6 µs included | 12.2 | 10.5 | 14.0 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 13.7, 15.3, 14.5 | 14.4, 14.9, 13.6 | 15.8, 16.2, 15.6 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.74, 1.90, 1.75 | 1.94, 2.00, 1.90 | 1.49, 1.57, 1.46 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 22.5, 26.2 | 24.2, 24.5 | 22.0, 28.3 | model |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.885, 0.757 | 0.817, 0.666 | 0.968, 0.907 | oscillator |
-| Band step and smallest varactor span (MHz) | 25.3, 104 | 27.5, 89 | 23.2, 114 | oscillator |
-| Kvco at the low and high ends of the pull range (MHz/V) | 114, 136 | 128, 136 | 102, 138 | model (slope over ±50 mV) |
-| Pump current at code 38, up and down (µA) | 161.9, 161.7 | 131.4, 131.2 | 200.8, 200.2 | model |
-| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.54, 50.0, 1.30 + 1.44 | 17.19, 55.8, 1.46 + 1.33 | 12.29, 44.7, 1.15 + 1.51 | model |
-| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 262, 2, 1.075 | 355, 2, 1.075 | 198, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | -6.3 | -7.4 | -8.9 | model |
-| Static offset over 8 mismatch samples (ps) | -23.2 to +11.0 | -32.7 to +20.7 | -19.8 to +0.7 | detector |
-| Divider's delay from the 640 MHz clock to `fb` (ps) | 541 | 724 | 406 | model |
-| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -22.5, 0.90 | -17.7, 1.07 | -30.4, 0.75 | model |
-| Transistor run: start error and change of `vc1` | +200 ps, +4.3 mV | +200 ps, +3.0 mV | +200 ps, +6.4 mV | loop |
-
-The cold-start stretch goal of 12 µs is missed at every corner, mostly because the search takes 10.5 to 14 µs with its 1.6 µs of bias settling and its repeated marginal races.
+Every binding row is met at tt, ss and ff in those benches. The jitter estimate is 0.76 / 0.53 / 1.17 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 15.3 / 14.9 / 12.7 µs against 20 µs, so its 12 µs stretch goal is missed at every corner.
 
 ### Drawn divider
 
-The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 34.93 µm, 2806 µm² as signoff reports it (reported, never binding). Its own configuration, `signoff/cml_div4.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS (51 devices, 7 ports) and extracts 203 fF of wiring capacitance. The extraction loads each latch output with 8 to 15 fF, about three times the schematic's estimate that it replaced. The divider bench drives it with antiphase sines of 0.2 V per side through 100 Ω around 0.52 V, sinks the bias block's `ib_div` current at the corner from `ib`, and loads it with `tspc_div8` from its schematic. It searches upwards from 2.2 GHz in 0.5 GHz steps and bisects to 20 MHz.
+The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 34.93 µm, 2806 µm² as signoff reports it (reported, never binding). Its own configuration, `signoff/cml_div4.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS (51 devices, 7 ports) and extracts 203 fF of wiring capacitance, 8 to 15 fF on each latch output. The divider bench drives it with antiphase sines of 0.2 V per side through 100 Ω around 0.52 V, sinks the bias block's `ib_div` current at the corner from `ib`, and loads it with `tspc_div8` from its schematic. It searches upwards from 2.2 GHz in 0.5 GHz steps and bisects to 20 MHz.
 
 | Highest input frequency divided by exactly 4 (GHz) | tt | ss | ff |
 |---|---|---|---|
-| Schematic without wire loads (`signoff sim ... divider --schematic`) | 9.92 | 7.25 | 12.93 |
-| Extraction, in that CI run | 6.98 | 5.11 | 9.12 |
-| Bias current from `ib` in both runs (µA) | 20.1 | 16.2 | 25.0 |
+| Schematic without wire loads | 9.92 | 7.25 | 12.93 |
+| Extraction, in the CI run | 6.98 | 5.11 | 9.12 |
+| Bias current from `ib` (µA) | 20.1 | 16.2 | 25.0 |
 
-The schematic figures come from `signoff sim` runs of the divider bench with `--schematic` at each corner, from a configuration in `build/` that includes `signoff/cml_div4.toml`, on the same commit as the CI run's benches. The schematic has no wire loads, so the extraction's wiring capacitance (8 to 15 fF on each latch output) is the only difference, and it takes 30 % off the top frequency at every corner. Just above its limit the divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
+The schematic figures come from `signoff sim` runs of the divider bench with `--schematic` at each corner, from a configuration in `build/` that includes `signoff/cml_div4.toml`, on commit 07a89ed, whose divider and bench are those of the CI run. The schematic has no wire loads, so the extraction's wiring capacitance is the only difference, and it takes 30 % off the top frequency at every corner. Just above its limit the divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
 
 ![Drawn divider](doc/cml_div4_layout.png)
 
+### Whole transistor loop at tt
+
+`make loop-whole` ran once, on commit 07a89ed, whose circuits differ from the CI run's only in the oscillator's tail gate filter, which moves no operating point. It runs every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error, beside the loop bench's own runs.
+
+| Figure | Whole run | Settling run of the same bench |
+|---|---|---|
+| Lock, peak-to-peak phase error over the last 40 cycles (ps) | 1.14 | 1.98 |
+| Start phase error (ps) | 1313 | 1314 |
+| Static phase error, mean of the last 40 cycles (ps) | -8.3 | |
+| Output edges per `fb` period over the last 40 cycles | 32 | |
+| Largest gap per cycle from the whole run, as a share of its start error | | 16.0 % (the model: 28.2 %) |
+| Reference cycles, CPU time | 276, 10582 s (3023 s per µs) | 1372 s |
+
+The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), which points at a lag between `vctrl` and the oscillator's frequency that neither has. That has not been checked, and the gap is listed in `signoff/pending` and `doc/failures.md`. The whole run took about 2.9 hours of one core on a machine that other runs shared.
+
+### Logic flow
+
+`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 866 cells (9413 µm² without tap cells), with 1.052 ns of setup slack at the slow corner and 2.751 ns at the fast one, 0.257 and 0.104 ns of hold slack, and no route or antenna violation. The worst setup path is `pfd_rst`, launched on the falling `ref` edge, to its output port, and the worst hold paths are the synchronisers at the fast corner. The flow took 737 s of CPU on 2 threads.
+
+### Crossing corners
+
+Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point. Each run is one sample without mismatch unless stated.
+
+| Bench, figures | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, 125 °C, 1.71 V, low R and C | ff, -40 °C, 1.89 V, high R and C |
+|---|---|---|---|---|
+| divider, `fmax_ghz` | 6.75 | 6.51 | 6.09 | 7.37 |
+| detector, static error (ps) and spur (dBc) | 4.8, -69.7 | 28.9, -74.7; worst of 8 mismatch samples 46.1, -73.3 | 3.5, -67.0 | 12.4, -73.8 |
+| oscillator, tuning (GHz) | 2.257 to 2.758 | 2.400 to 2.869 | 2.454 to 2.925 | 2.215 to 2.712 |
+| oscillator, overlap, swing, duty (%), drift margin (MHz) | 0.73, 1.045, 47.3, 52.7 | 0.82, 1.035, 50.8, 36.7 | 0.79, 1.031, 50.0, 36.4 | 0.78, 1.044, 50.0, 70.3 |
+| model, cold start and relock (µs) | not measured, the bench stopped | 68.9 and 60, missed | not measured, the bench stopped | 16.8 and 1.99 |
+| model, bandwidth (MHz) and peaking (dB) at both ends of the pull range | not measured | 2.21, 2.65 (missed); 1.28, 1.15 | not measured | 2.14, 2.47; 0.99, 0.94 |
+| Icp·R against tt | 0.94 | 0.99 | 0.96 | 1.05 |
+
+Every divider, detector and oscillator row holds at the four crossings, the detector's worst mismatch sample at ff and 125 °C with 3.9 ps to spare. Three cases fail in the model bench and stand in `signoff/pending`, with their causes in `doc/failures.md`:
+
+- At ss and -40 °C, `vcal` falls to 0.751 V and the low end of the searched band's pull range lies 1.5 MHz beyond the 0.4 V control limit, so the model bench stops. A `vcal` divider of 10/22 vdd met every model row there and at tt, ss and ff in a copy of the circuits.
+- At ff, 125 °C and 1.71 V, the pump's UP current is 5 % above DN, because its PMOS reference cascode runs out of headroom, and the loop settles at -25 ps, so the cold start and relock never reach 20 ps. The bandwidth at the top of the pull range is 2.65 MHz.
+- With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run stops because the window's delay line still carries the previous cycle. Two cycles at zero offset between the early and late sides mended the bench in a copy.
+
 ### CPU time
 
-CPU time per corner in that run, each bench on one core or a few with the others beside it on 8 cores. The detector bench runs once for each of 8 mismatch samples. The logic bench prints no CPU time. The CPU time of a run grows by about a third when all 8 cores are busy.
+CPU time per corner in those CI runs (the oscillator bench from the second, the rest from the first), each bench on one core or a few with the others beside it on 8 cores. The detector bench runs once for each of 8 mismatch samples. The logic bench prints no CPU time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 1417 s | 1262 s | 1571 s |
-| loop, whole bench | 3385 s | 3039 s | 3690 s |
-| loop, settling run (5.5 µs) | 1836 s | 1648 s | 2105 s |
-| loop, ten-cycle transistor run | 786 s | 753 s | 837 s |
-| detector, each sample | 169 to 228 s | 132 to 207 s | 143 to 190 s |
-| model | 858 s | 824 s | 988 s |
-| divider (`signoff/cml_div4.toml`) | 526 s | 404 s | 643 s |
+| oscillator | 1476 s | 1349 s | 1692 s |
+| loop, whole bench | 3490 s | 3096 s | 3722 s |
+| loop, settling run (5.5 µs) | 2008 s | 1750 s | 2195 s |
+| loop, ten-cycle transistor run | 799 s | 764 s | 859 s |
+| detector, each sample | 165 to 207 s | 166 to 211 s | 202 to 268 s |
+| model, whole bench | 1323 s | 1252 s | 1459 s |
+| model, oscillator noise runs | 212 s | 205 s | 179 s |
+| model, other noise runs | 45 s | 45 s | 39 s |
+| divider (`signoff/cml_div4.toml`) | 445 s | 350 s | 559 s |
+| flow (no corner) | 737 s | | |
 
-That run of `.ci/run` took 70 minutes on 8 cores, more than the 60 minutes that CI is held to (the specification aims at 30). The loop bench's settling run of 5.5 µs, whose CPU time alone is about 30 minutes when the machine is full, starts after the bench's tuning runs and sets the spec check's length, and the three planted faults of `signoff/alric.toml` follow it one after another.
+In the first run the benches took 60 minutes before the planted faults began, and the loop bench at ff took 3592 s of wall time, just under its old 60-minute time-out. The second run's length is not recorded here, and the time that CI takes stands in `signoff/pending`.
 
 ## Design
 
@@ -146,9 +142,15 @@ This is the open-loop method of the plan, run for each of 8 mismatch samples at 
 
 The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py` for bandwidth and peaking at both ends of the pull range. These figures are estimates from the model.
 
+The bench then builds the noise budget at the same corner and prints `jitter_ps`, an estimate. The oscillator's phase noise comes from its impulse sensitivity, measured with 20 charge kicks of 5 fC in one transient, and from `.noise` of the current into each tank node with the nodes held at 12 bias points through the cycle. The pump, the loop resistor, the detector, the divider and the output buffer each get their own `.noise` run, and the reference is a -150 dBc/Hz floor. `model/noise.py` shapes each source with the loop's transfer functions and integrates from 10 kHz to 40 MHz. `doc/datasheet.md` describes the budget, and `make phase-noise` draws `doc/phase_noise_tt.png` from a model run's table.
+
 ### Logic bench
 
 The logic bench synthesises `alric_ctrl` with Yosys (it fails on a latch), then runs the self-checking testbench `bench/logic/alric_tb.sv` around the model with typical parameters in Icarus, case by case. The cases and what each must show are in `doc/logic.md`, and `doc/design_review.rst` names them for each review finding.
+
+### Flow bench
+
+The flow bench runs `flow/run.sh`, the stock OpenROAD flow on `alric_ctrl` for sky130hd with the settings in `flow/config.mk` and the constraints in `flow/alric_ctrl.sdc`, into its own sign-off folder, and prints the worst setup and hold slack over the slow and fast corners, the detailed-route and antenna violations, and the cell count and area. It fails when a report that it reads is missing or holds no figure. No analog corner bears on it.
 
 ### Planted faults
 
@@ -171,6 +173,8 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
 | One bench at tt | `make oscillator`, `make detector`, `make model`, `make logic` |
 | The drawn divider's GDS, and its picture | `make layout`, `make layout-plot` |
+| The logic through the OpenROAD flow | `make flow` |
+| Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
 | The divider bench at tt, on the extracted divider | `make divider` |
 | The whole transistor loop at tt for 3.5 µs, beside the loop bench (about two hours of one core) | `make loop-whole` |
 | One corner of every block testbench | `make blocks CORNER=ss` |
@@ -187,6 +191,7 @@ Both plots come from the typical runs of that same `.ci/run` (`make plots` with 
 
 ## Documents
 
+- `doc/datasheet.md`: what ALRIC is, its pins, registers and modes, every figure with its source, and the changes from the published design.
 - `doc/logic.md`: the control logic, its registers and its bench cases.
 - `model/README.md`: the real-number model, its parameters and testbenches.
 - `doc/design_review.rst`: the reviews of the plan, with the test or run that covers each finding.

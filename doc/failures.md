@@ -138,3 +138,15 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The first budget gave 1.84 ps of jitter at ff against 1.5 ps (1.12 ps at tt), 1.82 ps of it from the oscillator, whose free-running L(1 MHz) was -96.2 dBc/Hz. A per-device `.noise` of the tank's common-mode current at ff put about 97 % of it in the tail mirror's reference path (the bias cell's NMOS and PMOS mirrors and opamp pair, and the oscillator's own diode `XPB`), which the 1:225 mirror multiplies and the tail gate filter passed up to its 0.7 MHz corner. The loop suppresses little of it between 0.1 and 1 MHz, which is where most of the integral lay, so taking the simulated density in place of the a2/f² + a3/f³ form moved the figure by under 1 %. The filter resistor went from 23 to 92 kΩ (corner 0.17 MHz), which gave 0.87, 0.59 and 0.51 ps at ff, tt and ss in model bench runs of that change.
 - Through the 92 kΩ alone the tail gate would settle with a time constant of about 0.9 µs, past the logic's 1.6 µs of bias settling at ss. A diode-connected LVT NMOS across the resistor stopped conducting near its threshold and left the rest to the resistor (2.0 µs to 90 % at ff, not settled after 3 µs at ss). A bypass gated by an RC copy of `ib` fed its discharge current into `ib` and held the tail about 4 % low for several µs. The bypass is now an NMOS switch held on by a timer (a 1 µA copy of the reference into 0.8 pF and an inverter) for 0.6 to 1.4 µs after `ib` comes up, and the tail reaches 90 % in 0.3 to 0.6 µs.
 - Open: the timer re-arms only after `en` has been low for about 3 µs at tt, because `ib` rises slowly through the larger resistor. After a shorter reset the oscillator restarts through the filter, about 1.5 µs to 90 % at tt against 0.7 µs with the old filter. Only a tt transient of the bias cell and the oscillator was run for this. A clean fix needs `en` inside the oscillator, which is a new port.
+
+## Crossing corners
+
+These were found in one run of each block bench at the crossing corners, outside CI, and are not mended in the design yet.
+
+- At ss, -40 °C and 1.71 V the model bench stopped in its pull-range step, because the low end of the searched band's pull range (2516.6 MHz) lies below what the band reaches at 0.40 V (2517.5 MHz). `vcal` is (20/23)·vdd minus the tank replica, and the replica rises in the cold at low supply, so `vcal` falls to 0.751 V (0.817 V at ss), while the search leaves the oscillator mostly below its frequency at `vcal`. In a copy of the circuits a `vcal` divider of 10/22 vdd (one resistor unit fewer, about 65 mV higher) met every model row there and at tt, ss and ff, and raised `margin_low_mhz` from -1.5 to +7.2 MHz.
+- At ff, 125 °C and 1.71 V the model locked but settled at -25 ps, so the cold start and the relock never reached 20 ps. The pump's UP current is 5 % above DN at 0.9 V there, because its PMOS reference cascode is in triode with 85 mV across it (the LVT source device needs only about 0.30 V at 125 °C), and the off DAC units leak about 1.3 µA. A wider cascode bias device cut the mismatch hot but pulled UP down by 3.6 to 5.7 % cold, so the reference stage needs its own headroom. The bandwidth at the top of the pull range was 2.65 MHz against 2.6, from Kvco of 156.5 MHz/V there; the `vcal` change above brought it to 2.52 MHz.
+- With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run, which steps from +1.5 to -0.7 ns in one cycle, left `fb` low for only 4 ns. The `res_high_po` delay line had not settled and fired 0.15 ns early, so the early side read a flag where none belongs and the bench stopped. Two cycles at zero offset between the sides mended it in a copy of the bench.
+
+## Whole transistor loop
+
+- In the one run of `make loop-whole` at tt the model's phase error departed from the whole transistor loop's by up to 28.2 % of the 1313 ps start error, while the settling run, whose behavioural oscillator and dividers follow the transistor oscillator's tuning curve, stayed within 16.0 % of it. The `model_agreement` row compares the model with the settling run only (12.9 % in the same bench run), so it does not see this gap. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps at its lowest, against -184 and -171 ps). That points at a lag between `vctrl` and the oscillator's frequency, for example in the varactors' bias network, which the fitted oscillator and the model leave out, but this has not been checked. The gap stands in `signoff/pending`.

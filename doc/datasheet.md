@@ -1,0 +1,183 @@
+# ALRIC datasheet
+
+ALRIC is a 2.56 GHz integer-N charge-pump PLL, the sampling clock of a multichannel TDC. It multiplies an 80 MHz reference by 32 with an LC oscillator, calibrates its 4-bit capacitor bank by itself at start-up, and relocks after a lost reference with the stored band and no new search. It is built on the SKY130 PDK for 1.8 V ±5 % and -40 to 125 °C. The design follows the 65 nm clock generator of "A low noise clock generator for high-resolution time-to-digital convertors" (sections 2 and 3), and the changes are listed at the end.
+
+## Block diagram
+
+```
+            +-----+  up/dn  +------------+ vctrl +-------+  lp/ln      +-----------+
+ ref ------>| pfd |========>| chargepump |--+--->|  vco  |------+------>|  outbuf   |--> out (100 fF)
+ 80 MHz     +-----+  hold   +------------+  |    +-------+      |       +-----------+
+               ^   | wide    ^ vc1  |       |     ^ band  ^ lct |
+               |   v         +------+  +----------+    |  (off-block coil)
+               |  alric_ctrl           | loopfilter|<- vcal (bias)
+               |  fb 80 MHz            +----------+   |  +----------+ 640 MHz +-----------+
+               +-----------------------------------------| tspc_div8|<--------| cml_div4  |
+                                                       |  +----------+   CML   +-----------+
+```
+
+The detector compares `ref` with `fb` and drives a current-steering pump with a 6-bit DAC. A passive second-order filter with a 5-bit `res_high_po` resistor sets the control voltage of an LC oscillator with MOS varactors and 15 equal MIM bank units. A CML divide-by-4 and a TSPC divide-by-8 close the loop, and a CML-to-CMOS buffer drives the output. The control logic `alric_ctrl` runs the start-up, the band search, lock detection and the relock.
+
+## Pins
+
+The analog top is the subcircuit `alric` in `circuits/alric.spice`. The logic's pins are in `doc/logic.md`.
+
+| Pin | Dir | Meaning |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V ±5 % |
+| `ref` | in | 80 MHz reference, CMOS levels |
+| `lp`, `ln`, `lct` | analog | Coil ends and centre tap. The coil (2 × 1.0 nH, Q of 10 at 2.56 GHz) is outside the block |
+| `out` | out | 2.56 GHz CMOS clock, rated into 100 fF |
+| `fb` | out | Divided clock to the logic, 80 MHz in lock |
+| `vctrl` | analog | Control voltage, for observation only |
+| `en` | in | Bias enable |
+| `band0` to `band3` | in | Bank code, higher is lower frequency |
+| `icp0` to `icp5` | in | Pump current code, 4.17 µA a step |
+| `rsel0` to `rsel4` | in | Loop resistor code, 0.9 kΩ a step |
+| `preset` | in | Holds `vctrl` and the filter's C1 at `vcal` |
+| `pump_en` | in | Pump enable. Low steers both currents into the replica branch |
+| `div_rst_n` | in | Divider reset, active low |
+| `pfd_rst` | in | Detector reset |
+| `wide` | out | Phase error above about 1 ns in the last cycle |
+
+## Registers
+
+Writes are taken on the rising `ref` edge. Reads need the reference running, so `lock`, `ref_lost`, `cal_busy` and `cal_fail` are also direct outputs of the logic.
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | `icp` | [5:0] pump current code | 38 (158 µA) |
+| 1 | `rsel` | [4:0] loop resistor code | 16 (14.4 kΩ) |
+| 2 | `band_override` | [4] enable, [3:0] band | off |
+| 3 | `control` | [0] recalibrate, [1] race length 256 (0 for 128) | 0 |
+| 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost` | read only |
+| 5 | `band` | [3:0] band in use | read only |
+
+## Operation
+
+**Cold start.** After reset the logic holds the filter at `vcal` for 1.6 µs while the bias and the oscillator start. It then runs a four-step binary search of the bank. Each step counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges so that the first comparison starts within about ±0.8 ns, and the pump is enabled. The model gives 12.7 to 15.3 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each.
+
+**Reset of a running PLL.** Hold `rst_n` low for at least 3 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 3 µs. After a shorter reset the tail settles through the filter, about 1.5 µs to 90 % at tt, which is close to the 1.6 µs of bias settling before the first race. This was seen in one transient at tt and is not covered by a bench.
+
+**Band override.** With `band_override` enabled the search is skipped and the given band is used.
+
+**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes 22 to 28 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128.
+
+**Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
+
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage and no search. The model gives 1.6 to 2.1 µs from the return to a phase error under 20 ps after a 10 µs loss. A loss during the search starts a new cold start.
+
+**Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
+
+## Performance
+
+The figures come from the CI runs described in the README (the oscillator bench from commit 21eabf2, every other bench from commit e417463), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner.
+
+| Row | Limit | tt | ss | ff | Source, bench |
+|---|---|---|---|---|---|
+| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.330 | 2.239 | 2.398 | extraction and schematic, oscillator |
+| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.815 | 2.741 | 2.860 | extraction and schematic, oscillator |
+| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | extraction and schematic, oscillator |
+| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | extraction and schematic, oscillator |
+| Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`) | at least 0 MHz | 34.5 | 15.7 | 60.4 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 1.7 | 1.2 | 1.4 | extraction and schematic, loop, settling run of 5.5 µs |
+| Start phase error (`lock_start`) | at least 500 ps | 1314 | 1491 | 1176 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 15.1 | 12.1 | 18.9 | extraction and schematic, loop, transistor run |
+| Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 12.9 | 14.6 | 11.8 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 23.7 | 33.3 | 19.4 | extraction and schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -70.1 | -66.5 | -75.1 | extraction and schematic, detector |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.76 | 0.53 | 1.17 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 15.3 | 14.9 | 12.7 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.90 | 2.08 | 1.58 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 1.95, 2.26 | 1.98, 2.12 | 1.78, 2.36 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.19, 1.09 | 0.97, 0.93 | 1.56, 1.31 | model (linear loop), model |
+| Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
+| Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
+| Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
+| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 1.052 | | | routed logic, flow |
+| Worst hold slack (`hold_slack`) | at least 0 ns | 0.104 | | | routed logic, flow |
+| Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
+| Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
+| Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
+
+The same run gives these figures, which no row judges.
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 4 | 9, 10 | oscillator, model |
+| Time from reset release to the end of the model's search (µs), bias settling of 1.6 µs included | 12.2 | 10.5 | 10.5 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 13.4, 15.4, 14.6 | 11.8, 14.9, 13.5 | 11.8, 12.7, 12.2 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.74, 1.90, 1.75 | 1.93, 2.08, 1.94 | 1.48, 1.58, 1.47 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 22.7, 29.8 | 24.4, 28.3 | 21.5, 28.3 | model |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.885, 0.755 | 0.817, 0.665 | 0.968, 0.903 | oscillator |
+| Band step and smallest varactor span (MHz) | 25.3, 104 | 27.5, 89 | 23.2, 114 | oscillator |
+| Kvco at the low and high ends of the pull range (MHz/V) | 115, 133 | 122, 130 | 100, 132 | model (slope over ±50 mV) |
+| Pump current at code 38, up and down (µA) | 161.9, 161.7 | 131.4, 131.2 | 200.8, 200.2 | model |
+| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.54, 50.0, 1.30 + 1.44 | 17.19, 55.8, 1.46 + 1.33 | 12.29, 44.7, 1.15 + 1.52 | model |
+| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 262, 2, 1.075 | 355, 2, 1.075 | 198, 2, 0.975 | model |
+| Detector's nominal static offset (ps) | -6.3 | -7.4 | -9.0 | model |
+| Static offset over 8 mismatch samples (ps) | -23.7 to +11.1 | -33.3 to +20.8 | -19.4 to +0.8 | detector |
+| Divider's delay from the 640 MHz clock to `fb` (ps) | 541 | 724 | 406 | model |
+| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -22.5, 0.43 | -17.7, 0.60 | -30.3, 0.31 | model |
+| Transistor run: start error and change of `vc1` | +200 ps, +4.4 mV | +200 ps, +3.1 mV | +200 ps, +6.4 mV | loop |
+
+## Noise
+
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench builds a noise budget at each corner from simulated sensitivities and device noise, and no figure here comes from the jitter of a transient.
+
+| Source | How it is simulated | Shaped by |
+|---|---|---|
+| Oscillator | Impulse sensitivity of the tank from 20 charge kicks of 5 fC in one transient, and `.noise` of the current into each tank node with the nodes held at 12 bias points through the cycle | error transfer 1 - H |
+| Charge pump | `.noise` of the output current with UP and DN on at the lock voltage, as the noise charge of one reset pulse a cycle | N²·\|H\|² at the detector |
+| Loop resistor | `.noise` of the filter in lock, the series noise of the ladder and its switches | filter and Kvco, loop closed |
+| Detector, divider | Edge noise, `.noise` with each stage held at its crossing, over the node's capacitance times its slope | N²·\|H\|² at the detector |
+| Output buffer | Edge noise as above | none, added at the output |
+| Reference | A floor of -150 dBc/Hz at 80 MHz | N²·\|H\|² |
+
+The transfer functions come from `model/loop.py` with the pump current, resistor and capacitors that the same bench measured, at the end of the pull range that gives the larger total. The jitter is integrated from 10 kHz to 40 MHz at 2.56 GHz. The oscillator dominates. Most of its noise is the bias cell's mirror noise, which the 1:225 tail mirror multiplies, and the tail gate filter's corner sits at 0.17 MHz, a decade below the loop bandwidth, because the loop suppresses little of that noise between 0.1 and 1 MHz.
+
+| Source (ps) | tt | ss | ff |
+|---|---|---|---|
+| Oscillator | 0.675 | 0.212 | 1.142 |
+| Reference | 0.141 | 0.144 | 0.139 |
+| Charge pump | 0.233 | 0.345 | 0.159 |
+| Loop resistor | 0.121 | 0.165 | 0.089 |
+| Detector | 0.102 | 0.160 | 0.093 |
+| Divider | 0.125 | 0.202 | 0.097 |
+| Output buffer | 0.019 | 0.026 | 0.015 |
+| Total, root sum of squares | 0.755 | 0.528 | 1.172 |
+| Free-running oscillator L(1 MHz), dBc/Hz | -107.5 | -116.6 | -103.1 |
+| Kvco of the end of the pull range used, MHz/V | 115 | 130 | 100 |
+
+## Plots
+
+![Tuning curves at tt](tuning_tt.png)
+
+![Lock transient at tt](lock_tt.png)
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+![Drawn CML divide-by-4](cml_div4_layout.png)
+
+The tuning curves, the lock transient and the phase noise come from the typical runs of those CI runs (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+
+## Area
+
+Area is reported and never binding. The CML divide-by-4 is the only drawn block, 80.35 by 34.93 µm (2806 µm²). The control logic, placed and routed by the OpenROAD flow on sky130hd, takes 866 standard cells and 9413 µm² without its tap cells (`flow` bench, CI run). The other blocks are schematics, and the coil is outside the block.
+
+## Changes from the published design
+
+The published design is a 65 nm PLL with a 40 MHz reference, a divide ratio of 64, an LC oscillator of 2.2 to 3.2 GHz and a band search of four binary steps. Its measured figures are context only and are never used as pass marks here.
+
+| Published design | ALRIC | Why |
+|---|---|---|
+| 40 MHz reference, divide by 64 | 80 MHz reference, divide by 32 (CML divide-by-4 and TSPC divide-by-8) | The TDC supplies an 80 MHz reference. The higher update rate also leaves more room between the 2 MHz loop bandwidth and the reference |
+| On-chip coil of 700 pH | Off-block coil, a pi model of 2 × 1.0 nH with Q of 10 | The coil is not part of this IP. We design against a Q of 10, and the tail current (4.5 mA) and the cross-coupled pair are sized so that the oscillator starts with it in the lowest band at the slow corner |
+| MOM bank capacitors | `cap_mim_m3_1` units, 15 equal, binary-weighted switching | The PDK's MIM capacitor is the characterised one. Its +15/-14 % corner spread moves every band by about ±4.5 %, so the varactor span is kept above five band steps |
+| Triple modular redundancy in the divider and the calibration logic | Dropped | Not carried to this IP. A single copy keeps the logic small, and every register is judged by the logic bench and the flow |
+| Calibration counters with separate timeouts | A gated count of `fb` edges inside a window of the reference crossing into the `fb` domain through one synchroniser | Both edges of the window see the same latency, so the count is exact to one edge (review finding DR1 in `doc/design_review.rst`) |
+| NMOS MOSCAP varactors | `cap_var_hvt` slices with staggered bias | Its curve shifts less over the process corners than the low-threshold varactor (±0.074 V against ±0.112 V) |
+
+The flip-flop detector with regenerative alignment latches, the pump with transmission-gate switches, a replica branch held to C1 by an opamp and a 6-bit DAC, the 5-bit loop resistor and the bank switches with a virtual ground follow the published design.
