@@ -16,7 +16,7 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Two runs of `.ci/run` on clean clones serve here, each on 8 cores. In the first, on commit e417463 and beside a `make loop-whole` run, every bench finished but the oscillator bench at ff, which reached its 40-minute time-out, so that run failed, and `signoff/cml_div4.toml` ended SIGNOFF PASS. It was stopped during its planted faults. The second, on commit 21eabf2, runs the oscillator bench's tuning points three at a time and gives the oscillator and loop benches longer time-outs, and it ran the oscillator bench at every corner in 21 to 24 minutes. When these results were written, 49 minutes into that run, it had finished the oscillator, detector and logic benches and was still running the loop, model and flow benches, so its verdict is not recorded here. The tables take the oscillator bench from the second run and every other bench from the first. Apart from the oscillator bench's scheduling and the time-outs the two commits run the same circuits and benches, and every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Two runs of `.ci/run` on clean clones serve here, each on 8 cores. In the first, on commit e417463 and beside a `make loop-whole` run, every bench finished but the oscillator bench at ff, which reached its 40-minute time-out, so that run failed, and `signoff/cml_div4.toml` ended SIGNOFF PASS. It was stopped during its planted faults. The second, on commit 21eabf2, runs the oscillator bench's tuning points three at a time and gives the oscillator and loop benches longer time-outs, and it ran the oscillator bench at every corner in 21 to 24 minutes. When these results were written, 58 minutes into that run, it had finished every bench but the loop bench at ff, with the same figures as the first run wherever both ran, and its planted faults had not started, so its verdict is not recorded here. The tables take the oscillator bench from the second run and every other bench from the first. Apart from the oscillator bench's scheduling and the time-outs the two commits run the same circuits and benches, and every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
 Every binding row is met at tt, ss and ff in those benches. The jitter estimate is 0.76 / 0.53 / 1.17 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 15.3 / 14.9 / 12.7 µs against 20 µs, so its 12 µs stretch goal is missed at every corner.
 
