@@ -359,6 +359,17 @@ def detector_noise(corner, lock_voltage):
     return {"edges": edges, "up": edges[:len(found["up"])], "dn": edges[len(found["up"]):], "cpu_s": seconds + used}
 
 
+def tank_sources(amplitude, common):
+    """Antiphase sines at the oscillator's own swing on inp and inn, through 50 ohm."""
+    return [
+        "* tank-like drive at the oscillator's own swing, through 50 ohm",
+        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 0)",
+        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 180)",
+        "Rinp inp_source inp 50",
+        "Rinn inn_source inn 50",
+    ]
+
+
 def divider_noise(corner, amplitude, common):
     """Edges from the tank to fb at the first fb edge after a release, driven as in the model bench."""
     bias, outputs, _ = models.bias_lines("divider", used=("ib_div",))
@@ -370,11 +381,7 @@ def divider_noise(corner, amplitude, common):
     lines = detector_bench.prelude(corner, "divider edges")
     lines += bias
     lines += [
-        "* tank-like drive at the oscillator's own swing, through 50 ohm",
-        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 0)",
-        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 180)",
-        "Rinp inp_source inp 50",
-        "Rinn inn_source inn 50",
+        *tank_sources(amplitude, common),
         *instances,
         f"Vrelease release_source 0 PWL(0 0 {release - 50e-12:.6e} 0 {release + 50e-12:.6e} {corner.vdd})",
         "Xrelease_buffer release_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
@@ -393,11 +400,7 @@ def buffer_noise(corner, amplitude, common):
     lines = detector_bench.prelude(corner, "output buffer edges")
     lines += bias
     lines += [
-        "* tank-like drive at the oscillator's own swing, through 50 ohm",
-        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 0)",
-        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 180)",
-        "Rinp inp_source inp 50",
-        "Rinn inn_source inn 50",
+        *tank_sources(amplitude, common),
         *instances,
     ]
     t, nodes, seconds = edge_transient(corner, "buffer_edges", lines, BUFFER_SETTLE, BUFFER_SETTLE + 1.5e-9)
