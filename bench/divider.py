@@ -1,5 +1,6 @@
 """Divider bench: the input frequencies that the CML divide-by-4 divides exactly by four."""
 
+import concurrent.futures
 import dataclasses
 import pathlib
 import re
@@ -43,8 +44,10 @@ LOAD_HYSTERESIS = 0.1
 BOTTOM = 2.2e9
 TOP = 16.0e9
 FLOOR = 1.2e9
-COARSE_STEP = 0.5e9
+COARSE_STEP = 1.0e9
 RESOLUTION = 20e6
+# runs side by side in each search step
+WORKERS = 3
 
 
 # Measurement
@@ -139,39 +142,59 @@ def check_division(t, differential, load, input_period, start, cycles, vdd):
 
 # Search
 
-def search_edge(passes, start, limit, step, resolution):
+def search_edge(passes, start, limit, step, resolution, workers=1):
     """Last frequency from start towards limit at which passes() holds, with no failure before it.
 
     Coarse steps go from start towards limit (upwards or downwards) until the first failure,
-    and the gap to the last pass is then bisected to the resolution. passes(start) must hold.
-    Returns the edge and the nearest failing frequency beyond it, or None when every coarse
-    point up to the limit passes.
+    and the gap to the last pass is then cut into workers + 1 parts, again and again, to the
+    resolution. With more than one worker the points of a batch run side by side: a batch of
+    coarse steps is the next workers steps, and a point after the first failure in a batch is
+    ignored. passes(start) must hold. Returns the edge and the nearest failing frequency beyond
+    it, or None when every coarse point up to the limit passes.
     """
     step, resolution = abs(float(step)), float(resolution)
     if not (step > 0 and resolution > 0 and np.isfinite(step) and np.isfinite(resolution)):
         raise MeasurementError(f"step {step} and resolution {resolution} must be positive")
+    if isinstance(workers, bool) or not isinstance(workers, (int, np.integer)) or workers < 1:
+        raise MeasurementError(f"workers must be a whole number of at least 1, got {workers!r}")
     direction = 1.0 if limit >= start else -1.0
     if not passes(start):
         raise MeasurementError(f"the division fails at the start of the search, {start / 1e9:.3f} GHz")
 
+    def first_failure(points):
+        """Index of the first point in order that fails, or None, the points run side by side."""
+        if workers == 1 or len(points) == 1:
+            for index, point in enumerate(points):
+                if not passes(point):
+                    return index
+            return None
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            outcomes = list(pool.map(passes, points))
+        return next((index for index, passed in enumerate(outcomes) if not passed), None)
+
     good, bad = start, None
     count = int(np.floor(abs(limit - start) / step + 1e-9))
-    for index in range(1, count + 1):
-        point = start + direction * index * step
-        if passes(point):
-            good = point
+    coarse = [start + direction * index * step for index in range(1, count + 1)]
+    for first in range(0, len(coarse), workers):
+        batch = coarse[first:first + workers]
+        failed = first_failure(batch)
+        if failed is None:
+            good = batch[-1]
         else:
-            bad = point
+            good = batch[failed - 1] if failed else good
+            bad = batch[failed]
             break
     if bad is None:
         return good, None
 
     while abs(bad - good) > resolution:
-        middle = (good + bad) / 2
-        if passes(middle):
-            good = middle
+        points = [good + (bad - good) * part / (workers + 1) for part in range(1, workers + 1)]
+        failed = first_failure(points)
+        if failed is None:
+            good = points[-1]
         else:
-            bad = middle
+            good = points[failed - 1] if failed else good
+            bad = points[failed]
     return good, bad
 
 
@@ -276,14 +299,14 @@ def run():
     print(f"note: each run settles for {SETTLING_CYCLES} input cycles and counts edges over the next "
           f"{WINDOW_CYCLES}, at {STEPS_PER_CYCLE} steps per input cycle")
     try:
-        fmax, above = search_edge(passes, BOTTOM, TOP, COARSE_STEP, RESOLUTION)
+        fmax, above = search_edge(passes, BOTTOM, TOP, COARSE_STEP, RESOLUTION, WORKERS)
     except MeasurementError:
         if key(BOTTOM) in results:
             print(f"note: at {BOTTOM / 1e9:.3f} GHz {show(BOTTOM)}")
         print(f"runs = {len(results)}")
         print(f"bench_cpu_s = {corner.cpu:.6g}")
         raise
-    fmin, below = search_edge(passes, BOTTOM, FLOOR, COARSE_STEP, RESOLUTION)
+    fmin, below = search_edge(passes, BOTTOM, FLOOR, COARSE_STEP, RESOLUTION, WORKERS)
 
     best = results[key(fmax)]
     figures = {"fmax_ghz": fmax / 1e9, "swing_at_fmax_mv": best.swing * 1e3}

@@ -224,6 +224,46 @@ def test_search_start_fails():
         search_edge(Fake(lambda f: f > 2.5 * GHZ), 2.2 * GHZ, 6 * GHZ, 0.25 * GHZ, 20 * MHZ)
 
 
+@pytest.mark.parametrize("edge", [2.31 * GHZ, 3.437 * GHZ, 5.1 * GHZ, 9.87 * GHZ])
+def test_search_side_by_side_upwards(edge):
+    fake = Fake(lambda f: f <= edge)
+    found, failed = search_edge(fake, 2.2 * GHZ, 16 * GHZ, 1 * GHZ, 20 * MHZ, workers=3)
+    assert edge - 20 * MHZ <= found <= edge
+    assert edge < failed <= found + 20 * MHZ
+    assert len(fake.calls) == len(set(fake.calls))
+
+
+@pytest.mark.parametrize("edge", [1.633 * GHZ, 2.19 * GHZ])
+def test_search_side_by_side_downwards(edge):
+    fake = Fake(lambda f: f >= edge)
+    found, failed = search_edge(fake, 2.2 * GHZ, 1.2 * GHZ, 0.25 * GHZ, 20 * MHZ, workers=3)
+    assert edge <= found <= edge + 20 * MHZ
+    assert found - 20 * MHZ <= failed < edge
+
+
+def test_search_side_by_side_takes_first_failure_of_a_batch():
+    # a gap from 2.9 to 3.0 GHz, passing again above it: the pass at 3.2 GHz in the same batch
+    # of coarse steps must not count
+    fake = Fake(lambda f: not 2.9 * GHZ <= f < 3.0 * GHZ)
+    found, failed = search_edge(fake, 2.2 * GHZ, 6 * GHZ, 0.25 * GHZ, 20 * MHZ, workers=3)
+    assert 2.88 * GHZ <= found < 2.9 * GHZ
+    assert 2.9 * GHZ <= failed < 3.0 * GHZ
+    assert max(fake.calls) < 3.3 * GHZ
+
+
+def test_search_side_by_side_all_pass():
+    fake = Fake(lambda f: True)
+    found, failed = search_edge(fake, 2.2 * GHZ, 6 * GHZ, 0.25 * GHZ, 20 * MHZ, workers=3)
+    assert found == pytest.approx(5.95 * GHZ)
+    assert failed is None
+
+
+@pytest.mark.parametrize("workers", [0, -1, 1.5, True])
+def test_search_bad_workers(workers):
+    with pytest.raises(MeasurementError):
+        search_edge(Fake(lambda f: True), 2.2 * GHZ, 6 * GHZ, 0.25 * GHZ, 20 * MHZ, workers=workers)
+
+
 # whole bench on fake runs
 
 class FakeCorner:
