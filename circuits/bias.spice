@@ -114,7 +114,7 @@ XMtref tail_gate tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 
 XMtail vrep tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ 3 of the 225 tail units
 XMpair vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5.12 nf=1 ad=1.485 as=1.485 pd=10.82 ps=10.82 $ 384 um / 75
 
-* vcal divider, vplus = 10/23 vdd
+* vcal divider, vplus = 10/22 vdd
 XRc0 vdd ct1 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRc1 ct1 ct2 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRc2 ct2 ct3 vss sky130_fd_pr__res_high_po w=0.35 l=8
@@ -126,8 +126,7 @@ XRc7 ct7 ct8 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRc8 ct8 ct9 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRc9 ct9 ct10 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRc10 ct10 ct11 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XRc11 ct11 ct12 vss sky130_fd_pr__res_high_po w=0.35 l=8
-XRc12 ct12 vplus vss sky130_fd_pr__res_high_po w=0.35 l=8
+XRc11 ct11 vplus vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRcb0 vplus cb1 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRcb1 cb1 cb2 vss sky130_fd_pr__res_high_po w=0.35 l=8
 XRcb2 cb2 cb3 vss sky130_fd_pr__res_high_po w=0.35 l=8
@@ -144,7 +143,9 @@ XCplus vplus vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ filters the kick from XM
 * summing amplifier, vsum = 2 vplus - vrep
 * Over the corners the oscillator's span midpoint moves about 0.9 V per volt of vdd, and the
 * varactor's own process shift cannot be seen at DC, so a replica plus a fixed offset misses by
-* 80 mV. vcal = 20/23 vdd - vrep fits the midpoint at tt, ss and ff within 8 mV.
+* 80 mV. vcal = 20/22 vdd - vrep sits about 65 mV above the midpoint, because the band search
+* leaves the oscillator below its frequency at vcal and the pull range reaches one band step
+* down. At 20/23 that end fell below the 0.4 V control limit at ss, -40 C and 1.71 V.
 XRi0 vrep ri1 vss sky130_fd_pr__res_high_po w=0.35 l=22
 XRi1 ri1 ri2 vss sky130_fd_pr__res_high_po w=0.35 l=22
 XRi2 ri2 ri3 vss sky130_fd_pr__res_high_po w=0.35 l=22
