@@ -20,7 +20,8 @@ XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 
 * pmos reference, same scheme
 XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
+* source at the DAC unit's 10/2, which leaves the cascode about 0.16 V at ff, 125 C, 1.71 V
+XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMPREFC pbias vcp pref vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 * weak diode on one unit puts the pmos source drains about 0.2 V below vdd
 XMNVS nvcp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -89,13 +90,16 @@ XMNS5 ns gn5 vss vss sky130_fd_pr__nfet_01v8 L=2 W=128 nf=32 ad=18.56 as=19.72 p
 * one cascode for all bits keeps the switched node small (pd about 0.1 pF)
 XMNC pd vcn ns vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
-* up DAC, unit 4.17 uA at W/L = 16/1
-XMPS0 ps gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMPS1 ps gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
-XMPS2 ps gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=64 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-XMPS3 ps gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=128 nf=8 ad=18.56 as=23.2 pd=130.32 ps=162.9
-XMPS4 ps gp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
-XMPS5 ps gp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=512 nf=32 ad=74.24 as=78.88 pd=521.28 ps=553.86
+* up DAC, unit 4.17 uA at W/L = 10/2
+* At 16/1 the lvt units needed only 0.30 V of gate drive at ff, 125 C and 1.71 V. That left the
+* reference cascode in triode and UP 5 % above DN. L = 2 also makes the units less sensitive to
+* the few mV between ps and pref.
+XMPS0 ps gp0 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPS1 ps gp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMPS2 ps gp2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMPS3 ps gp3 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=80 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMPS4 ps gp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMPS5 ps gp5 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=320 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 XMPC pu vcp ps vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=256 nf=32 ad=37.12 as=39.44 pd=265.28 ps=281.86
 
 * pump gating, run = en and not hold, minimum size because it is static
@@ -145,9 +149,9 @@ XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4
 XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
-* input stage tails, 8.3 uA each
+* input stage tails, 8.3 uA each, the pmos tail two DAC units
 XMNT tn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * nmos pair, output into gp
 XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -158,13 +162,13 @@ XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd
 XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* floating class-AB control between gp and gn, 8.3 uA
-XMPF gp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+* floating class-AB control between gp and gn, 8.3 uA, the pmos side two DAC units
+XMPF gp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMNF gn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMNAB gp vbn2 gn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPAB gn vbp2 gp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * translinear stacks set the quiescent current to 6 x 4.17 uA
-XMPSB vbn2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPSB vbn2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one DAC unit
 XMNSB2 vbn2 vbn2 sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSB1 sn sn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSP vbp2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
