@@ -102,6 +102,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 
 - With a 5.5 µs settling run the loop bench ran its settling run, the release run and the ten-cycle transistor run one after another, and at ff it had not finished after its 60 minutes in a whole CI run (the settling run alone took 1500 to 1700 s of CPU). The settling run and the transistor runs need nothing from each other, so they now run side by side. That CI run was stopped after 76 minutes, with the second of its three planted faults still running. The model bench runs its block simulations and its Icarus runs three at a time, which brought it from about 10 to about 7 minutes, and the configurations run at once.
 - With several ngspice runs at once, the CPU time taken from the difference of `RUSAGE_CHILDREN` counted the other runs' children too. Each run's CPU time comes from its own `wait4`.
+- In a CI run the divider bench of `signoff/cml_div4.toml` had not finished at tt after its 20 minutes (it had taken 13 to 16 minutes in the runs before), because its 20 searched frequencies ran one after another beside the `alric` benches on a full machine. Each search step now runs three frequencies side by side, with a 1 GHz coarse step, and its time-out is 30 minutes. Run once at tt outside CI, it took 3 minutes for 17 runs and gave the same 6.98 GHz.
 
 - Every bench but the loop bench was once started at a lower priority (nice 5), so that the loop bench's settling runs kept their cores. Beside four loop benches the oscillator bench then ran past its 40 minutes at every corner and was stopped. The priority change was taken out, and the loop bench's tuning-curve runs go three at a time instead, which starts its settling run sooner.
 - With the extracted divider, the ten-cycle transistor run at ff counted 33 output edges in its last reference period. The output edges sat 1 to 6 ps after the reference edges, and as the loop corrected, one crossed its reference edge. Per `fb` period every count was 32. The count is taken in every `fb` period, which is the divider's own count and does not depend on where the output edges sit against the reference.
@@ -141,12 +142,12 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 
 ## Crossing corners
 
-These were found in one run of each block bench at the crossing corners, outside CI, and are not mended in the design yet.
+These were found in one run of each block bench at the crossing corners, outside CI.
 
-- At ss, -40 °C and 1.71 V the model bench stopped in its pull-range step, because the low end of the searched band's pull range (2516.6 MHz) lies below what the band reaches at 0.40 V (2517.5 MHz). `vcal` is (20/23)·vdd minus the tank replica, and the replica rises in the cold at low supply, so `vcal` falls to 0.751 V (0.817 V at ss), while the search leaves the oscillator mostly below its frequency at `vcal`. In a copy of the circuits a `vcal` divider of 10/22 vdd (one resistor unit fewer, about 65 mV higher) met every model row there and at tt, ss and ff, and raised `margin_low_mhz` from -1.5 to +7.2 MHz.
-- At ff, 125 °C and 1.71 V the model locked but settled at -25 ps, so the cold start and the relock never reached 20 ps. The pump's UP current is 5 % above DN at 0.9 V there, because its PMOS reference cascode is in triode with 85 mV across it (the LVT source device needs only about 0.30 V at 125 °C), and the off DAC units leak about 1.3 µA. A wider cascode bias device cut the mismatch hot but pulled UP down by 3.6 to 5.7 % cold, so the reference stage needs its own headroom. The bandwidth at the top of the pull range was 2.65 MHz against 2.6, from Kvco of 156.5 MHz/V there; the `vcal` change above brought it to 2.52 MHz.
-- With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run, which steps from +1.5 to -0.7 ns in one cycle, left `fb` low for only 4 ns. The `res_high_po` delay line had not settled and fired 0.15 ns early, so the early side read a flag where none belongs and the bench stopped. Two cycles at zero offset between the sides mended it in a copy of the bench.
+- At ss, -40 °C and 1.71 V the model bench stopped in its pull-range step, because the low end of the searched band's pull range (2516.6 MHz) lies below what the band reaches at 0.40 V (2517.5 MHz). `vcal` is (20/23)·vdd minus the tank replica, and the replica rises in the cold at low supply, so `vcal` falls to 0.751 V (0.817 V at ss), while the search leaves the oscillator mostly below its frequency at `vcal`. In a copy of the circuits a `vcal` divider of 10/22 vdd (one resistor unit fewer, about 65 mV higher) met every model row there and at tt, ss and ff, and raised `margin_low_mhz` from -1.5 to +7.2 MHz. The design now has that divider, and the row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run. A further run at ss, -40 °C and 1.71 V with low resistors and capacitors, which is not one of the four crossings, stopped on the model bench's own guard, because the pull range's low end (0.435 V) lies within 0.05 V of the tuning table's end at the 0.4 V limit.
+- At ff, 125 °C and 1.71 V the model locked but settled at -25 ps, so the cold start and the relock never reached 20 ps. The pump's UP current was 5 % above DN at 0.9 V there, because its PMOS reference cascode was in triode with 85 mV across it (the LVT source device needed only about 0.30 V of gate drive at 125 °C), and the off DAC units leak about 1.3 µA. A wider cascode bias device cut the mismatch hot but pulled UP down by 3.6 to 5.7 % cold, so the reference stage needs its own headroom. A replica bias for the cascode pushed the source devices into triode (-2 to -9 %) and was dropped. The PMOS DAC units, the reference source and the replica buffer's PMOS mirrors are now 10/2 instead of 16/1, which raises their gate drive at ff, 125 °C and 1.71 V from 0.30 to 0.43 V and leaves the reference cascode about 0.16 V. At the lock voltage the mismatch is now within ±1 % at tt, ss, ff and both crossings of supply and temperature (+1.0 % at ff, 125 °C). 8/2 units cost 52 mV of compliance there, and 10/2 costs 30 to 42 mV. At code 63 the mismatch went from -0.8 to -2.2 % at tt. The loop still settles at about -22 ps there, because the detector and pump's switching charge is about 7 fC a cycle against about 2 fC at tt, and the DC mismatch was only about 2.5 ps of the offset, so the cold start and relock rows stay missed at that crossing. The bandwidth at the top of the pull range was 2.65 MHz against 2.6, from Kvco of 156.5 MHz/V there; the `vcal` change above brought it to 2.52 MHz.
+- With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run, which steps from +1.5 to -0.7 ns in one cycle, left `fb` low for only 4 ns. The `res_high_po` delay line had not settled and fired 0.15 ns early, so the early side read a flag where none belongs and the bench stopped. Two cycles at zero offset between the sides mended it in a copy of the bench, and the bench now has them. One model run there with the new `vcal` divider met every model row (cold start 12.9 µs, relock 1.6 µs, bandwidth 1.91 to 1.97 MHz, jitter 0.78 ps). No row can gate the case, because a row's `at` key does not set the resistor and capacitor corner.
 
 ## Whole transistor loop
 
-- In the one run of `make loop-whole` at tt the model's phase error departed from the whole transistor loop's by up to 28.2 % of the 1313 ps start error, while the settling run, whose behavioural oscillator and dividers follow the transistor oscillator's tuning curve, stayed within 16.0 % of it. The `model_agreement` row compares the model with the settling run only (12.9 % in the same bench run), so it does not see this gap. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps at its lowest, against -184 and -171 ps). That points at a lag between `vctrl` and the oscillator's frequency, for example in the varactors' bias network, which the fitted oscillator and the model leave out, but this has not been checked. The gap stands in `signoff/pending`.
+- In the one run of `make loop-whole` at tt the model's phase error departed from the whole transistor loop's by up to 28.2 % of the 1313 ps start error, while the settling run, whose behavioural oscillator and dividers follow the transistor oscillator's tuning curve, stayed within 16.0 % of it. The `model_agreement` row compares the model with the settling run only (12.9 % in the same bench run), so it does not see this gap. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps at its lowest, against -184 and -171 ps). That pointed at a lag between `vctrl` and the oscillator's frequency in the varactors' bias network. Oscillator runs outside CI, with `vctrl` held through 100 Ω and stepped by 20 mV, found such a lag, but a small one: 89 to 93 % of the step arrives within 5 ns and the rest with a time constant of 80 to 180 ns at tt, ss and ff. In a linear loop at tt it slows the correction a little and deepens the undershoot, which is the opposite of the whole run. The larger effect comes from the same gate networks at start-up. As the swing builds, each varactor gate node falls about 0.2 V below its tap and relaxes over hundreds of ns, so the frequency falls by 0.9 MHz at the loop's release (42.5 ns after the oscillator starts) and by 4.0 MHz at 590 ns, with the loop filter on `vctrl` at tt. The whole run sees that drift from its first cycle, because its oscillator starts with it, while the settling run and the model use a tuning curve read 8 to 14 ns after start. With the lag and the drift added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run (16.0 % without), and about 60 ps of the 188 ps gap after 12 cycles is not traced. In a cold start or a relock the oscillator has run for microseconds before the loop closes, so the drift has died out there. Neither effect is in the model or the settling run yet, and the gap stands in `signoff/pending`. The same drift means that every tuning point of the oscillator and model benches is read a few MHz above the settled frequency, which also stands in `signoff/pending` (`oscillator-settle`).
