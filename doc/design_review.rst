@@ -108,7 +108,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
        corners (one run each, outside CI) Icp·R at codes 38 and 16 was 0.94 of tt at ss and -40 °C,
        0.96 with low passives at ss and 1.05 with high passives at ff, each within 1 % of its supply
        ratio, and 0.99 at ff, 125 °C and 1.71 V, 4 % above its supply ratio because the pump's UP
-       current is 5 % above DN there (``crossing-ff-hot`` in ``signoff/pending``).
+       current was 5 % above DN there. The pump's PMOS units are now 10/2, which brings that
+       mismatch to +1.0 % in the pump deck of the model bench, but the loop still settles at about
+       -22 ps there (``crossing-ff-hot`` in ``signoff/pending``).
    * - DR11
      - The budgets left out the slow pole near the zero (0.58 µs), so acquisition to 20 ps takes
        3.5 to 4 µs at the slow corner.

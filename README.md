@@ -16,17 +16,17 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). Two runs of `.ci/run` on clean clones serve here, each on 8 cores. In the first, on commit e417463 and beside a `make loop-whole` run, every bench finished but the oscillator bench at ff, which reached its 40-minute time-out, so that run failed, and `signoff/cml_div4.toml` ended SIGNOFF PASS. It was stopped during its planted faults. The second, on commit 21eabf2, runs the oscillator bench's tuning points three at a time and gives the oscillator and loop benches longer time-outs, and it ran the oscillator bench at every corner in 21 to 24 minutes. When these results were written, 58 minutes into that run, it had finished every bench but the loop bench at ff, with the same figures as the first run wherever both ran, and its planted faults had not started, so its verdict is not recorded here. The tables take the oscillator bench from the second run and every other bench from the first. Apart from the oscillator bench's scheduling and the time-outs the two commits run the same circuits and benches, and every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 9d95544 on 8 cores. It took 81 minutes, and both configurations ended SIGNOFF PASS, `signoff/alric.toml` with its 26 rows and 3 planted faults. For its first 49 minutes one model bench of a crossing corner ran beside it on the same machine. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
-Every binding row is met at tt, ss and ff in those benches. The jitter estimate is 0.76 / 0.53 / 1.17 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 15.3 / 14.9 / 12.7 µs against 20 µs, so its 12 µs stretch goal is missed at every corner.
+Every binding row is met at tt, ss and ff. The jitter estimate is 0.76 / 0.55 / 1.09 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 13.5 / 14.8 / 12.6 µs against 20 µs, and 14.6 µs at ss with -40 °C and 1.71 V (`cold_start_slow_cold`), so its 12 µs stretch goal is missed at every corner.
 
 ### Drawn divider
 
-The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 34.93 µm, 2806 µm² as signoff reports it (reported, never binding). Its own configuration, `signoff/cml_div4.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS (51 devices, 7 ports) and extracts 203 fF of wiring capacitance, 8 to 15 fF on each latch output. The divider bench drives it with antiphase sines of 0.2 V per side through 100 Ω around 0.52 V, sinks the bias block's `ib_div` current at the corner from `ib`, and loads it with `tspc_div8` from its schematic. It searches upwards from 2.2 GHz in 0.5 GHz steps and bisects to 20 MHz.
+The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 34.93 µm, 2806 µm² as signoff reports it (reported, never binding). Its own configuration, `signoff/cml_div4.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS (51 devices, 7 ports) and extracts 203 fF of wiring capacitance, 8 to 15 fF on each latch output. The divider bench drives it with antiphase sines of 0.2 V per side through 100 Ω around 0.52 V, sinks the bias block's `ib_div` current at the corner from `ib`, and loads it with `tspc_div8` from its schematic. It searches upwards from 2.2 GHz in 1 GHz steps and then cuts the gap into quarters down to 20 MHz, with three frequencies of each step run side by side.
 
 | Highest input frequency divided by exactly 4 (GHz) | tt | ss | ff |
 |---|---|---|---|
-| Schematic without wire loads | 9.92 | 7.25 | 12.93 |
+| Schematic without wire loads | ? | ? | ? |
 | Extraction, in the CI run | 6.98 | 5.11 | 9.12 |
 | Bias current from `ib` (µA) | 20.1 | 16.2 | 25.0 |
 
@@ -36,7 +36,7 @@ The schematic figures come from `signoff sim` runs of the divider bench with `--
 
 ### Whole transistor loop at tt
 
-`make loop-whole` ran once, on commit 07a89ed, whose circuits differ from the CI run's only in the oscillator's tail gate filter, which moves no operating point. It runs every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error, beside the loop bench's own runs.
+`make loop-whole` ran once, on commit 07a89ed, whose circuits differ from the CI run's in the oscillator's tail gate filter, which moves no operating point, and in the `vcal` divider and the pump's PMOS units, which came later. It runs every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error, beside the loop bench's own runs.
 
 | Figure | Whole run | Settling run of the same bench |
 |---|---|---|
@@ -47,15 +47,15 @@ The schematic figures come from `signoff sim` runs of the divider bench with `--
 | Largest gap per cycle from the whole run, as a share of its start error | | 16.0 % (the model: 28.2 %) |
 | Reference cycles, CPU time | 276, 10582 s (3023 s per µs) | 1372 s |
 
-The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), which points at a lag between `vctrl` and the oscillator's frequency that neither has. That has not been checked, and the gap is listed in `signoff/pending` and `doc/failures.md`. The whole run took about 2.9 hours of one core on a machine that other runs shared.
+The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), Runs outside CI traced most of that to the oscillator's start-up. As the swing builds, the varactor gate nodes fall about 0.2 V below their bias taps and relax over hundreds of ns, so the whole run's oscillator is 0.9 MHz below its tuning curve when the loop is released 42.5 ns after start and 4.0 MHz below it at 590 ns. The settling run and the model use the curve read 8 to 14 ns after start. A small lag between `vctrl` and the frequency (about 9 % of a step, 80 to 180 ns) adds a little. With both added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run. In a cold start or relock the oscillator has run for microseconds before the loop closes, so the drift is gone there. Neither effect is in the model yet, and the gap stays in `signoff/pending`, as does the same drift's effect on the tuning points (`oscillator-settle`). The whole run took about 2.9 hours of one core on a machine that other runs shared.
 
 ### Logic flow
 
-`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 866 cells (9413 µm² without tap cells), with 1.052 ns of setup slack at the slow corner and 2.751 ns at the fast one, 0.257 and 0.104 ns of hold slack, and no route or antenna violation. The worst setup path is `pfd_rst`, launched on the falling `ref` edge, to its output port, and the worst hold paths are the synchronisers at the fast corner. The flow took 737 s of CPU on 2 threads.
+`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 866 cells (9413 µm² without tap cells), with 1.052 ns of setup slack at the slow corner and 2.751 ns at the fast one, 0.257 and 0.104 ns of hold slack, and no route or antenna violation. The worst setup path is `pfd_rst`, launched on the falling `ref` edge, to its output port, and the worst hold paths are the synchronisers at the fast corner. The flow took 580 s of CPU on 2 threads.
 
 ### Crossing corners
 
-Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point. Each run is one sample without mismatch unless stated.
+Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated.
 
 | Bench, figures | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, 125 °C, 1.71 V, low R and C | ff, -40 °C, 1.89 V, high R and C |
 |---|---|---|---|---|
@@ -67,30 +67,32 @@ Each block bench ran once outside CI at the crossings of the specification's ran
 | model, bandwidth (MHz) and peaking (dB) at both ends of the pull range | not measured | 2.21, 2.65 (missed); 1.28, 1.15 | not measured | 2.14, 2.47; 0.99, 0.94 |
 | Icp·R against tt | 0.94 | 0.99 | 0.96 | 1.05 |
 
-Every divider, detector and oscillator row holds at the four crossings, the detector's worst mismatch sample at ff and 125 °C with 3.9 ps to spare. Three cases fail in the model bench and stand in `signoff/pending`, with their causes in `doc/failures.md`:
+Every divider, detector and oscillator row held at the four crossings in those runs, the detector's worst mismatch sample at ff and 125 °C with 3.9 ps to spare. Three cases failed in the model bench, and two of them are mended in the design:
 
-- At ss and -40 °C, `vcal` falls to 0.751 V and the low end of the searched band's pull range lies 1.5 MHz beyond the 0.4 V control limit, so the model bench stops. A `vcal` divider of 10/22 vdd met every model row there and at tt, ss and ff in a copy of the circuits.
-- At ff, 125 °C and 1.71 V, the pump's UP current is 5 % above DN, because its PMOS reference cascode runs out of headroom, and the loop settles at -25 ps, so the cold start and relock never reach 20 ps. The bandwidth at the top of the pull range is 2.65 MHz.
-- With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run stops because the window's delay line still carries the previous cycle. Two cycles at zero offset between the early and late sides mended the bench in a copy.
+- At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave SSCOLD µs in the run above.
+- With low resistors and capacitors at ss the `wide` window is 0.825 ns, and the model bench's window run stopped because the window's delay line still carried the previous cycle. The run now has two cycles at zero offset between the early and late sides. One model run there outside CI, with the new `vcal` divider and the old pump, met every model row (cold start 12.9 µs, relock 1.60 µs, bandwidth 1.91 and 1.97 MHz, peaking 1.38 dB, jitter 0.78 ps). No row gates this case, because a row's `at` key cannot set the resistor and capacitor corner, so it stays listed in `signoff/pending`.
+- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz and its peaking 1.27 dB, and it printed no jitter, because the oscillator's `.noise` runs needed gmin stepping at every bias point and the bench reached its time-out beside a CI run. This case stays in `signoff/pending`.
+
+After the `vcal` change the detector bench was run again, one sample each, at ss with -40 °C (static error 5.0 ps, spur -69.9 dBc) and at ff with 125 °C (25.0 ps, -85.4 dBc, and 22.3 ps, -84.3 dBc with the new pump), and the oscillator bench at ss with -40 °C met every oscillator row. These runs used a copy of the oscillator from before its tail filter change. A model run at ss, -40 °C and 1.71 V with low resistors and capacitors, which is not one of the four crossings, stopped on the model bench's own check, because the low end of the pull range (0.435 V) lies within 0.05 V of the tuning table's end at the 0.4 V limit.
 
 ### CPU time
 
-CPU time per corner in those CI runs (the oscillator bench from the second, the rest from the first), each bench on one core or a few with the others beside it on 8 cores. The detector bench runs once for each of 8 mismatch samples. The logic bench prints no CPU time.
+CPU time per corner in that CI run, each bench on one core or a few with the others beside it on 8 cores. The detector bench runs once for each of 8 mismatch samples. The logic bench prints no CPU time. The model bench also ran at ss with -40 °C and 1.71 V for its row there (1123 s).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 1476 s | 1349 s | 1692 s |
-| loop, whole bench | 3490 s | 3096 s | 3722 s |
-| loop, settling run (5.5 µs) | 2008 s | 1750 s | 2195 s |
-| loop, ten-cycle transistor run | 799 s | 764 s | 859 s |
-| detector, each sample | 165 to 207 s | 166 to 211 s | 202 to 268 s |
-| model, whole bench | 1323 s | 1252 s | 1459 s |
-| model, oscillator noise runs | 212 s | 205 s | 179 s |
-| model, other noise runs | 45 s | 45 s | 39 s |
-| divider (`signoff/cml_div4.toml`) | 445 s | 350 s | 559 s |
-| flow (no corner) | 737 s | | |
+| oscillator | 1635 s | 1490 s | 1800 s |
+| loop, whole bench | 3251 s | 3002 s | 3458 s |
+| loop, settling run (5.5 µs) | 1772 s | 1630 s | 1892 s |
+| loop, ten-cycle transistor run | 699 s | 690 s | 773 s |
+| detector, each sample | 148 to 236 s | 135 to 163 s | 177 to 229 s |
+| model, whole bench | 1209 s | 1154 s | 1344 s |
+| model, oscillator noise runs | 200 s | 202 s | 203 s |
+| model, other noise runs | 34 s | 37 s | 41 s |
+| divider (`signoff/cml_div4.toml`) | 517 s | 403 s | 632 s |
+| flow (no corner) | 580 s | | |
 
-In the first run the benches took 60 minutes before the planted faults began, and the loop bench at ff took 3592 s of wall time, just under its old 60-minute time-out. The second run's length is not recorded here, and the time that CI takes stands in `signoff/pending`.
+The benches took 61 minutes before the planted faults began, the loop bench at ff 3631 s of it, and the faults 19 minutes. Summed over the benches, the run needs about 26,100 s of CPU before the faults and about 6,700 s in them, which is 68 minutes of 8 cores even if every core were busy all the time, so CI cannot meet its 60 minutes with these benches. The time stands in `signoff/pending`.
 
 ## Design
 
@@ -98,9 +100,9 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
-| `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Four cascoded 20 µA sinks, start-up, `vcal` = (20/23)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
+| `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Four cascoded 20 µA sinks, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
 | `pfd` | Static edge-triggered flops, an AOI21 reset (about 260 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance (window 0.98 to 1.08 ns over the corners) | 0.08 mA |
-| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units with shared cascodes, `en` low or `hold` high steering both currents into the replica. The replica-side switches are smaller than the `vctrl` side, which balances the charge that the floating switch nodes pass to `vctrl` | 0.30 mA |
+| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The replica-side switches are smaller than the `vctrl` side, which balances the charge that the floating switch nodes pass to `vctrl` | 0.30 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
 | `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with about 1.4 pF | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
@@ -183,7 +185,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 
 `.ci/run` does the same from a clean clone, installing what it needs first.
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. While rows stay open in `signoff/pending` the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. A failed check that `signoff/pending` lists gives SIGNOFF OPEN. The project's own open items in that file, the rows without a colon, are printed by CI and do not enter the verdict.
 
 ![Tuning curves at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
 

@@ -55,7 +55,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 1.6 µs while the bias and the oscillator start. It then runs a four-step binary search of the bank. Each step counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges so that the first comparison starts within about ±0.8 ns, and the pump is enabled. The model gives 12.7 to 15.3 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each.
+**Cold start.** After reset the logic holds the filter at `vcal` for 1.6 µs while the bias and the oscillator start. It then runs a four-step binary search of the bank. Each step counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges so that the first comparison starts within about ±0.8 ns, and the pump is enabled. The model gives 12.6 to 14.8 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, and 14.6 µs at ss with -40 °C and 1.71 V.
 
 **Reset of a running PLL.** Hold `rst_n` low for at least 3 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 3 µs. After a shorter reset the tail settles through the filter, about 1.5 µs to 90 % at tt, which is close to the 1.6 µs of bias settling before the first race. This was seen in one transient at tt and is not covered by a bench.
 
@@ -65,13 +65,13 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
-**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage and no search. The model gives 1.6 to 2.1 µs from the return to a phase error under 20 ps after a 10 µs loss. A loss during the search starts a new cold start.
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage and no search. The model gives 1.7 to 2.3 µs from the return to a phase error under 20 ps after a 10 µs loss. A loss during the search starts a new cold start.
 
 **Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
 
 ## Performance
 
-The figures come from the CI runs described in the README (the oscillator bench from commit 21eabf2, every other bench from commit e417463), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner.
+The figures come from the CI run of commit 9d95544 described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -80,19 +80,20 @@ The figures come from the CI runs described in the README (the oscillator bench 
 | Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | extraction and schematic, oscillator |
 | Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`) | at least 0 MHz | 34.5 | 15.7 | 60.4 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 1.7 | 1.2 | 1.4 | extraction and schematic, loop, settling run of 5.5 µs |
-| Start phase error (`lock_start`) | at least 500 ps | 1314 | 1491 | 1176 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 15.1 | 12.1 | 18.9 | extraction and schematic, loop, transistor run |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`) | at least 0 MHz | 52.4 | 43.4 | 60.4 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.98 | 1.05 | 0.01 | extraction and schematic, loop, settling run of 5.5 µs |
+| Start phase error (`lock_start`) | at least 500 ps | 1312 | 1491 | 1173 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 15.0 | 12.0 | 18.9 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 12.9 | 14.6 | 11.8 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 23.7 | 33.3 | 19.4 | extraction and schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -70.1 | -66.5 | -75.1 | extraction and schematic, detector |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.76 | 0.53 | 1.17 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 15.3 | 14.9 | 12.7 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.90 | 2.08 | 1.58 | model, model |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 1.95, 2.26 | 1.98, 2.12 | 1.78, 2.36 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.19, 1.09 | 0.97, 0.93 | 1.56, 1.31 | model (linear loop), model |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.1 | 14.9 | 11.8 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 28.3 | 40.8 | 15.9 | extraction and schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -71.5 | -67.0 | -75.3 | extraction and schematic, detector |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.76 | 0.55 | 1.09 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 13.5 | 14.8 | 12.6 | model, model |
+| Cold start at ss, -40 °C and 1.71 V, worst of three targets (`cold_start_slow_cold`) | at most 20 µs | | 14.6 | | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.98 | 2.25 | 1.65 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.12, 2.24 | 2.12, 2.02 | 2.01, 2.36 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.11, 1.07 | 0.90, 0.92 | 1.41, 1.28 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
@@ -106,22 +107,22 @@ The same run gives these figures, which no row judges.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 4 | 9, 10 | oscillator, model |
-| Time from reset release to the end of the model's search (µs), bias settling of 1.6 µs included | 12.2 | 10.5 | 10.5 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 13.4, 15.4, 14.6 | 11.8, 14.9, 13.5 | 11.8, 12.7, 12.2 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.74, 1.90, 1.75 | 1.93, 2.08, 1.94 | 1.48, 1.58, 1.47 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 22.7, 29.8 | 24.4, 28.3 | 21.5, 28.3 | model |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.885, 0.755 | 0.817, 0.665 | 0.968, 0.903 | oscillator |
+| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 7, 7 | 4, 4 | 9, 10 | oscillator, model |
+| Time from reset release to the end of the model's search (µs), bias settling of 1.6 µs included | 10.5 | 10.5 | 10.5 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 11.8, 13.5, 13.0 | 12.7, 14.8, 13.8 | 11.4, 12.6, 12.3 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.89, 1.98, 1.91 | 2.17, 2.25, 2.20 | 1.56, 1.65, 1.56 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 22.5, 26.0 | 23.9, 28.1 | 21.7, 28.0 | model |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.951, 0.929 | 0.878, 0.860 | 1.037, 0.903 | oscillator |
 | Band step and smallest varactor span (MHz) | 25.3, 104 | 27.5, 89 | 23.2, 114 | oscillator |
-| Kvco at the low and high ends of the pull range (MHz/V) | 115, 133 | 122, 130 | 100, 132 | model (slope over ±50 mV) |
-| Pump current at code 38, up and down (µA) | 161.9, 161.7 | 131.4, 131.2 | 200.8, 200.2 | model |
-| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.54, 50.0, 1.30 + 1.44 | 17.19, 55.8, 1.46 + 1.33 | 12.29, 44.7, 1.15 + 1.52 | model |
-| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 262, 2, 1.075 | 355, 2, 1.075 | 198, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | -6.3 | -7.4 | -9.0 | model |
-| Static offset over 8 mismatch samples (ps) | -23.7 to +11.1 | -33.3 to +20.8 | -19.4 to +0.8 | detector |
+| Kvco at the low and high ends of the pull range (MHz/V) | 124, 131 | 130, 124 | 113, 132 | model (slope over ±50 mV) |
+| Pump current at code 38, up and down (µA) | 161.1, 161.8 | 130.4, 131.1 | 199.9, 200.4 | model |
+| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.62, 50.2, 1.30 + 1.29 | 17.33, 56.1, 1.46 + 1.16 | 12.35, 44.7, 1.15 + 1.38 | model |
+| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 261, 2, 1.075 | 355, 2, 1.075 | 197, 2, 0.975 | model |
+| Detector's nominal static offset (ps) | -3.0 | -3.5 | -5.2 | model |
+| Static offset over 8 mismatch samples (ps) | -12.3 to +28.3 | -15.3 to +40.8 | -15.9 to +11.8 | detector |
 | Divider's delay from the 640 MHz clock to `fb` (ps) | 541 | 724 | 406 | model |
-| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -22.5, 0.43 | -17.7, 0.60 | -30.3, 0.31 | model |
-| Transistor run: start error and change of `vc1` | +200 ps, +4.4 mV | +200 ps, +3.1 mV | +200 ps, +6.4 mV | loop |
+| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -26.7, 0.43 | -21.6, 0.60 | -34.6, 0.30 | model |
+| Transistor run: start error and change of `vc1` | +200 ps, +4.1 mV | +200 ps, +2.8 mV | +200 ps, +6.4 mV | loop |
 
 ## Noise
 
@@ -140,16 +141,16 @@ The transfer functions come from `model/loop.py` with the pump current, resistor
 
 | Source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Oscillator | 0.675 | 0.212 | 1.142 |
-| Reference | 0.141 | 0.144 | 0.139 |
-| Charge pump | 0.233 | 0.345 | 0.159 |
-| Loop resistor | 0.121 | 0.165 | 0.089 |
-| Detector | 0.102 | 0.160 | 0.093 |
-| Divider | 0.125 | 0.202 | 0.097 |
-| Output buffer | 0.019 | 0.026 | 0.015 |
-| Total, root sum of squares | 0.755 | 0.528 | 1.172 |
-| Free-running oscillator L(1 MHz), dBc/Hz | -107.5 | -116.6 | -103.1 |
-| Kvco of the end of the pull range used, MHz/V | 115 | 130 | 100 |
+| Oscillator | 0.680 | 0.268 | 1.059 |
+| Reference | 0.146 | 0.144 | 0.146 |
+| Charge pump | 0.234 | 0.339 | 0.160 |
+| Loop resistor | 0.126 | 0.165 | 0.095 |
+| Detector | 0.104 | 0.160 | 0.097 |
+| Divider | 0.128 | 0.202 | 0.101 |
+| Output buffer | 0.019 | 0.027 | 0.015 |
+| Total, root sum of squares | 0.763 | 0.549 | 1.095 |
+| Free-running oscillator L(1 MHz), dBc/Hz | -106.8 | -114.8 | -102.6 |
+| Kvco of the end of the pull range used, MHz/V | 124 | 130 | 113 |
 
 ## Plots
 
@@ -161,7 +162,7 @@ The transfer functions come from `model/loop.py` with the pump current, resistor
 
 ![Drawn CML divide-by-4](cml_div4_layout.png)
 
-The tuning curves, the lock transient and the phase noise come from the typical runs of those CI runs (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+The tuning curves, the lock transient and the phase noise come from the typical runs of that CI run (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
 
 ## Area
 
