@@ -103,6 +103,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - With a 5.5 µs settling run the loop bench ran its settling run, the release run and the ten-cycle transistor run one after another, and at ff it had not finished after its 60 minutes in a whole CI run (the settling run alone took 1500 to 1700 s of CPU). The settling run and the transistor runs need nothing from each other, so they now run side by side. That CI run was stopped after 76 minutes, with the second of its three planted faults still running. The model bench runs its block simulations and its Icarus runs three at a time, which brought it from about 10 to about 7 minutes, and the configurations run at once.
 - With several ngspice runs at once, the CPU time taken from the difference of `RUSAGE_CHILDREN` counted the other runs' children too. Each run's CPU time comes from its own `wait4`.
 - A `.spiceinit` that the benches wrote into every run folder, to hold ngspice to one thread, hid the start-up file that signoff passes to ngspice, and without its `ngbehavior=hsa` every oscillator deck stopped with "could not find a valid modelname". signoff's own file already sets one thread, so the change was taken out.
+- In a CI run that shared the machine with other runs the loop bench took 87 minutes at tt and the oscillator bench 40 minutes at ff, close to their time-outs of 90 and 50 minutes, and the flow bench 13 of its 15. The time-outs are now 120 minutes for the loop bench, 60 for the oscillator, 30 for each detector sample and 25 for the flow.
 - In a CI run the divider bench of `signoff/cml_div4.toml` had not finished at tt after its 20 minutes (it had taken 13 to 16 minutes in the runs before), because its 20 searched frequencies ran one after another beside the `alric` benches on a full machine. Each search step now runs three frequencies side by side, with a 1 GHz coarse step, and its time-out is 30 minutes. Run once at tt outside CI, it took 3 minutes for 17 runs and gave the same 6.98 GHz, and in the next whole CI run it took 7 to 11 minutes a corner.
 
 - Every bench but the loop bench was once started at a lower priority (nice 5), so that the loop bench's settling runs kept their cores. Beside four loop benches the oscillator bench then ran past its 40 minutes at every corner and was stopped. The priority change was taken out, and the loop bench's tuning-curve runs go three at a time instead, which starts its settling run sooner.
