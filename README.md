@@ -71,7 +71,7 @@ Every divider, detector and oscillator row held at the four crossings in those r
 
 - At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave SSCOLD µs in the run above.
 - With low resistors and capacitors at ss the `wide` window is 0.825 ns, and the model bench's window run stopped because the window's delay line still carried the previous cycle. The run now has two cycles at zero offset between the early and late sides. One model run there outside CI, with the new `vcal` divider and the old pump, met every model row (cold start 12.9 µs, relock 1.60 µs, bandwidth 1.91 and 1.97 MHz, peaking 1.38 dB, jitter 0.78 ps). No row gates this case, because a row's `at` key cannot set the resistor and capacitor corner, so it stays listed in `signoff/pending`.
-- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz and its peaking 1.27 dB, and it printed no jitter, because the oscillator's `.noise` runs needed gmin stepping at every bias point and the bench reached its time-out beside a CI run. This case stays in `signoff/pending`.
+- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz, its peaking 1.27 dB and its jitter 0.79 ps. A first run of it beside a CI run reached the bench's time-out in the oscillator's `.noise` runs, which need gmin stepping at every bias point there, and alone the bench took 8.5 minutes. The first crossing run there had found no crossing in the output buffer's edge run of the noise budget, with the budget code before its commit, and neither of these runs met that again. This case stays in `signoff/pending`.
 
 After the `vcal` change the detector bench was run again, one sample each, at ss with -40 °C (static error 5.0 ps, spur -69.9 dBc) and at ff with 125 °C (25.0 ps, -85.4 dBc, and 22.3 ps, -84.3 dBc with the new pump), and the oscillator bench at ss with -40 °C met every oscillator row. These runs used a copy of the oscillator from before its tail filter change. A model run at ss, -40 °C and 1.71 V with low resistors and capacitors, which is not one of the four crossings, stopped on the model bench's own check, because the low end of the pull range (0.435 V) lies within 0.05 V of the tuning table's end at the 0.4 V limit.
 

@@ -150,6 +150,8 @@ These were found in one run of each block bench at the crossing corners, outside
 - At ff, 125 °C and 1.71 V the model locked but settled at -25 ps, so the cold start and the relock never reached 20 ps. The pump's UP current was 5 % above DN at 0.9 V there, because its PMOS reference cascode was in triode with 85 mV across it (the LVT source device needed only about 0.30 V of gate drive at 125 °C), and the off DAC units leak about 1.3 µA. A wider cascode bias device cut the mismatch hot but pulled UP down by 3.6 to 5.7 % cold, so the reference stage needs its own headroom. A replica bias for the cascode pushed the source devices into triode (-2 to -9 %) and was dropped. The PMOS DAC units, the reference source and the replica buffer's PMOS mirrors are now 10/2 instead of 16/1, which raises their gate drive at ff, 125 °C and 1.71 V from 0.30 to 0.43 V and leaves the reference cascode about 0.16 V. At the lock voltage the mismatch is now within ±1 % at tt, ss, ff and both crossings of supply and temperature (+1.0 % at ff, 125 °C). 8/2 units cost 52 mV of compliance there, and 10/2 costs 30 to 42 mV. At code 63 the mismatch went from -0.8 to -2.2 % at tt. The loop still settles at about -22 ps there, because the detector and pump's switching charge is about 7 fC a cycle against about 2 fC at tt, and the DC mismatch was only about 2.5 ps of the offset, so the cold start and relock rows stay missed at that crossing. The bandwidth at the top of the pull range was 2.65 MHz against 2.6, from Kvco of 156.5 MHz/V there; the `vcal` change above brought it to 2.52 MHz.
 - With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run, which steps from +1.5 to -0.7 ns in one cycle, left `fb` low for only 4 ns. The `res_high_po` delay line had not settled and fired 0.15 ns early, so the early side read a flag where none belongs and the bench stopped. Two cycles at zero offset between the sides mended it in a copy of the bench, and the bench now has them. One model run there with the new `vcal` divider met every model row (cold start 12.9 µs, relock 1.6 µs, bandwidth 1.91 to 1.97 MHz, jitter 0.78 ps). No row can gate the case, because a row's `at` key does not set the resistor and capacitor corner.
 
+- At ff, 125 °C and 1.71 V the first run of the noise budget, before its commit, found no crossing of 0.855 V in the output buffer's edge run. The committed budget code gave no such error there, and the jitter came out at 0.79 ps with the new `vcal` divider and pump. Beside a CI run that model bench reached its time-out, because the oscillator's `.noise` runs need gmin stepping at every bias point at that crossing, and alone it took 8.5 minutes.
+
 ## Whole transistor loop
 
 - In the one run of `make loop-whole` at tt the model's phase error departed from the whole transistor loop's by up to 28.2 % of the 1313 ps start error, while the settling run, whose behavioural oscillator and dividers follow the transistor oscillator's tuning curve, stayed within 16.0 % of it. The `model_agreement` row compares the model with the settling run only (12.9 % in the same bench run), so it does not see this gap. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps at its lowest, against -184 and -171 ps). That pointed at a lag between `vctrl` and the oscillator's frequency in the varactors' bias network. Oscillator runs outside CI, with `vctrl` held through 100 Ω and stepped by 20 mV, found such a lag, but a small one: 89 to 93 % of the step arrives within 5 ns and the rest with a time constant of 80 to 180 ns at tt, ss and ff. In a linear loop at tt it slows the correction a little and deepens the undershoot, which is the opposite of the whole run. The larger effect comes from the same gate networks at start-up. As the swing builds, each varactor gate node falls about 0.2 V below its tap and relaxes over hundreds of ns, so the frequency falls by 0.9 MHz at the loop's release (42.5 ns after the oscillator starts) and by 4.0 MHz at 590 ns, with the loop filter on `vctrl` at tt. The whole run sees that drift from its first cycle, because its oscillator starts with it, while the settling run and the model use a tuning curve read 8 to 14 ns after start. With the lag and the drift added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run (16.0 % without), and about 60 ps of the 188 ps gap after 12 cycles is not traced. In a cold start or a relock the oscillator has run for microseconds before the loop closes, so the drift has died out there. Neither effect is in the model or the settling run yet, and the gap stands in `signoff/pending`. The same drift means that every tuning point of the oscillator and model benches is read a few MHz above the settled frequency, which also stands in `signoff/pending` (`oscillator-settle`).
