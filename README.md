@@ -16,7 +16,7 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 9d95544 on 8 cores. It took 81 minutes, and both configurations ended SIGNOFF PASS, `signoff/alric.toml` with its 26 rows and 3 planted faults. For its first 49 minutes one model bench of a crossing corner ran beside it on the same machine. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 9d95544 on 8 cores. It took 81 minutes, and both configurations ended SIGNOFF PASS, `signoff/alric.toml` with its 26 rows and 3 planted faults. For its first 49 minutes one model bench of a crossing corner ran beside it on the same machine. The commits after it change only documents, plots, the open items, failure notes and the benches' time-outs, and the whole `.ci/run` was not repeated on them. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
 Every binding row is met at tt, ss and ff. The jitter estimate is 0.76 / 0.55 / 1.09 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 13.5 / 14.8 / 12.6 µs against 20 µs, and 14.6 µs at ss with -40 °C and 1.71 V (`cold_start_slow_cold`), so its 12 µs stretch goal is missed at every corner.
 
