@@ -172,29 +172,26 @@ def search_edge(passes, start, limit, step, resolution, workers=1):
             outcomes = list(pool.map(passes, points))
         return next((index for index, passed in enumerate(outcomes) if not passed), None)
 
+    def advance(good, points):
+        """The last pass before the first failure among points, and that failure (None if all pass)."""
+        failed = first_failure(points)
+        if failed is None:
+            return points[-1], None
+        return (points[failed - 1] if failed else good), points[failed]
+
     good, bad = start, None
     count = int(np.floor(abs(limit - start) / step + 1e-9))
     coarse = [start + direction * index * step for index in range(1, count + 1)]
     for first in range(0, len(coarse), workers):
-        batch = coarse[first:first + workers]
-        failed = first_failure(batch)
-        if failed is None:
-            good = batch[-1]
-        else:
-            good = batch[failed - 1] if failed else good
-            bad = batch[failed]
+        good, bad = advance(good, coarse[first:first + workers])
+        if bad is not None:
             break
     if bad is None:
         return good, None
 
     while abs(bad - good) > resolution:
-        points = [good + (bad - good) * part / (workers + 1) for part in range(1, workers + 1)]
-        failed = first_failure(points)
-        if failed is None:
-            good = points[-1]
-        else:
-            good = points[failed - 1] if failed else good
-            bad = points[failed]
+        good, failed = advance(good, [good + (bad - good) * part / (workers + 1) for part in range(1, workers + 1)])
+        bad = bad if failed is None else failed
     return good, bad
 
 

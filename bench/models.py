@@ -412,7 +412,8 @@ def window_run(corner):
     offsets = np.round(np.arange(0.70e-9, 1.501e-9, 0.05e-9), 13)
     # Two cycles at zero offset between the sides let the delay lines settle. Straight from +1.5
     # to -0.7 ns, fb is low for only 4 ns and a fast line fires early on the first early offset.
-    plan = list(offsets) + [0.0, 0.0] + list(-offsets)
+    settle = [0.0, 0.0]
+    plan = list(offsets) + settle + list(-offsets)
     first = 5e-9
     ref = [(first + k * PERIOD, first + (k + 0.5) * PERIOD) for k in range(len(plan) + 3)]
     fb = [(first + k * PERIOD, first + (k + 0.5) * PERIOD) for k in range(2)]
@@ -428,7 +429,7 @@ def window_run(corner):
     t, wave = run_wrdata(corner, "window", lines, ["wide"], ["v(pfd_wide)"])
     samples = np.array([np.interp(first + (k + 2) * PERIOD + 0.6 * PERIOD, t, wave["wide"]) for k in range(len(plan))])
     flagged = samples > corner.vdd / 2
-    return [window_threshold(offsets, flagged[:offsets.size]), window_threshold(offsets, flagged[offsets.size + 2:])]
+    return [window_threshold(offsets, flagged[:offsets.size]), window_threshold(offsets, flagged[offsets.size + len(settle):])]
 
 
 def window_threshold(offsets, flags):
