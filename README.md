@@ -55,7 +55,7 @@ The settling run stays within 16 % of the whole transistor loop, inside the 20 %
 
 ### Crossing corners
 
-Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated.
+Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated. Every run, here and below, takes the divider from its extraction and every other block from its schematic, and the model bench's cold start, relock, bandwidth, peaking and jitter are model figures (the real-number model, the linear loop and the noise budget) from block parameters simulated in the same run.
 
 | Bench, figures | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, 125 °C, 1.71 V, low R and C | ff, -40 °C, 1.89 V, high R and C |
 |---|---|---|---|---|
