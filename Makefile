@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop loop-whole oscillator detector model logic plots blocks divider phase-noise
+.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise
 
 check: test layout signoff
 
@@ -13,7 +13,7 @@ test:
 
 # Every configuration runs at once, because the loop bench leaves cores idle for most of
 # its hour. Each one's report follows when all have ended.
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
@@ -25,7 +25,7 @@ signoff:
 	exit $$status
 
 # typical closed loop on transistors
-loop:
+loop: layout
 	$(SIGNOFF) sim signoff/alric.toml loop --corner tt
 
 # The loop bench, and beside it every block on transistors for 3.5 us from the settling run's
@@ -35,24 +35,27 @@ loop-whole: layout
 	printf 'include = "signoff/alric.toml"\nname = "alric-whole"\npatience = 4\n' > build/loop_whole.toml
 	env -u ALRIC_WHOLE_US ALRIC_LOOP=whole $(SIGNOFF) sim build/loop_whole.toml loop --corner tt --out build/loop_whole
 
-oscillator:
+oscillator: layout
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
 
-detector:
+detector: layout
 	$(SIGNOFF) sim signoff/alric.toml detector --corner tt
 
-model:
+pump: layout
+	$(SIGNOFF) sim signoff/alric.toml pump --corner tt
+
+model: layout
 	$(SIGNOFF) sim signoff/alric.toml model --corner tt
 
-logic:
+logic: layout
 	$(SIGNOFF) sim signoff/alric.toml logic --corner tt
 
-divider:
+divider: layout
 	$(SIGNOFF) sim signoff/cml_div4.toml divider --corner tt
 
 # alric_ctrl through the OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
-flow:
+flow: layout
 	$(SIGNOFF) sim signoff/alric.toml flow --corner tt
 
 # plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run

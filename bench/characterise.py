@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic|divider."""
+"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|pump|model|logic|divider|flow."""
 
 import concurrent.futures
 import pathlib
@@ -440,6 +440,7 @@ def main(argv):
         "oscillator": oscillator,
         "loop": loop,
         "detector": bench_module("detector"),
+        "pump": bench_module("pump"),
         "model": bench_module("models"),
         "logic": bench_module("logic"),
         "divider": bench_module("divider"),

@@ -14,7 +14,7 @@ import characterise
 import detector
 import noise_loop
 from measure import MeasurementError, crossings, frequency, phase_errors, read_wrdata
-from simulation import Corner, SimulationError, code_bits
+from simulation import MIRROR_LOAD, Corner, SimulationError, bias_lines, code_bits
 from tuning import crossing_voltage, search_band
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -41,21 +41,6 @@ CURVE_BELOW = 0.6
 CURVE_ABOVE = 0.45
 # ngspice runs at once in the block simulations, each on one thread
 WORKERS = 3
-
-# kit load on a block output that the deck does not simulate
-MIRROR_LOAD = "sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
-
-
-def bias_lines(name, used=("ib_cp",)):
-    """Bias cell whose unused current outputs sink into mirror-input loads."""
-    outputs = {pin: f"{pin}_{name}" for pin in ("ib_cp", "ib_vco", "ib_div", "ib_buf")}
-    lines = [f"Xbias_{name} vdd 0 hi {outputs['ib_cp']} {outputs['ib_vco']} {outputs['ib_div']} "
-             f"{outputs['ib_buf']} vcal_{name} bias"]
-    for pin, node in outputs.items():
-        if pin not in used:
-            lines.append(f"X{node}_load {node} {node} vdd vdd {MIRROR_LOAD}")
-    return lines, outputs, f"vcal_{name}"
-
 
 def subcircuit_ports(corner, name):
     """Port list of a cell as the corner's netlist defines it."""

@@ -16,6 +16,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+# kit load on a block output that the deck does not simulate
+MIRROR_LOAD = "sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+
+
+def bias_lines(name, used=("ib_cp",)):
+    """Bias cell whose unused current outputs sink into mirror-input loads."""
+    outputs = {pin: f"{pin}_{name}" for pin in ("ib_cp", "ib_vco", "ib_div", "ib_buf")}
+    lines = [f"Xbias_{name} vdd 0 hi {outputs['ib_cp']} {outputs['ib_vco']} {outputs['ib_div']} "
+             f"{outputs['ib_buf']} vcal_{name} bias"]
+    for pin, node in outputs.items():
+        if pin not in used:
+            lines.append(f"X{node}_load {node} {node} vdd vdd {MIRROR_LOAD}")
+    return lines, outputs, f"vcal_{name}"
+
+
 def code_bits(value, bits):
     """Tie nets for a static code, least significant bit first."""
     return " ".join(("hi" if (value >> bit) & 1 else "lo") for bit in range(bits))

@@ -26,11 +26,11 @@ The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 3
 
 | Highest input frequency divided by exactly 4 (GHz) | tt | ss | ff |
 |---|---|---|---|
-| Schematic without wire loads | ? | ? | ? |
+| Schematic without wire loads | not measured | not measured | not measured |
 | Extraction, in the CI run | 6.98 | 5.11 | 9.12 |
 | Bias current from `ib` (µA) | 20.1 | 16.2 | 25.0 |
 
-The schematic figures come from `signoff sim` runs of the divider bench with `--schematic` at each corner, from a configuration in `build/` that includes `signoff/cml_div4.toml`, on commit 07a89ed, whose divider and bench are those of the CI run. The schematic has no wire loads, so the extraction's wiring capacitance is the only difference, and it takes 30 % off the top frequency at every corner. Just above its limit the divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
+The divider bench was not run on the schematic in its present form, so that row has no figures. An earlier form of the bench (a fixed 20 µA bias and a search up to 6 GHz) found that the schematic divided by exactly 4 up to 5.95 GHz, the highest frequency that its search reached, at every corner (commit 5bf4335 records it). Just above its limit the extracted divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
 
 ![Drawn divider](doc/cml_div4_layout.png)
 
@@ -69,7 +69,7 @@ Each block bench ran once outside CI at the crossings of the specification's ran
 
 Every divider, detector and oscillator row held at the four crossings in those runs, the detector's worst mismatch sample at ff and 125 °C with 3.9 ps to spare. Three cases failed in the model bench, and two of them are mended in the design:
 
-- At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave SSCOLD µs in the run above.
+- At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave 14.6 µs in the CI run of 9d95544.
 - With low resistors and capacitors at ss the `wide` window is 0.825 ns, and the model bench's window run stopped because the window's delay line still carried the previous cycle. The run now has two cycles at zero offset between the early and late sides. One model run there outside CI, with the new `vcal` divider and the old pump, met every model row (cold start 12.9 µs, relock 1.60 µs, bandwidth 1.91 and 1.97 MHz, peaking 1.38 dB, jitter 0.78 ps). No row gates this case, because a row's `at` key cannot set the resistor and capacitor corner, so it stays listed in `signoff/pending`.
 - At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz, its peaking 1.27 dB and its jitter 0.79 ps. A first run of it beside a CI run reached the bench's time-out in the oscillator's `.noise` runs, which need gmin stepping at every bias point there, and alone the bench took 8.5 minutes. The first crossing run there had found no crossing in the output buffer's edge run of the noise budget, with the budget code before its commit, and neither of these runs met that again. This case stays in `signoff/pending`.
 
