@@ -431,9 +431,9 @@ def window_threshold(offsets, flags):
 
 
 def divider_run(corner, amplitude, common):
-    """Divide-by-4 and divide-by-8 released at four phases of the 640 MHz clock."""
+    """Divide-by-4 and divide-by-8 released at eight phases of the 640 MHz clock."""
     bias, outputs, _ = bias_lines("divider", used=("ib_div",))
-    phases = 4
+    phases = 8
     settle, gap = 3e-9, 15e-9
     cycle = math.ceil((settle + gap) * CLOCK_640) / CLOCK_640
     releases = [settle + k * cycle + (k / phases) / CLOCK_640 for k in range(phases)]
@@ -472,20 +472,31 @@ def release_delays(releases, clock, fb_rises, gap):
     """First fb edge after each release, against the 640 MHz edge that completed its count.
 
     Returns the mean delay from that clock edge to fb, the clock edges counted after each
-    release (8 when the first edge after the release counts) and each release-to-fb time.
+    release (8 when the first edge after the release counts), each release-to-fb time, and
+    the delay from the release to the start of counting. That delay lies after the clock edge
+    before the first counted one and before the first counted one at every release, so the
+    bench takes the middle of what all releases allow.
     """
     delays, first_edges, counts = [], [], []
+    earliest, latest = -np.inf, np.inf
     for release in releases:
         after = fb_rises[(fb_rises > release) & (fb_rises < release + gap)]
         if after.size != 1:
             raise MeasurementError(f"{after.size} fb edges after the release at {release * 1e9:.2f} ns")
         edges = clock[(clock > release) & (clock < after[0])]
-        if edges.size == 0 or not np.any(clock <= release):
-            raise MeasurementError("no 640 MHz edge around a release")
+        before = clock[clock <= release]
+        if edges.size < 8 or before.size == 0:
+            raise MeasurementError(f"{edges.size} 640 MHz edges between a release and its fb edge, expected 8 or more")
         delays.append(after[0] - edges[-1])
         counts.append(int(edges.size))
         first_edges.append(float(after[0] - release))
-    return {"div_prop_s": float(np.mean(delays)), "counts": counts, "first_edges": first_edges}
+        uncounted = edges[-9] if edges.size > 8 else before[-1]
+        earliest = max(earliest, uncounted - release)
+        latest = min(latest, edges[-8] - release)
+    if not earliest < latest:
+        raise MeasurementError(f"no release delay fits every release ({earliest * 1e12:.0f} to {latest * 1e12:.0f} ps)")
+    return {"div_prop_s": float(np.mean(delays)), "counts": counts, "first_edges": first_edges,
+            "div_release_s": float((earliest + latest) / 2), "div_release_span_s": float(latest - earliest)}
 
 
 def start_run(corner, band, vcal):
@@ -721,6 +732,7 @@ def blocks(corner):
         "hold_fb_cycles": loss["hold_fb_cycles"],
         "wide_window_s": (late + early) / 2,
         "div_prop_s": divider["div_prop_s"],
+        "div_release_s": divider["div_release_s"],
         "held_shift_v": loss["shift_simulated_v"] + pump["pump_leak_a"] * leak_time / (passive["c1_f"] + c2),
         "preset_v": vcal,
         "preset_tau_s": tau,
@@ -745,6 +757,8 @@ def blocks(corner):
         "wide_late_ns": late * 1e9,
         "wide_early_ns": early * 1e9,
         "div_prop_ps": divider["div_prop_s"] * 1e12,
+        "div_release_ps": divider["div_release_s"] * 1e12,
+        "div_release_span_ps": divider["div_release_span_s"] * 1e12,
         "div_first_edge_early_ps": (PERIOD - min(divider["first_edges"])) * 1e12,
         "div_first_edge_late_ps": (max(divider["first_edges"]) - PERIOD) * 1e12,
         "held_shift_mv": parameters["held_shift_v"] * 1e3,
@@ -752,10 +766,9 @@ def blocks(corner):
         "start_us": parameters["start_s"] * 1e6,
         "tank_swing_v": swing,
     }
-    extra = [count for count in divider["counts"] if count != 8]
-    if extra:
-        print(f"note: the divider's first fb edge followed 640 MHz edge {extra} after the release at "
-              f"{len(extra)} of {len(divider['counts'])} phases, not the 8th")
+    print(f"note: the divider's first fb edge followed 640 MHz edge {divider['counts']} after the releases at "
+          f"{len(divider['counts'])} phases; the model counts from div_release_ps after a release, the middle of "
+          f"the div_release_span_ps that every release allows")
     tuning = {"voltages": voltages, "bands": table, "at_preset": at_preset}
     return parameters, tuning, figures
 

@@ -43,6 +43,21 @@ Xout vdd vss qb q tspc_div8_inv wn=0.42 wp=0.84
 .ends tspc_div8_stage
 
 
+* release delay of about 0.9 ns at tt
+* A res_high_po into gate capacitance moves about 15 % over the corners, where an
+* inverter chain of the same delay would move 2:1.
+.subckt tspc_div8_delay vdd vss in out
+Xfirst vdd vss in slowb tspc_div8_inv
+* about 11 kOhm
+XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=10
+* about 100 fF together, nmos and pmos keep the load even over the swing
+XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* drives the three stages' rst_n gates and the reset inverter
+Xsecond vdd vss slow out tspc_div8_inv wn=0.84 wp=1.68
+.ends tspc_div8_delay
+
+
 .subckt tspc_div8 vdd vss inp inn rst_n fb
 
 * mid-rail reference, a shorted copy of the input inverters at half width and current
@@ -76,16 +91,23 @@ Xkeepn vdd vss sqn sqp tspc_div8_inv wn=0.42 wp=0.42 l=0.3
 Xckdrv vdd vss sqn ck tspc_div8_inv wn=0.84 wp=1.68
 Xckdummy vdd vss sqp ckdummy tspc_div8_inv wn=0.84 wp=1.68
 
+* reset release delayed by about 0.9 ns
+* The first fb edge after a release then lands from 0.05 ns before to 1.3 ns after its
+* reference edge at tt, not 0.7 ns before to 0.5 ns after. A relock starts with the held
+* frequency error, whose tail on the loop's slow pole cancels that of a late start, so
+* the worst relock over the 640 MHz phase falls from about 2.0 to 1.5 us in the model at tt.
+Xrelease vdd vss rst_n rst_n_late tspc_div8_delay
+
 * reset, active high copy for the nfet clears, sized for six gates across the block
-Xrstinv vdd vss rst_n rst tspc_div8_inv wn=0.84 wp=1.68
+Xrstinv vdd vss rst_n_late rst tspc_div8_inv wn=0.84 wp=1.68
 
 * ripple divide-by-8, every stage set in reset
 * Reset holds q1 = q2 = q3 = 1, which is the state just after an fb rising edge. After
 * the release, fb falls at the 4th and rises at the 8th rising edge of ck, so the first
-* fb edge arrives one reference period after rst_n. fb is high during reset.
-Xstage1 vdd vss ck rst rst_n q1 tspc_div8_stage
-Xstage2 vdd vss q1 rst rst_n q2 tspc_div8_stage
-Xstage3 vdd vss q2 rst rst_n q3 tspc_div8_stage
+* fb edge arrives one reference period after rst_n_late. fb is high during reset.
+Xstage1 vdd vss ck rst rst_n_late q1 tspc_div8_stage
+Xstage2 vdd vss q1 rst rst_n_late q2 tspc_div8_stage
+Xstage3 vdd vss q2 rst rst_n_late q3 tspc_div8_stage
 
 * output buffer, 1 um / 2 um last stage for 10 fF plus a kit cell input (100 ps edges)
 Xbuf1 vdd vss q3 q3b tspc_div8_inv wn=0.42 wp=0.84
@@ -97,7 +119,8 @@ Cw_gaten gaten vss 1f
 Cw_mid mid vss 2f
 Cw_ck ck vss 3f
 Cw_rst rst vss 5f
-Cw_rst_n rst_n vss 5f
+Cw_rst_n rst_n vss 2f
+Cw_rst_n_late rst_n_late vss 5f
 Cw_q1 q1 vss 2f
 Cw_q2 q2 vss 2f
 Cw_q3 q3 vss 1f

@@ -22,6 +22,7 @@ package alric;
   int hold_fb_cycles = 2;
   real wide_window_s = 1.075e-9;
   real div_prop_s = 0.533e-9;
+  real div_release_s = 0.0;
   real held_shift_v = -0.022;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;
@@ -95,6 +96,8 @@ package alric;
         wide_window_s = value;
       else if (name == "div_prop_s")
         div_prop_s = value;
+      else if (name == "div_release_s")
+        div_release_s = value;
       else if (name == "held_shift_v")
         held_shift_v = value;
       else if (name == "preset_v")

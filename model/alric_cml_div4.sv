@@ -106,17 +106,20 @@ module alric_cml_div4 (
       schedule(edge_time);
     end
 
-  // Release: the bench knob div4_phase sets the 640 MHz phase p here, with the rise at p = 0
+  // Release: the bench knob div4_phase sets the 640 MHz phase p here, with the rise at p = 0.
+  // The dividers count from div_release_s after the release, so the phase then sets the first edge.
   always @(div_rst_n)
     if (div_rst_n === 1'b1) begin
       real now;
       real phase;
+      real counted_from;
       now = $realtime * 1.0e-9;
       phase = phase_at(now);
       if (div4_phase >= 0.0)
         rise_offset = phase - 4.0 * (div4_phase - $floor(div4_phase));
+      counted_from = phase + rate_at(now) * div_release_s;
       rises = 0;
-      next_phase = rise_offset + 4.0 * ($floor((phase - rise_offset) / 4.0) + 4.0);
+      next_phase = rise_offset + 4.0 * ($floor((counted_from - rise_offset) / 4.0) + 4.0);
       schedule(now);
     end else
       edge_token++;

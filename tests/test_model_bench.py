@@ -295,3 +295,38 @@ def test_review_references_known_answer():
 def test_review_references_reject_a_rising_bank(step):
     with pytest.raises(MeasurementError):
         models.review_references([2.5e9 + 24e6 * code for code in range(16)], 6, step)
+
+
+def release_case(delay, phases=8, prop=0.5e-9):
+    period = 1 / 640e6
+    clock = 0.1e-9 + period * np.arange(400)
+    releases = 2e-9 + np.arange(phases) * (32 * period + period / phases)
+    fb = [clock[clock > release + delay][7] + prop for release in releases]
+    return releases, clock, np.array(fb)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.3e-9, 0.9e-9, 1.2e-9])
+def test_release_delay_known_answer(delay):
+    releases, clock, fb = release_case(delay)
+    result = models.release_delays(releases, clock, fb, 15e-9)
+    period = 1 / 640e6
+    # eight phases pin the delay to within an eighth of a period
+    assert abs(result["div_release_s"] - delay) <= period / 8
+    assert result["div_release_span_s"] <= period / 8 + 1e-15
+    assert result["div_prop_s"] == pytest.approx(0.5e-9)
+
+
+def test_release_delay_catches_a_late_count():
+    releases, clock, fb = release_case(0.9e-9)
+    early = models.release_delays(*release_case(0.0)[:2], release_case(0.0)[2], 15e-9)["div_release_s"]
+    late = models.release_delays(releases, clock, fb, 15e-9)["div_release_s"]
+    assert late - early == pytest.approx(0.9e-9, abs=1 / 640e6 / 8)
+
+
+def test_release_delay_inconsistent_releases_fail():
+    period = 1 / 640e6
+    releases, clock, fb = release_case(0.2e-9, phases=4)
+    # one fb edge a whole clock period early, which no single delay explains
+    fb[1] -= 2 * period
+    with pytest.raises(MeasurementError):
+        models.release_delays(releases, clock, fb, 15e-9)
