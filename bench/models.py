@@ -29,6 +29,8 @@ RESOLUTION = characterise.RESOLUTION
 PUMP_CODE = 38
 RESISTOR_CODE = 16
 OTHER_RESISTOR_CODE = 8
+WINDOW_PUMP_CODE = 63
+WINDOW_RESISTOR_CODE = 13
 CLOCK_640 = TARGET / 4
 
 OSCILLATOR_TAIL = 8.5e-9
@@ -37,6 +39,8 @@ FREQUENCY_CYCLES = 9
 LOSS = 10e-6
 LOOP_DELAY = 2e-9
 RELOCK_PHASES = tuple(k / 8 for k in range(8))
+# detector offsets of the other parts, beside the part's own
+STATIC_ERRORS = {"plus": 10e-12, "minus": -10e-12}
 CURVE_BELOW = 0.6
 CURVE_ABOVE = 0.45
 # ngspice runs at once in the block simulations, each on one thread
@@ -635,6 +639,65 @@ def printed(text, name, label):
     return values
 
 
+def single_printed(text, name, label):
+    values = printed(text, name, label)
+    if len(values) != 1:
+        raise MeasurementError(f"{label} printed {name} {len(values)} times")
+    return values[0]
+
+
+def read_timeline(text, label="cold_start_tb"):
+    """The cold start's timeline from a cold_start_tb log, in us from reset release.
+
+    Acquisition runs from the pump's enable to the start of the final run of cycles under
+    20 ps, which is cold_start_us and, in a run that never settled, the run's length.
+    """
+    races = single_printed(text, "races", label)
+    reruns = single_printed(text, "race_reruns", label)
+    if races != int(races) or races < 1 or reruns != int(reruns) or not 0 <= reruns < races:
+        raise MeasurementError(f"{label}: {races:g} races with {reruns:g} reruns")
+    races, reruns = int(races), int(reruns)
+    found = {int(number) for number in re.findall(r"^\s*timeline_race(\d+)_", text, re.MULTILINE)}
+    if found != set(range(1, races + 1)):
+        raise MeasurementError(f"{label}: timeline has races {sorted(found)} for {races} races")
+
+    figures = {"timeline_bias_us": single_printed(text, "timeline_bias_us", label)}
+    for race in range(1, races + 1):
+        for end in ("start", "end"):
+            name = f"timeline_race{race}_{end}_us"
+            figures[name] = single_printed(text, name, label)
+    figures["timeline_pump_us"] = single_printed(text, "timeline_pump_us", label)
+    figures["timeline_settled_us"] = single_printed(text, "cold_start_us", label)
+    times = list(figures.values())
+    if not all(math.isfinite(value) for value in times) or times[0] <= 0:
+        raise MeasurementError(f"{label}: timeline {times} is not finite and after the release")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError(f"{label}: timeline {times} is out of order")
+    figures["races"] = races
+    figures["race_reruns"] = reruns
+    figures["acquisition_us"] = figures["timeline_settled_us"] - figures["timeline_pump_us"]
+    return figures
+
+
+def check_static_error(text, expected, label):
+    """Fail unless a testbench ran with the detector offset that it was given, 0 for the part's own."""
+    printed_ps = single_printed(text, "static_error_ps", label)
+    if not abs(printed_ps - expected * 1e12) < 0.01:
+        raise MeasurementError(f"{label} ran at a static error of {printed_ps} ps, not {expected * 1e12:g} ps")
+
+
+def worst_time(values, label):
+    """Largest of the settling times of several runs; a run without its figure fails the lot."""
+    if not values:
+        raise MeasurementError(f"{label}: no runs")
+    missing = [str(case) for case, value in values.items()
+               if isinstance(value, bool) or not isinstance(value, (int, float))
+               or not math.isfinite(value) or value < 0]
+    if missing:
+        raise MeasurementError(f"{label}: no time from {len(missing)} of {len(values)} runs: {', '.join(missing[:4])}")
+    return float(max(values.values()))
+
+
 # Bench
 
 def review_references(at_preset, band, step):
@@ -792,87 +855,138 @@ def run():
     # cold start on the model with the logic, at 80 MHz
     failures = []
     text = kept_run(corner, "cold_start_tb", plusargs, "cold_start_tb", failures)
-    colds = {"nominal": last_printed(text, "cold_start_us")}
+    colds = {("own", "nominal"): last_printed(text, "cold_start_us")}
     band = int(printed(text, "band", "cold_start_tb")[-1])
     search = printed(text, "search_us", "cold_start_tb")[-1]
+    try:
+        timeline = read_timeline(text)
+    except MeasurementError as error:
+        failures.append(str(error))
+        timeline = {}
 
     # Relocks at 80 MHz, then the target at both ends of the pull range of that band, which the
     # search leaves when its count errs by one. The noiseless model's search never errs, so the
     # band is held by the override register, and the cold start is the 80 MHz search time plus
     # the time from the held band's band_valid to a phase error under 20 ps (the filter sits at
-    # the preset through either, so the release starts from the same state). Then race 256 with
-    # the target in the middle of each end band.
+    # the preset through either, so the release starts from the same state). The same again with
+    # the detector's offset at +10 and -10 ps. Then race 256 with the target in the middle of
+    # each end band.
     ends, step = pull_range(tuning, band, tuning["at_preset"][band])
     references = review_references(tuning["at_preset"], band, step)
     held = [f"+override={band}"]
+    offsets = {"own": [], **{name: [f"+static_error_s={value:.6e}"] for name, value in STATIC_ERRORS.items()}}
     runs = {}
-    for phase in RELOCK_PHASES:
-        runs[("relock", "nominal", phase)] = ("relock_tb", plusargs + [f"+div4_phase={phase}"], f"relock_{phase:.3f}")
-    for case in ("pull_low", "pull_high"):
-        reference = f"+ref_hz={references[case]:.6e}"
-        runs[("cold", case, None)] = ("cold_start_tb", plusargs + held + [reference], f"cold_start_{case}")
+    for offset, knob in offsets.items():
+        prefix = "" if offset == "own" else f"offset_{offset}_"
+        if offset != "own":
+            runs[("cold", offset, "nominal", None)] = ("cold_start_tb", plusargs + knob, f"cold_start_{prefix}nominal")
         for phase in RELOCK_PHASES:
-            runs[("relock", case, phase)] = ("relock_tb", plusargs + held + [reference, f"+div4_phase={phase}"],
-                                             f"relock_{case}_{phase:.3f}")
+            runs[("relock", offset, "nominal", phase)] = ("relock_tb", plusargs + knob + [f"+div4_phase={phase}"],
+                                                          f"relock_{prefix}{phase:.3f}")
+        for case in ("pull_low", "pull_high"):
+            reference = f"+ref_hz={references[case]:.6e}"
+            runs[("cold", offset, case, None)] = ("cold_start_tb", plusargs + knob + held + [reference],
+                                                  f"cold_start_{prefix}{case}")
+            for phase in RELOCK_PHASES:
+                runs[("relock", offset, case, phase)] = (
+                    "relock_tb", plusargs + knob + held + [reference, f"+div4_phase={phase}"],
+                    f"relock_{prefix}{case}_{phase:.3f}")
     for case in ("end_high", "end_low"):
-        runs[("race256", case, None)] = ("cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"],
-                                         f"cold_start_race256_{case}")
+        runs[("race256", "own", case, None)] = (
+            "cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"], f"cold_start_race256_{case}")
     compile_top(corner, "relock_tb")
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         texts = dict(zip(runs, pool.map(lambda run: kept_run(corner, *run, failures), runs.values())))
 
     relocks, race256 = {}, {}
-    for (kind, case, phase), text in texts.items():
+    for (kind, offset, case, phase), text in texts.items():
+        if text:
+            try:
+                check_static_error(text, STATIC_ERRORS.get(offset, 0.0), runs[(kind, offset, case, phase)][2])
+            except MeasurementError as error:
+                failures.append(str(error))
         if kind == "relock":
-            relocks[(case, phase)] = last_printed(text, "relock_us")
+            relocks[(offset, case, phase)] = last_printed(text, "relock_us")
+        elif kind == "cold" and case == "nominal":
+            colds[(offset, case)] = last_printed(text, "cold_start_us")
         elif kind == "cold":
             start, ready = last_printed(text, "cold_start_us"), last_printed(text, "search_us")
-            colds[case] = None if None in (start, ready) else search + start - ready
+            colds[(offset, case)] = None if None in (start, ready) else search + start - ready
         else:
             found = re.findall(r"^band = (\d+)$", text, re.MULTILINE)
             race256[case] = (last_printed(text, "cold_start_us"), int(found[-1]) if found else None)
 
-    # linear loop at both ends of the pull range, in the band that the search picked
-    resistance = RESISTOR_CODE * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
+    # linear loop at both ends of the pull range, in the band that the search picked, at the
+    # register codes and at the fast-acquisition window's codes
     current = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
+    codes = {"": (PUMP_CODE, RESISTOR_CODE), "window": (WINDOW_PUMP_CODE, WINDOW_RESISTOR_CODE)}
     results, loops = {}, {}
-    for name, (voltage, gain) in ends.items():
-        loop = linear.Loop(icp=current, r=resistance, c1=parameters["c1_f"], c2=parameters["c2_f"],
-                           kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD)
-        results[name] = (linear.bandwidth(loop), linear.peaking_db(loop), voltage, gain)
-        loops[name] = loop
+    for setting, (pump_code, resistor_code) in codes.items():
+        resistance = resistor_code * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
+        for name, (voltage, gain) in ends.items():
+            loop = linear.Loop(icp=current * pump_code / PUMP_CODE, r=resistance, c1=parameters["c1_f"],
+                               c2=parameters["c2_f"], kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD)
+            results[(setting, name)] = (linear.bandwidth(loop), linear.peaking_db(loop), voltage, gain)
+            if not setting:
+                loops[name] = loop
 
     for name in ("low", "high"):
-        print(f"bandwidth_mhz = {results[name][0] / 1e6:.4f}")
+        print(f"bandwidth_mhz = {results[('', name)][0] / 1e6:.4f}")
     for name in ("low", "high"):
-        print(f"peaking_db = {results[name][1]:.3f}")
-    if None not in colds.values():
-        print(f"cold_start_us = {max(colds.values()):.4g}")
-    if None not in relocks.values():
-        print(f"relock_us = {max(relocks.values()):.4g}")
+        print(f"peaking_db = {results[('', name)][1]:.3f}")
+    worst = {}
+    for figure, values in (
+            ("cold_start_us", {case: value for (offset, case), value in colds.items() if offset == "own"}),
+            ("relock_us", {key: value for key, value in relocks.items() if key[0] == "own"}),
+            ("cold_start_offset_us", colds),
+            ("relock_offset_us", relocks),
+            *[(f"cold_start_offset_{offset}_us", {key: value for key, value in colds.items() if key[0] == offset})
+              for offset in STATIC_ERRORS],
+            *[(f"relock_offset_{offset}_us", {key: value for key, value in relocks.items() if key[0] == offset})
+              for offset in STATIC_ERRORS]):
+        try:
+            worst[figure] = worst_time(values, figure)
+        except MeasurementError as error:
+            failures.append(str(error))
+    for figure in ("cold_start_us", "relock_us", "cold_start_offset_us", "relock_offset_us"):
+        if figure in worst:
+            print(f"{figure} = {worst[figure]:.4g}")
     try:
         noise_loop.report(corner, noise_runs.result(), loops, parameters)
     except (SimulationError, ValueError) as error:
         failures.append(f"noise budget: {error}")
     noise_thread.shutdown()
+    cases = ("nominal", "pull_low", "pull_high")
     summary = {
-        "bandwidth_low_mhz": results["low"][0] / 1e6,
-        "bandwidth_high_mhz": results["high"][0] / 1e6,
-        "peaking_low_db": results["low"][1],
-        "peaking_high_db": results["high"][1],
-        "kvco_low_mhz_per_v": results["low"][3] / 1e6,
-        "kvco_high_mhz_per_v": results["high"][3] / 1e6,
-        "pull_low_v": results["low"][2],
-        "pull_high_v": results["high"][2],
+        "bandwidth_low_mhz": results[("", "low")][0] / 1e6,
+        "bandwidth_high_mhz": results[("", "high")][0] / 1e6,
+        "peaking_low_db": results[("", "low")][1],
+        "peaking_high_db": results[("", "high")][1],
+        "bandwidth_window_low_mhz": results[("window", "low")][0] / 1e6,
+        "bandwidth_window_high_mhz": results[("window", "high")][0] / 1e6,
+        "peaking_window_low_db": results[("window", "low")][1],
+        "peaking_window_high_db": results[("window", "high")][1],
+        "kvco_low_mhz_per_v": results[("", "low")][3] / 1e6,
+        "kvco_high_mhz_per_v": results[("", "high")][3] / 1e6,
+        "pull_low_v": results[("", "low")][2],
+        "pull_high_v": results[("", "high")][2],
         "band_step_mhz": step / 1e6,
         "search_band": band,
         "search_us": search,
-        **{f"cold_start_{case}_us": value for case, value in colds.items() if value is not None},
+        **timeline,
+        **{f"cold_start_{case}_us": colds[("own", case)] for case in cases if colds.get(("own", case)) is not None},
         **{f"reference_{case}_mhz": value / 1e6 for case, value in references.items()},
-        **{f"relock_{case}_us": max(relocks[(case, phase)] for phase in RELOCK_PHASES)
-           for case in colds if None not in (relocks[(case, phase)] for phase in RELOCK_PHASES)},
-        **{f"relock_phase_{phase * 1000:03.0f}_us": relocks[("nominal", phase)] for phase in RELOCK_PHASES
-           if relocks[("nominal", phase)] is not None},
+        **{f"relock_{case}_us": max(relocks[("own", case, phase)] for phase in RELOCK_PHASES)
+           for case in cases if None not in (relocks[("own", case, phase)] for phase in RELOCK_PHASES)},
+        **{f"relock_phase_{phase * 1000:03.0f}_us": relocks[("own", "nominal", phase)] for phase in RELOCK_PHASES
+           if relocks[("own", "nominal", phase)] is not None},
+        **{name: worst[name] for offset in STATIC_ERRORS
+           for name in (f"cold_start_offset_{offset}_us", f"relock_offset_{offset}_us") if name in worst},
+        **{f"cold_start_offset_{offset}_{case}_us": colds[(offset, case)] for offset in STATIC_ERRORS
+           for case in cases if colds.get((offset, case)) is not None},
+        **{f"relock_offset_{offset}_{case}_us": max(relocks[(offset, case, phase)] for phase in RELOCK_PHASES)
+           for offset in STATIC_ERRORS for case in cases
+           if None not in (relocks[(offset, case, phase)] for phase in RELOCK_PHASES)},
         **{f"cold_start_race256_{case}_us": value for case, (value, _) in race256.items() if value is not None},
         **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items() if chosen is not None},
         **figures,
@@ -895,8 +1009,18 @@ def run():
           "transistor oscillator's control input at the lock voltage, from the charge that each control step draws")
     print("note: detector_offset_ps is fb - ref at zero net pump charge per cycle, from open-loop runs of the "
           "transistor detector, pump and filter at the lock voltage without mismatch, and the model's loop settles there")
+    print("note: cold_start_offset_us and relock_offset_us are the worst of the runs above and of the same runs with "
+          "the model's static_error_s at +10 ps and at -10 ps, where the settled loop sits in place of the measured "
+          "detector offset; cold_start_offset_*_us and relock_offset_*_us give each sign")
+    print("note: the timeline_*_us figures are the 80 MHz cold start read from the logic, in us from reset release: "
+          "the end of bias settling, the opening and closing of band_search's gate for each race, pump_en and the "
+          "start of the final run under 20 ps; acquisition_us runs from pump_en to that start, and race_reruns "
+          "counts races at the same trial band as the race before")
+    print(f"note: bandwidth_window_*_mhz and peaking_window_*_db are the linear loop at the fast-acquisition codes "
+          f"(pump {WINDOW_PUMP_CODE}, resistor {WINDOW_RESISTOR_CODE}), with the pump current scaled from the code "
+          f"{PUMP_CODE} measurement; no row judges them")
     if failures:
-        raise SimulationError(f"{len(failures)} of {1 + len(runs)} model runs failed: " + " | ".join(failures))
+        raise SimulationError(f"{len(failures)} failures in {1 + len(runs)} model runs: " + " | ".join(failures))
 
 
 # Model against the transistor settling run

@@ -36,6 +36,15 @@ module cold_start_tb;
   realtime band_valid_at = -1.0;
   real final_error;
   real settled_at;
+  real static_error_s;
+
+  // Timeline, read from the logic
+  realtime bias_done_at = -1.0;
+  realtime pump_at = -1.0;
+  realtime race_start[$];
+  realtime race_end[$];
+  int race_band[$];
+  int reruns = 0;
 
   alric_ctrl ctrl (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -58,12 +67,37 @@ module cold_start_tb;
     if (band_valid_at < 0.0)
       band_valid_at = $realtime;
 
+  // Bias settling ends when the sequencer first leaves the state it was reset into
+  always @(ctrl.sequencer.state)
+    if (rst_n === 1'b1 && bias_done_at < 0.0)
+      bias_done_at = $realtime;
+
+  // A race at the band of the race before it is a rerun. The end race after four fast reads
+  // at code 15 counts as one too, which only a target below the lowest band gives.
+  always @(posedge ctrl.band_search.gate)
+    if (rst_n === 1'b1 && pump_at < 0.0) begin
+      if (race_band.size() > 0 && race_band[race_band.size() - 1] == ctrl.band_search.band)
+        reruns++;
+      race_start.push_back($realtime);
+      race_band.push_back(ctrl.band_search.band);
+    end
+
+  always @(negedge ctrl.band_search.gate)
+    if (rst_n === 1'b1 && pump_at < 0.0 && race_end.size() < race_start.size())
+      race_end.push_back($realtime);
+
+  always @(posedge pump_en)
+    if (rst_n === 1'b1 && pump_at < 0.0)
+      pump_at = $realtime;
+
   initial begin
     void'($value$plusargs("ref_hz=%f", ref_hz));
     period = 1.0 / ref_hz;
     monitor.period_s = period;
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("max_us=%f", max_us));
+    if ($value$plusargs("static_error_s=%f", static_error_s))
+      model.static_error_s = static_error_s;
     if (max_us < 40.0)
       $fatal(1, "cold_start_tb: +max_us must be at least 40, twice the cold-start limit");
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -94,6 +128,19 @@ module cold_start_tb;
     $display("final_phase_error_ps = %.3f", final_error * 1.0e12);
     $display("acquisition_us = %.4f", settled_at < 0.0 ? -1.0 : (settled_at - RELEASE_S) * 1.0e6);
     $display("assertion_errors = %0d", model.assertion_errors());
+    $display("static_error_ps = %.3f", model.static_error_s * 1.0e12);
+    if (bias_done_at >= 0.0)
+      $display("timeline_bias_us = %.4f", bias_done_at * 1.0e-3 - RELEASE_S * 1.0e6);
+    foreach (race_start[i]) begin
+      $display("timeline_race%0d_start_us = %.4f", i + 1, race_start[i] * 1.0e-3 - RELEASE_S * 1.0e6);
+      if (i < race_end.size())
+        $display("timeline_race%0d_end_us = %.4f", i + 1, race_end[i] * 1.0e-3 - RELEASE_S * 1.0e6);
+      $display("timeline_race%0d_band = %0d", i + 1, race_band[i]);
+    end
+    $display("races = %0d", race_start.size());
+    $display("race_reruns = %0d", reruns);
+    if (pump_at >= 0.0)
+      $display("timeline_pump_us = %.4f", pump_at * 1.0e-3 - RELEASE_S * 1.0e6);
     if (monitor.trace != 0)
       $fclose(monitor.trace);
     // A loop that never stays under 20 ps gets the run's whole length, a bound that no row can pass

@@ -44,6 +44,7 @@ module relock_tb;
   logic ref_lost_seen = 1'b0;
   real final_error;
   real settled_at;
+  real static_error_s;
 
   alric_ctrl ctrl (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -81,6 +82,8 @@ module relock_tb;
     void'($value$plusargs("loss_us=%f", loss_us));
     void'($value$plusargs("hold_us=%f", hold_us));
     void'($value$plusargs("max_us=%f", max_us));
+    if ($value$plusargs("static_error_s=%f", static_error_s))
+      model.static_error_s = static_error_s;
     if (max_us < 8.0)
       $fatal(1, "relock_tb: +max_us must be at least 8, twice the relock limit");
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -128,6 +131,7 @@ module relock_tb;
     $display("final_phase_error_ps = %.3f", final_error * 1.0e12);
     $display("acquisition_us = %.4f", settled_at < 0.0 ? -1.0 : (settled_at - returned_at * 1.0e-9) * 1.0e6);
     $display("assertion_errors = %0d", model.assertion_errors());
+    $display("static_error_ps = %.3f", model.static_error_s * 1.0e12);
     if (monitor.trace != 0)
       $fclose(monitor.trace);
     // A relock that never stays under 20 ps gets the run's whole length, a bound that no row can pass

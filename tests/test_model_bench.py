@@ -295,3 +295,98 @@ def test_review_references_known_answer():
 def test_review_references_reject_a_rising_bank(step):
     with pytest.raises(MeasurementError):
         models.review_references([2.5e9 + 24e6 * code for code in range(16)], 6, step)
+
+
+# Cold-start timeline
+
+TIMELINE = """race_length = 128
+band = 6
+timeline_bias_us = 1.6187
+timeline_race1_start_us = 1.7312
+timeline_race1_end_us = 3.3312
+timeline_race1_band = 8
+timeline_race2_start_us = 3.4937
+timeline_race2_end_us = 5.0937
+timeline_race2_band = 4
+timeline_race3_start_us = 5.2562
+timeline_race3_end_us = 6.8562
+timeline_race3_band = 6
+timeline_race4_start_us = 7.0187
+timeline_race4_end_us = 8.6187
+timeline_race4_band = 6
+races = 4
+race_reruns = 1
+timeline_pump_us = 8.7812
+settled = 1
+cold_start_us = 11.5312
+"""
+
+
+def test_timeline_known_answer():
+    figures = models.read_timeline(TIMELINE)
+    assert figures["timeline_bias_us"] == pytest.approx(1.6187)
+    assert figures["timeline_race1_start_us"] == pytest.approx(1.7312)
+    assert figures["timeline_race4_end_us"] == pytest.approx(8.6187)
+    assert figures["races"] == 4
+    assert figures["race_reruns"] == 1
+    assert figures["timeline_pump_us"] == pytest.approx(8.7812)
+    assert figures["timeline_settled_us"] == pytest.approx(11.5312)
+    assert figures["acquisition_us"] == pytest.approx(2.75)
+    assert "timeline_race5_start_us" not in figures
+
+
+@pytest.mark.parametrize("old, new", [
+    ("timeline_pump_us = 8.7812\n", ""),
+    ("timeline_bias_us = 1.6187\n", ""),
+    ("timeline_race3_end_us = 6.8562\n", ""),
+    ("races = 4\n", "races = 5\n"),
+    ("races = 4\n", "races = 3\n"),
+    ("races = 4\n", "races = 0\n"),
+    ("race_reruns = 1\n", "race_reruns = 4\n"),
+    ("race_reruns = 1\n", ""),
+    ("cold_start_us = 11.5312\n", "cold_start_us = nan\n"),
+    ("cold_start_us = 11.5312\n", "cold_start_us = 8.0\n"),
+    ("timeline_bias_us = 1.6187\n", "timeline_bias_us = 1.6187\ntimeline_bias_us = 1.7\n"),
+    ("timeline_race2_start_us = 3.4937", "timeline_race2_start_us = 3.2"),
+    ("timeline_race1_start_us = 1.7312\ntimeline_race1_end_us = 3.3312",
+     "timeline_race1_start_us = 3.3312\ntimeline_race1_end_us = 1.7312"),
+    ("timeline_bias_us = 1.6187", "timeline_bias_us = -1.0000"),
+])
+def test_timeline_missing_or_garbled_fails(old, new):
+    assert old in TIMELINE
+    with pytest.raises(MeasurementError):
+        models.read_timeline(TIMELINE.replace(old, new))
+
+
+def test_timeline_empty_log_fails():
+    with pytest.raises(MeasurementError):
+        models.read_timeline("")
+
+
+# Worst of several runs
+
+def test_worst_time_in_either_order():
+    assert models.worst_time({"own": 11.5, "plus": 14.25, "minus": 12.0}, "cold") == pytest.approx(14.25)
+    assert models.worst_time({"minus": 12.0, "plus": 14.25, "own": 11.5}, "cold") == pytest.approx(14.25)
+    assert models.worst_time({"own": 14.25, "plus": 11.5}, "cold") == pytest.approx(14.25)
+    assert models.worst_time({"plus": 11.5, "own": 14.25}, "cold") == pytest.approx(14.25)
+
+
+@pytest.mark.parametrize("missing", [None, float("nan"), float("inf"), -1.0, "14.2", True])
+def test_worst_time_fails_on_a_missing_run(missing):
+    with pytest.raises(MeasurementError, match="1 of 3"):
+        models.worst_time({"own": 11.5, "plus": missing, "minus": 12.0}, "cold")
+    with pytest.raises(MeasurementError):
+        models.worst_time({}, "cold")
+
+
+def test_static_error_check():
+    models.check_static_error("static_error_ps = 10.000\n", 10e-12, "tb")
+    models.check_static_error("static_error_ps = -10.000\n", -10e-12, "tb")
+    models.check_static_error("static_error_ps = 0.000\n", 0.0, "tb")
+    for text, expected in (("static_error_ps = 10.000\n", -10e-12), ("static_error_ps = -10.000\n", 10e-12),
+                           ("static_error_ps = 0.000\n", 10e-12), ("static_error_ps = 10.000\n", 0.0),
+                           ("static_error_ps = 1.000\n", 10e-12), ("static_error_ps = nan\n", 0.0),
+                           ("relock_us = 1.2\n", 0.0), ("", 10e-12)):
+        with pytest.raises(MeasurementError):
+            models.check_static_error(text, expected, "tb")

@@ -89,8 +89,20 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | Top | What it runs | Plusargs (default) | Prints |
 |---|---|---|---|
 | `step_tb` | The model alone with band 6, `icp` 38, `rsel` 16 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). Loop constants for a linear check |
-| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, `cold_start_us` |
-| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `cold_start_us` |
+| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+
+`+static_error_s` sets the model's knob of the same name, so a nonzero value moves the settled loop to that offset in place of the measured one. The model bench runs both tops at +10 and -10 ps to stand for a part at either edge of the detector's offset budget.
+
+`cold_start_tb` also prints the cold start's timeline, read from the logic's own signals, in µs from reset release. A race at the same trial band as the race before it counts as a rerun. The end race after four fast reads at code 15 counts as one too, but only a target below the lowest band gives it.
+
+| Figure | Event |
+|---|---|
+| `timeline_bias_us` | The sequencer's `state` first leaves the state that reset put it in (bias settling, under preset) |
+| `timeline_raceN_start_us`, `timeline_raceN_end_us` | `band_search`'s `gate` rises and falls, before `pump_en` rises |
+| `timeline_raceN_band` | `band_search`'s `band` when that gate opens |
+| `races`, `race_reruns` | Gates opened before `pump_en` rises, and those at the band of the race before |
+| `timeline_pump_us` | `pump_en` first rises |
 
 Both loop tops make their register writes through `start_writes`, during the bias settling after reset: the race length from `+race` (128 or 256) and, with `+override` from 0 to 15, a band held by the override register in place of the search. Each write is read back, and a register that does not take it ends the run.
 
