@@ -6,6 +6,7 @@ module alric_loopfilter (
   input  logic       preset,
   input  real        vcal,
   input  logic [4:0] rsel,
+  input  logic [5:0] icp,
   input  real        force_vctrl,
   input  logic       hold,
   input  logic       pump_en,
@@ -43,10 +44,12 @@ module alric_loopfilter (
   real last_ref_vctrl = 0.0;
   real last_ref_time = 0.0;
   logic running_at_ref = 1'b0;
+  real code_at_ref = NOMINAL_CODE;
   real held_since = 0.0;
   real held_vctrl = 0.0;
   real held_ref_time = 0.0;
   logic held_running = 1'b0;
+  real held_code = NOMINAL_CODE;
   int errors = 0;
   bit started = 1'b0;
 
@@ -209,7 +212,9 @@ module alric_loopfilter (
 
   // Held shift: when hold falls after a loss of 1 us or more, the charge is set so that vctrl
   // settles held_shift_v from its value at the last ref edge before the loss, leakage counted
-  // against a 10 us loss. Short holds (cycle slips) keep their own pump charge.
+  // against a 10 us loss. The shift is the pump's own charge, so it scales with the pump code
+  // at that edge (63/38 inside the fast-acquisition window). Short holds (cycle slips) keep
+  // their own pump charge.
   always @(posedge ref_clk)
     if (loaded) begin
       real v2;
@@ -218,6 +223,7 @@ module alric_loopfilter (
       last_ref_vctrl = v2;
       last_ref_time = $realtime * 1.0e-9;
       running_at_ref = pump_en === 1'b1 && preset !== 1'b1 && force_vctrl == 0.0;
+      code_at_ref = icp;
       vctrl = v2;
       vc1 = v1;
       check_rails(v2, v1);
@@ -228,6 +234,7 @@ module alric_loopfilter (
     held_vctrl = last_ref_vctrl;
     held_ref_time = last_ref_time;
     held_running = running_at_ref;
+    held_code = code_at_ref;
   end
 
   always @(negedge hold)
@@ -239,7 +246,8 @@ module alric_loopfilter (
       real wanted;
       now = $realtime * 1.0e-9;
       state_at(now, v2, v1);
-      wanted = (c1_f + c2_f) * (held_vctrl + held_shift_v) + pump_leak_a * (now - held_ref_time - HELD_LOSS_S);
+      wanted = (c1_f + c2_f) * (held_vctrl + held_shift_v * held_code / NOMINAL_CODE)
+             + pump_leak_a * (now - held_ref_time - HELD_LOSS_S);
       v1 = v1 + (wanted - (c1_f * v1 + c2_f * v2)) / c1_f;
       begin_segment(now, v2, v1);
     end

@@ -66,7 +66,7 @@ module alric_model (
   );
 
   alric_loopfilter filter (
-    .current(current), .preset(preset), .vcal(vcal), .rsel(rsel), .force_vctrl(force_vctrl),
+    .current(current), .preset(preset), .vcal(vcal), .rsel(rsel), .icp(icp), .force_vctrl(force_vctrl),
     .hold(hold), .pump_en(pump_en), .ref_clk(ref_clk), .vctrl(vctrl), .vc1(vc1),
     .segment_start(segment_start), .segment_a(segment_a), .segment_b(segment_b),
     .segment_c(segment_c), .segment_tau(segment_tau), .segment_count(segment_count)
