@@ -41,6 +41,11 @@ CASES = {
     "slow_reference": "plain",
     "reach_high": "plain",
     "reach_low": "plain",
+    "extra_edges": "plain",
+    "window": "plain",
+    "window_loss": "plain",
+    "window_recalibration": "plain",
+    "code_change": "plain",
 }
 REACH_CASES = ("reach_high", "reach_low")
 

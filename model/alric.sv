@@ -25,7 +25,7 @@ package alric;
   real held_shift_v = -0.022;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;
-  real start_s = 0.9e-6;
+  real start_s = 0.43e-6;
 
   parameter real NOMINAL_CODE = 38.0;
   parameter real TARGET_HZ = 2.56e9;

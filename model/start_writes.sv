@@ -1,7 +1,8 @@
 // Register writes that the cold-start and relock tops make during the bias settling after reset:
 // the race length (+race=128 or 256) and a held band (+override=0 to 15, none by default).
-// Both are taken when the calibration starts, 128 reference cycles after reset. Each write is
-// read back, and a register that does not take it stops the run.
+// Both are taken when the calibration starts, 64 reference cycles after reset. The race length
+// write keeps the fast-acquisition window on. Each write is read back, and a register that does
+// not take it stops the run.
 `timescale 1ns/1fs
 
 module start_writes (
@@ -47,7 +48,7 @@ module start_writes (
     @(posedge rst_n);
     repeat (2) @(negedge ref_clk);
     if (race == 256)
-      write(CONTROL_ADDRESS, 8'b10, 8'b10);
+      write(CONTROL_ADDRESS, 8'b110, 8'b110);
     if (override >= 0)
       write(OVERRIDE_ADDRESS, 8'(8'h10 | override), 8'(8'h10 | override));
   end

@@ -29,6 +29,11 @@ module alric_ctrl (
   logic       override_enable;
   logic [3:0] override_band;
   logic       long_race;
+  logic       fast_acquisition;
+  logic       window_codes;
+  logic       quiet;
+  logic [5:0] icp_code;
+  logic [4:0] rsel_code;
   logic       recalibrate;
   logic       loss_flag;
   logic       ref_silent;
@@ -53,17 +58,17 @@ module alric_ctrl (
   registers registers (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .write_enable(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
-    .icp, .rsel, .override_enable, .override_band, .long_race, .recalibrate,
+    .icp(icp_code), .rsel(rsel_code), .override_enable, .override_band, .long_race, .fast_acquisition, .recalibrate,
     .band, .band_valid, .cal_busy, .cal_fail, .fb_missing,
     .lock(locked && !lock_hold), .ref_lost(ref_lost_sync)
   );
 
   sequencer sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .recalibrate, .override_enable, .override_band, .loss_flag, .clear_ack,
+    .recalibrate, .override_enable, .fast_acquisition, .quiet, .override_band, .loss_flag, .clear_ack,
     .search_band, .search_done, .search_fail, .search_fb_missing,
     .search_start, .search_abort, .clear_request, .running,
-    .bias_en, .band, .band_valid, .preset, .pump_run, .div_rst_n, .pfd_rst,
+    .bias_en, .band, .band_valid, .preset, .pump_run, .div_rst_n, .pfd_rst, .window_codes,
     .cal_busy, .cal_fail, .fb_missing, .lock_hold
   );
 
@@ -78,9 +83,13 @@ module alric_ctrl (
     .ref_lost, .loss_flag, .ref_silent, .clear_ack
   );
 
-  lock_detect lock_detect (.clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .lock(locked));
+  lock_detect lock_detect (.clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .quiet, .lock(locked));
 
   synchroniser ref_lost_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_sync));
+
+  // window codes, which keep the loop's damping
+  assign icp  = window_codes ? 6'd63 : icp_code;
+  assign rsel = window_codes ? 5'd13 : rsel_code;
 
   // The fb-domain loss flag gates both outputs directly, because the reference clock that
   // would otherwise clear them may be the one that stopped.

@@ -1,5 +1,5 @@
 // Four-step binary search of the oscillator band from code 8. Each trial code settles for
-// 8 reference cycles, then a gate of M reference cycles crosses into the fb domain through one
+// 4 reference cycles, then a gate of M reference cycles crosses into the fb domain through one
 // synchroniser, so the fb count inside it is exact to one and a count of M or more means fast.
 // Void races (silent reference, late fb) run once more, and when every decision points the same
 // way one more race at the end code checks that the target is within the loop's pull. A race
@@ -20,7 +20,7 @@ module band_search (
   output logic       fb_missing
 );
 
-  localparam int SETTLE_CYCLES = 8;
+  localparam int SETTLE_CYCLES = 4;
   // An fb side that answers the opening gate later than this started inside the gate, so its
   // count is short and the race is void.
   localparam int ANSWER_CYCLES = 12;

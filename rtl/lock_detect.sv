@@ -1,18 +1,22 @@
 // Lock from the detector's wide flag, counted on the reference clock.
 // 256 clean cycles in a row set lock, and wide in 4 of the last 16 cycles clears it.
 // Everything is held clear while the pump is off or a reference loss is pending,
-// so a search or a relock never shows a stale lock.
+// so a search or a relock never shows a stale lock. quiet marks 4 synchronised cycles in a row
+// without wide, which the sequencer waits for before it ends the fast-acquisition window.
 module lock_detect (
   input  logic clk,
   input  logic rst_n,
   input  logic wide,
   input  logic hold,
+  output logic quiet,
   output logic lock
 );
 
   localparam int CLEAN_RUN = 256;
   localparam int WINDOW = 16;
   localparam int WIDE_LIMIT = 4;
+
+  localparam int QUIET_CYCLES = 4;
 
   logic              wide_sync;
   logic [8:0]        clean_count;
@@ -23,6 +27,7 @@ module lock_detect (
   synchroniser wide_synchroniser (.clk, .rst_n, .d(wide), .q(wide_sync));
 
   assign history_next = {history[WINDOW-2:0], wide_sync};
+  assign quiet = history[QUIET_CYCLES-1:0] == '0;
 
   always_comb begin
     wide_count = '0;

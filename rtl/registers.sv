@@ -11,6 +11,7 @@ module registers (
   output logic       override_enable,
   output logic [3:0] override_band,
   output logic       long_race,
+  output logic       fast_acquisition,
   output logic       recalibrate,
   input  logic [3:0] band,
   input  logic       band_valid,
@@ -25,12 +26,13 @@ module registers (
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      icp             <= 6'd38;
-      rsel            <= 5'd16;
-      override_enable <= 1'b0;
-      override_band   <= 4'd8;
-      long_race       <= 1'b0;
-      recalibrate     <= 1'b0;
+      icp              <= 6'd38;
+      rsel             <= 5'd16;
+      override_enable  <= 1'b0;
+      override_band    <= 4'd8;
+      long_race        <= 1'b0;
+      fast_acquisition <= 1'b1;
+      recalibrate      <= 1'b0;
     end else begin
       recalibrate <= 1'b0;
       if (write_enable)
@@ -38,7 +40,7 @@ module registers (
           ICP:      icp <= write_data[5:0];
           RSEL:     rsel <= write_data[4:0];
           OVERRIDE: {override_enable, override_band} <= write_data[4:0];
-          CONTROL:  {long_race, recalibrate} <= write_data[1:0];
+          CONTROL:  {fast_acquisition, long_race, recalibrate} <= write_data[2:0];
           default: ;
         endcase
     end
@@ -48,7 +50,7 @@ module registers (
       ICP:      read_data = {2'b0, icp};
       RSEL:     read_data = {3'b0, rsel};
       OVERRIDE: read_data = {3'b0, override_enable, override_band};
-      CONTROL:  read_data = {6'b0, long_race, 1'b0};
+      CONTROL:  read_data = {5'b0, fast_acquisition, long_race, 1'b0};
       STATUS:   read_data = {2'b0, ref_lost, lock, fb_missing, cal_fail, cal_busy, band_valid};
       BAND:     read_data = {4'b0, band};
       default:  read_data = 8'b0;

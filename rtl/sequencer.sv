@@ -2,12 +2,17 @@
 // the filter preset, runs the band search (or takes the override band), re-aligns the divider
 // and detector and releases the loop. A loss seen while running keeps the band and goes
 // through the same re-alignment with no search, unless no band was ever completed, in which
-// case it starts again from bias settling.
+// case it starts again from bias settling. Each release, cold or relock, opens a fast-acquisition
+// window of higher pump current and lower resistance, which closes on a falling reference edge
+// once 80 cycles have passed and the detector has been quiet for 4 cycles. A loss keeps the
+// window's codes until the relock opens a new one, so the codes never change around a loss.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       recalibrate,
   input  logic       override_enable,
+  input  logic       fast_acquisition,
+  input  logic       quiet,
   input  logic [3:0] override_band,
   input  logic       loss_flag,
   input  logic       clear_ack,
@@ -26,15 +31,19 @@ module sequencer (
   output logic       pump_run,
   output logic       div_rst_n,
   output logic       pfd_rst,
+  output logic       window_codes,
   output logic       cal_busy,
   output logic       cal_fail,
   output logic       fb_missing,
   output logic       lock_hold
 );
 
-  localparam int BIAS_CYCLES = 128;
+  localparam int BIAS_CYCLES = 64;
   localparam int RETURN_CYCLES = 4;
   localparam int ALIGN_CYCLES = 4;
+  localparam int WINDOW_CYCLES = 80;
+  // A loop still slipping after this many cycles is far from lock, so the window closes anyway.
+  localparam int WINDOW_LIMIT = 256;
 
   typedef enum logic [2:0] {SETTLE, SEARCH, ALIGN, RELEASE, RUN, LOSS, FAIL} state_t;
 
@@ -46,6 +55,8 @@ module sequencer (
   logic       handshake_busy;
   logic       loss_seen;
   logic       detector_release;
+  logic       window;
+  logic [7:0] window_cycles;
 
   synchroniser loss_synchroniser (.clk, .rst_n, .d(loss_flag), .q(loss_sync));
   synchroniser ack_synchroniser (.clk, .rst_n, .d(clear_ack), .q(ack_sync));
@@ -77,6 +88,8 @@ module sequencer (
       pump_run         <= 1'b0;
       div_rst_n        <= 1'b0;
       detector_release <= 1'b0;
+      window           <= 1'b0;
+      window_cycles    <= '0;
       cal_busy         <= 1'b1;
       cal_fail         <= 1'b0;
       fb_missing       <= 1'b0;
@@ -94,6 +107,7 @@ module sequencer (
         pump_run         <= 1'b0;
         div_rst_n        <= 1'b1;
         detector_release <= 1'b0;
+        window           <= 1'b0;
         cal_busy         <= 1'b1;
         cal_fail         <= 1'b0;
         fb_missing       <= 1'b0;
@@ -145,6 +159,8 @@ module sequencer (
               state            <= RELEASE;
               div_rst_n        <= 1'b1;
               detector_release <= 1'b1;
+              window           <= fast_acquisition;
+              window_cycles    <= '0;
             end
           end
 
@@ -155,9 +171,15 @@ module sequencer (
             cal_busy <= 1'b0;
           end
 
-          RUN:
+          RUN: begin
             if (relocking && !handshake_busy)
               relocking <= 1'b0;
+            if (window) begin
+              window_cycles <= window_cycles + 8'd1;
+              if (window_cycles >= 8'(WINDOW_CYCLES - 1) && (quiet || window_cycles == 8'(WINDOW_LIMIT - 1)))
+                window <= 1'b0;
+            end
+          end
 
           LOSS: begin
             cycles <= cycles + 7'd1;
@@ -181,10 +203,16 @@ module sequencer (
     end
 
   // The detector is released on the falling reference edge after the divider, so its first
-  // comparison pairs the divider's first fb edge with the next rising reference edge.
+  // comparison pairs the divider's first fb edge with the next rising reference edge. The
+  // window's codes also change on a falling edge, half a period from the detector's pulses.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) pfd_rst <= 1'b1;
-    else        pfd_rst <= !detector_release;
+    if (!rst_n) begin
+      pfd_rst      <= 1'b1;
+      window_codes <= 1'b0;
+    end else begin
+      pfd_rst      <= !detector_release;
+      window_codes <= window;
+    end
 
   assign search_abort = state == SEARCH && (recalibrate || loss_seen);
   assign running = state == RUN;

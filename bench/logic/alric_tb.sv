@@ -6,6 +6,9 @@ module alric_tb;
   localparam real TARGET_HZ = 2.56e9;
   localparam real STEP_HZ = 24.0e6;
   localparam real FB_PERIOD = 12.5;
+  localparam int  CONTROL_WINDOW = 4;
+  localparam int  WINDOW_ICP = 63;
+  localparam int  WINDOW_RSEL = 13;
 
   // reference
   logic ref_clk = 1'b0;
@@ -14,6 +17,7 @@ module alric_tb;
   bit   ref_stop_high = 1'b0;
   bit   ref_held = 1'b0;
   int   skip_edges = 0;
+  int   extra_edges = 0;
 
   // DUT and model
   logic       rst_n;
@@ -40,13 +44,14 @@ module alric_tb;
   logic       fb_model;
   logic       wide_model;
 
-  // bench-driven fb and wide for the monitor sweep
+  // bench-driven fb and wide for the monitor sweep, and wide held high
   bit   fb_from_bench = 1'b0;
   logic fb_bench = 1'b0;
   real  fb_offset = 0.0;
+  bit   wide_high = 1'b0;
 
   assign fb   = fb_from_bench ? fb_bench : fb_model;
-  assign wide = fb_from_bench ? 1'b0 : wide_model;
+  assign wide = fb_from_bench ? 1'b0 : (wide_high ? 1'b1 : wide_model);
 
   alric_ctrl dut (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -60,7 +65,8 @@ module alric_tb;
   );
 
   // Reference generator. A stop holds the clock at the chosen level until released, and the
-  // first edge after a stop low is a rising edge at the moment of release.
+  // first edge after a stop low is a rising edge at the moment of release. Each extra edge is
+  // a pulse of an eighth of a period in the middle of one low half.
   initial
     forever begin
       ref_clk = 1'b1;
@@ -71,7 +77,15 @@ module alric_tb;
         ref_held = 1'b0;
       end
       ref_clk = 1'b0;
-      #(ref_period / 2.0);
+      if (extra_edges > 0) begin
+        #(ref_period * 3.0 / 16.0);
+        ref_clk = 1'b1;
+        #(ref_period / 8.0);
+        ref_clk = 1'b0;
+        #(ref_period * 3.0 / 16.0);
+        extra_edges--;
+      end else
+        #(ref_period / 2.0);
       if (ref_stop && !ref_stop_high) begin
         ref_held = 1'b1;
         wait (!ref_stop);
@@ -202,6 +216,21 @@ module alric_tb;
     if (lock_window)
       early_locks++;
 
+  // Pump code changes: the time of the last one, and those made while up or dn was high
+  realtime codes_changed = 0.0;
+  int      code_changes = 0;
+  int      cut_pulses = 0;
+  always @(icp, rsel)
+    if (rst_n === 1'b1) begin
+      codes_changed = $realtime;
+      code_changes++;
+      if (model.up !== 1'b0 || model.dn !== 1'b0) begin
+        cut_pulses++;
+        $display("LOGIC NOTE %s %.3f ns codes %0d/%0d changed with up %b dn %b pump_en %b", case_name, $realtime,
+                 icp, rsel, model.up, model.dn, pump_en);
+      end
+    end
+
   // Trace of the sequence, printed with +verbose
   always @(dut.sequencer.state)
     if (verbose)
@@ -257,6 +286,7 @@ module alric_tb;
     model.static_error_s = 0.0;
     model.fb_stuck = 1'b0;
     model.div4_phase = -1.0;
+    wide_high = 1'b0;
   endtask
 
   // Reset with a random delay, so the reference, fb and release phases differ from run to run
@@ -264,7 +294,7 @@ module alric_tb;
     int delay_ps;
     // a running loop is first preset through a recalibration, so the band never moves under the pump
     if (rst_n && pump_en && !ref_stop) begin
-      write_register(3, 1);
+      write_register(3, CONTROL_WINDOW + 1);
       repeat (4) @(posedge ref_clk);
     end
     rst_n = 1'b0;
@@ -371,7 +401,7 @@ module alric_tb;
         end
         wrong_decisions = 0;
         power_up(seed * 613 + run * 17 + layout);
-        if (length == 256) write_register(3, 2);
+        if (length == 256) write_register(3, CONTROL_WINDOW + 2);
         // At M = 256 a bank with every band one resolution off repeats each marginal race, so the
         // search may run ten races of about 3.4 us
         wait_for_band_valid($realtime + (length == 256 ? 40000.0 : 25000.0), seen);
@@ -437,7 +467,7 @@ module alric_tb;
       model.fb_stuck = 1'b1;
       power_up(seed + length);
       started = $realtime;
-      if (length == 256) write_register(3, 2);
+      if (length == 256) write_register(3, CONTROL_WINDOW + 2);
       limit = started + (128 + 2 * length + 16 + 8) * ref_period;
       wait_for_fail(limit, seen);
       check(seen && fb_missing && !band_valid,
@@ -721,7 +751,7 @@ module alric_tb;
     clear_knobs();
     power_up(seed);
     read_register(3, value);
-    check(value == 0, $sformatf("control resets to 0, read %0d", value));
+    check(value == CONTROL_WINDOW, $sformatf("control resets to %0d (window on), read %0d", CONTROL_WINDOW, value));
     read_register(2, value);
     check(value[4] == 1'b0, "band override resets off");
     write_register(0, 37);
@@ -749,7 +779,7 @@ module alric_tb;
     write_register(2, 16 + (searched ^ 1));
     #1000;
     check(band == searched && lock, "override write alone leaves the running loop alone");
-    write_register(3, 1);
+    write_register(3, CONTROL_WINDOW + 1);
     @(posedge ref_clk);
     @(posedge ref_clk);
     #1;
@@ -759,7 +789,7 @@ module alric_tb;
 
     // back to the search
     write_register(2, 0);
-    write_register(3, 1);
+    write_register(3, CONTROL_WINDOW + 1);
     wait_for_band_valid($realtime + 20000.0, seen);
     check(seen && (band == searched || (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz())),
           $sformatf("recalibration while running finds band %0d (first search %0d, pull %.1f MHz)", band, searched,
@@ -767,10 +797,283 @@ module alric_tb;
     wait_for_lock($realtime + 20000.0, seen);
     check(seen, "lock after the recalibration");
     read_register(3, value);
-    check(value == 0, "recalibrate reads back 0");
-    write_register(3, 2);
+    check(value == CONTROL_WINDOW, "recalibrate reads back 0");
+    write_register(3, CONTROL_WINDOW + 2);
     read_register(3, value);
-    check(value == 2, $sformatf("race length 256 reads back, read %0d", value));
+    check(value == CONTROL_WINDOW + 2, $sformatf("race length 256 reads back, read %0d", value));
+    write_register(3, 0);
+    read_register(3, value);
+    check(value == 0 && icp == 38 && rsel == 16, $sformatf("window off reads back, read %0d", value));
+  endtask
+
+  // Extra reference edges inside the gate of one step. The step's trial band sits the given
+  // number of resolutions from the target (positive when fast), and its neighbours one band
+  // step further away.
+  task automatic case_extra_edges;
+    bit seen;
+    int boundary;
+    int unsigned choice;
+    int on_band = 0;
+    real resolutions [4];
+    resolutions[0] = 0.5;
+    resolutions[1] = -0.5;
+    resolutions[2] = 1.0;
+    resolutions[3] = -1.0;
+    for (int step = 0; step < 4; step++)
+      for (int index = 0; index < 4; index++)
+        for (int edges = 1; edges <= 2; edges++)
+          for (int run = 0; run < 3; run++) begin
+            clear_knobs();
+            choice = scramble(seed * 5003 + step * 97 + index * 13 + edges * 5 + run);
+            // a code first tried at this step: 8, then 4 or 12, then 2 to 14 even, then odd
+            case (step)
+              0: boundary = 8;
+              1: boundary = 4 + 8 * (choice % 2);
+              2: boundary = 2 + 4 * (choice % 4);
+              default: boundary = 1 + 2 * (choice % 7);
+            endcase
+            place_bank(boundary, resolutions[index] * TARGET_HZ / 128.0, STEP_HZ);
+            power_up(seed * 211 + step * 53 + index * 17 + edges * 7 + run);
+            wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
+                  && dut.band_search.cycles == 10 + (choice % 100));
+            @(negedge ref_clk);
+            // An earlier decision on a band within a resolution of the target may take another path
+            if (band == boundary)
+              on_band++;
+            else
+              $display("LOGIC NOTE %s step %0d tries band %0d, not %0d (run %0d)", case_name, step + 1, band, boundary, run);
+            extra_edges = edges;
+            wait_for_band_valid($realtime + 20000.0, seen);
+            check(seen && !cal_fail && release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz(),
+                  $sformatf("band %0d (pull %.1f MHz) after %0d extra edges in step %0d, band %0d at %+.1f resolutions (run %0d)",
+                            release_band, release_pull / 1.0e6, edges, step + 1, boundary, resolutions[index], run));
+          end
+    check(on_band >= 80, $sformatf("extra edges on the intended band in %0d of 96 runs", on_band));
+  endtask
+
+  // Wait for a change of the pump codes, or until the limit
+  task automatic wait_for_codes(input int want_icp, input int want_rsel, input realtime limit, output bit seen);
+    while (!(icp == want_icp && rsel == want_rsel) && $realtime < limit)
+      @(icp, rsel, ref_clk);
+    seen = icp == want_icp && rsel == want_rsel;
+  endtask
+
+  // One fast-acquisition window from the release: the window's codes before the pump starts,
+  // the registers unchanged, the switch-back after the given number of periods with up and dn
+  // low, and the registers' codes after it
+  task automatic check_window(input string label, input int register_icp, input int register_rsel,
+                              input real periods);
+    bit seen;
+    int value;
+    realtime opened;
+    cut_pulses = 0;
+    wait_for_codes(WINDOW_ICP, WINDOW_RSEL, $realtime + 40000.0, seen);
+    opened = $realtime;
+    check(seen && !pump_en, $sformatf("%s: codes %0d/%0d before the pump starts", label, icp, rsel));
+    @(posedge pump_en);
+    #1;
+    check(icp == WINDOW_ICP && rsel == WINDOW_RSEL, $sformatf("%s: codes %0d/%0d with the pump on", label, icp, rsel));
+    read_register(0, value);
+    check(value == register_icp, $sformatf("%s: icp register reads %0d in the window", label, value));
+    read_register(1, value);
+    check(value == register_rsel, $sformatf("%s: rsel register reads %0d in the window", label, value));
+    wait_for_codes(register_icp, register_rsel, opened + (periods + 8.0) * ref_period, seen);
+    check(seen && ($realtime - opened) / ref_period > periods - 0.01 && ($realtime - opened) / ref_period < periods + 0.01,
+          $sformatf("%s: registers' codes %0d/%0d back %.2f periods after the window opened, %.0f expected",
+                    label, icp, rsel, ($realtime - opened) / ref_period, periods));
+    check(cut_pulses == 0, $sformatf("%s: %0d code changes with up or dn high", label, cut_pulses));
+    #(20 * ref_period);
+    check(icp == register_icp && rsel == register_rsel && codes_changed < $realtime - 19 * ref_period,
+          $sformatf("%s: registers' codes %0d/%0d kept after the window", label, icp, rsel));
+  endtask
+
+  // The window on cold starts and relocks, at other register codes, switched off, and held
+  // open to its limit by a detector that flags every cycle
+  task automatic case_window;
+    bit seen;
+    realtime returned;
+    for (int run = 0; run < 3; run++) begin
+      clear_knobs();
+      power_up(seed * 37 + run);
+      if (run == 1) begin
+        write_register(0, 41);
+        write_register(1, 18);
+      end
+      check_window($sformatf("cold start %0d", run), run == 1 ? 41 : 38, run == 1 ? 18 : 16, 81.0);
+      wait_for_lock($realtime + 20000.0, seen);
+      check(seen, $sformatf("lock after cold start %0d", run));
+      stop_reference(run % 2);
+      #10000;
+      ref_stop = 1'b0;
+      returned = $realtime;
+      check_window($sformatf("relock %0d", run), run == 1 ? 41 : 38, run == 1 ? 18 : 16, 81.0);
+      wait_for_lock(returned + 8000.0, seen);
+      check(seen, $sformatf("relock %0d locks %.2f us after the return", run, ($realtime - returned) / 1000.0));
+    end
+
+    // window off
+    clear_knobs();
+    power_up(seed * 37 + 3);
+    write_register(3, 0);
+    code_changes = 0;
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen && code_changes == 0 && icp == 38 && rsel == 16,
+          $sformatf("window off: lock with %0d code changes", code_changes));
+
+    // wide held high from the release
+    clear_knobs();
+    power_up(seed * 37 + 4);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wide_high = 1'b1;
+    check_window("wide held high", 38, 16, 257.0);
+    wide_high = 1'b0;
+  endtask
+
+  // A loss of reference inside the window, then the relock with a window of its own
+  task automatic case_window_loss;
+    bit seen;
+    realtime returned;
+    for (int run = 0; run < 4; run++) begin
+      clear_knobs();
+      power_up(seed * 59 + run);
+      wait (pump_en);
+      repeat (10 + scramble(seed * 59 + run) % 60) @(posedge ref_clk);
+      code_changes = 0;
+      cut_pulses = 0;
+      stop_reference(run % 2);
+      #10000;
+      check(icp == WINDOW_ICP && rsel == WINDOW_RSEL && code_changes == 0 && !pump_en,
+            $sformatf("loss %0d: window codes held and the pump off through the loss", run));
+      ref_stop = 1'b0;
+      returned = $realtime;
+      // the relock's window opens on the falling edge in the release cycle, with its codes unchanged
+      wait (dut.sequencer.state == 3);
+      @(negedge ref_clk);
+      check(code_changes == 0 && cut_pulses == 0, $sformatf("loss %0d: no code change before the relock's release", run));
+      check_window($sformatf("relock %0d", run), 38, 16, 81.0);
+      wait_for_lock(returned + 8000.0, seen);
+      check(seen && band_valid, $sformatf("loss %0d inside the window: relock locks %.2f us after the return, band kept",
+                                          run, ($realtime - returned) / 1000.0));
+    end
+  endtask
+
+  // A recalibration inside the window, with the window kept on and switched off
+  task automatic case_window_recalibration;
+    bit seen;
+    for (int run = 0; run < 2; run++) begin
+      clear_knobs();
+      power_up(seed * 71 + run);
+      wait (pump_en);
+      repeat (10 + scramble(seed * 71 + run) % 60) @(posedge ref_clk);
+      cut_pulses = 0;
+      write_register(3, run == 0 ? CONTROL_WINDOW + 1 : 1);
+      wait_for_codes(38, 16, $realtime + 4 * ref_period, seen);
+      check(seen && !pump_en && preset && cut_pulses == 0,
+            $sformatf("recalibration %0d: registers' codes back with the pump off and up and dn low", run));
+      wait_for_band_valid($realtime + 20000.0, seen);
+      check(seen && !cal_fail, $sformatf("recalibration %0d: new search ends with a band", run));
+      if (run == 0)
+        check_window("after the recalibration", 38, 16, 81.0);
+      else begin
+        code_changes = 0;
+        wait (pump_en);
+        #(200 * ref_period);
+        check(code_changes == 0 && icp == 38 && rsel == 16,
+              $sformatf("recalibration with the window off: no window, %0d code changes", code_changes));
+      end
+      wait_for_lock($realtime + 20000.0, seen);
+      check(seen, $sformatf("recalibration %0d: lock", run));
+    end
+  endtask
+
+  // Exact integration of a code change: C1, C2 and R integrated in the bench from the detector's
+  // outputs and the codes, in RK4 steps of at most 10 ps between events, against the model's filter
+  real     reference_v2;
+  real     reference_v1;
+  realtime reference_time;
+  bit      reference_on = 1'b0;
+  real     reference_error = 0.0;
+
+  function automatic real reference_current;
+    if (pump_en !== 1'b1 || model.ready !== 1'b1 || model.hold === 1'b1)
+      return alric::pump_leak_a;
+    return alric::pump_leak_a + icp / 38.0 * ((model.up === 1'b1 ? alric::pump_up_a : 0.0)
+                                              - (model.dn === 1'b1 ? alric::pump_dn_a : 0.0));
+  endfunction
+
+  task automatic reference_advance(input real current, input real resistance);
+    real total;
+    real h;
+    int count;
+    real k2 [4];
+    real k1 [4];
+    total = ($realtime - reference_time) * 1.0e-9;
+    count = int'(total / 10.0e-12) + 1;
+    h = total / count;
+    repeat (count) begin
+      k2[0] = (current - (reference_v2 - reference_v1) / resistance) / alric::c2_f;
+      k1[0] = (reference_v2 - reference_v1) / resistance / alric::c1_f;
+      k2[1] = (current - ((reference_v2 + h / 2 * k2[0]) - (reference_v1 + h / 2 * k1[0])) / resistance) / alric::c2_f;
+      k1[1] = ((reference_v2 + h / 2 * k2[0]) - (reference_v1 + h / 2 * k1[0])) / resistance / alric::c1_f;
+      k2[2] = (current - ((reference_v2 + h / 2 * k2[1]) - (reference_v1 + h / 2 * k1[1])) / resistance) / alric::c2_f;
+      k1[2] = ((reference_v2 + h / 2 * k2[1]) - (reference_v1 + h / 2 * k1[1])) / resistance / alric::c1_f;
+      k2[3] = (current - ((reference_v2 + h * k2[2]) - (reference_v1 + h * k1[2])) / resistance) / alric::c2_f;
+      k1[3] = ((reference_v2 + h * k2[2]) - (reference_v1 + h * k1[2])) / resistance / alric::c1_f;
+      reference_v2 += h / 6 * (k2[0] + 2 * k2[1] + 2 * k2[2] + k2[3]);
+      reference_v1 += h / 6 * (k1[0] + 2 * k1[1] + 2 * k1[2] + k1[3]);
+    end
+    reference_time = $realtime;
+  endtask
+
+  // The current and resistance that held since the last event are kept until the next one
+  real held_current;
+  real held_resistance;
+  always @(model.up, model.dn, model.hold, pump_en, icp, rsel, posedge ref_clk)
+    if (reference_on) begin
+      real v2;
+      real v1;
+      reference_advance(held_current, held_resistance);
+      model.filter.state_at($realtime * 1.0e-9, v2, v1);
+      if ((v2 - reference_v2) > reference_error || (reference_v2 - v2) > reference_error)
+        reference_error = v2 > reference_v2 ? v2 - reference_v2 : reference_v2 - v2;
+      if ((v1 - reference_v1) > reference_error || (reference_v1 - v1) > reference_error)
+        reference_error = v1 > reference_v1 ? v1 - reference_v1 : reference_v1 - v1;
+      held_current = reference_current();
+      held_resistance = rsel * alric::r_unit_ohm + alric::r_switch_ohm;
+    end
+
+  task automatic case_code_change;
+    bit seen;
+    real v2;
+    real v1;
+    clear_knobs();
+    power_up(seed * 83);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    @(posedge pump_en);
+    #0.001;
+    model.filter.state_at($realtime * 1.0e-9, v2, v1);
+    reference_v2 = v2;
+    reference_v1 = v1;
+    reference_time = $realtime;
+    held_current = reference_current();
+    held_resistance = rsel * alric::r_unit_ohm + alric::r_switch_ohm;
+    reference_error = 0.0;
+    reference_on = 1'b1;
+    wait_for_codes(38, 16, $realtime + 4000.0, seen);
+    check(seen, "window closes");
+    #500;
+    // register writes land on rising reference edges, inside the detector's pulses
+    write_register(0, 47);
+    #700;
+    write_register(1, 11);
+    #700;
+    write_register(0, 30);
+    write_register(1, 20);
+    #700;
+    reference_on = 1'b0;
+    figure("code_change_error_uv", reference_error * 1.0e6);
+    check(reference_error < 5.0e-6, $sformatf("filter within %.2f uV of the bench's own integration through the window, its switch-back and four register writes",
+                                              reference_error * 1.0e6));
   endtask
 
   // Case selection
@@ -806,6 +1109,11 @@ module alric_tb;
     else if (name == "slow_reference") case_slow_reference();
     else if (name == "reach_high") case_reach(92.5e6);
     else if (name == "reach_low") case_reach(68.0e6);
+    else if (name == "extra_edges") case_extra_edges();
+    else if (name == "window") case_window();
+    else if (name == "window_loss") case_window_loss();
+    else if (name == "window_recalibration") case_window_recalibration();
+    else if (name == "code_change") case_code_change();
     else $fatal(1, "unknown case %s", name);
 
     $display("LOGIC CASE %s checks=%0d failures=%0d", case_name, checks, failures);
