@@ -4,9 +4,9 @@
 
 | Module | Domain | Job |
 |---|---|---|
-| `sequencer` | ref | Bias settling, search or override, divider and detector release, run, loss handling |
+| `sequencer` | ref | Bias settling, search or override, divider and detector release, fast-acquisition window, run, loss handling |
 | `band_search` | ref and fb | Four-step binary search with gated `fb` counts |
-| `lock_detect` | ref | `lock` from the detector's `wide` flag |
+| `lock_detect` | ref | `lock` from the detector's `wide` flag, and the quiet detector that ends the window |
 | `ref_monitor` | fb | `ref_lost` and the sticky loss flag |
 | `registers` | ref | Register port |
 | `synchroniser` | any | Two-flop synchroniser, used for every crossing and for each domain's reset release |
@@ -23,7 +23,7 @@
 | `reg_rdata` | out | 8 | Register read, combinational from `reg_addr` |
 | `bias_en` | out | 1 | Analog `en`, high from the first reference cycle after reset |
 | `band` | out | 4 | Oscillator bank code, higher is lower frequency |
-| `icp`, `rsel` | out | 6, 5 | Pump current and loop resistor codes from the registers |
+| `icp`, `rsel` | out | 6, 5 | Pump current and loop resistor codes, 63 and 13 inside the fast-acquisition window, else the registers' codes |
 | `preset` | out | 1 | Holds `vctrl` and `vc1` at `vcal` during calibration |
 | `pump_en` | out | 1 | Pump enable, forced low at once by the loss flag |
 | `div_rst_n` | out | 1 | Divider reset, active low |
@@ -46,19 +46,19 @@ Writes take effect on the rising reference edge with `reg_we` high. Reads need t
 | 0 | `icp` | [5:0] pump current code, LSB 4.17 µA | 38 (158 µA) | read and write |
 | 1 | `rsel` | [4:0] loop resistor code, LSB 0.9 kΩ | 16 (14.4 kΩ) | read and write |
 | 2 | `band_override` | [4] enable, [3:0] band | 0, 8 | read and write |
-| 3 | `control` | [0] recalibrate (reads 0), [1] race length, 0 for 128 and 1 for 256 | 0 | read and write |
+| 3 | `control` | [0] recalibrate (reads 0), [1] race length, 0 for 128 and 1 for 256, [2] fast-acquisition window | 0, 0, 1 (reads 4) | read and write |
 | 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost` | | read only |
 | 5 | `band` | [3:0] band in use | | read only |
 
-Addresses 6 and 7 read 0. The override and the race length are taken when a calibration starts, so a change while the loop runs needs a write of 1 to `recalibrate`. Recalibration restarts from bias settling with the filter preset, because the band may only change under `preset`.
+Addresses 6 and 7 read 0. The override and the race length are taken when a calibration starts, so a change while the loop runs needs a write of 1 to `recalibrate`. Recalibration restarts from bias settling with the filter preset, because the band may only change under `preset`. A write to `control` sets all three bits, so a recalibration that keeps the window writes 5 (and 7 with the long race). The window bit is taken at each release of the loop, and the `icp` and `rsel` registers keep their own values through the window.
 
 ## Start-up and run
 
-After reset the sequencer holds `preset` high for 128 reference cycles (1.6 µs) while the bias and oscillator start. The model bench measures the start-up at 0.75 to 1.07 µs over the corners, so the first 64-cycle wait let the oscillator start inside the first gate and spoil its count. It then runs the search, or takes the override band at once, and sets `band_valid`. To release the loop it holds `div_rst_n` low for 4 cycles with `pfd_rst` high, raises `div_rst_n` on a rising reference edge and drops `pfd_rst` on the falling edge after it. The divider's reset state puts its first `fb` edge one reference period after the release, so the detector's first comparison pairs that edge with the next rising reference edge. On that edge `preset` falls and the pump is enabled.
+After reset the sequencer holds `preset` high for 64 reference cycles (0.8 µs) while the bias and oscillator start. It then runs the search, or takes the override band at once, and sets `band_valid`. To release the loop it holds `div_rst_n` low for 4 cycles with `pfd_rst` high, raises `div_rst_n` on a rising reference edge and drops `pfd_rst` on the falling edge after it. The divider's reset state puts its first `fb` edge one reference period after the release, so the detector's first comparison pairs that edge with the next rising reference edge. On that edge `preset` falls and the pump is enabled.
 
 | State | `preset` | `pump_en` | `div_rst_n` | `pfd_rst` | Leaves when |
 |---|---|---|---|---|---|
-| settle | 1 | 0 | 1 | 1 | 128 cycles done |
+| settle | 1 | 0 | 1 | 1 | 64 cycles done |
 | search | 1 | 0 | 1 | 1 | search done or failed |
 | align | 1 on cold start, 0 on relock | 0 | 0 | 1 | 4 cycles done |
 | release | as align | 0 | 1 | falls mid-cycle | next cycle |
@@ -66,13 +66,40 @@ After reset the sequencer holds `preset` high for 128 reference cycles (1.6 µs)
 | loss | held | 0 | 1 | 1 | 4 cycles after the reference returns |
 | fail | 1 | 0 | 1 | 1 | recalibrate or reset |
 
+The model bench measures the start-up of the bias and oscillator (`start_us`) at 0.43, 0.60 and 0.30 µs at tt, ss and ff. With 64 cycles of settling, 4 settle cycles and the gate's handshake, the first gate opens 0.88 µs after reset, 0.28 µs after the slowest start. An oscillator that starts later than that cannot spoil a count: if it starts more than 12 cycles into the gate, the race is void and runs again. We did not wait for the end of the oscillator's tail-filter bypass (0.6 to 1.4 µs after the bias comes up), because covering it at every corner takes the 128 cycles again. By then the tail is past 90 % of its current, and what remains of its settling, like the drift of the AC-coupled varactor gates (about 4 MHz over the first 0.6 µs at tt), is small against ε (20 MHz). It can only move a decision on a band that lies within a few MHz of ±ε from the target, and the pull budget below holds the same margin. The first race at M = 128 then ends by 2.5 µs.
+
+## Fast-acquisition window
+
+Each release of the loop, on a cold start, a recalibration or a relock, opens a window in which the pump code is 63 and the resistor code 13. The pump current rises by 63/38 and the resistance falls by 13/16, so the damping (proportional to R·√Icp) stays within 5 % while the bandwidth and the slow pole both move up by about 20 to 30 %. The window is opened on the falling reference edge of the release cycle, half a period before the pump is enabled, so no current flows when the codes change. It is on after reset and is switched off with bit 2 of `control`.
+
+The window closes 80 reference cycles (1 µs) after the pump is enabled, on a falling reference edge, and only once the detector has been quiet, that is once the synchronised `wide` has been low for the last 4 cycles. The detector's pulses start on the rising reference edge (`up`) or on the `fb` edge near it (`dn`) and last the phase error plus the 260 ps reset pulse. A falling edge is therefore 6.25 ns from both edges, and a quiet detector means errors under the `wide` window (about 1 ns) in the cycles just before, which the loop cannot grow to 6 ns in the two cycles of synchroniser latency (the phase moves by at most 0.2 ns a cycle at the end of the pull range). So `up` and `dn` are both low when the codes change, and no pulse is cut into a part at 63 and a part at 38. A loop still slipping at cycle 256 is far from lock, so the window closes there whatever `wide` shows.
+
+A loss of reference inside the window keeps the window's codes through the loss and the re-alignment, and the relock opens a new window at its release. So the codes never change while `hold` or the loss flag is in control. The pump's charge at the loss is that of code 63, so the held shift is 63/38 of the usual one. A recalibration inside the window closes it on the falling edge after the pump is turned off, together with the detector's reset.
+
+## Cold-start timing
+
+The model at its built-in tt values with `cold_start_tb` gives the timeline below, from reset release, against the logic before these changes (128 cycles of bias settling, 8 settle cycles a race, no window). The number of races depends on how the bands near the target read: a slow band within ε can read M and be run again too, as happened to band 7 in the earlier run.
+
+| Event | Now (µs) | Before (µs) |
+|---|---|---|
+| First gate opens | 0.88 | 1.73 |
+| Races, each at M = 128 | 5 of 1.71 (band 6 twice) | 6 of 1.76 (bands 6 and 7 twice) |
+| `band_valid` | 9.42 | 12.23 |
+| Pump enabled, window opens | 9.48 | 12.29 |
+| Window closes | 10.49 | |
+| Phase error under 20 ps (`cold_start_us`) | 11.86 | 14.74 |
+
+With the same search, the window takes the acquisition from the pump's start to 20 ps from 2.56 to 2.38 µs at tt (7 %). It halves the error during its microsecond (-95 against -187 ps at 1 µs), but the slow tail that follows at the registers' codes gives much of that back. In relock at the four 640 MHz phases 0, 0.25, 0.5 and 0.75 the window takes `relock_us` from 0.50, 1.11, 1.48 and 1.71 µs to 0.38, 0.74, 1.10 and 1.59 µs.
+
 ## Band search
 
-Each of the four steps sets a trial code (8 first), waits 8 reference cycles and opens a gate of M reference cycles (M = 128, or 256 from the `control` register). The gate crosses into the `fb` domain through one synchroniser, so both of its edges see the same latency and the 11-bit `fb` counter counts the `fb` edges inside exactly M reference periods, to within one. A count of M or more means the trial band is fast, so the code keeps that bit and the search moves to more capacitance. For example, at M = 128 a band 30 MHz below 2.56 GHz counts 126 or 127 and reads slow. The count resolves ε = 2.56 GHz / M (20 MHz at 128), so the band left by the search has its frequency at `vcal` between -ε and one band step plus ε from the target.
+Each of the four steps sets a trial code (8 first), waits 4 reference cycles and opens a gate of M reference cycles (M = 128, or 256 from the `control` register). The gate crosses into the `fb` domain through one synchroniser, so both of its edges see the same latency and the 11-bit `fb` counter counts the `fb` edges inside exactly M reference periods, to within one. A count of M or more means the trial band is fast, so the code keeps that bit and the search moves to more capacitance. For example, at M = 128 a band 30 MHz below 2.56 GHz counts 126 or 127 and reads slow. The count resolves ε = 2.56 GHz / M (20 MHz at 128), so the band left by the search has its frequency at `vcal` between -ε and one band step plus ε from the target.
+
+The 4 settle cycles leave the oscillator about 60 ns after its band changes before the gate reaches the `fb` domain (the sequencer registers the band once more, then the gate crosses the synchroniser). A band change itself settles in a few ns. The varactor gates drift by a few MHz for hundreds of ns after a change, but they do so whether the gate opens after 50 or 100 ns, so the longer wait of earlier versions bought almost nothing against ε. A race at M = 128 takes 137 reference cycles (1.71 µs) and at M = 256 265 cycles.
 
 A race is void when the reference toggle seen by `ref_monitor` stays unchanged for 4 `fb` samples while the gate is open, or when the `fb` side takes more than 12 reference cycles to answer the opening gate (an oscillator that started late). A void race is run once more, and a second void in a row ends the search with `cal_fail`. When all four decisions point the same way (codes 0 and 15) one more race runs at the end code. At code 0 it fails if the band reads slow, and at code 15 it fails if the count reaches M + M/64, because the loop cannot pull a band that far down. A race that gets no answer from the `fb` side within 2M + 16 reference cycles of its start ends the search with `cal_fail` and `fb_missing`. The gate only opens once the `fb` side has closed the previous one, so a stale result can never complete a race.
 
-A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and the second race decides. Two missing edges in one gate already give four unchanged samples near the target and void the race. The repeat costs one race (1.75 µs at M = 128) in searches that pass close to the target. Without it, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target.
+A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and the second race decides. Three missing edges give five samples and void the race. The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. Without it, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target.
 
 ## Lock detection
 
@@ -106,7 +133,7 @@ The `fb` count and void flag are read in the reference domain only after the syn
 
 ## Synthesis
 
-Yosys (`read_slang`, `synth`, `dfflibmap` and `abc` on the sky130_fd_sc_hd tt Liberty) maps `alric_ctrl` to 656 cells and about 7210 µm², of which 165 are flip-flops, with no latch. The logic bench repeats this run and fails on a latch, an unmapped cell or a synthesis error.
+Yosys (`read_slang`, `synth`, `dfflibmap` and `abc` on the sky130_fd_sc_hd tt Liberty) maps `alric_ctrl` to 737 cells and about 7980 µm², of which 178 are flip-flops, with no latch. The logic bench repeats this run and fails on a latch, an unmapped cell or a synthesis error.
 
 ## Logic bench
 
@@ -117,7 +144,7 @@ Several cases place the oscillator by forcing its frequency for each trial band 
 | Case | Review item | What it runs | Passes when |
 |---|---|---|---|
 | `reset` | DR8 | Power-on reset with the reference running, then a cold start | No output X or Z from 3 cycles into reset until lock, lock within 40 µs, `icp` and `rsel` read 38 and 16 |
-| `registers` | | Writes and reads of every register, override and recalibration while running | Values read back, outputs follow, override band taken, search repeated with a right band and lock |
+| `registers` | | Writes and reads of every register, override and recalibration while running | Values read back (`control` 4 after reset), outputs follow, override band taken, search repeated with a right band and lock |
 | `boundary_half`, `boundary_one`, `boundary_one_half` | DR1 | Virtual bank with a boundary trial at ±0.5ε, ±ε, ±1.5ε, 20 seeds each sign | No wrong decision, right band |
 | `race_length_128`, `race_length_256` | DR9 | Virtual banks with the trial bands next to the target at +(ε - 1 MHz) or -(ε - 1 MHz), 10 seeds each, and a bank with every band at ±(ε - 1 MHz) from the target, 5 seeds | No wrong decision, right band |
 | `search_loss` | DR6 | Reference stopped for 10 µs in bias settling, in the settle cycles and mid-race in each step | No `band_valid` during the loss, one new search, a right band, lock within 20 µs of the return |
@@ -131,11 +158,18 @@ Several cases place the oscillator by forcing its frequency for each trial band 
 | `fast_loop` | DR16, random | Loop held 5 MHz fast for 20 µs | No `ref_lost`, no lock |
 | `slow_reference` | R4 | 20 MHz reference | `cal_fail` without `band_valid`, no `ref_lost` |
 | `reach_high`, `reach_low` | | 92.5 MHz and 68 MHz references (2.96 and 2.18 GHz) | `cal_fail` without `band_valid` |
+| `extra_edges` | DR19 | Virtual bank with the trial band of step 1, 2, 3 or 4 at +0.5ε, -0.5ε, +ε or -ε from the target, one or two extra reference edges (pulses of 1.6 ns) inside that step's gate, 3 seeds each | Pull inside [-ε, 24 MHz + ε], and the intended band tried in at least 80 of the 96 runs |
+| `window` | DR21 | Cold start and relock with the register codes at reset and at 41 and 18, the window switched off, and `wide` held high from the release | Codes 63 and 13 from half a period before the pump starts, registers unchanged, registers' codes back exactly 81 periods after the window opened (257 with `wide` high), `up` and `dn` low at every code change, lock. No code change with the window off |
+| `window_loss` | DR21 | Reference stopped for 10 µs 10 to 70 cycles into the window, low and high, 4 runs | Window codes held and pump off through the loss, no code change before the relock's release, a new window as above, lock within 8 µs of the return |
+| `window_recalibration` | | Recalibration 10 to 70 cycles into the window, with the window kept on and switched off | Registers' codes back within 4 cycles with the pump off and `up` and `dn` low, a new search, a window at the next release only when on, lock |
+| `code_change` | | Cold start through the window, then four register writes of `icp` and `rsel` that land inside the detector's pulses | `vctrl` and `vc1` of the model's filter within 5 µV of the testbench's own RK4 integration of C1, C2 and R (10 ps steps between events) from the detector's outputs and the codes |
 
-Every error or warning that the model's assertions print counts as one more failed check. The whole bench takes under two minutes of CPU.
+Every error or warning that the model's assertions print counts as one more failed check. The whole bench takes about 70 s of CPU.
 
 ### Results
 
 At seed 1 the bench gives `failures = 0`, `calibration_fail_flag = 1` and `unknown_outputs = 0`, and every case passes. Before marginal races were repeated, one check of `gate_outage` failed as described under Band search.
+
+In `extra_edges` 92 of the 96 runs put the edges into the intended band. In the other four a band one step slower and 4 MHz below the target read fast, which is inside the resolution, so the search went on one band further. The largest pull was +44 MHz, from the band one resolution above the target read slow after two extra edges, which leaves its faster neighbour at exactly one step plus ε. In `code_change` the filter stayed within 0.0002 µV of the integration. With the filter's re-segmentation on `rsel` removed, the same case showed 695 µV, and with the pump's scaling by `icp` removed, 118 mV.
 
 `ref_lost` rose 7 `fb` cycles after the last reference edge when the reference stopped low and 6 when it stopped high, so the 7-cycle limit is met with no spare cycle.

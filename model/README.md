@@ -4,7 +4,7 @@
 
 ## How it works
 
-The loop filter publishes `vctrl` as a segment, `vctrl(t) = a + b·s + c·exp(-s/τ)` with `s` counted from the segment's start, every time the pump current, the preset, `vcal`, `rsel` or `force_vctrl` changes. With a constant current `I` into C2 and R in series with C1, τ is R·C1·C2/(C1 + C2) and `b` is I/(C1 + C2). Under preset both capacitors relax to `vcal` with `preset_tau_s`.
+The loop filter publishes `vctrl` as a segment, `vctrl(t) = a + b·s + c·exp(-s/τ)` with `s` counted from the segment's start, every time the pump current, the preset, `vcal`, `rsel` or `force_vctrl` changes. A change of `icp` reaches it as a change of the pump current, so the fast-acquisition window and its switch-back are integrated exactly, which the logic bench's `code_change` case checks against an RK4 integration of its own. With a constant current `I` into C2 and R in series with C1, τ is R·C1·C2/(C1 + C2) and `b` is I/(C1 + C2). Under preset both capacitors relax to `vcal` with `preset_tau_s`.
 
 The oscillator maps each `vctrl` segment through the line of the tuning table that it is on, which gives a frequency segment of the same form. It starts a new segment whenever `vctrl` reaches the next table point, so the frequency is exact between points. The divide-by-4 integrates that frequency in closed form and finds each edge time by Newton's method. While the divider is in reset it creates no events at all, and after a release it creates only every fourth 640 MHz rising edge, because only those move `fb`.
 
@@ -18,7 +18,7 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 | `alric_bias.sv` | `bias` | `ready` rises `start_s` after `en`, `vcal` is `preset_v` |
 | `alric_pfd.sv` | `pfd` | Tri-state detector with a `reset_pulse_s` reset pulse. Edges that arrive during the reset pulse are lost. `hold` rises at the `fb` edge that ends `hold_fb_cycles` periods of `fb` with no `ref` edge and falls at the next `ref` edge. `wide` is the OR of two flops that sample `up` and `dn` `wide_window_s + reset_pulse_s` after their own edges, so it is set for a cycle whose error exceeds `wide_window_s`. `pfd_rst` clears everything |
 | `alric_chargepump.sv` | `chargepump` | Net current `icp/38 · (pump_up_a·up - pump_dn_a·dn) + pump_leak_a`. `pump_en` low, `hold` high or the bias not ready leave only the leakage |
-| `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift |
+| `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift (scaled by the pump code) |
 | `alric_vco.sv` | `vco` | Frequency from the tuning table by band and `vctrl`, stopped until the bias is ready |
 | `alric_cml_div4.sv` | `cml_div4` | The unreset 640 MHz phase, with rising edges at oscillator phases 4k |
 | `alric_tspc_div8.sv` | `tspc_div8` | After `div_rst_n` rises, `fb` rises `div_prop_s` after the 8th 640 MHz rising edge, then toggles every 4 edges (divide by 32) |
@@ -27,7 +27,7 @@ The pump's compliance is applied in the filter, because only the filter knows wh
 
 The detector's offset works as a skew of its inputs. The settled loop sits at `static_error_s` when that knob is nonzero, else at `detector_offset_s` when the file gives a nonzero value, else at the offset that the pump mismatch gives over the reset pulse.
 
-The held shift is set, not simulated. The pump's own pulses before `hold` rises still run, but when `hold` falls after a loss of 1 µs or more in a running loop, the charge on C1 is changed so that `vctrl` settles `held_shift_v` away from its value at the last `ref` edge before the loss. Leakage is counted against a 10 µs loss, so a 10 µs loss gives exactly `held_shift_v`. Shorter holds, such as a cycle slip with `hold_fb_cycles` at 2, keep their own charge.
+The held shift is set, not simulated. The pump's own pulses before `hold` rises still run, but when `hold` falls after a loss of 1 µs or more in a running loop, the charge on C1 is changed so that `vctrl` settles `held_shift_v` away from its value at the last `ref` edge before the loss. The shift is the pump's charge, so it is scaled by the pump code at that edge over 38, which gives 63/38 of it for a loss inside the fast-acquisition window. Leakage is counted against a 10 µs loss, so a 10 µs loss at code 38 gives exactly `held_shift_v`. Shorter holds, such as a cycle slip with `hold_fb_cycles` at 2, keep their own charge.
 
 ## Parameters
 
@@ -49,7 +49,7 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | `held_shift_v` | -22 mV | model bench at tt |
 | `preset_v` | 0.886 V | tt `vcal` |
 | `preset_tau_s` | 67.5 ns | model bench at tt |
-| `start_s` | 0.9 µs | model bench at tt |
+| `start_s` | 0.43 µs | model bench at tt |
 
 The oscillator reads `+model_tuning=PATH`, lines `band vctrl_v frequency_hz`. Every band 0 to 15 needs at least 3 points, rising in `vctrl` in file order. The frequency is linear between points and flat beyond the ends. Without a file the table is built from the tt figures with 1/f² linear in capacitance: a 21-point varactor curve in band 6 from 0.4 to 1.4 V, plus one bank unit a band. It covers 2.330 to 2.827 GHz, with a 25 MHz step at 2.56 GHz, spans of 97 MHz (band 15) to 150 MHz (band 0), band 6 at 2.56 GHz at 0.749 V and Kvco of 113 to 146 MHz/V over band 6's pull range. The top of the bank is 12 MHz above the tt oscillator bench, because a pure capacitance construction scales both the step and the span with f³.
 
@@ -119,8 +119,8 @@ These runs use the built-in parameters and table, with the RTL as it stands. CPU
 
 | Run | Result | CPU |
 |---|---|---|
-| `cold_start_tb`, race 128 | band 6, search 12.23 µs from reset release, settles at -6.0 ps, `cold_start_us` = 14.74 | 1.0 to 1.5 s |
-| `cold_start_tb`, race 256 | band 6, search 15.12 µs, `cold_start_us` = 17.83 | 1.0 to 1.5 s |
-| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.50, 1.11, 1.48 and 1.71 | 1.1 to 2.1 s each |
+| `cold_start_tb`, race 128 | band 6, search 9.42 µs from reset release (five races), settles at -6.0 ps, `cold_start_us` = 11.86 | 1.0 to 1.5 s |
+| `cold_start_tb`, race 256 | band 6, search 14.12 µs (four races), `cold_start_us` = 16.43 | 1.0 to 1.5 s |
+| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.38, 0.74, 1.10 and 1.59 | 1.1 to 2.1 s each |
 
 An earlier `linear_check.py` run at the first built-in values (C2 of 1.3 pF, a 200 ps step, 400 cycles) gave a largest difference of 4.3 % of the step from the linear loop, with an undershoot of 10.8 % in both.
