@@ -70,7 +70,7 @@ The model bench measures the start-up of the bias and oscillator (`start_us`) at
 
 ## Fast-acquisition window
 
-Each release of the loop, on a cold start, a recalibration or a relock, opens a window in which the pump code is 63 and the resistor code 13. The pump current rises by 63/38 and the resistance falls by 13/16, so the damping (proportional to R·√Icp) stays within 5 % while the bandwidth and the slow pole both move up by about 20 to 30 %. The window is opened on the falling reference edge of the release cycle, half a period before the pump is enabled, so no current flows when the codes change. It is on after reset and is switched off with bit 2 of `control`.
+Each release of the loop, on a cold start, a recalibration or a relock, opens a window in which the pump code is 63 and the resistor code 13. The pump current rises by 63/38 and the resistance falls by 13/16, so the damping (proportional to R·√Icp) stays within 5 %, while the natural frequency rises by 29 % and the filter's zero, which sets the slow pole, by 23 %. The window is opened on the falling reference edge of the release cycle, half a period before the pump is enabled, so no current flows when the codes change. It is on after reset and is switched off with bit 2 of `control`.
 
 The window closes 80 reference cycles (1 µs) after the pump is enabled, on a falling reference edge, and only once the detector has been quiet, that is once the synchronised `wide` has been low for the last 4 cycles. The detector's pulses start on the rising reference edge (`up`) or on the `fb` edge near it (`dn`) and last the phase error plus the 260 ps reset pulse. A falling edge is therefore 6.25 ns from both edges, and a quiet detector means errors under the `wide` window (about 1 ns) in the cycles just before, which the loop cannot grow to 6 ns in the two cycles of synchroniser latency (the phase moves by at most 0.2 ns a cycle at the end of the pull range). So `up` and `dn` are both low when the codes change, and no pulse is cut into a part at 63 and a part at 38. A loop still slipping at cycle 256 is far from lock, so the window closes there whatever `wide` shows.
 
