@@ -42,6 +42,7 @@ CASES = {
     "reach_high": "plain",
     "reach_low": "plain",
     "extra_edges": "plain",
+    "outage_slow_band": "plain",
     "window": "plain",
     "window_loss": "plain",
     "window_recalibration": "plain",

@@ -3,8 +3,9 @@
 // synchroniser, so the fb count inside it is exact to one and a count of M or more means fast.
 // Void races (silent reference, late fb) run once more, and when every decision points the same
 // way one more race at the end code checks that the target is within the loop's pull. A race
-// that reads fast by at most one count is run once more too, because one or two missing
-// reference edges inside a gate lengthen it by a count and stay below the void threshold.
+// that reads fast by at most two counts is run once more too, because up to three missing
+// reference edges inside a gate can lengthen it by a count each and stay below the void
+// threshold when the band is slow.
 module band_search (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
@@ -83,7 +84,7 @@ module band_search (
 
   // count and race_void are held still from race_done until the next gate opens
   assign fast      = count >= 11'(race_length);
-  assign marginal  = fast && count <= 11'(race_length) + 11'd1;
+  assign marginal  = fast && count <= 11'(race_length) + 11'd2;
   assign end_limit = 11'(race_length) + 11'(race_length >> 6);
   assign too_far   = (band == 4'd0) ? !fast : count >= end_limit;
 

@@ -851,6 +851,42 @@ module alric_tb;
     check(on_band >= 80, $sformatf("extra edges on the intended band in %0d of 96 runs", on_band));
   endtask
 
+  // Missing reference edges inside the gate of a trial band 1.1 to 1.9 resolutions slow. Such a
+  // band counts M - 1 or M - 2, and a level of the ref/4 toggle lengthened by three edges can
+  // hold only four fb samples there, below the void threshold.
+  task automatic case_outage_slow_band;
+    bit seen;
+    int boundary;
+    int unsigned choice;
+    real slow;
+    for (int step = 0; step < 4; step++)
+      for (int edges = 1; edges <= 3; edges++)
+        for (int run = 0; run < 8; run++) begin
+          clear_knobs();
+          choice = scramble(seed * 7057 + step * 101 + edges * 11 + run);
+          case (step)
+            0: boundary = 8;
+            1: boundary = 4 + 8 * (choice % 2);
+            2: boundary = 2 + 4 * (choice % 4);
+            default: boundary = 1 + 2 * (choice % 7);
+          endcase
+          slow = 1.1 + 0.1 * run;
+          place_bank(boundary, -slow * TARGET_HZ / 128.0, STEP_HZ);
+          power_up(seed * 313 + step * 41 + edges * 19 + run);
+          wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
+                && dut.band_search.cycles == 10 + (choice % 100));
+          @(negedge ref_clk);
+          skip_edges = edges;
+          wait_for_band_valid($realtime + 20000.0, seen);
+          if (cal_fail)
+            check(!band_valid, $sformatf("cal_fail without a band after %0d missing edges in step %0d", edges, step + 1));
+          else
+            check(seen && release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz(),
+                  $sformatf("band %0d (pull %.1f MHz) after %0d missing edges in step %0d, band %0d %.1f resolutions slow (run %0d)",
+                            release_band, release_pull / 1.0e6, edges, step + 1, boundary, slow, run));
+        end
+  endtask
+
   // Wait for a change of the pump codes, or until the limit
   task automatic wait_for_codes(input int want_icp, input int want_rsel, input realtime limit, output bit seen);
     while (!(icp == want_icp && rsel == want_rsel) && $realtime < limit)
@@ -1110,6 +1146,7 @@ module alric_tb;
     else if (name == "reach_high") case_reach(92.5e6);
     else if (name == "reach_low") case_reach(68.0e6);
     else if (name == "extra_edges") case_extra_edges();
+    else if (name == "outage_slow_band") case_outage_slow_band();
     else if (name == "window") case_window();
     else if (name == "window_loss") case_window_loss();
     else if (name == "window_recalibration") case_window_recalibration();

@@ -99,7 +99,11 @@ The 4 settle cycles leave the oscillator about 60 ns after its band changes befo
 
 A race is void when the reference toggle seen by `ref_monitor` stays unchanged for 4 `fb` samples while the gate is open, or when the `fb` side takes more than 12 reference cycles to answer the opening gate (an oscillator that started late). A void race is run once more, and a second void in a row ends the search with `cal_fail`. When all four decisions point the same way (codes 0 and 15) one more race runs at the end code. At code 0 it fails if the band reads slow, and at code 15 it fails if the count reaches M + M/64, because the loop cannot pull a band that far down. A race that gets no answer from the `fb` side within 2M + 16 reference cycles of its start ends the search with `cal_fail` and `fb_missing`. The gate only opens once the `fb` side has closed the previous one, so a stale result can never complete a race.
 
-A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and the second race decides. Three missing edges give five samples and void the race. The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. Without it, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target.
+A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. Three missing edges give a level of five periods (62.5 ns). That is five samples, and a void, when `fb` runs at the reference or faster, but with a band 1 to 2 resolutions slow the `fb` period is about 12.6 ns and the level holds only four samples in a few percent of cases. The race then reads three counts high, and a band that counts M - 1 reads M + 2. Four missing edges always give five samples or more near the target. So a race that reads fast by at most two counts (M to M + 2) is run once more at the same trial code, and the second race decides.
+
+The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. Widening it from M + 1 to M + 2 adds a repeat only when that band is more than ε above the target and reads the upper count, in about 2 % of cold starts at M = 128. Without the repeat, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target. With the repeat ending at M + 1, three missing edges in a gate of a band 1.1 to 1.7 resolutions slow left that band with a pull of -22 to -34 MHz in 3 of 96 runs of `outage_slow_band`.
+
+We found no cheaper rule that still catches these outages. The repeat would be needed only after a missing edge, but the toggle's levels, sampled at the `fb` period, cannot tell a level lengthened by a missing edge from the three-sample level that an `fb` slightly faster than the reference shows for each count it gains, and an `fb` slightly slower hides the lengthened level in a few percent of cases. A shorter second race would resolve only 2ε, and adding the two counts keeps the first race's error. Extra edges (a glitch) shorten a gate and read slow, which leaves the faster neighbour of the band and stays inside the pull budget, so they get no repeat.
 
 ## Lock detection
 
@@ -158,6 +162,7 @@ Several cases place the oscillator by forcing its frequency for each trial band 
 | `fast_loop` | DR16, random | Loop held 5 MHz fast for 20 µs | No `ref_lost`, no lock |
 | `slow_reference` | R4 | 20 MHz reference | `cal_fail` without `band_valid`, no `ref_lost` |
 | `reach_high`, `reach_low` | | 92.5 MHz and 68 MHz references (2.96 and 2.18 GHz) | `cal_fail` without `band_valid` |
+| `outage_slow_band` | DR14 | Virtual bank with the trial band of step 1, 2, 3 or 4 at 1.1 to 1.8 resolutions slow, 1, 2 or 3 missing reference edges inside that step's gate, 8 runs each | A right band, or `cal_fail` without `band_valid` |
 | `extra_edges` | DR19 | Virtual bank with the trial band of step 1, 2, 3 or 4 at +0.5ε, -0.5ε, +ε or -ε from the target, one or two extra reference edges (pulses of 1.6 ns) inside that step's gate, 3 seeds each | Pull inside [-ε, 24 MHz + ε], and the intended band tried in at least 80 of the 96 runs |
 | `window` | DR21 | Cold start and relock with the register codes at reset and at 41 and 18, the window switched off, and `wide` held high from the release | Codes 63 and 13 from half a period before the pump starts, registers unchanged, registers' codes back exactly 81 periods after the window opened (257 with `wide` high), `up` and `dn` low at every code change, lock. No code change with the window off |
 | `window_loss` | DR21 | Reference stopped for 10 µs 10 to 70 cycles into the window, low and high, 4 runs | Window codes held and pump off through the loss, no code change before the relock's release, a new window as above, lock within 8 µs of the return |
