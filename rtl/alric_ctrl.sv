@@ -37,6 +37,7 @@ module alric_ctrl (
   logic       recalibrate;
   logic       loss_flag;
   logic       ref_silent;
+  logic       ref_stretched;
   logic       clear_request;
   logic       clear_ack;
   logic       running;
@@ -74,13 +75,13 @@ module alric_ctrl (
 
   band_search band_search (
     .ref_clk, .ref_rst_n, .fb, .fb_rst_n,
-    .start(search_start), .abort(search_abort), .long_race, .ref_silent,
+    .start(search_start), .abort(search_abort), .long_race, .ref_silent, .ref_stretched,
     .band(search_band), .done(search_done), .fail(search_fail), .fb_missing(search_fb_missing)
   );
 
   ref_monitor ref_monitor (
     .ref_clk, .ref_rst_n, .fb, .fb_rst_n, .running, .clear_request,
-    .ref_lost, .loss_flag, .ref_silent, .clear_ack
+    .ref_lost, .loss_flag, .ref_silent, .ref_stretched, .clear_ack
   );
 
   lock_detect lock_detect (.clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .quiet, .lock(locked));

@@ -3,9 +3,10 @@
 // synchroniser, so the fb count inside it is exact to one and a count of M or more means fast.
 // Void races (silent reference, late fb) run once more, and when every decision points the same
 // way one more race at the end code checks that the target is within the loop's pull. A race
-// that reads fast by at most two counts is run once more too, because up to three missing
-// reference edges inside a gate can lengthen it by a count each and stay below the void
-// threshold when the band is slow.
+// that reads fast by at most one count is run once more too, because one or two missing
+// reference edges inside a gate lengthen it by a count each and stay below the void threshold.
+// So is one that reads two counts fast after a stretched reference level (four unchanged
+// samples), which is how three missing edges can show in the gate of a slow band.
 module band_search (
   input  logic       ref_clk,
   input  logic       ref_rst_n,
@@ -15,6 +16,7 @@ module band_search (
   input  logic       abort,
   input  logic       long_race,
   input  logic       ref_silent,
+  input  logic       ref_stretched,
   output logic [3:0] band,
   output logic       done,
   output logic       fail,
@@ -47,27 +49,32 @@ module band_search (
   logic        gate_fb_last;
   logic [10:0] count;
   logic        race_void;
+  logic        race_stretched;
   logic        race_done;
 
   synchroniser gate_synchroniser (.clk(fb), .rst_n(fb_rst_n), .d(gate), .q(gate_fb));
 
   always_ff @(posedge fb or negedge fb_rst_n)
     if (!fb_rst_n) begin
-      gate_fb_last <= 1'b0;
-      count        <= '0;
-      race_void    <= 1'b0;
-      race_done    <= 1'b1;
+      gate_fb_last   <= 1'b0;
+      count          <= '0;
+      race_void      <= 1'b0;
+      race_stretched <= 1'b0;
+      race_done      <= 1'b1;
     end else begin
       gate_fb_last <= gate_fb;
       if (gate_fb && !gate_fb_last) begin
-        count     <= 11'd1;
-        race_void <= ref_silent;
-        race_done <= 1'b0;
+        count          <= 11'd1;
+        race_void      <= ref_silent;
+        race_stretched <= ref_stretched;
+        race_done      <= 1'b0;
       end else if (gate_fb) begin
         if (count != 11'h7ff)
           count <= count + 11'd1;
         if (ref_silent)
           race_void <= 1'b1;
+        if (ref_stretched)
+          race_stretched <= 1'b1;
       end else if (gate_fb_last) begin
         race_done <= 1'b1;
       end
@@ -82,9 +89,9 @@ module band_search (
 
   synchroniser done_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(race_done), .q(done_sync));
 
-  // count and race_void are held still from race_done until the next gate opens
+  // count and the race flags are held still from race_done until the next gate opens
   assign fast      = count >= 11'(race_length);
-  assign marginal  = fast && count <= 11'(race_length) + 11'd2;
+  assign marginal  = fast && count <= 11'(race_length) + (race_stretched ? 11'd2 : 11'd1);
   assign end_limit = 11'(race_length) + 11'(race_length >> 6);
   assign too_far   = (band == 4'd0) ? !fast : count >= end_limit;
 

@@ -1,7 +1,8 @@
 // Reference monitor in the fb domain. A ref/4 square wave is sampled through two fb flops, and
 // a run of unchanged samples (4 while the loop runs, 64 while the pump is off for settling and
 // search) sets ref_lost. A loss also sets a sticky flag that gates the pump and the lock output
-// at once, and only a clear request from the sequencer drops it.
+// at once, and only a clear request from the sequencer drops it. ref_silent (4 unchanged samples)
+// voids a race of the band search, and ref_stretched (3) marks one for a repeat near the target.
 module ref_monitor (
   input  logic ref_clk,
   input  logic ref_rst_n,
@@ -12,6 +13,7 @@ module ref_monitor (
   output logic ref_lost,
   output logic loss_flag,
   output logic ref_silent,
+  output logic ref_stretched,
   output logic clear_ack
 );
 
@@ -48,6 +50,7 @@ module ref_monitor (
   end
 
   assign ref_silent = silent_count >= 7'(RUN_LIMIT);
+  assign ref_stretched = silent_count >= 7'(RUN_LIMIT - 1);
 
   // Set wins over clear, and the clear acts on the request's rising edge only, so a loss that
   // starts while the handshake is still up stays flagged until the sequencer has seen it.
