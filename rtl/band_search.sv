@@ -5,7 +5,7 @@
 // way one more race at the end code checks that the target is within the loop's pull. A race
 // that reads fast by at most one count is run once more too, because one or two missing
 // reference edges inside a gate lengthen it by a count each and stay below the void threshold.
-// So is one that reads two counts fast after a stretched reference level (four unchanged
+// So is one that reads two counts fast after a stretched reference level (three unchanged
 // samples), which is how three missing edges can show in the gate of a slow band.
 module band_search (
   input  logic       ref_clk,

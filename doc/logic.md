@@ -91,6 +91,8 @@ The model at its built-in tt values with `cold_start_tb` gives the timeline belo
 
 With the same search, the window takes the acquisition from the pump's start to 20 ps from 2.56 to 2.38 µs at tt (7 %). It halves the error during its microsecond (-95 against -187 ps at 1 µs), but the slow tail that follows at the registers' codes gives much of that back. In relock at the four 640 MHz phases 0, 0.25, 0.5 and 0.75 the window takes `relock_us` from 0.50, 1.11, 1.48 and 1.71 µs to 0.38, 0.74, 1.10 and 1.59 µs.
 
+A single run says little about the search, because which of its two counts a band near the target reads depends on the oscillator's phase at the gate. With the block parameters of a tt model bench run, and the oscillator's start moved over 24 points of one reference period, the search took 5.38 races on average (5 or 6) and 10.06 µs, against 5.50 races and 11.35 µs before. The cold start averaged 11.35 µs (at most 12.98 µs) against 13.02 µs (at most 14.24 µs). The window alone took the mean acquisition from 1.65 to 1.30 µs (21 %), and `relock_us` over eight 640 MHz phases and both ends of the pull range from at most 1.98 to at most 1.87 µs.
+
 ## Band search
 
 Each of the four steps sets a trial code (8 first), waits 4 reference cycles and opens a gate of M reference cycles (M = 128, or 256 from the `control` register). The gate crosses into the `fb` domain through one synchroniser, so both of its edges see the same latency and the 11-bit `fb` counter counts the `fb` edges inside exactly M reference periods, to within one. A count of M or more means the trial band is fast, so the code keeps that bit and the search moves to more capacitance. For example, at M = 128 a band 30 MHz below 2.56 GHz counts 126 or 127 and reads slow. The count resolves ε = 2.56 GHz / M (20 MHz at 128), so the band left by the search has its frequency at `vcal` between -ε and one band step plus ε from the target.
@@ -99,7 +101,7 @@ The 4 settle cycles leave the oscillator about 60 ns after its band changes befo
 
 A race is void when the reference toggle seen by `ref_monitor` stays unchanged for 4 `fb` samples while the gate is open, or when the `fb` side takes more than 12 reference cycles to answer the opening gate (an oscillator that started late). A void race is run once more, and a second void in a row ends the search with `cal_fail`. When all four decisions point the same way (codes 0 and 15) one more race runs at the end code. At code 0 it fails if the band reads slow, and at code 15 it fails if the count reaches M + M/64, because the loop cannot pull a band that far down. A race that gets no answer from the `fb` side within 2M + 16 reference cycles of its start ends the search with `cal_fail` and `fb_missing`. The gate only opens once the `fb` side has closed the previous one, so a stale result can never complete a race.
 
-A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. Three missing edges give a level of five periods (62.5 ns). That is five samples, and a void, when `fb` runs at the reference or faster, but with a band 1 to 2 resolutions slow the `fb` period is about 12.6 ns and the level holds only four samples in a few percent of cases. The race then reads three counts high, and a band that counts M - 1 reads M + 2. Four missing edges always give five samples or more near the target. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and so is a race that reads M + 2 after a stretched level (four unchanged samples, one short of a void). The second race decides. Near the target a healthy level holds two samples, or three when `fb` gains a count or a synchroniser resolves late, so a stretched level needs a missing edge or both ends of one level resolving late.
+A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. Three missing edges give a level of five periods (62.5 ns). That is five samples, and a void, when `fb` runs at the reference or faster, but with a band 1 to 2 resolutions slow the `fb` period is about 12.6 ns and the level holds only four samples in a few percent of cases. The race then reads three counts high, and a band that counts M - 1 reads M + 2. Four missing edges always give five samples or more near the target. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and so is a race that reads M + 2 after a stretched level (four samples, three of them unchanged, one short of a void). The second race decides. Near the target a healthy level holds two samples, or three when `fb` gains a count or a synchroniser resolves late, so a stretched level needs a missing edge or both ends of one level resolving late.
 
 The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. A band between ε and 2ε above the target reads M + 1 in about half the cold starts and spends a second. Without the repeat, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target. With the repeat on M and M + 1 alone, three missing edges in a gate of a band 1.1 to 1.7 resolutions slow left that band with a pull of -22 to -34 MHz in 3 of 96 runs of `outage_slow_band`. Repeating every race that reads M + 2 mends that as well, but it also repeats a band 1.5ε to 3ε above the target whenever that band reads M + 2.
 
