@@ -139,7 +139,7 @@ The `fb` count and void flag are read in the reference domain only after the syn
 
 ## Synthesis
 
-Yosys (`read_slang`, `synth`, `dfflibmap` and `abc` on the sky130_fd_sc_hd tt Liberty) maps `alric_ctrl` to 737 cells and about 7980 µm², of which 178 are flip-flops, with no latch. The logic bench repeats this run and fails on a latch, an unmapped cell or a synthesis error.
+Yosys (`read_slang`, `synth`, `dfflibmap` and `abc` on the sky130_fd_sc_hd tt Liberty) maps `alric_ctrl` to 749 cells and about 8070 µm², of which 179 are flip-flops, with no latch. The logic bench repeats this run and fails on a latch, an unmapped cell or a synthesis error.
 
 ## Logic bench
 
@@ -171,7 +171,7 @@ Several cases place the oscillator by forcing its frequency for each trial band 
 | `window_recalibration` | | Recalibration 10 to 70 cycles into the window, with the window kept on and switched off | Registers' codes back within 4 cycles with the pump off and `up` and `dn` low, a new search, a window at the next release only when on, lock |
 | `code_change` | | Cold start through the window, then four register writes of `icp` and `rsel` that land inside the detector's pulses | `vctrl` and `vc1` of the model's filter within 5 µV of the testbench's own RK4 integration of C1, C2 and R (10 ps steps between events) from the detector's outputs and the codes |
 
-Every error or warning that the model's assertions print counts as one more failed check. The whole bench takes about 70 s of CPU.
+Every error or warning that the model's assertions print counts as one more failed check. The whole bench takes about 85 s of CPU.
 
 ### Results
 
