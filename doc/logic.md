@@ -105,7 +105,7 @@ A race is void when the reference toggle seen by `ref_monitor` stays unchanged f
 
 A single missing reference edge inside a gate cannot be seen by the toggle (one level lasts 37.5 ns, three `fb` samples), and it lengthens the gate by one reference period, which adds one count near the target. Two missing edges give a level of four samples, or two levels of three, which also stay below the void threshold and add two counts. Three missing edges give a level of five periods (62.5 ns). That is five samples, and a void, when `fb` runs at the reference or faster, but with a band 1 to 2 resolutions slow the `fb` period is about 12.6 ns and the level holds only four samples in a few percent of cases. The race then reads three counts high, and a band that counts M - 1 reads M + 2. Four missing edges always give five samples or more near the target. So a race that reads fast by at most one count (M or M + 1) is run once more at the same trial code, and so is a race that reads M + 2 after a stretched level (four samples, three of them unchanged, one short of a void). The second race decides. Near the target a healthy level holds two samples, or three when `fb` gains a count or a synchroniser resolves late, so a stretched level needs a missing edge or both ends of one level resolving late.
 
-The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. A band between ε and 2ε above the target reads M + 1 in about half the cold starts and spends a second. Without the repeat, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target. With the repeat on M and M + 1 alone, three missing edges in a gate of a band 1.1 to 1.7 resolutions slow left that band with a pull of -22 to -34 MHz in 3 of 96 runs of `outage_slow_band`. Repeating every race that reads M + 2 mends that as well, but it also repeats a band 1.5ε to 3ε above the target whenever that band reads M + 2.
+The repeat costs one race (1.71 µs at M = 128) in searches that pass close to the target, and as the band just above the target reads M or M + 1, nearly every cold start spends one. A band between ε and 2ε above the target, when the search tries it, reads M + 1 about half the time and spends a second. Without the repeat, one missing edge in the first gate turned band 8 from 126 or 127 counts into 128, and the search left it with `band_valid` set and its frequency 31.6 MHz below the target. With the repeat on M and M + 1 alone, three missing edges in a gate of a band 1.1 to 1.7 resolutions slow left that band with a pull of -22 to -34 MHz in 3 of 96 runs of `outage_slow_band`. Repeating every race that reads M + 2 mends that as well, but it also repeats a band 1.5ε to 3ε above the target whenever that band reads M + 2.
 
 We found no cheaper rule that still catches these outages. The repeat would be needed only after a missing edge, but the toggle's levels, sampled at the `fb` period, cannot tell a level lengthened by a missing edge from the three-sample level that an `fb` slightly faster than the reference shows for each count it gains, and an `fb` slightly slower hides the lengthened level in a few percent of cases. A shorter second race would resolve only 2ε, and adding the two counts keeps the first race's error. Extra edges (a glitch) shorten a gate and read slow, which leaves the faster neighbour of the band and stays inside the pull budget, so they get no repeat.
 
