@@ -41,6 +41,12 @@ CASES = {
     "slow_reference": "plain",
     "reach_high": "plain",
     "reach_low": "plain",
+    "extra_edges": "plain",
+    "outage_slow_band": "plain",
+    "window": "plain",
+    "window_loss": "plain",
+    "window_recalibration": "plain",
+    "code_change": "plain",
 }
 REACH_CASES = ("reach_high", "reach_low")
 
