@@ -43,16 +43,16 @@ Xout vdd vss qb q tspc_div8_inv wn=0.42 wp=0.84
 .ends tspc_div8_stage
 
 
-* release delay of about 0.9 ns at tt
-* A res_high_po into gate capacitance moves about 15 % over the corners, where an
-* inverter chain of the same delay would move 2:1.
+* release delay of about 0.4 ns at tt
+* Most of it is a res_high_po into gate capacitance, which moves less over the corners
+* than an inverter chain of the same delay.
 .subckt tspc_div8_delay vdd vss in out
 Xfirst vdd vss in slowb tspc_div8_inv
 * about 11 kOhm
 XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=10
-* about 100 fF together, nmos and pmos keep the load even over the swing
-XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* about 30 fF together, nmos and pmos keep the load even over the swing
+XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * drives the three stages' rst_n gates and the reset inverter
 Xsecond vdd vss slow out tspc_div8_inv wn=0.84 wp=1.68
 .ends tspc_div8_delay
@@ -91,11 +91,12 @@ Xkeepn vdd vss sqn sqp tspc_div8_inv wn=0.42 wp=0.42 l=0.3
 Xckdrv vdd vss sqn ck tspc_div8_inv wn=0.84 wp=1.68
 Xckdummy vdd vss sqp ckdummy tspc_div8_inv wn=0.84 wp=1.68
 
-* reset release delayed by about 0.9 ns
-* The first fb edge after a release then lands from 0.05 ns before to 1.3 ns after its
-* reference edge at tt, not 0.7 ns before to 0.5 ns after. A relock starts with the held
-* frequency error, whose tail on the loop's slow pole cancels that of a late start, so
-* the worst relock over the 640 MHz phase falls from about 2.0 to 1.5 us in the model at tt.
+* reset release delayed by about 0.4 ns
+* A relock starts with the held frequency error, whose tail on the loop's slow pole
+* cancels that of a late start. Swept in the model, the worst relock over the 640 MHz
+* phase and the pull range is least near 0.7 ns at tt and near 0.45 ns at ss, and this
+* delay (0.48 ns at tt, 0.49 ns at ss as the model bench reads it) gives 1.65 and 1.84 us,
+* against 1.87 and 2.43 us with no delay.
 Xrelease vdd vss rst_n rst_n_late tspc_div8_delay
 
 * reset, active high copy for the nfet clears, sized for six gates across the block
