@@ -54,6 +54,18 @@ CLOCK_EDGE = 100e-12
 # Steps of up to 1 ns gave the same zero crossing as steps of up to 0.4 ns within 0.01 ps.
 DETECTOR_STEP = 1e-9
 
+# Pump's switch gates, each pair on while the first is high and the second low
+GATES = {"up": ("xpump.upg", "xpump.upgb"), "dn": ("xpump.dng", "xpump.dngb")}
+SENSE = "i(vpump_sense)"
+INNER_OFFSET = 20e-12
+
+# Term runs: vctrl and the replica's input held by sources
+TERM_SWING = 0.05
+TERM_STEP = 0.25e-9
+# A pulse's charge moved by 0.35 fC from reltol 1e-3 to 1e-4, and by 0.04 fC more from the
+# trapezoid rule to Gear.
+TERM_RELTOL = 1e-4
+
 
 # Measurements
 
@@ -65,6 +77,22 @@ def charge_per_cycle(t, current, start, period, cycles):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
     return float(np.trapezoid(values, times) / cycles)
+
+
+def sampled_charge(t, current, start, period, cycles):
+    """Mean charge per cycle of a current record, between the simulator's own points nearest inside the window.
+
+    The trapezoid rule leaves a capacitor's current ringing from point to point, but the
+    trapezoid sum between computed points still equals its charge exactly. An edge of the
+    window interpolated between two such points would not.
+    """
+    t, current = _record(t, current)
+    stop = _window(t, start, period, cycles)
+    inside = np.flatnonzero((t >= start) & (t <= stop))
+    if inside.size < 2:
+        raise MeasurementError(f"fewer than two points from {start:.4g} to {stop:.4g} s")
+    span = slice(inside[0], inside[-1] + 1)
+    return float(np.trapezoid(current[span], t[span]) / cycles)
 
 
 def charge_from_voltage(t, voltage, start, period, cycles, capacitance):
@@ -162,6 +190,127 @@ def local_gain(voltages, frequencies, voltage):
         raise MeasurementError(f"{voltage:.3f} V is outside the tuning points")
     curve = np.polyfit(voltages, frequencies, 2)
     return float(2 * curve[0] * voltage + curve[1])
+
+
+def switch_pulses(t, on_high, on_low, level, start, stop):
+    """Begin and end of every whole pulse of a switch pair between start and stop.
+
+    The pair is on while on_high is above level and on_low below it. Each edge is the mean
+    of the two gates' crossings, and the two gates must pulse together.
+    """
+    t, on_high = _record(t, on_high)
+    _, on_low = _record(t, on_low)
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    high_begins, high_ends = _pulses(t, on_high, level, "rise", "fall", start, stop)
+    low_begins, low_ends = _pulses(t, on_low, level, "fall", "rise", start, stop)
+    if high_begins.size == 0:
+        raise MeasurementError(f"no whole switch pulse from {start:.4g} to {stop:.4g} s")
+    if high_begins.size != low_begins.size:
+        raise MeasurementError(f"the switch gates pulse {high_begins.size} and {low_begins.size} times")
+    widths = np.minimum(high_ends - high_begins, low_ends - low_begins)
+    if np.any(np.abs(high_begins - low_begins) > widths / 2) or np.any(np.abs(high_ends - low_ends) > widths / 2):
+        raise MeasurementError("the two gates of the switch pair do not pulse together")
+    return (high_begins + low_begins) / 2, (high_ends + low_ends) / 2
+
+
+def _pulses(t, wave, level, on, off, start, stop):
+    begins = crossings(t, wave, level, on)
+    begins = begins[(begins >= start) & (begins < stop)]
+    ends = crossings(t, wave, level, off)
+    following = np.searchsorted(ends, begins, side="right")
+    whole = following < ends.size
+    begins, ends = begins[whole], ends[following[whole]]
+    inside = ends <= stop
+    return begins[inside], ends[inside]
+
+
+def switch_timing(t, up_gates, dn_gates, level, start, stop, offset):
+    """Mean UP and DN widths, overlap and path skew of the switch pulses in a window.
+
+    The skew is the UP width less the DN width less the offset at the detector's pins
+    (fb - ref), so zero for paths of equal delay and positive when the UP pulse is long.
+    """
+    up_begins, up_ends = switch_pulses(t, *up_gates, level, start, stop)
+    dn_begins, dn_ends = switch_pulses(t, *dn_gates, level, start, stop)
+    if up_begins.size != dn_begins.size:
+        raise MeasurementError(f"{up_begins.size} UP pulses but {dn_begins.size} DN pulses")
+    overlaps = np.minimum(up_ends, dn_ends) - np.maximum(up_begins, dn_begins)
+    if np.any(overlaps <= 0):
+        raise MeasurementError("an UP pulse does not overlap its DN pulse")
+    offset = float(offset)
+    if not np.isfinite(offset):
+        raise MeasurementError("the offset is not finite")
+    up_width = float(np.mean(up_ends - up_begins))
+    dn_width = float(np.mean(dn_ends - dn_begins))
+    return {"up": up_width, "dn": dn_width, "overlap": float(np.mean(overlaps)),
+            "skew": up_width - dn_width - offset}
+
+
+def window_mean(t, value, start, stop):
+    """Mean of a record over a window, by the trapezoid rule."""
+    t, value = _record(t, value)
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    return _mean_over(t, value, start, stop)
+
+
+def event_charge(t, current, start, stop, quiet):
+    """Charge of a current record from start to stop, less the mean current of the quiet window before it."""
+    try:
+        quiet = tuple(float(edge) for edge in quiet)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"the quiet window must be two times, got {quiet!r}") from None
+    if len(quiet) != 2 or not quiet[1] <= float(start):
+        raise MeasurementError("the quiet window must end before the event window starts")
+    baseline = window_mean(t, current, *quiet)
+    return (window_mean(t, current, start, stop) - baseline) * (float(stop) - float(start))
+
+
+def gain_ratio(offsets, charges, current):
+    """Slope of the charge per cycle against the offset, by least squares, over a pump current."""
+    offsets, charges = _curve(offsets, charges)
+    current = float(current)
+    if not np.isfinite(current) or current <= 0:
+        raise MeasurementError(f"the pump current must be positive, got {current}")
+    return float(np.polyfit(offsets, charges, 1)[0] / current)
+
+
+def switched_charge(voltages, charges):
+    """Straight line of the event charge against rep - vctrl: the switched capacitance and the charge at zero."""
+    voltages, charges = _curve(voltages, charges)
+    if voltages.size < 2:
+        raise MeasurementError("need events at two values of rep - vctrl at least")
+    capacitance, intercept = np.polyfit(voltages, charges, 1)
+    return float(capacitance), float(intercept)
+
+
+def static_terms(static, overlap, skew, up, dn, switching, switched, buffer_offset, leak, period):
+    """Static offset that each cause alone gives, fb - ref in seconds, and what remains.
+
+    A charge Q into vctrl each cycle is balanced by fb arriving Q / Icp early, Icp being the
+    mean of the UP and DN currents. A long UP path is balanced the same way by its skew.
+    """
+    values = [float(value) for value in (static, overlap, skew, up, dn, switching, switched, buffer_offset,
+                                         leak, period)]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasurementError(f"every quantity must be finite, got {values}")
+    static, overlap, skew, up, dn, switching, switched, buffer_offset, leak, period = values
+    if up <= 0 or dn <= 0 or overlap <= 0 or period <= 0 or switched < 0:
+        raise MeasurementError(f"currents, overlap, period must be positive and the capacitance not negative, "
+                               f"got {up}, {dn}, {overlap}, {period}, {switched}")
+    current = (up + dn) / 2
+    terms = {
+        "mismatch": -overlap * (up - dn) / current,
+        "skew": -skew,
+        "switching": -switching / current,
+        "buffer": -switched * buffer_offset / current,
+        "leakage": -leak * period / current,
+    }
+    terms["residual"] = static - sum(terms.values())
+    return terms
 
 
 def _record(t, value):
@@ -345,27 +494,25 @@ def clock_source(name, edges, vdd):
     return f"V{name} {name}_source 0 PWL(" + " ".join(points) + ")"
 
 
-def detector_run(corner, label, offsets, lock, load, ports):
-    """Detector, pump and filter at the lock voltage, fb shifted by each offset in turn."""
-    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
-    cycles = per_offset * len(offsets)
-    ref_edges = GRID_START + PERIOD * np.arange(cycles + 1)
-    fb_edges = ref_edges + np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
-    stop = ref_edges[-1] + PERIOD / 4
-    release = GRID_START - PERIOD / 2
+def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs, pump_control):
+    """Detector, pump and filter with the pump's output through a sense source into vctrl.
 
-    lines = prelude(corner, f"detector bench, {label}")
+    Every deck of the bench that measures the pump must list the same instances in the same
+    order, because the kit draws each device's mismatch in the order of the netlist. Only
+    sources, passive loads and node names may differ.
+    """
+    lines = prelude(corner, title)
     lines += [
         "* clocks through kit buffers",
-        clock_source("ref", ref_edges, corner.vdd),
+        clocks[0],
         "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
-        clock_source("fb", fb_edges, corner.vdd),
+        clocks[1],
         "Xfb_buffer fb_source 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
-        f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {release - 50e-12:.6e} {corner.vdd} {release + 50e-12:.6e} 0)",
+        clocks[2],
         "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold{' wide' if 'wide' in ports else ''} pfd",
-        f"Xpump vdd 0 up upb dn dnb hi hold {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",
+        f"Xpfd vdd 0 ref fb pfd_rst {pfd_outputs}{' wide' if 'wide' in ports else ''} pfd",
+        f"Xpump vdd 0 {pump_inputs} {code_bits(PUMP_CODE, 6)} ib_cp pump_out {pump_control} chargepump",
         f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
     ]
     if "wide" in ports:
@@ -375,23 +522,57 @@ def detector_run(corner, label, offsets, lock, load, ports):
         lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 "
                      "ad=2.32 as=2.32 pd=16.58 ps=16.58")
     lines += [
+        "Vpump_sense pump_out vctrl 0",
         "* oscillator control input, its capacitance measured in the tuning run",
         f"Cvco_input vctrl 0 {load:.4e}",
         "* wire loads between blocks, as in the top level",
         "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
         "Cw_vctrl vctrl 0 10f", "Cw_vcal vcal 0 10f",
+    ]
+    return lines
+
+
+def detector_run(corner, label, offsets, lock, load, ports):
+    """Detector, pump and filter at the lock voltage, fb shifted by each offset in turn."""
+    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
+    cycles = per_offset * len(offsets)
+    ref_edges = GRID_START + PERIOD * np.arange(cycles + 1)
+    fb_edges = ref_edges + np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
+    stop = ref_edges[-1] + PERIOD / 4
+    release = GRID_START - PERIOD / 2
+
+    clocks = [
+        clock_source("ref", ref_edges, corner.vdd),
+        clock_source("fb", fb_edges, corner.vdd),
+        f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {release - 50e-12:.6e} {corner.vdd} {release + 50e-12:.6e} 0)",
+    ]
+    lines = detector_lines(corner, f"detector bench, {label}", clocks, ports, load,
+                           "up upb dn dnb hold", "up upb dn dnb hi hold", "vc1")
+    lines += [
         f".ic v(vctrl)={lock:.4f} v(vc1)={lock:.4f}",
         "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
         ".option trtol=1",
         f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
     ]
-    return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1"])
+    gates = [gate for pair in GATES.values() for gate in pair]
+    return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", *gates, SENSE])
 
 
-def offset_run(corner, label, offsets, point, ports):
+def offset_run(corner, label, offsets, point, ports, pump=False):
     """One detector run from the operating point, and its figures for each offset."""
     t, wave, _ = detector_run(corner, label, offsets, point["lock"], point["load"], ports)
-    return offset_figures(t, wave, offsets, corner.vdd, point["load"])
+    figures = offset_figures(t, wave, offsets, corner.vdd, point["load"])
+    if pump:
+        figures += (pump_charges(t, wave, len(offsets), corner.vdd),)
+    return figures
+
+
+def _windows(t, wave, count, vdd):
+    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
+    ref_edges = crossings(t, wave["ref"], vdd / 2, "rise")
+    if ref_edges.size != per_offset * count + 1:
+        raise MeasurementError(f"{ref_edges.size} reference edges, expected {per_offset * count + 1}")
+    return ref_edges, [index * per_offset + SETTLING_CYCLES for index in range(count)]
 
 
 def offset_figures(t, wave, offsets, vdd, load):
@@ -400,17 +581,12 @@ def offset_figures(t, wave, offsets, vdd, load):
     The charge is taken from both filter nodes, because vc1 alone follows the pump through R and C2
     with a lag of about three reference cycles.
     """
-    half = vdd / 2
-    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
-    ref_edges = crossings(t, wave["ref"], half, "rise")
-    if ref_edges.size != per_offset * len(offsets) + 1:
-        raise MeasurementError(f"{ref_edges.size} reference edges, expected {per_offset * len(offsets) + 1}")
-    errors = phase_errors(ref_edges, crossings(t, wave["fb"], half, "rise"))
+    ref_edges, firsts = _windows(t, wave, len(offsets), vdd)
+    errors = phase_errors(ref_edges, crossings(t, wave["fb"], vdd / 2, "rise"))
     if errors.size != ref_edges.size:
         raise MeasurementError("a reference edge has no fb edge")
     measured, charges, phasors = [], [], []
-    for index in range(len(offsets)):
-        first = index * per_offset + SETTLING_CYCLES
+    for first in firsts:
         start = ref_edges[first] - PERIOD / 2
         measured.append(float(np.mean(errors[first:first + MEASURED_CYCLES])))
         charges.append(charge_from_voltage(t, wave["vc1"], start, PERIOD, MEASURED_CYCLES, C1)
@@ -419,33 +595,179 @@ def offset_figures(t, wave, offsets, vdd, load):
     return np.array(measured), np.array(charges), np.array(phasors)
 
 
-def offset_sweep(corner, point, ports):
-    """Nominal and measured offsets, charges and phasors of every detector run at the operating point."""
+def pump_charges(t, wave, count, vdd):
+    """The pump's own charge per cycle, from its output current, for each offset."""
+    ref_edges, firsts = _windows(t, wave, count, vdd)
+    return np.array([sampled_charge(t, wave[SENSE], ref_edges[first] - PERIOD / 2, PERIOD, MEASURED_CYCLES)
+                     for first in firsts])
+
+
+def offset_sweep(corner, point, ports, pump=False):
+    """Nominal and measured offsets, charges and phasors of every detector run at the operating point.
+
+    With pump, the pump's own charge per cycle at every offset follows as a fifth item.
+    """
 
     # offsets around zero, and further out only when the charge keeps one sign
     runs = list(OFFSET_RUNS)
-    results = [offset_run(corner, f"offsets_{index}", group, point, ports) for index, group in enumerate(runs)]
+    results = [offset_run(corner, f"offsets_{index}", group, point, ports, pump)
+               for index, group in enumerate(runs)]
     for far in FAR_OFFSETS:
         charges = np.concatenate([result[1] for result in results])
         if not (np.all(charges > 0) or np.all(charges < 0)):
             break
         runs.append((-far if charges[0] > 0 else far,))
-        results.append(offset_run(corner, f"offsets_far_{far * 1e12:.0f}ps", runs[-1], point, ports))
+        results.append(offset_run(corner, f"offsets_far_{far * 1e12:.0f}ps", runs[-1], point, ports, pump))
     nominal = np.concatenate(runs)
     offsets, charges, phasors = (np.concatenate([result[column] for result in results]) for column in range(3))
-    return nominal, offsets, charges, phasors
+    if not pump:
+        return nominal, offsets, charges, phasors
+    return nominal, offsets, charges, phasors, np.concatenate([result[3] for result in results])
+
+
+# Pump terms
+
+def _held_lines(corner, point, ports, title, pfd_outputs, pump_hold, clocks):
+    lock = point["lock"]
+    lines = detector_lines(corner, title, clocks, ports, point["load"], pfd_outputs,
+                           f"up upb dn dnb hi {pump_hold}", "replica")
+    return lines + [
+        f"Vreplica replica 0 {lock:.4f}",
+        "* Gear, because with vctrl held by a source the trapezoid rule leaves the sensed current ringing",
+        f".option method=gear trtol=1 reltol={TERM_RELTOL:g}",
+    ]
+
+
+def currents_run(corner, point, ports):
+    """DC points of the pump with ideal inputs, vctrl and the replica's input at the lock voltage:
+    held, with UP on and with DN on."""
+    vdd, lock = corner.vdd, point["lock"]
+    clocks = ["Vref ref_source 0 0", "Vfb fb_source 0 0", f"Vpfd_release pfd_source 0 {vdd}"]
+    lines = _held_lines(corner, point, ports, "detector bench, pump currents",
+                        "pfd_up pfd_upb pfd_dn pfd_dnb pfd_hold", "pump_hold", clocks)
+    lines += [f"Vcontrol vctrl 0 {lock:.4f}", f"Vhold pump_hold 0 {vdd}",
+              "Vup up 0 0", f"Vupb upb 0 {vdd}", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}"]
+    files = {name: corner.folder / f"currents_{name}.txt" for name in ("held", "up", "dn")}
+    for path in files.values():
+        path.unlink(missing_ok=True)
+    lines += [
+        ".control", "op", "let offset = v(xpump.rep) - v(vctrl)", f"let current = {SENSE}",
+        f"echo $&current $&offset > {files['held'].name}",
+        "alter vhold = 0", f"alter vup = {vdd}", "alter vupb = 0", "op", f"let current = {SENSE}",
+        f"echo $&current > {files['up'].name}",
+        "alter vup = 0", f"alter vupb = {vdd}", f"alter vdn = {vdd}", "alter vdnb = 0", "op",
+        f"let current = {SENSE}", f"echo $&current > {files['dn'].name}", ".endc",
+    ]
+    corner.simulate("currents", lines)
+    return {name: path.read_text() if path.exists() else "" for name, path in files.items()}
+
+
+def current_figures(texts):
+    """Held leakage, buffer offset (rep - vctrl) and the UP and DN currents from the DC points' records."""
+    values = {}
+    for name, count in (("held", 2), ("up", 1), ("dn", 1)):
+        fields = texts.get(name, "").split()
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{name}: not numeric: {' '.join(fields)[:60]!r}") from None
+        if len(numbers) != count or not all(np.isfinite(numbers)):
+            raise MeasurementError(f"{name}: expected {count} finite numbers, read {fields!r}")
+        values[name] = numbers
+    figures = {"leak": values["held"][0], "buffer_offset": values["held"][1],
+               "up": values["up"][0], "dn": -values["dn"][0]}
+    for name in ("up", "dn"):
+        if figures[name] <= 0:
+            raise MeasurementError(f"the {name.upper()} current flows the wrong way: {figures[name]:.4e} A")
+    return figures
+
+
+def term_schedule(lock, offset):
+    """Clock edges and vctrl levels of the term run: one cycle to settle, then three with vctrl at,
+    below and above the lock voltage, fb at the static offset."""
+    edges = GRID_START + PERIOD * np.arange(4)
+    return {"ref": edges, "fb": edges + offset, "events": edges[1:],
+            "levels": lock + TERM_SWING * np.array([0, -1, 1]), "stop": edges[-1] + 7e-9}
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in points) + ")"
+
+
+def term_run(corner, point, ports, offset):
+    """The detector's own pulses into the pump with vctrl and the replica's input held by sources."""
+    lock = point["lock"]
+    schedule = term_schedule(lock, offset)
+    control = [(0.0, lock)]
+    for event, level in zip(schedule["events"], schedule["levels"]):
+        if level != control[-1][1]:
+            step = event - PERIOD / 2
+            control += [(step, control[-1][1]), (step + 0.5e-9, level)]
+    release = GRID_START - PERIOD / 2
+    vdd = corner.vdd
+
+    clocks = [
+        clock_source("ref", schedule["ref"], vdd),
+        clock_source("fb", schedule["fb"], vdd),
+        f"Vpfd_release pfd_source 0 PWL(0 {vdd} {release - 50e-12:.6e} {vdd} {release + 50e-12:.6e} 0)",
+    ]
+    lines = _held_lines(corner, point, ports, "detector bench, pump terms", "up upb dn dnb hold", "lo", clocks)
+    lines += [
+        f"Vcontrol vctrl 0 {_pwl(control)}",
+        f".tran 10p {schedule['stop']:.6e} 0 {TERM_STEP}",
+    ]
+    gates = [gate for pair in GATES.values() for gate in pair]
+    t, wave, _ = finish(corner, "terms", lines, ["ref", "fb", "vctrl", "xpump.rep", *gates, SENSE])
+    return t, wave, schedule
+
+
+def edge_offset(t, ref, fb, level, start, stop):
+    """fb - ref between their single rising crossings of level from start to stop."""
+    found = []
+    for name, wave in (("ref", ref), ("fb", fb)):
+        t, wave = _record(t, wave)
+        rises = crossings(t, wave, level, "rise")
+        rises = rises[(rises >= start) & (rises <= stop)]
+        if rises.size != 1:
+            raise MeasurementError(f"{name} rises {rises.size} times from {start:.4g} to {stop:.4g} s")
+        found.append(rises[0])
+    return float(found[1] - found[0])
+
+
+def term_figures(t, wave, schedule, vdd, up, dn):
+    """Switch timing at the static offset, switched capacitance and net switching charge.
+
+    Each of the three cycles gives a charge that is a straight line in rep - vctrl just before
+    it. Its slope is the switched capacitance. Its value at zero, less the UP and DN currents
+    times their own gate widths in the cycle at the lock voltage, is the net switching charge.
+    """
+    differences, charges, offsets, timings = [], [], [], []
+    for event in schedule["events"]:
+        differences.append(window_mean(t, wave["xpump.rep"] - wave["vctrl"], event - 1e-9, event - 0.1e-9))
+        charges.append(event_charge(t, wave[SENSE], event - 2e-9, event + 5e-9, (event - 3e-9, event - 2e-9)))
+        offsets.append(edge_offset(t, wave["ref"], wave["fb"], vdd / 2, event - 1e-9, event + 1e-9))
+        timings.append(switch_timing(t, [wave[name] for name in GATES["up"]], [wave[name] for name in GATES["dn"]],
+                                     vdd / 2, event - 2e-9, event + 5e-9, offsets[-1]))
+    switched, at_zero = switched_charge(differences, charges)
+    lock = timings[0]
+    return {"switched": switched, "switching": at_zero - (up * lock["up"] - dn * lock["dn"]),
+            "overlap": lock["overlap"], "skew": lock["skew"], "offset": offsets[0]}
 
 
 def finish(corner, label, lines, save):
     data = corner.folder / f"{label}.txt"
     lines += [
-        ".save " + " ".join(f"v({name})" for name in save),
+        ".save " + " ".join(_vector(name) for name in save),
         ".control", "set wr_singlescale", "set numdgt=12", "run",
-        f"wrdata {data.name} " + " ".join(f"v({name})" for name in save), ".endc",
+        f"wrdata {data.name} " + " ".join(_vector(name) for name in save), ".endc",
     ]
     seconds = corner.simulate(label, lines)
     t, wave = read_wrdata(data, list(save))
     return t, wave, seconds
+
+
+def _vector(name):
+    return name if "(" in name else f"v({name})"
 
 
 def run():
@@ -454,9 +776,24 @@ def run():
     point = lock_point(corner)
     oscillator_cpu = corner.cpu
 
-    nominal, offsets, charges, phasors = offset_sweep(corner, point, ports)
+    nominal, offsets, charges, phasors, pump = offset_sweep(corner, point, ports, pump=True)
     static = zero_crossing(offsets, charges)
     ripple = abs(value_at(offsets, phasors, static))
+    detector_cpu = corner.cpu - oscillator_cpu
+
+    # causes of the static offset
+    pin_skew = float(np.mean(offsets - nominal))
+    pump_terms = current_figures(currents_run(corner, point, ports))
+    t, wave, schedule = term_run(corner, point, ports, static - pin_skew)
+    pump_terms.update(term_figures(t, wave, schedule, corner.vdd, pump_terms["up"], pump_terms["dn"]))
+    terms = static_terms(static, pump_terms["overlap"], pump_terms["skew"], pump_terms["up"], pump_terms["dn"],
+                         pump_terms["switching"], pump_terms["switched"], pump_terms["buffer_offset"],
+                         pump_terms["leak"], PERIOD)
+    current = (pump_terms["up"] + pump_terms["dn"]) / 2
+    inner = np.isin(nominal, (-INNER_OFFSET, INNER_OFFSET))
+    if np.count_nonzero(inner) != 2:
+        raise MeasurementError(f"the sweep has {np.count_nonzero(inner)} of the offsets -20 and +20 ps")
+
     figures = {
         "static_error_ps": abs(static) * 1e12,
         "static_offset_ps": static * 1e12,
@@ -468,15 +805,37 @@ def run():
         "lock_vctrl_v": point["lock"],
         "vco_input_pf": point["load"] * 1e12,
         "pump_gain_fc_per_ps": np.polyfit(offsets, charges, 1)[0] * 1e-12 / 1e-15,
-        "pin_skew_ps": float(np.mean(offsets - nominal)) * 1e12,
+        "pin_skew_ps": pin_skew * 1e12,
+        "gain_ratio": gain_ratio(offsets[inner], pump[inner], current),
     }
+    for name, value in terms.items():
+        figures[f"term_{name}_ps"] = value * 1e12
+    figures.update({
+        "overlap_ps": pump_terms["overlap"] * 1e12,
+        "pump_up_ua": pump_terms["up"] * 1e6,
+        "pump_dn_ua": pump_terms["dn"] * 1e6,
+        "pump_mismatch_pct": 100 * (pump_terms["up"] - pump_terms["dn"]) / current,
+        "buffer_offset_mv": pump_terms["buffer_offset"] * 1e3,
+        "switched_pf": pump_terms["switched"] * 1e12,
+        "switching_fc": pump_terms["switching"] * 1e15,
+        "leak_na": pump_terms["leak"] * 1e9,
+        "term_run_offset_ps": pump_terms["offset"] * 1e12,
+    })
     for offset, charge in zip(nominal, charges):
         figures[f"charge_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:.0f}ps_fc"] = charge * 1e15
     figures["oscillator_cpu_s"] = oscillator_cpu
-    figures["detector_cpu_s"] = corner.cpu - oscillator_cpu
+    figures["detector_cpu_s"] = detector_cpu
+    figures["term_cpu_s"] = corner.cpu - oscillator_cpu - detector_cpu
     figures["bench_cpu_s"] = corner.cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: static_error_ps, static_offset_ps and spur_dbc come from open-loop runs of the detector, pump and "
           "filter on transistors at the lock voltage, with Kvco and the control input's load from the transistor "
           "oscillator at this corner. static_offset_ps is fb - ref at zero net charge, positive when fb is late")
+    print("note: each term_*_ps is the offset that one cause alone gives, a charge Q a cycle into vctrl giving -Q/Icp. "
+          "Two runs of the same instances hold vctrl and the replica's input at the lock voltage. DC points with ideal "
+          "inputs give the held leakage, the buffer offset (rep - vctrl) and the UP and DN currents. The detector's own "
+          "pulses at the static offset with vctrl at three levels give the overlap and skew at the switch gates, and "
+          "the switched capacitance and the net switching charge from the line of charge against rep - vctrl. "
+          "term_residual_ps is what a held vctrl does not show. gain_ratio is the slope of the pump's output charge "
+          "a cycle from -20 to +20 ps over Icp")

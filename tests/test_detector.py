@@ -6,8 +6,11 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
-from detector import (charge_from_voltage, charge_per_cycle, clock_source, fourier_component, local_gain,
-                      pfd_ports, spur_dbc, value_at, zero_crossing)
+import detector
+from detector import (charge_from_voltage, charge_per_cycle, clock_source, current_figures, edge_offset,
+                      event_charge, fourier_component, gain_ratio, local_gain, pfd_ports, pump_charges,
+                      sampled_charge, spur_dbc, static_terms, switch_pulses, switch_timing, switched_charge,
+                      term_figures, term_schedule, value_at, window_mean, zero_crossing)
 from measure import MeasurementError, crossings
 
 PS = 1e-12
@@ -265,3 +268,346 @@ def test_clock_source_edges():
     wave = np.interp(t, points[:, 0], points[:, 1])
     assert crossings(t, wave, 0.9, "rise") == pytest.approx(edges, abs=0.1 * PS)
     assert np.diff(crossings(t, wave, 0.9, "fall") - crossings(t, wave, 0.9, "rise")) == pytest.approx(0, abs=0.1 * PS)
+
+
+# pump charge between the simulator's own points
+
+def ringing_record(charge, cycles=6, points=50):
+    """A pulse of the given charge each cycle, then a ring of +-5 uA from point to point that carries no charge."""
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = np.mod(np.arange(t.size), points)
+    current = np.where(phase == 10, 2 * charge / (t[1] - t[0]), 0.0)
+    ringing = (phase >= 12) & (phase < 48)
+    current[ringing] = 5e-6 * (-1.0) ** phase[ringing]
+    return t, current
+
+
+def test_sampled_charge_known_answer():
+    t, current = ringing_record(3 * FC)
+    assert sampled_charge(t, current, 0.0, PERIOD, 5) == pytest.approx(3 * FC, rel=1e-9)
+
+
+def test_sampled_charge_sign_off_the_grid():
+    t, current = ringing_record(-2 * FC)
+    start = 0.37 * (t[1] - t[0])
+    assert sampled_charge(t, current, start, PERIOD, 4) == pytest.approx(-2 * FC, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "outside", "cycles", "length"])
+def test_sampled_charge_garbled(garble):
+    t, current = ringing_record(3 * FC)
+    cycles = 5
+    if garble == "nan":
+        current[7] = np.nan
+    elif garble == "outside":
+        cycles = 7
+    elif garble == "cycles":
+        cycles = 0
+    elif garble == "length":
+        current = current[1:]
+    with pytest.raises(MeasurementError):
+        sampled_charge(t, current, 0.0, PERIOD, cycles)
+
+
+# switch pulses and timing
+
+VDD = 1.8
+TIME = np.linspace(0, 10e-9, 100001)
+
+
+def gate(begins, widths, edge=40 * PS, high=True):
+    """Gate pulses with linear edges of the given 0-100 % time, each width at the half level."""
+    wave = np.zeros_like(TIME)
+    for begin, width in zip(np.atleast_1d(begins), np.atleast_1d(widths)):
+        rise = np.clip((TIME - begin) / edge + 0.5, 0, 1)
+        fall = np.clip((begin + width - TIME) / edge + 0.5, 0, 1)
+        wave = np.maximum(wave, np.minimum(rise, fall))
+    wave *= VDD
+    return wave if high else VDD - wave
+
+
+def pair(begins, widths, lag=0.0):
+    return [gate(begins, widths), gate(np.atleast_1d(begins) + lag, widths, high=False)]
+
+
+def test_switch_pulses_known_answer():
+    begins, ends = switch_pulses(TIME, *pair([2e-9, 6e-9], [300 * PS, 320 * PS], lag=4 * PS), VDD / 2, 1e-9, 9e-9)
+    assert begins == pytest.approx([2e-9 + 2 * PS, 6e-9 + 2 * PS], abs=0.05 * PS)
+    assert ends - begins == pytest.approx([300 * PS, 320 * PS], abs=0.05 * PS)
+
+
+def test_switch_pulses_whole_pulses_only():
+    # the first pulse starts before the window and the last ends after it
+    begins, _ = switch_pulses(TIME, *pair([1e-9, 4e-9, 8.9e-9], [300 * PS] * 3), VDD / 2, 1.1e-9, 9e-9)
+    assert begins == pytest.approx([4e-9], abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("garble", ["none", "one_gate", "apart", "length", "window"])
+def test_switch_pulses_garbled(garble):
+    high, low = pair([2e-9, 6e-9], [300 * PS] * 2)
+    start, stop = 1e-9, 9e-9
+    if garble == "none":
+        start, stop = 3e-9, 5e-9
+    elif garble == "one_gate":
+        low = gate([2e-9], [300 * PS], high=False)
+    elif garble == "apart":
+        low = gate([2.3e-9, 6e-9], [300 * PS] * 2, high=False)
+    elif garble == "length":
+        low = low[:-1]
+    elif garble == "window":
+        stop = 11e-9
+    with pytest.raises(MeasurementError):
+        switch_pulses(TIME, high, low, VDD / 2, start, stop)
+
+
+def test_switch_timing_fb_late():
+    # fb 20 ps late: UP from ref, DN 20 ps later, both reset together, and UP 3 ps longer still
+    up = pair([2e-9, 5e-9], [373 * PS] * 2)
+    dn = pair([2e-9 + 20 * PS, 5e-9 + 20 * PS], [350 * PS] * 2)
+    timing = switch_timing(TIME, up, dn, VDD / 2, 1e-9, 9e-9, 20 * PS)
+    assert timing["up"] == pytest.approx(373 * PS, abs=0.05 * PS)
+    assert timing["dn"] == pytest.approx(350 * PS, abs=0.05 * PS)
+    assert timing["overlap"] == pytest.approx(350 * PS, abs=0.05 * PS)
+    assert timing["skew"] == pytest.approx(3 * PS, abs=0.05 * PS)
+
+
+def test_switch_timing_fb_early():
+    up = pair([2e-9 + 30 * PS], [360 * PS])
+    dn = pair([2e-9], [385 * PS])
+    timing = switch_timing(TIME, up, dn, VDD / 2, 1e-9, 9e-9, -30 * PS)
+    assert timing["overlap"] == pytest.approx(355 * PS, abs=0.05 * PS)
+    assert timing["skew"] == pytest.approx(5 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("garble", ["count", "apart", "offset"])
+def test_switch_timing_garbled(garble):
+    up = pair([2e-9, 5e-9], [300 * PS] * 2)
+    dn = pair([2e-9, 5e-9], [300 * PS] * 2)
+    offset = 0.0
+    if garble == "count":
+        dn = pair([2e-9], [300 * PS])
+    elif garble == "apart":
+        dn = pair([2.5e-9, 5.5e-9], [300 * PS] * 2)
+    elif garble == "offset":
+        offset = np.nan
+    with pytest.raises(MeasurementError):
+        switch_timing(TIME, up, dn, VDD / 2, 1e-9, 9e-9, offset)
+
+
+def test_edge_offset_both_signs():
+    ref = gate([3e-9], [2e-9])
+    assert edge_offset(TIME, ref, gate([3e-9 + 17 * PS], [2e-9]), VDD / 2, 2e-9, 4e-9) == pytest.approx(17 * PS, abs=0.05 * PS)
+    assert edge_offset(TIME, ref, gate([3e-9 - 9 * PS], [2e-9]), VDD / 2, 2e-9, 4e-9) == pytest.approx(-9 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("garble", ["missing", "twice", "nan"])
+def test_edge_offset_garbled(garble):
+    ref, fb = gate([3e-9], [2e-9]), gate([3e-9], [2e-9])
+    if garble == "missing":
+        fb = np.zeros_like(TIME)
+    elif garble == "twice":
+        fb = gate([2.5e-9, 3.5e-9], [200 * PS] * 2)
+    elif garble == "nan":
+        ref[50] = np.nan
+    with pytest.raises(MeasurementError):
+        edge_offset(TIME, ref, fb, VDD / 2, 2e-9, 4.5e-9)
+
+
+# windows and event charges
+
+def test_window_mean_known_answer():
+    assert window_mean(TIME, 2 * TIME / 1e-9, 2e-9, 4e-9) == pytest.approx(6.0, rel=1e-9)
+
+
+def test_event_charge_takes_off_the_baseline():
+    current = 3e-9 + np.where((TIME > 5e-9) & (TIME < 5.4e-9), 100e-6, 0.0)
+    assert event_charge(TIME, current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(40 * FC, rel=1e-3)
+    assert event_charge(TIME, -current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(-40 * FC, rel=1e-3)
+
+
+@pytest.mark.parametrize("quiet", [(4e-9, 5e-9), (3e-9,), None, (-2e-9, -1e-9)])
+def test_event_charge_bad_quiet_window(quiet):
+    with pytest.raises(MeasurementError):
+        event_charge(TIME, np.zeros_like(TIME), 4e-9, 8e-9, quiet)
+
+
+# gain ratio and switched capacitance
+
+def test_gain_ratio_known_answer_either_order():
+    offsets = np.array([-19.6, 20.1]) * PS
+    charges = 135e-6 * offsets + 0.2 * FC
+    assert gain_ratio(offsets, charges, 128e-6) == pytest.approx(135 / 128, rel=1e-9)
+    assert gain_ratio(offsets[::-1], charges[::-1], 128e-6) == pytest.approx(135 / 128, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["one_point", "current", "nan", "repeated"])
+def test_gain_ratio_garbled(garble):
+    offsets, charges, current = [-20 * PS, 20 * PS], [-2 * FC, 2 * FC], 128e-6
+    if garble == "one_point":
+        offsets, charges = offsets[:1], charges[:1]
+    elif garble == "current":
+        current = 0.0
+    elif garble == "nan":
+        charges = [np.nan, 2 * FC]
+    elif garble == "repeated":
+        offsets = [20 * PS, 20 * PS]
+    with pytest.raises(MeasurementError):
+        gain_ratio(offsets, charges, current)
+
+
+def test_switched_charge_known_answer_any_order():
+    voltages = np.array([1.4e-3, -48e-3, 51e-3])
+    charges = 0.1 * FC + 0.26e-12 * voltages
+    for order in ([0, 1, 2], [2, 0, 1]):
+        capacitance, at_zero = switched_charge(voltages[order], charges[order])
+        assert capacitance == pytest.approx(0.26e-12, rel=1e-9)
+        assert at_zero == pytest.approx(0.1 * FC, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["one_point", "repeated", "nan"])
+def test_switched_charge_garbled(garble):
+    voltages, charges = [0.0, -0.05, 0.05], [0.0, -1e-14, 1e-14]
+    if garble == "one_point":
+        voltages, charges = voltages[:1], charges[:1]
+    elif garble == "repeated":
+        voltages = [0.0, 0.0, 0.05]
+    elif garble == "nan":
+        charges = [0.0, np.nan, 1e-14]
+    with pytest.raises(MeasurementError):
+        switched_charge(voltages, charges)
+
+
+# static error by cause
+
+TERMS = dict(static=5 * PS, overlap=375 * PS, skew=6 * PS, up=130e-6, dn=128e-6, switching=0.26 * FC,
+             switched=0.26e-12, buffer_offset=2e-3, leak=-0.3e-9, period=PERIOD)
+
+
+def test_static_terms_known_answer():
+    terms = static_terms(**TERMS)
+    # Icp 129 uA: 375 ps x 2 uA, 0.26 fC, 0.52 fC and -3.75 fC over Icp
+    assert terms["mismatch"] == pytest.approx(-375 * PS * 2 / 129, rel=1e-9)
+    assert terms["skew"] == pytest.approx(-6 * PS, rel=1e-9)
+    assert terms["switching"] == pytest.approx(-0.26 * FC / 129e-6, rel=1e-9)
+    assert terms["buffer"] == pytest.approx(-0.52 * FC / 129e-6, rel=1e-9)
+    assert terms["leakage"] == pytest.approx(0.3e-9 * PERIOD / 129e-6, rel=1e-9)
+    named = sum(value for name, value in terms.items() if name != "residual")
+    assert terms["residual"] == pytest.approx(5 * PS - named, abs=1e-18)
+
+
+def test_static_terms_signs_follow_the_cause():
+    strong_dn = static_terms(**{**TERMS, "up": 128e-6, "dn": 130e-6})
+    assert strong_dn["mismatch"] == pytest.approx(-static_terms(**TERMS)["mismatch"], rel=1e-9)
+    low_rep = static_terms(**{**TERMS, "buffer_offset": -2e-3})
+    assert low_rep["buffer"] > 0 > static_terms(**TERMS)["buffer"]
+
+
+@pytest.mark.parametrize("change", [{"up": 0.0}, {"dn": -1e-6}, {"overlap": 0.0}, {"switched": -1e-13},
+                                    {"leak": np.nan}, {"period": 0.0}])
+def test_static_terms_garbled(change):
+    with pytest.raises(MeasurementError):
+        static_terms(**{**TERMS, **change})
+
+
+# DC points of the pump
+
+def test_current_figures_known_answer():
+    figures = current_figures({"held": "-3.0248E-10 0.00138971\n", "up": "0.000128093\n", "dn": "-0.000127082\n"})
+    assert figures == pytest.approx({"leak": -3.0248e-10, "buffer_offset": 1.38971e-3, "up": 128.093e-6,
+                                     "dn": 127.082e-6})
+
+
+@pytest.mark.parametrize("texts", [
+    {"held": "-3e-10 0.001", "up": "0.000128"},
+    {"held": "-3e-10", "up": "0.000128", "dn": "-0.000127"},
+    {"held": "-3e-10 0.001", "up": "-0.000128", "dn": "-0.000127"},
+    {"held": "-3e-10 0.001", "up": "0.000128", "dn": "0.000127"},
+    {"held": "-3e-10 nan", "up": "0.000128", "dn": "-0.000127"},
+    {"held": "no such vector", "up": "0.000128", "dn": "-0.000127"},
+])
+def test_current_figures_garbled(texts):
+    with pytest.raises(MeasurementError):
+        current_figures(texts)
+
+
+# term run as a whole, on a synthetic record
+
+def synthetic_terms(capacitance=0.26e-12, at_zero=0.5 * FC, up_width=380 * PS, dn_width=372 * PS, offset=4 * PS):
+    schedule = term_schedule(0.85, offset)
+    t = np.linspace(0, schedule["stop"], 400001)
+    differences = np.array([1.4e-3, -48e-3, 52e-3])
+    current = np.zeros_like(t)
+    rep = np.full_like(t, 0.85)
+    gates = {name: np.zeros_like(t) for pair in detector.GATES.values() for name in pair}
+    for event, difference in zip(schedule["events"], differences):
+        inside = (t > event + 1e-9) & (t < event + 1.2e-9)
+        current[inside] = (at_zero + capacitance * difference) / 0.2e-9
+        rep[(t > event - 3e-9) & (t < event + 3e-9)] += difference
+    for name, begin, width in (("up", 0.0, up_width), ("dn", offset, dn_width)):
+        high, low = detector.GATES[name]
+        for event in schedule["events"]:
+            shape = np.clip(np.minimum((t - event - 0.3e-9 - begin) / 40e-12 + 0.5,
+                                       (event + 0.3e-9 + begin + width - t) / 40e-12 + 0.5), 0, 1)
+            gates[high] = np.maximum(gates[high], VDD * shape)
+        gates[low] = VDD - gates[high]
+    wave = {"ref": np.zeros_like(t), "fb": np.zeros_like(t), "vctrl": np.full_like(t, 0.85), "xpump.rep": rep,
+            detector.SENSE: current, **gates}
+    for name, shift in (("ref", 0.0), ("fb", offset)):
+        for event in np.concatenate(([schedule["events"][0] - PERIOD], schedule["events"])):
+            wave[name] = np.maximum(wave[name], VDD * np.clip((t - event - shift) / 50e-12 + 0.5, 0, 1)
+                                    * (t < event + PERIOD / 2))
+    return t, wave, schedule
+
+
+def test_term_figures_known_answer():
+    t, wave, schedule = synthetic_terms()
+    figures = term_figures(t, wave, schedule, VDD, 130e-6, 128e-6)
+    assert figures["switched"] == pytest.approx(0.26e-12, rel=1e-3)
+    assert figures["switching"] == pytest.approx(0.5 * FC - (130e-6 * 380 * PS - 128e-6 * 372 * PS), abs=0.01 * FC)
+    assert figures["overlap"] == pytest.approx(372 * PS, abs=0.1 * PS)
+    assert figures["skew"] == pytest.approx(380 * PS - 372 * PS - 4 * PS, abs=0.1 * PS)
+    assert figures["offset"] == pytest.approx(4 * PS, abs=0.1 * PS)
+
+
+def test_term_figures_swapped_currents():
+    t, wave, schedule = synthetic_terms()
+    swapped = term_figures(t, wave, schedule, VDD, 128e-6, 130e-6)["switching"]
+    assert swapped == pytest.approx(0.5 * FC - (128e-6 * 380 * PS - 130e-6 * 372 * PS), abs=0.01 * FC)
+
+
+def test_term_figures_missing_pulse():
+    t, wave, schedule = synthetic_terms()
+    high, low = detector.GATES["dn"]
+    late = t > schedule["events"][2] - 1e-9
+    wave[high][late], wave[low][late] = 0.0, VDD
+    with pytest.raises(MeasurementError):
+        term_figures(t, wave, schedule, VDD, 130e-6, 128e-6)
+
+
+# pump charge of each offset in a detector run
+
+def detector_record(charges):
+    per_offset = detector.SETTLING_CYCLES + detector.MEASURED_CYCLES
+    cycles = per_offset * len(charges)
+    t = np.linspace(0, detector.GRID_START + (cycles + 0.5) * PERIOD, 200 * (cycles + 2) + 1)
+    edges = detector.GRID_START + PERIOD * np.arange(cycles + 1)
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref[(t >= edge) & (t < edge + PERIOD / 2)] = VDD
+    current = np.zeros_like(t)
+    step = t[1] - t[0]
+    for cycle, edge in enumerate(edges[:-1]):
+        index = int(np.searchsorted(t, edge + 1e-9))
+        current[index] = 2 * charges[cycle // per_offset] / step
+    return t, {"ref": ref, detector.SENSE: current}
+
+
+def test_pump_charges_known_answer():
+    t, wave = detector_record([-2.5 * FC, 6.5 * FC])
+    assert pump_charges(t, wave, 2, VDD) == pytest.approx([-2.5 * FC, 6.5 * FC], rel=1e-6)
+
+
+def test_pump_charges_wrong_count():
+    t, wave = detector_record([-2.5 * FC, 6.5 * FC])
+    with pytest.raises(MeasurementError):
+        pump_charges(t, wave, 3, VDD)
