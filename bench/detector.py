@@ -832,10 +832,9 @@ def run():
     print("note: static_error_ps, static_offset_ps and spur_dbc come from open-loop runs of the detector, pump and "
           "filter on transistors at the lock voltage, with Kvco and the control input's load from the transistor "
           "oscillator at this corner. static_offset_ps is fb - ref at zero net charge, positive when fb is late")
-    print("note: each term_*_ps is the offset that one cause alone gives, a charge Q a cycle into vctrl giving -Q/Icp. "
-          "Two runs of the same instances hold vctrl and the replica's input at the lock voltage. DC points with ideal "
-          "inputs give the held leakage, the buffer offset (rep - vctrl) and the UP and DN currents. The detector's own "
-          "pulses at the static offset with vctrl at three levels give the overlap and skew at the switch gates, and "
-          "the switched capacitance and the net switching charge from the line of charge against rep - vctrl. "
-          "term_residual_ps is what a held vctrl does not show. gain_ratio is the slope of the pump's output charge "
-          "a cycle from -20 to +20 ps over Icp")
+    print("note: term_*_ps are the offsets that each cause alone gives, a charge Q a cycle into vctrl giving -Q/Icp. "
+          "Decks of the same instances hold vctrl and the replica's input at the lock voltage. Their DC points give the "
+          "currents, held leakage and buffer offset, and three cycles of the detector's own pulses at the static offset, "
+          "vctrl stepped by 50 mV, give the overlap and skew at the switch gates and, from the charge against rep - vctrl, "
+          "the switched capacitance and net switching charge. term_residual_ps is what the held vctrl hides. gain_ratio "
+          "is the slope of the pump's output charge from -20 to +20 ps over Icp")
