@@ -19,7 +19,7 @@ PERIOD = 12.5e-9
 REFERENCE = 80e6
 
 
-def pulse_train(charge, cycles=10, width=200 * PS, points=400):
+def pulse_train(charge, cycles=10, width=250 * PS, points=400):
     """Triangular current pulses of the given charge, one a period, 3 ns into each period."""
     t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = np.mod(t, PERIOD) - 3e-9
@@ -31,12 +31,12 @@ def pulse_train(charge, cycles=10, width=200 * PS, points=400):
 
 def test_charge_from_current_known_answer():
     t, current = pulse_train(3 * FC)
-    assert charge_per_cycle(t, current, 0.0, PERIOD, 8) == pytest.approx(3 * FC, rel=1e-3)
+    assert charge_per_cycle(t, current, 0.0, PERIOD, 8) == pytest.approx(3 * FC, rel=1e-3, abs=0)
 
 
 def test_charge_from_current_sign():
     t, current = pulse_train(-2 * FC)
-    assert charge_per_cycle(t, current, PERIOD / 2, PERIOD, 6) == pytest.approx(-2 * FC, rel=1e-3)
+    assert charge_per_cycle(t, current, PERIOD / 2, PERIOD, 6) == pytest.approx(-2 * FC, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "outside", "zero_cycles", "length"])
@@ -67,12 +67,12 @@ def ramp_with_ripple(charge, capacitance, cycles=10, ripple=2e-3):
 
 def test_charge_from_voltage_known_answer():
     t, voltage = ramp_with_ripple(5 * FC, 50e-12)
-    assert charge_from_voltage(t, voltage, 1e-9, PERIOD, 8, 50e-12) == pytest.approx(5 * FC, rel=1e-6)
+    assert charge_from_voltage(t, voltage, 1e-9, PERIOD, 8, 50e-12) == pytest.approx(5 * FC, rel=1e-6, abs=0)
 
 
 def test_charge_from_voltage_sign():
     t, voltage = ramp_with_ripple(-1 * FC, 2e-12)
-    assert charge_from_voltage(t, voltage, 0.0, PERIOD, 9, 2e-12) == pytest.approx(-1 * FC, rel=1e-6)
+    assert charge_from_voltage(t, voltage, 1e-9, PERIOD, 9, 2e-12) == pytest.approx(-1 * FC, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("capacitance", [0.0, -1e-12, np.nan])
@@ -276,7 +276,7 @@ def ringing_record(charge, cycles=6, points=50):
     """A pulse of the given charge each cycle, then a ring of +-5 uA from point to point that carries no charge."""
     t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
     phase = np.mod(np.arange(t.size), points)
-    current = np.where(phase == 10, 2 * charge / (t[1] - t[0]), 0.0)
+    current = np.where(phase == 10, charge / (t[1] - t[0]), 0.0)
     ringing = (phase >= 12) & (phase < 48)
     current[ringing] = 5e-6 * (-1.0) ** phase[ringing]
     return t, current
@@ -284,13 +284,13 @@ def ringing_record(charge, cycles=6, points=50):
 
 def test_sampled_charge_known_answer():
     t, current = ringing_record(3 * FC)
-    assert sampled_charge(t, current, 0.0, PERIOD, 5) == pytest.approx(3 * FC, rel=1e-9)
+    assert sampled_charge(t, current, 0.0, PERIOD, 5) == pytest.approx(3 * FC, rel=1e-9, abs=0)
 
 
 def test_sampled_charge_sign_off_the_grid():
     t, current = ringing_record(-2 * FC)
     start = 0.37 * (t[1] - t[0])
-    assert sampled_charge(t, current, start, PERIOD, 4) == pytest.approx(-2 * FC, rel=1e-9)
+    assert sampled_charge(t, current, start, PERIOD, 4) == pytest.approx(-2 * FC, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("garble", ["nan", "outside", "cycles", "length"])
@@ -420,9 +420,9 @@ def test_window_mean_known_answer():
 
 
 def test_event_charge_takes_off_the_baseline():
-    current = 3e-9 + np.where((TIME > 5e-9) & (TIME < 5.4e-9), 100e-6, 0.0)
-    assert event_charge(TIME, current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(40 * FC, rel=1e-3)
-    assert event_charge(TIME, -current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(-40 * FC, rel=1e-3)
+    current = 3e-6 + np.where((TIME > 5e-9) & (TIME < 5.4e-9), 100e-6, 0.0)
+    assert event_charge(TIME, current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(40 * FC, rel=1e-3, abs=0)
+    assert event_charge(TIME, -current, 4e-9, 8e-9, (3e-9, 4e-9)) == pytest.approx(-40 * FC, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("quiet", [(4e-9, 5e-9), (3e-9,), None, (-2e-9, -1e-9)])
@@ -460,8 +460,8 @@ def test_switched_charge_known_answer_any_order():
     charges = 0.1 * FC + 0.26e-12 * voltages
     for order in ([0, 1, 2], [2, 0, 1]):
         capacitance, at_zero = switched_charge(voltages[order], charges[order])
-        assert capacitance == pytest.approx(0.26e-12, rel=1e-9)
-        assert at_zero == pytest.approx(0.1 * FC, rel=1e-6)
+        assert capacitance == pytest.approx(0.26e-12, rel=1e-9, abs=0)
+        assert at_zero == pytest.approx(0.1 * FC, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("garble", ["one_point", "repeated", "nan"])
@@ -486,18 +486,18 @@ TERMS = dict(static=5 * PS, overlap=375 * PS, skew=6 * PS, up=130e-6, dn=128e-6,
 def test_static_terms_known_answer():
     terms = static_terms(**TERMS)
     # Icp 129 uA: 375 ps x 2 uA, 0.26 fC, 0.52 fC and -3.75 fC over Icp
-    assert terms["mismatch"] == pytest.approx(-375 * PS * 2 / 129, rel=1e-9)
-    assert terms["skew"] == pytest.approx(-6 * PS, rel=1e-9)
-    assert terms["switching"] == pytest.approx(-0.26 * FC / 129e-6, rel=1e-9)
-    assert terms["buffer"] == pytest.approx(-0.52 * FC / 129e-6, rel=1e-9)
-    assert terms["leakage"] == pytest.approx(0.3e-9 * PERIOD / 129e-6, rel=1e-9)
+    assert terms["mismatch"] == pytest.approx(-375 * PS * 2 / 129, rel=1e-9, abs=0)
+    assert terms["skew"] == pytest.approx(-6 * PS, rel=1e-9, abs=0)
+    assert terms["switching"] == pytest.approx(-0.26 * FC / 129e-6, rel=1e-9, abs=0)
+    assert terms["buffer"] == pytest.approx(-0.52 * FC / 129e-6, rel=1e-9, abs=0)
+    assert terms["leakage"] == pytest.approx(0.3e-9 * PERIOD / 129e-6, rel=1e-9, abs=0)
     named = sum(value for name, value in terms.items() if name != "residual")
     assert terms["residual"] == pytest.approx(5 * PS - named, abs=1e-18)
 
 
 def test_static_terms_signs_follow_the_cause():
     strong_dn = static_terms(**{**TERMS, "up": 128e-6, "dn": 130e-6})
-    assert strong_dn["mismatch"] == pytest.approx(-static_terms(**TERMS)["mismatch"], rel=1e-9)
+    assert strong_dn["mismatch"] == pytest.approx(-static_terms(**TERMS)["mismatch"], rel=1e-9, abs=0)
     low_rep = static_terms(**{**TERMS, "buffer_offset": -2e-3})
     assert low_rep["buffer"] > 0 > static_terms(**TERMS)["buffer"]
 
@@ -514,7 +514,7 @@ def test_static_terms_garbled(change):
 def test_current_figures_known_answer():
     figures = current_figures({"held": "-3.0248E-10 0.00138971\n", "up": "0.000128093\n", "dn": "-0.000127082\n"})
     assert figures == pytest.approx({"leak": -3.0248e-10, "buffer_offset": 1.38971e-3, "up": 128.093e-6,
-                                     "dn": 127.082e-6})
+                                     "dn": 127.082e-6}, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("texts", [
@@ -562,7 +562,7 @@ def synthetic_terms(capacitance=0.26e-12, at_zero=0.5 * FC, up_width=380 * PS, d
 def test_term_figures_known_answer():
     t, wave, schedule = synthetic_terms()
     figures = term_figures(t, wave, schedule, VDD, 130e-6, 128e-6)
-    assert figures["switched"] == pytest.approx(0.26e-12, rel=1e-3)
+    assert figures["switched"] == pytest.approx(0.26e-12, rel=1e-3, abs=0)
     assert figures["switching"] == pytest.approx(0.5 * FC - (130e-6 * 380 * PS - 128e-6 * 372 * PS), abs=0.01 * FC)
     assert figures["overlap"] == pytest.approx(372 * PS, abs=0.1 * PS)
     assert figures["skew"] == pytest.approx(380 * PS - 372 * PS - 4 * PS, abs=0.1 * PS)
@@ -598,16 +598,58 @@ def detector_record(charges):
     step = t[1] - t[0]
     for cycle, edge in enumerate(edges[:-1]):
         index = int(np.searchsorted(t, edge + 1e-9))
-        current[index] = 2 * charges[cycle // per_offset] / step
+        current[index] = charges[cycle // per_offset] / step
     return t, {"ref": ref, detector.SENSE: current}
 
 
 def test_pump_charges_known_answer():
     t, wave = detector_record([-2.5 * FC, 6.5 * FC])
-    assert pump_charges(t, wave, 2, VDD) == pytest.approx([-2.5 * FC, 6.5 * FC], rel=1e-6)
+    assert pump_charges(t, wave, 2, VDD) == pytest.approx([-2.5 * FC, 6.5 * FC], rel=1e-6, abs=0)
 
 
 def test_pump_charges_wrong_count():
     t, wave = detector_record([-2.5 * FC, 6.5 * FC])
     with pytest.raises(MeasurementError):
         pump_charges(t, wave, 3, VDD)
+
+
+# the sweep as the model bench calls it
+
+class FakeCorner:
+    vdd = VDD
+
+
+def fake_detector_run(corner, label, offsets, lock, load, ports):
+    """A record of the right shape: fb at each offset and a charge per cycle of 0.15 fC/ps times the offset."""
+    per_offset = detector.SETTLING_CYCLES + detector.MEASURED_CYCLES
+    cycles = per_offset * len(offsets)
+    t = np.linspace(0, detector.GRID_START + (cycles + 0.5) * PERIOD, 200 * (cycles + 2) + 1)
+    edges = detector.GRID_START + PERIOD * np.arange(cycles + 1)
+    shifts = np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
+    wave = {name: np.zeros_like(t) for name in ("ref", "fb", detector.SENSE)}
+    charge_slope = 0.15 * FC / PS
+    ramp = np.zeros_like(t)
+    for cycle, (edge, shift) in enumerate(zip(edges, shifts)):
+        wave["ref"][(t >= edge) & (t < edge + PERIOD / 2)] = VDD
+        wave["fb"][(t >= edge + shift) & (t < edge + shift + PERIOD / 2)] = VDD
+        if cycle < cycles:
+            index = int(np.searchsorted(t, edge + 1e-9))
+            wave[detector.SENSE][index] = charge_slope * shift / (t[1] - t[0])
+            ramp[t >= edge + 1e-9] += charge_slope * shift
+    wave["vc1"] = 0.9 + ramp / (detector.C1 + detector.C2 + load)
+    wave["vctrl"] = wave["vc1"].copy()
+    return t, wave, 0.0
+
+
+@pytest.mark.parametrize("pump", [False, True])
+def test_offset_sweep_interface(monkeypatch, pump):
+    monkeypatch.setattr(detector, "detector_run", fake_detector_run)
+    point = {"lock": 0.9, "load": 1.2e-12}
+    result = detector.offset_sweep(FakeCorner(), point, ["vdd"], pump=pump) if pump else \
+        detector.offset_sweep(FakeCorner(), point, ["vdd"])
+    assert len(result) == (5 if pump else 4)
+    nominal, offsets, charges = result[:3]
+    assert sorted(nominal) == pytest.approx(np.array([-60, -20, 20, 60]) * PS, rel=1e-9, abs=0)
+    assert detector.zero_crossing(offsets, charges) == pytest.approx(0.0, abs=0.5 * PS)
+    if pump:
+        assert result[4] == pytest.approx(0.15 * FC / PS * nominal, rel=1e-3, abs=1e-3 * FC)
