@@ -2,9 +2,11 @@
 """ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|model|logic|divider."""
 
 import concurrent.futures
+import math
 import pathlib
 import sys
 import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -12,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
 from measure import (  # noqa: E402
-    MeasurementError, crossings, duty_pct, edges_per_cycle, frequency, lock_wander, phase_errors,
+    MeasurementError, crossings, duty_pct, edges_per_cycle, error_before, frequency, lock_wander, phase_errors,
     read_wrdata, swing_ratio,
 )
 from simulation import Corner, SimulationError, code_bits  # noqa: E402
@@ -29,6 +31,9 @@ STEP = 7.8e-12
 DIVIDE = 32
 PUMP_CODE = 38
 RESISTOR_CODE = 16
+PUMP_BITS = 6
+RESISTOR_BITS = 5
+CODE_EDGE = 100e-12
 
 # Loop start: divider and detector released on the reference grid, fb late on its first compared edge
 GRID_START = 5e-9
@@ -39,6 +44,20 @@ LOOP_RUN = 5.5e-6
 SETTLING_STEP = 100e-12
 CHECK_CYCLES = 10
 LOCK_WINDOW = 40
+AFTER_WINDOW = 20
+
+
+class CodeSchedule(NamedTuple):
+    """Pump and resistor codes of a loop run: `window` for `cycles` reference cycles from the
+    detector's release, then `after` from the falling reference edge that ends them."""
+    cycles: int
+    window: tuple
+    after: tuple
+
+
+STATIC_CODES = CodeSchedule(0, (PUMP_CODE, RESISTOR_CODE), (PUMP_CODE, RESISTOR_CODE))
+# fast acquisition from reset: codes 63 and 13 for the first microsecond
+ACQUISITION = CodeSchedule(80, (63, 13), (PUMP_CODE, RESISTOR_CODE))
 
 
 def oscillator_stages(band):
@@ -224,6 +243,56 @@ def release_lines(corner, shift, released):
     ]
 
 
+def checked_schedule(schedule):
+    """A code schedule as plain integers, or an error for one that the blocks cannot take."""
+    def whole(value):
+        return isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+
+    try:
+        cycles, window, after = schedule
+        pairs = [tuple(window), tuple(after)]
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{schedule!r} is not a code schedule (cycles, window codes, codes after)") from None
+    if not whole(cycles) or cycles < 0:
+        raise MeasurementError(f"the window must last a whole number of reference cycles, got {cycles!r}")
+    for pair in pairs:
+        if len(pair) != 2 or not all(whole(code) for code in pair):
+            raise MeasurementError(f"{pair!r} is not a pump and a resistor code")
+        if not (0 <= pair[0] < 2 ** PUMP_BITS and 0 <= pair[1] < 2 ** RESISTOR_BITS):
+            raise MeasurementError(f"codes {pair} do not fit {PUMP_BITS} pump and {RESISTOR_BITS} resistor bits")
+    return CodeSchedule(int(cycles), tuple(int(code) for code in pairs[0]), tuple(int(code) for code in pairs[1]))
+
+
+def switch_back(schedule, released=RELEASED):
+    """The falling reference edge where the codes leave the window, counted from the detector's release."""
+    return released + PERIOD / 2 + checked_schedule(schedule).cycles * PERIOD
+
+
+def code_lines(schedule, vdd, released=RELEASED):
+    """Pump and resistor code bits, each from a source with 100 ps edges through a kit buffer.
+
+    Returns the deck lines and the pump's and the filter's code nets, least significant bit first.
+    """
+    schedule = checked_schedule(schedule)
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply must be a positive voltage, got {vdd!r}")
+    when = switch_back(schedule, released)
+    lines = []
+    nets = []
+    for index, (name, bits) in enumerate((("icp", PUMP_BITS), ("rsel", RESISTOR_BITS))):
+        names = []
+        for bit in range(bits):
+            first, last = (vdd if (pair[index] >> bit) & 1 else 0.0 for pair in (schedule.window, schedule.after))
+            lines += [
+                f"V{name}{bit}_source {name}{bit}_source 0 PWL(0 {first} {when - CODE_EDGE / 2:.6e} {first} "
+                f"{when + CODE_EDGE / 2:.6e} {last})",
+                f"X{name}{bit}_buffer {name}{bit}_source 0 0 vbench vbench {name}{bit} sky130_fd_sc_hd__buf_2",
+            ]
+            names.append(f"{name}{bit}")
+        nets.append(" ".join(names))
+    return lines, nets[0], nets[1]
+
+
 def vector(name):
     return "i(vdd)" if name == "vdd" else f"v({name})"
 
@@ -240,13 +309,19 @@ def finish(corner, label, lines, save):
     return t, wave, seconds
 
 
-def transistor_loop(corner, label, band, preset, shift, stop, save):
-    """Whole loop on transistors with static codes, started from a preset control voltage."""
+def transistor_loop(corner, label, band, preset, shift, stop, save, schedule=None):
+    """Whole loop on transistors, started from a preset control voltage, with static codes from
+    tie cells or with the codes of `schedule`, switched on the shifted reference."""
     lines = corner.prelude("closed loop on transistors", top=True)
     lines += release_lines(corner, shift, RELEASED)
+    if schedule is None:
+        pump, resistor = code_bits(PUMP_CODE, PUMP_BITS), code_bits(RESISTOR_CODE, RESISTOR_BITS)
+    else:
+        drivers, pump, resistor = code_lines(schedule, corner.vdd, RELEASED + shift)
+        lines += drivers
     lines += [
-        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {code_bits(PUMP_CODE, 6)} "
-        f"{code_bits(RESISTOR_CODE, 5)} lo hi div_rst_n pfd_rst wide alric",
+        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {pump} "
+        f"{resistor} lo hi div_rst_n pfd_rst wide alric",
         "Xcoil lp ln lct 0 coil",
         "Cload out 0 100f",
         f".ic v(vctrl)={preset:.4f} v(xalric.vc1)={preset:.4f} v(lp)=0.9 v(ln)=0.3",
@@ -255,22 +330,25 @@ def transistor_loop(corner, label, band, preset, shift, stop, save):
     return finish(corner, label, lines, save)
 
 
-def settling_loop(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, label="loop_settling"):
+def settling_loop(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, label="loop_settling",
+                  schedule=ACQUISITION):
     """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
-    the transistor oscillator's tuning curve at this corner.
+    the transistor oscillator's tuning curve at this corner, with the codes of `schedule`.
 
     The fitted divider is a phase integrator: its excess phase in fb cycles is the integral of
     (f - 2.56 GHz) / 32, so the node stays small and keeps its accuracy over the whole run.
     """
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(voltages, frequencies))
     offset = ((GRID_START + START_ERROR) * REFERENCE) % 1.0
+    drivers, pump, resistor = code_lines(schedule, corner.vdd)
     lines = corner.prelude("settling run, fitted oscillator and divider")
     lines += release_lines(corner, 0.0, RELEASED)
+    lines += drivers
     lines += [
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
         "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold wide pfd",
-        f"Xpump vdd 0 up upb dn dnb hi hold {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",
-        f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
+        f"Xpump vdd 0 up upb dn dnb hi hold {pump} ib_cp vctrl vc1 chargepump",
+        f"Xfilter vdd 0 vctrl vc1 vcal {resistor} lo loopfilter",
         "* mirror inputs of the blocks that are not simulated here",
     ]
     for pin in ("ib_vco", "ib_div", "ib_buf"):
@@ -293,12 +371,12 @@ def settling_loop(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, la
     return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", "phase"])
 
 
-def settling_part(corner, band, preset, voltages, frequencies, load):
+def settling_part(corner, band, preset, voltages, frequencies, load, schedule=ACQUISITION):
     """Settling run, its phase and control records, and the model started alike."""
     import models
 
     half = corner.vdd / 2
-    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load)
+    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load, schedule=schedule)
     ref_edges = crossings(t, wave["ref"], half, "rise")
     compared = ref_edges[ref_edges > RELEASED + PERIOD / 2]
     fb_edges = crossings(t, wave["fb"], half, "rise")
@@ -314,8 +392,83 @@ def settling_part(corner, band, preset, voltages, frequencies, load):
             stream.write(f"{t[index]:.6e},{wave['vctrl'][index]:.5f},{wave['vc1'][index]:.5f}\n")
 
     settled = models.phase_record(compared, fb_edges)
-    model_error = models.step_error(corner, band, preset, voltages, frequencies, *settled, PUMP_CODE, load)
-    return {"errors": errors, "settled": settled, "model_error": model_error, "cpu": settling_cpu}
+    model = models.step_error(corner, band, preset, voltages, frequencies, *settled, schedule, load)
+    switched = switch_back(schedule)
+    return {
+        "errors": errors,
+        "settled": settled,
+        "model_error": models.model_error_pct(settled, model, errors[0]),
+        "window_error": models.model_error_pct(settled, model, errors[0], until=switched + AFTER_WINDOW * PERIOD),
+        "switch_error": error_before(*settled, switched),
+        "cpu": settling_cpu,
+    }
+
+
+def pump_lines(corner, lock_voltage, codes):
+    """Pump with UP on and with DN on at each code, its output held at the lock voltage."""
+    import models
+
+    lines = corner.prelude("pump currents by code")
+    lines.append(f"Vlock lock 0 {lock_voltage:.4f}")
+    meters = []
+    for code in codes:
+        for direction in ("up", "dn"):
+            name = f"{direction}{code}"
+            bias, outputs, _ = models.bias_lines(name)
+            up, dn = ("hi", "lo") if direction == "up" else ("lo", "hi")
+            upb, dnb = ("lo" if up == "hi" else "hi"), ("lo" if dn == "hi" else "hi")
+            lines += bias
+            lines += [
+                f"Vmeter_{name} lock vctrl_{name} 0",
+                f"Xpump_{name} vdd 0 {up} {upb} {dn} {dnb} hi lo {code_bits(code, PUMP_BITS)} {outputs['ib_cp']} "
+                f"vctrl_{name} vc1_{name} chargepump",
+                f"Rtie_{name} vc1_{name} vctrl_{name} 1",
+            ]
+            meters.append(f"Vmeter_{name}")
+    return lines, meters
+
+
+def pump_currents(corner, lock_voltage, codes):
+    """UP and DN currents into vctrl at each code, in A, from one operating point."""
+    lines, meters = pump_lines(corner, lock_voltage, codes)
+    data = corner.folder / "pump_codes.txt"
+    data.unlink(missing_ok=True)
+    lines += [
+        ".control", "op",
+        "echo " + " ".join(f"$&i({meter})" for meter in meters) + f" > {data.name}",
+        ".endc",
+    ]
+    corner.simulate("pump_codes", lines)
+    fields = data.read_text().split() if data.exists() else []
+    if len(fields) != len(meters):
+        raise MeasurementError(f"{data.name}: expected {len(meters)} currents, read {fields!r}")
+    try:
+        # a meter's current flows from the lock source into the pump's output
+        values = [-float(field) for field in fields]
+    except ValueError:
+        raise MeasurementError(f"{data.name}: not currents: {fields!r}") from None
+    return {(code, direction): value for (code, direction), value in
+            zip([(code, direction) for code in codes for direction in ("up", "dn")], values)}
+
+
+def pump_code_figures(currents, high, low):
+    """Currents at two codes (A into vctrl, UP positive) as printed figures: both currents in uA,
+    the ratio of each at `high` to its value at `low`, and UP over DN at each code."""
+    figures = {}
+    for code in (high, low):
+        try:
+            up, dn = float(currents[(code, "up")]), -float(currents[(code, "dn")])
+        except (KeyError, TypeError, ValueError):
+            raise MeasurementError(f"no UP and DN current at pump code {code}") from None
+        if not (math.isfinite(up) and math.isfinite(dn)) or up <= 0 or dn <= 0:
+            raise MeasurementError(f"pump code {code}: UP gives {up:.3e} A and DN {-dn:.3e} A into vctrl")
+        figures[f"pump_up_{code}_ua"] = up * 1e6
+        figures[f"pump_dn_{code}_ua"] = dn * 1e6
+        figures[f"pump_mismatch_{code}_pct"] = (up / dn - 1) * 100
+    for direction in ("up", "dn"):
+        figures[f"pump_{direction}_ratio_{high}_{low}"] = (figures[f"pump_{direction}_{high}_ua"]
+                                                           / figures[f"pump_{direction}_{low}_ua"])
+    return figures
 
 
 def release_part(corner, band, preset):
@@ -369,10 +522,13 @@ def loop():
     # The settling run and the transistor runs need nothing from each other, so they run side by
     # side, one ngspice process each, to keep the bench's wall time inside CI's hour.
     # A whole run takes the settling run's start error from a short settling run of its own, so
-    # that it need not wait for the long one.
+    # that it need not wait for the long one. The pump's operating point at both codes runs before
+    # the ten-cycle run starts, to keep to three ngspice processes.
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         settling = pool.submit(settling_part, corner, band, preset, voltages, frequencies, load)
         release_offset, start_offset = release_part(corner, band, preset)
+        lock_voltage = crossing_voltage(voltages, frequencies, TARGET)
+        currents = pump_currents(corner, lock_voltage, (ACQUISITION.window[0], ACQUISITION.after[0]))
         transistor = pool.submit(transistor_part, corner, band, preset, release_offset)
         if whole:
             def whole_part():
@@ -390,6 +546,23 @@ def loop():
     print(f"model_error_pct = {settled['model_error']:.4g}")
     print("note: model_error_pct is the largest gap per cycle between the settling run and the real-number model "
           "started alike (step_tb), as a share of the start error, both with vco_input_pf on vctrl beside the filter's C2")
+    window_figures = {
+        "model_error_window_pct": settled["window_error"],
+        "switch_back_error_ps": settled["switch_error"] * 1e12,
+        "window_cycles": ACQUISITION.cycles,
+        "switch_back_ns": switch_back(ACQUISITION) * 1e9,
+        **pump_code_figures(currents, ACQUISITION.window[0], ACQUISITION.after[0]),
+        "pump_lock_vctrl_v": lock_voltage,
+    }
+    for name, value in window_figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"note: both runs hold pump code {ACQUISITION.window[0]} and resistor code {ACQUISITION.window[1]} for "
+          f"{ACQUISITION.cycles} reference cycles from the detector's release and switch to {ACQUISITION.after[0]} and "
+          f"{ACQUISITION.after[1]} on the falling reference edge at switch_back_ns. model_error_window_pct is the "
+          f"largest gap per cycle over the window and the {AFTER_WINDOW} cycles after it, and switch_back_error_ps the "
+          "settling run's phase error on the last reference edge before the switch")
+    print("note: pump_* are the pump's UP and DN currents into vctrl held at pump_lock_vctrl_v, at each code from one "
+          "operating point with the other way off, and the ratio of each between the two codes")
     figures = {
         "lock_wander_ps": lock_wander(errors, LOCK_WINDOW) * 1e12,
         "start_error_ps": errors[0] * 1e12,

@@ -81,7 +81,8 @@ def write_phase_csv(path, times, errors):
 
 
 def run(corner, band, preset, release_offset, settled, length, plumbing, start_error=None):
-    """Every block on transistors from the settling run's preset, band, release and start error.
+    """Every block on transistors from the settling run's preset, band, release, start error and
+    code schedule.
 
     `release_offset` is t(fb) - t(ref) of the first fb edge in the loop bench's release run,
     which had no reference shift, and `settled` is the settling run's phase record, or a
@@ -96,7 +97,7 @@ def run(corner, band, preset, release_offset, settled, length, plumbing, start_e
               f"{WHOLE_RUN * 1e6:.3g} us, so none of its whole_* figures is a result")
 
     t, wave, cpu = characterise.transistor_loop(corner, "loop_whole", band, preset, shift, length,
-                                                ["ref", "fb", "out"])
+                                                ["ref", "fb", "out"], schedule=characterise.ACQUISITION)
     half = corner.vdd / 2
     ref_edges = crossings(t, wave["ref"], half, "rise")
     compared = ref_edges[ref_edges > characterise.RELEASED + characterise.PERIOD / 2]

@@ -228,3 +228,23 @@ def lock_wander(errors, window=40):
     ratio = second / first if first != 0 else np.inf
     gain = abs(ratio) / (1 - ratio) if abs(ratio) <= 0.9 else 9.0
     return max(longer, recent + step * gain)
+
+
+def error_before(times, errors, when):
+    """Phase error of the last cycle whose reference edge comes before `when`.
+
+    That edge must lie within one reference period of `when`, so a record that lost the
+    cycle, or that ends early, fails rather than giving an older error.
+    """
+    times = _increasing("reference edges", times, 2)
+    errors = _series("phase errors", errors, 2)
+    if errors.size != times.size:
+        raise MeasurementError(f"{times.size} reference edges for {errors.size} phase errors")
+    when = float(when)
+    if not np.isfinite(when):
+        raise MeasurementError("the time asked for is not finite")
+    period = float(np.median(np.diff(times)))
+    index = int(np.searchsorted(times, when, side="left")) - 1
+    if index < 0 or when - times[index] > period:
+        raise MeasurementError(f"no reference edge in the period before {when * 1e9:.3f} ns")
+    return float(errors[index])

@@ -938,11 +938,12 @@ def read_phase_csv(path):
     return data[:, 0], data[:, 1]
 
 
-def model_error_pct(reference, model, start_error, tolerance=1e-9):
+def model_error_pct(reference, model, start_error, tolerance=1e-9, until=None):
     """Largest cycle-by-cycle gap between two phase-error records, as a share of the start error.
 
     Each record is (reference edge times, errors). Both must hold the same cycles, matched
-    by time within `tolerance`.
+    by time within `tolerance`. With `until`, only the cycles whose reference edge comes
+    before it count.
     """
     times = []
     errors = []
@@ -964,22 +965,37 @@ def model_error_pct(reference, model, start_error, tolerance=1e-9):
                                f"{times[1][cycle] * 1e9:.3f} ns in the other")
     if not np.isfinite(start_error) or start_error == 0:
         raise MeasurementError(f"start error must be finite and nonzero, got {start_error!r}")
-    return float(np.max(np.abs(errors[1] - errors[0])) / abs(start_error) * 100)
+    counted = np.ones(times[0].size, dtype=bool)
+    if until is not None:
+        if not np.isfinite(until):
+            raise MeasurementError(f"the end of the compared cycles must be a time, got {until!r}")
+        counted = times[0] < until
+        if not np.any(counted):
+            raise MeasurementError(f"no cycle before {until * 1e9:.3f} ns")
+    return float(np.max(np.abs(errors[1][counted] - errors[0][counted])) / abs(start_error) * 100)
 
 
-def step_error(corner, band, preset, voltages, frequencies, times, errors, pump_code, load):
-    """Model from the settling run's start, compared with it cycle by cycle.
+def schedule_plusargs(schedule):
+    """step_tb's plusargs for a code schedule."""
+    schedule = characterise.checked_schedule(schedule)
+    return [f"+window_cycles={schedule.cycles}", f"+window_icp={schedule.window[0]}",
+            f"+window_rsel={schedule.window[1]}", f"+icp={schedule.after[0]}", f"+rsel={schedule.after[1]}"]
+
+
+def step_error(corner, band, preset, voltages, frequencies, times, errors, schedule, load):
+    """The model from the settling run's start, with its code schedule: its phase record on the
+    settling run's times.
 
     The model gets the settling run's fitted curve as its band's table, its preset voltage,
     start error and cycle count, and the pump and filter measured here at the same corner. Its
     c2_f is the filter's C2 plus `load`, the capacitor that stands in for the oscillator's control
-    input in the settling run.
+    input in the settling run. The pump is measured at code 38 and scaled by the code in the
+    model, so a code-63 current that departs from 63/38 of it shows as a gap in the window.
     The detector's offset is left at 0, which moves the model's settled error from the settling
     run's by that offset (about 23 ps at tt, 2 % of the start error). Every other parameter keeps
     the model's typical value, since a phase step in lock does not reach them.
     """
-    if pump_code != PUMP_CODE:
-        raise MeasurementError(f"step_tb runs pump code {PUMP_CODE}, the settling run {pump_code}")
+    plusargs = schedule_plusargs(schedule)
     if not np.isfinite(load) or load < 0:
         raise MeasurementError(f"the control input's load must be a capacitance, got {load!r}")
     voltages = np.asarray(voltages, dtype=float)
@@ -1003,8 +1019,18 @@ def step_error(corner, band, preset, voltages, frequencies, times, errors, pump_
             for voltage, value in zip(voltages, frequencies):
                 stream.write(f"{code} {voltage:.5f} {value:.1f}\n")
     record = corner.folder / "step_phase.csv"
-    icarus(corner, "step_tb", [f"+model_params={params_path}", f"+model_tuning={tuning_path}",
-                               f"+vpreset={preset:.5f}", f"+start_error_s={errors[0]:.6e}",
-                               f"+cycles={len(errors)}", f"+band={band}", f"+out={record}"])
-    model_times, model_errors = read_phase_csv(record)
-    return model_error_pct((times, errors), (model_times, model_errors), errors[0])
+    text = icarus(corner, "step_tb", [f"+model_params={params_path}", f"+model_tuning={tuning_path}",
+                                      f"+vpreset={preset:.5f}", f"+start_error_s={errors[0]:.6e}",
+                                      f"+cycles={len(errors)}", f"+band={band}", f"+out={record}"] + plusargs)
+    check_switch_back(text, schedule)
+    return read_phase_csv(record)
+
+
+def check_switch_back(text, schedule, tolerance=1e-12):
+    """step_tb must leave the window on the settling run's falling reference edge."""
+    wanted = characterise.switch_back(schedule)
+    switched = printed(text, "switch_back_s", "step_tb")[-1]
+    if abs(switched - wanted) > tolerance:
+        raise MeasurementError(f"step_tb left the window at {switched * 1e9:.4f} ns, the settling run at "
+                               f"{wanted * 1e9:.4f} ns")
+    return switched

@@ -1,4 +1,4 @@
-// Phase step of the model with static codes, started as the transistor settling run
+// Phase step of the model, started as the transistor settling run, with its code schedule
 `timescale 1ns/1fs
 
 module step_tb;
@@ -24,6 +24,14 @@ module step_tb;
   int cycles = 280;
   int band_code = 6;
   string out_file = "";
+
+  // Codes for window_cycles reference cycles from the detector's release, then the
+  // registers' codes from the falling ref edge that ends them
+  int window_cycles = 0;
+  int window_icp = 38;
+  int window_rsel = 16;
+  int icp_code = 38;
+  int rsel_code = 16;
 
   real fb_times[$];
   real released;
@@ -60,6 +68,19 @@ module step_tb;
     void'($value$plusargs("cycles=%d", cycles));
     if ($value$plusargs("band=%d", band_code))
       band = band_code;
+    void'($value$plusargs("window_cycles=%d", window_cycles));
+    void'($value$plusargs("window_icp=%d", window_icp));
+    void'($value$plusargs("window_rsel=%d", window_rsel));
+    void'($value$plusargs("icp=%d", icp_code));
+    void'($value$plusargs("rsel=%d", rsel_code));
+    if (window_cycles < 0)
+      $fatal(1, "step_tb: +window_cycles=%0d is not a cycle count", window_cycles);
+    if (window_icp < 0 || window_icp > 63 || icp_code < 0 || icp_code > 63)
+      $fatal(1, "step_tb: pump codes %0d and %0d do not fit 6 bits", window_icp, icp_code);
+    if (window_rsel < 0 || window_rsel > 31 || rsel_code < 0 || rsel_code > 31)
+      $fatal(1, "step_tb: resistor codes %0d and %0d do not fit 5 bits", window_rsel, rsel_code);
+    icp = 6'(window_cycles > 0 ? window_icp : icp_code);
+    rsel = 5'(window_cycles > 0 ? window_rsel : rsel_code);
     stream = $fopen(out_file, "w");
     if (stream == 0)
       $fatal(1, "step_tb: cannot open %s", out_file);
@@ -83,6 +104,12 @@ module step_tb;
     div_rst_n = 1'b1;
     #((released + 0.5 * PERIOD) * 1.0e9 - $realtime);
     pfd_rst = 1'b0;
+
+    // Both codes leave the window together
+    #(window_cycles * PERIOD * 1.0e9);
+    icp = 6'(icp_code);
+    rsel = 5'(rsel_code);
+    $display("switch_back_s = %.6e", $realtime * 1.0e-9 - released + SETTLING_RELEASE);
   end
 
   // One line per reference cycle, times shifted onto the settling run's grid

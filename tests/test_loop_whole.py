@@ -156,8 +156,8 @@ class FakeLoop:
         self.drop_out_edge = drop_out_edge
         self.calls = []
 
-    def __call__(self, corner, label, band, preset, shift, stop, save):
-        self.calls.append((label, band, preset, shift, stop, tuple(save)))
+    def __call__(self, corner, label, band, preset, shift, stop, save, schedule=None):
+        self.calls.append((label, band, preset, shift, stop, tuple(save), schedule))
         times, errors = self.settled
         ref = characterise.GRID_START + shift + PERIOD * np.arange(int(stop / PERIOD) + 1) + 55e-12
         ref = ref[ref < stop - 1e-9]
@@ -199,7 +199,8 @@ def whole_run(tmp_path, monkeypatch, capsys, length, plumbing, drop_out_edge=Fal
 
 def test_whole_run_on_synthetic_waveforms(tmp_path, monkeypatch, capsys):
     fake, printed = whole_run(tmp_path, monkeypatch, capsys, 2e-6, False)
-    assert fake.calls == [("loop_whole", 6, 0.749, pytest.approx(-1.0e-9), 2e-6, ("ref", "fb", "out"))]
+    assert fake.calls == [("loop_whole", 6, 0.749, pytest.approx(-1.0e-9), 2e-6, ("ref", "fb", "out"),
+                           characterise.ACQUISITION)]
     found = figures(printed)
     assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
     assert found["whole_static_error_ps"] == pytest.approx(-16, abs=0.1)

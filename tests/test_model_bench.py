@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
+import characterise  # noqa: E402
 import models  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 
@@ -267,7 +268,8 @@ def test_pull_range_too_near_the_table_end_fails():
 @pytest.mark.parametrize("load", [float("nan"), -1e-12, float("inf")])
 def test_step_error_rejects_a_bad_input_load(load):
     with pytest.raises(MeasurementError, match="load"):
-        models.step_error(None, 6, 0.75, [0.6, 0.75, 0.9], [2.5e9, 2.56e9, 2.6e9], [0.0], [1e-9], 38, load)
+        models.step_error(None, 6, 0.75, [0.6, 0.75, 0.9], [2.5e9, 2.56e9, 2.6e9], [0.0], [1e-9],
+                          characterise.ACQUISITION, load)
 
 
 def test_last_printed_takes_the_last_value_or_none():

@@ -1,0 +1,363 @@
+import pathlib
+import re
+import shutil
+import subprocess
+import types
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import characterise  # noqa: E402
+import models  # noqa: E402
+from measure import MeasurementError, error_before  # noqa: E402
+
+PERIOD = characterise.PERIOD
+ACQUISITION = characterise.ACQUISITION
+VDD = 1.8
+
+
+def record(errors, first=55e-9):
+    errors = np.asarray(errors, dtype=float)
+    return first + PERIOD * np.arange(errors.size), errors
+
+
+# Code schedule
+
+def test_acquisition_schedule():
+    assert ACQUISITION == (80, (63, 13), (38, 16))
+    assert characterise.checked_schedule(ACQUISITION) == ACQUISITION
+
+
+def test_switch_back_is_a_falling_reference_edge_80_cycles_after_release():
+    when = characterise.switch_back(ACQUISITION)
+    assert when == pytest.approx(1048.75e-9, abs=1e-15)
+    assert (when - characterise.GRID_START) / PERIOD % 1 == pytest.approx(0.5, abs=1e-9)
+    assert characterise.switch_back(characterise.STATIC_CODES) == pytest.approx(48.75e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("schedule", [
+    (-1, (63, 13), (38, 16)),
+    (80.0, (63, 13), (38, 16)),
+    (True, (63, 13), (38, 16)),
+    (80, (64, 13), (38, 16)),
+    (80, (63, 32), (38, 16)),
+    (80, (63, 13), (38, -1)),
+    (80, (63,), (38, 16)),
+    (80, (63, 13.0), (38, 16)),
+    (80, (63, 13)),
+    None,
+    "80 63 13 38 16",
+])
+def test_garbled_schedule_fails(schedule):
+    with pytest.raises(MeasurementError):
+        characterise.checked_schedule(schedule)
+    with pytest.raises(MeasurementError):
+        characterise.code_lines(schedule, VDD)
+
+
+def bit_levels(lines, name, bits):
+    """(before, after, edge start, edge end) of every bit's source, least significant first."""
+    found = {}
+    for line in lines:
+        match = re.fullmatch(rf"V{name}(\d)_source {name}\1_source 0 PWL\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
+        if match:
+            bit, first, start, held, end, last = match.groups()
+            assert float(first) == float(held)
+            found[int(bit)] = (float(first), float(last), float(start), float(end))
+    assert sorted(found) == list(range(bits))
+    return [found[bit] for bit in range(bits)]
+
+
+def code_of(levels, which):
+    return sum(1 << bit for bit, level in enumerate(levels) if level[which] > VDD / 2)
+
+
+def test_code_lines_drive_the_window_then_the_registers_codes():
+    lines, pump, resistor = characterise.code_lines(ACQUISITION, VDD)
+    assert pump == "icp0 icp1 icp2 icp3 icp4 icp5"
+    assert resistor == "rsel0 rsel1 rsel2 rsel3 rsel4"
+    when = characterise.switch_back(ACQUISITION)
+    pump_levels = bit_levels(lines, "icp", 6)
+    resistor_levels = bit_levels(lines, "rsel", 5)
+    assert (code_of(pump_levels, 0), code_of(pump_levels, 1)) == (63, 38)
+    assert (code_of(resistor_levels, 0), code_of(resistor_levels, 1)) == (13, 16)
+    for _, _, start, end in pump_levels + resistor_levels:
+        assert start == pytest.approx(when - 50e-12, abs=1e-15)
+        assert end == pytest.approx(when + 50e-12, abs=1e-15)
+
+    # every bit through its own kit buffer into the block's net
+    for name, bits in (("icp", 6), ("rsel", 5)):
+        for bit in range(bits):
+            assert f"X{name}{bit}_buffer {name}{bit}_source 0 0 vbench vbench {name}{bit} sky130_fd_sc_hd__buf_2" in lines
+
+
+def test_code_lines_follow_a_swapped_schedule():
+    swapped = characterise.CodeSchedule(80, (38, 16), (63, 13))
+    lines, _, _ = characterise.code_lines(swapped, VDD)
+    assert (code_of(bit_levels(lines, "icp", 6), 0), code_of(bit_levels(lines, "icp", 6), 1)) == (38, 63)
+    assert (code_of(bit_levels(lines, "rsel", 5), 0), code_of(bit_levels(lines, "rsel", 5), 1)) == (16, 13)
+
+
+def test_code_lines_follow_a_shifted_reference():
+    lines, _, _ = characterise.code_lines(ACQUISITION, VDD, characterise.RELEASED - 1e-9)
+    start = bit_levels(lines, "icp", 6)[0][2]
+    assert start == pytest.approx(characterise.switch_back(ACQUISITION) - 1e-9 - 50e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan"), "1.8"])
+def test_code_lines_need_a_supply(vdd):
+    with pytest.raises(MeasurementError, match="supply"):
+        characterise.code_lines(ACQUISITION, vdd)
+
+
+def test_step_tb_plusargs():
+    assert models.schedule_plusargs(ACQUISITION) == [
+        "+window_cycles=80", "+window_icp=63", "+window_rsel=13", "+icp=38", "+rsel=16"]
+    with pytest.raises(MeasurementError):
+        models.schedule_plusargs((80, (13, 63), (16, 38)))
+
+
+# Error at the switch-back
+
+def test_error_before_known_answer():
+    times, errors = record([1.2e-9, 0.6e-9, 0.2e-9, -0.1e-9, -0.05e-9])
+    assert error_before(times, errors, times[2] + PERIOD / 2) == pytest.approx(0.2e-9)
+    assert error_before(times, errors, times[3] + PERIOD / 2) == pytest.approx(-0.1e-9)
+    assert error_before(times, errors, times[3]) == pytest.approx(0.2e-9)
+
+
+def test_error_before_fails_on_a_missing_or_late_cycle():
+    times, errors = record([1.2e-9, 0.6e-9, 0.2e-9, -0.1e-9, -0.05e-9])
+    kept = np.r_[0:2, 3:5]
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times[kept], errors[kept], times[2] + PERIOD / 2)
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times, errors, times[0] - 1e-12)
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times, errors, times[-1] + 2 * PERIOD)
+
+
+@pytest.mark.parametrize("when", [float("nan"), float("inf")])
+def test_error_before_fails_on_a_garbled_time(when):
+    with pytest.raises(MeasurementError):
+        error_before(*record([1e-9, 0.5e-9, 0.2e-9]), when)
+
+
+def test_error_before_fails_on_garbled_records():
+    times, errors = record([1e-9, 0.5e-9, 0.2e-9])
+    with pytest.raises(MeasurementError):
+        error_before(times, errors[:2], times[1])
+    with pytest.raises(MeasurementError):
+        error_before(times[::-1], errors, times[1])
+    with pytest.raises(MeasurementError):
+        error_before(times, [1e-9, float("nan"), 0.0], times[1])
+
+
+# Model gap over the window
+
+def test_window_gap_counts_only_the_cycles_before_its_end():
+    reference = record([1.2e-9, 0.6e-9, 0.2e-9, 0.0, 0.0])
+    model = record([1.2e-9, 0.66e-9, 0.2e-9, 0.0, 0.24e-9])
+    end = reference[0][3] + PERIOD / 2
+    assert models.model_error_pct(reference, model, 1.2e-9, until=end) == pytest.approx(5.0)
+    assert models.model_error_pct(model, reference, 1.2e-9, until=end) == pytest.approx(5.0)
+    assert models.model_error_pct(reference, model, 1.2e-9) == pytest.approx(20.0)
+    assert models.model_error_pct(reference, model, 1.2e-9, until=reference[0][1]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("until", [55e-9, 0.0, float("nan")])
+def test_window_gap_fails_without_cycles(until):
+    reference = record([1.2e-9, 0.6e-9])
+    with pytest.raises(MeasurementError):
+        models.model_error_pct(reference, reference, 1.2e-9, until=until)
+
+
+def test_model_switch_back_must_match_the_settling_run():
+    wanted = characterise.switch_back(ACQUISITION)
+    assert models.check_switch_back(f"switch_back_s = {wanted:.6e}\n", ACQUISITION) == pytest.approx(wanted)
+    with pytest.raises(MeasurementError, match="left the window"):
+        models.check_switch_back(f"switch_back_s = {wanted + PERIOD / 2:.6e}\n", ACQUISITION)
+    with pytest.raises(MeasurementError, match="switch_back_s"):
+        models.check_switch_back("final_vctrl_v = 0.749\n", ACQUISITION)
+
+
+# Pump currents at two codes
+
+def currents(up_high=268e-6, dn_high=-262e-6, up_low=162e-6, dn_low=-161e-6):
+    return {(63, "up"): up_high, (63, "dn"): dn_high, (38, "up"): up_low, (38, "dn"): dn_low}
+
+
+def test_pump_code_figures_known_answer():
+    figures = characterise.pump_code_figures(currents(), 63, 38)
+    assert figures["pump_up_63_ua"] == pytest.approx(268)
+    assert figures["pump_dn_63_ua"] == pytest.approx(262)
+    assert figures["pump_up_38_ua"] == pytest.approx(162)
+    assert figures["pump_up_ratio_63_38"] == pytest.approx(268 / 162)
+    assert figures["pump_dn_ratio_63_38"] == pytest.approx(262 / 161)
+    assert figures["pump_mismatch_63_pct"] == pytest.approx((268 / 262 - 1) * 100)
+    assert figures["pump_mismatch_38_pct"] == pytest.approx((162 / 161 - 1) * 100)
+
+
+def test_pump_code_figures_see_a_factor_of_two():
+    figures = characterise.pump_code_figures(currents(dn_high=-131e-6), 63, 38)
+    assert figures["pump_dn_ratio_63_38"] == pytest.approx(131 / 161)
+    assert figures["pump_mismatch_63_pct"] == pytest.approx((268 / 131 - 1) * 100)
+
+
+@pytest.mark.parametrize("change", [
+    {"up_high": -268e-6},
+    {"dn_high": 262e-6},
+    {"dn_low": 0.0},
+    {"up_low": float("nan")},
+    {"up_high": "268u"},
+])
+def test_pump_code_figures_fail_on_a_swapped_or_garbled_current(change):
+    with pytest.raises(MeasurementError, match="pump code"):
+        characterise.pump_code_figures(currents(**change), 63, 38)
+
+
+def test_pump_code_figures_fail_on_a_missing_code():
+    missing = currents()
+    del missing[(38, "dn")]
+    with pytest.raises(MeasurementError, match="code 38"):
+        characterise.pump_code_figures(missing, 63, 38)
+
+
+class FakeCorner:
+    """Writes the text of an operating point run in place of ngspice."""
+
+    def __init__(self, folder, text):
+        self.folder = folder
+        self.vdd = VDD
+        self.text = text
+        self.decks = []
+
+    def prelude(self, title):
+        return [f"* {title}"]
+
+    def simulate(self, name, lines):
+        self.decks.append((name, lines))
+        if self.text is not None:
+            (self.folder / "pump_codes.txt").write_text(self.text)
+        return 1.0
+
+
+def test_pump_currents_reads_every_meter_in_order(tmp_path):
+    corner = FakeCorner(tmp_path, "-2.68e-04 2.62e-04 -1.62e-04 1.61e-04\n")
+    found = characterise.pump_currents(corner, 0.75, (63, 38))
+    assert found == pytest.approx(currents(up_high=268e-6, dn_high=-262e-6, up_low=162e-6, dn_low=-161e-6))
+    _, lines = corner.decks[0]
+    assert "Vlock lock 0 0.7500" in lines
+    assert any(line.startswith("Xpump_up63 vdd 0 hi lo lo hi hi lo hi hi hi hi hi hi ") for line in lines)
+    assert any(line.startswith("Xpump_dn38 vdd 0 lo hi hi lo hi lo lo hi hi lo lo hi ") for line in lines)
+    assert "echo $&i(Vmeter_up63) $&i(Vmeter_dn63) $&i(Vmeter_up38) $&i(Vmeter_dn38) > pump_codes.txt" in lines
+
+
+@pytest.mark.parametrize("text", [None, "", "-2.68e-04 2.62e-04 -1.62e-04\n", "-2.68e-04 x -1.62e-04 1.61e-04\n"])
+def test_pump_currents_fail_on_a_missing_or_garbled_file(tmp_path, text):
+    (tmp_path / "pump_codes.txt").write_text("-1 1 -1 1\n")
+    with pytest.raises(MeasurementError, match="pump_codes.txt"):
+        characterise.pump_currents(FakeCorner(tmp_path, text), 0.75, (63, 38))
+
+
+# The model's own schedule
+
+@pytest.fixture(scope="module")
+def step_tb(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run step_tb")
+    folder = tmp_path_factory.mktemp("step_tb")
+    binary = folder / "step_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "step_tb"]
+                   + [str(path) for path in models.model_sources()], check=True, capture_output=True)
+
+    def run(name, schedule, cycles=110):
+        out = folder / f"{name}.csv"
+        ran = subprocess.run(["vvp", "-n", str(binary), "+vpreset=0.749", f"+out={out}", f"+cycles={cycles}"]
+                             + models.schedule_plusargs(schedule), capture_output=True, text=True, cwd=folder)
+        return ran, out
+
+    run.binary = binary
+    return run
+
+
+def test_step_tb_switches_on_the_settling_runs_edge(step_tb):
+    ran, out = step_tb("window", ACQUISITION)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert models.check_switch_back(ran.stdout, ACQUISITION) == pytest.approx(1048.75e-9, abs=1e-12)
+    times, _ = models.read_phase_csv(out)
+    assert times[0] == pytest.approx(55e-9, abs=1e-15)
+
+
+def test_step_tb_codes_act_inside_and_after_the_window(step_tb):
+    static = models.read_phase_csv(step_tb("static", characterise.STATIC_CODES)[1])
+    neutral = models.read_phase_csv(step_tb("neutral", characterise.CodeSchedule(80, (38, 16), (38, 16)))[1])
+    window = models.read_phase_csv(step_tb("window", ACQUISITION)[1])
+    swapped = models.read_phase_csv(step_tb("swapped", characterise.CodeSchedule(80, (38, 16), (63, 13)))[1])
+    assert np.array_equal(neutral[1], static[1])
+
+    # more pump current in the window corrects the first cycles faster
+    assert window[1][0] == pytest.approx(static[1][0], abs=1e-12)
+    faster = (window[1][0] - window[1][1]) / (static[1][0] - static[1][1])
+    assert 1.3 < faster < 2.0
+
+    # a swapped schedule runs the static codes until the switch-back and differs after it
+    before = swapped[0] < characterise.switch_back(ACQUISITION)
+    assert np.array_equal(swapped[1][before], static[1][before])
+    assert np.max(np.abs(swapped[1][~before] - static[1][~before])) > 1e-12
+
+
+@pytest.mark.parametrize("plusarg", ["+window_icp=64", "+rsel=32", "+window_cycles=-1"])
+def test_step_tb_rejects_codes_out_of_range(step_tb, tmp_path, plusarg):
+    bad = subprocess.run(["vvp", "-n", str(step_tb.binary), "+vpreset=0.749", f"+out={tmp_path / 'bad.csv'}",
+                          "+cycles=10", plusarg], capture_output=True, text=True, cwd=tmp_path)
+    assert "FATAL" in bad.stdout + bad.stderr
+    assert not (tmp_path / "bad.csv").exists()
+
+
+# Settling part on synthetic waveforms
+
+def pulses(rises, width, ramp=4e-12):
+    points = []
+    for rise in rises:
+        points += [(rise - ramp, 0.0), (rise + ramp, VDD), (rise + width - ramp, VDD), (rise + width + ramp, 0.0)]
+    return np.array(points)
+
+
+def settling_waves(errors):
+    """ref on the settling run's grid and fb `errors` after each compared ref edge."""
+    ref = characterise.GRID_START + PERIOD * np.arange(len(errors) + 5)
+    compared = ref[ref > characterise.RELEASED + PERIOD / 2][:len(errors)]
+    fb = compared + errors
+    waves = {"ref": pulses(ref, PERIOD / 2), "fb": pulses(fb, PERIOD / 2)}
+    t = np.unique(np.concatenate([[0.0, ref[-1] + PERIOD]] + [wave[:, 0] for wave in waves.values()]))
+    found = {name: np.interp(t, wave[:, 0], wave[:, 1]) for name, wave in waves.items()}
+    found["vctrl"] = found["vc1"] = np.full(t.size, 0.75)
+    return t, found, compared
+
+
+@pytest.mark.parametrize("cycle, counted", [(79, True), (80, True), (99, True), (100, False), (0, True)])
+def test_settling_part_window_gap_covers_the_window_and_20_cycles(tmp_path, monkeypatch, cycle, counted):
+    errors = 1.2e-9 * np.exp(-np.arange(140) / 25.0)
+    t, waves, compared = settling_waves(errors)
+    model = errors.copy()
+    model[cycle] += 0.12e-9
+    asked = []
+
+    def fake_step_error(corner, band, preset, voltages, frequencies, times, settled_errors, schedule, load):
+        asked.append(schedule)
+        return times, model
+
+    monkeypatch.setattr(characterise, "settling_loop", lambda *args, **kwargs: (t, waves, 42.0))
+    monkeypatch.setattr(models, "step_error", fake_step_error)
+    corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
+    part = characterise.settling_part(corner, 6, 0.75, [0.6, 0.75, 0.9], [2.5e9, 2.56e9, 2.6e9], 1.3e-12)
+    assert asked == [ACQUISITION]
+    assert part["model_error"] == pytest.approx(0.12e-9 / errors[0] * 100, rel=1e-6)
+    assert part["window_error"] == pytest.approx(part["model_error"] if counted else 0.0, rel=1e-6, abs=1e-9)
+    assert part["switch_error"] == pytest.approx(errors[79], abs=1e-15)
+    assert compared[79] < characterise.switch_back(ACQUISITION) < compared[80]
