@@ -269,26 +269,33 @@ def switch_back(schedule, released=RELEASED):
 
 
 def code_lines(schedule, vdd, released=RELEASED):
-    """Pump and resistor code bits, each from a source with 100 ps edges through a kit buffer.
+    """Pump and resistor code bits through kit buffers, switched by sources with 100 ps edges.
 
     Returns the deck lines and the pump's and the filter's code nets, least significant bit first.
+    A bit that holds its level stays on a tie cell, and the bits that fall together (or rise
+    together) share one source and one buffer. A buffer for every bit made the settling run
+    about 17 % slower at tt, with no switch in the part that was timed.
     """
     schedule = checked_schedule(schedule)
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"supply must be a positive voltage, got {vdd!r}")
     when = switch_back(schedule, released)
+    shared = {(True, True): "hi", (False, False): "lo", (True, False): "code_falling", (False, True): "code_rising"}
     lines = []
     nets = []
-    for index, (name, bits) in enumerate((("icp", PUMP_BITS), ("rsel", RESISTOR_BITS))):
+    for index, bits in enumerate((PUMP_BITS, RESISTOR_BITS)):
         names = []
         for bit in range(bits):
-            first, last = (vdd if (pair[index] >> bit) & 1 else 0.0 for pair in (schedule.window, schedule.after))
-            lines += [
-                f"V{name}{bit}_source {name}{bit}_source 0 PWL(0 {first} {when - CODE_EDGE / 2:.6e} {first} "
-                f"{when + CODE_EDGE / 2:.6e} {last})",
-                f"X{name}{bit}_buffer {name}{bit}_source 0 0 vbench vbench {name}{bit} sky130_fd_sc_hd__buf_2",
-            ]
-            names.append(f"{name}{bit}")
+            first, last = (bool((pair[index] >> bit) & 1) for pair in (schedule.window, schedule.after))
+            net = shared[(first, last)]
+            if first != last and not any(line.startswith(f"X{net}_buffer ") for line in lines):
+                start, end = (vdd, 0.0) if first else (0.0, vdd)
+                lines += [
+                    f"V{net}_source {net}_source 0 PWL(0 {start} {when - CODE_EDGE / 2:.6e} {start} "
+                    f"{when + CODE_EDGE / 2:.6e} {end})",
+                    f"X{net}_buffer {net}_source 0 0 vbench vbench {net} sky130_fd_sc_hd__buf_2",
+                ]
+            names.append(net)
         nets.append(" ".join(names))
     return lines, nets[0], nets[1]
 
@@ -309,16 +316,13 @@ def finish(corner, label, lines, save):
     return t, wave, seconds
 
 
-def transistor_loop(corner, label, band, preset, shift, stop, save, schedule=None):
-    """Whole loop on transistors, started from a preset control voltage, with static codes from
-    tie cells or with the codes of `schedule`, switched on the shifted reference."""
+def transistor_loop(corner, label, band, preset, shift, stop, save, schedule=STATIC_CODES):
+    """Whole loop on transistors, started from a preset control voltage, with the codes of
+    `schedule` switched on the shifted reference."""
+    drivers, pump, resistor = code_lines(schedule, corner.vdd, RELEASED + shift)
     lines = corner.prelude("closed loop on transistors", top=True)
     lines += release_lines(corner, shift, RELEASED)
-    if schedule is None:
-        pump, resistor = code_bits(PUMP_CODE, PUMP_BITS), code_bits(RESISTOR_CODE, RESISTOR_BITS)
-    else:
-        drivers, pump, resistor = code_lines(schedule, corner.vdd, RELEASED + shift)
-        lines += drivers
+    lines += drivers
     lines += [
         f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {pump} "
         f"{resistor} lo hi div_rst_n pfd_rst wide alric",

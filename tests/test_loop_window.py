@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 import characterise  # noqa: E402
 import models  # noqa: E402
 from measure import MeasurementError, error_before  # noqa: E402
+from simulation import code_bits  # noqa: E402
 
 PERIOD = characterise.PERIOD
 ACQUISITION = characterise.ACQUISITION
@@ -59,52 +60,67 @@ def test_garbled_schedule_fails(schedule):
         characterise.code_lines(schedule, VDD)
 
 
-def bit_levels(lines, name, bits):
-    """(before, after, edge start, edge end) of every bit's source, least significant first."""
-    found = {}
+def driven(lines):
+    """{net: (level before, level after, edge start, edge end)} of the code sources and their buffers."""
+    sources = {}
     for line in lines:
-        match = re.fullmatch(rf"V{name}(\d)_source {name}\1_source 0 PWL\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
+        match = re.fullmatch(r"V(\w+)_source \1_source 0 PWL\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
         if match:
-            bit, first, start, held, end, last = match.groups()
+            net, first, start, held, end, last = match.groups()
             assert float(first) == float(held)
-            found[int(bit)] = (float(first), float(last), float(start), float(end))
-    assert sorted(found) == list(range(bits))
-    return [found[bit] for bit in range(bits)]
+            sources[net] = (float(first), float(last), float(start), float(end))
+    nets = {}
+    for line in lines:
+        match = re.fullmatch(r"X(\w+)_buffer (\w+)_source 0 0 vbench vbench (\w+) sky130_fd_sc_hd__buf_2", line)
+        if match:
+            assert match.group(1) == match.group(2) == match.group(3)
+            nets[match.group(3)] = sources.pop(match.group(2))
+    assert not sources
+    return nets
 
 
-def code_of(levels, which):
-    return sum(1 << bit for bit, level in enumerate(levels) if level[which] > VDD / 2)
+def codes_of(lines, nets):
+    """Codes before and after the switch, and the edge times of every switched bit."""
+    levels = {"hi": (VDD, VDD), "lo": (0.0, 0.0)}
+    switched = driven(lines)
+    levels.update({net: level[:2] for net, level in switched.items()})
+    bits = [levels[net] for net in nets.split()]
+    before, after = (sum(1 << bit for bit, level in enumerate(bits) if level[which] > VDD / 2) for which in (0, 1))
+    return before, after, [level[2:] for level in switched.values()]
 
 
 def test_code_lines_drive_the_window_then_the_registers_codes():
     lines, pump, resistor = characterise.code_lines(ACQUISITION, VDD)
-    assert pump == "icp0 icp1 icp2 icp3 icp4 icp5"
-    assert resistor == "rsel0 rsel1 rsel2 rsel3 rsel4"
+    assert len(pump.split()) == 6 and len(resistor.split()) == 5
     when = characterise.switch_back(ACQUISITION)
-    pump_levels = bit_levels(lines, "icp", 6)
-    resistor_levels = bit_levels(lines, "rsel", 5)
-    assert (code_of(pump_levels, 0), code_of(pump_levels, 1)) == (63, 38)
-    assert (code_of(resistor_levels, 0), code_of(resistor_levels, 1)) == (13, 16)
-    for _, _, start, end in pump_levels + resistor_levels:
+    pump_before, pump_after, edges = codes_of(lines, pump)
+    resistor_before, resistor_after, _ = codes_of(lines, resistor)
+    assert (pump_before, pump_after) == (63, 38)
+    assert (resistor_before, resistor_after) == (13, 16)
+
+    # one buffer for the falling bits and one for the rising bit, both switched on the edge
+    assert sorted(driven(lines)) == ["code_falling", "code_rising"]
+    for start, end in edges:
         assert start == pytest.approx(when - 50e-12, abs=1e-15)
         assert end == pytest.approx(when + 50e-12, abs=1e-15)
-
-    # every bit through its own kit buffer into the block's net
-    for name, bits in (("icp", 6), ("rsel", 5)):
-        for bit in range(bits):
-            assert f"X{name}{bit}_buffer {name}{bit}_source 0 0 vbench vbench {name}{bit} sky130_fd_sc_hd__buf_2" in lines
 
 
 def test_code_lines_follow_a_swapped_schedule():
     swapped = characterise.CodeSchedule(80, (38, 16), (63, 13))
-    lines, _, _ = characterise.code_lines(swapped, VDD)
-    assert (code_of(bit_levels(lines, "icp", 6), 0), code_of(bit_levels(lines, "icp", 6), 1)) == (38, 63)
-    assert (code_of(bit_levels(lines, "rsel", 5), 0), code_of(bit_levels(lines, "rsel", 5), 1)) == (16, 13)
+    lines, pump, resistor = characterise.code_lines(swapped, VDD)
+    assert codes_of(lines, pump)[:2] == (38, 63)
+    assert codes_of(lines, resistor)[:2] == (16, 13)
+
+
+def test_static_codes_use_the_tie_cells_alone():
+    lines, pump, resistor = characterise.code_lines(characterise.STATIC_CODES, VDD)
+    assert lines == []
+    assert pump == code_bits(38, 6) and resistor == code_bits(16, 5)
 
 
 def test_code_lines_follow_a_shifted_reference():
-    lines, _, _ = characterise.code_lines(ACQUISITION, VDD, characterise.RELEASED - 1e-9)
-    start = bit_levels(lines, "icp", 6)[0][2]
+    lines, pump, _ = characterise.code_lines(ACQUISITION, VDD, characterise.RELEASED - 1e-9)
+    start = codes_of(lines, pump)[2][0][0]
     assert start == pytest.approx(characterise.switch_back(ACQUISITION) - 1e-9 - 50e-12, abs=1e-15)
 
 
