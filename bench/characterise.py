@@ -272,23 +272,27 @@ def code_lines(schedule, vdd, released=RELEASED):
     """Pump and resistor code bits through kit buffers, switched by sources with 100 ps edges.
 
     Returns the deck lines and the pump's and the filter's code nets, least significant bit first.
-    A bit that holds its level stays on a tie cell, and the bits that fall together (or rise
-    together) share one source and one buffer. A buffer for every bit made the settling run
-    about 17 % slower at tt, with no switch in the part that was timed.
+    A bit that holds its level stays on a tie cell. Every filter bit that switches has its own
+    buffer, because the skew between those bits sets the charge that the switch puts on C1 and
+    C2. The pump's switching bits share one buffer for each direction, since the pump's own code
+    change moves neither vctrl nor vc1 and a buffer for every bit made the settling run about
+    17 % slower.
     """
     schedule = checked_schedule(schedule)
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"supply must be a positive voltage, got {vdd!r}")
     when = switch_back(schedule, released)
-    shared = {(True, True): "hi", (False, False): "lo", (True, False): "code_falling", (False, True): "code_rising"}
     lines = []
     nets = []
-    for index, bits in enumerate((PUMP_BITS, RESISTOR_BITS)):
+    for index, (name, bits, shared) in enumerate((("icp", PUMP_BITS, True), ("rsel", RESISTOR_BITS, False))):
         names = []
         for bit in range(bits):
             first, last = (bool((pair[index] >> bit) & 1) for pair in (schedule.window, schedule.after))
-            net = shared[(first, last)]
-            if first != last and not any(line.startswith(f"X{net}_buffer ") for line in lines):
+            if first == last:
+                names.append("hi" if first else "lo")
+                continue
+            net = f"{name}_{'falling' if first else 'rising'}" if shared else f"{name}{bit}"
+            if not any(line.startswith(f"X{net}_buffer ") for line in lines):
                 start, end = (vdd, 0.0) if first else (0.0, vdd)
                 lines += [
                     f"V{net}_source {net}_source 0 PWL(0 {start} {when - CODE_EDGE / 2:.6e} {start} "

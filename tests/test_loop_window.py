@@ -98,8 +98,10 @@ def test_code_lines_drive_the_window_then_the_registers_codes():
     assert (pump_before, pump_after) == (63, 38)
     assert (resistor_before, resistor_after) == (13, 16)
 
-    # one buffer for the falling bits and one for the rising bit, both switched on the edge
-    assert sorted(driven(lines)) == ["code_falling", "code_rising"]
+    # a buffer for each filter bit that switches, one for the pump's falling bits
+    assert sorted(driven(lines)) == ["icp_falling", "rsel0", "rsel2", "rsel3", "rsel4"]
+    assert pump == "icp_falling hi hi icp_falling icp_falling hi"
+    assert resistor == "rsel0 lo rsel2 rsel3 rsel4"
     for start, end in edges:
         assert start == pytest.approx(when - 50e-12, abs=1e-15)
         assert end == pytest.approx(when + 50e-12, abs=1e-15)
@@ -110,6 +112,9 @@ def test_code_lines_follow_a_swapped_schedule():
     lines, pump, resistor = characterise.code_lines(swapped, VDD)
     assert codes_of(lines, pump)[:2] == (38, 63)
     assert codes_of(lines, resistor)[:2] == (16, 13)
+    assert pump == "icp_rising hi hi icp_rising icp_rising hi"
+    assert driven(lines)["rsel4"][:2] == (VDD, 0.0)
+    assert driven(lines)["rsel0"][:2] == (0.0, VDD)
 
 
 def test_static_codes_use_the_tie_cells_alone():
