@@ -2,8 +2,8 @@ import pathlib
 import re
 import shutil
 import subprocess
-import types
 import sys
+import types
 
 import numpy as np
 import pytest
