@@ -56,8 +56,10 @@ class CodeSchedule(NamedTuple):
 
 
 STATIC_CODES = CodeSchedule(0, (PUMP_CODE, RESISTOR_CODE), (PUMP_CODE, RESISTOR_CODE))
-# fast acquisition from reset: codes 63 and 13 for the first microsecond
-ACQUISITION = CodeSchedule(80, (63, 13), (PUMP_CODE, RESISTOR_CODE))
+# Fast acquisition as the logic runs it at reset: codes 63 and 13 from the detector's release,
+# back on the falling edge 81 periods later, 80 cycles after the pump's enable, with the
+# detector quiet by then.
+ACQUISITION = CodeSchedule(81, (63, 13), (PUMP_CODE, RESISTOR_CODE))
 
 
 def oscillator_stages(band):

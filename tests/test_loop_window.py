@@ -29,13 +29,13 @@ def record(errors, first=55e-9):
 # Code schedule
 
 def test_acquisition_schedule():
-    assert ACQUISITION == (80, (63, 13), (38, 16))
+    assert ACQUISITION == (81, (63, 13), (38, 16))
     assert characterise.checked_schedule(ACQUISITION) == ACQUISITION
 
 
-def test_switch_back_is_a_falling_reference_edge_80_cycles_after_release():
+def test_switch_back_is_a_falling_reference_edge_81_periods_after_release():
     when = characterise.switch_back(ACQUISITION)
-    assert when == pytest.approx(1048.75e-9, abs=1e-15)
+    assert when == pytest.approx(1061.25e-9, abs=1e-15)
     assert (when - characterise.GRID_START) / PERIOD % 1 == pytest.approx(0.5, abs=1e-9)
     assert characterise.switch_back(characterise.STATIC_CODES) == pytest.approx(48.75e-9, abs=1e-15)
 
@@ -108,7 +108,7 @@ def test_code_lines_drive_the_window_then_the_registers_codes():
 
 
 def test_code_lines_follow_a_swapped_schedule():
-    swapped = characterise.CodeSchedule(80, (38, 16), (63, 13))
+    swapped = characterise.CodeSchedule(ACQUISITION.cycles, (38, 16), (63, 13))
     lines, pump, resistor = characterise.code_lines(swapped, VDD)
     assert codes_of(lines, pump)[:2] == (38, 63)
     assert codes_of(lines, resistor)[:2] == (16, 13)
@@ -137,7 +137,7 @@ def test_code_lines_need_a_supply(vdd):
 
 def test_step_tb_plusargs():
     assert models.schedule_plusargs(ACQUISITION) == [
-        "+window_cycles=80", "+window_icp=63", "+window_rsel=13", "+icp=38", "+rsel=16"]
+        "+window_cycles=81", "+window_icp=63", "+window_rsel=13", "+icp=38", "+rsel=16"]
     with pytest.raises(MeasurementError):
         models.schedule_plusargs((80, (13, 63), (16, 38)))
 
@@ -309,16 +309,16 @@ def step_tb(tmp_path_factory):
 def test_step_tb_switches_on_the_settling_runs_edge(step_tb):
     ran, out = step_tb("window", ACQUISITION)
     assert ran.returncode == 0, ran.stdout + ran.stderr
-    assert models.check_switch_back(ran.stdout, ACQUISITION) == pytest.approx(1048.75e-9, abs=1e-12)
+    assert models.check_switch_back(ran.stdout, ACQUISITION) == pytest.approx(1061.25e-9, abs=1e-12)
     times, _ = models.read_phase_csv(out)
     assert times[0] == pytest.approx(55e-9, abs=1e-15)
 
 
 def test_step_tb_codes_act_inside_and_after_the_window(step_tb):
     static = models.read_phase_csv(step_tb("static", characterise.STATIC_CODES)[1])
-    neutral = models.read_phase_csv(step_tb("neutral", characterise.CodeSchedule(80, (38, 16), (38, 16)))[1])
+    neutral = models.read_phase_csv(step_tb("neutral", characterise.CodeSchedule(ACQUISITION.cycles, (38, 16), (38, 16)))[1])
     window = models.read_phase_csv(step_tb("window", ACQUISITION)[1])
-    swapped = models.read_phase_csv(step_tb("swapped", characterise.CodeSchedule(80, (38, 16), (63, 13)))[1])
+    swapped = models.read_phase_csv(step_tb("swapped", characterise.CodeSchedule(ACQUISITION.cycles, (38, 16), (63, 13)))[1])
     assert np.array_equal(neutral[1], static[1])
 
     # more pump current in the window corrects the first cycles faster
@@ -361,7 +361,7 @@ def settling_waves(errors):
     return t, found, compared
 
 
-@pytest.mark.parametrize("cycle, counted", [(79, True), (80, True), (99, True), (100, False), (0, True)])
+@pytest.mark.parametrize("cycle, counted", [(80, True), (81, True), (100, True), (101, False), (0, True)])
 def test_settling_part_window_gap_covers_the_window_and_20_cycles(tmp_path, monkeypatch, cycle, counted):
     errors = 1.2e-9 * np.exp(-np.arange(140) / 25.0)
     t, waves, compared = settling_waves(errors)
@@ -380,5 +380,5 @@ def test_settling_part_window_gap_covers_the_window_and_20_cycles(tmp_path, monk
     assert asked == [ACQUISITION]
     assert part["model_error"] == pytest.approx(0.12e-9 / errors[0] * 100, rel=1e-6)
     assert part["window_error"] == pytest.approx(part["model_error"] if counted else 0.0, rel=1e-6, abs=1e-9)
-    assert part["switch_error"] == pytest.approx(errors[79], abs=1e-15)
-    assert compared[79] < characterise.switch_back(ACQUISITION) < compared[80]
+    assert part["switch_error"] == pytest.approx(errors[80], abs=1e-15)
+    assert compared[80] < characterise.switch_back(ACQUISITION) < compared[81]

@@ -88,7 +88,7 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 
 | Top | What it runs | Plusargs (default) | Prints |
 |---|---|---|---|
-| `step_tb` | The model alone with band 6 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between. With `window_cycles` above 0, `icp` and `rsel` hold the window's codes from the start and take `icp` and `rsel` together on the falling `ref` edge `window_cycles` periods after the detector's release, as in the loop bench's settling run (80 cycles, 63 and 13, then 38 and 16) | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6), `+window_cycles` (0), `+window_icp` (38), `+window_rsel` (16), `+icp` (38), `+rsel` (16) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). `switch_back_s`, the switch to `icp` and `rsel` on that grid. Loop constants for a linear check |
+| `step_tb` | The model alone with band 6 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between. With `window_cycles` above 0, `icp` and `rsel` hold the window's codes from the start and take `icp` and `rsel` together on the falling `ref` edge `window_cycles` periods after the detector's release, as in the loop bench's settling run (81 periods, 63 and 13, then 38 and 16) | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6), `+window_cycles` (0), `+window_icp` (38), `+window_rsel` (16), `+icp` (38), `+rsel` (16) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). `switch_back_s`, the switch to `icp` and `rsel` on that grid. Loop constants for a linear check |
 | `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `cold_start_us` |
 | `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
 
