@@ -43,6 +43,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - A single self-biased input stage in `outbuf` gave 45.2 % duty at ss with 0.25 V inputs and a 20 mV offset. A second AC-coupled self-biased stage holds the worst case at 52.0 %.
 - The first `outbuf` inverter stopped toggling at ss with 0.2 V inputs because the cross-coupled pairs held their state. The first two inverters were enlarged.
 - A Miller feedback resistor across each TSPC input inverter would have been over 300 µm of `res_high_po`. The inverters are biased from a replica inverter through 41 kΩ resistors instead.
+- A reset release delay of about 0.9 ns in `tspc_div8`, chosen from a model sweep at tt alone, became 1.08 ns at ss, where the divider's own delay is also longer, and the worst relock at ss rose to 2.43 µs against 2.14 µs with no delay. The delay is now about 0.4 ns at tt (0.5 ns at ss), chosen on the worse of the two corners, which gives 1.65 and 1.84 µs.
 
 ## Charge pump and loop filter
 
@@ -75,6 +76,8 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - Testbench: register writes right after reset were lost while the reset synchroniser still held the logic, so the runs at M = 256 ran at 128 without a word. The testbench waits three cycles after reset.
 - Testbench: resetting a running loop moved the band with the pump enabled, which the model's assertion rejects. The testbench recalibrates first so that `preset` is up.
 - Icarus 13 mis-compares strings in a `case` statement at run time, and rejects `string.getc()` inside expressions. The bench and the model use `if` chains and string indexing.
+- Three missing reference edges inside the gate of a band 1 to 2 resolutions slow of the target could leave the toggle's longest level at four `fb` samples, under the void threshold, and the race read three counts high (M + 2 for a band that counts M - 1). In 3 of 96 runs of the new case `outage_slow_band` the search kept a band 22 to 34 MHz below the target with `band_valid` set. A race that reads M + 2 after a stretched level (three unchanged samples) is now run once more as well.
+- A deferred check of the final band in place of the immediate repeat of every marginal race (three strikes before `cal_fail`, a failed check moving to the faster neighbour) cut the mean search at tt from 5.38 to 5.17 races, but a band within ε below the target reads M or M - 1 by phase alone, so the check failed without any outage in 2 of 24 start phases and the worst cold start over those phases rose from 13.27 to 14.96 µs (80 MHz) and from 14.13 to 15.84 µs (worst of three targets). A restart of the search on a failed check, as first planned, ended 10 of 160 healthy boundary searches in `cal_fail`. The immediate repeat was kept.
 
 ## Real-number model
 
@@ -83,6 +86,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - vvp crashed on a `return` inside nested loops of an automatic function. The loops end on flags.
 - The relock testbench waited for a reference edge while the reference was stopped, and never ended. It resumes the reference on its own grid.
 - The held-voltage shift was first applied when `hold` rose, so a cycle slip would also have received it. It is applied only when `hold` falls after a loss of at least 1 µs.
+- The model counted the divider from the rise of `div_rst_n`, so the release delay added to `tspc_div8` left the model's relock unchanged (1.98 µs at tt before and after). The model now counts from `div_release_s` after the release, which the model bench reads from the first `fb` edges after releases at eight phases of the 640 MHz clock.
 
 ## Model, detector and loop benches
 
