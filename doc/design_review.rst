@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and reported only faults they could show (DR1 to DR11). A second
 reading of the plan and the specification added the cases R1 to R4, and a review of the first loop
-and the changed plan added DR12 to DR16. Each line below gives the failing case, its severity, the
+and the changed plan added DR12 to DR16, and a review of the built design and the plan for fast lock
+in every part added DR17 to DR23. Each line below gives the failing case, its severity, the
 fix and the test or run that covers it, with its state today. Logic bench cases are named as the
 bench prints them (``python3 bench/characterise.py logic``, see ``doc/logic.md``). "Pending" means
 that the covering bench or part is not built yet and the item stands in ``signoff/pending``.
@@ -164,6 +165,68 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - The toggle changes on every second reference edge (ref/4), margin 6.25 ns, threshold 4.
      - Logic bench ``monitor_sweep`` and ``fast_loop`` (loop held 5 MHz fast for 20 µs), both with
        randomly resolving synchronisers. Met.
+   * - DR17
+     - Cold start and relock are judged at a phase error under 20 ps, but the detector bench's 8
+       mismatch samples gave static errors up to +28 ps at tt and +41 ps at ss, so such a part never
+       counts as locked.
+     - serious
+     - ±10 ps in every part, each term of the static error found and mended at its cause.
+     - Rows ``static_error_every_part`` (8 samples at tt, ss and ff, at most 10 ps) and
+       ``detector_gain`` (at least 0.8). The model bench runs every cold start and relock again
+       with the detector's offset at +10 and -10 ps, rows ``cold_start_every_part`` (20 µs) and
+       ``relock_every_part`` (4 µs). STATE17
+   * - DR18
+     - At ff, 125 °C and 1.71 V the nominal part settled at -22.5 ps, so cold start and relock
+       never reached 20 ps there.
+     - serious
+     - The same mend as DR17, at its cause.
+     - Rows ``static_error_hot_low``, ``cold_start_hot_low`` and ``relock_hot_low`` run the
+       detector and model benches at ff with 125 °C and 1.71 V in every CI run. STATE18
+   * - DR19
+     - Two extra reference edges in a gate read slow by one, and the search leaves the faster
+       neighbour of a band half a resolution above the target.
+     - minor
+     - No repeat for extra edges, the pull budget of -ε to one step plus ε covers them.
+     - Logic bench ``extra_edges``: one and two extra edges in the gate of each step, target at
+       ±0.5 and ±1 resolution from the trial band, 3 seeds each. Pull within -14 to +44 MHz, inside
+       the budget. Met.
+   * - DR20
+     - The cold-start budget used tt figures, and at ss 2.8 µs must go for 12 µs.
+     - serious
+     - Bias settling from the measured start-up, fewer settle cycles, a cheaper repeat rule and a
+       fast-acquisition window.
+     - Bias settling 64 cycles (0.8 µs) against a measured start-up of 0.30 to 0.60 µs, 4 settle
+       cycles, and the fast-acquisition window (``doc/logic.md``). No cheaper repeat rule was found
+       that holds every outage case (``doc/failures.md``). The model bench prints the timeline at
+       every corner (README). STATE20
+   * - DR21
+     - A release centred on zero leaves the held frequency error's tail, so relock at ss is about
+       1.9 µs at best, and a loss inside the window holds 63/38 of the usual charge.
+     - serious
+     - Release placed where the two tails cancel, goal 2 µs.
+     - ``tspc_div8`` delays its reset release by about 0.4 ns at tt, so its first ``fb`` edge comes
+       from 0.45 ns before to 0.92 ns after one reference period from the release at tt, against
+       0.67 ns before to 0.51 ns after without the delay (model bench, eight release phases). The model bench prints the relock at each of the eight 640 MHz
+       phases, and row ``relock_fast`` holds it to 2 µs. Logic bench ``window_loss``: a loss
+       inside the window, then the relock with a new window. The model scales the held shift by the
+       pump code at the loss. STATE21
+   * - DR22
+     - The replica buffer's offset reaches ``vctrl`` through the capacitance of ``pu`` and ``pd``
+       every cycle, whatever the overlap.
+     - serious
+     - In the budget at 3 ps at three sigma.
+     - The detector bench prints each sample's static error split by cause (current mismatch over
+       the measured overlap, skew of the UP and DN paths, switching charge, buffer offset on the
+       switched capacitance, leakage, and the rest). STATE22
+   * - DR23
+     - The window would run only in the model, and at code 63 the shared DAC cascodes run at
+       twice the density that their reference cells copy.
+     - serious
+     - The settling run drives the codes through the window and its switch-back.
+     - Loop bench: the settling run holds codes 63 and 13 for 81 periods from the detector's
+       release and switches back on the falling reference edge, as the logic does, and ``step_tb``
+       follows it. It prints ``model_error_window_pct`` and the pump's currents at codes 63 and 38.
+       The pump bench prints the code-63 currents at every corner. STATE23
    * - R1
      - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
        stuck 44 MHz off.

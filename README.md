@@ -106,7 +106,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
 | `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with about 1.4 pF | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
-| `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release | 0.12 mA |
+| `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.4 ns, which places a relock's start error where its tails cancel | 0.12 mA |
 | `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |
 
 The coil is outside the IP. `bench/coil.spice` models it as two 1.0 nH halves with 1.61 Ω each (Q = 10 at 2.56 GHz), 50 fF at each end and 20 fF at the tap.
@@ -128,8 +128,8 @@ The transistor oscillator with its coil, bias, dividers and output buffer is run
 The whole loop on transistors costs about 22 ms of CPU per 7.8 ps time step, so the 5.5 µs that it needs to settle at ss would take about three hours at each corner. The loop bench therefore uses the two-run form of the specification, and each figure names its run.
 
 1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (about 1.4 pF).
-2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
-3. The real-number model runs from the same start, with the same tuning curve, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error.
+2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. The pump and resistor codes go through the fast-acquisition window as the logic drives them after reset: codes 63 and 13 from the detector's release, then 38 and 16 on the falling reference edge 81 periods later. The bits that switch are driven by kit buffers from sources with 100 ps edges (the pump's three falling bits share one buffer, each resistor bit has its own), and the bits that hold stay on tie cells. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
+3. The real-number model runs from the same start and code schedule, with the same tuning curve, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error. `model_error_window_pct` is the same over the window and the 20 cycles after it, and `switch_back_error_ps` the settling run's phase error at the switch-back. A short DC deck prints the pump's UP and DN currents at codes 63 and 38 at the lock voltage.
 4. Transistor run, beside the settling run: every block on transistors with the same codes and preset, the divider released on a reference edge and the detector on the falling edge between, about 200 ps of start error and ten reference cycles. It must count 32 output edges in every `fb` period and move `vc1` the way that corrects the error. It gives `power_mw`.
 
 `make loop-whole` adds a fifth run beside the others, which no row judges: every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error (the reference is moved so that the first compared `fb` edge is as late as in the settling run). It prints its lock figure and static phase error, and the largest cycle-by-cycle gaps of the settling run and of the model from it as a share of its start error (`whole_*`). It runs from a configuration in `build/` that lengthens the loop bench's time-out.
@@ -140,9 +140,15 @@ The lock figure is the peak-to-peak phase error t(fb) - t(ref) over the last 40 
 
 This is the open-loop method of the plan, run for each of 8 mismatch samples at each corner. A short band search and a three-point tuning run give the lock band, the lock voltage, Kvco there and the oscillator's control-input capacitance. Detector, pump (code 38) and filter (code 16) then run at the lock voltage with `ref` and `fb` from kit buffers at fixed offsets of -60, -20, +20 and +60 ps (further out when the charge keeps one sign), two settling and four measured cycles each. The net charge per cycle against the offset gives the static phase error at its zero, and the 80 MHz ripple of `vctrl` there, through Kvco, gives the reference spur as narrowband FM (β = Kvco·A1/f_ref, spur = 20 log10(β/2)).
 
+Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, about 1.4 fC a cycle at ss, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
+
+### Pump bench
+
+The pump and its bias alone, with one switch pair steered to the output at codes 38 and 63, and `vctrl` and `vc1` tied together on a slow ramp (a DC sweep would need gmin stepping at every point). It prints the UP and DN currents at `vcal` and `mismatch_pct`, the largest |UP - DN| over their mean from `vcal` - 0.3 V to `vcal` + 0.1 V, where the lock voltages of every corner and sample lie. The code-63 currents and their ratio to code 38 are printed and not judged. It takes about 15 s of CPU a corner.
+
 ### Model bench
 
-The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py` for bandwidth and peaking at both ends of the pull range. These figures are estimates from the model.
+The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; every one of these again with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound, the worst with the part's own giving `cold_start_offset_us` and `relock_offset_us`; the cold start's timeline at 80 MHz (bias settling, each race, the pump's enable and the time to 20 ps); then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py` for bandwidth and peaking at both ends of the pull range, at the registers' codes (the rows) and at the window's codes 63 and 13 (printed only). The divider's release is measured at eight phases of the 640 MHz clock, and the model counts from the release delay that fits them all (`div_release_ps`). These figures are estimates from the model.
 
 The bench then builds the noise budget at the same corner and prints `jitter_ps`, an estimate. The oscillator's phase noise comes from its impulse sensitivity, measured with 20 charge kicks of 5 fC in one transient, and from `.noise` of the current into each tank node with the nodes held at 12 bias points through the cycle. The pump, the loop resistor, the detector, the divider and the output buffer each get their own `.noise` run, and the reference is a -150 dBc/Hz floor. `model/noise.py` shapes each source with the loop's transfer functions and integrates from 10 kHz to 40 MHz. `doc/datasheet.md` describes the budget, and `make phase-noise` draws `doc/phase_noise_tt.png` from a model run's table.
 
@@ -161,7 +167,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Slip | Row that must fail |
 |---|---|---|
 | `pump_reference_width` | the pump's NMOS reference drawn with eight unit fingers instead of four, which halves every DAC current | `bandwidth` (model bench) |
-| `dn_dac_msb` | the most significant DN DAC unit copied from the bit below, so DN is 58 % of UP at code 38 | `cold_start` (model bench) |
+| `dn_dac_msb` | the most significant DN DAC unit copied from the bit below, so DN is 58 % of UP at code 38 | `pump_balance` (pump bench) |
 | `lock_clean_run` | the lock detector's clean run left at the 64 cycles of an earlier plan | `logic_bench` |
 | `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
 
@@ -173,7 +179,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 |---|---|
 | Main job: the typical closed loop | `make loop` |
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
-| One bench at tt | `make oscillator`, `make detector`, `make model`, `make logic` |
+| One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` |
 | The drawn divider's GDS, and its picture | `make layout`, `make layout-plot` |
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
