@@ -17,12 +17,15 @@ XMNREFC nbias vcn nref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.3
 * weak diode puts the source drains about 0.2 V above vss
 XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos reference, same scheme
-XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pmos reference, same scheme at 16 units (66.7 uA)
+* The up current is copied through this branch and the dn current is not, so its
+* two mirrors set most of the up/dn mismatch. At 4 units they gave about 1.3 %
+* (one sigma) at ss, 16 units halve it.
+XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * source at the DAC unit's 10/2, which leaves the cascode about 0.16 V at ff, 125 C, 1.71 V
-XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-XMPREFC pbias vcp pref vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
+XMPREFS pref pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMPREFC pbias vcp pref vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=128 nf=8 ad=18.56 as=20.88 pd=132.64 ps=150.06
 * weak diode on one unit puts the pmos source drains about 0.2 V below vdd
 XMNVS nvcp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNVSC vcp vcn nvcp vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -113,55 +116,58 @@ XMNRB runb run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 p
 XMPRB runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch drivers, one gate each from the true and the complement so the aligned edges stay aligned
-* nor pull-ups are 12 um to roughly match the nand fall into about 60 fF of switch gates
-XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMPUP2 upg upb upm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMNUP3 upgb up upn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNUP4 upn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPUP3 upgb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPUP4 upgb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNDN1 dng dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNDN2 dng runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPDN1 dnm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMPDN2 dng dnb dnm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMNDN3 dngb dn dnn vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNDN4 dnn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDN3 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nor pull-ups are 36 um to roughly match the nand fall into about 60 fF of switch gates
+* Three times the first sizing, because their random skew was about 5 ps at ss.
+XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48
+XMPUP2 upg upb upm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48
+XMNUP3 upgb up upn vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMNUP4 upn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMPUP3 upgb up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMPUP4 upgb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMNDN1 dng dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMNDN2 dng runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
+XMPDN1 dnm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48
+XMPDN2 dng dnb dnm vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48
+XMNDN3 dngb dn dnn vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMNDN4 dnn run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMPDN3 dngb dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
+XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * steering switches
 * The two gates of a pair swing together, so both pairs are off through the
 * middle of each edge and pu and pd float. Whatever the replica-side pair
-* releases into them then goes to vctrl on the next make. At equal sizes the
-* pmos share of it rose with the lock voltage and left +2 fC per cycle at ff,
-* so the replica-side pmos is halved and its nmos trimmed to 15 um, which
-* holds the net charge at each corner's lock voltage within 0.7 fC.
+* releases into them then goes to vctrl on the next make, as does the
+* difference between the drops across the two pairs of a side. The replica-side
+* sizes set that charge, and were chosen from runs at 0.65 to 1.1 V at tt, ss,
+* ff and ff at 125 C and 1.71 V with the faster switch drivers.
 * vctrl side: lvt at 16/0.35 keeps the drop under 40 mV over the vctrl range
 XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
+XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
 * input stage tails, 8.3 uA each, the pmos tail two DAC units
 XMNT tn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * nmos pair, output into gp
-XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-XMP3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4 gp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The offset of rep reaches vctrl on the capacitance of pu and pd, about 2 ps per mV, so
+* the pairs and their mirror loads are sized for matching (8 and 4 times the first area).
+XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XMP3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 gp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pmos pair, output into gn
-XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * floating class-AB control between gp and gn, 8.3 uA, the pmos side two DAC units
 XMPF gp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMNF gn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16

@@ -49,31 +49,33 @@ XMPC y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*
 
 * rising-edge flip-flop with active-low clear
 * Six-nand edge-triggered structure, static so that a stopped clock loses no
-* state. wclear and wout size the gates on the clear path (X2, X6, X5).
-.subckt pfd_dff d clk clearb q vdd vss wclear=0.84 wout=0.84
-X1 n4 n2 n1 vdd vss pfd_nand2
-X2 n1 clk clearb n2 vdd vss pfd_nand3 wn={wclear} wp={wclear}
-X3 n2 clk n4 n3 vdd vss pfd_nand3
-X4 n3 d clearb n4 vdd vss pfd_nand3
-X5 n2 qb q vdd vss pfd_nand2 wn={wout} wp={wout}
-X6 q n3 clearb qb vdd vss pfd_nand3 wn={wclear} wp={wclear}
+* state. wclear and wout size the gates on the clear path (X2, X6, X5), and
+* size multiplies every width.
+.subckt pfd_dff d clk clearb q vdd vss wclear=0.84 wout=0.84 size=1
+X1 n4 n2 n1 vdd vss pfd_nand2 wn={0.64*size} wp={0.84*size}
+X2 n1 clk clearb n2 vdd vss pfd_nand3 wn={wclear*size} wp={wclear*size}
+X3 n2 clk n4 n3 vdd vss pfd_nand3 wn={0.84*size} wp={0.84*size}
+X4 n3 d clearb n4 vdd vss pfd_nand3 wn={0.84*size} wp={0.84*size}
+X5 n2 qb q vdd vss pfd_nand2 wn={wout*size} wp={wout*size}
+X6 q n3 clearb qb vdd vss pfd_nand3 wn={wclear*size} wp={wclear*size}
 .ends
 
 * complementary output with alignment latch
 * The complement path uses an always-on transmission gate in place of an
 * inverter so that both paths have two stages. The cross-coupled pair on the
-* outputs then pulls the two edges through the midpoint together.
-.subckt pfd_align in out outb vdd vss
-XA in true vdd vss pfd_inv
+* outputs then pulls the two edges through the midpoint together. size
+* multiplies every width.
+.subckt pfd_align in out outb vdd vss size=1
+XA in true vdd vss pfd_inv wn={0.42*size} wp={0.84*size}
 * pass gate matched to the delay of XA
-XTN in vdd comp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTP in vss comp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* drivers for 15 fF of switch gate, pfet width sets the crossing balance
-XB true out vdd vss pfd_inv wn=1 wp=2.4
-XC comp outb vdd vss pfd_inv wn=1 wp=2.4
+XTN in vdd comp vss sky130_fd_pr__nfet_01v8 L=0.15 W={0.42*size} nf=1 ad={0.1218*size} as={0.1218*size} pd={2*(0.42*size+0.29)} ps={2*(0.42*size+0.29)}
+XTP in vss comp vdd sky130_fd_pr__pfet_01v8 L=0.15 W={0.84*size} nf=1 ad={0.2436*size} as={0.2436*size} pd={2*(0.84*size+0.29)} ps={2*(0.84*size+0.29)}
+* drivers for the pump's gate drivers, pfet width sets the crossing balance
+XB true out vdd vss pfd_inv wn={1*size} wp={2.4*size}
+XC comp outb vdd vss pfd_inv wn={1*size} wp={2.4*size}
 * regenerative pair, about half a driver so the drivers still win
-XL1 out outb vdd vss pfd_inv wn=0.64 wp=1.26
-XL2 outb out vdd vss pfd_inv wn=0.64 wp=1.26
+XL1 out outb vdd vss pfd_inv wn={0.64*size} wp={1.26*size}
+XL2 outb out vdd vss pfd_inv wn={0.64*size} wp={1.26*size}
 .ends
 
 * delay of about 1.4 ns for the wide window
@@ -96,25 +98,28 @@ XD2 slow out vdd vss pfd_inv
 
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
-XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68
-XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68
+* Every gate from ref and fb to the pump is eight times the unit gate. At unit
+* size the random skew between the two paths was about 16 ps (one sigma) at ss,
+* and eight times the area brings it to about 4 ps.
+XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=8
+XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=8
 
 * reset gate
 * No delay stage is added. The loop through this gate and the flop clear
 * already gives about 250 ps of overlap at tt, and clearb stays low for
 * about 300 ps, so both flops clear fully before it is released.
-* wide stack, it drives six clear inputs
-XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=2 wp=1.68
+* wide stack, it drives six clear inputs of the scaled flops
+XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=16 wp=13.44
 
 * output alignment
 * A buffer takes the pass gate and driver load off the flop, so the outputs
 * are swapped on the align cell to restore polarity. The buffer is twice
 * minimum because slow edges here shrink short pulses more than long ones
 * and bend the transfer.
-XBUP upq upqb vdd vss pfd_inv wn=0.84 wp=1.68
-XBDN dnq dnqb vdd vss pfd_inv wn=0.84 wp=1.68
-XAUP upqb upb up vdd vss pfd_align
-XADN dnqb dnb dn vdd vss pfd_align
+XBUP upq upqb vdd vss pfd_inv wn=6.72 wp=13.44
+XBDN dnq dnqb vdd vss pfd_inv wn=6.72 wp=13.44
+XAUP upqb upb up vdd vss pfd_align size=8
+XADN dnqb dnb dn vdd vss pfd_align size=8
 
 * hold detection
 * The sample flop is clocked through two inverters and ref gets a dummy
