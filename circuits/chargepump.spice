@@ -149,7 +149,7 @@ XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4
 XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
@@ -158,14 +158,14 @@ XMNT tn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.
 XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * nmos pair, output into gp
 * The offset of rep reaches vctrl on the capacitance of pu and pd, about 2 ps per mV, so
-* the pairs and their mirror loads are sized for matching (8 and 4 times the first area).
-XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+* the pairs and their mirror loads are sized for matching (16 and 4 times the first area).
+XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 XMP3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4 gp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pmos pair, output into gn
-XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
-XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * floating class-AB control between gp and gn, 8.3 uA, the pmos side two DAC units

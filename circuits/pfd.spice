@@ -86,8 +86,8 @@ XL2 outb out vdd vss pfd_inv wn={0.64*size} wp={1.26*size}
 * Newton steps of the whole loop's operating point.
 .subckt pfd_delay in out vdd vss
 XD1 in slowb vdd vss pfd_inv
-* 25 kOhm, sets the window with the capacitors below
-XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=24
+* about 24 kOhm, sets the window with the capacitors below
+XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=23.4
 * about 100 fF together
 XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -98,28 +98,28 @@ XD2 slow out vdd vss pfd_inv
 
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
-* Every gate from ref and fb to the pump is eight times the unit gate. At unit
+* Every gate from ref and fb to the pump is sixteen times the unit gate. At unit
 * size the random skew between the two paths was about 16 ps (one sigma) at ss,
-* and eight times the area brings it to about 4 ps.
-XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=8
-XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=8
+* and about 4 ps at eight times.
+XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
+XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
 
 * reset gate
 * No delay stage is added. The loop through this gate and the flop clear
 * already gives about 250 ps of overlap at tt, and clearb stays low for
 * about 300 ps, so both flops clear fully before it is released.
 * wide stack, it drives six clear inputs of the scaled flops
-XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=16 wp=13.44
+XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=32 wp=26.88
 
 * output alignment
 * A buffer takes the pass gate and driver load off the flop, so the outputs
 * are swapped on the align cell to restore polarity. The buffer is twice
 * minimum because slow edges here shrink short pulses more than long ones
 * and bend the transfer.
-XBUP upq upqb vdd vss pfd_inv wn=6.72 wp=13.44
-XBDN dnq dnqb vdd vss pfd_inv wn=6.72 wp=13.44
-XAUP upqb upb up vdd vss pfd_align size=8
-XADN dnqb dnb dn vdd vss pfd_align size=8
+XBUP upq upqb vdd vss pfd_inv wn=13.44 wp=26.88
+XBDN dnq dnqb vdd vss pfd_inv wn=13.44 wp=26.88
+XAUP upqb upb up vdd vss pfd_align size=16
+XADN dnqb dnb dn vdd vss pfd_align size=16
 
 * hold detection
 * The sample flop is clocked through two inverters and ref gets a dummy
@@ -150,9 +150,20 @@ XH2 holdb hold vdd vss pfd_inv
 XWDR ref refdelayed vdd vss pfd_delay
 XWDF fb fbdelayed vdd vss pfd_delay
 XWRST rst rstb vdd vss pfd_inv
+* Each flop samples its detector flop through four minimum inverters. The
+* detector flops are large and clear fast, so without this gate delay the
+* window would grow by about 0.1 ns and track the delay line's RC alone.
+XWLU1 upq upqw1 vdd vss pfd_inv
+XWLU2 upqw1 upqw2 vdd vss pfd_inv
+XWLU3 upqw2 upqw3 vdd vss pfd_inv
+XWLU4 upqw3 upqlate vdd vss pfd_inv
+XWLD1 dnq dnqw1 vdd vss pfd_inv
+XWLD2 dnqw1 dnqw2 vdd vss pfd_inv
+XWLD3 dnqw2 dnqw3 vdd vss pfd_inv
+XWLD4 dnqw3 dnqlate vdd vss pfd_inv
 * default flop size, the window holds for a whole reference cycle
-XWUP upq refdelayed rstb wideup vdd vss pfd_dff
-XWDN dnq fbdelayed rstb widedn vdd vss pfd_dff
+XWUP upqlate refdelayed rstb wideup vdd vss pfd_dff
+XWDN dnqlate fbdelayed rstb widedn vdd vss pfd_dff
 XWOR wideup widedn wideb vdd vss pfd_nor2
 * minimum buffer for the logic's synchroniser input
 XWB wideb wide vdd vss pfd_inv
