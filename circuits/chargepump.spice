@@ -20,7 +20,7 @@ XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 
 * pmos reference, same scheme at 16 units (66.7 uA)
 * The up current is copied through this branch and the dn current is not, so its
 * two mirrors set most of the up/dn mismatch. At 4 units they gave about 1.3 %
-* (one sigma) at ss, 16 units halve it.
+* (one sigma) at ss, and about 0.8 % at 16 units.
 XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * source at the DAC unit's 10/2, which leaves the cascode about 0.16 V at ff, 125 C, 1.71 V
@@ -117,7 +117,7 @@ XMPRB runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 
 * switch drivers, one gate each from the true and the complement so the aligned edges stay aligned
 * nor pull-ups are 36 um to roughly match the nand fall into about 60 fF of switch gates
-* Three times the first sizing, because their random skew was about 5 ps at ss.
+* Three times the first sizing, which leaves them about 1.4 ps of random skew at ss.
 XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48

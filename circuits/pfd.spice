@@ -99,8 +99,8 @@ XD2 slow out vdd vss pfd_inv
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
 * Every gate from ref and fb to the pump is sixteen times the unit gate. At unit
-* size the random skew between the two paths was about 16 ps (one sigma) at ss,
-* and about 4 ps at eight times.
+* size the random skew between the up and dn paths, switch drivers included,
+* was about 16 ps (one sigma) at ss, and about 4.5 ps at eight times.
 XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
 XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
 
