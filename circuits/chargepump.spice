@@ -141,7 +141,7 @@ XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48
 * releases into them then goes to vctrl on the next make, as does the
 * difference between the drops across the two pairs of a side. The replica-side
 * sizes set that charge, and were chosen from runs at 0.65 to 1.1 V at tt, ss,
-* ff and ff at 125 C and 1.71 V with the faster switch drivers.
+* ff and ff at 125 C and 1.71 V.
 * vctrl side: lvt at 16/0.35 keeps the drop under 40 mV over the vctrl range
 XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

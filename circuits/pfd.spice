@@ -106,16 +106,16 @@ XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
 
 * reset gate
 * No delay stage is added. The loop through this gate and the flop clear
-* already gives about 250 ps of overlap at tt, and clearb stays low for
-* about 300 ps, so both flops clear fully before it is released.
+* already gives about 220 ps of overlap at tt and 280 ps at ss, and both
+* flops clear fully before clearb is released.
 * wide stack, it drives six clear inputs of the scaled flops
 XCLR upq dnq rst clearb vdd vss pfd_aoi21 wn=32 wp=26.88
 
 * output alignment
 * A buffer takes the pass gate and driver load off the flop, so the outputs
-* are swapped on the align cell to restore polarity. The buffer is twice
-* minimum because slow edges here shrink short pulses more than long ones
-* and bend the transfer.
+* are swapped on the align cell to restore polarity. The buffer is scaled
+* with the flops because slow edges here shrink short pulses more than long
+* ones and bend the transfer.
 XBUP upq upqb vdd vss pfd_inv wn=13.44 wp=26.88
 XBDN dnq dnqb vdd vss pfd_inv wn=13.44 wp=26.88
 XAUP upqb upb up vdd vss pfd_align size=16
