@@ -20,7 +20,7 @@ XMNVCN vcn vcn vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.5 nf=1 ad=0.145 as=0.145 
 * pmos reference, same scheme at 16 units (66.7 uA)
 * The up current is copied through this branch and the dn current is not, so its
 * two mirrors set most of the up/dn mismatch. At 4 units they gave about 1.3 %
-* (one sigma) at ss, 16 units halve it.
+* (one sigma) at ss, and about 0.8 % at 16 units.
 XMNPS npref nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 XMNPSC pbias vcn npref vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=4 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * source at the DAC unit's 10/2, which leaves the cascode about 0.16 V at ff, 125 C, 1.71 V
@@ -117,7 +117,7 @@ XMPRB runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 p
 
 * switch drivers, one gate each from the true and the complement so the aligned edges stay aligned
 * nor pull-ups are 36 um to roughly match the nand fall into about 60 fF of switch gates
-* Three times the first sizing, because their random skew was about 5 ps at ss.
+* Three times the first sizing, which leaves them about 1.4 ps of random skew at ss.
 XMNUP1 upg upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMNUP2 upg runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XMPUP1 upm runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=2 ad=5.22 as=10.44 pd=37.74 ps=75.48
@@ -141,7 +141,7 @@ XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48
 * releases into them then goes to vctrl on the next make, as does the
 * difference between the drops across the two pairs of a side. The replica-side
 * sizes set that charge, and were chosen from runs at 0.65 to 1.1 V at tt, ss,
-* ff and ff at 125 C and 1.71 V with the faster switch drivers.
+* ff and ff at 125 C and 1.71 V.
 * vctrl side: lvt at 16/0.35 keeps the drop under 40 mV over the vctrl range
 XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -149,7 +149,7 @@ XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4
 XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
 XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8.5 nf=2 ad=1.2325 as=2.465 pd=9.08 ps=18.16
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
@@ -158,14 +158,14 @@ XMNT tn nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.
 XMPT tp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 * nmos pair, output into gp
 * The offset of rep reaches vctrl on the capacitance of pu and pd, about 2 ps per mV, so
-* the pairs and their mirror loads are sized for matching (8 and 4 times the first area).
-XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+* the pairs and their mirror loads are sized for matching (16 and 4 times the first area).
+XMN1 a1 rep tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMN2 gp vc1 tn vss sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
 XMP3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4 gp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pmos pair, output into gn
-XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
-XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=8 ad=11.6 as=14.5 pd=84.64 ps=105.8
+XMP1 b1 rep tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
+XMP2 gn vc1 tp vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=160 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 XMN3 b1 b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 gn b1 vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * floating class-AB control between gp and gn, 8.3 uA, the pmos side two DAC units
