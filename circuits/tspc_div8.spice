@@ -43,13 +43,13 @@ Xout vdd vss qb q tspc_div8_inv wn=0.42 wp=0.84
 .ends tspc_div8_stage
 
 
-* release delay of about 0.4 ns at tt
+* release delay of about 0.5 ns at tt
 * Most of it is a res_high_po into gate capacitance, which moves less over the corners
 * than an inverter chain of the same delay.
 .subckt tspc_div8_delay vdd vss in out
 Xfirst vdd vss in slowb tspc_div8_inv
-* about 11 kOhm
-XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=10
+* about 15 kOhm
+XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=14
 * about 30 fF together, nmos and pmos keep the load even over the swing
 XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,7 +91,7 @@ Xkeepn vdd vss sqn sqp tspc_div8_inv wn=0.42 wp=0.42 l=0.3
 Xckdrv vdd vss sqn ck tspc_div8_inv wn=0.84 wp=1.68
 Xckdummy vdd vss sqp ckdummy tspc_div8_inv wn=0.84 wp=1.68
 
-* reset release delayed by about 0.4 ns
+* reset release delayed by about 0.5 ns
 * A relock starts with the held frequency error, whose tail on the loop's slow pole
 * cancels that of a late start. Swept in the model, the worst relock over the 640 MHz
 * phase and the pull range is least near 0.7 ns at tt and near 0.45 ns at ss, and this
