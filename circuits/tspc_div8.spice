@@ -93,10 +93,10 @@ Xckdummy vdd vss sqp ckdummy tspc_div8_inv wn=0.84 wp=1.68
 
 * reset release delayed by about 0.5 ns
 * A relock starts with the held frequency error, whose tail on the loop's slow pole
-* cancels that of a late start. Swept in the model, the worst relock over the 640 MHz
-* phase and the pull range is least near 0.7 ns at tt and near 0.45 ns at ss, and this
-* delay (0.48 ns at tt, 0.49 ns at ss as the model bench reads it) gives 1.65 and 1.84 us,
-* against 1.87 and 2.14 us with none.
+* cancels that of a late start. In model sweeps the worst relock over the 640 MHz phase
+* and the pull range was least with the count starting 0.6 to 0.7 ns after the release
+* at tt and ss. With this delay (0.48 ns at tt and 0.69 ns at ss as the model bench
+* reads it) the worst relock is 1.75 us at tt and 1.83 us at ss.
 Xrelease vdd vss rst_n rst_n_late tspc_div8_delay
 
 * reset, active high copy for the nfet clears, sized for six gates across the block

@@ -49,23 +49,25 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 | 0 | `icp` | [5:0] pump current code | 38 (158 µA) |
 | 1 | `rsel` | [4:0] loop resistor code | 16 (14.4 kΩ) |
 | 2 | `band_override` | [4] enable, [3:0] band | off |
-| 3 | `control` | [0] recalibrate, [1] race length 256 (0 for 128) | 0 |
+| 3 | `control` | [0] recalibrate, [1] race length 256 (0 for 128), [2] fast-acquisition window | 0, 0, 1 |
 | 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost` | read only |
 | 5 | `band` | [3:0] band in use | read only |
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 1.6 µs while the bias and the oscillator start. It then runs a four-step binary search of the bank. Each step counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges so that the first comparison starts within about ±0.8 ns, and the pump is enabled. The model gives 12.6 to 14.8 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, and 14.6 µs at ss with -40 °C and 1.71 V.
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives COLDSTART µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each.
 
-**Reset of a running PLL.** Hold `rst_n` low for at least 3 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 3 µs. After a shorter reset the tail settles through the filter, about 1.5 µs to 90 % at tt, which is close to the 1.6 µs of bias settling before the first race. This was seen in one transient at tt and is not covered by a bench.
+**Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
+
+**Reset of a running PLL.** Hold `rst_n` low for at least 3 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 3 µs. After a shorter reset the tail settles through the filter, about 1.5 µs to 90 % at tt, which is longer than the 0.8 µs of bias settling before the first race, so the first races run while the tail current still rises. This was seen in one transient at tt and is not covered by a bench.
 
 **Band override.** With `band_override` enabled the search is skipped and the given band is used.
 
-**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes 22 to 28 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128.
+**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes RACE256 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128. A write to `control` sets all three bits, so a recalibration that keeps the window writes 5, or 7 with the long race.
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
-**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage and no search. The model gives 1.7 to 2.3 µs from the return to a phase error under 20 ps after a 10 µs loss. A loss during the search starts a new cold start.
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives RELOCK µs from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
 
 **Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
 
