@@ -965,15 +965,20 @@ module alric_tb;
     wide_high = 1'b0;
   endtask
 
+  // Cold start, then 10 to 69 cycles into the window
+  task automatic start_inside_window(int salt);
+    clear_knobs();
+    power_up(salt);
+    wait (pump_en);
+    repeat (10 + scramble(salt) % 60) @(posedge ref_clk);
+  endtask
+
   // A loss of reference inside the window, then the relock with a window of its own
   task automatic case_window_loss;
     bit seen;
     realtime returned;
     for (int run = 0; run < 4; run++) begin
-      clear_knobs();
-      power_up(seed * 59 + run);
-      wait (pump_en);
-      repeat (10 + scramble(seed * 59 + run) % 60) @(posedge ref_clk);
+      start_inside_window(seed * 59 + run);
       code_changes = 0;
       cut_pulses = 0;
       stop_reference(run % 2);
@@ -997,10 +1002,7 @@ module alric_tb;
   task automatic case_window_recalibration;
     bit seen;
     for (int run = 0; run < 2; run++) begin
-      clear_knobs();
-      power_up(seed * 71 + run);
-      wait (pump_en);
-      repeat (10 + scramble(seed * 71 + run) % 60) @(posedge ref_clk);
+      start_inside_window(seed * 71 + run);
       cut_pulses = 0;
       write_register(3, run == 0 ? CONTROL_WINDOW + 1 : 1);
       wait_for_codes(38, 16, $realtime + 4 * ref_period, seen);
