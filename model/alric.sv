@@ -22,7 +22,7 @@ package alric;
   int hold_fb_cycles = 2;
   real wide_window_s = 1.075e-9;
   real div_prop_s = 0.533e-9;
-  real div_release_s = 0.0;
+  real div_release_s = 0.48e-9;
   real held_shift_v = -0.022;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;

@@ -21,7 +21,7 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 | `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift (scaled by the pump code) |
 | `alric_vco.sv` | `vco` | Frequency from the tuning table by band and `vctrl`, stopped until the bias is ready |
 | `alric_cml_div4.sv` | `cml_div4` | The unreset 640 MHz phase, with rising edges at oscillator phases 4k |
-| `alric_tspc_div8.sv` | `tspc_div8` | After `div_rst_n` rises, `fb` rises `div_prop_s` after the 8th 640 MHz rising edge, then toggles every 4 edges (divide by 32) |
+| `alric_tspc_div8.sv` | `tspc_div8` | After `div_rst_n` rises, `fb` rises `div_prop_s` after the 8th 640 MHz rising edge counted from `div_release_s` after the release, then toggles every 4 edges (divide by 32) |
 
 The pump's compliance is applied in the filter, because only the filter knows when `vctrl` gets there. When a driving pump takes `vctrl` to `pump_high_v` (or `pump_low_v`), `vctrl` stays there and C1 charges through R, until the pump current changes.
 
@@ -46,6 +46,7 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | `hold_fb_cycles` | 2 | detector testbench |
 | `wide_window_s` | 1.075 ns | model bench at tt |
 | `div_prop_s` | 0.533 ns | model bench at tt |
+| `div_release_s` | 0.48 ns | model bench at tt, the delay from the divider's release to the point from which it counts 640 MHz edges, the middle of what releases at eight phases allow |
 | `held_shift_v` | -22 mV | model bench at tt |
 | `preset_v` | 0.886 V | tt `vcal` |
 | `preset_tau_s` | 67.5 ns | model bench at tt |
