@@ -16,9 +16,72 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 9d95544 on 8 cores. It took 81 minutes, and both configurations ended SIGNOFF PASS, `signoff/alric.toml` with its 26 rows and 3 planted faults. For its first 49 minutes one model bench of a crossing corner ran beside it on the same machine. The commits after it change only documents, plots, the open items, failure notes and the benches' time-outs, and the whole `.ci/run` was not repeated on them. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit b9735ec on 8 cores. It took 32 minutes and ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at ss, is listed in `signoff/pending`. Nothing else ran on the machine during it. The commits after it change only documents, plots and the open items. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
-Every binding row is met at tt, ss and ff. The jitter estimate is 0.76 / 0.55 / 1.09 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 13.5 / 14.8 / 12.6 µs against 20 µs, and 14.6 µs at ss with -40 °C and 1.71 V (`cold_start_slow_cold`), so its 12 µs stretch goal is missed at every corner.
+Every binding row of the specification is met at tt, ss and ff, and so are the project's rows for fast lock in every part except the static error of two ss mismatch samples. The jitter estimate is 0.75 / 0.49 / 1.09 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 13.86 / 13.24 / 11.27 µs against 20 µs (14.37 / 13.94 / 11.64 µs with the detector's offset at ±10 ps), so the 12 µs stretch goal is met at ff only. The relock takes 1.75 / 1.83 / 1.58 µs, within the project's 2 µs goal (2.08 / 2.55 / 1.75 µs at ±10 ps, against 4 µs). At ff with 125 °C and 1.71 V the nominal part's static error is -7.8 ps, its cold start 11.79 µs and its relock 1.09 µs, and at ss with -40 °C and 1.71 V the cold start is 13.33 µs. The static error of the 8 mismatch samples lies within -4.4 to +8.0 ps at tt and -5.7 to +6.2 ps at ff, and within -11.8 to +10.9 ps at ss, where two samples miss the 10 ps row. The pump's UP/DN mismatch is at most 0.69 % and `gain_ratio` at least 0.85.
+
+### Static phase error in every part
+
+The detector bench splits each mismatch sample's static phase error into the offset that each cause alone would give (see Detector bench below). Before this design's last change the largest terms were the random skew of the UP and DN paths through the minimum-size detector gates and switch drivers (up to 21 ps at ss), the pump's switching charge and the replica buffer's offset on the switched nodes. The detector now uses gates of 16 times the unit size, the switch drivers are 3 times larger, the buffer's input pairs and mirror loads and the PMOS reference branch are sized for matching, and the replica-side switch widths are fitted over the lock voltages of every corner. The spread at ss fell from 16.9 to 7.1 ps one sigma. Ranges over the 8 samples in the CI run, each term being the offset that its cause alone gives (ps, fb - ref, positive when `fb` is late):
+
+| Term | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
+|---|---|---|---|---|
+| Static error | -4.4 to +8.0 (2) | -11.8 to +10.9 (3) | -5.7 to +6.2 (7) | -7.8 |
+| UP/DN current mismatch over the overlap | -0.9 to +1.8 (5) | -2.0 to +2.1 (7) | -1.0 to +1.3 (7) | -2.9 |
+| Skew of the UP and DN paths | -3.7 to +3.5 (3) | -4.3 to +3.8 (8) | -3.1 to +2.4 (8) | +0.7 |
+| Switching charge | -13.5 to +1.7 (7) | -16.3 to +4.4 (4) | -9.3 to +5.6 (1) | +28.0 |
+| Buffer offset on the switched nodes | -7.8 to -3.8 (1) | -11.9 to -6.4 (1) | -6.0 to -3.4 (3) | -36.4 |
+| Leakage onto vctrl | -0.00 to +0.00 (7) | +0.03 to +0.03 (4) | -0.00 to +0.00 (1) | +0.02 |
+| Residual | +7.7 to +14.1 (7) | +10.1 to +19.5 (4) | +6.9 to +11.2 (1) | +2.7 |
+| Overlap (ps) | 224 to 228 | 287 to 291 | 161 to 163 | 236 |
+| Buffer offset (mV) | +2.3 to +4.8 (1) | +3.4 to +6.0 (3) | +2.8 to +5.2 (3) | +24.2 |
+| UP/DN mismatch (%) | -0.81 to +0.40 (5) | -0.74 to +0.70 (7) | -0.79 to +0.60 (7) | +1.21 |
+| gain_ratio | 0.91 to 1.01 | 0.90 to 0.96 | 0.85 to 1.02 | 0.99 |
+
+The sample with the largest magnitude is in brackets. Before the change the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
+
+The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples still lie outside 10 ps, so `static_error_every_part` stands in `signoff/pending` with its attempts. The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
+
+### Cold start and relock
+
+The cold start's timeline at 80 MHz, from the model bench's nominal run at each corner in the CI run (µs from reset release, model):
+
+| Event (µs) | tt | ss | ff | ss at -40 °C and 1.71 V |
+|---|---|---|---|---|
+| Bias settling ends | 0.82 | 0.82 | 0.82 | 0.82 |
+| Race 1 | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) |
+| Race 2 | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 12) | 2.59 to 4.19 (band 4) |
+| Race 3 | 4.31 to 5.91 (band 6) | 4.31 to 5.91 (band 4) | 4.31 to 5.91 (band 10) | 4.29 to 5.89 (band 4) |
+| Race 4 | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 10) | 6.01 to 7.61 (band 6) |
+| Race 5 | 7.73 to 9.33 (band 7) | 7.73 to 9.33 (band 5) | 7.73 to 9.33 (band 11) | 7.72 to 9.32 (band 5) |
+| Race 6 | 9.44 to 11.04 (band 7) |  |  |  |
+| Races, of which repeats | 6, 2 | 5, 1 | 5, 1 | 5, 1 |
+| Pump enabled (`band_valid` just before) | 11.19 | 9.48 | 9.48 | 9.47 |
+| Phase error under 20 ps | 12.83 | 11.72 | 10.02 | 12.63 |
+| Acquisition, pump enabled to under 20 ps | 1.64 | 2.24 | 0.54 | 3.16 |
+| Cold start, worst of three targets (`cold_start`) | 13.86 | 13.24 | 11.27 | 13.33 |
+| Same with the detector offset at ±10 ps (`cold_start_every_part`) | 14.37 | 13.94 | 11.64 | 13.50 |
+
+The search takes 1.71 µs a race at M = 128 (4 settle cycles, the 128-cycle gate and the handshakes). Which of its two counts a band near the target reads depends on the oscillator's phase at the gate, so a search spends one or two repeats of a marginal race, and one start phase of the model says little about the mean. In Icarus runs outside CI with the parameters of a tt model bench run made before the pump and detector were resized, over 24 start phases of the oscillator, the search averaged 5.38 races (10.06 µs) and the cold start 12.00 µs at 80 MHz (at most 13.27 µs), and the fast-acquisition window took the mean acquisition from 1.65 to 1.30 µs. The 12 µs stretch goal is met at ff and missed at tt and ss, where the row takes the worst of the three targets, and stands in `signoff/pending`.
+
+Relock after a 10 µs loss at each of the eight 640 MHz phases of the release, target at 2.56 GHz (µs, model bench in the CI run):
+
+| Phase of the 640 MHz clock at the release | tt | ss | ff | ss at -40 °C and 1.71 V |
+|---|---|---|---|---|
+| 0/8 | 0.38 | 0.51 | 0.44 | 1.40 |
+| 1/8 | 0.44 | 0.38 | 0.79 | 0.65 |
+| 2/8 | 0.91 | 0.78 | 0.99 | 0.36 |
+| 3/8 | 1.14 | 1.45 | 1.11 | 0.39 |
+| 4/8 | 1.55 | 1.73 | 1.39 | 0.72 |
+| 5/8 | 1.69 | 1.51 | 1.50 | 2.16 |
+| 6/8 | 0.81 | 0.94 | 0.70 | 1.98 |
+| 7/8 | 0.55 | 0.61 | 0.38 | 1.75 |
+| Worst of the phases and three targets (`relock`) | 1.75 | 1.83 | 1.58 | 2.35 |
+| Same with the detector offset at ±10 ps (`relock_every_part`) | 2.08 | 2.55 | 1.75 | 2.52 |
+
+At ss with -40 °C and 1.71 V, which only the cold-start row there judges, the worst relock is 2.35 µs, over the project's 2 µs goal.
+
+With the divider's release delayed by about 0.5 ns, the start errors of the eight phases lie between about 0.45 ns early and 0.9 ns late at tt, and the tails of the phase step and of the held frequency error cancel over most of that range. Every cold start and relock also runs with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound: the worst cold start is 14.37 µs (tt) and the worst relock 2.55 µs (ss) (rows `cold_start_every_part` and `relock_every_part`).
 
 ### Drawn divider
 
@@ -47,15 +110,15 @@ The divider bench was not run on the schematic in its present form, so that row 
 | Largest gap per cycle from the whole run, as a share of its start error | | 16.0 % (the model: 28.2 %) |
 | Reference cycles, CPU time | 276, 10582 s (3023 s per µs) | 1372 s |
 
-The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), Runs outside CI traced most of that to the oscillator's start-up. As the swing builds, the varactor gate nodes fall about 0.2 V below their bias taps and relax over hundreds of ns, so the whole run's oscillator is 0.9 MHz below its tuning curve when the loop is released 42.5 ns after start and 4.0 MHz below it at 590 ns. The settling run and the model use the curve read 8 to 14 ns after start. A small lag between `vctrl` and the frequency (about 9 % of a step, 80 to 180 ns) adds a little. With both added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run. In a cold start or relock the oscillator has run for microseconds before the loop closes, so the drift is gone there. Neither effect is in the model yet, and the gap stays in `signoff/pending`, as does the same drift's effect on the tuning points (`oscillator-settle`). The whole run took about 2.9 hours of one core on a machine that other runs shared.
+The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), Runs outside CI traced most of that to the oscillator's start-up. As the swing builds, the varactor gate nodes fall about 0.2 V below their bias taps and relax over hundreds of ns, so the whole run's oscillator is 0.9 MHz below its tuning curve when the loop is released 42.5 ns after start and 4.0 MHz below it at 590 ns. The settling run and the model use the curve read 8 to 14 ns after start. A small lag between `vctrl` and the frequency (about 9 % of a step, 80 to 180 ns) adds a little. With both added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run. In a cold start or relock the oscillator has run for microseconds before the loop closes, so the drift is gone there. Neither effect is in the model yet, and the gap stays in `signoff/pending`, as does the same drift's effect on the tuning points (`oscillator-settle`). The whole run took about 2.9 hours of one core on a machine that other runs shared. The detector, pump and divider have changed since, and the whole run was not repeated on them.
 
 ### Logic flow
 
-`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 866 cells (9413 µm² without tap cells), with 1.052 ns of setup slack at the slow corner and 2.751 ns at the fast one, 0.257 and 0.104 ns of hold slack, and no route or antenna violation. The worst setup path is `pfd_rst`, launched on the falling `ref` edge, to its output port, and the worst hold paths are the synchronisers at the fast corner. The flow took 580 s of CPU on 2 threads.
+`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 918 cells (10122 µm² without tap cells), with 0.500 ns of setup slack at the slow corner and 2.604 ns at the fast one, 0.358 and 0.088 ns of hold slack, and no route or antenna violation. The setup slack fell from 1.05 ns when the fast-acquisition window's code switch on the falling `ref` edge became the worst path, and the worst hold paths are the synchronisers at the fast corner. The flow took 279 s of CPU on 2 threads.
 
 ### Crossing corners
 
-Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated. Every run, here and below, takes the divider from its extraction and every other block from its schematic, and the model bench's cold start, relock, bandwidth, peaking and jitter are model figures (the real-number model, the linear loop and the noise budget) from block parameters simulated in the same run.
+These runs were made on earlier circuits, before the detector and pump were resized, the divider's release was delayed and the logic's window was added, and they were not repeated on the present ones except where a row now gates the case. Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated. Every run, here and below, takes the divider from its extraction and every other block from its schematic, and the model bench's cold start, relock, bandwidth, peaking and jitter are model figures (the real-number model, the linear loop and the noise budget) from block parameters simulated in the same run.
 
 | Bench, figures | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, 125 °C, 1.71 V, low R and C | ff, -40 °C, 1.89 V, high R and C |
 |---|---|---|---|---|
@@ -71,28 +134,29 @@ Every divider, detector and oscillator row held at the four crossings in those r
 
 - At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave 14.6 µs in the CI run of 9d95544.
 - With low resistors and capacitors at ss the `wide` window is 0.825 ns, and the model bench's window run stopped because the window's delay line still carried the previous cycle. The run now has two cycles at zero offset between the early and late sides. One model run there outside CI, with the new `vcal` divider and the old pump, met every model row (cold start 12.9 µs, relock 1.60 µs, bandwidth 1.91 and 1.97 MHz, peaking 1.38 dB, jitter 0.78 ps). No row gates this case, because a row's `at` key cannot set the resistor and capacitor corner, so it stays listed in `signoff/pending`.
-- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz, its peaking 1.27 dB and its jitter 0.79 ps. A first run of it beside a CI run reached the bench's time-out in the oscillator's `.noise` runs, which need gmin stepping at every bias point there, and alone the bench took 8.5 minutes. The first crossing run there had found no crossing in the output buffer's edge run of the noise budget, with the budget code before its commit, and neither of these runs met that again. This case stays in `signoff/pending`.
+- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz, its peaking 1.27 dB and its jitter 0.79 ps. A first run of it beside a CI run reached the bench's time-out in the oscillator's `.noise` runs, which need gmin stepping at every bias point there, and alone the bench took 8.5 minutes. The first crossing run there had found no crossing in the output buffer's edge run of the noise budget, with the budget code before its commit, and neither of these runs met that again. The resized detector and pump mend it at its cause (static error -7.8 ps there), and the rows `static_error_hot_low`, `cold_start_hot_low` and `relock_hot_low` now run the detector and model benches at ff with 125 °C and 1.71 V in every CI run.
 
 After the `vcal` change the detector bench was run again, one sample each, at ss with -40 °C (static error 5.0 ps, spur -69.9 dBc) and at ff with 125 °C (25.0 ps, -85.4 dBc, and 22.3 ps, -84.3 dBc with the new pump), and the oscillator bench at ss with -40 °C met every oscillator row. These runs used a copy of the oscillator from before its tail filter change. A model run at ss, -40 °C and 1.71 V with low resistors and capacitors, which is not one of the four crossings, stopped on the model bench's own check, because the low end of the pull range (0.435 V) lies within 0.05 V of the tuning table's end at the 0.4 V limit.
 
 ### CPU time
 
-CPU time per corner in that CI run, each bench on one core or a few with the others beside it on 8 cores. The detector bench runs once for each of 8 mismatch samples. The logic bench prints no CPU time. The model bench also ran at ss with -40 °C and 1.71 V for its row there (1123 s).
+CPU time per corner in that CI run, each bench on one core or a few with the others beside it on 8 cores, and nothing else on the machine. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V (82 s). The model bench also ran at ss with -40 °C and 1.71 V (491 s) and at ff with 125 °C and 1.71 V (449 s) for the rows there. The logic bench prints no CPU time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 1635 s | 1490 s | 1800 s |
-| loop, whole bench | 3251 s | 3002 s | 3458 s |
-| loop, settling run (5.5 µs) | 1772 s | 1630 s | 1892 s |
-| loop, ten-cycle transistor run | 699 s | 690 s | 773 s |
-| detector, each sample | 148 to 236 s | 135 to 163 s | 177 to 229 s |
-| model, whole bench | 1209 s | 1154 s | 1344 s |
-| model, oscillator noise runs | 200 s | 202 s | 203 s |
-| model, other noise runs | 34 s | 37 s | 41 s |
-| divider (`signoff/cml_div4.toml`) | 517 s | 403 s | 632 s |
-| flow (no corner) | 580 s | | |
+| oscillator | 521 s | 480 s | 598 s |
+| loop, whole bench | 1283 s | 1203 s | 1398 s |
+| loop, settling run (5.5 µs) | 805 s | 755 s | 900 s |
+| loop, ten-cycle transistor run | 221 s | 218 s | 234 s |
+| detector, each sample | 98 to 123 s | 85 to 99 s | 97 to 111 s |
+| pump | 8 s | 11 s | 9 s |
+| model, whole bench | 466 s | 441 s | 553 s |
+| model, oscillator noise runs | 73 s | 69 s | 85 s |
+| model, other noise runs | 16 s | 15 s | 17 s |
+| divider (`signoff/cml_div4.toml`) | 184 s | 150 s | 220 s |
+| flow (no corner) | 279 s | | |
 
-The benches took 61 minutes before the planted faults began, the loop bench at ff 3631 s of it, and the faults 19 minutes. Summed over the benches, the run needs about 26,100 s of CPU before the faults and about 6,700 s in them, which is 68 minutes of 8 cores even if every core were busy all the time, so CI cannot meet its 60 minutes with these benches. The time stands in `signoff/pending`.
+The whole `.ci/run` took 32 minutes. `signoff run` spent 1518 s on the rows, of which the loop bench at ff set the length (about 25 minutes), and 391 s on the planted faults. The same benches took about half the CPU time per run that the previous recorded CI run took (for example 900 s against 1892 s for the settling run at ff), which ran beside a model bench of a crossing corner on a loaded machine, so CPU times here depend on the load as much as on the circuits. The dn_dac_msb fault now reruns the pump bench rather than the model bench.
 
 ## Design
 

@@ -55,7 +55,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives COLDSTART µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each.
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.3 to 13.9 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.3 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
@@ -63,17 +63,17 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 **Band override.** With `band_override` enabled the search is skipped and the given band is used.
 
-**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes RACE256 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128. A write to `control` sets all three bits, so a recalibration that keeps the window writes 5, or 7 with the long race.
+**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes 20 to 27 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128. A write to `control` sets all three bits, so a recalibration that keeps the window writes 5, or 7 with the long race.
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
-**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives RELOCK µs from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.6 to 1.8 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
 
 **Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
 
 ## Performance
 
-The figures come from the CI run of commit 9d95544 described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner.
+The figures come from the CI run of commit b9735ec described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -82,25 +82,33 @@ The figures come from the CI run of commit 9d95544 described in the README, at t
 | Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | extraction and schematic, oscillator |
 | Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`) | at least 0 MHz | 52.4 | 43.4 | 60.4 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.98 | 1.05 | 0.01 | extraction and schematic, loop, settling run of 5.5 µs |
-| Start phase error (`lock_start`) | at least 500 ps | 1312 | 1491 | 1173 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 15.0 | 12.0 | 18.9 | extraction and schematic, loop, transistor run |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 52.4 | 43.4 | 60.4 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 1.95 | 2.24 | 5.28 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Start phase error (`lock_start`) | at least 500 ps | 1330 | 1513 | 1187 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 16.1 | 13.1 | 20.1 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.1 | 14.9 | 11.8 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 28.3 | 40.8 | 15.9 | extraction and schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -71.5 | -67.0 | -75.3 | extraction and schematic, detector |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.76 | 0.55 | 1.09 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 13.5 | 14.8 | 12.6 | model, model |
-| Cold start at ss, -40 °C and 1.71 V, worst of three targets (`cold_start_slow_cold`) | at most 20 µs | | 14.6 | | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`) | at most 4 µs | 1.98 | 2.25 | 1.65 | model, model |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 14.8 | 15.7 | 14.1 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 8.0 | 11.8 | 6.2 | extraction and schematic, detector |
+| The same, every part (`static_error_every_part`, project) | at most 10 ps | 8.0 | 11.8, missed | 6.2 | extraction and schematic, detector |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps | | | 7.8 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.90 | 0.85 | schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -73.7 | -69.5 | -78.6 | extraction and schematic, detector |
+| UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.75 | 0.49 | 1.09 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 13.86 | 13.24 | 11.27 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.37 | 13.94 | 11.64 | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.33 | | model, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs | | | 11.79 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.75 | 1.83 | 1.58 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.08 | 2.55 | 1.75 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs | | | 1.09 | model, model |
 | Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.12, 2.24 | 2.12, 2.02 | 2.01, 2.36 | model (linear loop), model |
 | Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.11, 1.07 | 0.90, 0.92 | 1.41, 1.28 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
-| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 1.052 | | | routed logic, flow |
-| Worst hold slack (`hold_slack`) | at least 0 ns | 0.104 | | | routed logic, flow |
+| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 0.500 | | | routed logic, flow |
+| Worst hold slack (`hold_slack`) | at least 0 ns | 0.088 | | | routed logic, flow |
 | Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
 | Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
@@ -110,21 +118,25 @@ The same run gives these figures, which no row judges.
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 7, 7 | 4, 4 | 9, 10 | oscillator, model |
-| Time from reset release to the end of the model's search (µs), bias settling of 1.6 µs included | 10.5 | 10.5 | 10.5 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 11.8, 13.5, 13.0 | 12.7, 14.8, 13.8 | 11.4, 12.6, 12.3 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.89, 1.98, 1.91 | 2.17, 2.25, 2.20 | 1.56, 1.65, 1.56 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 22.5, 26.0 | 23.9, 28.1 | 21.7, 28.0 | model |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.951, 0.929 | 0.878, 0.860 | 1.037, 0.903 | oscillator |
+| Time from reset release to the pump's enable, bias settling of 0.8 µs included (µs), and races run | 11.19, 6 | 9.48, 5 | 9.48, 5 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 12.83, 13.86, 13.51 | 11.72, 13.24, 12.54 | 10.02, 11.27, 11.18 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.69, 1.75, 1.70 | 1.73, 1.77, 1.83 | 1.50, 1.58, 1.49 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 21.1, 24.4 | 22.7, 26.4 | 20.4, 26.6 | model |
+| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.88, 3.05; 1.05, 1.02 | 2.88, 2.75; 0.86, 0.88 | 2.74, 3.22; 1.33, 1.21 | model (linear loop) |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.951, 0.929 | 0.878, 0.861 | 1.037, 0.903 | oscillator |
 | Band step and smallest varactor span (MHz) | 25.3, 104 | 27.5, 89 | 23.2, 114 | oscillator |
 | Kvco at the low and high ends of the pull range (MHz/V) | 124, 131 | 130, 124 | 113, 132 | model (slope over ±50 mV) |
-| Pump current at code 38, up and down (µA) | 161.1, 161.8 | 130.4, 131.1 | 199.9, 200.4 | model |
-| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.62, 50.2, 1.30 + 1.29 | 17.33, 56.1, 1.46 + 1.16 | 12.35, 44.7, 1.15 + 1.38 | model |
-| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 261, 2, 1.075 | 355, 2, 1.075 | 197, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | -3.0 | -3.5 | -5.2 | model |
-| Static offset over 8 mismatch samples (ps) | -12.3 to +28.3 | -15.3 to +40.8 | -15.9 to +11.8 | detector |
-| Divider's delay from the 640 MHz clock to `fb` (ps) | 541 | 724 | 406 | model |
-| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -26.7, 0.43 | -21.6, 0.60 | -34.6, 0.30 | model |
-| Transistor run: start error and change of `vc1` | +200 ps, +4.1 mV | +200 ps, +2.8 mV | +200 ps, +6.4 mV | loop |
+| Pump current at code 38, up and down (µA) | 160.8, 162.1 | 130.3, 131.4 | 199.2, 200.7 | model |
+| Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
+| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.62, 50.2, 1.30 + 1.29 | 17.33, 56.0, 1.46 + 1.17 | 12.34, 44.7, 1.15 + 1.38 | model |
+| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
+| Detector's nominal static offset (ps) | +2.7 | +3.2 | +4.8 | model |
+| Static offset over 8 mismatch samples (ps) | -4.4 to +8.0 | -11.8 to +10.9 | -5.7 to +6.2 | detector |
+| Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) | 541, 478 | 724, 686 | 406, 465 | model |
+| First `fb` edge after a release, earliest and latest against one reference period (ps) | -446, +922 | -55, +1312 | -594, +773 | model |
+| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -20.9, 0.43 | -17.2, 0.60 | -28.0, 0.30 | model |
+| Transistor run: start error and change of `vc1` | +200 ps, +3.7 mV | +200 ps, +2.6 mV | +200 ps, +6.1 mV | loop |
+| Settling run: phase error at the window's switch-back (ps), model against it over the window (%) | -49.9, 14.8 | -71.2, 15.7 | -25.9, 14.1 | loop |
 
 ## Noise
 
@@ -143,16 +155,18 @@ The transfer functions come from `model/loop.py` with the pump current, resistor
 
 | Source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Oscillator | 0.680 | 0.268 | 1.059 |
+| Oscillator | 0.681 | 0.269 | 1.060 |
 | Reference | 0.146 | 0.144 | 0.146 |
-| Charge pump | 0.234 | 0.339 | 0.160 |
+| Charge pump | 0.204 | 0.282 | 0.135 |
 | Loop resistor | 0.126 | 0.165 | 0.095 |
-| Detector | 0.104 | 0.160 | 0.097 |
-| Divider | 0.128 | 0.202 | 0.101 |
+| Detector | 0.034 | 0.046 | 0.027 |
+| Divider | 0.128 | 0.204 | 0.101 |
 | Output buffer | 0.019 | 0.027 | 0.015 |
-| Total, root sum of squares | 0.763 | 0.549 | 1.095 |
+| Total, root sum of squares | 0.749 | 0.494 | 1.088 |
 | Free-running oscillator L(1 MHz), dBc/Hz | -106.8 | -114.8 | -102.6 |
 | Kvco of the end of the pull range used, MHz/V | 124 | 130 | 113 |
+
+The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its gates grew to 16 times the unit size for matching, and the pump's from 0.16 to 0.34 ps to 0.14 to 0.28 ps.
 
 ## Plots
 
@@ -168,7 +182,7 @@ The tuning curves, the lock transient and the phase noise come from the typical 
 
 ## Area
 
-Area is reported and never binding. The CML divide-by-4 is the only drawn block, 80.35 by 34.93 µm (2806 µm²). The control logic, placed and routed by the OpenROAD flow on sky130hd, takes 866 standard cells and 9413 µm² without its tap cells (`flow` bench, CI run). The other blocks are schematics, and the coil is outside the block.
+Area is reported and never binding. The CML divide-by-4 is the only drawn block, 80.35 by 34.93 µm (2806 µm²). The control logic, placed and routed by the OpenROAD flow on sky130hd, takes 918 standard cells and 10122 µm² without its tap cells (`flow` bench, CI run). The other blocks are schematics, and the coil is outside the block.
 
 ## Changes from the published design
 

@@ -93,7 +93,7 @@ With the same search, the window takes the acquisition from the pump's start to 
 
 A single run says little about the search, because which of its two counts a band near the target reads depends on the oscillator's phase at the gate. With the block parameters of a tt model bench run, and the oscillator's start moved over 24 points of one reference period, the search took 5.38 races on average (5 or 6) and 10.06 µs, against 5.50 races and 11.35 µs before. The cold start averaged 11.35 µs (at most 12.98 µs) against 13.02 µs (at most 14.24 µs). The window alone took the mean acquisition from 1.65 to 1.30 µs (21 %), and `relock_us` over eight 640 MHz phases and both ends of the pull range from at most 1.98 to at most 1.87 µs.
 
-The model bench runs one start phase only. At tt that phase now gives six races (band 6, 30 MHz above the target, reads M + 1 and band 7, 6 MHz above, reads M, and both are repeated), so it prints `search_us` = 11.13 µs and `cold_start_us` = 14.01 µs against 10.47 and 13.53 µs (five races) before, while `relock_us` falls from 1.98 to 1.87 µs. The 80 MHz cold start meets the 12 µs stretch goal on average at tt, but not in every start phase, and not with the target at the low end of the pull range, which the model bench also judges.
+The model bench runs one start phase only. At tt that phase gives six races (band 6, about 30 MHz above the target, reads M + 1 and band 7, about 6 MHz above it, reads M, and both are repeated), so in the CI run of commit b9735ec it printed `search_us` = 11.13 µs and `cold_start_us` = 13.86 µs, against five races at ss and ff (9.42 µs of search). The 80 MHz cold start meets the 12 µs stretch goal on average at tt, but not in every start phase, and not with the target at the low end of the pull range, which the model bench also judges.
 
 ## Band search
 
