@@ -243,7 +243,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 |---|---|
 | Main job: the typical closed loop | `make loop` |
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
-| One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` |
+| One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` (the detector and model targets also run their rows' crossings, at tt with 1.71 V and -40 or 125 °C) |
 | The drawn divider's GDS, and its picture | `make layout`, `make layout-plot` |
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
