@@ -57,6 +57,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The pump still left +2.1 fC per cycle at ff at its 0.90 V lock voltage (-13 ps). Both switch pairs are off through the middle of each edge, and the channel charge that the replica-side PMOS releases into the floating `pu` and `pd` nodes reaches `vctrl` at the next make, more so at higher control voltages. The replica-side PMOS was halved to 8 µm and its NMOS trimmed to 15 µm, which leaves +3.9, +3.9 and -1.1 ps at the tt, ss and ff lock voltages in the detector and pump testbench.
 - In 8 mismatch samples the static phase error spread from -12 to +28 ps at tt and -15 to +41 ps at ss, and the nominal part settled at -22.5 ps at ff, 125 °C and 1.71 V. The detector bench's split by cause put most of it in the random skew of the UP and DN paths through the minimum-size detector gates and switch drivers (about 16 ps one sigma at ss), then the switching charge and the replica buffer's offset on the switched nodes. We made the detector's gates 8 times and the switch drivers 3 times larger, the buffer's input pairs and mirror loads and the PMOS reference branch larger (attempt 1). The spread at ss fell to about 6 ps one sigma, but the faster driver edges moved the mean by about -13 ps at every corner (ss -23 to -3 ps).
 - Attempt 2 refitted the replica-side switch widths from runs at 0.65 to 1.1 V at every corner, which centred the mean, but one ss sample stayed at +11.1 ps. Attempt 3 made the detector 16 times the unit gate and the buffer's pairs 16 times their first area, and every sample at tt, ss and ff lay within 10 ps. Its larger flops clear faster, though, so the `wide` window flops saw `upq` for less time and the window grew to about 1.18 ns at tt and 1.25 ns at ss, outside the 0.98 to 1.08 ns that the lock detector is built on. Four minimum inverters in front of each window flop and a slightly shorter delay resistor restore the window (1.025, 1.075 and 0.975 ns at tt, ss and ff). That netlist change redrew every sample, and two ss samples now lie at +10.9 and -11.8 ps. An inverter pair in front of each detector flop, to lighten the pins, added more mismatch than it removed and was dropped. The row stays open in `signoff/pending`.
+- The ss samples lock between 0.67 and 0.87 V, and the nominal offset at ss rises about 26 ps/V over that range. Narrower replica-side PMOS switches flatten it, but XMPUR at 5 µm left ss sample 2 at +12.2 ps, and the best fit of the measured sensitivities (XMPUR 3.6, XMPDR 8.9 and XMNDR 17.5 µm) left it at +10.4 ps, with tt, ff and the hot crossing inside 10 ps but the hot crossing at -9.1 ps. Only XMPDR narrows the gap between the samples, and it pulls the hot crossing down, so neither change was kept.
 - The faster drivers lowered the slope of the net charge against the offset by about 8 %, so `gain_ratio` at ss went from 0.95 to 1.09 before to 0.90 to 0.96, still above 0.8.
 - A first scratch deck for the split kept ngspice's default trtol with a 20 ps step limit and put 10 to 20 ps of numerical error into single samples, and an even earlier one read the replica's offset right after 20 ns pulses, before the buffer had settled (-20 mV that was not there). Both were corrected before any figure was used.
 
