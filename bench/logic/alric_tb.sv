@@ -806,6 +806,23 @@ module alric_tb;
     check(value == 0 && icp == 38 && rsel == 16, $sformatf("window off reads back, read %0d", value));
   endtask
 
+  // A code first tried at a step: 8, then 4 or 12, then 2 to 14 even, then odd
+  function automatic int first_tried(int step, int unsigned choice);
+    case (step)
+      0: return 8;
+      1: return 4 + 8 * (choice % 2);
+      2: return 2 + 4 * (choice % 4);
+      default: return 1 + 2 * (choice % 7);
+    endcase
+  endfunction
+
+  // 10 to 109 cycles into the gate of a step, on a falling reference edge
+  task automatic wait_inside_gate(int step, int unsigned choice);
+    wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
+          && dut.band_search.cycles == 10 + (choice % 100));
+    @(negedge ref_clk);
+  endtask
+
   // Extra reference edges inside the gate of one step. The step's trial band sits the given
   // number of resolutions from the target (positive when fast), and its neighbours one band
   // step further away.
@@ -825,18 +842,10 @@ module alric_tb;
           for (int run = 0; run < 3; run++) begin
             clear_knobs();
             choice = scramble(seed * 5003 + step * 97 + index * 13 + edges * 5 + run);
-            // a code first tried at this step: 8, then 4 or 12, then 2 to 14 even, then odd
-            case (step)
-              0: boundary = 8;
-              1: boundary = 4 + 8 * (choice % 2);
-              2: boundary = 2 + 4 * (choice % 4);
-              default: boundary = 1 + 2 * (choice % 7);
-            endcase
+            boundary = first_tried(step, choice);
             place_bank(boundary, resolutions[index] * TARGET_HZ / 128.0, STEP_HZ);
             power_up(seed * 211 + step * 53 + index * 17 + edges * 7 + run);
-            wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
-                  && dut.band_search.cycles == 10 + (choice % 100));
-            @(negedge ref_clk);
+            wait_inside_gate(step, choice);
             // An earlier decision on a band within a resolution of the target may take another path
             if (band == boundary)
               on_band++;
@@ -864,18 +873,11 @@ module alric_tb;
         for (int run = 0; run < 8; run++) begin
           clear_knobs();
           choice = scramble(seed * 7057 + step * 101 + edges * 11 + run);
-          case (step)
-            0: boundary = 8;
-            1: boundary = 4 + 8 * (choice % 2);
-            2: boundary = 2 + 4 * (choice % 4);
-            default: boundary = 1 + 2 * (choice % 7);
-          endcase
+          boundary = first_tried(step, choice);
           slow = 1.1 + 0.1 * run;
           place_bank(boundary, -slow * TARGET_HZ / 128.0, STEP_HZ);
           power_up(seed * 313 + step * 41 + edges * 19 + run);
-          wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
-                && dut.band_search.cycles == 10 + (choice % 100));
-          @(negedge ref_clk);
+          wait_inside_gate(step, choice);
           skip_edges = edges;
           wait_for_band_valid($realtime + 20000.0, seen);
           if (cal_fail)
