@@ -1,5 +1,6 @@
 """Whole transistor loop from the settling run's start, run by the loop bench under ALRIC_LOOP=whole."""
 
+import json
 import math
 import os
 
@@ -95,6 +96,11 @@ def run(corner, band, preset, release_offset, settled, length, plumbing, start_e
     if plumbing:
         print(f"note: ALRIC_WHOLE_US gives a plumbing run of {length * 1e6:.3g} us in place of the whole run of "
               f"{WHOLE_RUN * 1e6:.3g} us, so none of its whole_* figures is a result")
+
+    # the start, written before the long run so that a later settling run and model can be started alike
+    with open(corner.folder / "whole_start.json", "w") as stream:
+        json.dump({"band": int(band), "preset_v": float(preset), "release_offset_s": float(release_offset),
+                   "start_error_s": float(start_error), "shift_s": float(shift), "length_s": float(length)}, stream)
 
     t, wave, cpu = characterise.transistor_loop(corner, "loop_whole", band, preset, shift, length,
                                                 ["ref", "fb", "out"], schedule=characterise.ACQUISITION)
