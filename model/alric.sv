@@ -27,6 +27,11 @@ package alric;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;
   real start_s = 0.43e-6;
+  real lag_share = 0.0;
+  real lag_tau_s = 100.0e-9;
+  real start_drift_hz = 0.0;
+  real band_drift_hz = 0.0;
+  real drift_tau_s = 100.0e-9;
 
   parameter real NOMINAL_CODE = 38.0;
   parameter real TARGET_HZ = 2.56e9;
@@ -106,6 +111,16 @@ package alric;
         preset_tau_s = value;
       else if (name == "start_s")
         start_s = value;
+      else if (name == "lag_share")
+        lag_share = value;
+      else if (name == "lag_tau_s")
+        lag_tau_s = value;
+      else if (name == "start_drift_hz")
+        start_drift_hz = value;
+      else if (name == "band_drift_hz")
+        band_drift_hz = value;
+      else if (name == "drift_tau_s")
+        drift_tau_s = value;
       else if (name == "hold_fb_cycles") begin
         hold_fb_cycles = $rtoi(value);
         if (hold_fb_cycles != value || hold_fb_cycles < 2)

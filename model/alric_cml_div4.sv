@@ -8,6 +8,11 @@ module alric_cml_div4 (
   input  real  rate_b,
   input  real  rate_c,
   input  real  rate_tau,
+  input  real  rate_e,
+  input  real  rate_e_tau,
+  input  real  rate_d,
+  input  real  rate_d_origin,
+  input  real  rate_d_tau,
   input  int   rate_count,
   input  logic div_rst_n,
   input  real  div4_phase,
@@ -26,6 +31,11 @@ module alric_cml_div4 (
   real b = 0.0;
   real c = 0.0;
   real tau = 0.0;
+  real e = 0.0;
+  real e_tau = 0.0;
+  real d = 0.0;
+  real d_origin = 0.0;
+  real d_tau = 0.0;
   real start_phase = 0.0;
   real start_integral = 0.0;
 
@@ -43,8 +53,11 @@ module alric_cml_div4 (
     loaded <= 1'b1;
   end
 
+  // x from origin. The lag and drift terms are 0 unless the parameter file sets them.
   function automatic real integral(input real x);
-    return a * x + 0.5 * b * x * x - (c != 0.0 && tau > 0.0 ? c * tau * $exp(-x / tau) : 0.0);
+    return a * x + 0.5 * b * x * x - (c != 0.0 && tau > 0.0 ? c * tau * $exp(-x / tau) : 0.0)
+           - (e != 0.0 && e_tau > 0.0 ? e * e_tau * $exp(-x / e_tau) : 0.0)
+           - (d != 0.0 && d_tau > 0.0 ? d * d_tau * $exp(-(x + origin - d_origin) / d_tau) : 0.0);
   endfunction
 
   function automatic real phase_at(input real t);
@@ -52,7 +65,9 @@ module alric_cml_div4 (
   endfunction
 
   function automatic real rate_at(input real t);
-    return a + b * (t - origin) + (c != 0.0 && tau > 0.0 ? c * $exp(-(t - origin) / tau) : 0.0);
+    return a + b * (t - origin) + (c != 0.0 && tau > 0.0 ? c * $exp(-(t - origin) / tau) : 0.0)
+           + (e != 0.0 && e_tau > 0.0 ? e * $exp(-(t - origin) / e_tau) : 0.0)
+           + (d != 0.0 && d_tau > 0.0 ? d * $exp(-(t - d_origin) / d_tau) : 0.0);
   endfunction
 
   // Only every fourth rising edge after a release moves fb, so only those become events
@@ -93,6 +108,11 @@ module alric_cml_div4 (
       b = rate_b;
       c = rate_c;
       tau = rate_tau;
+      e = rate_e;
+      e_tau = rate_e_tau;
+      d = rate_d;
+      d_origin = rate_d_origin;
+      d_tau = rate_d_tau;
       start_phase = phase;
       start_integral = integral(start - origin);
       schedule(rate_start);

@@ -48,6 +48,11 @@ module alric_model (
   real rate_b;
   real rate_c;
   real rate_tau;
+  real rate_e;
+  real rate_e_tau;
+  real rate_d;
+  real rate_d_origin;
+  real rate_d_tau;
   int rate_count;
   int rises;
   real rise_time;
@@ -79,12 +84,14 @@ module alric_model (
     .segment_c(segment_c), .segment_tau(segment_tau), .segment_count(segment_count),
     .frequency(frequency), .frequency_low(frequency_low), .frequency_high(frequency_high),
     .rate_origin(rate_origin), .rate_start(rate_start), .rate_a(rate_a), .rate_b(rate_b),
-    .rate_c(rate_c), .rate_tau(rate_tau), .rate_count(rate_count)
+    .rate_c(rate_c), .rate_tau(rate_tau), .rate_e(rate_e), .rate_e_tau(rate_e_tau), .rate_d(rate_d),
+    .rate_d_origin(rate_d_origin), .rate_d_tau(rate_d_tau), .rate_count(rate_count)
   );
 
   alric_cml_div4 div4 (
     .rate_origin(rate_origin), .rate_start(rate_start), .rate_a(rate_a), .rate_b(rate_b),
-    .rate_c(rate_c), .rate_tau(rate_tau), .rate_count(rate_count),
+    .rate_c(rate_c), .rate_tau(rate_tau), .rate_e(rate_e), .rate_e_tau(rate_e_tau), .rate_d(rate_d),
+    .rate_d_origin(rate_d_origin), .rate_d_tau(rate_d_tau), .rate_count(rate_count),
     .div_rst_n(div_rst_n), .div4_phase(div4_phase), .rises(rises), .rise_time(rise_time)
   );
 

@@ -17,13 +17,19 @@ module alric_vco (
   output real        frequency,
   output real        frequency_low,
   output real        frequency_high,
-  // f(t) = rate_a + rate_b*x + rate_c*exp(-x/rate_tau), x = t - rate_origin, valid from rate_start
+  // f(t) = rate_a + rate_b*x + rate_c*exp(-x/rate_tau) + rate_e*exp(-x/rate_e_tau)
+  //        + rate_d*exp(-(t - rate_d_origin)/rate_d_tau), x = t - rate_origin, valid from rate_start
   output real        rate_origin,
   output real        rate_start,
   output real        rate_a,
   output real        rate_b,
   output real        rate_c,
   output real        rate_tau,
+  output real        rate_e,
+  output real        rate_e_tau,
+  output real        rate_d,
+  output real        rate_d_origin,
+  output real        rate_d_tau,
   output int         rate_count
 );
   import alric::*;
@@ -57,6 +63,28 @@ module alric_vco (
   realtime last_ref = -1.0;
   logic [3:0] band_now;
   int errors = 0;
+
+  // Bench knob: at or above 0, the time the oscillator started, else the rise of ready
+  real started_at = -1.0;
+
+  // Varactor lag u = vctrl - v_eff, with du/dt = lag_share * dvctrl/dt - u / lag_tau_s, as
+  // u(t) = lag_const + lag_k*exp(-x/lag_seg_tau) + lag_w*exp(-x/lag_tau_s), x from lag_origin
+  int lag_count = -1;
+  real lag_origin = 0.0;
+  real lag_const = 0.0;
+  real lag_k = 0.0;
+  real lag_w = 0.0;
+  real lag_seg_tau = 0.0;
+  real last_a = 0.0;
+  real last_b = 0.0;
+  real last_c = 0.0;
+  real last_tau = 0.0;
+  real last_start = 0.0;
+
+  // Frequency drift after a start or a band change, drift_amp * exp(-(t - drift_origin) / drift_tau_s)
+  real drift_amp = 0.0;
+  real drift_origin = 0.0;
+  logic was_ready = 1'b0;
 
   task automatic load_tuning;
     int stream;
@@ -150,6 +178,72 @@ module alric_vco (
     return last;
   endfunction
 
+  function automatic real lag_at(input real t);
+    real x;
+    x = t - lag_origin;
+    return lag_const + (lag_k != 0.0 && lag_seg_tau > 0.0 ? lag_k * $exp(-x / lag_seg_tau) : 0.0)
+           + (lag_w != 0.0 && lag_tau_s > 0.0 ? lag_w * $exp(-x / lag_tau_s) : 0.0);
+  endfunction
+
+  function automatic real drift_at(input real t);
+    return drift_amp != 0.0 && drift_tau_s > 0.0 ? drift_amp * $exp(-(t - drift_origin) / drift_tau_s) : 0.0;
+  endfunction
+
+  // A new vctrl segment carries the lag on, with the share of any jump in vctrl
+  task automatic follow_segment(input real t);
+    real u;
+    real jump;
+    real x;
+    real spread;
+    if (lag_count < 0 || lag_share == 0.0 || lag_tau_s <= 0.0) begin
+      u = 0.0;
+    end else begin
+      jump = trajectory(segment_a, segment_b, segment_c, segment_tau, t - segment_start)
+           - trajectory(last_a, last_b, last_c, last_tau, t - last_start);
+      u = lag_at(t) + lag_share * jump;
+    end
+    lag_count = segment_count;
+    last_a = segment_a;
+    last_b = segment_b;
+    last_c = segment_c;
+    last_tau = segment_tau;
+    last_start = segment_start;
+    lag_origin = segment_start;
+    lag_seg_tau = segment_tau;
+    lag_const = lag_share * segment_b * lag_tau_s;
+    lag_k = 0.0;
+    if (lag_share != 0.0 && segment_c != 0.0 && segment_tau > 0.0) begin
+      // Equal time constants would need an x*exp term, so we keep them 0.1 % apart
+      spread = segment_tau - lag_tau_s;
+      if (spread < 1.0e-3 * lag_tau_s && spread > -1.0e-3 * lag_tau_s)
+        spread = spread < 0.0 ? -1.0e-3 * lag_tau_s : 1.0e-3 * lag_tau_s;
+      lag_k = -lag_share * segment_c * lag_tau_s / spread;
+    end
+    x = t - lag_origin;
+    lag_w = u - lag_const - (lag_k != 0.0 ? lag_k * $exp(-x / lag_seg_tau) : 0.0);
+    if (lag_w != 0.0)
+      lag_w = lag_w * $exp(x / lag_tau_s);
+  endtask
+
+  // Drift restarts at the rise of ready and steps at every band change
+  task automatic follow_start(input real t);
+    if (ready === 1'b1 && was_ready !== 1'b1) begin
+      drift_origin = started_at >= 0.0 ? started_at : t;
+      drift_amp = start_drift_hz;
+    end else if (ready === 1'b1 && !$isunknown(band) && !$isunknown(band_now) && band !== band_now) begin
+      drift_amp = drift_at(t) + band_drift_hz * (int'(band) - int'(band_now));
+      drift_origin = t;
+    end
+    was_ready = ready;
+  endtask
+
+  function automatic real rate_now(input real t);
+    return rate_a + rate_b * (t - rate_origin)
+           + (rate_c != 0.0 && rate_tau > 0.0 ? rate_c * $exp(-(t - rate_origin) / rate_tau) : 0.0)
+           + (rate_e != 0.0 && rate_e_tau > 0.0 ? rate_e * $exp(-(t - rate_origin) / rate_e_tau) : 0.0)
+           + (rate_d != 0.0 && rate_d_tau > 0.0 ? rate_d * $exp(-(t - rate_d_origin) / rate_d_tau) : 0.0);
+  endfunction
+
   task automatic publish(input real t, input int known_interval);
     real s;
     real voltage;
@@ -161,9 +255,17 @@ module alric_vco (
     int base;
     int last;
 
+    if (segment_count != lag_count)
+      follow_segment(t);
+    follow_start(t);
     rate_origin = segment_start;
     rate_start = t;
     rate_tau = segment_tau;
+    rate_e = 0.0;
+    rate_e_tau = lag_tau_s;
+    rate_d = 0.0;
+    rate_d_origin = drift_origin;
+    rate_d_tau = drift_tau_s;
     kink_token++;
     band_now = band;
 
@@ -190,9 +292,12 @@ module alric_vco (
              / (table_v[base + interval + 1] - table_v[base + interval]);
         offset = table_f[base + interval] - gain * table_v[base + interval];
       end
-      rate_a = offset + gain * segment_a;
+      // The table maps vctrl - u, the interval is still chosen by vctrl
+      rate_a = offset + gain * (segment_a - lag_const);
       rate_b = gain * segment_b;
-      rate_c = gain * segment_c;
+      rate_c = gain * (segment_c - lag_k);
+      rate_e = -gain * lag_w;
+      rate_d = drift_amp;
 
       // Next table point that vctrl reaches, or a fresh look at the horizon
       kink_time = s + LOOK_AHEAD_S;
@@ -214,8 +319,7 @@ module alric_vco (
       kink_time = segment_start + kink_time;
       kink_reached <= #((kink_time - $realtime * 1.0e-9) * 1.0e9) kink_token;
     end
-    frequency = rate_a + rate_b * (t - rate_origin)
-              + (rate_c != 0.0 && rate_tau > 0.0 ? rate_c * $exp(-(t - rate_origin) / rate_tau) : 0.0);
+    frequency = rate_now(t);
     rate_count <= rate_count + 1;
   endtask
 
@@ -242,8 +346,7 @@ module alric_vco (
       reference_period = ($realtime - last_ref) * 1.0e-9;
     last_ref = $realtime;
     t = $realtime * 1.0e-9;
-    frequency = rate_a + rate_b * (t - rate_origin)
-              + (rate_c != 0.0 && rate_tau > 0.0 ? rate_c * $exp(-(t - rate_origin) / rate_tau) : 0.0);
+    frequency = rate_now(t);
   end
 
   // Pull at loop release inside the varactor window
