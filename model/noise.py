@@ -3,15 +3,25 @@
 
 import argparse
 import csv
+import importlib.util
 import math
 import pathlib
 import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import loop as linear  # noqa: E402
+def _linear_loop():
+    """loop.py beside this file, loaded under its own name, because the loop bench is also a module called loop."""
+    if "linear_loop" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("linear_loop", pathlib.Path(__file__).resolve().with_name("loop.py"))
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["linear_loop"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["linear_loop"]
+
+
+linear = _linear_loop()
 
 CARRIER = 2.56e9
 BAND = (10e3, 40e6)

@@ -1,4 +1,5 @@
 import dataclasses
+import importlib.util
 import math
 import pathlib
 import sys
@@ -6,10 +7,15 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-import loop as model  # noqa: E402
-from loop import Loop, LoopError  # noqa: E402
+# loaded by path under its own name, because the loop bench is also a module called loop
+if "linear_loop" not in sys.modules:
+    _spec = importlib.util.spec_from_file_location("linear_loop", ROOT / "model/loop.py")
+    sys.modules["linear_loop"] = importlib.util.module_from_spec(_spec)
+    _spec.loader.exec_module(sys.modules["linear_loop"])
+model = sys.modules["linear_loop"]
+Loop, LoopError = model.Loop, model.LoopError
 
 # The plan's first loop budget
 BUDGET = Loop(icp=133e-6, r=14.4e3, c1=50e-12, c2=1.3e-12, kvco=150e6, n=32, delay=2e-9)

@@ -1,20 +1,16 @@
 import importlib.util
 import math
 import pathlib
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
-
-from loop import Loop  # noqa: E402
-
-# loaded by path, because bench/noise.py is also a module called noise
+# loaded by path, because model/ is not on the tests' path and the loop bench is also a module called loop
 _spec = importlib.util.spec_from_file_location("noise_budget", ROOT / "model/noise.py")
 budget = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(budget)
+Loop = budget.linear.Loop
 NoiseError = budget.NoiseError
 
 # R and C1 only, so the loop is the textbook type-II second order
