@@ -248,3 +248,238 @@ def error_before(times, errors, when):
     if index < 0 or when - times[index] > period:
         raise MeasurementError(f"no reference edge in the period before {when * 1e9:.3f} ns")
     return float(errors[index])
+
+
+# Detector records
+
+def charge_per_cycle(t, current, start, period, cycles):
+    """Mean charge per cycle of a current record over whole cycles from start, by the trapezoid rule."""
+    t, current = _record(t, current)
+    stop = _window(t, start, period, cycles)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    return float(np.trapezoid(values, times) / cycles)
+
+
+def sampled_charge(t, current, start, period, cycles):
+    """Mean charge per cycle of a current record, between the simulator's own points nearest inside the window.
+
+    The trapezoid rule leaves a capacitor's current ringing from point to point, but the
+    trapezoid sum between computed points still equals its charge exactly. An edge of the
+    window interpolated between two such points would not.
+    """
+    t, current = _record(t, current)
+    stop = _window(t, start, period, cycles)
+    inside = np.flatnonzero((t >= start) & (t <= stop))
+    if inside.size < 2:
+        raise MeasurementError(f"fewer than two points from {start:.4g} to {stop:.4g} s")
+    span = slice(inside[0], inside[-1] + 1)
+    return float(np.trapezoid(current[span], t[span]) / cycles)
+
+
+def charge_from_voltage(t, voltage, start, period, cycles, capacitance):
+    """Mean charge per cycle into a capacitance, from the slope of its voltage at the same phase of every cycle."""
+    t, voltage = _record(t, voltage)
+    _window(t, start, period, cycles)
+    capacitance = float(capacitance)
+    if not np.isfinite(capacitance) or capacitance <= 0:
+        raise MeasurementError(f"capacitance must be positive, got {capacitance}")
+    marks = start + period * np.arange(cycles + 1)
+    slope = np.polyfit(np.arange(cycles + 1), np.interp(marks, t, voltage), 1)[0]
+    return float(slope * capacitance)
+
+
+def fourier_component(t, value, frequency_hz, start, cycles):
+    """Complex peak amplitude of the component at frequency_hz over whole cycles from start.
+
+    The straight line through the values at the start of each cycle is taken off first, so a
+    slow drift of the record does not leak into the result. The phase is referred to start.
+    """
+    t, value = _record(t, value)
+    frequency_hz = float(frequency_hz)
+    if not np.isfinite(frequency_hz) or frequency_hz <= 0:
+        raise MeasurementError(f"frequency must be positive, got {frequency_hz}")
+    period = 1 / frequency_hz
+    stop = _window(t, start, period, cycles)
+
+    marks = start + period * np.arange(cycles + 1)
+    slope, intercept = np.polyfit(marks - start, np.interp(marks, t, value), 1)
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, value) - (intercept + slope * (times - start))
+    rotated = values * np.exp(-2j * np.pi * frequency_hz * (times - start))
+    return complex(2 * np.trapezoid(rotated, times) / (stop - start))
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the charge per cycle crosses zero, by linear interpolation.
+
+    The points may come in any order. Exactly one sign change is allowed, since a second one
+    means that the transfer is not monotonic and the crossing is ambiguous.
+    """
+    offsets, charges = _curve(offsets, charges)
+    if np.any(charges == 0):
+        return float(offsets[np.flatnonzero(charges == 0)[0]])
+    changes = np.flatnonzero(np.sign(charges[:-1]) != np.sign(charges[1:]))
+    if changes.size == 0:
+        raise MeasurementError(f"the charge does not change sign from {offsets[0]:.4g} to {offsets[-1]:.4g}")
+    if changes.size > 1:
+        raise MeasurementError(f"the charge changes sign {changes.size} times")
+    index = changes[0]
+    x0, x1 = offsets[index], offsets[index + 1]
+    q0, q1 = charges[index], charges[index + 1]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
+def value_at(offsets, values, offset):
+    """Complex or real values, given at offsets in any order, linearly interpolated at offset."""
+    order, offsets = _order(offsets)
+    values = np.asarray(values)
+    if values.shape != offsets.shape:
+        raise MeasurementError(f"{offsets.size} offsets but {values.size} values")
+    values = values[order]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("values contain NaN or infinity")
+    offset = float(offset)
+    if not offsets[0] <= offset <= offsets[-1]:
+        raise MeasurementError(f"{offset:.4g} is outside the swept offsets")
+    if np.iscomplexobj(values):
+        return complex(np.interp(offset, offsets, values.real) + 1j * np.interp(offset, offsets, values.imag))
+    return float(np.interp(offset, offsets, values))
+
+
+def window_mean(t, value, start, stop):
+    """Mean of a record over a window, by the trapezoid rule."""
+    t, value = _record(t, value)
+    start, stop = float(start), float(stop)
+    if not (np.isfinite(start) and np.isfinite(stop) and t[0] <= start < stop <= t[-1]):
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the record")
+    return _mean_over(t, value, start, stop)
+
+
+def _mean_over(t, value, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, value)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def _record(t, value):
+    t = _increasing("time", t, 2)
+    value = _series("value", value, 2)
+    if value.size != t.size:
+        raise MeasurementError(f"time has {t.size} samples but value has {value.size}")
+    return t, value
+
+
+def _window(t, start, period, cycles):
+    if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise MeasurementError(f"cycles must be a positive integer, got {cycles!r}")
+    start, period = float(start), float(period)
+    if not (np.isfinite(start) and np.isfinite(period) and period > 0):
+        raise MeasurementError(f"start {start} and period {period} must be finite, the period positive")
+    stop = start + cycles * period
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is outside the record {t[0]:.4g} to {t[-1]:.4g} s")
+    return stop
+
+
+def _order(offsets):
+    offsets = _series("offsets", offsets, 2)
+    order = np.argsort(offsets)
+    offsets = offsets[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasurementError("an offset is given twice")
+    return order, offsets
+
+
+def _curve(offsets, charges):
+    order, offsets = _order(offsets)
+    charges = _series("charges", charges, 2)
+    if charges.size != offsets.size:
+        raise MeasurementError(f"{offsets.size} offsets but {charges.size} charges")
+    return offsets, charges[order]
+
+
+# Phase records
+
+def phase_record(ref_edges, fb_edges):
+    """Reference edge times and t(fb) - t(ref) for every cycle that has its fb edge."""
+    errors = phase_errors(ref_edges, fb_edges)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    half = 0.5 * np.median(np.diff(ref_edges))
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    found = np.searchsorted(fb_edges, ref_edges + half) - np.searchsorted(fb_edges, ref_edges - half)
+    times = ref_edges[found > 0]
+    if times.size != errors.size:
+        raise MeasurementError(f"{times.size} paired reference edges for {errors.size} phase errors")
+    return times, errors
+
+
+def read_phase_csv(path):
+    """A `t_s,phase_error_s` record with its header."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    if not lines or lines[0].strip() != "t_s,phase_error_s":
+        raise MeasurementError(f"{path}: no t_s,phase_error_s header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            rows.append([float(fields[0]), float(fields[1])])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}:{number}: not a time and an error: {line[:60]!r}") from None
+        if len(fields) != 2:
+            raise MeasurementError(f"{path}:{number}: expected two fields")
+    if not rows:
+        raise MeasurementError(f"{path}: no cycles")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def write_phase_csv(path, times, errors):
+    with open(path, "w") as stream:
+        stream.write("t_s,phase_error_s\n")
+        for when, error in zip(times, errors):
+            stream.write(f"{when:.6e},{error:.6e}\n")
+
+
+def model_error_pct(reference, model, start_error, tolerance=1e-9, until=None):
+    """Largest cycle-by-cycle gap between two phase-error records, as a share of the start error.
+
+    Each record is (reference edge times, errors). Both must hold the same cycles, matched
+    by time within `tolerance`. With `until`, only the cycles whose reference edge comes
+    before it count.
+    """
+    times = []
+    errors = []
+    for name, (when, error) in (("first", reference), ("second", model)):
+        when = np.asarray(when, dtype=float)
+        error = np.asarray(error, dtype=float)
+        if when.ndim != 1 or when.shape != error.shape or when.size == 0:
+            raise MeasurementError(f"{name} record: times and errors must be equal, non-empty series")
+        if not (np.all(np.isfinite(when)) and np.all(np.isfinite(error))):
+            raise MeasurementError(f"{name} record holds NaN or infinity")
+        times.append(when)
+        errors.append(error)
+    if times[0].size != times[1].size:
+        raise MeasurementError(f"the records hold {times[0].size} and {times[1].size} cycles")
+    misaligned = np.abs(times[0] - times[1]) > tolerance
+    if np.any(misaligned):
+        cycle = int(np.argmax(misaligned))
+        raise MeasurementError(f"cycle {cycle} is at {times[0][cycle] * 1e9:.3f} ns in one record and "
+                               f"{times[1][cycle] * 1e9:.3f} ns in the other")
+    if not np.isfinite(start_error) or start_error == 0:
+        raise MeasurementError(f"start error must be finite and nonzero, got {start_error!r}")
+    counted = np.ones(times[0].size, dtype=bool)
+    if until is not None:
+        if not np.isfinite(until):
+            raise MeasurementError(f"the end of the compared cycles must be a time, got {until!r}")
+        counted = times[0] < until
+        if not np.any(counted):
+            raise MeasurementError(f"no cycle before {until * 1e9:.3f} ns")
+    return float(np.max(np.abs(errors[1][counted] - errors[0][counted])) / abs(start_error) * 100)

@@ -2,8 +2,9 @@
 
 import numpy as np
 
+from decks import steered_pump_lines
 from measure import MeasurementError, read_wrdata
-from simulation import Corner, bias_lines, code_bits
+from simulation import Corner
 
 PUMP_CODE = 38
 FAST_CODE = 63
@@ -44,24 +45,13 @@ def worst_in_window(voltages, values, low, high):
     return float(chosen[np.argmax(np.abs(chosen))])
 
 
-def pump_lines(corner, name, code, up):
-    """Bias and pump with one switch pair steered to the output, the output on the sweep."""
-    bias, outputs, vcal = bias_lines(name)
-    on, off = ("hi", "lo") if up else ("lo", "hi")
-    return bias + [
-        f"Vmeasure_{name} sweep out_{name} 0",
-        f"Xpump_{name} vdd 0 {on} {off} {off} {on} hi lo {code_bits(code, 6)} {outputs['ib_cp']} "
-        f"out_{name} out_{name} chargepump",
-    ], vcal
-
-
 def run():
     corner = Corner()
     cases = {"up38": (PUMP_CODE, True), "dn38": (PUMP_CODE, False), "up63": (FAST_CODE, True),
              "dn63": (FAST_CODE, False)}
     lines = corner.prelude("pump currents over the lock voltages")
     for name, (code, up) in cases.items():
-        pump, vcal = pump_lines(corner, name, code, up)
+        pump, vcal = steered_pump_lines(corner, name, code, up)
         lines += pump
     # A slow ramp in place of a DC sweep, which needs gmin stepping at every point. The output's
     # capacitance draws well under 0.1 % of the pump current at this rate. vc1 is tied to the

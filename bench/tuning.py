@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, _series
 
 
 def _finite(values, what):
@@ -76,3 +76,18 @@ def gain_at(voltages, frequencies, voltage):
         raise MeasurementError(f"{voltage:.3f} V is outside the swept curve")
     index = int(np.clip(np.searchsorted(voltages, voltage) - 1, 0, voltages.size - 2))
     return float((frequencies[index + 1] - frequencies[index]) / (voltages[index + 1] - voltages[index]))
+
+
+def local_gain(voltages, frequencies, voltage):
+    """Slope of the parabola through three tuning points, at a voltage between the outer two."""
+    voltages = _series("control voltages", voltages, 3)
+    frequencies = _series("frequencies", frequencies, 3)
+    if voltages.size != 3 or frequencies.size != 3:
+        raise MeasurementError(f"need exactly three tuning points, got {voltages.size} and {frequencies.size}")
+    if np.any(np.diff(voltages) <= 0):
+        raise MeasurementError("control voltages must rise")
+    voltage = float(voltage)
+    if not voltages[0] <= voltage <= voltages[-1]:
+        raise MeasurementError(f"{voltage:.3f} V is outside the tuning points")
+    curve = np.polyfit(voltages, frequencies, 2)
+    return float(2 * curve[0] * voltage + curve[1])

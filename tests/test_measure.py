@@ -6,8 +6,10 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
-from measure import (MeasurementError, crossings, duty_pct, edges_per_cycle, frequency,
-                     lock_wander, phase_errors, read_wrdata, swing_ratio)
+import measure  # noqa: E402
+from measure import (MeasurementError, charge_from_voltage, charge_per_cycle, crossings, duty_pct,  # noqa: E402
+                     edges_per_cycle, error_before, fourier_component, frequency, lock_wander, phase_errors,
+                     read_wrdata, sampled_charge, swing_ratio, value_at, window_mean, zero_crossing)
 
 PS = 1e-12
 REF_PERIOD = 12.5e-9
@@ -284,3 +286,365 @@ def test_lock_garbled():
         lock_wander(np.where(CYCLES == 150, np.nan, 0.0))
     with pytest.raises(MeasurementError):
         lock_wander(np.zeros(200), window=1)
+
+
+
+
+FC = 1e-15
+PERIOD = 12.5e-9
+REFERENCE = 80e6
+
+
+def pulse_train(charge, cycles=10, width=250 * PS, points=400):
+    """Triangular current pulses of the given charge, one a period, 3 ns into each period."""
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = np.mod(t, PERIOD) - 3e-9
+    shape = np.clip(1 - np.abs(phase - width / 2) / (width / 2), 0, None)
+    return t, shape * 2 * charge / width
+
+
+def test_charge_from_current_known_answer():
+    t, current = pulse_train(3 * FC)
+    assert charge_per_cycle(t, current, 0.0, PERIOD, 8) == pytest.approx(3 * FC, rel=1e-3, abs=0)
+
+
+def test_charge_from_current_sign():
+    t, current = pulse_train(-2 * FC)
+    assert charge_per_cycle(t, current, PERIOD / 2, PERIOD, 6) == pytest.approx(-2 * FC, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "outside", "zero_cycles", "length"])
+def test_charge_from_current_garbled(garble):
+    t, current = pulse_train(3 * FC)
+    start, cycles = 0.0, 8
+    if garble == "nan":
+        current[100] = np.nan
+    elif garble == "short":
+        t, current = t[:1], current[:1]
+    elif garble == "outside":
+        cycles = 11
+    elif garble == "zero_cycles":
+        cycles = 0
+    elif garble == "length":
+        current = current[:-1]
+    with pytest.raises(MeasurementError):
+        charge_per_cycle(t, current, start, PERIOD, cycles)
+
+
+def ramp_with_ripple(charge, capacitance, cycles=10, ripple=2e-3):
+    t = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    steps = charge / capacitance * t / PERIOD
+    return t, 0.75 + steps + ripple * np.exp(-np.mod(t, PERIOD) / 4e-9)
+
+
+def test_charge_from_voltage_known_answer():
+    t, voltage = ramp_with_ripple(5 * FC, 50e-12)
+    assert charge_from_voltage(t, voltage, 1e-9, PERIOD, 8, 50e-12) == pytest.approx(5 * FC, rel=1e-6, abs=0)
+
+
+def test_charge_from_voltage_sign():
+    t, voltage = ramp_with_ripple(-1 * FC, 2e-12)
+    assert charge_from_voltage(t, voltage, 1e-9, PERIOD, 9, 2e-12) == pytest.approx(-1 * FC, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("capacitance", [0.0, -1e-12, np.nan])
+def test_charge_from_voltage_bad_capacitance(capacitance):
+    t, voltage = ramp_with_ripple(5 * FC, 50e-12)
+    with pytest.raises(MeasurementError):
+        charge_from_voltage(t, voltage, 0.0, PERIOD, 8, capacitance)
+
+
+def test_charge_from_voltage_reversed_time():
+    t, voltage = ramp_with_ripple(5 * FC, 50e-12)
+    with pytest.raises(MeasurementError):
+        charge_from_voltage(t[::-1], voltage, 0.0, PERIOD, 8, 50e-12)
+
+
+def test_fourier_component_known_answer():
+    t = np.linspace(0, 12 * PERIOD, 12 * 300 + 1)
+    wave = 0.75 + 0.4e-3 * np.cos(2 * np.pi * REFERENCE * t + 0.6) + 0.3e-3 * np.cos(4 * np.pi * REFERENCE * t)
+    component = fourier_component(t, wave, REFERENCE, 2 * PERIOD, 8)
+    assert abs(component) == pytest.approx(0.4e-3, rel=1e-3)
+    assert np.angle(component) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_fourier_component_ignores_drift():
+    t = np.linspace(0, 12 * PERIOD, 12 * 300 + 1)
+    wave = 0.75 + 2e-3 * t / PERIOD + 0.1e-3 * np.sin(2 * np.pi * REFERENCE * t)
+    assert abs(fourier_component(t, wave, REFERENCE, PERIOD, 10)) == pytest.approx(0.1e-3, rel=1e-2)
+
+
+def test_fourier_component_of_narrow_pulses():
+    # a train of narrow steps decaying with 18 ns: the fundamental of the periodic part, by hand
+    tau = 18e-9
+    t = np.linspace(0, 10 * PERIOD, 10 * 2000 + 1)
+    wave = 1e-3 * np.exp(-np.mod(t, PERIOD) / tau)
+    omega = 2 * np.pi * REFERENCE
+    expected = 2 / PERIOD * 1e-3 * (1 - np.exp(-PERIOD / tau)) / (1 / tau + 1j * omega)
+    assert fourier_component(t, wave, REFERENCE, 0.0, 9) == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "frequency", "outside", "short"])
+def test_fourier_component_garbled(garble):
+    t = np.linspace(0, 12 * PERIOD, 12 * 300 + 1)
+    wave = np.cos(2 * np.pi * REFERENCE * t)
+    frequency, cycles = REFERENCE, 8
+    if garble == "nan":
+        wave[5] = np.nan
+    elif garble == "frequency":
+        frequency = 0.0
+    elif garble == "outside":
+        cycles = 13
+    elif garble == "short":
+        t, wave = t[:1], wave[:1]
+    with pytest.raises(MeasurementError):
+        fourier_component(t, wave, frequency, 0.0, cycles)
+
+
+OFFSETS = np.array([-60, -20, 20, 60]) * PS
+
+
+def linear_charges(zero, gain=0.15 * FC / PS):
+    return gain * (OFFSETS - zero)
+
+
+@pytest.mark.parametrize("zero", [-13 * PS, 7 * PS, -45 * PS])
+def test_zero_crossing_known_answer(zero):
+    assert zero_crossing(OFFSETS, linear_charges(zero)) == pytest.approx(zero, abs=1e-3 * PS)
+
+
+def test_zero_crossing_either_order():
+    charges = linear_charges(-13 * PS)
+    forward = zero_crossing(OFFSETS, charges)
+    backward = zero_crossing(OFFSETS[::-1], charges[::-1])
+    shuffled = zero_crossing(OFFSETS[[2, 0, 3, 1]], charges[[2, 0, 3, 1]])
+    assert forward == pytest.approx(-13 * PS, abs=1e-3 * PS)
+    assert backward == pytest.approx(forward, abs=1e-6 * PS)
+    assert shuffled == pytest.approx(forward, abs=1e-6 * PS)
+
+
+def test_zero_crossing_falling_transfer():
+    assert zero_crossing(OFFSETS, -linear_charges(25 * PS)) == pytest.approx(25 * PS, abs=1e-3 * PS)
+
+
+def test_zero_crossing_uses_the_bracketing_pair():
+    # bent transfer: the outer points alone would put the zero at 0 ps
+    charges = np.array([-10, -1, 3, 10]) * FC
+    assert zero_crossing(OFFSETS, charges) == pytest.approx(-10 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("garble", ["no_change", "two_changes", "nan", "one_point", "lengths", "repeated"])
+def test_zero_crossing_garbled(garble):
+    offsets, charges = OFFSETS.copy(), linear_charges(-13 * PS)
+    if garble == "no_change":
+        charges = linear_charges(-90 * PS)
+    elif garble == "two_changes":
+        charges = np.array([-1, 2, -3, 4]) * FC
+    elif garble == "nan":
+        charges[1] = np.nan
+    elif garble == "one_point":
+        offsets, charges = offsets[:1], charges[:1]
+    elif garble == "lengths":
+        charges = charges[:3]
+    elif garble == "repeated":
+        offsets[2] = offsets[1]
+    with pytest.raises(MeasurementError):
+        zero_crossing(offsets, charges)
+
+
+def test_value_at_complex_either_order():
+    phasors = np.array([1 + 1j, 2 - 1j, 3 + 0j, 4 + 2j]) * 1e-3
+    expected = (1.5 + 0j) * 1e-3
+    assert value_at(OFFSETS, phasors, -40 * PS) == pytest.approx(expected)
+    assert value_at(OFFSETS[::-1], phasors[::-1], -40 * PS) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("where", [-61 * PS, 70 * PS, np.nan])
+def test_value_at_outside(where):
+    with pytest.raises(MeasurementError):
+        value_at(OFFSETS, [1.0, 2.0, 3.0, 4.0], where)
+
+
+def ringing_record(charge, cycles=6, points=50):
+    """A pulse of the given charge each cycle, then a ring of +-5 uA from point to point that carries no charge."""
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = np.mod(np.arange(t.size), points)
+    current = np.where(phase == 10, charge / (t[1] - t[0]), 0.0)
+    ringing = (phase >= 12) & (phase < 48)
+    current[ringing] = 5e-6 * (-1.0) ** phase[ringing]
+    return t, current
+
+
+def test_sampled_charge_known_answer():
+    t, current = ringing_record(3 * FC)
+    assert sampled_charge(t, current, 0.0, PERIOD, 5) == pytest.approx(3 * FC, rel=1e-9, abs=0)
+
+
+def test_sampled_charge_sign_off_the_grid():
+    t, current = ringing_record(-2 * FC)
+    start = 0.37 * (t[1] - t[0])
+    assert sampled_charge(t, current, start, PERIOD, 4) == pytest.approx(-2 * FC, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "outside", "cycles", "length"])
+def test_sampled_charge_garbled(garble):
+    t, current = ringing_record(3 * FC)
+    cycles = 5
+    if garble == "nan":
+        current[7] = np.nan
+    elif garble == "outside":
+        cycles = 7
+    elif garble == "cycles":
+        cycles = 0
+    elif garble == "length":
+        current = current[1:]
+    with pytest.raises(MeasurementError):
+        sampled_charge(t, current, 0.0, PERIOD, cycles)
+
+
+TIME = np.linspace(0, 10e-9, 100001)
+
+
+def test_window_mean_known_answer():
+    assert window_mean(TIME, 2 * TIME / 1e-9, 2e-9, 4e-9) == pytest.approx(6.0, rel=1e-9)
+
+
+def record(errors, first=55e-9):
+    errors = np.asarray(errors, dtype=float)
+    return first + PERIOD * np.arange(errors.size), errors
+
+
+def test_error_before_known_answer():
+    times, errors = record([1.2e-9, 0.6e-9, 0.2e-9, -0.1e-9, -0.05e-9])
+    assert error_before(times, errors, times[2] + PERIOD / 2) == pytest.approx(0.2e-9)
+    assert error_before(times, errors, times[3] + PERIOD / 2) == pytest.approx(-0.1e-9)
+    assert error_before(times, errors, times[3]) == pytest.approx(0.2e-9)
+
+
+def test_error_before_fails_on_a_missing_or_late_cycle():
+    times, errors = record([1.2e-9, 0.6e-9, 0.2e-9, -0.1e-9, -0.05e-9])
+    kept = np.r_[0:2, 3:5]
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times[kept], errors[kept], times[2] + PERIOD / 2)
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times, errors, times[0] - 1e-12)
+    with pytest.raises(MeasurementError, match="period before"):
+        error_before(times, errors, times[-1] + 2 * PERIOD)
+
+
+@pytest.mark.parametrize("when", [float("nan"), float("inf")])
+def test_error_before_fails_on_a_garbled_time(when):
+    with pytest.raises(MeasurementError):
+        error_before(*record([1e-9, 0.5e-9, 0.2e-9]), when)
+
+
+def test_error_before_fails_on_garbled_records():
+    times, errors = record([1e-9, 0.5e-9, 0.2e-9])
+    with pytest.raises(MeasurementError):
+        error_before(times, errors[:2], times[1])
+    with pytest.raises(MeasurementError):
+        error_before(times[::-1], errors, times[1])
+    with pytest.raises(MeasurementError):
+        error_before(times, [1e-9, float("nan"), 0.0], times[1])
+
+
+def test_window_gap_counts_only_the_cycles_before_its_end():
+    reference = record([1.2e-9, 0.6e-9, 0.2e-9, 0.0, 0.0])
+    model = record([1.2e-9, 0.66e-9, 0.2e-9, 0.0, 0.24e-9])
+    end = reference[0][3] + PERIOD / 2
+    assert measure.model_error_pct(reference, model, 1.2e-9, until=end) == pytest.approx(5.0)
+    assert measure.model_error_pct(model, reference, 1.2e-9, until=end) == pytest.approx(5.0)
+    assert measure.model_error_pct(reference, model, 1.2e-9) == pytest.approx(20.0)
+    assert measure.model_error_pct(reference, model, 1.2e-9, until=reference[0][1]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("until", [55e-9, 0.0, float("nan")])
+def test_window_gap_fails_without_cycles(until):
+    reference = record([1.2e-9, 0.6e-9])
+    with pytest.raises(MeasurementError):
+        measure.model_error_pct(reference, reference, 1.2e-9, until=until)
+
+
+def test_phase_csv_reads_back(tmp_path):
+    times, errors = record([1.3e-9, -0.25e-9, 16e-12])
+    measure.write_phase_csv(tmp_path / "whole_phase.csv", times, errors)
+    back_times, back_errors = measure.read_phase_csv(tmp_path / "whole_phase.csv")
+    assert np.allclose(back_times, times, rtol=1e-6, atol=0)
+    assert np.allclose(back_errors, errors, rtol=1e-6, atol=0)
+
+
+def test_model_error_known_answer():
+    reference = record([1.2e-9, 0.8e-9, 0.3e-9, 0.0])
+    model = record([1.2e-9, 0.74e-9, 0.33e-9, 0.01e-9])
+    assert measure.model_error_pct(reference, model, 1.2e-9) == pytest.approx(5.0)
+
+
+def test_model_error_worst_in_either_order():
+    reference = record([1.0e-9, 0.5e-9, 0.2e-9])
+    early = record([1.0e-9, 0.2e-9, 0.2e-9])
+    late = record([1.0e-9, 0.5e-9, 0.35e-9])
+    assert measure.model_error_pct(reference, early, 1e-9) == pytest.approx(30.0)
+    assert measure.model_error_pct(early, reference, 1e-9) == pytest.approx(30.0)
+    assert measure.model_error_pct(reference, late, 1e-9) == pytest.approx(15.0)
+    assert measure.model_error_pct(late, reference, 1e-9) == pytest.approx(15.0)
+
+
+def test_model_error_uses_magnitude_of_start():
+    reference = record([-1.0e-9, -0.5e-9])
+    model = record([-1.0e-9, -0.4e-9])
+    assert measure.model_error_pct(reference, model, -1e-9) == pytest.approx(10.0)
+
+
+def test_model_error_unequal_length_fails():
+    with pytest.raises(MeasurementError, match="cycles"):
+        measure.model_error_pct(record([1e-9, 0.5e-9, 0.2e-9]), record([1e-9, 0.5e-9]), 1e-9)
+
+
+def test_model_error_misaligned_cycles_fail():
+    reference = record([1e-9, 0.5e-9, 0.2e-9])
+    shifted = record([1e-9, 0.5e-9, 0.2e-9], first=55e-9 + PERIOD)
+    with pytest.raises(MeasurementError, match="cycle 0"):
+        measure.model_error_pct(reference, shifted, 1e-9)
+
+
+@pytest.mark.parametrize("start", [0.0, float("nan")])
+def test_model_error_bad_start_fails(start):
+    with pytest.raises(MeasurementError):
+        measure.model_error_pct(record([1e-9]), record([1e-9]), start)
+
+
+def test_model_error_garbled_record_fails():
+    with pytest.raises(MeasurementError):
+        measure.model_error_pct(record([1e-9, float("nan")]), record([1e-9, 0.0]), 1e-9)
+    with pytest.raises(MeasurementError):
+        measure.model_error_pct(record([]), record([]), 1e-9)
+
+
+def test_phase_record_drops_an_unpaired_first_edge():
+    ref = 5e-9 + PERIOD * np.arange(6)
+    fb = ref[1:] + 0.3e-9
+    times, errors = measure.phase_record(ref, fb)
+    assert np.allclose(times, ref[1:])
+    assert np.allclose(errors, 0.3e-9)
+
+
+def test_read_phase_csv(tmp_path):
+    path = tmp_path / "phase.csv"
+    path.write_text("t_s,phase_error_s\n5.5e-08,1.2e-09\n6.75e-08,9.0e-10\n")
+    times, errors = measure.read_phase_csv(path)
+    assert np.allclose(times, [55e-9, 67.5e-9])
+    assert np.allclose(errors, [1.2e-9, 0.9e-9])
+
+
+@pytest.mark.parametrize("text", ["", "time,error\n1,2\n", "t_s,phase_error_s\n", "t_s,phase_error_s\n1e-9,abc\n",
+                                  "t_s,phase_error_s\n1e-9,2e-9,3\n"])
+def test_read_phase_csv_garbled(tmp_path, text):
+    path = tmp_path / "phase.csv"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_phase_csv(path)
+
+
+def test_read_phase_csv_missing(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_phase_csv(tmp_path / "none.csv")

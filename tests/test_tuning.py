@@ -1,12 +1,13 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
 
 from measure import MeasurementError  # noqa: E402
-from tuning import band_figures, crossing_voltage, gain_at, search_band  # noqa: E402
+from tuning import band_figures, crossing_voltage, gain_at, local_gain, search_band  # noqa: E402
 
 
 def linear_bank(code):
@@ -87,3 +88,26 @@ def test_gain_at_picks_its_segment():
     assert gain_at(volts, freqs, 0.7) == pytest.approx(300e6)
     with pytest.raises(MeasurementError):
         gain_at(volts, freqs, 0.9)
+
+
+def test_local_gain_known_answer():
+    # f = 2.3 GHz + 150 MHz/V * v - 40 MHz/V^2 * v^2, slope 150 - 80 v MHz/V
+    voltages = np.array([0.6, 0.75, 0.9])
+    frequencies = 2.3e9 + 150e6 * voltages - 40e6 * voltages ** 2
+    assert local_gain(voltages, frequencies, 0.8) == pytest.approx(86e6, rel=1e-9)
+    assert local_gain(voltages, frequencies, 0.6) == pytest.approx(102e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["two_points", "falling", "outside", "nan"])
+def test_local_gain_garbled(garble):
+    voltages, frequencies, voltage = [0.6, 0.75, 0.9], [2.54e9, 2.56e9, 2.58e9], 0.7
+    if garble == "two_points":
+        voltages, frequencies = voltages[:2], frequencies[:2]
+    elif garble == "falling":
+        voltages = voltages[::-1]
+    elif garble == "outside":
+        voltage = 0.95
+    elif garble == "nan":
+        frequencies[1] = np.nan
+    with pytest.raises(MeasurementError):
+        local_gain(voltages, frequencies, voltage)

@@ -8,10 +8,10 @@ import sys
 
 import numpy as np
 
-import detector as detector_bench
-import models
+import oscillator_noise
+from decks import PERIOD, PUMP_CODE, RESISTOR_CODE, TARGET, buffer_prelude, buffered_clock, detector_instance
 from measure import MeasurementError, crossings, read_wrdata
-from simulation import SimulationError, code_bits
+from simulation import SimulationError, bias_lines, code_bits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BOLTZMANN = 1.380649e-23
@@ -54,12 +54,8 @@ BUFFER_SETTLE = 4e-9
 
 
 def budget_module():
-    """model/noise.py, loaded by path because bench/noise.py has the same module name."""
+    """model/noise.py, loaded by path under its own name, since model/ is not on the benches' path."""
     return _load("noise_budget", ROOT / "model/noise.py")
-
-
-def oscillator_module():
-    return _load("oscillator_noise", ROOT / "bench/noise.py")
 
 
 def _load(name, path):
@@ -124,11 +120,11 @@ def noise_run(corner, label, lines, outputs, sweep, currents=()):
 
 def pump_noise(corner, lock_voltage):
     """Output current noise (A^2/Hz) of the pump with UP and DN both on, vctrl and vc1 held at the lock voltage."""
-    bias, outputs, _ = models.bias_lines("pump_noise")
-    lines = detector_bench.prelude(corner, "pump noise with UP and DN on at the lock voltage")
+    bias, outputs, _ = bias_lines("pump_noise")
+    lines = buffer_prelude(corner, "pump noise with UP and DN on at the lock voltage")
     lines += bias
     lines += [
-        f"Xpump vdd 0 hi lo hi lo hi lo {code_bits(models.PUMP_CODE, 6)} {outputs['ib_cp']} vctrl vc1 chargepump",
+        f"Xpump vdd 0 hi lo hi lo hi lo {code_bits(PUMP_CODE, 6)} {outputs['ib_cp']} vctrl vc1 chargepump",
         f"Vhold vctrl 0 {lock_voltage:.4f}",
         f"Vreplica vc1 0 {lock_voltage:.4f}",
         "Hsense sense 0 Vhold 1",
@@ -144,12 +140,12 @@ def resistor_noise(corner, lock_voltage):
     vc1 is held and vctrl is left on C2 and the resistor, so the input-referred noise at the
     holding source is exactly the series noise of the ladder and its switches.
     """
-    bias, _, vcal = models.bias_lines("resistor_noise", used=())
-    lines = detector_bench.prelude(corner, "loop resistor noise at the lock voltage")
+    bias, _, vcal = bias_lines("resistor_noise", used=())
+    lines = buffer_prelude(corner, "loop resistor noise at the lock voltage")
     lines += bias
     lines += [
         f"Vhold vc1 0 DC {lock_voltage:.4f} AC 1",
-        f"Xfilter vdd 0 vctrl vc1 {vcal} {code_bits(models.RESISTOR_CODE, 5)} lo loopfilter",
+        f"Xfilter vdd 0 vctrl vc1 {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
     ]
     f, (psd,), _, seconds = noise_run(corner, "resistor_noise", lines,
                                       [("v(vctrl)", "Vhold", "inoise_spectrum")], LOOP_SWEEP)
@@ -252,7 +248,7 @@ def held_deck(corner, title, instances, t, nodes, found):
     inside = tuple(instance_ports(line)[0].lower() + "." for line in instances if line[:1] in "Xx")
     ports = {port for line in instances for port in instance_ports(line)[1] if port != "0"}
     free = {node for element in found if element["spec"][0] == "biased" for node in element["spec"][1:]}
-    lines = detector_bench.prelude(corner, title)
+    lines = buffer_prelude(corner, title)
     sourced = {field.lower() for line in lines if line[:1] in "Vv" for field in line.split()[1:3]}
     held = sorted(node for node in nodes
                   if (node.startswith(inside) or node in ports) and node not in free and node not in sourced)
@@ -332,17 +328,17 @@ def edge_noise(corner, label, instances, t, nodes, found):
 
 def detector_noise(corner, lock_voltage):
     """Edges of up and dn in lock: detector and pump with ref and fb together, vctrl and vc1 held."""
-    period = models.PERIOD
+    period = PERIOD
     first = 2e-9
     edges = [(first + k * period, first + (k + 0.5) * period) for k in range(2)]
     compared = first + period
-    bias, outputs, _ = models.bias_lines("edges")
-    detector, _ = models.detector_instance(corner, "pfd", "ref", "fb", "lo", "pfd_")
-    lines = detector_bench.prelude(corner, "detector edges in lock")
+    bias, outputs, _ = bias_lines("edges")
+    detector, _ = detector_instance(corner, "pfd", "ref", "fb", "lo", "pfd_")
+    lines = buffer_prelude(corner, "detector edges in lock")
     lines += bias
-    lines += models.clock_source("ref", "ref", edges, corner.vdd)
-    lines += models.clock_source("fb", "fb", edges, corner.vdd)
-    pump = (f"Xpump vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb hi pfd_hold {code_bits(models.PUMP_CODE, 6)} "
+    lines += buffered_clock("ref", "ref", edges, corner.vdd)
+    lines += buffered_clock("fb", "fb", edges, corner.vdd)
+    pump = (f"Xpump vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb hi pfd_hold {code_bits(PUMP_CODE, 6)} "
             f"{outputs['ib_cp']} vctrl vc1 chargepump")
     lines += [
         detector,
@@ -363,8 +359,8 @@ def tank_sources(amplitude, common):
     """Antiphase sines at the oscillator's own swing on inp and inn, through 50 ohm."""
     return [
         "* tank-like drive at the oscillator's own swing, through 50 ohm",
-        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 0)",
-        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {models.TARGET} 0 0 180)",
+        f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {TARGET} 0 0 0)",
+        f"Vinn inn_source 0 SIN({common:.4f} {amplitude:.4f} {TARGET} 0 0 180)",
         "Rinp inp_source inp 50",
         "Rinn inn_source inn 50",
     ]
@@ -372,13 +368,13 @@ def tank_sources(amplitude, common):
 
 def divider_noise(corner, amplitude, common):
     """Edges from the tank to fb at the first fb edge after a release, driven as in the model bench."""
-    bias, outputs, _ = models.bias_lines("divider", used=("ib_div",))
+    bias, outputs, _ = bias_lines("divider", used=("ib_div",))
     release = 3e-9
-    arrival = release + models.PERIOD
+    arrival = release + PERIOD
     instances = [f"Xdiv4 vdd 0 inp inn {outputs['ib_div']} div4p div4n cml_div4",
                  "Xdiv8 vdd 0 div4p div4n div_rst_n fb tspc_div8",
                  "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2"]
-    lines = detector_bench.prelude(corner, "divider edges")
+    lines = buffer_prelude(corner, "divider edges")
     lines += bias
     lines += [
         *tank_sources(amplitude, common),
@@ -395,9 +391,9 @@ def divider_noise(corner, amplitude, common):
 
 def buffer_noise(corner, amplitude, common):
     """Edges from the tank to the output's rising edge, the buffer driven as the divider is and loaded by 100 fF."""
-    bias, outputs, _ = models.bias_lines("buffer", used=("ib_buf",))
+    bias, outputs, _ = bias_lines("buffer", used=("ib_buf",))
     instances = [f"Xbuf vdd 0 inp inn {outputs['ib_buf']} out outbuf", "Cload out 0 100f"]
-    lines = detector_bench.prelude(corner, "output buffer edges")
+    lines = buffer_prelude(corner, "output buffer edges")
     lines += bias
     lines += [
         *tank_sources(amplitude, common),
@@ -428,7 +424,6 @@ def measure(corner, band, lock_voltage):
     Runs from a thread of its own, with at most three ngspice at once.
     """
     amplitude, common = tank_drive(corner, band)
-    oscillator = oscillator_module()
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         runs = {
             "pump": pool.submit(pump_noise, corner, lock_voltage),
@@ -437,7 +432,7 @@ def measure(corner, band, lock_voltage):
             "divider": pool.submit(divider_noise, corner, amplitude, common),
             "buffer": pool.submit(buffer_noise, corner, amplitude, common),
         }
-        free = oscillator.oscillator(corner, band, lock_voltage, pool=pool)
+        free = oscillator_noise.oscillator(corner, band, lock_voltage, pool=pool)
         measured = {name: run.result() for name, run in runs.items()}
     measured["oscillator"] = free
     return measured
@@ -457,7 +452,7 @@ def inputs(f, measured, icp, on_time, period):
     for block in ("detector", "divider"):
         found[block] = sum(budget.edge_input(f, edge["f"], edge["psd"], edge["gain"], reference, edge["window"])
                            for edge in measured[block]["edges"])
-    found["buffer"] = sum(budget.edge_input(f, edge["f"], edge["psd"], edge["gain"], models.TARGET, edge["window"])
+    found["buffer"] = sum(budget.edge_input(f, edge["f"], edge["psd"], edge["gain"], TARGET, edge["window"])
                           for edge in measured["buffer"]["edges"])
     return found
 
@@ -472,7 +467,7 @@ def report(corner, measured, loops, parameters):
     budget = budget_module()
     icp = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
     f = budget.grid()
-    found = inputs(f, measured, icp, parameters["reset_pulse_s"], models.PERIOD)
+    found = inputs(f, measured, icp, parameters["reset_pulse_s"], PERIOD)
     budgets = {name: budget.budget(loop, f, found) for name, loop in loops.items()}
     end, chosen = budget.worst(budgets)
     budget.write_table(corner.folder / "phase_noise.csv", f, chosen["spectra"])

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import pathlib
 import sys
@@ -9,12 +8,8 @@ import pytest
 BENCH = pathlib.Path(__file__).resolve().parents[1] / "bench"
 sys.path.insert(0, str(BENCH))
 
+import oscillator_noise as noise  # noqa: E402
 from measure import MeasurementError  # noqa: E402
-
-# Loaded under its own name, because the noise budget in model/ is also a module called noise.
-_spec = importlib.util.spec_from_file_location("oscillator_noise", BENCH / "noise.py")
-noise = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(noise)
 
 FREQUENCY = 2.56e9
 PERIOD = 1 / FREQUENCY

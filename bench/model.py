@@ -1,34 +1,41 @@
 """Model bench: block simulations at the corner, the real-number model with the logic, and the linear loop."""
 
 import concurrent.futures
+import importlib.util
 import math
 import pathlib
 import re
 import resource
-import subprocess
 import sys
 
 import numpy as np
 
-import characterise
-import detector
-import noise_loop
-from measure import MeasurementError, crossings, frequency, phase_errors, read_wrdata
+import loop_noise
+from decks import (
+    DIVIDE, PERIOD, PUMP_CODE, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffered_clock, control_points,
+    detector_instance, pfd_ports, stiff_oscillator_lines,
+)
+from measure import MeasurementError, crossings, frequency, zero_crossing
+from realnumber import compile_top, kept_run, last_printed, printed, single_printed, write_parameters
+from runs import filter_run, offset_sweep, operating_point, pump_run, run_wrdata
 from simulation import MIRROR_LOAD, Corner, SimulationError, bias_lines, code_bits
 from tuning import crossing_voltage, search_band
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "model"))
 
-import loop as linear  # noqa: E402
 
-TARGET = characterise.TARGET
-PERIOD = characterise.PERIOD
-DIVIDE = characterise.DIVIDE
-RESOLUTION = characterise.RESOLUTION
-PUMP_CODE = 38
-RESISTOR_CODE = 16
-OTHER_RESISTOR_CODE = 8
+def linear_module():
+    """model/loop.py, loaded by path under its own name, because the loop bench is also a module called loop."""
+    if "linear_loop" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("linear_loop", ROOT / "model/loop.py")
+        module = importlib.util.module_from_spec(spec)
+        sys.modules["linear_loop"] = module
+        spec.loader.exec_module(module)
+    return sys.modules["linear_loop"]
+
+
+linear = linear_module()
+
 WINDOW_PUMP_CODE = 63
 WINDOW_RESISTOR_CODE = 13
 CLOCK_640 = TARGET / 4
@@ -46,60 +53,12 @@ CURVE_ABOVE = 0.45
 # ngspice runs at once in the block simulations, each on one thread
 WORKERS = 3
 
-def subcircuit_ports(corner, name):
-    """Port list of a cell as the corner's netlist defines it."""
-    pattern = re.compile(rf"^\.subckt\s+{name}\s+(.*)$", re.IGNORECASE)
-    for line in corner.netlist.read_text().splitlines():
-        found = pattern.match(line.strip())
-        if found:
-            return found.group(1).split()
-    raise SimulationError(f"no .subckt {name} in {corner.netlist}")
-
-
-def detector_instance(corner, name, ref, fb, rst, prefix):
-    """A pfd instance for whichever port list the netlist has, with or without `wide`."""
-    ports = subcircuit_ports(corner, "pfd")
-    nodes = {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "rst": rst}
-    line = [f"X{name}"]
-    for port in ports:
-        line.append(nodes.get(port, f"{prefix}{port}"))
-    return " ".join(line + ["pfd"]), "wide" in ports
-
-
-def run_wrdata(corner, label, lines, vectors, analysis_vectors=None):
-    """Run a deck and read the vectors that it writes with wrdata."""
-    data = corner.folder / f"{label}.txt"
-    written = analysis_vectors or vectors
-    lines = lines + [
-        ".control", "set wr_singlescale", "set numdgt=12", "run",
-        f"wrdata {data.name} " + " ".join(written), ".endc",
-    ]
-    corner.simulate(label, lines)
-    return read_wrdata(data, list(vectors))
-
 
 # Tuning
 
-def oscillator_deck(corner, band, control, tail, kick=(0.9, 0.3)):
-    """The oscillator bench's deck, with vctrl driven through 100 ohm.
-
-    The tank rectifies a few uA into vctrl, which moves the node by tens of mV through the
-    oscillator bench's 14.4 kOhm. The model's table is in the DC voltage at the node, so we
-    drive it stiffly and record the mean that the node really has.
-    """
-    lines = characterise.oscillator_lines(corner, band, control, tail)
-    index = [i for i, line in enumerate(lines) if line.startswith("Vcontrol")]
-    if len(index) != 1:
-        raise SimulationError("the oscillator deck has no single Vcontrol line to replace")
-    lines[index[0]] = f"Vcontrol control 0 {control:.4f}\nRcontrol control vctrl 100"
-    lines = [f".ic v(lp)={kick[0]} v(ln)={kick[1]}" if line.startswith(".ic ") else line
-             for line in lines if not line.startswith(".save")]
-    return lines + [".save v(lp) v(ln) v(vctrl)"]
-
-
 def oscillator_point(corner, band, control, tail=OSCILLATOR_TAIL, kick=(0.9, 0.3), label=None):
     label = label or f"tune_b{band}_{control:.3f}"
-    lines = oscillator_deck(corner, band, control, tail, kick)
+    lines = stiff_oscillator_lines(corner, band, control, tail, kick)
     t, wave = run_wrdata(corner, label, lines, ["lp", "ln", "vctrl"], ["v(lp)", "v(ln)", "v(vctrl)"])
     differential = wave["lp"] - wave["ln"]
     steady = t >= tail - FREQUENCY_WINDOW
@@ -164,7 +123,7 @@ def pull_range(table, band, preset_frequency, span=0.05):
     return ends, step
 
 
-# Block decks
+# Block runs
 
 def preset_run(corner):
     """Bias, filter and pump under preset from 0 V: vcal and the settling time constant."""
@@ -198,130 +157,6 @@ def settling_tau(t, v, final):
     return (late[1] - late[0]) / math.log(6.0)
 
 
-def pump_run(corner, lock_voltage):
-    """Pump with UP on, with DN on, and held with the filter: currents and compliance."""
-    lines = corner.prelude("pump currents and compliance")
-    for name, (up, dn, enable, hold) in {"up": ("hi", "lo", "hi", "lo"), "dn": ("lo", "hi", "hi", "lo"),
-                                         "held": ("lo", "hi", "lo", "hi")}.items():
-        bias, outputs, vcal = bias_lines(name)
-        lines += bias
-        upb = "lo" if up == "hi" else "hi"
-        dnb = "lo" if dn == "hi" else "hi"
-        lines += [
-            f"Vmeasure_{name} sweep vctrl_{name} 0",
-            f"Xpump_{name} vdd 0 {up} {upb} {dn} {dnb} {enable} {hold} {code_bits(PUMP_CODE, 6)} "
-            f"{outputs['ib_cp']} vctrl_{name} vc1_{name} chargepump",
-        ]
-        if name == "held":
-            lines.append(f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter")
-        else:
-            lines.append(f"Rtie_{name} vc1_{name} vctrl_{name} 1")
-    # A slow ramp in place of a DC sweep, which needs gmin stepping at every point. The
-    # capacitance at an open pump output draws well under 0.1 % of its current at this rate.
-    top = corner.vdd - 0.05
-    leak_file = corner.folder / "pump_leak.txt"
-    data = corner.folder / "pump.txt"
-    names = ["up", "dn"]
-    lines += [
-        f"Vsweep sweep 0 PWL(0 {lock_voltage:.4f} 1u 0.05 3u {top:.4f})",
-        ".control", "set wr_singlescale", "set numdgt=12", "op",
-        f"echo $&i(Vmeasure_held) > {leak_file.name}",
-        "tran 2n 3u 1u 4n",
-        f"wrdata {data.name} v(sweep) " + " ".join(f"i(Vmeasure_{name})" for name in names),
-        ".endc",
-    ]
-    corner.simulate("pump", lines)
-    _, wave = read_wrdata(data, ["sweep"] + names)
-    v = wave["sweep"]
-    leak = leak_file.read_text().split()
-    if len(leak) != 1:
-        raise MeasurementError(f"{leak_file}: expected one current, read {leak!r}")
-
-    # current into vctrl from the circuit, positive when it raises vctrl
-    into = {name: -wave[name] for name in names}
-    at = {name: float(np.interp(lock_voltage, v, into[name])) for name in names}
-    at["held"] = -float(leak[0])
-    if at["up"] <= 0 or at["dn"] >= 0:
-        raise MeasurementError(f"pump at {lock_voltage:.3f} V: UP gives {at['up']:.3e} A, DN {at['dn']:.3e} A")
-    low, high = compliance(v, into["up"], -into["dn"], lock_voltage)
-    return {"pump_up_a": at["up"], "pump_dn_a": -at["dn"], "pump_low_v": low, "pump_high_v": high,
-            "pump_leak_a": at["held"]}
-
-
-def compliance(v, up, dn, lock_voltage, share=0.9):
-    """Lowest and highest vctrl around the lock voltage where both currents keep `share` of their value there."""
-    v = np.asarray(v, dtype=float)
-    up = np.asarray(up, dtype=float)
-    dn = np.asarray(dn, dtype=float)
-    if v.size < 2 or up.shape != v.shape or dn.shape != v.shape or np.any(np.diff(v) <= 0):
-        raise MeasurementError("the pump sweep must rise in vctrl, with both currents at every point")
-    if not v[0] <= lock_voltage <= v[-1]:
-        raise MeasurementError(f"the lock voltage {lock_voltage:.3f} V is outside the sweep")
-    references = [float(np.interp(lock_voltage, v, current)) for current in (up, dn)]
-    if min(references) <= 0:
-        raise MeasurementError(f"the pump gives {references[0]:.3e} A up and {references[1]:.3e} A down")
-    good = (up >= share * references[0]) & (dn >= share * references[1])
-    start = int(np.argmin(np.abs(v - lock_voltage)))
-    if not good[start]:
-        raise MeasurementError(f"the pump is below {share:.0%} of its current at the lock voltage {lock_voltage:.3f} V")
-    low, high = start, start
-    while low > 0 and good[low - 1]:
-        low -= 1
-    while high < v.size - 1 and good[high + 1]:
-        high += 1
-    return float(v[low]), float(v[high])
-
-
-def filter_run(corner, lock_voltage):
-    """Small-signal admittances of the filter at 1 MHz around the lock voltage: R, C1 and C2."""
-    bias, outputs, vcal = bias_lines("filter", used=())
-    lines = corner.prelude("loop filter R, C1 and C2")
-    lines += bias
-    cases = {"c2": (RESISTOR_CODE, "vctrl"), "c1": (RESISTOR_CODE, "vc1"), "other": (OTHER_RESISTOR_CODE, "vctrl")}
-    for name, (code, driven) in cases.items():
-        held = "vc1" if driven == "vctrl" else "vctrl"
-        lines += [
-            f"Vdrive_{name} {driven}_{name} 0 DC {lock_voltage:.4f} AC 1",
-            f"Vhold_{name} {held}_{name} 0 DC {lock_voltage:.4f}",
-            f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(code, 5)} lo loopfilter",
-        ]
-    data = corner.folder / "filter.txt"
-    lines += [
-        ".ac lin 1 1meg 1meg",
-        ".control", "run",
-        *[f"let y_{name} = -i(Vdrive_{name})" for name in cases],
-        *[f"let {part}_{name} = {part}(y_{name})" for name in cases for part in ("real", "imag")],
-        f"echo {' '.join(f'$&real_{name} $&imag_{name}' for name in cases)} > {data.name}",
-        ".endc",
-    ]
-    corner.simulate("filter", lines)
-    text = data.read_text()
-    numbers = [float(value) for value in re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", text)]
-    if len(numbers) != 6:
-        raise MeasurementError(f"{data}: expected three complex admittances, read {text.strip()!r}")
-    omega = 2 * math.pi * 1e6
-    admittance = {name: complex(numbers[2 * i], numbers[2 * i + 1]) for i, name in enumerate(cases)}
-    resistance = 1 / admittance["c2"].real
-    other = 1 / admittance["other"].real
-    unit = (resistance - other) / (RESISTOR_CODE - OTHER_RESISTOR_CODE)
-    return {
-        "r_unit_ohm": unit,
-        "r_switch_ohm": resistance - RESISTOR_CODE * unit,
-        "c1_f": admittance["c1"].imag / omega,
-        "c2_f": admittance["c2"].imag / omega,
-        "resistance": resistance,
-    }
-
-
-def clock_source(name, node, edges, vdd):
-    """A bench clock from a list of (rise, fall) times, through a kit buffer."""
-    points = ["0 0"]
-    for rise, fall in edges:
-        points += [f"{rise - 50e-12:.6e} 0", f"{rise + 50e-12:.6e} {vdd}", f"{fall - 50e-12:.6e} {vdd}", f"{fall + 50e-12:.6e} 0"]
-    return [f"V{name} {name}_source 0 PWL({' '.join(points)})",
-            f"X{name}_buffer {name}_source 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"]
-
-
 def loss_run(corner, lock_voltage, c1, c2):
     """Detector, pump, filter and bias locked, reference lost and back: reset pulse, hold and held shift.
 
@@ -341,8 +176,8 @@ def loss_run(corner, lock_voltage, c1, c2):
     detector, _ = detector_instance(corner, "pfd", "ref", "fb", "lo", "pfd_")
     lines = corner.prelude("reference loss and return, detector, pump and filter")
     lines += bias
-    lines += clock_source("ref", "ref", ref, corner.vdd)
-    lines += clock_source("fb", "fb", fb, corner.vdd)
+    lines += buffered_clock("ref", "ref", ref, corner.vdd)
+    lines += buffered_clock("fb", "fb", fb, corner.vdd)
     lines += [
         f"Vpump_enable enable_source 0 PWL(0 {corner.vdd} {disable:.6e} {corner.vdd} {disable + 100e-12:.6e} 0)",
         "Xenable_buffer enable_source 0 0 vbench vbench pump_en sky130_fd_sc_hd__buf_2",
@@ -409,8 +244,8 @@ def window_run(corner):
     fb += [(first + (k + 2) * PERIOD + offset, first + (k + 2.5) * PERIOD + offset) for k, offset in enumerate(plan)]
     stop = first + (len(plan) + 2.8) * PERIOD
     lines = corner.prelude("detector window")
-    lines += clock_source("ref", "ref", ref, corner.vdd)
-    lines += clock_source("fb", "fb", fb, corner.vdd)
+    lines += buffered_clock("ref", "ref", ref, corner.vdd)
+    lines += buffered_clock("fb", "fb", fb, corner.vdd)
     lines += [detector]
     for pin in ("up", "upb", "dn", "dnb"):
         lines.append(f"Cload_{pin} pfd_{pin} 0 15f")
@@ -459,7 +294,7 @@ def divider_run(corner, amplitude, common):
         "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
         f"Vrelease release_source 0 PWL({' '.join(points)})",
         "Xrelease_buffer release_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
-        f".tran 5p {stop:.6e} 0 {characterise.STEP}",
+        f".tran 5p {stop:.6e} 0 {STEP}",
     ]
     t, wave = run_wrdata(corner, "divider", lines, ["div4p", "div4n", "fb", "rst"],
                          ["v(div4p)", "v(div4n)", "v(fb)", "v(div_rst_n)"])
@@ -563,83 +398,7 @@ def build_up(result, kick):
     return above[0], settled
 
 
-# Real-number model and logic in Icarus
-
-def model_sources():
-    sources = sorted((ROOT / "model").glob("*.sv")) + sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(path.parent.name == "model" for path in sources):
-        raise SimulationError("no SystemVerilog model in model/")
-    if not any(path.parent.name == "rtl" for path in sources):
-        raise SimulationError("no control logic in rtl/")
-    return sources
-
-
-_compiled = set()
-
-
-def compile_top(corner, top):
-    """Compile one testbench top with every model and RTL file, once per run folder."""
-    binary = corner.folder / f"{top}.vvp"
-    if (corner.folder, top) not in _compiled:
-        compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", top] + [str(p) for p in model_sources()],
-                                  capture_output=True, text=True)
-        if compiled.returncode != 0:
-            (corner.folder / f"{top}_compile.log").write_text(compiled.stdout + compiled.stderr)
-            raise SimulationError(f"iverilog {top}: {compiled.stderr.strip()[:300]}")
-        _compiled.add((corner.folder, top))
-    return binary
-
-
-def icarus(corner, top, plusargs, label=None):
-    """Run one compiled testbench top and return its output."""
-    label = label or top
-    binary = compile_top(corner, top)
-    log = corner.folder / f"{label}.log"
-    ran = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=corner.folder)
-    log.write_text(ran.stdout + ran.stderr)
-    text = ran.stdout + ran.stderr
-    if ran.returncode != 0 or re.search(r"^(FATAL|ERROR)", text, re.MULTILINE):
-        bad = [line for line in text.splitlines() if re.search(r"fatal|error", line, re.IGNORECASE)]
-        raise SimulationError(f"vvp {label}: exit {ran.returncode}: {'; '.join(bad[:3])}")
-    errors = printed(text, "assertion_errors", label)
-    if any(count != 0 for count in errors):
-        raise SimulationError(f"vvp {label}: {int(max(errors))} assertion errors in the model")
-    return text
-
-
-def kept_run(corner, top, plusargs, label, failures):
-    """An Icarus run whose failure is noted and whose output is still returned.
-
-    The bench raises the noted failures after printing, so that a failed rule leaves the
-    other figures in the log.
-    """
-    try:
-        return icarus(corner, top, plusargs, label=label)
-    except SimulationError as error:
-        failures.append(str(error))
-        log = corner.folder / f"{label}.log"
-        return log.read_text() if log.exists() else ""
-
-
-def last_printed(text, name):
-    """The last value printed as `name = number`, or None."""
-    values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
-    return float(values[-1]) if values else None
-
-
-def printed(text, name, label):
-    """Values printed by a testbench as `name = number`, in order."""
-    values = [float(value) for value in re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)]
-    if not values:
-        raise MeasurementError(f"{label} printed no {name}")
-    return values
-
-
-def single_printed(text, name, label):
-    values = printed(text, name, label)
-    if len(values) != 1:
-        raise MeasurementError(f"{label} printed {name} {len(values)} times")
-    return values[0]
+# Model logs
 
 
 def read_timeline(text, label="cold_start_tb"):
@@ -714,13 +473,6 @@ def review_references(at_preset, band, step):
     }
 
 
-def write_parameters(path, parameters):
-    with open(path, "w") as stream:
-        stream.write("# ALRIC model parameters from block simulations at this corner, SI units\n")
-        for name, value in parameters.items():
-            stream.write(f"{name} {value:.6g}\n")
-
-
 def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -740,7 +492,7 @@ def blocks(corner):
         # search can end one band off, and that band's curve then comes from the construction.
         # Points far below or above vcal are left out to save time, since the pull range and
         # the slope either side of its ends lie within 0.5 V below and 0.25 V above it.
-        wanted = [voltage for voltage in characterise.control_points(corner.vdd)
+        wanted = [voltage for voltage in control_points(corner.vdd)
                   if vcal - CURVE_BELOW <= voltage <= vcal + CURVE_ABOVE]
         points = list(pool.map(lambda voltage: oscillator_point(corner, band, voltage), wanted))
         voltages = [point["vctrl"] for point in points]
@@ -751,9 +503,9 @@ def blocks(corner):
         # the other blocks need nothing from each other, apart from the filter's values for the loss run
         # and the tank's swing for the divider run
         def offset_run():
-            point = detector.operating_point(corner, band, lock_voltage)
-            _, offsets, charges, _ = detector.offset_sweep(corner, point, detector.pfd_ports(corner.netlist))
-            return point, detector.zero_crossing(offsets, charges)
+            point = operating_point(corner, band, lock_voltage)
+            _, offsets, charges, _ = offset_sweep(corner, point, pfd_ports(corner.netlist))
+            return point, zero_crossing(offsets, charges)
 
         def filter_and_loss():
             passive = filter_run(corner, lock_voltage)
@@ -848,7 +600,7 @@ def run():
 
     # noise runs for the budget, beside the Icarus runs
     noise_thread = concurrent.futures.ThreadPoolExecutor(1)
-    noise_runs = noise_thread.submit(noise_loop.measure, corner, figures["curve_band"], figures["lock_vctrl_v"])
+    noise_runs = noise_thread.submit(loop_noise.measure, corner, figures["curve_band"], figures["lock_vctrl_v"])
 
     # cold start on the model with the logic, at 80 MHz
     failures = []
@@ -950,7 +702,7 @@ def run():
         if figure in worst:
             print(f"{figure} = {worst[figure]:.4g}")
     try:
-        noise_loop.report(corner, noise_runs.result(), loops, parameters)
+        loop_noise.report(corner, noise_runs.result(), loops, parameters)
     except (SimulationError, ValueError) as error:
         failures.append(f"noise budget: {error}")
     noise_thread.shutdown()
@@ -1019,140 +771,3 @@ def run():
           f"{PUMP_CODE} measurement; no row judges them")
     if failures:
         raise SimulationError(f"{len(failures)} failures in {1 + len(runs)} model runs: " + " | ".join(failures))
-
-
-# Model against the transistor settling run
-
-def phase_record(ref_edges, fb_edges):
-    """Reference edge times and t(fb) - t(ref) for every cycle that has its fb edge."""
-    errors = phase_errors(ref_edges, fb_edges)
-    ref_edges = np.asarray(ref_edges, dtype=float)
-    half = 0.5 * np.median(np.diff(ref_edges))
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    found = np.searchsorted(fb_edges, ref_edges + half) - np.searchsorted(fb_edges, ref_edges - half)
-    times = ref_edges[found > 0]
-    if times.size != errors.size:
-        raise MeasurementError(f"{times.size} paired reference edges for {errors.size} phase errors")
-    return times, errors
-
-
-def read_phase_csv(path):
-    """A `t_s,phase_error_s` record with its header."""
-    path = pathlib.Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
-    if not lines or lines[0].strip() != "t_s,phase_error_s":
-        raise MeasurementError(f"{path}: no t_s,phase_error_s header")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
-        try:
-            rows.append([float(fields[0]), float(fields[1])])
-        except (ValueError, IndexError):
-            raise MeasurementError(f"{path}:{number}: not a time and an error: {line[:60]!r}") from None
-        if len(fields) != 2:
-            raise MeasurementError(f"{path}:{number}: expected two fields")
-    if not rows:
-        raise MeasurementError(f"{path}: no cycles")
-    data = np.array(rows)
-    return data[:, 0], data[:, 1]
-
-
-def model_error_pct(reference, model, start_error, tolerance=1e-9, until=None):
-    """Largest cycle-by-cycle gap between two phase-error records, as a share of the start error.
-
-    Each record is (reference edge times, errors). Both must hold the same cycles, matched
-    by time within `tolerance`. With `until`, only the cycles whose reference edge comes
-    before it count.
-    """
-    times = []
-    errors = []
-    for name, (when, error) in (("first", reference), ("second", model)):
-        when = np.asarray(when, dtype=float)
-        error = np.asarray(error, dtype=float)
-        if when.ndim != 1 or when.shape != error.shape or when.size == 0:
-            raise MeasurementError(f"{name} record: times and errors must be equal, non-empty series")
-        if not (np.all(np.isfinite(when)) and np.all(np.isfinite(error))):
-            raise MeasurementError(f"{name} record holds NaN or infinity")
-        times.append(when)
-        errors.append(error)
-    if times[0].size != times[1].size:
-        raise MeasurementError(f"the records hold {times[0].size} and {times[1].size} cycles")
-    misaligned = np.abs(times[0] - times[1]) > tolerance
-    if np.any(misaligned):
-        cycle = int(np.argmax(misaligned))
-        raise MeasurementError(f"cycle {cycle} is at {times[0][cycle] * 1e9:.3f} ns in one record and "
-                               f"{times[1][cycle] * 1e9:.3f} ns in the other")
-    if not np.isfinite(start_error) or start_error == 0:
-        raise MeasurementError(f"start error must be finite and nonzero, got {start_error!r}")
-    counted = np.ones(times[0].size, dtype=bool)
-    if until is not None:
-        if not np.isfinite(until):
-            raise MeasurementError(f"the end of the compared cycles must be a time, got {until!r}")
-        counted = times[0] < until
-        if not np.any(counted):
-            raise MeasurementError(f"no cycle before {until * 1e9:.3f} ns")
-    return float(np.max(np.abs(errors[1][counted] - errors[0][counted])) / abs(start_error) * 100)
-
-
-def schedule_plusargs(schedule):
-    """step_tb's plusargs for a code schedule."""
-    schedule = characterise.checked_schedule(schedule)
-    return [f"+window_cycles={schedule.cycles}", f"+window_icp={schedule.window[0]}",
-            f"+window_rsel={schedule.window[1]}", f"+icp={schedule.after[0]}", f"+rsel={schedule.after[1]}"]
-
-
-def step_error(corner, band, preset, voltages, frequencies, times, errors, schedule, load):
-    """The model from the settling run's start, with its code schedule: its phase record on the
-    settling run's times.
-
-    The model gets the settling run's fitted curve as its band's table, its preset voltage,
-    start error and cycle count, and the pump and filter measured here at the same corner. Its
-    c2_f is the filter's C2 plus `load`, the capacitor that stands in for the oscillator's control
-    input in the settling run. The pump is measured at code 38 and scaled by the code in the
-    model, so a code-63 current that departs from 63/38 of it shows as a gap in the window.
-    The detector's offset is left at 0, which moves the model's settled error from the settling
-    run's by that offset (about 23 ps at tt, 2 % of the start error). Every other parameter keeps
-    the model's typical value, since a phase step in lock does not reach them.
-    """
-    plusargs = schedule_plusargs(schedule)
-    if not np.isfinite(load) or load < 0:
-        raise MeasurementError(f"the control input's load must be a capacitance, got {load!r}")
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if voltages.size < 3 or voltages.size != frequencies.size:
-        raise MeasurementError("the settling run's curve needs three or more points")
-    lock_voltage = crossing_voltage(voltages, frequencies, TARGET)
-    pump = pump_run(corner, lock_voltage)
-    passive = filter_run(corner, lock_voltage)
-    parameters = {"vdd": corner.vdd, "detector_offset_s": 0.0,
-                  **{name: pump[name] for name in ("pump_up_a", "pump_dn_a", "pump_low_v", "pump_high_v")},
-                  **{name: passive[name] for name in ("r_unit_ohm", "r_switch_ohm", "c1_f")},
-                  "c2_f": passive["c2_f"] + load}
-    params_path = corner.folder / "step_params.txt"
-    tuning_path = corner.folder / "step_tuning.txt"
-    write_parameters(params_path, parameters)
-    with open(tuning_path, "w") as stream:
-        stream.write(f"# band {band} is the settling run's fitted curve, and the other bands repeat it "
-                     "to fill the table, because step_tb never leaves its band\n")
-        for code in range(16):
-            for voltage, value in zip(voltages, frequencies):
-                stream.write(f"{code} {voltage:.5f} {value:.1f}\n")
-    record = corner.folder / "step_phase.csv"
-    text = icarus(corner, "step_tb", [f"+model_params={params_path}", f"+model_tuning={tuning_path}",
-                                      f"+vpreset={preset:.5f}", f"+start_error_s={errors[0]:.6e}",
-                                      f"+cycles={len(errors)}", f"+band={band}", f"+out={record}"] + plusargs)
-    check_switch_back(text, schedule)
-    return read_phase_csv(record)
-
-
-def check_switch_back(text, schedule, tolerance=1e-12):
-    """step_tb must leave the window on the settling run's falling reference edge."""
-    wanted = characterise.switch_back(schedule)
-    switched = printed(text, "switch_back_s", "step_tb")[-1]
-    if abs(switched - wanted) > tolerance:
-        raise MeasurementError(f"step_tb left the window at {switched * 1e9:.4f} ns, the settling run at "
-                               f"{wanted * 1e9:.4f} ns")
-    return switched

@@ -1,0 +1,401 @@
+"""Deck lines and stimulus of the ALRIC blocks, built on the corner's prelude."""
+
+import math
+import pathlib
+import re
+from typing import NamedTuple
+
+import numpy as np
+
+from measure import MeasurementError
+from simulation import STANDARD_CELLS, SimulationError, bias_lines, code_bits
+
+TARGET = 2.56e9
+REFERENCE = 80e6
+PERIOD = 1 / REFERENCE
+RACE_LENGTH = 128
+RESOLUTION = TARGET / RACE_LENGTH
+CONTROL_MARGIN = 0.4
+STEP = 7.8e-12
+
+DIVIDE = 32
+PUMP_CODE = 38
+RESISTOR_CODE = 16
+PUMP_BITS = 6
+RESISTOR_BITS = 5
+CODE_EDGE = 100e-12
+CLOCK_EDGE = 100e-12
+CONTROL_CAPACITANCE = 1.3e-12
+
+# Loop start: divider and detector released on the reference grid, fb late on its first compared edge
+GRID_START = 5e-9
+RELEASED = GRID_START + 3 * PERIOD
+START_ERROR = 1.2e-9
+LOOP_RUN = 5.5e-6
+SETTLING_STEP = 100e-12
+
+
+class CodeSchedule(NamedTuple):
+    """Pump and resistor codes of a loop run: `window` for `cycles` reference cycles from the
+    detector's release, then `after` from the falling reference edge that ends them."""
+    cycles: int
+    window: tuple
+    after: tuple
+
+
+STATIC_CODES = CodeSchedule(0, (PUMP_CODE, RESISTOR_CODE), (PUMP_CODE, RESISTOR_CODE))
+# Fast acquisition as the logic runs it at reset: codes 63 and 13 from the detector's release,
+# back on the falling edge 81 periods later, 80 cycles after the pump's enable, with the
+# detector quiet by then.
+ACQUISITION = CodeSchedule(81, (63, 13), (PUMP_CODE, RESISTOR_CODE))
+
+
+def buffer_prelude(corner, title):
+    """The shared prelude with only the kit's buffer in place of its whole standard-cell library.
+
+    Parsing that library costs about 2.7 s of CPU in each ngspice run.
+    """
+    cells = corner.folder / "kit_buffer.spice"
+    if not cells.exists():
+        match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", STANDARD_CELLS.read_text(),
+                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if not match:
+            raise MeasurementError(f"{STANDARD_CELLS} has no sky130_fd_sc_hd__buf_2")
+        cells.write_text(match.group(0) + "\n")
+    lines = corner.prelude(title)
+    library = f".include {STANDARD_CELLS}"
+    if lines.count(library) != 1:
+        raise MeasurementError("the shared prelude no longer includes the standard-cell library once")
+    lines[lines.index(library)] = f".include {cells}"
+    return lines
+
+
+# Oscillator
+
+def oscillator_stages(band):
+    """Oscillator with its coil, bias, dividers, output buffer and their loads, vctrl left open."""
+    return [
+        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
+        f"Xvco vdd 0 vctrl {code_bits(band, 4)} ib_vco lp ln lct vco",
+        "Xcoil lp ln lct 0 coil",
+        "Xdiv4 vdd 0 lp ln ib_div div4p div4n cml_div4",
+        "Xdiv8 vdd 0 div4p div4n hi fb tspc_div8",
+        "Xout vdd 0 lp ln ib_buf out outbuf",
+        "Cload out 0 100f",
+        "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
+        "* pump reference input stands in for the charge pump",
+        "Xcp_mirror ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    ]
+
+
+def oscillator_lines(corner, band, control, tail):
+    """Oscillator with its coil, bias, dividers and output buffer, control voltage fixed."""
+    lines = corner.prelude(f"oscillator, band {band}, vctrl {control}")
+    lines += oscillator_stages(band)
+    lines += [
+        "* control node: source through the filter's own resistance and capacitance",
+        ("Rcontrol vcal vctrl 14.4k" if control is None else f"Vcontrol control 0 {control}\nRcontrol control vctrl 14.4k"),
+        "Ccontrol vctrl 0 1.3p",
+        ".ic v(lp)=0.9 v(ln)=0.3",
+        f".tran {STEP} {tail} 0 {STEP}",
+        ".save v(lp) v(ln) v(out) v(vcal) v(vctrl)",
+    ]
+    return lines
+
+
+def control_points(vdd):
+    top = vdd - CONTROL_MARGIN
+    points = list(np.arange(CONTROL_MARGIN, top - 1e-6, 0.05)) + [top]
+    return [round(float(point), 4) for point in points]
+
+
+def stiff_oscillator_lines(corner, band, control, tail, kick=(0.9, 0.3)):
+    """The oscillator bench's deck, with vctrl driven through 100 ohm.
+
+    The tank rectifies a few uA into vctrl, which moves the node by tens of mV through the
+    oscillator bench's 14.4 kOhm. The model's table is in the DC voltage at the node, so we
+    drive it stiffly and record the mean that the node really has.
+    """
+    lines = oscillator_lines(corner, band, control, tail)
+    index = [i for i, line in enumerate(lines) if line.startswith("Vcontrol")]
+    if len(index) != 1:
+        raise SimulationError("the oscillator deck has no single Vcontrol line to replace")
+    lines[index[0]] = f"Vcontrol control 0 {control:.4f}\nRcontrol control vctrl 100"
+    lines = [f".ic v(lp)={kick[0]} v(ln)={kick[1]}" if line.startswith(".ic ") else line
+             for line in lines if not line.startswith(".save")]
+    return lines + [".save v(lp) v(ln) v(vctrl)"]
+
+
+def stepped_oscillator_lines(corner, band, source, series, stop):
+    """Oscillator with its coil, bias and next stages, vctrl driven from the source element named Vcontrol."""
+    lines = buffer_prelude(corner, f"detector bench oscillator, band {band}")
+    lines += oscillator_stages(band)
+    lines += [
+        "* control node: the filter's C2 behind a source resistance",
+        source,
+        f"Rcontrol control vctrl {series}",
+        f"Ccontrol vctrl 0 {CONTROL_CAPACITANCE}",
+        ".ic v(lp)=0.9 v(ln)=0.3",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
+    ]
+    return lines
+
+
+# Detector, pump and filter
+
+def pfd_ports(netlist):
+    """Port list of the pfd in the simulated netlist, which may or may not have the wide output."""
+    match = re.search(r"^\.subckt\s+pfd\s+(.*)$", pathlib.Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise MeasurementError(f"{netlist} has no pfd subcircuit")
+    ports = match.group(1).split()
+    ports = [port for port in ports if "=" not in port]
+    known = ["vdd", "vss", "ref", "fb", "rst", "up", "upb", "dn", "dnb", "hold"]
+    if ports not in (known, known + ["wide"]):
+        raise MeasurementError(f"pfd ports {' '.join(ports)} are not the expected ones")
+    return ports
+
+
+def subcircuit_ports(corner, name):
+    """Port list of a cell as the corner's netlist defines it."""
+    pattern = re.compile(rf"^\.subckt\s+{name}\s+(.*)$", re.IGNORECASE)
+    for line in corner.netlist.read_text().splitlines():
+        found = pattern.match(line.strip())
+        if found:
+            return found.group(1).split()
+    raise SimulationError(f"no .subckt {name} in {corner.netlist}")
+
+
+def detector_instance(corner, name, ref, fb, rst, prefix):
+    """A pfd instance for whichever port list the netlist has, with or without `wide`."""
+    ports = subcircuit_ports(corner, "pfd")
+    nodes = {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "rst": rst}
+    line = [f"X{name}"]
+    for port in ports:
+        line.append(nodes.get(port, f"{prefix}{port}"))
+    return " ".join(line + ["pfd"]), "wide" in ports
+
+
+def clock_source(name, edges, vdd):
+    """Clock with its 50 % points at the given rising edges and half a reference period high."""
+    points = ["0 0"]
+    for edge in edges:
+        for time, level in ((edge - CLOCK_EDGE / 2, 0), (edge + CLOCK_EDGE / 2, vdd),
+                            (edge + PERIOD / 2 - CLOCK_EDGE / 2, vdd), (edge + PERIOD / 2 + CLOCK_EDGE / 2, 0)):
+            points.append(f"{time:.6e} {level:g}")
+    return f"V{name} {name}_source 0 PWL(" + " ".join(points) + ")"
+
+
+def buffered_clock(name, node, edges, vdd):
+    """A bench clock from a list of (rise, fall) times, through a kit buffer."""
+    points = ["0 0"]
+    for rise, fall in edges:
+        points += [f"{rise - 50e-12:.6e} 0", f"{rise + 50e-12:.6e} {vdd}", f"{fall - 50e-12:.6e} {vdd}", f"{fall + 50e-12:.6e} 0"]
+    return [f"V{name} {name}_source 0 PWL({' '.join(points)})",
+            f"X{name}_buffer {name}_source 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"]
+
+
+def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs, pump_control):
+    """Detector, pump and filter with the pump's output through a sense source into vctrl.
+
+    Every deck of the bench that measures the pump must list the same instances in the same
+    order, because the kit draws each device's mismatch in the order of the netlist. Only
+    sources, passive loads and node names may differ.
+    """
+    lines = buffer_prelude(corner, title)
+    lines += [
+        "* clocks through kit buffers",
+        clocks[0],
+        "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
+        clocks[1],
+        "Xfb_buffer fb_source 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
+        clocks[2],
+        "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
+        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
+        f"Xpfd vdd 0 ref fb pfd_rst {pfd_outputs}{' wide' if 'wide' in ports else ''} pfd",
+        f"Xpump vdd 0 {pump_inputs} {code_bits(PUMP_CODE, 6)} ib_cp pump_out {pump_control} chargepump",
+        f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
+    ]
+    if "wide" in ports:
+        lines.append("Xwide_load wide 0 0 vbench vbench wide_next sky130_fd_sc_hd__buf_2")
+    lines += ["* mirror inputs of the blocks that are not simulated here"]
+    for pin in ("ib_vco", "ib_div", "ib_buf"):
+        lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 "
+                     "ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    lines += [
+        "Vpump_sense pump_out vctrl 0",
+        "* oscillator control input, its capacitance measured in the tuning run",
+        f"Cvco_input vctrl 0 {load:.4e}",
+        "* wire loads between blocks, as in the top level",
+        "Cw_up up 0 3f", "Cw_upb upb 0 3f", "Cw_dn dn 0 3f", "Cw_dnb dnb 0 3f",
+        "Cw_vctrl vctrl 0 10f", "Cw_vcal vcal 0 10f",
+    ]
+    return lines
+
+
+def pump_code_lines(corner, lock_voltage, codes):
+    """Pump with UP on and with DN on at each code, its output held at the lock voltage."""
+    lines = corner.prelude("pump currents by code")
+    lines.append(f"Vlock lock 0 {lock_voltage:.4f}")
+    meters = []
+    for code in codes:
+        for direction in ("up", "dn"):
+            name = f"{direction}{code}"
+            bias, outputs, _ = bias_lines(name)
+            up, dn = ("hi", "lo") if direction == "up" else ("lo", "hi")
+            upb, dnb = ("lo" if up == "hi" else "hi"), ("lo" if dn == "hi" else "hi")
+            lines += bias
+            lines += [
+                f"Vmeter_{name} lock vctrl_{name} 0",
+                f"Xpump_{name} vdd 0 {up} {upb} {dn} {dnb} hi lo {code_bits(code, PUMP_BITS)} {outputs['ib_cp']} "
+                f"vctrl_{name} vc1_{name} chargepump",
+                f"Rtie_{name} vc1_{name} vctrl_{name} 1",
+            ]
+            meters.append(f"Vmeter_{name}")
+    return lines, meters
+
+
+def steered_pump_lines(corner, name, code, up):
+    """Bias and pump with one switch pair steered to the output, the output on the sweep."""
+    bias, outputs, vcal = bias_lines(name)
+    on, off = ("hi", "lo") if up else ("lo", "hi")
+    return bias + [
+        f"Vmeasure_{name} sweep out_{name} 0",
+        f"Xpump_{name} vdd 0 {on} {off} {off} {on} hi lo {code_bits(code, 6)} {outputs['ib_cp']} "
+        f"out_{name} out_{name} chargepump",
+    ], vcal
+
+
+# Loop
+
+def release_lines(corner, shift, released):
+    """Reference, divider and detector releases on the reference grid; shift moves the reference alone."""
+    first = GRID_START + shift
+    detector = released + PERIOD / 2
+    return [
+        f"Vref ref_source 0 PULSE(0 {corner.vdd} {first - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
+        f"Vdiv_release div_source 0 PWL(0 0 {released - 50e-12:.6e} 0 {released + 50e-12:.6e} {corner.vdd})",
+        "Xdiv_buffer div_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
+        f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {detector - 50e-12:.6e} {corner.vdd} {detector + 50e-12:.6e} 0)",
+        "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def checked_schedule(schedule):
+    """A code schedule as plain integers, or an error for one that the blocks cannot take."""
+    def whole(value):
+        return isinstance(value, (int, np.integer)) and not isinstance(value, bool)
+
+    try:
+        cycles, window, after = schedule
+        pairs = [tuple(window), tuple(after)]
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{schedule!r} is not a code schedule (cycles, window codes, codes after)") from None
+    if not whole(cycles) or cycles < 0:
+        raise MeasurementError(f"the window must last a whole number of reference cycles, got {cycles!r}")
+    for pair in pairs:
+        if len(pair) != 2 or not all(whole(code) for code in pair):
+            raise MeasurementError(f"{pair!r} is not a pump and a resistor code")
+        if not (0 <= pair[0] < 2 ** PUMP_BITS and 0 <= pair[1] < 2 ** RESISTOR_BITS):
+            raise MeasurementError(f"codes {pair} do not fit {PUMP_BITS} pump and {RESISTOR_BITS} resistor bits")
+    return CodeSchedule(int(cycles), tuple(int(code) for code in pairs[0]), tuple(int(code) for code in pairs[1]))
+
+
+def switch_back(schedule, released=RELEASED):
+    """The falling reference edge where the codes leave the window, counted from the detector's release."""
+    return released + PERIOD / 2 + checked_schedule(schedule).cycles * PERIOD
+
+
+def code_lines(schedule, vdd, released=RELEASED):
+    """Pump and resistor code bits through kit buffers, switched by sources with 100 ps edges.
+
+    Returns the deck lines and the pump's and the filter's code nets, least significant bit first.
+    A bit that holds its level stays on a tie cell. Every filter bit that switches has its own
+    buffer, because the skew between those bits sets the charge that the switch puts on C1 and
+    C2. The pump's switching bits share one buffer for each direction, since the pump's own code
+    change moves neither vctrl nor vc1 and a buffer for every bit made the settling run about
+    17 % slower.
+    """
+    schedule = checked_schedule(schedule)
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"supply must be a positive voltage, got {vdd!r}")
+    when = switch_back(schedule, released)
+    lines = []
+    nets = []
+    for index, (name, bits, shared) in enumerate((("icp", PUMP_BITS, True), ("rsel", RESISTOR_BITS, False))):
+        names = []
+        for bit in range(bits):
+            first, last = (bool((pair[index] >> bit) & 1) for pair in (schedule.window, schedule.after))
+            if first == last:
+                names.append("hi" if first else "lo")
+                continue
+            net = f"{name}_{'falling' if first else 'rising'}" if shared else f"{name}{bit}"
+            if not any(line.startswith(f"X{net}_buffer ") for line in lines):
+                start, end = (vdd, 0.0) if first else (0.0, vdd)
+                lines += [
+                    f"V{net}_source {net}_source 0 PWL(0 {start} {when - CODE_EDGE / 2:.6e} {start} "
+                    f"{when + CODE_EDGE / 2:.6e} {end})",
+                    f"X{net}_buffer {net}_source 0 0 vbench vbench {net} sky130_fd_sc_hd__buf_2",
+                ]
+            names.append(net)
+        nets.append(" ".join(names))
+    return lines, nets[0], nets[1]
+
+
+def transistor_loop_lines(corner, band, preset, shift, stop, schedule=STATIC_CODES):
+    """Whole loop on transistors, started from a preset control voltage, with the codes of
+    `schedule` switched on the shifted reference."""
+    drivers, pump, resistor = code_lines(schedule, corner.vdd, RELEASED + shift)
+    lines = corner.prelude("closed loop on transistors", top=True)
+    lines += release_lines(corner, shift, RELEASED)
+    lines += drivers
+    lines += [
+        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {pump} "
+        f"{resistor} lo hi div_rst_n pfd_rst wide alric",
+        "Xcoil lp ln lct 0 coil",
+        "Cload out 0 100f",
+        f".ic v(vctrl)={preset:.4f} v(xalric.vc1)={preset:.4f} v(lp)=0.9 v(ln)=0.3",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
+    ]
+    return lines
+
+
+def settling_loop_lines(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, schedule=ACQUISITION):
+    """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
+    the transistor oscillator's tuning curve at this corner, with the codes of `schedule`.
+
+    The fitted divider is a phase integrator: its excess phase in fb cycles is the integral of
+    (f - 2.56 GHz) / 32, so the node stays small and keeps its accuracy over the whole run.
+    """
+    table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(voltages, frequencies))
+    offset = ((GRID_START + START_ERROR) * REFERENCE) % 1.0
+    drivers, pump, resistor = code_lines(schedule, corner.vdd)
+    lines = corner.prelude("settling run, fitted oscillator and divider")
+    lines += release_lines(corner, 0.0, RELEASED)
+    lines += drivers
+    lines += [
+        "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
+        "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold wide pfd",
+        f"Xpump vdd 0 up upb dn dnb hi hold {pump} ib_cp vctrl vc1 chargepump",
+        f"Xfilter vdd 0 vctrl vc1 vcal {resistor} lo loopfilter",
+        "* mirror inputs of the blocks that are not simulated here",
+    ]
+    for pin in ("ib_vco", "ib_div", "ib_buf"):
+        lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58")
+    lines += [
+        "* Bench capacitor in place of the oscillator's control input, which loads vctrl with its",
+        "* varactor wells. The fitted oscillator draws no current of its own.",
+        f"Cvco_input vctrl 0 {load:.4e}",
+        f"Bfrequency frequency 0 V = pwl(v(vctrl), {table})",
+        f"Bphase 0 phase I = (v(frequency) - {TARGET / 1e9}) * {1e9 / DIVIDE}",
+        "Cphase phase 0 1",
+        f"Bdivider fb_wave 0 V = {corner.vdd / 2} * (1 + sin(2 * pi * ({REFERENCE} * time + v(phase) - {offset:.6f})))",
+        "Xfb_buffer fb_wave 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
+        f".ic v(vctrl)={preset:.4f} v(vc1)={preset:.4f} v(phase)=0",
+        "* At the default trtol the 100 ps step lets the trapezoid rule add about 3 fC to every",
+        "* pump pulse, which shows as 25 ps of static phase error. trtol = 1 removes it.",
+        ".option trtol=1",
+        f".tran 10p {stop:.6e} 0 {SETTLING_STEP}",
+    ]
+    return lines

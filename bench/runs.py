@@ -1,0 +1,415 @@
+"""ngspice runs that more than one bench makes: the oscillator at a control voltage, the lock point,
+the detector's operating point and offset sweep, and the pump and filter at the lock voltage."""
+
+import concurrent.futures
+import math
+import re
+
+import numpy as np
+
+from decks import (
+    CONTROL_CAPACITANCE, CONTROL_MARGIN, PERIOD, PUMP_CODE, REFERENCE, RESISTOR_CODE, TARGET, detector_lines,
+    clock_source, oscillator_lines, stepped_oscillator_lines,
+)
+from measure import (
+    MeasurementError, _mean_over, charge_from_voltage, charge_per_cycle, crossings, fourier_component, frequency,
+    phase_errors, read_wrdata, sampled_charge,
+)
+from simulation import bias_lines, code_bits
+from tuning import crossing_voltage, local_gain, search_band
+
+# Oscillator runs
+SEARCH_RUN = 6.5e-9
+SEARCH_CYCLES = 6
+CONTROL_SPACING = 0.15
+GUESSED_GAIN = 125e6
+# The tuning run drives vctrl through 200 Ohm, so that each step settles in about 0.6 ns
+# and not in the 40 ns of the filter's own resistance.
+CONTROL_DRIVE = 200.0
+FIRST_HOLD = 7e-9
+NEXT_HOLD = 4.5e-9
+MEASURED_HOLD = 2.5e-9
+
+# Detector runs, offsets are fb - ref at the detector's pins
+# After a change of offset the pump's charge settles over about three cycles, in proportion to
+# the change of net charge, because the replica follows vc1 and not vctrl. Each side therefore
+# gets its own run, with the inner offset straight from the operating point, where that error
+# only scales the charge and leaves its zero in place.
+OFFSET_RUNS = ((-20e-12, -60e-12), (20e-12, 60e-12))
+FAR_OFFSETS = (150e-12, 300e-12, 600e-12)
+SETTLING_CYCLES = 2
+MEASURED_CYCLES = 4
+DETECTOR_START = 10e-9
+# Nominal filter capacitance, C2 with the vctrl wire load. It scales the charge but not its zero.
+C1 = 50e-12
+C2 = 1.31e-12
+# Steps of up to 1 ns gave the same zero crossing as steps of up to 0.4 ns within 0.01 ps.
+DETECTOR_STEP = 1e-9
+
+# Pump's switch gates, each pair on while the first is high and the second low
+GATES = {"up": ("xpump.upg", "xpump.upgb"), "dn": ("xpump.dng", "xpump.dngb")}
+SENSE = "i(vpump_sense)"
+OTHER_RESISTOR_CODE = 8
+
+
+def vector(name):
+    if name == "vdd":
+        return "i(vdd)"
+    return name if "(" in name else f"v({name})"
+
+
+def finish(corner, label, lines, save):
+    data = corner.folder / f"{label}.txt"
+    lines += [
+        ".save " + " ".join(vector(name) for name in save),
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} " + " ".join(vector(name) for name in save), ".endc",
+    ]
+    seconds = corner.simulate(label, lines)
+    t, wave = read_wrdata(data, list(save))
+    return t, wave, seconds
+
+
+def run_wrdata(corner, label, lines, vectors, analysis_vectors=None):
+    """Run a deck and read the vectors that it writes with wrdata."""
+    data = corner.folder / f"{label}.txt"
+    written = analysis_vectors or vectors
+    lines = lines + [
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} " + " ".join(written), ".endc",
+    ]
+    corner.simulate(label, lines)
+    return read_wrdata(data, list(vectors))
+
+
+# Oscillator
+
+def run_oscillator(corner, band, control, tail=14e-9, name=None):
+    """Frequency of one band at one control voltage (None: vctrl held at vcal)."""
+    label = name or f"osc_b{band}_{'vcal' if control is None else f'{control:.3f}'}"
+    data = corner.folder / f"{label}.txt"
+    lines = oscillator_lines(corner, band, control, tail)
+    lines += [
+        ".control", "set wr_singlescale", "set numdgt=12", "run",
+        f"wrdata {data.name} v(lp) v(ln) v(out) v(vcal) v(vctrl)",
+        ".endc",
+    ]
+    corner.simulate(label, lines)
+    t, wave = read_wrdata(data, ["lp", "ln", "out", "vcal", "vctrl"])
+    steady = t >= tail - 6e-9
+    differential = wave["lp"][steady] - wave["ln"][steady]
+    result = {
+        "frequency": frequency(t[steady], differential, 0.0, 12),
+        "vcal": float(np.mean(wave["vcal"][steady])),
+        "vctrl": float(np.mean(wave["vctrl"][steady])),
+        "t": t[steady],
+        "out": wave["out"][steady],
+    }
+    return result
+
+
+def find_band(corner):
+    """The band that the binary search picks, with vctrl preset to vcal."""
+    found = {}
+
+    def measured(code):
+        found[code] = run_oscillator(corner, code, None)
+        return found[code]["frequency"]
+
+    band, trials = search_band(measured, TARGET)
+    if band not in found:
+        measured(band)
+    return band, found
+
+
+def lock_point(corner):
+    """Band that the search picks, vcal, and the band's tuning curve around its lock voltage."""
+    band, found = find_band(corner)
+    vcal = found[band]["vcal"]
+    points = {round(vcal, 4): found[band]["frequency"]}
+    voltage = round(vcal, 4)
+    while min(points.values()) >= TARGET:
+        voltage = round(voltage - 0.05, 4)
+        if voltage < CONTROL_MARGIN - 0.05:
+            raise MeasurementError(f"band {band} does not come down to {TARGET / 1e9} GHz")
+        points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
+    preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
+
+    # curve for the fitted oscillator, 0.25 V either side of the lock voltage, three runs at a
+    # time because the settling run waits for it
+    wanted = [round(preset + 0.05 * step, 4) for step in range(-5, 6)]
+    wanted = [voltage for voltage in wanted if not any(abs(voltage - known) < 0.02 for known in points)]
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        for voltage, point in zip(wanted, pool.map(lambda voltage: run_oscillator(corner, band, voltage), wanted)):
+            points[voltage] = point["frequency"]
+    voltages = sorted(points)
+    return band, vcal, preset, voltages, [points[v] for v in voltages]
+
+
+def search_frequency(corner, band):
+    """Frequency of a band with vctrl held at vcal through the filter's resistance, and vcal."""
+    label = f"search_b{band}"
+    lines = stepped_oscillator_lines(corner, band, "Vcontrol control vcal 0", "14.4k", SEARCH_RUN)
+    t, wave, _ = finish(corner, label, lines, ["lp", "ln", "vcal"])
+    return frequency(t, wave["lp"] - wave["ln"], 0.0, SEARCH_CYCLES), float(wave["vcal"][-1])
+
+
+def tuning_run(corner, band, voltages):
+    """Frequency and mean vctrl at a few control voltages stepped in one run, and the control input's
+    capacitance from the charge that each step draws."""
+    times, levels = [0.0], [voltages[0]]
+    windows = []
+    now = FIRST_HOLD
+    for index, voltage in enumerate(voltages):
+        windows.append((now - MEASURED_HOLD, now))
+        if index + 1 < len(voltages):
+            times += [now, now + 20e-12]
+            levels += [voltage, voltages[index + 1]]
+            now += NEXT_HOLD
+    source = "Vcontrol control 0 PWL(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in zip(times, levels)) + ")"
+    lines = stepped_oscillator_lines(corner, band, source, f"{CONTROL_DRIVE:g}", now + 50e-12)
+    t, wave, _ = finish(corner, f"tuning_b{band}", lines, ["lp", "ln", "control", "vctrl"])
+
+    differential = wave["lp"] - wave["ln"]
+    rises = crossings(t, differential, 0.0, "rise")
+    current = (wave["control"] - wave["vctrl"]) / CONTROL_DRIVE
+    frequencies, means, capacitances = [], [], []
+    for begin, end in windows:
+        inside = rises[(rises >= begin) & (rises <= end)]
+        if inside.size < 3:
+            raise MeasurementError(f"oscillator: {inside.size} rising crossings "
+                                   f"from {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        means.append(_mean_over(t, wave["vctrl"], inside[0], inside[-1]))
+    for index in range(1, len(windows)):
+        step, end = windows[index - 1][1], windows[index][1]
+        charge = charge_per_cycle(t, current, step, end - step, 1)
+        capacitances.append(charge / (means[index] - means[index - 1]))
+    return np.array(means), np.array(frequencies), np.array(capacitances)
+
+
+def operating_point(corner, band, centre):
+    """Lock voltage, Kvco and the control input's load in a band, from tuning runs around a first guess."""
+    centre = float(np.clip(centre, CONTROL_MARGIN + CONTROL_SPACING, corner.vdd - CONTROL_MARGIN - CONTROL_SPACING))
+    voltages = [round(centre + CONTROL_SPACING * step, 4) for step in (-1, 0, 1)]
+    means, frequencies, capacitances = tuning_run(corner, band, voltages)
+    if not frequencies[0] < TARGET <= frequencies[-1]:
+        shift = CONTROL_SPACING * (1 if frequencies[-1] < TARGET else -1) * 2
+        voltages = [round(voltage + shift, 4) for voltage in voltages]
+        means, frequencies, capacitances = tuning_run(corner, band, voltages)
+    lock = crossing_voltage(means, frequencies, TARGET)
+    gain = local_gain(means, frequencies, lock)
+    load = float(np.mean(capacitances)) - CONTROL_CAPACITANCE
+    return {"lock": lock, "gain": gain, "load": load}
+
+
+# Detector, pump and filter
+
+def detector_run(corner, label, offsets, lock, load, ports):
+    """Detector, pump and filter at the lock voltage, fb shifted by each offset in turn."""
+    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
+    cycles = per_offset * len(offsets)
+    ref_edges = DETECTOR_START + PERIOD * np.arange(cycles + 1)
+    fb_edges = ref_edges + np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
+    stop = ref_edges[-1] + PERIOD / 4
+    release = DETECTOR_START - PERIOD / 2
+
+    clocks = [
+        clock_source("ref", ref_edges, corner.vdd),
+        clock_source("fb", fb_edges, corner.vdd),
+        f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {release - 50e-12:.6e} {corner.vdd} {release + 50e-12:.6e} 0)",
+    ]
+    lines = detector_lines(corner, f"detector bench, {label}", clocks, ports, load,
+                           "up upb dn dnb hold", "up upb dn dnb hi hold", "vc1")
+    lines += [
+        f".ic v(vctrl)={lock:.4f} v(vc1)={lock:.4f}",
+        "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
+        ".option trtol=1",
+        f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
+    ]
+    gates = [gate for pair in GATES.values() for gate in pair]
+    return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", *gates, SENSE])
+
+
+def offset_run(corner, label, offsets, point, ports, pump=False):
+    """One detector run from the operating point, and its figures for each offset."""
+    t, wave, _ = detector_run(corner, label, offsets, point["lock"], point["load"], ports)
+    figures = offset_figures(t, wave, offsets, corner.vdd, point["load"])
+    if pump:
+        figures += (pump_charges(t, wave, len(offsets), corner.vdd),)
+    return figures
+
+
+def _windows(t, wave, count, vdd):
+    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
+    ref_edges = crossings(t, wave["ref"], vdd / 2, "rise")
+    if ref_edges.size != per_offset * count + 1:
+        raise MeasurementError(f"{ref_edges.size} reference edges, expected {per_offset * count + 1}")
+    return ref_edges, [index * per_offset + SETTLING_CYCLES for index in range(count)]
+
+
+def offset_figures(t, wave, offsets, vdd, load):
+    """Measured offset, charge per cycle and vctrl phasor at the reference frequency, for each offset.
+
+    The charge is taken from both filter nodes, because vc1 alone follows the pump through R and C2
+    with a lag of about three reference cycles.
+    """
+    ref_edges, firsts = _windows(t, wave, len(offsets), vdd)
+    errors = phase_errors(ref_edges, crossings(t, wave["fb"], vdd / 2, "rise"))
+    if errors.size != ref_edges.size:
+        raise MeasurementError("a reference edge has no fb edge")
+    measured, charges, phasors = [], [], []
+    for first in firsts:
+        start = ref_edges[first] - PERIOD / 2
+        measured.append(float(np.mean(errors[first:first + MEASURED_CYCLES])))
+        charges.append(charge_from_voltage(t, wave["vc1"], start, PERIOD, MEASURED_CYCLES, C1)
+                       + charge_from_voltage(t, wave["vctrl"], start, PERIOD, MEASURED_CYCLES, C2 + load))
+        phasors.append(fourier_component(t, wave["vctrl"], REFERENCE, start, MEASURED_CYCLES))
+    return np.array(measured), np.array(charges), np.array(phasors)
+
+
+def pump_charges(t, wave, count, vdd):
+    """The pump's own charge per cycle, from its output current, for each offset."""
+    ref_edges, firsts = _windows(t, wave, count, vdd)
+    return np.array([sampled_charge(t, wave[SENSE], ref_edges[first] - PERIOD / 2, PERIOD, MEASURED_CYCLES)
+                     for first in firsts])
+
+
+def offset_sweep(corner, point, ports, pump=False):
+    """Nominal and measured offsets, charges and phasors of every detector run at the operating point.
+
+    With pump, the pump's own charge per cycle at every offset follows as a fifth item.
+    """
+
+    # offsets around zero, and further out only when the charge keeps one sign
+    runs = list(OFFSET_RUNS)
+    results = [offset_run(corner, f"offsets_{index}", group, point, ports, pump)
+               for index, group in enumerate(runs)]
+    for far in FAR_OFFSETS:
+        charges = np.concatenate([result[1] for result in results])
+        if not (np.all(charges > 0) or np.all(charges < 0)):
+            break
+        runs.append((-far if charges[0] > 0 else far,))
+        results.append(offset_run(corner, f"offsets_far_{far * 1e12:.0f}ps", runs[-1], point, ports, pump))
+    nominal = np.concatenate(runs)
+    offsets, charges, phasors = (np.concatenate([result[column] for result in results]) for column in range(3))
+    if not pump:
+        return nominal, offsets, charges, phasors
+    return nominal, offsets, charges, phasors, np.concatenate([result[3] for result in results])
+
+
+# Pump and filter at the lock voltage
+
+def pump_run(corner, lock_voltage):
+    """Pump with UP on, with DN on, and held with the filter: currents and compliance."""
+    lines = corner.prelude("pump currents and compliance")
+    for name, (up, dn, enable, hold) in {"up": ("hi", "lo", "hi", "lo"), "dn": ("lo", "hi", "hi", "lo"),
+                                         "held": ("lo", "hi", "lo", "hi")}.items():
+        bias, outputs, vcal = bias_lines(name)
+        lines += bias
+        upb = "lo" if up == "hi" else "hi"
+        dnb = "lo" if dn == "hi" else "hi"
+        lines += [
+            f"Vmeasure_{name} sweep vctrl_{name} 0",
+            f"Xpump_{name} vdd 0 {up} {upb} {dn} {dnb} {enable} {hold} {code_bits(PUMP_CODE, 6)} "
+            f"{outputs['ib_cp']} vctrl_{name} vc1_{name} chargepump",
+        ]
+        if name == "held":
+            lines.append(f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter")
+        else:
+            lines.append(f"Rtie_{name} vc1_{name} vctrl_{name} 1")
+    # A slow ramp in place of a DC sweep, which needs gmin stepping at every point. The
+    # capacitance at an open pump output draws well under 0.1 % of its current at this rate.
+    top = corner.vdd - 0.05
+    leak_file = corner.folder / "pump_leak.txt"
+    data = corner.folder / "pump.txt"
+    names = ["up", "dn"]
+    lines += [
+        f"Vsweep sweep 0 PWL(0 {lock_voltage:.4f} 1u 0.05 3u {top:.4f})",
+        ".control", "set wr_singlescale", "set numdgt=12", "op",
+        f"echo $&i(Vmeasure_held) > {leak_file.name}",
+        "tran 2n 3u 1u 4n",
+        f"wrdata {data.name} v(sweep) " + " ".join(f"i(Vmeasure_{name})" for name in names),
+        ".endc",
+    ]
+    corner.simulate("pump", lines)
+    _, wave = read_wrdata(data, ["sweep"] + names)
+    v = wave["sweep"]
+    leak = leak_file.read_text().split()
+    if len(leak) != 1:
+        raise MeasurementError(f"{leak_file}: expected one current, read {leak!r}")
+
+    # current into vctrl from the circuit, positive when it raises vctrl
+    into = {name: -wave[name] for name in names}
+    at = {name: float(np.interp(lock_voltage, v, into[name])) for name in names}
+    at["held"] = -float(leak[0])
+    if at["up"] <= 0 or at["dn"] >= 0:
+        raise MeasurementError(f"pump at {lock_voltage:.3f} V: UP gives {at['up']:.3e} A, DN {at['dn']:.3e} A")
+    low, high = compliance(v, into["up"], -into["dn"], lock_voltage)
+    return {"pump_up_a": at["up"], "pump_dn_a": -at["dn"], "pump_low_v": low, "pump_high_v": high,
+            "pump_leak_a": at["held"]}
+
+
+def compliance(v, up, dn, lock_voltage, share=0.9):
+    """Lowest and highest vctrl around the lock voltage where both currents keep `share` of their value there."""
+    v = np.asarray(v, dtype=float)
+    up = np.asarray(up, dtype=float)
+    dn = np.asarray(dn, dtype=float)
+    if v.size < 2 or up.shape != v.shape or dn.shape != v.shape or np.any(np.diff(v) <= 0):
+        raise MeasurementError("the pump sweep must rise in vctrl, with both currents at every point")
+    if not v[0] <= lock_voltage <= v[-1]:
+        raise MeasurementError(f"the lock voltage {lock_voltage:.3f} V is outside the sweep")
+    references = [float(np.interp(lock_voltage, v, current)) for current in (up, dn)]
+    if min(references) <= 0:
+        raise MeasurementError(f"the pump gives {references[0]:.3e} A up and {references[1]:.3e} A down")
+    good = (up >= share * references[0]) & (dn >= share * references[1])
+    start = int(np.argmin(np.abs(v - lock_voltage)))
+    if not good[start]:
+        raise MeasurementError(f"the pump is below {share:.0%} of its current at the lock voltage {lock_voltage:.3f} V")
+    low, high = start, start
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < v.size - 1 and good[high + 1]:
+        high += 1
+    return float(v[low]), float(v[high])
+
+
+def filter_run(corner, lock_voltage):
+    """Small-signal admittances of the filter at 1 MHz around the lock voltage: R, C1 and C2."""
+    bias, outputs, vcal = bias_lines("filter", used=())
+    lines = corner.prelude("loop filter R, C1 and C2")
+    lines += bias
+    cases = {"c2": (RESISTOR_CODE, "vctrl"), "c1": (RESISTOR_CODE, "vc1"), "other": (OTHER_RESISTOR_CODE, "vctrl")}
+    for name, (code, driven) in cases.items():
+        held = "vc1" if driven == "vctrl" else "vctrl"
+        lines += [
+            f"Vdrive_{name} {driven}_{name} 0 DC {lock_voltage:.4f} AC 1",
+            f"Vhold_{name} {held}_{name} 0 DC {lock_voltage:.4f}",
+            f"Xfilter_{name} vdd 0 vctrl_{name} vc1_{name} {vcal} {code_bits(code, 5)} lo loopfilter",
+        ]
+    data = corner.folder / "filter.txt"
+    lines += [
+        ".ac lin 1 1meg 1meg",
+        ".control", "run",
+        *[f"let y_{name} = -i(Vdrive_{name})" for name in cases],
+        *[f"let {part}_{name} = {part}(y_{name})" for name in cases for part in ("real", "imag")],
+        f"echo {' '.join(f'$&real_{name} $&imag_{name}' for name in cases)} > {data.name}",
+        ".endc",
+    ]
+    corner.simulate("filter", lines)
+    text = data.read_text()
+    numbers = [float(value) for value in re.findall(r"[-+]?\d+\.?\d*(?:[eE][-+]?\d+)?", text)]
+    if len(numbers) != 6:
+        raise MeasurementError(f"{data}: expected three complex admittances, read {text.strip()!r}")
+    omega = 2 * math.pi * 1e6
+    admittance = {name: complex(numbers[2 * i], numbers[2 * i + 1]) for i, name in enumerate(cases)}
+    resistance = 1 / admittance["c2"].real
+    other = 1 / admittance["other"].real
+    unit = (resistance - other) / (RESISTOR_CODE - OTHER_RESISTOR_CODE)
+    return {
+        "r_unit_ohm": unit,
+        "r_switch_ohm": resistance - RESISTOR_CODE * unit,
+        "c1_f": admittance["c1"].imag / omega,
+        "c2_f": admittance["c2"].imag / omega,
+        "resistance": resistance,
+    }

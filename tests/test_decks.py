@@ -1,0 +1,156 @@
+import pathlib
+import re
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+
+import decks  # noqa: E402
+from decks import clock_source, pfd_ports  # noqa: E402
+from measure import MeasurementError, crossings  # noqa: E402
+from simulation import code_bits  # noqa: E402
+
+
+PS = 1e-12
+PERIOD = 12.5e-9
+
+
+def test_pfd_ports(tmp_path):
+    old = tmp_path / "old.spice"
+    old.write_text("* cells\n.subckt pfd_inv in out vdd vss wn=0.42\n.ends\n"
+                   ".subckt pfd vdd vss ref fb rst up upb dn dnb hold\n.ends\n")
+    new = tmp_path / "new.spice"
+    new.write_text(".SUBCKT pfd vdd vss ref fb rst up upb dn dnb hold wide\n.ends\n")
+    assert pfd_ports(old)[-1] == "hold"
+    assert pfd_ports(new)[-1] == "wide"
+
+
+@pytest.mark.parametrize("text", ["* nothing here\n", ".subckt pfd vdd vss fb ref rst up upb dn dnb hold\n.ends\n"])
+def test_pfd_ports_garbled(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        pfd_ports(path)
+
+
+def test_clock_source_edges():
+    edges = 5e-9 + PERIOD * np.arange(3) + np.array([0, -20, 60]) * PS
+    line = clock_source("fb", edges, 1.8)
+    points = np.array(line[line.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    t = np.linspace(0, points[-1, 0], 200001)
+    wave = np.interp(t, points[:, 0], points[:, 1])
+    assert crossings(t, wave, 0.9, "rise") == pytest.approx(edges, abs=0.1 * PS)
+    assert np.diff(crossings(t, wave, 0.9, "fall") - crossings(t, wave, 0.9, "rise")) == pytest.approx(0, abs=0.1 * PS)
+
+
+ACQUISITION = decks.ACQUISITION
+VDD = 1.8
+
+
+def test_acquisition_schedule():
+    assert ACQUISITION == (81, (63, 13), (38, 16))
+    assert decks.checked_schedule(ACQUISITION) == ACQUISITION
+
+
+def test_switch_back_is_a_falling_reference_edge_81_periods_after_release():
+    when = decks.switch_back(ACQUISITION)
+    assert when == pytest.approx(1061.25e-9, abs=1e-15)
+    assert (when - decks.GRID_START) / PERIOD % 1 == pytest.approx(0.5, abs=1e-9)
+    assert decks.switch_back(decks.STATIC_CODES) == pytest.approx(48.75e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("schedule", [
+    (-1, (63, 13), (38, 16)),
+    (80.0, (63, 13), (38, 16)),
+    (True, (63, 13), (38, 16)),
+    (80, (64, 13), (38, 16)),
+    (80, (63, 32), (38, 16)),
+    (80, (63, 13), (38, -1)),
+    (80, (63,), (38, 16)),
+    (80, (63, 13.0), (38, 16)),
+    (80, (63, 13)),
+    None,
+    "80 63 13 38 16",
+])
+def test_garbled_schedule_fails(schedule):
+    with pytest.raises(MeasurementError):
+        decks.checked_schedule(schedule)
+    with pytest.raises(MeasurementError):
+        decks.code_lines(schedule, VDD)
+
+
+def driven(lines):
+    """{net: (level before, level after, edge start, edge end)} of the code sources and their buffers."""
+    sources = {}
+    for line in lines:
+        match = re.fullmatch(r"V(\w+)_source \1_source 0 PWL\(0 (\S+) (\S+) (\S+) (\S+) (\S+)\)", line)
+        if match:
+            net, first, start, held, end, last = match.groups()
+            assert float(first) == float(held)
+            sources[net] = (float(first), float(last), float(start), float(end))
+    nets = {}
+    for line in lines:
+        match = re.fullmatch(r"X(\w+)_buffer (\w+)_source 0 0 vbench vbench (\w+) sky130_fd_sc_hd__buf_2", line)
+        if match:
+            assert match.group(1) == match.group(2) == match.group(3)
+            nets[match.group(3)] = sources.pop(match.group(2))
+    assert not sources
+    return nets
+
+
+def codes_of(lines, nets):
+    """Codes before and after the switch, and the edge times of every switched bit."""
+    levels = {"hi": (VDD, VDD), "lo": (0.0, 0.0)}
+    switched = driven(lines)
+    levels.update({net: level[:2] for net, level in switched.items()})
+    bits = [levels[net] for net in nets.split()]
+    before, after = (sum(1 << bit for bit, level in enumerate(bits) if level[which] > VDD / 2) for which in (0, 1))
+    return before, after, [level[2:] for level in switched.values()]
+
+
+def test_code_lines_drive_the_window_then_the_registers_codes():
+    lines, pump, resistor = decks.code_lines(ACQUISITION, VDD)
+    assert len(pump.split()) == 6 and len(resistor.split()) == 5
+    when = decks.switch_back(ACQUISITION)
+    pump_before, pump_after, edges = codes_of(lines, pump)
+    resistor_before, resistor_after, _ = codes_of(lines, resistor)
+    assert (pump_before, pump_after) == (63, 38)
+    assert (resistor_before, resistor_after) == (13, 16)
+
+    # a buffer for each filter bit that switches, one for the pump's falling bits
+    assert sorted(driven(lines)) == ["icp_falling", "rsel0", "rsel2", "rsel3", "rsel4"]
+    assert pump == "icp_falling hi hi icp_falling icp_falling hi"
+    assert resistor == "rsel0 lo rsel2 rsel3 rsel4"
+    for start, end in edges:
+        assert start == pytest.approx(when - 50e-12, abs=1e-15)
+        assert end == pytest.approx(when + 50e-12, abs=1e-15)
+
+
+def test_code_lines_follow_a_swapped_schedule():
+    swapped = decks.CodeSchedule(ACQUISITION.cycles, (38, 16), (63, 13))
+    lines, pump, resistor = decks.code_lines(swapped, VDD)
+    assert codes_of(lines, pump)[:2] == (38, 63)
+    assert codes_of(lines, resistor)[:2] == (16, 13)
+    assert pump == "icp_rising hi hi icp_rising icp_rising hi"
+    assert driven(lines)["rsel4"][:2] == (VDD, 0.0)
+    assert driven(lines)["rsel0"][:2] == (0.0, VDD)
+
+
+def test_static_codes_use_the_tie_cells_alone():
+    lines, pump, resistor = decks.code_lines(decks.STATIC_CODES, VDD)
+    assert lines == []
+    assert pump == code_bits(38, 6) and resistor == code_bits(16, 5)
+
+
+def test_code_lines_follow_a_shifted_reference():
+    lines, pump, _ = decks.code_lines(ACQUISITION, VDD, decks.RELEASED - 1e-9)
+    start = codes_of(lines, pump)[2][0][0]
+    assert start == pytest.approx(decks.switch_back(ACQUISITION) - 1e-9 - 50e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.8, float("nan"), "1.8"])
+def test_code_lines_need_a_supply(vdd):
+    with pytest.raises(MeasurementError, match="supply"):
+        decks.code_lines(ACQUISITION, vdd)

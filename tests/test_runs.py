@@ -1,0 +1,107 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+
+import measure  # noqa: E402
+from measure import MeasurementError  # noqa: E402
+import runs  # noqa: E402
+from runs import pump_charges  # noqa: E402
+
+
+PS = 1e-12
+FC = 1e-15
+PERIOD = 12.5e-9
+VDD = 1.8
+
+
+def detector_record(charges):
+    per_offset = runs.SETTLING_CYCLES + runs.MEASURED_CYCLES
+    cycles = per_offset * len(charges)
+    t = np.linspace(0, runs.DETECTOR_START + (cycles + 0.5) * PERIOD, 200 * (cycles + 2) + 1)
+    edges = runs.DETECTOR_START + PERIOD * np.arange(cycles + 1)
+    ref = np.zeros_like(t)
+    for edge in edges:
+        ref[(t >= edge) & (t < edge + PERIOD / 2)] = VDD
+    current = np.zeros_like(t)
+    step = t[1] - t[0]
+    for cycle, edge in enumerate(edges[:-1]):
+        index = int(np.searchsorted(t, edge + 1e-9))
+        current[index] = charges[cycle // per_offset] / step
+    return t, {"ref": ref, runs.SENSE: current}
+
+
+def test_pump_charges_known_answer():
+    t, wave = detector_record([-2.5 * FC, 6.5 * FC])
+    assert pump_charges(t, wave, 2, VDD) == pytest.approx([-2.5 * FC, 6.5 * FC], rel=1e-6, abs=0)
+
+
+def test_pump_charges_wrong_count():
+    t, wave = detector_record([-2.5 * FC, 6.5 * FC])
+    with pytest.raises(MeasurementError):
+        pump_charges(t, wave, 3, VDD)
+
+
+class FakeCorner:
+    vdd = VDD
+
+
+def fake_detector_run(corner, label, offsets, lock, load, ports):
+    """A record of the right shape: fb at each offset and a charge per cycle of 0.15 fC/ps times the offset."""
+    per_offset = runs.SETTLING_CYCLES + runs.MEASURED_CYCLES
+    cycles = per_offset * len(offsets)
+    t = np.linspace(0, runs.DETECTOR_START + (cycles + 0.5) * PERIOD, 200 * (cycles + 2) + 1)
+    edges = runs.DETECTOR_START + PERIOD * np.arange(cycles + 1)
+    shifts = np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
+    wave = {name: np.zeros_like(t) for name in ("ref", "fb", runs.SENSE)}
+    charge_slope = 0.15 * FC / PS
+    ramp = np.zeros_like(t)
+    for cycle, (edge, shift) in enumerate(zip(edges, shifts)):
+        wave["ref"][(t >= edge) & (t < edge + PERIOD / 2)] = VDD
+        wave["fb"][(t >= edge + shift) & (t < edge + shift + PERIOD / 2)] = VDD
+        if cycle < cycles:
+            index = int(np.searchsorted(t, edge + 1e-9))
+            wave[runs.SENSE][index] = charge_slope * shift / (t[1] - t[0])
+            ramp[t >= edge + 1e-9] += charge_slope * shift
+    wave["vc1"] = 0.9 + ramp / (runs.C1 + runs.C2 + load)
+    wave["vctrl"] = wave["vc1"].copy()
+    return t, wave, 0.0
+
+
+@pytest.mark.parametrize("pump", [False, True])
+def test_offset_sweep_interface(monkeypatch, pump):
+    monkeypatch.setattr(runs, "detector_run", fake_detector_run)
+    point = {"lock": 0.9, "load": 1.2e-12}
+    result = runs.offset_sweep(FakeCorner(), point, ["vdd"], pump=pump) if pump else \
+        runs.offset_sweep(FakeCorner(), point, ["vdd"])
+    assert len(result) == (5 if pump else 4)
+    nominal, offsets, charges = result[:3]
+    assert sorted(nominal) == pytest.approx(np.array([-60, -20, 20, 60]) * PS, rel=1e-9, abs=0)
+    assert measure.zero_crossing(offsets, charges) == pytest.approx(0.0, abs=0.5 * PS)
+    if pump:
+        assert result[4] == pytest.approx(0.15 * FC / PS * nominal, rel=1e-3, abs=1e-3 * FC)
+
+
+def test_compliance_known_answer():
+    v = np.linspace(0.05, 1.75, 341)
+    up = 160e-6 * np.clip((1.6 - v) / 0.2, 0, 1)
+    dn = 160e-6 * np.clip((v - 0.1) / 0.2, 0, 1)
+    low, high = runs.compliance(v, up, dn, 0.9)
+    assert low == pytest.approx(0.28, abs=0.006)
+    assert high == pytest.approx(1.42, abs=0.006)
+    # swapping the currents moves both limits
+    assert runs.compliance(v, dn[::-1], up[::-1], 0.9) != (low, high)
+
+
+def test_compliance_fails_off_the_sweep_or_without_current():
+    v = np.linspace(0.05, 1.75, 341)
+    current = np.full(v.size, 160e-6)
+    with pytest.raises(MeasurementError):
+        runs.compliance(v, current, current, 1.8)
+    with pytest.raises(MeasurementError):
+        runs.compliance(v, current, -current, 0.9)
+    with pytest.raises(MeasurementError):
+        runs.compliance(v[::-1], current, current, 0.9)
