@@ -12,7 +12,6 @@ from decks import clock_source, pfd_ports  # noqa: E402
 from measure import MeasurementError, crossings  # noqa: E402
 from simulation import code_bits  # noqa: E402
 
-
 PS = 1e-12
 PERIOD = 12.5e-9
 

@@ -11,7 +11,6 @@ from detector import (current_figures, edge_offset, event_charge, gain_ratio, sp
 from measure import MeasurementError  # noqa: E402
 import runs  # noqa: E402
 
-
 PS = 1e-12
 FC = 1e-15
 PERIOD = 12.5e-9

@@ -12,7 +12,6 @@ import loop  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasurementError, lock_wander  # noqa: E402
 
-
 PERIOD = decks.PERIOD
 ACQUISITION = decks.ACQUISITION
 VDD = 1.8

@@ -13,7 +13,6 @@ import measure  # noqa: E402
 from measure import MeasurementError  # noqa: E402
 import realnumber  # noqa: E402
 
-
 PERIOD = decks.PERIOD
 ACQUISITION = decks.ACQUISITION
 

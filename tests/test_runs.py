@@ -11,7 +11,6 @@ from measure import MeasurementError  # noqa: E402
 import runs  # noqa: E402
 from runs import pump_charges  # noqa: E402
 
-
 PS = 1e-12
 FC = 1e-15
 PERIOD = 12.5e-9
