@@ -53,6 +53,7 @@ OTHER_RESISTOR_CODE = 8
 
 
 def vector(name):
+    """ngspice vector of a saved name: the supply's current for vdd, a vector given whole, else a node voltage."""
     if name == "vdd":
         return "i(vdd)"
     return name if "(" in name else f"v({name})"
