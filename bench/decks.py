@@ -88,7 +88,15 @@ def oscillator_stages(band):
     ]
 
 
-def oscillator_lines(corner, band, control, tail):
+def start_lines(kick, control):
+    """A settled start (kick None) with vctrl's servo aimed at `control`, or the tank started
+    from a pair of voltages (lp, ln) with every other node at its operating point."""
+    if kick is None:
+        return settled_start_lines(control=control)
+    return [f".ic v(lp)={kick[0]} v(ln)={kick[1]}"]
+
+
+def oscillator_lines(corner, band, control, tail, kick=None):
     """Oscillator with its coil, bias, dividers and output buffer, control voltage fixed."""
     lines = corner.prelude(f"oscillator, band {band}, vctrl {control}")
     lines += oscillator_stages(band)
@@ -96,10 +104,125 @@ def oscillator_lines(corner, band, control, tail):
         "* control node: source through the filter's own resistance and capacitance",
         ("Rcontrol vcal vctrl 14.4k" if control is None else f"Vcontrol control 0 {control}\nRcontrol control vctrl 14.4k"),
         "Ccontrol vctrl 0 1.3p",
-        ".ic v(lp)=0.9 v(ln)=0.3",
+    ]
+    lines += start_lines(kick, "vcal" if control is None else "control")
+    lines += [
         f".tran {STEP} {tail} 0 {STEP}",
         ".save v(lp) v(ln) v(out) v(vcal) v(vctrl)",
     ]
+    return lines
+
+
+# Settled start of an oscillator point
+#
+# The tank starts from a 1 mA, 100 ps kick. While its swing builds, a bench servo holds the
+# mean of each varactor gate pair at its tap, of each bank unit's plates at their bias and of
+# vctrl at its source, then lets go. Those nodes sit behind 14 to 50 kOhm, so left alone they
+# take hundreds of ns to settle, and a point read 10 ns after the start is off by several MHz.
+# Each servo senses through two buffered 0.15 ns poles, so the 2.56 GHz swing barely reaches
+# its current, and pushes into the node alone, never into the tap behind it.
+SERVO_RELEASE = 8e-9
+SERVO_FADE = 1e-9
+SERVO_TAU = 0.7e-9
+SLICES = 4
+BANK_UNITS = ((0, 1), (1, 2), (2, 4), (3, 8))
+GATE_CAPACITANCE = 1.7e-12
+PLATE_CAPACITANCE = 0.1e-12
+CONTROL_NODE_CAPACITANCE = 2.7e-12
+KICK = "Ikick ln lp PULSE(0 1m 0 20p 20p 100p 1)"
+# a settled point is read from 1 ns after the servos have let go, over at least 9 periods
+POINT_TAIL = 14.5e-9
+READ_START = 10e-9
+READ_CYCLES = 9
+DRIFT_LIMIT = 0.5e6
+
+
+def servo_lines(name, nodes, target, capacitance, tau=SERVO_TAU):
+    """A servo that drives the mean of `nodes` to `target` with time constant `tau`, gated by v(servo)."""
+    if not nodes or not (capacitance > 0 and tau > 0):
+        raise SimulationError(f"servo {name}: needs nodes, a capacitance and a time constant")
+    gain = capacitance / tau
+    mean = " + ".join(f"v({node})" for node in nodes)
+    lines = [
+        f"Bservo_{name}_a servo_{name}_a 0 V = ({mean}) / {len(nodes)} - v({target})",
+        f"Rservo_{name}_a servo_{name}_a servo_{name}_b 1k",
+        f"Cservo_{name}_b servo_{name}_b 0 0.15p",
+        f"Bservo_{name}_c servo_{name}_c 0 V = v(servo_{name}_b)",
+        f"Rservo_{name}_c servo_{name}_c servo_{name}_d 1k",
+        f"Cservo_{name}_d servo_{name}_d 0 0.15p",
+    ]
+    for index, node in enumerate(nodes):
+        lines.append(f"Bservo_{name}_{index} {node} 0 I = v(servo_{name}_d) * v(servo) * {gain:.4e}")
+    return lines
+
+
+def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fade=SERVO_FADE):
+    """Kick and servos for the oscillator instance `vco`; `control` is vctrl's source node, or None
+    to leave vctrl alone. A release of None keeps the servos on for the whole run."""
+    if release is None:
+        lines = ["Vservo servo 0 1"]
+    else:
+        lines = [f"Vservo servo 0 PWL(0 1 {release:.4e} 1 {release + fade:.4e} 0)"]
+    lines.append(KICK)
+    if control is not None:
+        lines += servo_lines("control", ["vctrl"], control, CONTROL_NODE_CAPACITANCE)
+    for index in range(1, SLICES + 1):
+        lines += servo_lines(f"gate{index}", [f"{vco}.xv{index}.gate_p", f"{vco}.xv{index}.gate_n"],
+                             f"{vco}.tap{index}", GATE_CAPACITANCE)
+    for bit, count in BANK_UNITS:
+        for unit in range(count):
+            lines += servo_lines(f"plate{bit}_{unit}", [f"{vco}.xb{bit}_{unit}.plate_p", f"{vco}.xb{bit}_{unit}.plate_n"],
+                                 f"{vco}.band{bit}_b", PLATE_CAPACITANCE)
+    return lines
+
+
+# Oscillator after a start, a band change and a control step
+DYNAMICS_RUN = 300e-9
+CHANGE_AT = 15e-9
+LAG_STEP = 0.02
+FILTER_RESISTANCE = 14.4e3
+FILTER_C1 = 50e-12
+
+
+def started_oscillator_lines(corner, band, voltage, stop, kick=(0.9, 0.3)):
+    """The oscillator started as the transistor loop starts it, vctrl on the filter's R, C1 and C2 at `voltage`."""
+    lines = corner.prelude(f"oscillator start, band {band}, vctrl {voltage:.3f}")
+    lines += oscillator_stages(band)
+    lines += [
+        f"Rfilter vctrl vc1 {FILTER_RESISTANCE:g}",
+        f"Cfilter1 vc1 0 {FILTER_C1:g}",
+        f"Cfilter2 vctrl 0 {CONTROL_CAPACITANCE:g}",
+        f".ic v(lp)={kick[0]} v(ln)={kick[1]} v(vctrl)={voltage:.4f} v(vc1)={voltage:.4f}",
+        f".tran {STEP} {stop:.6e} 0 {STEP}",
+    ]
+    return lines
+
+
+def changed_oscillator_lines(corner, band, voltage, stop, change):
+    """A settled oscillator on a stiff vctrl that changes at CHANGE_AT: `change` is "band", which
+    flips the band's lowest bit through a kit buffer, or "control", which steps vctrl by LAG_STEP."""
+    lines = corner.prelude(f"oscillator {change} change, band {band}, vctrl {voltage:.3f}")
+    stages = oscillator_stages(band)
+    edge = f"{CHANGE_AT:.4e} {{0}} {CHANGE_AT + CODE_EDGE:.4e} {{1}}"
+    if change == "band":
+        first, last = (0.0, corner.vdd) if band % 2 == 0 else (corner.vdd, 0.0)
+        bits = code_bits(band, 4).split()
+        stages = [line.replace(f"Xvco vdd 0 vctrl {' '.join(bits)} ", f"Xvco vdd 0 vctrl bit0 {' '.join(bits[1:])} ")
+                  for line in stages]
+        stages += [f"Vbit0 bit0_source 0 PWL(0 {first} " + edge.format(first, last) + ")",
+                   "Xbit0_buffer bit0_source 0 0 vbench vbench bit0 sky130_fd_sc_hd__buf_2"]
+        control = f"Vcontrol control 0 {voltage:.4f}"
+    elif change == "control":
+        control = (f"Vcontrol control 0 PWL(0 {voltage:.4f} "
+                   + edge.format(f"{voltage:.4f}", f"{voltage + LAG_STEP:.4f}") + ")")
+    else:
+        raise SimulationError(f"{change!r} is not a change of the oscillator (band or control)")
+    if not any(line.startswith("Xvco ") for line in stages):
+        raise SimulationError("the oscillator stages have no Xvco line")
+    lines += stages
+    lines += [control, "Rcontrol control vctrl 100", f"Ccontrol vctrl 0 {CONTROL_CAPACITANCE:g}"]
+    lines += settled_start_lines(control="control")
+    lines.append(f".tran {STEP} {stop:.6e} 0 {STEP}")
     return lines
 
 
@@ -109,25 +232,29 @@ def control_points(vdd):
     return [round(float(point), 4) for point in points]
 
 
-def stiff_oscillator_lines(corner, band, control, tail, kick=(0.9, 0.3)):
+def stiff_oscillator_lines(corner, band, control, tail, kick=None):
     """The oscillator bench's deck, with vctrl driven through 100 ohm.
 
     The tank rectifies a few uA into vctrl, which moves the node by tens of mV through the
     oscillator bench's 14.4 kOhm. The model's table is in the DC voltage at the node, so we
     drive it stiffly and record the mean that the node really has.
     """
-    lines = oscillator_lines(corner, band, control, tail)
+    lines = oscillator_lines(corner, band, control, tail, kick)
     index = [i for i, line in enumerate(lines) if line.startswith("Vcontrol")]
     if len(index) != 1:
         raise SimulationError("the oscillator deck has no single Vcontrol line to replace")
     lines[index[0]] = f"Vcontrol control 0 {control:.4f}\nRcontrol control vctrl 100"
-    lines = [f".ic v(lp)={kick[0]} v(ln)={kick[1]}" if line.startswith(".ic ") else line
-             for line in lines if not line.startswith(".save")]
+    lines = [line for line in lines if not line.startswith(".save")]
     return lines + [".save v(lp) v(ln) v(vctrl)"]
 
 
-def stepped_oscillator_lines(corner, band, source, series, stop):
-    """Oscillator with its coil, bias and next stages, vctrl driven from the source element named Vcontrol."""
+def stepped_oscillator_lines(corner, band, source, series, stop, held=None):
+    """Oscillator with its coil, bias and next stages, vctrl driven from the source element named Vcontrol.
+
+    The gate and plate servos stay on for the whole run, so that every step is read on the
+    settled curve. vctrl's own servo, aimed at the node `held`, is only for a run that holds
+    one voltage, because in a stepped run the charge that vctrl draws is measured.
+    """
     lines = buffer_prelude(corner, f"detector bench oscillator, band {band}")
     lines += oscillator_stages(band)
     lines += [
@@ -135,9 +262,9 @@ def stepped_oscillator_lines(corner, band, source, series, stop):
         source,
         f"Rcontrol control vctrl {series}",
         f"Ccontrol vctrl 0 {CONTROL_CAPACITANCE}",
-        ".ic v(lp)=0.9 v(ln)=0.3",
-        f".tran {STEP} {stop:.6e} 0 {STEP}",
     ]
+    lines += settled_start_lines(control=held, release=None)
+    lines.append(f".tran {STEP} {stop:.6e} 0 {STEP}")
     return lines
 
 
@@ -361,12 +488,36 @@ def transistor_loop_lines(corner, band, preset, shift, stop, schedule=STATIC_COD
     return lines
 
 
-def settling_loop_lines(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, schedule=ACQUISITION):
+def frequency_lines(table, dynamics):
+    """The fitted oscillator's frequency in GHz, with the lag and drift of `dynamics` when given."""
+    if dynamics is None:
+        return [f"Bfrequency frequency 0 V = pwl(v(vctrl), {table})"]
+    try:
+        share, lag_tau, drift, drift_tau = (float(dynamics[name]) for name in
+                                            ("lag_share", "lag_tau_s", "start_drift_hz", "drift_tau_s"))
+    except (KeyError, TypeError, ValueError):
+        raise MeasurementError(f"oscillator dynamics need lag_share, lag_tau_s, start_drift_hz and drift_tau_s, "
+                               f"got {dynamics!r}") from None
+    if not (0 <= share < 1 and lag_tau > 0 and drift_tau > 0 and math.isfinite(drift)):
+        raise MeasurementError(f"oscillator dynamics out of range: {dynamics!r}")
+    return [
+        "* vctrl through the varactor gates' lag, and the drift since the oscillator started",
+        f"Blag 0 lagged I = (v(vctrl) - v(lagged)) / {lag_tau:.4e}",
+        "Clag lagged 0 1",
+        f"Bfrequency frequency 0 V = pwl({1 - share:.5f} * v(vctrl) + {share:.5f} * v(lagged), {table})"
+        f" + {drift / 1e9:.6e} * exp(-time / {drift_tau:.4e})",
+    ]
+
+
+def settling_loop_lines(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, schedule=ACQUISITION,
+                        dynamics=None):
     """Detector, pump, filter and bias on transistors around an oscillator and divider fitted to
     the transistor oscillator's tuning curve at this corner, with the codes of `schedule`.
 
     The fitted divider is a phase integrator: its excess phase in fb cycles is the integral of
     (f - 2.56 GHz) / 32, so the node stays small and keeps its accuracy over the whole run.
+    With `dynamics` (lag_share, lag_tau_s, start_drift_hz, drift_tau_s) the curve maps
+    vctrl less its lag, and the drift since the oscillator's start at t = 0 is added.
     """
     table = ", ".join(f"{v:.4f}, {f / 1e9:.6f}" for v, f in zip(voltages, frequencies))
     offset = ((GRID_START + START_ERROR) * REFERENCE) % 1.0
@@ -387,12 +538,12 @@ def settling_loop_lines(corner, voltages, frequencies, preset, load, stop=LOOP_R
         "* Bench capacitor in place of the oscillator's control input, which loads vctrl with its",
         "* varactor wells. The fitted oscillator draws no current of its own.",
         f"Cvco_input vctrl 0 {load:.4e}",
-        f"Bfrequency frequency 0 V = pwl(v(vctrl), {table})",
+        *frequency_lines(table, dynamics),
         f"Bphase 0 phase I = (v(frequency) - {TARGET / 1e9}) * {1e9 / DIVIDE}",
         "Cphase phase 0 1",
         f"Bdivider fb_wave 0 V = {corner.vdd / 2} * (1 + sin(2 * pi * ({REFERENCE} * time + v(phase) - {offset:.6f})))",
         "Xfb_buffer fb_wave 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
-        f".ic v(vctrl)={preset:.4f} v(vc1)={preset:.4f} v(phase)=0",
+        f".ic v(vctrl)={preset:.4f} v(vc1)={preset:.4f} v(phase)=0" + (f" v(lagged)={preset:.4f}" if dynamics else ""),
         "* At the default trtol the 100 ps step lets the trapezoid rule add about 3 fC to every",
         "* pump pulse, which shows as 25 ps of static phase error. trtol = 1 removes it.",
         ".option trtol=1",

@@ -348,6 +348,10 @@ def run():
     figures["oscillator_cpu_s"] = oscillator_cpu
     figures["detector_cpu_s"] = detector_cpu
     figures["term_cpu_s"] = corner.cpu - oscillator_cpu - detector_cpu
+    print(f"tuning_drift_mhz = {corner.worst_drift() / 1e6:.4g}")
+    print("note: tuning_drift_mhz is the largest change of frequency over the read window of any settled oscillator "
+          "point of this bench, each started with its varactor gates, bank plates and vctrl servoed to their "
+          "settled means; a point past 0.5 MHz fails the bench")
     figures["bench_cpu_s"] = corner.cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -5,6 +5,7 @@ import concurrent.futures
 import json
 import math
 import os
+import pathlib
 
 import numpy as np
 
@@ -17,7 +18,7 @@ from measure import (
     phase_errors, phase_record, read_phase_csv, write_phase_csv,
 )
 from realnumber import step_error
-from runs import finish, lock_point, operating_point
+from runs import DYNAMICS_PARAMETERS, finish, lock_point, operating_point, oscillator_dynamics
 from simulation import Corner
 from tuning import crossing_voltage
 
@@ -33,15 +34,16 @@ def transistor_loop(corner, label, band, preset, shift, stop, save, schedule=STA
 
 
 def settling_loop(corner, voltages, frequencies, preset, load, stop=LOOP_RUN, label="loop_settling",
-                  schedule=ACQUISITION):
-    lines = settling_loop_lines(corner, voltages, frequencies, preset, load, stop, schedule)
+                  schedule=ACQUISITION, dynamics=None):
+    lines = settling_loop_lines(corner, voltages, frequencies, preset, load, stop, schedule, dynamics)
     return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", "phase"])
 
 
-def settling_part(corner, band, preset, voltages, frequencies, load, schedule=ACQUISITION):
+def settling_part(corner, band, preset, voltages, frequencies, load, schedule=ACQUISITION, dynamics=None):
     """Settling run, its phase and control records, and the model started alike."""
     half = corner.vdd / 2
-    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load, schedule=schedule)
+    t, wave, settling_cpu = settling_loop(corner, voltages, frequencies, preset, load, schedule=schedule,
+                                          dynamics=dynamics)
     ref_edges = crossings(t, wave["ref"], half, "rise")
     compared = ref_edges[ref_edges > RELEASED + PERIOD / 2]
     fb_edges = crossings(t, wave["fb"], half, "rise")
@@ -57,7 +59,7 @@ def settling_part(corner, band, preset, voltages, frequencies, load, schedule=AC
             stream.write(f"{t[index]:.6e},{wave['vctrl'][index]:.5f},{wave['vc1'][index]:.5f}\n")
 
     settled = phase_record(compared, fb_edges)
-    model = step_error(corner, band, preset, voltages, frequencies, *settled, schedule, load)
+    model = step_error(corner, band, preset, voltages, frequencies, *settled, schedule, load, dynamics)
     switched = switch_back(schedule)
     return {
         "errors": errors,
@@ -151,12 +153,12 @@ def transistor_part(corner, band, preset, release_offset):
 # Whole loop on transistors
 
 def requested(environ=os.environ):
-    """(run length in s, plumbing run) for ALRIC_LOOP=whole, None without ALRIC_LOOP."""
+    """(run length in s, plumbing run) for ALRIC_LOOP=whole, None without ALRIC_LOOP or for 'compare'."""
     mode = environ.get("ALRIC_LOOP")
-    if mode is None:
+    if mode is None or mode == "compare":
         return None
     if mode != "whole":
-        raise MeasurementError(f"ALRIC_LOOP={mode!r} is not a mode of the loop bench (only 'whole')")
+        raise MeasurementError(f"ALRIC_LOOP={mode!r} is not a mode of the loop bench ('whole' or 'compare')")
     text = environ.get("ALRIC_WHOLE_US")
     if text is None:
         return WHOLE_RUN, False
@@ -167,6 +169,58 @@ def requested(environ=os.environ):
     if not math.isfinite(length) or length <= 0:
         raise MeasurementError(f"ALRIC_WHOLE_US={text!r} is not a positive run length")
     return length, True
+
+
+def whole_source(environ=os.environ):
+    """The folder of an earlier whole run for ALRIC_LOOP=compare, from ALRIC_WHOLE_FROM, else None."""
+    if environ.get("ALRIC_LOOP") != "compare":
+        return None
+    text = environ.get("ALRIC_WHOLE_FROM")
+    if not text:
+        raise MeasurementError("ALRIC_LOOP=compare needs ALRIC_WHOLE_FROM, the folder of an earlier whole run")
+    folder = pathlib.Path(text)
+    for name in ("whole_start.json", "whole_phase.csv"):
+        if not (folder / name).is_file():
+            raise MeasurementError(f"{folder / name} is missing")
+    return folder
+
+
+def read_whole_start(folder):
+    """The band, preset, shift and length with which an earlier whole run started."""
+    try:
+        start = json.loads((pathlib.Path(folder) / "whole_start.json").read_text())
+        values = {"band": int(start["band"]), **{name: float(start[name]) for name in
+                                                 ("preset_v", "shift_s", "start_error_s", "length_s")}}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{folder}/whole_start.json: not a whole run's start ({error})") from None
+    if not all(math.isfinite(value) for value in values.values()) or values["length_s"] <= 0:
+        raise MeasurementError(f"{folder}/whole_start.json holds a value that is not a finite figure")
+    return values
+
+
+def compare_whole(corner, source, settled):
+    """Gaps of this bench's settling run and model from an earlier whole run started alike."""
+    start = read_whole_start(source)
+    times, errors = read_phase_csv(pathlib.Path(source) / "whole_phase.csv")
+    settled_times, settled_errors = _record("settling run", settled)
+    model = read_phase_csv(corner.folder / "step_phase.csv")
+    window = lock_window(errors.size, False)
+    wander, static = lock_figures(errors, window)
+    figures = {
+        "whole_lock_wander_ps": wander * 1e12,
+        "whole_static_error_ps": static * 1e12,
+        "whole_start_error_ps": errors[0] * 1e12,
+        "whole_settling_gap_pct": gap_pct((times, errors), (settled_times, settled_errors), start["shift_s"]),
+        "whole_model_gap_pct": gap_pct((times, errors), model, start["shift_s"]),
+        "settling_start_error_ps": settled_errors[0] * 1e12,
+        "whole_cycles": errors.size,
+        "whole_run_us": start["length_s"] * 1e6,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"note: whole_* compare this bench's settling run and model, both from the whole run's preset "
+          f"{start['preset_v']:.4f} V, with the whole run recorded in {source}; its output edges and CPU time "
+          "are in that run's own log")
 
 
 def _record(name, record):
@@ -279,13 +333,33 @@ def whole_run(corner, band, preset, release_offset, settled, length, plumbing, s
 
 def run():
     whole = requested()
+    source = whole_source()
     corner = Corner()
 
-    band, vcal, preset, voltages, frequencies = lock_point(corner)
+    # the oscillator's lag and drift, measured beside the curve's runs since the settling run needs them
+    moving = concurrent.futures.ThreadPoolExecutor(1)
+    measured = {}
+
+    def on_preset(band, preset):
+        measured["dynamics"] = moving.submit(oscillator_dynamics, corner, band, preset)
+
+    band, vcal, preset, voltages, frequencies = lock_point(corner, on_preset)
+    if source is not None:
+        start = read_whole_start(source)
+        if start["band"] != band:
+            raise MeasurementError(f"the whole run in {source} is in band {start['band']}, this corner's search "
+                                   f"picks band {band}")
+        preset = start["preset_v"]
 
     # control input's load at the lock voltage
     load = operating_point(corner, band, preset)["load"]
     print(f"vco_input_pf = {load * 1e12:.6g}")
+    dynamics = measured["dynamics"].result()
+    moving.shutdown()
+    for name in DYNAMICS_PARAMETERS:
+        print(f"{name} = {dynamics[name]:.6g}")
+    print("note: the settling run and the model carry the oscillator's lag and its drift since the start "
+          "(start_drift_hz, drift_tau_s, lag_share, lag_tau_s), measured at the preset in the searched band")
 
     # The settling run and the transistor runs need nothing from each other, so they run side by
     # side, one ngspice process each, to keep the bench's wall time inside CI's hour.
@@ -293,7 +367,7 @@ def run():
     # that it need not wait for the long one. The pump's operating point at both codes runs before
     # the ten-cycle run starts, to keep to three ngspice processes.
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(settling_part, corner, band, preset, voltages, frequencies, load)
+        settling = pool.submit(settling_part, corner, band, preset, voltages, frequencies, load, dynamics=dynamics)
         release_offset, start_offset = release_part(corner, band, preset)
         lock_voltage = crossing_voltage(voltages, frequencies, TARGET)
         currents = pump_currents(corner, lock_voltage, (ACQUISITION.window[0], ACQUISITION.after[0]))
@@ -301,13 +375,14 @@ def run():
         if whole:
             def whole_part():
                 t, wave, _ = settling_loop(corner, voltages, frequencies, preset, load,
-                                           stop=RELEASED + 2.5 * PERIOD, label="loop_settling_start")
+                                           stop=RELEASED + 2.5 * PERIOD, label="loop_settling_start",
+                                           dynamics=dynamics)
                 ref_edges = crossings(t, wave["ref"], corner.vdd / 2, "rise")
                 start = phase_errors(ref_edges[ref_edges > RELEASED + PERIOD / 2],
                                      crossings(t, wave["fb"], corner.vdd / 2, "rise"))[0]
                 return whole_run(corner, band, preset, release_offset, lambda: settling.result()["settled"],
                                       *whole, start_error=start)
-            whole_run = pool.submit(whole_part)
+            whole_future = pool.submit(whole_part)
         settled, checked = settling.result(), transistor.result()
 
     errors, check_errors, counts = settled["errors"], checked["check_errors"], checked["counts"]
@@ -350,6 +425,10 @@ def run():
         "transistor_loop_estimate_min": checked["cpu"] / checked["simulated"] * LOOP_RUN / 60,
         "bench_cpu_s": corner.cpu,
     }
+    print(f"tuning_drift_mhz = {corner.worst_drift() / 1e6:.4g}")
+    print("note: tuning_drift_mhz is the largest change of frequency over the read window of any settled oscillator "
+          "point of this bench, each started with its varactor gates, bank plates and vctrl servoed to their "
+          "settled means; a point past 0.5 MHz fails the bench")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: lock_wander_ps and start_error_ps come from the settling run: detector, pump, filter and bias on "
@@ -366,4 +445,6 @@ def run():
 
     # whole loop on transistors from the settling run's start
     if whole:
-        whole_run.result()
+        whole_future.result()
+    if source is not None:
+        compare_whole(corner, source, settled["settled"])

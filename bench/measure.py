@@ -483,3 +483,75 @@ def model_error_pct(reference, model, start_error, tolerance=1e-9, until=None):
         if not np.any(counted):
             raise MeasurementError(f"no cycle before {until * 1e9:.3f} ns")
     return float(np.max(np.abs(errors[1][counted] - errors[0][counted])) / abs(start_error) * 100)
+
+
+def window_frequencies(edges, cycles):
+    """Mean frequency over consecutive runs of `cycles` periods between rising edges, at each run's middle."""
+    edges = _increasing("edge times", edges)
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise MeasurementError(f"a window must hold a whole number of periods, got {cycles!r}")
+    if edges.size < cycles + 1:
+        raise MeasurementError(f"{edges.size} edges do not fill one window of {cycles} periods")
+    starts = edges[:-cycles:cycles]
+    stops = edges[cycles::cycles]
+    return (starts + stops) / 2, cycles / (stops - starts)
+
+
+def frequency_drift(edges, start, stop):
+    """Change of the frequency from `start` to `stop`, from a quadratic fit of cycle count against edge time."""
+    edges = _increasing("edge times", edges)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 6:
+        raise MeasurementError(f"{inside.size} edges between {start:.3e} and {stop:.3e} s, need 6 to read a drift")
+    middle = (inside[0] + inside[-1]) / 2
+    curve = np.polyfit(inside - middle, np.arange(inside.size, dtype=float), 2)
+    return 2 * curve[0] * (inside[-1] - inside[0])
+
+
+def relaxation(times, values, origin, shortest=1e-9, longest=3e-6):
+    """Fit values = final + amplitude * exp(-(t - origin) / tau) by least squares.
+
+    Returns (final, amplitude, tau). The time constant is searched on a log grid from `shortest`
+    to `longest`, and a best fit at either end is no fit, so it fails.
+    """
+    times = _increasing("relaxation times", times, 5)
+    values = _series("relaxation values", values, 5)
+    if values.size != times.size:
+        raise MeasurementError(f"{times.size} times but {values.size} values")
+    grid = np.geomspace(shortest, longest, 400)
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(times), np.exp(-(times - origin) / tau)])
+        solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+        return float(np.sum((basis @ solution - values) ** 2)), solution
+
+    best = int(np.argmin([fit(tau)[0] for tau in grid]))
+    if best in (0, grid.size - 1):
+        raise MeasurementError(f"the relaxation's time constant is at the end of the {shortest:.1e} to "
+                               f"{longest:.1e} s search, so the record does not fix it")
+
+    # golden-section search between the grid's neighbours of the best point
+    low, high = np.log(grid[best - 1]), np.log(grid[best + 1])
+    ratio = (np.sqrt(5) - 1) / 2
+    for _ in range(40):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(np.exp(first))[0] < fit(np.exp(second))[0]:
+            high = second
+        else:
+            low = first
+    tau = float(np.exp((low + high) / 2))
+    final, amplitude = fit(tau)[1]
+    return float(final), float(amplitude), float(tau)
+
+
+def relaxation_at(times, values, origin, tau):
+    """Fit values = final + amplitude * exp(-(t - origin) / tau) with tau given. Returns (final, amplitude)."""
+    times = _increasing("relaxation times", times, 3)
+    values = _series("relaxation values", values, 3)
+    if values.size != times.size:
+        raise MeasurementError(f"{times.size} times but {values.size} values")
+    if not (isinstance(tau, float) and tau > 0):
+        raise MeasurementError(f"a relaxation needs a positive time constant, got {tau!r}")
+    basis = np.column_stack([np.ones_like(times), np.exp(-(times - origin) / tau)])
+    (final, amplitude), _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(final), float(amplitude)

@@ -12,12 +12,15 @@ import numpy as np
 
 import loop_noise
 from decks import (
-    DIVIDE, PERIOD, PUMP_CODE, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffered_clock, control_points,
-    detector_instance, pfd_ports, stiff_oscillator_lines,
+    DIVIDE, PERIOD, POINT_TAIL, PUMP_CODE, READ_START, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffered_clock,
+    control_points, detector_instance, pfd_ports, stiff_oscillator_lines,
 )
 from measure import MeasurementError, crossings, frequency, zero_crossing
 from realnumber import compile_top, kept_run, last_printed, printed, single_printed, write_parameters
-from runs import filter_run, offset_sweep, operating_point, pump_run, run_wrdata
+from runs import (
+    DYNAMICS_PARAMETERS, filter_run, offset_sweep, operating_point, oscillator_dynamics, pump_run, run_wrdata,
+    settled_reading,
+)
 from simulation import MIRROR_LOAD, Corner, SimulationError, bias_lines, code_bits
 from tuning import crossing_voltage, search_band
 
@@ -40,7 +43,6 @@ WINDOW_PUMP_CODE = 63
 WINDOW_RESISTOR_CODE = 13
 CLOCK_640 = TARGET / 4
 
-OSCILLATOR_TAIL = 8.5e-9
 FREQUENCY_WINDOW = 4.5e-9
 FREQUENCY_CYCLES = 9
 LOSS = 10e-6
@@ -56,14 +58,20 @@ WORKERS = 3
 
 # Tuning
 
-def oscillator_point(corner, band, control, tail=OSCILLATOR_TAIL, kick=(0.9, 0.3), label=None):
+def oscillator_point(corner, band, control, tail=POINT_TAIL, kick=None, label=None):
+    """One point of the settled curve, or with a kick (lp, ln) the tank started from it and read at its end."""
     label = label or f"tune_b{band}_{control:.3f}"
     lines = stiff_oscillator_lines(corner, band, control, tail, kick)
     t, wave = run_wrdata(corner, label, lines, ["lp", "ln", "vctrl"], ["v(lp)", "v(ln)", "v(vctrl)"])
     differential = wave["lp"] - wave["ln"]
-    steady = t >= tail - FREQUENCY_WINDOW
+    if kick is None:
+        steady = t >= READ_START
+        value, _ = settled_reading(corner, label, t, differential)
+    else:
+        steady = t >= tail - FREQUENCY_WINDOW
+        value = frequency(t[steady], differential[steady], 0.0, FREQUENCY_CYCLES)
     return {
-        "frequency": frequency(t[steady], differential[steady], 0.0, FREQUENCY_CYCLES),
+        "frequency": value,
         "vctrl": float(np.mean(wave["vctrl"][steady])),
         "t": t, "differential": differential, "lp": wave["lp"], "ln": wave["ln"],
     }
@@ -521,6 +529,7 @@ def blocks(corner):
             common = float(np.mean(kicked["lp"][kicked["t"] > 7e-9]))
             return kicked, divider_run(corner, amplitude, common)
 
+        moving = pool.submit(oscillator_dynamics, corner, band, lock_voltage, 1)
         detected = pool.submit(offset_run)
         pumped = pool.submit(pump_run, corner, lock_voltage)
         filtered = pool.submit(filter_and_loss)
@@ -529,6 +538,7 @@ def blocks(corner):
         divided = pool.submit(start_and_divider)
         (point, offset), pump, (passive, loss) = detected.result(), pumped.result(), filtered.result()
         (late, early), tail_up, (kicked, divider) = windowed.result(), started.result(), divided.result()
+        dynamics = moving.result()
 
     # The varactor wells sit on vctrl and load it about as much as the filter's C2 does, so
     # c2_f carries both.
@@ -553,6 +563,7 @@ def blocks(corner):
         "preset_tau_s": tau,
         "start_s": tail_up + swing_up,
     }
+    parameters.update({name: dynamics[name] for name in DYNAMICS_PARAMETERS})
     figures = {
         "curve_band": band,
         "lock_vctrl_v": lock_voltage,
@@ -580,7 +591,18 @@ def blocks(corner):
         "preset_tau_ns": tau * 1e9,
         "start_us": parameters["start_s"] * 1e6,
         "tank_swing_v": swing,
+        "start_drift_mhz": dynamics["start_drift_hz"] / 1e6,
+        "drift_tau_ns": dynamics["drift_tau_s"] * 1e9,
+        "band_drift_mhz": dynamics["band_drift_hz"] / 1e6,
+        "lag_share": dynamics["lag_share"],
+        "lag_tau_ns": dynamics["lag_tau_s"] * 1e9,
+        "start_settled_offset_mhz": (dynamics["settled_hz"] - TARGET) / 1e6,
     }
+    print("note: start_drift_mhz and drift_tau_ns fit the frequency after the transistor loop's own start, with vctrl "
+          "on the filter, as final + amplitude * exp(-t / tau) from 10 ns; start_settled_offset_mhz is its final value "
+          "less the settled curve at lock_vctrl_v. band_drift_mhz is the amplitude per code after the lowest band bit "
+          "flips, with that time constant. lag_share and lag_tau_ns fit the late share of a 20 mV vctrl step. The "
+          "model carries all five")
     print(f"note: the divider's first fb edge followed 640 MHz edge {divider['counts']} after the releases at "
           f"{len(divider['counts'])} phases; the model counts from div_release_ps after a release, the middle of "
           f"the div_release_span_ps that every release allows")
@@ -744,6 +766,10 @@ def run():
     for name, value in summary.items():
         print(f"{name} = {value:.6g}")
     print(f"model_cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"tuning_drift_mhz = {corner.worst_drift() / 1e6:.4g}")
+    print("note: tuning_drift_mhz is the largest change of frequency over the read window of any settled oscillator "
+          "point of this bench, each started with its varactor gates, bank plates and vctrl servoed to their "
+          "settled means; a point past 0.5 MHz fails the bench")
     print("note: bandwidth_mhz and peaking_db come from the linear loop model (first the low end of the pull "
           "range, then the high end), with Kvco from the tuning table in the band that the model's search picked "
           "and Icp, R, C1 and C2 with the oscillator's input from the block simulations at this corner, with the loop budget's 2 ns of loop delay")

@@ -69,6 +69,10 @@ def run():
     locked = run_oscillator(corner, band, lock_voltage, tail=20e-9, name="osc_output")
     figures["out_swing_ratio"] = swing_ratio(locked["out"], corner.vdd)
     figures["out_duty_pct"] = duty_pct(locked["t"], locked["out"], corner.vdd / 2)
+    print(f"tuning_drift_mhz = {corner.worst_drift() / 1e6:.4g}")
+    print("note: tuning_drift_mhz is the largest change of frequency over the read window of any settled oscillator "
+          "point of this bench, each started with its varactor gates, bank plates and vctrl servoed to their "
+          "settled means; a point past 0.5 MHz fails the bench")
     figures["oscillator_cpu_s"] = corner.cpu
 
     with open(corner.folder / "tuning.csv", "w") as stream:

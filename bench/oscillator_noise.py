@@ -308,7 +308,7 @@ def transient_deck(corner, band, control, times, charge, stop):
     The divide-by-8 and its load are left out, since they cost a third of the run and sit
     behind the CML divider, which stays on the tank.
     """
-    lines = [line for line in stiff_oscillator_lines(corner, band, control, stop)
+    lines = [line for line in stiff_oscillator_lines(corner, band, control, stop, kick=(0.9, 0.3))
              if not line.startswith(("Xdiv8 ", "Xfb_load "))]
     tran = [index for index, line in enumerate(lines) if line.startswith(".tran")]
     if len(tran) != 1:
@@ -323,7 +323,7 @@ def noise_deck(corner, band, control, label, points):
     The holding sources' currents are sensed by unit CCVS, and the noise of lp, of ln and of
     their sum is written for every point.
     """
-    lines = [line for line in stiff_oscillator_lines(corner, band, control, 1e-9)
+    lines = [line for line in stiff_oscillator_lines(corner, band, control, 1e-9, kick=(0.9, 0.3))
              if not line.startswith((".tran", ".ic", ".save"))]
     first = points[0]
     lines += [

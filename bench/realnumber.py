@@ -109,7 +109,7 @@ def schedule_plusargs(schedule):
             f"+window_rsel={schedule.window[1]}", f"+icp={schedule.after[0]}", f"+rsel={schedule.after[1]}"]
 
 
-def step_error(corner, band, preset, voltages, frequencies, times, errors, schedule, load):
+def step_error(corner, band, preset, voltages, frequencies, times, errors, schedule, load, dynamics=None):
     """The model from the settling run's start, with its code schedule: its phase record on the
     settling run's times.
 
@@ -119,8 +119,10 @@ def step_error(corner, band, preset, voltages, frequencies, times, errors, sched
     input in the settling run. The pump is measured at code 38 and scaled by the code in the
     model, so a code-63 current that departs from 63/38 of it shows as a gap in the window.
     The detector's offset is left at 0, which moves the model's settled error from the settling
-    run's by that offset (about 23 ps at tt, 2 % of the start error). Every other parameter keeps
-    the model's typical value, since a phase step in lock does not reach them.
+    run's by that offset (about 23 ps at tt, 2 % of the start error). The oscillator's lag and
+    drift come from `dynamics` when given, else they are left at 0 as in a settling run without
+    them. Every other parameter keeps the model's typical value, since a phase step in lock does
+    not reach them.
     """
     plusargs = schedule_plusargs(schedule)
     if not np.isfinite(load) or load < 0:
@@ -135,7 +137,9 @@ def step_error(corner, band, preset, voltages, frequencies, times, errors, sched
     parameters = {"vdd": corner.vdd, "detector_offset_s": 0.0,
                   **{name: pump[name] for name in ("pump_up_a", "pump_dn_a", "pump_low_v", "pump_high_v")},
                   **{name: passive[name] for name in ("r_unit_ohm", "r_switch_ohm", "c1_f")},
-                  "c2_f": passive["c2_f"] + load}
+                  "c2_f": passive["c2_f"] + load,
+                  **{name: (dynamics or {}).get(name, 0.0) for name in ("lag_share", "start_drift_hz")},
+                  **({name: dynamics[name] for name in ("lag_tau_s", "drift_tau_s")} if dynamics else {})}
     params_path = corner.folder / "step_params.txt"
     tuning_path = corner.folder / "step_tuning.txt"
     write_parameters(params_path, parameters)

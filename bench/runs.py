@@ -8,26 +8,31 @@ import re
 import numpy as np
 
 from decks import (
-    CONTROL_CAPACITANCE, CONTROL_MARGIN, PERIOD, PUMP_CODE, REFERENCE, RESISTOR_CODE, TARGET, detector_lines,
-    clock_source, oscillator_lines, stepped_oscillator_lines,
+    CHANGE_AT, CODE_EDGE, DYNAMICS_RUN, LAG_STEP, changed_oscillator_lines, started_oscillator_lines,
+    CONTROL_CAPACITANCE, CONTROL_MARGIN, DRIFT_LIMIT, PERIOD, POINT_TAIL, PUMP_CODE, READ_CYCLES, READ_START, REFERENCE,
+    RESISTOR_CODE, TARGET, detector_lines, clock_source, oscillator_lines, stepped_oscillator_lines,
 )
 from measure import (
     MeasurementError, _mean_over, charge_from_voltage, charge_per_cycle, crossings, fourier_component, frequency,
-    phase_errors, read_wrdata, sampled_charge,
+    frequency_drift, phase_errors, read_wrdata, relaxation, relaxation_at, sampled_charge,
+    window_frequencies,
 )
 from simulation import bias_lines, code_bits
 from tuning import crossing_voltage, local_gain, search_band
 
 # Oscillator runs
-SEARCH_RUN = 6.5e-9
+SEARCH_RUN = 10.5e-9
+# oscillator dynamics: 20-period windows, fitted from 10 ns after the start or the change
+DYNAMICS_CYCLES = 20
+DYNAMICS_SKIP = 10e-9
 SEARCH_CYCLES = 6
 CONTROL_SPACING = 0.15
 GUESSED_GAIN = 125e6
 # The tuning run drives vctrl through 200 Ohm, so that each step settles in about 0.6 ns
 # and not in the 40 ns of the filter's own resistance.
 CONTROL_DRIVE = 200.0
-FIRST_HOLD = 7e-9
-NEXT_HOLD = 4.5e-9
+FIRST_HOLD = 9e-9
+NEXT_HOLD = 6e-9
 MEASURED_HOLD = 2.5e-9
 
 # Detector runs, offsets are fb - ref at the detector's pins
@@ -85,8 +90,18 @@ def run_wrdata(corner, label, lines, vectors, analysis_vectors=None):
 
 # Oscillator
 
-def run_oscillator(corner, band, control, tail=14e-9, name=None):
-    """Frequency of one band at one control voltage (None: vctrl held at vcal)."""
+def settled_reading(corner, label, t, differential):
+    """Frequency of a settled point over its read window and the drift over that window.
+
+    A point that drifts by more than DRIFT_LIMIT is not settled, so it fails.
+    """
+    steady = t >= READ_START
+    value = frequency(t[steady], differential[steady], 0.0, READ_CYCLES)
+    return value, check_drift(corner, label, crossings(t[steady], differential[steady], 0.0, "rise"))
+
+
+def run_oscillator(corner, band, control, tail=POINT_TAIL, name=None):
+    """Frequency of one band at one control voltage (None: vctrl held at vcal), on the settled curve."""
     label = name or f"osc_b{band}_{'vcal' if control is None else f'{control:.3f}'}"
     data = corner.folder / f"{label}.txt"
     lines = oscillator_lines(corner, band, control, tail)
@@ -97,16 +112,76 @@ def run_oscillator(corner, band, control, tail=14e-9, name=None):
     ]
     corner.simulate(label, lines)
     t, wave = read_wrdata(data, ["lp", "ln", "out", "vcal", "vctrl"])
-    steady = t >= tail - 6e-9
-    differential = wave["lp"][steady] - wave["ln"][steady]
+    value, drift = settled_reading(corner, label, t, wave["lp"] - wave["ln"])
+    steady = t >= READ_START
     result = {
-        "frequency": frequency(t[steady], differential, 0.0, 12),
+        "frequency": value,
+        "drift": drift,
         "vcal": float(np.mean(wave["vcal"][steady])),
         "vctrl": float(np.mean(wave["vctrl"][steady])),
         "t": t[steady],
         "out": wave["out"][steady],
     }
     return result
+
+
+DYNAMICS_PARAMETERS = ("start_drift_hz", "drift_tau_s", "band_drift_hz", "lag_share", "lag_tau_s")
+
+
+def oscillator_dynamics(corner, band, voltage, workers=3):
+    """The oscillator's drift after a start and after a band change, and its lag behind a vctrl step.
+
+    The start is the transistor loop's own, with vctrl on the filter. Its frequency relaxes as
+    the varactor gates and vctrl settle, and the fit of final + amplitude * exp(-t / tau) from
+    10 ns gives start_drift_hz and drift_tau_s. The band change flips the lowest band bit of a
+    settled oscillator, and band_drift_hz is the amplitude per code of a relaxation with the
+    start's time constant, fitted from 10 ns after the change.
+    The control step moves vctrl by 20 mV through 100 ohm. A share of the frequency step comes
+    late, as the gates follow vctrl through their coupling, and the fit gives lag_share and
+    lag_tau_s.
+    """
+    def edges(label, lines):
+        t, wave, _ = finish(corner, label, lines, ["lp", "ln"])
+        return crossings(t, wave["lp"] - wave["ln"], 0.0, "rise")
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        started = pool.submit(edges, f"start_b{band}", started_oscillator_lines(corner, band, voltage, DYNAMICS_RUN))
+        changed = pool.submit(edges, f"band_change_b{band}",
+                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN / 2, "band"))
+        stepped = pool.submit(edges, f"control_step_b{band}",
+                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN, "control"))
+        return dynamics_figures(started.result(), changed.result(), stepped.result(), band)
+
+
+def dynamics_figures(start, change, step, band):
+    """Drift and lag parameters from the rising edges of the start, band-change and control-step runs."""
+    start_t, start_f = window_frequencies(start, DYNAMICS_CYCLES)
+    late = start_t > DYNAMICS_SKIP
+    settled, amplitude, tau = relaxation(start_t[late], start_f[late], 0.0)
+
+    codes = 1 if band % 2 == 0 else -1
+    band_t, band_f = window_frequencies(change, DYNAMICS_CYCLES)
+    after = band_t > CHANGE_AT + DYNAMICS_SKIP
+    if np.count_nonzero(after) < 3:
+        raise MeasurementError("too few windows after the band change")
+    _, band_drift = relaxation_at(band_t[after], band_f[after], CHANGE_AT, tau)
+    band_drift /= codes
+
+    step = np.asarray(step, dtype=float)
+    held = step[(step >= READ_START) & (step <= CHANGE_AT)]
+    if held.size < 6:
+        raise MeasurementError(f"{held.size} edges before the control step, need 6")
+    before = (held.size - 1) / (held[-1] - held[0])
+    step_t, step_f = window_frequencies(step[step > CHANGE_AT + CODE_EDGE], DYNAMICS_CYCLES)
+    final, lagging, lag_tau = relaxation(step_t, step_f, CHANGE_AT)
+    full = final - before
+    if not full > 0:
+        raise MeasurementError(f"the control step moved the frequency by {full / 1e6:.3f} MHz, not up")
+    return {
+        "start_drift_hz": amplitude, "drift_tau_s": tau, "settled_hz": settled,
+        "band_drift_hz": band_drift,
+        "lag_share": -lagging / full, "lag_tau_s": lag_tau, "step_gain_hz_per_v": full / LAG_STEP,
+    }
 
 
 def find_band(corner):
@@ -123,8 +198,9 @@ def find_band(corner):
     return band, found
 
 
-def lock_point(corner):
-    """Band that the search picks, vcal, and the band's tuning curve around its lock voltage."""
+def lock_point(corner, on_preset=None):
+    """Band that the search picks, vcal, and the band's tuning curve around its lock voltage.
+    `on_preset(band, preset)` is called as soon as the preset is known, before the curve's runs."""
     band, found = find_band(corner)
     vcal = found[band]["vcal"]
     points = {round(vcal, 4): found[band]["frequency"]}
@@ -135,6 +211,8 @@ def lock_point(corner):
             raise MeasurementError(f"band {band} does not come down to {TARGET / 1e9} GHz")
         points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
     preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
+    if on_preset is not None:
+        on_preset(band, preset)
 
     # curve for the fitted oscillator, 0.25 V either side of the lock voltage, three runs at a
     # time because the settling run waits for it
@@ -150,9 +228,22 @@ def lock_point(corner):
 def search_frequency(corner, band):
     """Frequency of a band with vctrl held at vcal through the filter's resistance, and vcal."""
     label = f"search_b{band}"
-    lines = stepped_oscillator_lines(corner, band, "Vcontrol control vcal 0", "14.4k", SEARCH_RUN)
+    lines = stepped_oscillator_lines(corner, band, "Vcontrol control vcal 0", "14.4k", SEARCH_RUN, held="vcal")
     t, wave, _ = finish(corner, label, lines, ["lp", "ln", "vcal"])
-    return frequency(t, wave["lp"] - wave["ln"], 0.0, SEARCH_CYCLES), float(wave["vcal"][-1])
+    differential = wave["lp"] - wave["ln"]
+    rises = crossings(t, differential, 0.0, "rise")
+    check_drift(corner, label, rises[-1 - SEARCH_CYCLES:])
+    return frequency(t, differential, 0.0, SEARCH_CYCLES), float(wave["vcal"][-1])
+
+
+def check_drift(corner, label, rises):
+    """Drift over the rising edges of one read window, recorded, and an error past DRIFT_LIMIT."""
+    drift = frequency_drift(rises, rises[0], rises[-1])
+    corner.note_drift(label, drift)
+    if abs(drift) > DRIFT_LIMIT:
+        raise MeasurementError(f"{label}: the frequency drifts {drift / 1e6:+.3f} MHz over its read window, "
+                               f"more than {DRIFT_LIMIT / 1e6:g} MHz, so the point has not settled")
+    return drift
 
 
 def tuning_run(corner, band, voltages):
@@ -181,6 +272,7 @@ def tuning_run(corner, band, voltages):
             raise MeasurementError(f"oscillator: {inside.size} rising crossings "
                                    f"from {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        check_drift(corner, f"tuning_b{band}_{len(frequencies)}", inside)
         means.append(_mean_over(t, wave["vctrl"], inside[0], inside[-1]))
     for index in range(1, len(windows)):
         step, end = windows[index - 1][1], windows[index][1]

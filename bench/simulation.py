@@ -52,6 +52,19 @@ class Corner:
         self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
         self.lock = threading.Lock()
+        self.drifts = {}
+
+    def note_drift(self, label, drift):
+        """Record a settled point's frequency drift over its read window, in Hz."""
+        with self.lock:
+            self.drifts[label] = float(drift)
+
+    def worst_drift(self):
+        """The recorded drift of largest size, in Hz, or an error when no point recorded one."""
+        with self.lock:
+            if not self.drifts:
+                raise SimulationError("no settled oscillator point recorded its drift")
+            return max(self.drifts.values(), key=abs)
 
     def at_temperature(self, temperature):
         """A copy of this corner whose header sets another temperature, process and supply unchanged."""

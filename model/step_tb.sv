@@ -93,6 +93,8 @@ module step_tb;
       waited++;
     released = GRID_START + waited * PERIOD;
     compared_from = released + PERIOD;
+    // the oscillator's drift counts from the settling run's time 0
+    dut.vco.started_at = released - SETTLING_RELEASE;
     #((released - 5.0e-9) * 1.0e9 - $realtime);
 
     // Release the divider so that its first edge lands start_error_s after the compared ref edge

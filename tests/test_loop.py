@@ -121,7 +121,7 @@ def test_settling_part_window_gap_covers_the_window_and_20_cycles(tmp_path, monk
     model[cycle] += 0.12e-9
     asked = []
 
-    def fake_step_error(corner, band, preset, voltages, frequencies, times, settled_errors, schedule, load):
+    def fake_step_error(corner, band, preset, voltages, frequencies, times, settled_errors, schedule, load, dynamics=None):
         asked.append(schedule)
         return times, model
 

@@ -648,3 +648,68 @@ def test_read_phase_csv_garbled(tmp_path, text):
 def test_read_phase_csv_missing(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_phase_csv(tmp_path / "none.csv")
+
+
+# Settled points and oscillator dynamics
+
+def edges_of(rate, stop, step=1e-12):
+    """Rising-edge times of an oscillator whose frequency is rate(t), from its integrated phase."""
+    t = np.arange(0.0, stop, step)
+    phase = np.concatenate([[0.0], np.cumsum(rate(t[:-1] + step / 2) * step)])
+    whole = np.arange(1, int(phase[-1]))
+    return np.interp(whole, phase, t)
+
+
+def test_window_frequencies_known_answer():
+    edges = edges_of(lambda t: np.full_like(t, 2.5e9), 20e-9)
+    times, values = measure.window_frequencies(edges, 10)
+    assert values == pytest.approx(2.5e9, rel=1e-6)
+    assert np.all(np.diff(times) == pytest.approx(4e-9, rel=1e-6))
+
+
+@pytest.mark.parametrize("edges, cycles", [([1e-9, 2e-9], 3), ([1e-9, 2e-9, 1.5e-9, 3e-9], 1), ([1e-9, 2e-9], 0)])
+def test_window_frequencies_fail_on_short_or_garbled_edges(edges, cycles):
+    with pytest.raises(MeasurementError):
+        measure.window_frequencies(edges, cycles)
+
+
+@pytest.mark.parametrize("slope", [1e6 / 4e-9, -2e6 / 4e-9])
+def test_frequency_drift_known_answer_and_sign(slope):
+    edges = edges_of(lambda t: 2.5e9 + slope * (t - 10e-9), 14.5e-9)
+    drift = measure.frequency_drift(edges, 10e-9, 14.5e-9)
+    inside = edges[(edges >= 10e-9) & (edges <= 14.5e-9)]
+    assert drift == pytest.approx(slope * (inside[-1] - inside[0]), rel=0.02)
+
+
+def test_frequency_drift_of_a_steady_point_is_small():
+    edges = edges_of(lambda t: np.full_like(t, 2.56e9), 14.5e-9)
+    assert abs(measure.frequency_drift(edges, 10e-9, 14.5e-9)) < 1e3
+
+
+def test_frequency_drift_fails_without_edges():
+    edges = edges_of(lambda t: np.full_like(t, 2.56e9), 14.5e-9)
+    with pytest.raises(MeasurementError):
+        measure.frequency_drift(edges, 14e-9, 14.5e-9)
+
+
+@pytest.mark.parametrize("amplitude, tau", [(4e6, 200e-9), (-3e6, 80e-9)])
+def test_relaxation_known_answer(amplitude, tau):
+    times = np.linspace(10e-9, 300e-9, 60)
+    values = 2.53e9 + amplitude * np.exp(-(times - 5e-9) / tau)
+    final, fitted, fitted_tau = measure.relaxation(times, values, 5e-9)
+    assert final == pytest.approx(2.53e9, abs=2e3)
+    assert fitted == pytest.approx(amplitude, rel=0.02)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+
+
+def test_relaxation_fails_when_the_record_does_not_fix_tau():
+    times = np.linspace(10e-9, 300e-9, 60)
+    with pytest.raises(MeasurementError):
+        measure.relaxation(times, 2.53e9 + 1e3 * (times / 300e-9), 0.0)
+
+
+@pytest.mark.parametrize("times, values", [([1, 2, 3], [1, 2, 3]), ([1, 2, 3, 4, 5], [1, 2, 3, 4]),
+                                           ([1, 2, 2, 4, 5], [1, 2, 3, 4, 5]), ([1, 2, 3, 4, 5], [1, 2, np.nan, 4, 5])])
+def test_relaxation_fails_on_garbled_records(times, values):
+    with pytest.raises(MeasurementError):
+        measure.relaxation(np.asarray(times, dtype=float) * 1e-8, values, 0.0)

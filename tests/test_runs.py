@@ -104,3 +104,51 @@ def test_compliance_fails_off_the_sweep_or_without_current():
         runs.compliance(v, current, -current, 0.9)
     with pytest.raises(MeasurementError):
         runs.compliance(v[::-1], current, current, 0.9)
+
+
+# Oscillator dynamics
+
+def rate_edges(rate, stop, step=1e-12):
+    t = np.arange(0.0, stop, step)
+    phase = np.concatenate([[0.0], np.cumsum(rate(t[:-1] + step / 2) * step)])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def dynamics_records(start_drift=4e6, start_tau=200e-9, band_drift=0.2e6, share=0.1, lag_tau=150e-9, gain=150e6):
+    change = runs.CHANGE_AT
+    start = rate_edges(lambda t: 2.53e9 + start_drift * np.exp(-t / start_tau), runs.DYNAMICS_RUN)
+    band = rate_edges(lambda t: np.where(t < change, 2.53e9, 2.505e9 + band_drift * np.exp(-(t - change) / start_tau)),
+                      runs.DYNAMICS_RUN / 2)
+    full = gain * runs.LAG_STEP
+    step = rate_edges(lambda t: np.where(t < change, 2.53e9,
+                                         2.53e9 + full * (1 - share * np.exp(-(t - change) / lag_tau))),
+                      runs.DYNAMICS_RUN)
+    return start, band, step
+
+
+def test_dynamics_known_answer():
+    figures = runs.dynamics_figures(*dynamics_records(), band=8)
+    assert figures["start_drift_hz"] == pytest.approx(4e6, rel=0.05)
+    assert figures["drift_tau_s"] == pytest.approx(200e-9, rel=0.05)
+    assert figures["settled_hz"] == pytest.approx(2.53e9, abs=20e3)
+    assert figures["band_drift_hz"] == pytest.approx(0.2e6, rel=0.1)
+    assert figures["lag_share"] == pytest.approx(0.1, rel=0.05)
+    assert figures["lag_tau_s"] == pytest.approx(150e-9, rel=0.1)
+    assert figures["step_gain_hz_per_v"] == pytest.approx(150e6, rel=0.02)
+
+
+def test_dynamics_see_a_factor_of_two_and_a_sign():
+    doubled = runs.dynamics_figures(*dynamics_records(start_drift=-8e6, share=0.2), band=8)
+    assert doubled["start_drift_hz"] == pytest.approx(-8e6, rel=0.05)
+    assert doubled["lag_share"] == pytest.approx(0.2, rel=0.05)
+    # an odd band steps down when its lowest bit flips, so the drift per code changes sign
+    assert runs.dynamics_figures(*dynamics_records(), band=9)["band_drift_hz"] < 0
+
+
+def test_dynamics_fail_on_a_step_that_moves_down_or_short_records():
+    start, band, step = dynamics_records(gain=-150e6)
+    with pytest.raises(MeasurementError):
+        runs.dynamics_figures(start, band, step, band=8)
+    start, band, step = dynamics_records()
+    with pytest.raises(MeasurementError):
+        runs.dynamics_figures(start[:10], band, step, band=8)
