@@ -97,3 +97,10 @@ layout-plot: layout
 .PHONY: bringup
 bringup:
 	$(PYTHON) bench/behavioural/swap.py
+
+# The loop bench with its settling run and model started as an earlier whole run, and compared
+# with its record (WHOLE is that run's folder, for example build/loop_whole/spec/loop/tt)
+.PHONY: loop-compare
+loop-compare: layout
+	test -n "$(WHOLE)"
+	ALRIC_LOOP=compare ALRIC_WHOLE_FROM=$(abspath $(WHOLE)) $(SIGNOFF) sim signoff/alric.toml loop --corner tt --out build/loop_compare

@@ -341,7 +341,7 @@ def run():
     measured = {}
 
     def on_preset(band, preset):
-        measured["dynamics"] = moving.submit(oscillator_dynamics, corner, band, preset)
+        measured["dynamics"] = moving.submit(oscillator_dynamics, corner, band, preset, band_change=False)
 
     band, vcal, preset, voltages, frequencies = lock_point(corner, on_preset)
     if source is not None:
@@ -357,7 +357,8 @@ def run():
     dynamics = measured["dynamics"].result()
     moving.shutdown()
     for name in DYNAMICS_PARAMETERS:
-        print(f"{name} = {dynamics[name]:.6g}")
+        if name in dynamics:
+            print(f"{name} = {dynamics[name]:.6g}")
     print("note: the settling run and the model carry the oscillator's lag and its drift since the start "
           "(start_drift_hz, drift_tau_s, lag_share, lag_tau_s), measured at the preset in the searched band")
 

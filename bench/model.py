@@ -697,7 +697,8 @@ def run():
         resistance = resistor_code * parameters["r_unit_ohm"] + parameters["r_switch_ohm"]
         for name, (voltage, gain) in ends.items():
             loop = linear.Loop(icp=current * pump_code / PUMP_CODE, r=resistance, c1=parameters["c1_f"],
-                               c2=parameters["c2_f"], kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD)
+                               c2=parameters["c2_f"], kvco=gain, n=DIVIDE, delay=LOOP_DELAY, reference=1 / PERIOD,
+                               lag_share=parameters["lag_share"], lag_tau=parameters["lag_tau_s"])
             results[(setting, name)] = (linear.bandwidth(loop), linear.peaking_db(loop), voltage, gain)
             if not setting:
                 loops[name] = loop
@@ -772,7 +773,8 @@ def run():
           "settled means; a point past 0.5 MHz fails the bench")
     print("note: bandwidth_mhz and peaking_db come from the linear loop model (first the low end of the pull "
           "range, then the high end), with Kvco from the tuning table in the band that the model's search picked "
-          "and Icp, R, C1 and C2 with the oscillator's input from the block simulations at this corner, with the loop budget's 2 ns of loop delay")
+          "and Icp, R, C1 and C2 with the oscillator's input from the block simulations at this corner, with the loop budget's 2 ns of loop delay "
+          "and the oscillator's lag (lag_share of Kvco through lag_tau_ns)")
     print("note: cold_start_us and relock_us come from the real-number model with the control logic in Icarus, "
           "each the worst over three references (80 MHz, and the target at the low and at the high end of the pull "
           f"range of the band searched at 80 MHz), relock_us also over {len(RELOCK_PHASES)} phases of the 640 MHz "

@@ -128,7 +128,7 @@ def run_oscillator(corner, band, control, tail=POINT_TAIL, name=None):
 DYNAMICS_PARAMETERS = ("start_drift_hz", "drift_tau_s", "band_drift_hz", "lag_share", "lag_tau_s")
 
 
-def oscillator_dynamics(corner, band, voltage, workers=3):
+def oscillator_dynamics(corner, band, voltage, workers=3, band_change=True):
     """The oscillator's drift after a start and after a band change, and its lag behind a vctrl step.
 
     The start is the transistor loop's own, with vctrl on the filter. Its frequency relaxes as
@@ -138,7 +138,7 @@ def oscillator_dynamics(corner, band, voltage, workers=3):
     start's time constant, fitted from 10 ns after the change.
     The control step moves vctrl by 20 mV through 100 ohm. A share of the frequency step comes
     late, as the gates follow vctrl through their coupling, and the fit gives lag_share and
-    lag_tau_s.
+    lag_tau_s. A bench that never changes the band leaves that run out (band_change False).
     """
     def edges(label, lines):
         t, wave, _ = finish(corner, label, lines, ["lp", "ln"])
@@ -147,25 +147,27 @@ def oscillator_dynamics(corner, band, voltage, workers=3):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         started = pool.submit(edges, f"start_b{band}", started_oscillator_lines(corner, band, voltage, DYNAMICS_RUN))
         changed = pool.submit(edges, f"band_change_b{band}",
-                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN / 2, "band"))
+                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN / 2, "band")) \
+            if band_change else None
         stepped = pool.submit(edges, f"control_step_b{band}",
                               changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN, "control"))
-        return dynamics_figures(started.result(), changed.result(), stepped.result(), band)
+        return dynamics_figures(started.result(), changed.result() if changed else None, stepped.result(), band)
 
 
 def dynamics_figures(start, change, step, band):
-    """Drift and lag parameters from the rising edges of the start, band-change and control-step runs."""
+    """Drift and lag parameters from the rising edges of the start, band-change (or None) and control-step runs."""
     start_t, start_f = window_frequencies(start, DYNAMICS_CYCLES)
     late = start_t > DYNAMICS_SKIP
     settled, amplitude, tau = relaxation(start_t[late], start_f[late], 0.0)
 
-    codes = 1 if band % 2 == 0 else -1
-    band_t, band_f = window_frequencies(change, DYNAMICS_CYCLES)
-    after = band_t > CHANGE_AT + DYNAMICS_SKIP
-    if np.count_nonzero(after) < 3:
-        raise MeasurementError("too few windows after the band change")
-    _, band_drift = relaxation_at(band_t[after], band_f[after], CHANGE_AT, tau)
-    band_drift /= codes
+    figures = {"start_drift_hz": amplitude, "drift_tau_s": tau, "settled_hz": settled}
+    if change is not None:
+        codes = 1 if band % 2 == 0 else -1
+        band_t, band_f = window_frequencies(change, DYNAMICS_CYCLES)
+        after = band_t > CHANGE_AT + DYNAMICS_SKIP
+        if np.count_nonzero(after) < 3:
+            raise MeasurementError("too few windows after the band change")
+        figures["band_drift_hz"] = relaxation_at(band_t[after], band_f[after], CHANGE_AT, tau)[1] / codes
 
     step = np.asarray(step, dtype=float)
     held = step[(step >= READ_START) & (step <= CHANGE_AT)]
@@ -177,11 +179,7 @@ def dynamics_figures(start, change, step, band):
     full = final - before
     if not full > 0:
         raise MeasurementError(f"the control step moved the frequency by {full / 1e6:.3f} MHz, not up")
-    return {
-        "start_drift_hz": amplitude, "drift_tau_s": tau, "settled_hz": settled,
-        "band_drift_hz": band_drift,
-        "lag_share": -lagging / full, "lag_tau_s": lag_tau, "step_gain_hz_per_v": full / LAG_STEP,
-    }
+    return {**figures, "lag_share": -lagging / full, "lag_tau_s": lag_tau, "step_gain_hz_per_v": full / LAG_STEP}
 
 
 def find_band(corner):

@@ -46,8 +46,11 @@ def run(arguments):
     output = folder / "step.csv"
     command = ["vvp", "-n", str(binary), f"+vpreset={arguments.vpreset}", f"+out={output}",
                f"+start_error_s={arguments.start_error}", f"+cycles={arguments.cycles}"]
-    if arguments.params:
-        command.append(f"+model_params={arguments.params}")
+    # The closed form below has no varactor lag or start drift, so the model runs without them
+    params = folder / "linear_params.txt"
+    text = pathlib.Path(arguments.params).read_text() if arguments.params else ""
+    params.write_text(text + "\nlag_share 0\nstart_drift_hz 0\nband_drift_hz 0\n")
+    command.append(f"+model_params={params}")
     if arguments.tuning:
         command.append(f"+model_tuning={arguments.tuning}")
     result = subprocess.run(command, capture_output=True, text=True)

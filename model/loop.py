@@ -23,6 +23,8 @@ class Loop:
     n: int = 32               # divide ratio
     delay: float = 0.0        # loop delay (s)
     reference: float = 80e6   # reference frequency (Hz)
+    lag_share: float = 0.0    # share of a control step that reaches the frequency late
+    lag_tau: float = 0.0      # time constant of that share (s)
 
     def __post_init__(self):
         for name in ("icp", "r", "c1", "c2", "kvco", "reference"):
@@ -35,6 +37,13 @@ class Loop:
             raise LoopError(f"n must be a positive integer, got {self.n!r}")
         if not isinstance(self.delay, (int, float, np.floating)) or not math.isfinite(self.delay) or self.delay < 0:
             raise LoopError(f"delay must be zero or positive, got {self.delay!r}")
+        for name in ("lag_share", "lag_tau"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) or not math.isfinite(value):
+                raise LoopError(f"{name} must be a number, got {value!r}")
+        if not 0 <= self.lag_share < 1 or self.lag_tau < 0 or (self.lag_share > 0 and self.lag_tau == 0):
+            raise LoopError(f"a lag needs a share in [0, 1) and a positive time constant, got "
+                            f"{self.lag_share!r} and {self.lag_tau!r}")
 
     @property
     def period(self):
@@ -62,8 +71,10 @@ def filter_impedance(loop, s):
 
 
 def oscillator_gain(loop, s):
-    """Output phase per volt of control (rad/V)."""
-    return 2 * math.pi * loop.kvco / np.asarray(s, dtype=complex)
+    """Output phase per volt of control (rad/V), with lag_share of Kvco arriving through lag_tau."""
+    s = np.asarray(s, dtype=complex)
+    lag = 1 - loop.lag_share + loop.lag_share / (1 + s * loop.lag_tau)
+    return 2 * math.pi * loop.kvco * lag / s
 
 
 def open_loop(loop, s):

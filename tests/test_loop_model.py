@@ -154,3 +154,35 @@ def test_command_line(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["bandwidth_mhz"]) == pytest.approx(1.92, abs=0.02)
     assert model.main(["--icp", "-1", "--r", "14.4e3", "--c1", "50e-12", "--c2", "1.3e-12", "--kvco", "150e6"]) == 1
+
+
+# Varactor lag
+
+TT = dict(icp=161.5e-6, r=14.56e3, c1=50.1e-12, c2=2.92e-12, kvco=125e6, n=32, delay=2e-9)
+
+def test_no_lag_leaves_the_loop_alone():
+    plain = model.Loop(**TT)
+    lagged = model.Loop(**TT, lag_share=0.0, lag_tau=259e-9)
+    assert model.bandwidth(lagged) == pytest.approx(model.bandwidth(plain), rel=1e-12)
+
+
+def test_lag_lowers_the_bandwidth_and_raises_the_peaking():
+    plain = model.Loop(**TT)
+    lagged = model.Loop(**TT, lag_share=0.17, lag_tau=259e-9)
+    more = model.Loop(**TT, lag_share=0.34, lag_tau=259e-9)
+    assert model.bandwidth(more) < model.bandwidth(lagged) < 0.95 * model.bandwidth(plain)
+    assert model.peaking_db(more) > model.peaking_db(lagged) > model.peaking_db(plain) + 0.2
+
+
+def test_lag_gain_known_answer():
+    loop = model.Loop(**TT, lag_share=0.2, lag_tau=100e-9)
+    s = 2j * math.pi * 1e9
+    assert abs(model.oscillator_gain(loop, s) * s / (2 * math.pi * loop.kvco)) == pytest.approx(0.8, rel=1e-3)
+    s = 2j * math.pi * 1e3
+    assert abs(model.oscillator_gain(loop, s) * s / (2 * math.pi * loop.kvco)) == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, tau", [(1.0, 1e-7), (-0.1, 1e-7), (0.2, 0.0), (0.2, -1e-7), (float("nan"), 1e-7)])
+def test_garbled_lag_fails(share, tau):
+    with pytest.raises(model.LoopError):
+        model.Loop(**TT, lag_share=share, lag_tau=tau)

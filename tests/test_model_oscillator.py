@@ -72,13 +72,20 @@ def test_lag_share_and_time_constant(lag_tb):
     assert (later - before) / full == pytest.approx(1 - 0.1 * math.exp(-1), abs=0.005)
 
 
-def test_no_parameters_leave_the_table_alone(lag_tb):
-    ran, lines = lag_tb(None)
+def test_zero_lag_and_drift_leave_the_table_alone(lag_tb):
+    ran, lines = lag_tb({name: 0.0 for name in ("lag_share", "start_drift_hz", "band_drift_hz")})
     assert ran.returncode == 0, ran.stdout + ran.stderr
     for name in ("start", "start_100ns", "band", "before_step"):
         assert drift(name, lines) == pytest.approx(0.0, abs=1.0)
     before, jumped, settled = (lines[name][1] for name in ("before_step", "step", "step_1us"))
     assert (jumped - before) / (settled - before) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_built_in_values_are_the_typical_ones(lag_tb):
+    ran, lines = lag_tb(None)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    assert drift("start", lines) == pytest.approx(4.1e6, abs=1e3)
+    assert drift("start_100ns", lines) == pytest.approx(4.1e6 * math.exp(-100 / 135), abs=1e3)
 
 
 @pytest.mark.parametrize("parameters", [PARAMETERS, None])

@@ -145,6 +145,13 @@ def test_dynamics_see_a_factor_of_two_and_a_sign():
     assert runs.dynamics_figures(*dynamics_records(), band=9)["band_drift_hz"] < 0
 
 
+def test_dynamics_without_a_band_change():
+    start, _, step = dynamics_records()
+    figures = runs.dynamics_figures(start, None, step, band=8)
+    assert "band_drift_hz" not in figures
+    assert figures["lag_share"] == pytest.approx(0.1, rel=0.05)
+
+
 def test_dynamics_fail_on_a_step_that_moves_down_or_short_records():
     start, band, step = dynamics_records(gain=-150e6)
     with pytest.raises(MeasurementError):
