@@ -3,6 +3,7 @@
 
 import importlib
 import pathlib
+import resource
 import sys
 import time
 
@@ -26,7 +27,10 @@ def main(argv):
     except (SimulationError, MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"note: {argv[1]} took {time.time() - started:.0f} s of wall time")
+    cpu = sum(usage.ru_utime + usage.ru_stime for usage in
+              (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"note: {argv[1]} took {time.time() - started:.0f} s of wall time and {cpu:.0f} s of CPU time, "
+          "its own and its finished child processes'")
     return 0
 
 

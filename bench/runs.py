@@ -25,6 +25,8 @@ SEARCH_RUN = 10.5e-9
 # oscillator dynamics: 20-period windows, fitted from 10 ns after the start or the change
 DYNAMICS_CYCLES = 20
 DYNAMICS_SKIP = 10e-9
+# a late share below this may take the start's time constant
+SMALL_LAG = 0.02
 SEARCH_CYCLES = 6
 CONTROL_SPACING = 0.15
 GUESSED_GAIN = 125e6
@@ -138,7 +140,8 @@ def oscillator_dynamics(corner, band, voltage, workers=3, band_change=True):
     start's time constant, fitted from 10 ns after the change.
     The control step moves vctrl by 20 mV through 100 ohm. A share of the frequency step comes
     late, as the gates follow vctrl through their coupling, and the fit gives lag_share and
-    lag_tau_s. A bench that never changes the band leaves that run out (band_change False).
+    lag_tau_s. A share under SMALL_LAG may not fix its own time constant, and then takes the
+    start's (lag_tau_fixed), with a small negative share read as none. A bench that never changes the band leaves that run out (band_change False).
     """
     def edges(label, lines):
         t, wave, _ = finish(corner, label, lines, ["lp", "ln"])
@@ -175,11 +178,20 @@ def dynamics_figures(start, change, step, band):
         raise MeasurementError(f"{held.size} edges before the control step, need 6")
     before = (held.size - 1) / (held[-1] - held[0])
     step_t, step_f = window_frequencies(step[step > CHANGE_AT + CODE_EDGE], DYNAMICS_CYCLES)
-    final, lagging, lag_tau = relaxation(step_t, step_f, CHANGE_AT)
+    try:
+        final, lagging, lag_tau = relaxation(step_t, step_f, CHANGE_AT)
+        fixed = False
+    except MeasurementError:
+        # a lag too small to fix its own time constant is fitted with the start's
+        (final, lagging), lag_tau, fixed = relaxation_at(step_t, step_f, CHANGE_AT, tau), tau, True
     full = final - before
     if not full > 0:
         raise MeasurementError(f"the control step moved the frequency by {full / 1e6:.3f} MHz, not up")
-    return {**figures, "lag_share": -lagging / full, "lag_tau_s": lag_tau, "step_gain_hz_per_v": full / LAG_STEP}
+    share = -lagging / full
+    if fixed and abs(share) > SMALL_LAG:
+        raise MeasurementError(f"the control step's late share, {share:.3f}, does not fix its own time constant")
+    return {**figures, "lag_share": max(share, 0.0) if fixed else share, "lag_tau_s": lag_tau,
+            "lag_tau_fixed": fixed, "step_gain_hz_per_v": full / LAG_STEP}
 
 
 def find_band(corner):

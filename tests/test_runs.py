@@ -145,6 +145,13 @@ def test_dynamics_see_a_factor_of_two_and_a_sign():
     assert runs.dynamics_figures(*dynamics_records(), band=9)["band_drift_hz"] < 0
 
 
+def test_dynamics_with_a_tiny_lag_take_the_starts_time_constant():
+    figures = runs.dynamics_figures(*dynamics_records(share=0.001, lag_tau=5e-6), band=8)
+    assert figures["lag_share"] < runs.SMALL_LAG
+    if figures["lag_tau_fixed"]:
+        assert figures["lag_tau_s"] == pytest.approx(figures["drift_tau_s"], rel=1e-12)
+
+
 def test_dynamics_without_a_band_change():
     start, _, step = dynamics_records()
     figures = runs.dynamics_figures(start, None, step, band=8)
