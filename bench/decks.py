@@ -116,8 +116,8 @@ def oscillator_lines(corner, band, control, tail, kick=None):
 # Settled start of an oscillator point
 #
 # The tank starts from a 1 mA, 100 ps kick. While its swing builds, a bench servo holds the
-# mean of each varactor gate pair at its tap, of each bank unit's plates at their bias and of
-# vctrl at its source, then lets go. Those nodes sit behind 14 to 50 kOhm, so left alone they
+# mean of each varactor gate pair at its tap, of each bank unit's plates at their bias, of the
+# tail gate at the bias line and of vctrl at its source, then lets go. Those nodes sit behind 14 to 50 kOhm, so left alone they
 # take hundreds of ns to settle, and a point read 10 ns after the start is off by several MHz.
 # Each servo senses through two buffered 0.15 ns poles, so the 2.56 GHz swing barely reaches
 # its current, and pushes into the node alone, never into the tap behind it.
@@ -129,6 +129,7 @@ BANK_UNITS = ((0, 1), (1, 2), (2, 4), (3, 8))
 GATE_CAPACITANCE = 1.7e-12
 PLATE_CAPACITANCE = 0.1e-12
 CONTROL_NODE_CAPACITANCE = 2.7e-12
+TAIL_GATE_CAPACITANCE = 10e-12
 KICK = "Ikick ln lp PULSE(0 1m 0 20p 20p 100p 1)"
 # a settled point is read from 1 ns after the servos have let go, over at least 9 periods
 POINT_TAIL = 14.5e-9
@@ -156,7 +157,8 @@ def servo_lines(name, nodes, target, capacitance, tau=SERVO_TAU):
     return lines
 
 
-def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fade=SERVO_FADE):
+def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fade=SERVO_FADE,
+                        tail_reference="ib_vco"):
     """Kick and servos for the oscillator instance `vco`; `control` is vctrl's source node, or None
     to leave vctrl alone. A release of None keeps the servos on for the whole run."""
     if release is None:
@@ -173,6 +175,7 @@ def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fa
         for unit in range(count):
             lines += servo_lines(f"plate{bit}_{unit}", [f"{vco}.xb{bit}_{unit}.plate_p", f"{vco}.xb{bit}_{unit}.plate_n"],
                                  f"{vco}.band{bit}_b", PLATE_CAPACITANCE)
+    lines += servo_lines("tail", [f"{vco}.tail_gate"], tail_reference, TAIL_GATE_CAPACITANCE)
     return lines
 
 
