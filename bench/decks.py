@@ -117,10 +117,11 @@ def oscillator_lines(corner, band, control, tail, kick=None):
 #
 # The tank starts from a 1 mA, 100 ps kick. While its swing builds, a bench servo holds the
 # mean of each varactor gate pair at its tap, of each bank unit's plates at their bias, of the
-# tail gate at the bias line and of vctrl at its source, then lets go. Those nodes sit behind 14 to 50 kOhm, so left alone they
-# take hundreds of ns to settle, and a point read 10 ns after the start is off by several MHz.
-# Each servo senses through two buffered 0.15 ns poles, so the 2.56 GHz swing barely reaches
-# its current, and pushes into the node alone, never into the tap behind it.
+# tail gate at the bias line and of vctrl at its source, then lets go. Those nodes sit behind
+# 14 to 92 kOhm, so left alone they take hundreds of ns to settle, and a point read 10 ns after
+# the start is off by several MHz. Each servo senses through two buffered 0.15 ns poles, so the
+# 2.56 GHz swing barely reaches its current, and pushes into the node alone, never into the
+# tap behind it.
 SERVO_RELEASE = 8e-9
 SERVO_FADE = 1e-9
 SERVO_TAU = 0.7e-9
