@@ -27,11 +27,11 @@ package alric;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;
   real start_s = 0.43e-6;
-  real lag_share = 0.17;
-  real lag_tau_s = 259.0e-9;
-  real start_drift_hz = 4.1e6;
-  real band_drift_hz = 0.146e6;
-  real drift_tau_s = 135.0e-9;
+  real lag_share = 0.042;
+  real lag_tau_s = 41.0e-9;
+  real start_drift_hz = 4.05e6;
+  real band_drift_hz = 0.34e6;
+  real drift_tau_s = 131.0e-9;
 
   parameter real NOMINAL_CODE = 38.0;
   parameter real TARGET_HZ = 2.56e9;

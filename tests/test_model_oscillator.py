@@ -84,8 +84,8 @@ def test_zero_lag_and_drift_leave_the_table_alone(lag_tb):
 def test_built_in_values_are_the_typical_ones(lag_tb):
     ran, lines = lag_tb(None)
     assert ran.returncode == 0, ran.stdout + ran.stderr
-    assert drift("start", lines) == pytest.approx(4.1e6, abs=1e3)
-    assert drift("start_100ns", lines) == pytest.approx(4.1e6 * math.exp(-100 / 135), abs=1e3)
+    assert drift("start", lines) == pytest.approx(4.05e6, abs=1e3)
+    assert drift("start_100ns", lines) == pytest.approx(4.05e6 * math.exp(-100 / 131), abs=1e3)
 
 
 @pytest.mark.parametrize("parameters", [PARAMETERS, None])

@@ -6,9 +6,9 @@
 
 The loop filter publishes `vctrl` as a segment, `vctrl(t) = a + b·s + c·exp(-s/τ)` with `s` counted from the segment's start, every time the pump current, the preset, `vcal`, `rsel` or `force_vctrl` changes. A change of `icp` reaches it as a change of the pump current, so the fast-acquisition window and its switch-back are integrated exactly, which the logic bench's `code_change` case checks against an RK4 integration of its own. With a constant current `I` into C2 and R in series with C1, τ is R·C1·C2/(C1 + C2) and `b` is I/(C1 + C2). Under preset both capacitors relax to `vcal` with `preset_tau_s`.
 
-The oscillator maps each `vctrl` segment through the line of the tuning table that it is on, which gives a frequency segment of the same form. It starts a new segment whenever `vctrl` reaches the next table point, so the frequency is exact between points. The divide-by-4 integrates that frequency in closed form and finds each edge time by Newton's method.
+The oscillator maps each `vctrl` segment through the line of the tuning table that it is on, which gives a frequency segment of the same form. It starts a new segment whenever `vctrl` reaches the next table point, so the frequency is exact between points. The divide-by-4 integrates that frequency in closed form and finds each edge time by Newton's method. While the divider is in reset it creates no events at all, and after a release it creates only every fourth 640 MHz rising edge, because only those move `fb`.
 
-The transistor oscillator does not follow `vctrl` at once. Each varactor gate is AC coupled to the tank and biased from its tap through about 50 kΩ, so after a step of `vctrl` the gates first move with it by their share of the coupling and then relax back. We model that as a lag state u with du/dt = `lag_share`·dvctrl/dt - u/`lag_tau_s`, and the table maps `vctrl` - u. A step Δ of `vctrl` then moves the frequency at once by (1 - `lag_share`) of its settled change, and the rest follows with `lag_tau_s`. Since `vctrl` is a segment of the closed form above, u is one too, with one more exponential, so the frequency stays exact. The table line is still chosen by `vctrl`, not by `vctrl` - u, which moves the frequency by under 0.2 MHz where a segment crosses a table point in a fast step. The oscillator also drifts after it starts and after a band change, as its gates and `vctrl` settle under the swing. The drift is `start_drift_hz` when `ready` rises (or at the time in the knob `started_at`), grows by `band_drift_hz` per code at each band change, and decays with `drift_tau_s`. It adds a second exponential to the frequency, which the divide-by-4 integrates in closed form with the rest. While the divider is in reset it creates no events at all, and after a release it creates only every fourth 640 MHz rising edge, because only those move `fb`.
+The transistor oscillator does not follow `vctrl` at once. Each varactor gate is AC coupled to the tank and biased from its tap through about 50 kΩ, so after a step of `vctrl` the gates first move with it by their share of the coupling and then relax back. We model that as a lag state u with du/dt = `lag_share`·dvctrl/dt - u/`lag_tau_s`, and the table maps `vctrl` - u. A step Δ of `vctrl` then moves the frequency at once by (1 - `lag_share`) of its settled change, and the rest follows with `lag_tau_s`. Since `vctrl` is a segment of the closed form above, u is one too, with one more exponential, so the frequency stays exact. The table line is still chosen by `vctrl`, not by `vctrl` - u, which moves the frequency by under 0.2 MHz where a segment crosses a table point in a fast step. The oscillator also drifts after it starts and after a band change, as its varactor gates, its tail gate and `vctrl` settle under the swing. The drift is `start_drift_hz` when `ready` rises (or at the time in the knob `started_at`), grows by `band_drift_hz` per code at each band change, and decays with `drift_tau_s`. It adds a second exponential to the frequency, which the divide-by-4 integrates in closed form with the rest.
 
 We find crossings (table points, compliance limits) by Newton's method inside a bracket that reaches 100 ns ahead at most (50 ns for the pump limits). If there is none, the block looks again at the end of that window. A search over the whole future costs more than it saves in vvp.
 
@@ -53,9 +53,9 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | `preset_v` | 0.886 V | tt `vcal` |
 | `preset_tau_s` | 67.5 ns | model bench at tt |
 | `start_s` | 0.43 µs | model bench at tt |
-| `lag_share`, `lag_tau_s` | 0.17, 259 ns | model bench at tt, a 20 mV step of `vctrl` through 100 Ω on the settled oscillator |
-| `start_drift_hz`, `drift_tau_s` | +4.1 MHz, 135 ns | model bench at tt, the transistor loop's own start (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter |
-| `band_drift_hz` | +0.146 MHz per code | model bench at tt, the lowest band bit flipped on the settled oscillator |
+| `lag_share`, `lag_tau_s` | 0.042, 41 ns | model bench at tt, a 20 mV step of `vctrl` through 100 Ω on the settled oscillator |
+| `start_drift_hz`, `drift_tau_s` | +4.05 MHz, 131 ns | model bench at tt, the transistor loop's own start (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter |
+| `band_drift_hz` | +0.34 MHz per code | model bench at tt, the lowest band bit flipped on the settled oscillator |
 
 The oscillator reads `+model_tuning=PATH`, lines `band vctrl_v frequency_hz`. Every band 0 to 15 needs at least 3 points, rising in `vctrl` in file order. The frequency is linear between points and flat beyond the ends. Without a file the table is built from the tt figures with 1/f² linear in capacitance: a 21-point varactor curve in band 6 from 0.4 to 1.4 V, plus one bank unit a band. It covers 2.330 to 2.827 GHz, with a 25 MHz step at 2.56 GHz, spans of 97 MHz (band 15) to 150 MHz (band 0), band 6 at 2.56 GHz at 0.749 V and Kvco of 113 to 146 MHz/V over band 6's pull range. The top of the bank is 12 MHz above the tt oscillator bench, because a pure capacitance construction scales both the step and the span with f³.
 
