@@ -218,9 +218,9 @@ def compare_whole(corner, source, settled):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"note: whole_* compare this bench's settling run and model, both from the whole run's preset "
-          f"{start['preset_v']:.4f} V, with the whole run recorded in {source}; its output edges and CPU time "
-          "are in that run's own log")
+    print(f"note: whole_* compare this bench's settling run and model, both in the whole run's band {start['band']} "
+          f"from its preset {start['preset_v']:.4f} V on this bench's settled curve of that band, with the whole run "
+          f"recorded in {source}; its output edges and CPU time are in that run's own log")
 
 
 def _record(name, record):
@@ -343,13 +343,12 @@ def run():
     def on_preset(band, preset):
         measured["dynamics"] = moving.submit(oscillator_dynamics, corner, band, preset, band_change=False)
 
-    band, vcal, preset, voltages, frequencies = lock_point(corner, on_preset)
+    # a comparison with an earlier whole run takes its band and preset, whatever the search picks now
+    held = None
     if source is not None:
         start = read_whole_start(source)
-        if start["band"] != band:
-            raise MeasurementError(f"the whole run in {source} is in band {start['band']}, this corner's search "
-                                   f"picks band {band}")
-        preset = start["preset_v"]
+        held = (start["band"], start["preset_v"])
+    band, vcal, preset, voltages, frequencies = lock_point(corner, on_preset, held)
 
     # control input's load at the lock voltage
     load = operating_point(corner, band, preset)["load"]

@@ -208,19 +208,25 @@ def find_band(corner):
     return band, found
 
 
-def lock_point(corner, on_preset=None):
+def lock_point(corner, on_preset=None, held=None):
     """Band that the search picks, vcal, and the band's tuning curve around its lock voltage.
-    `on_preset(band, preset)` is called as soon as the preset is known, before the curve's runs."""
-    band, found = find_band(corner)
-    vcal = found[band]["vcal"]
-    points = {round(vcal, 4): found[band]["frequency"]}
-    voltage = round(vcal, 4)
-    while min(points.values()) >= TARGET:
-        voltage = round(voltage - 0.05, 4)
-        if voltage < CONTROL_MARGIN - 0.05:
-            raise MeasurementError(f"band {band} does not come down to {TARGET / 1e9} GHz")
-        points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
-    preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
+    `on_preset(band, preset)` is called as soon as the preset is known, before the curve's runs.
+    `held` = (band, preset) skips the search and takes that band and preset instead."""
+    if held is not None:
+        band, preset = held
+        vcal = run_oscillator(corner, band, None)["vcal"]
+        points = {}
+    else:
+        band, found = find_band(corner)
+        vcal = found[band]["vcal"]
+        points = {round(vcal, 4): found[band]["frequency"]}
+        voltage = round(vcal, 4)
+        while min(points.values()) >= TARGET:
+            voltage = round(voltage - 0.05, 4)
+            if voltage < CONTROL_MARGIN - 0.05:
+                raise MeasurementError(f"band {band} does not come down to {TARGET / 1e9} GHz")
+            points[voltage] = run_oscillator(corner, band, voltage)["frequency"]
+        preset = crossing_voltage(sorted(points), [points[v] for v in sorted(points)], TARGET)
     if on_preset is not None:
         on_preset(band, preset)
 

@@ -350,3 +350,45 @@ def test_whole_run_starts_before_the_settling_record_exists(tmp_path, monkeypatc
     assert fake.calls[0][3] == pytest.approx(-0.9e-9)
     assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
     assert found["whole_model_gap_pct"] == pytest.approx(0, abs=0.01)
+
+
+# Comparison with an earlier whole run
+
+def test_compare_mode_needs_its_folder(tmp_path):
+    assert loop.whole_source({}) is None
+    assert loop.whole_source({"ALRIC_LOOP": "whole"}) is None
+    assert loop.requested({"ALRIC_LOOP": "compare"}) is None
+    with pytest.raises(MeasurementError, match="ALRIC_WHOLE_FROM"):
+        loop.whole_source({"ALRIC_LOOP": "compare"})
+    with pytest.raises(MeasurementError, match="whole_start.json"):
+        loop.whole_source({"ALRIC_LOOP": "compare", "ALRIC_WHOLE_FROM": str(tmp_path)})
+
+
+def test_compare_with_an_earlier_whole_run(tmp_path, monkeypatch, capsys):
+    earlier = tmp_path / "earlier"
+    earlier.mkdir()
+    whole_run(earlier, monkeypatch, capsys, 2e-6, False)
+    assert loop.whole_source({"ALRIC_LOOP": "compare", "ALRIC_WHOLE_FROM": str(earlier)}) == earlier
+    start = loop.read_whole_start(earlier)
+    assert (start["band"], start["preset_v"]) == (6, 0.749)
+
+    # this bench's model departs by 0.39 ns in one cycle, 30 % of the whole run's 1.3 ns start
+    settled = settling(500)
+    model_errors = settled[1].copy()
+    model_errors[5] -= 0.39e-9
+    measure.write_phase_csv(tmp_path / "step_phase.csv", settled[0], model_errors)
+    corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
+    loop.compare_whole(corner, earlier, settled)
+    found = figures(capsys.readouterr().out)
+    assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
+    assert found["whole_settling_gap_pct"] == pytest.approx(0, abs=0.01)
+    assert found["whole_model_gap_pct"] == pytest.approx(30, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"band": 6}', '{"band": 6, "preset_v": "x", "shift_s": 0, '
+                                  '"start_error_s": 1e-9, "length_s": 1e-6}',
+                                  '{"band": 6, "preset_v": NaN, "shift_s": 0, "start_error_s": 1e-9, "length_s": 1e-6}'])
+def test_garbled_whole_start_fails(tmp_path, text):
+    (tmp_path / "whole_start.json").write_text(text)
+    with pytest.raises(MeasurementError):
+        loop.read_whole_start(tmp_path)

@@ -166,3 +166,24 @@ def test_dynamics_fail_on_a_step_that_moves_down_or_short_records():
     start, band, step = dynamics_records()
     with pytest.raises(MeasurementError):
         runs.dynamics_figures(start[:10], band, step, band=8)
+
+
+# Lock point
+
+def fake_oscillator(calls):
+    def run(corner, band, control, tail=None, name=None):
+        calls.append((band, control))
+        voltage = 0.95 if control is None else control
+        return {"frequency": 2.56e9 + 150e6 * (voltage - 0.8) - 25e6 * (band - 6), "vcal": 0.95, "vctrl": voltage}
+    return run
+
+
+def test_lock_point_held_takes_the_given_band_and_preset(monkeypatch):
+    calls, told = [], []
+    monkeypatch.setattr(runs, "run_oscillator", fake_oscillator(calls))
+    band, vcal, preset, voltages, frequencies = runs.lock_point(None, lambda *pair: told.append(pair), held=(7, 0.93))
+    assert (band, preset, vcal) == (7, 0.93, 0.95)
+    assert told == [(7, 0.93)]
+    assert {code for code, _ in calls} == {7}
+    assert voltages[0] == pytest.approx(0.68) and voltages[-1] == pytest.approx(1.18)
+    assert len(voltages) == 11

@@ -181,20 +181,32 @@ The real-number model (`model/`, described in `model/README.md`) has one SystemV
 
 ## Benches
 
-Every bench is a command of `bench/characterise.py`, which builds its decks from signoff's corner header and netlist and shares no results with another bench. Each block simulation that a bench needs is run again in that bench at that corner.
+Every bench is a command of `bench/characterise.py`, which only dispatches to the bench's own file. The benches share no results, and each block simulation that a bench needs is run again in that bench at that corner. Their code is in two layers, and no bench file imports another.
+
+| Layer | Files | What they hold |
+|---|---|---|
+| Benches | `oscillator.py`, `loop.py`, `detector.py`, `model.py`, `pump.py`, `divider.py`, `logic.py`, `flow.py` | One bench each, its runs and the figures it prints |
+| Shared runs | `runs.py`, `realnumber.py`, `oscillator_noise.py`, `loop_noise.py` | ngspice runs that more than one bench makes (oscillator points, the lock point, the oscillator's drift and lag, the detector's operating point and offset sweep, the pump and filter), the Icarus runs of the model, and the noise simulations |
+| Decks and measurements | `decks.py`, `measure.py`, `tuning.py`, `simulation.py` | Each block's deck lines and stimulus on the corner's prelude from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the measurements, and the ngspice runner |
+
+`model/noise.py` builds the noise budget from what `bench/oscillator_noise.py` and `bench/loop_noise.py` simulate.
 
 ### Oscillator bench
 
-The transistor oscillator with its coil, bias, dividers and output buffer is run in every band at both ends of the control range (0.4 V and vdd - 0.4 V), and in the searched band in 50 mV steps. The band search is replayed with `vctrl` at `vcal`. The bench gives the tuning rows, the output's swing and duty cycle into 100 fF at the lock point, and the project's row `drift_after_calibration`, where the searched band is run at the other temperature extreme.
+The transistor oscillator with its coil, bias, dividers and output buffer is run in every band at both ends of the control range (0.4 V and vdd - 0.4 V), and in the searched band in 50 mV steps.
+
+Every tuning point of every bench is read on the settled curve. Several nodes of the oscillator sit behind large resistors: the varactor gates (about 50 kΩ to their taps), the off bank units' plates (36 kΩ), the tail gate (the 92 kΩ filter) and `vctrl` itself (14.4 kΩ to its source in the oscillator bench). The swing pulls each of them off its DC value as it builds, and they take hundreds of ns to return, so a point read 10 ns after the start was a few MHz off. The tank therefore starts from a 1 mA, 100 ps current kick with every node at its operating point, and while the swing builds a servo in the deck holds the mean of each of those nodes at its DC value (each pair of varactor gates at its tap, each unit's plates at their bias, the tail gate at the bias line, `vctrl` at its source). The servos let go at 8 to 9 ns, and the point is read from 10 to 14.5 ns. Each bench prints `tuning_drift_mhz`, the largest change of frequency over a read window, and a point that drifts by more than 0.5 MHz fails its bench. A read window of 4.5 ns cannot show a slow drift, so the servos were checked on longer runs outside CI: with them, a point at tt read the same frequency within 10 kHz from 13 to 36 ns, and a point at ff stayed within 5 kHz over 300 ns. The detector bench's stepped tuning run keeps the gate, plate and tail servos on throughout, so that the gates follow each step. The oscillator noise runs of the model bench still start from the older kick (`lp` at 0.9 V and `ln` at 0.3 V) and do not hold these nodes. The band search is replayed with `vctrl` at `vcal`. The bench gives the tuning rows, the output's swing and duty cycle into 100 fF at the lock point, and the project's row `drift_after_calibration`, where the searched band is run at the other temperature extreme.
 
 ### Loop bench
 
 The whole loop on transistors costs about 22 ms of CPU per 7.8 ps time step, so the 5.5 µs that it needs to settle at ss would take about three hours at each corner. The loop bench therefore uses the two-run form of the specification, and each figure names its run.
 
-1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (about 1.4 pF).
-2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. The pump and resistor codes go through the fast-acquisition window as the logic drives them after reset: codes 63 and 13 from the detector's release, then 38 and 16 on the falling reference edge 81 periods later. The bits that switch are driven by kit buffers from sources with 100 ps edges (the pump's three falling bits share one buffer, each resistor bit has its own), and the bits that hold stay on tie cells. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
-3. The real-number model runs from the same start and code schedule, with the same tuning curve, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error. `model_error_window_pct` is the same over the window and the 20 cycles after it, and `switch_back_error_ps` the settling run's phase error at the switch-back. A short DC deck prints the pump's UP and DN currents at codes 63 and 38 at the lock voltage.
+1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its settled tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (about 1.6 pF). Beside the curve's runs, three longer runs (shared with the model bench's code, described there) give the oscillator's drift after the transistor loop's own start and its lag behind a `vctrl` step.
+2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. The integrator maps `vctrl` less its lag, (1 - `lag_share`)·`vctrl` + `lag_share`·(`vctrl` through a first-order lag of `lag_tau_s`), and adds the drift since the oscillator's start at time 0, `start_drift_hz`·exp(-t/`drift_tau_s`). `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. The pump and resistor codes go through the fast-acquisition window as the logic drives them after reset: codes 63 and 13 from the detector's release, then 38 and 16 on the falling reference edge 81 periods later. The bits that switch are driven by kit buffers from sources with 100 ps edges (the pump's three falling bits share one buffer, each resistor bit has its own), and the bits that hold stay on tie cells. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
+3. The real-number model runs from the same start and code schedule, with the same tuning curve, lag and drift, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error. `model_error_window_pct` is the same over the window and the 20 cycles after it, and `switch_back_error_ps` the settling run's phase error at the switch-back. A short DC deck prints the pump's UP and DN currents at codes 63 and 38 at the lock voltage.
 4. Transistor run, beside the settling run: every block on transistors with the same codes and preset, the divider released on a reference edge and the detector on the falling edge between, about 200 ps of start error and ten reference cycles. It must count 32 output edges in every `fb` period and move `vc1` the way that corrects the error. It gives `power_mw`.
+
+`make loop-compare WHOLE=folder` runs the loop bench again with its settling run and model started from the preset of an earlier whole run in that folder, and prints the same `whole_*` gaps against its recorded phase errors without running it again.
 
 `make loop-whole` adds a fifth run beside the others, which no row judges: every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error (the reference is moved so that the first compared `fb` edge is as late as in the settling run). It prints its lock figure and static phase error, and the largest cycle-by-cycle gaps of the settling run and of the model from it as a share of its start error (`whole_*`). It runs from a configuration in `build/` that lengthens the loop bench's time-out.
 
@@ -212,7 +224,9 @@ The pump and its bias alone, with one switch pair steered to the output at codes
 
 ### Model bench
 
-The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, and the start-up time. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; every one of these again with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound, the worst with the part's own giving `cold_start_offset_us` and `relock_offset_us`; the cold start's timeline at 80 MHz (bias settling, each race, the pump's enable and the time to 20 ps); then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py` for bandwidth and peaking at both ends of the pull range, at the registers' codes (the rows) and at the window's codes 63 and 13 (printed only). The divider's release is measured at eight phases of the 640 MHz clock, and the model counts from the release delay that fits them all (`div_release_ps`). These figures are estimates from the model.
+The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, the start-up time, and the oscillator's drift and lag. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; every one of these again with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound, the worst with the part's own giving `cold_start_offset_us` and `relock_offset_us`; the cold start's timeline at 80 MHz (bias settling, each race, the pump's enable and the time to 20 ps); then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py`, with the oscillator's lag in its Kvco, for bandwidth and peaking at both ends of the pull range, at the registers' codes (the rows) and at the window's codes 63 and 13 (printed only). The divider's release is measured at eight phases of the 640 MHz clock, and the model counts from the release delay that fits them all (`div_release_ps`). These figures are estimates from the model.
+
+The oscillator's drift and lag come from three runs at the lock voltage in the searched band. The first starts the oscillator as the transistor loop does (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter's R, C1 and C2, and a fit of final + amplitude·exp(-t/τ) to its frequency from 10 ns to 300 ns gives `start_drift_mhz` and `drift_tau_ns` (the final value less the settled curve is `start_settled_offset_mhz`). The second flips the lowest band bit of a settled oscillator, and the amplitude per code of a relaxation with the same τ is `band_drift_mhz`. The third steps `vctrl` by 20 mV through 100 Ω, and the share of the frequency step that comes late, with its time constant, is `lag_share` and `lag_tau_ns`. A late share under 2 % that does not fix its own time constant takes the start's. The model and the linear loop carry all of them.
 
 The bench then builds the noise budget at the same corner and prints `jitter_ps`, an estimate. The oscillator's phase noise comes from its impulse sensitivity, measured with 20 charge kicks of 5 fC in one transient, and from `.noise` of the current into each tank node with the nodes held at 12 bias points through the cycle. The pump, the loop resistor, the detector, the divider and the output buffer each get their own `.noise` run, and the reference is a -150 dBc/Hz floor. `model/noise.py` shapes each source with the loop's transfer functions and integrates from 10 kHz to 40 MHz. `doc/datasheet.md` describes the budget, and `make phase-noise` draws `doc/phase_noise_tt.png` from a model run's table.
 

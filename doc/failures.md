@@ -146,7 +146,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The held node's DC current, taken as the charge-to-time gain, had the wrong sign at the TSPC input inverter, which sits at its trip point and is driven through its Miller capacitance. The gain is the node's capacitance from an AC run times the slope.
 - Scaling the pump's on-state noise by its on-time share overstated the slow noise of the DAC mirror gates (about 0.8 ps instead of 0.23 ps at tt). The budget takes the noise charge of one reset pulse a cycle.
 - `pytest.approx` has a default absolute tolerance of 1e-12, so checks of densities and jitter below 1e-12 passed at any value. The tests set `abs=0` where the values are that small.
-- `bench/noise.py` and `model/noise.py` both import as `noise`, and the model bench puts `model/` first on its path. Both are loaded by file path under separate names.
+- `bench/noise.py` (now `bench/oscillator_noise.py`) and `model/noise.py` both imported as `noise`, and the model bench puts `model/` first on its path. The bench side is now named for what it runs, and `model/loop.py` is loaded by file path as `linear_loop`, since the loop bench is also a module called `loop`.
 - The first budget gave 1.84 ps of jitter at ff against 1.5 ps (1.12 ps at tt), 1.82 ps of it from the oscillator, whose free-running L(1 MHz) was -96.2 dBc/Hz. A per-device `.noise` of the tank's common-mode current at ff put about 97 % of it in the tail mirror's reference path (the bias cell's NMOS and PMOS mirrors and opamp pair, and the oscillator's own diode `XPB`), which the 1:225 mirror multiplies and the tail gate filter passed up to its 0.7 MHz corner. The loop suppresses little of it between 0.1 and 1 MHz, which is where most of the integral lay, so taking the simulated density in place of the a2/f² + a3/f³ form moved the figure by under 1 %. The filter resistor went from 23 to 92 kΩ (corner 0.17 MHz), which gave 0.87, 0.59 and 0.51 ps at ff, tt and ss in model bench runs of that change.
 - Through the 92 kΩ alone the tail gate would settle with a time constant of about 0.9 µs, past the logic's 1.6 µs of bias settling at ss. A diode-connected LVT NMOS across the resistor stopped conducting near its threshold and left the rest to the resistor (2.0 µs to 90 % at ff, not settled after 3 µs at ss). A bypass gated by an RC copy of `ib` fed its discharge current into `ib` and held the tail about 4 % low for several µs. The bypass is now an NMOS switch held on by a timer (a 1 µA copy of the reference into 0.8 pF and an inverter) for 0.6 to 1.4 µs after `ib` comes up, and the tail reaches 90 % in 0.3 to 0.6 µs.
 - Open: the timer re-arms only after `en` has been low for about 3 µs at tt, because `ib` rises slowly through the larger resistor. After a shorter reset the oscillator restarts through the filter, about 1.5 µs to 90 % at tt against 0.7 µs with the old filter. Only a tt transient of the bias cell and the oscillator was run for this. A clean fix needs `en` inside the oscillator, which is a new port.
@@ -160,6 +160,16 @@ These were found in one run of each block bench at the crossing corners, outside
 - With low resistors at ss the `wide` window is 0.825 ns, and the model bench's window run, which steps from +1.5 to -0.7 ns in one cycle, left `fb` low for only 4 ns. The `res_high_po` delay line had not settled and fired 0.15 ns early, so the early side read a flag where none belongs and the bench stopped. Two cycles at zero offset between the sides mended it in a copy of the bench, and the bench now has them. One model run there with the new `vcal` divider met every model row (cold start 12.9 µs, relock 1.6 µs, bandwidth 1.91 to 1.97 MHz, jitter 0.78 ps). No row can gate the case, because a row's `at` key does not set the resistor and capacitor corner.
 
 - At ff, 125 °C and 1.71 V the first run of the noise budget, before its commit, found no crossing of 0.855 V in the output buffer's edge run. The committed budget code gave no such error there, and the jitter came out at 0.79 ps with the new `vcal` divider and pump. Beside a CI run that model bench reached its time-out, because the oscillator's `.noise` runs need gmin stepping at every bias point at that crossing, and alone it took 8.5 minutes.
+
+## Settled oscillator points
+
+- The benches started every oscillator point from `.ic v(lp)=0.9 v(ln)=0.3`. With `lp` and `ln` held apart in the operating point, each gate coupling capacitor charged to a different voltage on the two sides, so when the swing built up the `gate_p` nodes sat about 240 mV below their taps and the `gate_n` nodes about 230 mV above. Those nodes sit behind about 50 kΩ and relax over hundreds of ns. Held through the 14.4 kΩ control resistor, `vctrl` also fell about 28 mV as the varactors rectified the swing, and relaxed with a time constant near 40 ns. A point read 8 to 14 ns after the start was therefore a few MHz off its settled value. Tuning points now start from a 1 mA, 100 ps current kick, which leaves every node at its operating point, and a bench servo moves each node that would relax slowly to its settled mean while the swing builds, then lets go.
+- A first aid tied each gate to its tap through 1 kΩ for the first 8 ns. It settled the gates, but the resistor also loaded their 2.56 GHz swing by about 4 %, and when it was released the highest slice's gates moved 27 mV and relaxed again. The servo senses each node's mean through two buffered 0.15 ns poles, so the swing barely reaches its current.
+- The first servo pushed its current between the gate and its tap. The tap is a high-impedance divider node, so the servo drove the tap as well as the gate and the loop ran away to tens of volts. The current now goes from the node to ground.
+- Servoing each gate separately left a few mV, because the differential swing reached the servo. The servo now holds the mean of each slice's pair of gates, where the swing cancels. The bank's off-unit plates, behind 36 kΩ, also relaxed and moved the frequency by about 0.3 MHz over 20 ns in band 0 until they were servoed too.
+- Released at 6 ns, before the swing's amplitude had settled from its overshoot, the servo left about 2 mV on the gates, which moved the reading by 0.45 MHz without any drift showing over the read window. The release is at 8 to 9 ns, and the point is read from 10 to 14.5 ns. With it, a point at tt read the same frequency to within 10 kHz from 13 to 36 ns.
+- In the detector bench's stepped tuning run the gate servo stays on, so that the gates follow each control step. Read 2 ns after a 150 mV step the frequency still drifted by 1.7 MHz. The steps are now held 6 ns, and each window is read from 3.5 ns after its step.
+- The first lag measurement read 17 % of a 20 mV control step arriving late at tt with a time constant of 260 ns, 31 % at ff and none at ss. With that lag the linear loop's peaking at ff rose to 2.56 dB against 2 dB. Holding every servo on through the whole run, the slow part vanished, and holding all but the tail gate's, two thirds of it stayed. It was the oscillator's tail gate, which the swing pulls about 1.6 mV off its bias through the tail device's gate-drain capacitance, and which relaxes through the 92 kΩ filter over about 0.9 µs, so every point drifted by about 2 MHz/µs at ff whether or not `vctrl` stepped. The read window of a point is too short to show that. The settled start now servos the tail gate to the bias line as well, and the lag that is left comes from the varactor gates alone.
 
 ## Whole transistor loop
 
