@@ -181,33 +181,20 @@ def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fa
 
 
 # Oscillator after a start, a band change and a control step
-DYNAMICS_RUN = 300e-9
+DYNAMICS_RUN = 200e-9
 CHANGE_AT = 15e-9
 LAG_STEP = 0.02
-FILTER_RESISTANCE = 14.4e3
-FILTER_C1 = 50e-12
-
-
-def started_oscillator_lines(corner, band, voltage, stop, kick=(0.9, 0.3)):
-    """The oscillator started as the transistor loop starts it, vctrl on the filter's R, C1 and C2 at `voltage`."""
-    lines = corner.prelude(f"oscillator start, band {band}, vctrl {voltage:.3f}")
-    lines += oscillator_stages(band)
-    lines += [
-        f"Rfilter vctrl vc1 {FILTER_RESISTANCE:g}",
-        f"Cfilter1 vc1 0 {FILTER_C1:g}",
-        f"Cfilter2 vctrl 0 {CONTROL_CAPACITANCE:g}",
-        f".ic v(lp)={kick[0]} v(ln)={kick[1]} v(vctrl)={voltage:.4f} v(vc1)={voltage:.4f}",
-        f".tran {STEP} {stop:.6e} 0 {STEP}",
-    ]
-    return lines
 
 
 def changed_oscillator_lines(corner, band, voltage, stop, change):
-    """A settled oscillator on a stiff vctrl that changes at CHANGE_AT: `change` is "band", which
-    flips the band's lowest bit through a kit buffer, or "control", which steps vctrl by LAG_STEP."""
-    lines = corner.prelude(f"oscillator {change} change, band {band}, vctrl {voltage:.3f}")
+    """The oscillator on a stiff vctrl at `voltage`. `change` None leaves a settled oscillator
+    alone, "start" starts it as the transistor loop does (lp at 0.9 V, ln at 0.3 V, no servo),
+    "band" flips the band's lowest bit through a kit buffer at CHANGE_AT and "control" steps
+    vctrl by LAG_STEP there."""
+    lines = corner.prelude(f"oscillator {change or 'settled'}, band {band}, vctrl {voltage:.3f}")
     stages = oscillator_stages(band)
     edge = f"{CHANGE_AT:.4e} {{0}} {CHANGE_AT + CODE_EDGE:.4e} {{1}}"
+    control = f"Vcontrol control 0 {voltage:.4f}"
     if change == "band":
         first, last = (0.0, corner.vdd) if band % 2 == 0 else (corner.vdd, 0.0)
         bits = code_bits(band, 4).split()
@@ -215,17 +202,16 @@ def changed_oscillator_lines(corner, band, voltage, stop, change):
                   for line in stages]
         stages += [f"Vbit0 bit0_source 0 PWL(0 {first} " + edge.format(first, last) + ")",
                    "Xbit0_buffer bit0_source 0 0 vbench vbench bit0 sky130_fd_sc_hd__buf_2"]
-        control = f"Vcontrol control 0 {voltage:.4f}"
     elif change == "control":
         control = (f"Vcontrol control 0 PWL(0 {voltage:.4f} "
                    + edge.format(f"{voltage:.4f}", f"{voltage + LAG_STEP:.4f}") + ")")
-    else:
-        raise SimulationError(f"{change!r} is not a change of the oscillator (band or control)")
+    elif change not in (None, "start"):
+        raise SimulationError(f"{change!r} is not a change of the oscillator (start, band or control)")
     if not any(line.startswith("Xvco ") for line in stages):
         raise SimulationError("the oscillator stages have no Xvco line")
     lines += stages
     lines += [control, "Rcontrol control vctrl 100", f"Ccontrol vctrl 0 {CONTROL_CAPACITANCE:g}"]
-    lines += settled_start_lines(control="control")
+    lines += start_lines((0.9, 0.3) if change == "start" else None, "control")
     lines.append(f".tran {STEP} {stop:.6e} 0 {STEP}")
     return lines
 

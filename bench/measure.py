@@ -508,11 +508,12 @@ def frequency_drift(edges, start, stop):
     return 2 * curve[0] * (inside[-1] - inside[0])
 
 
-def relaxation(times, values, origin, shortest=1e-9, longest=3e-6):
+def relaxation(times, values, origin, shortest=1e-9, longest=3e-6, final=None):
     """Fit values = final + amplitude * exp(-(t - origin) / tau) by least squares.
 
     Returns (final, amplitude, tau). The time constant is searched on a log grid from `shortest`
-    to `longest`, and a best fit at either end is no fit, so it fails.
+    to `longest`, and a best fit at either end is no fit, so it fails. A known `final` is held,
+    which fixes a time constant much longer than the record from its level and slope.
     """
     times = _increasing("relaxation times", times, 5)
     values = _series("relaxation values", values, 5)
@@ -521,7 +522,11 @@ def relaxation(times, values, origin, shortest=1e-9, longest=3e-6):
     grid = np.geomspace(shortest, longest, 400)
 
     def fit(tau):
-        basis = np.column_stack([np.ones_like(times), np.exp(-(times - origin) / tau)])
+        decay = np.exp(-(times - origin) / tau)
+        if final is not None:
+            amplitude = float(decay @ (values - final) / (decay @ decay))
+            return float(np.sum((final + amplitude * decay - values) ** 2)), (final, amplitude)
+        basis = np.column_stack([np.ones_like(times), decay])
         solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
         return float(np.sum((basis @ solution - values) ** 2)), solution
 

@@ -596,13 +596,11 @@ def blocks(corner):
         "band_drift_mhz": dynamics["band_drift_hz"] / 1e6,
         "lag_share": dynamics["lag_share"],
         "lag_tau_ns": dynamics["lag_tau_s"] * 1e9,
-        "start_settled_offset_mhz": (dynamics["settled_hz"] - TARGET) / 1e6,
     }
-    print("note: start_drift_mhz and drift_tau_ns fit the frequency after the transistor loop's own start, with vctrl "
-          "on the filter, as final + amplitude * exp(-t / tau) from 10 ns; start_settled_offset_mhz is its final value "
-          "less the settled curve at lock_vctrl_v. band_drift_mhz is the amplitude per code after the lowest band bit "
-          "flips, with that time constant. lag_share and lag_tau_ns fit the late share of a 20 mV vctrl step. The "
-          "model carries all five")
+    print("note: start_drift_mhz and drift_tau_ns fit the frequency after the transistor loop's own start, less that "
+          "of a settled oscillator, as amplitude * exp(-t / tau) from 10 ns, both with vctrl held at lock_vctrl_v. "
+          "band_drift_mhz is the amplitude per code after the lowest band bit flips, with that time constant. "
+          "lag_share and lag_tau_ns fit the late share of a 20 mV vctrl step. The model carries all five")
     print(f"note: the divider's first fb edge followed 640 MHz edge {divider['counts']} after the releases at "
           f"{len(divider['counts'])} phases; the model counts from div_release_ps after a release, the middle of "
           f"the div_release_span_ps that every release allows")

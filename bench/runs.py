@@ -8,7 +8,7 @@ import re
 import numpy as np
 
 from decks import (
-    CHANGE_AT, CODE_EDGE, DYNAMICS_RUN, LAG_STEP, changed_oscillator_lines, started_oscillator_lines,
+    CHANGE_AT, CODE_EDGE, DYNAMICS_RUN, LAG_STEP, changed_oscillator_lines,
     CONTROL_CAPACITANCE, CONTROL_MARGIN, DRIFT_LIMIT, PERIOD, POINT_TAIL, PUMP_CODE, READ_CYCLES, READ_START, REFERENCE,
     RESISTOR_CODE, TARGET, detector_lines, clock_source, oscillator_lines, stepped_oscillator_lines,
 )
@@ -27,6 +27,8 @@ DYNAMICS_CYCLES = 20
 DYNAMICS_SKIP = 10e-9
 # a late share below this may take the start's time constant
 SMALL_LAG = 0.02
+# the longest start drift that a 200 ns record may fit, held to its known end
+DYNAMICS_LONGEST = 10e-6
 SEARCH_CYCLES = 6
 CONTROL_SPACING = 0.15
 GUESSED_GAIN = 125e6
@@ -133,57 +135,73 @@ DYNAMICS_PARAMETERS = ("start_drift_hz", "drift_tau_s", "band_drift_hz", "lag_sh
 def oscillator_dynamics(corner, band, voltage, workers=3, band_change=True):
     """The oscillator's drift after a start and after a band change, and its lag behind a vctrl step.
 
-    The start is the transistor loop's own, with vctrl on the filter. Its frequency relaxes as
-    the varactor gates and vctrl settle, and the fit of final + amplitude * exp(-t / tau) from
-    10 ns gives start_drift_hz and drift_tau_s. The band change flips the lowest band bit of a
-    settled oscillator, and band_drift_hz is the amplitude per code of a relaxation with the
-    start's time constant, fitted from 10 ns after the change.
-    The control step moves vctrl by 20 mV through 100 ohm. A share of the frequency step comes
-    late, as the gates follow vctrl through their coupling, and the fit gives lag_share and
-    lag_tau_s. A share under SMALL_LAG may not fix its own time constant, and then takes the
-    start's (lag_tau_fixed), with a small negative share read as none. A bench that never changes the band leaves that run out (band_change False).
+    Every run holds vctrl at `voltage` through 100 ohm, and each is read against a settled
+    oscillator left alone for as long, which takes out what the settled start still drifts.
+    The start is the transistor loop's own (lp at 0.9 V, ln at 0.3 V), and its difference from
+    the settled run, fitted as amplitude * exp(-t / tau) from 10 ns, gives start_drift_hz and
+    drift_tau_s. The band change flips the lowest band bit of a settled oscillator, and
+    band_drift_hz is the amplitude per code of a relaxation with the start's time constant,
+    fitted from 10 ns after the change. The control step moves vctrl by 20 mV. A share of the
+    frequency step comes late, as the varactor gates follow vctrl through their coupling, and
+    the fit gives lag_share and lag_tau_s. A share under SMALL_LAG may not fix its own time
+    constant, and then takes the start's (lag_tau_fixed), with a small negative share read as
+    none. A bench that never changes the band leaves that run out (band_change False).
     """
-    def edges(label, lines):
+    def edges(label, change, stop):
+        lines = changed_oscillator_lines(corner, band, voltage, stop, change)
         t, wave, _ = finish(corner, label, lines, ["lp", "ln"])
         return crossings(t, wave["lp"] - wave["ln"], 0.0, "rise")
 
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        started = pool.submit(edges, f"start_b{band}", started_oscillator_lines(corner, band, voltage, DYNAMICS_RUN))
-        changed = pool.submit(edges, f"band_change_b{band}",
-                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN / 2, "band")) \
-            if band_change else None
-        stepped = pool.submit(edges, f"control_step_b{band}",
-                              changed_oscillator_lines(corner, band, voltage, DYNAMICS_RUN, "control"))
-        return dynamics_figures(started.result(), changed.result() if changed else None, stepped.result(), band)
+        settled = pool.submit(edges, f"settled_b{band}", None, DYNAMICS_RUN)
+        started = pool.submit(edges, f"start_b{band}", "start", DYNAMICS_RUN)
+        stepped = pool.submit(edges, f"control_step_b{band}", "control", DYNAMICS_RUN)
+        changed = pool.submit(edges, f"band_change_b{band}", "band", DYNAMICS_RUN * 3 / 4) if band_change else None
+        return dynamics_figures(settled.result(), started.result(), changed.result() if changed else None,
+                                stepped.result(), band)
 
 
-def dynamics_figures(start, change, step, band):
-    """Drift and lag parameters from the rising edges of the start, band-change (or None) and control-step runs."""
-    start_t, start_f = window_frequencies(start, DYNAMICS_CYCLES)
+def held_frequency(edges):
+    """Mean frequency from the end of the servos to the change."""
+    edges = np.asarray(edges, dtype=float)
+    held = edges[(edges >= READ_START) & (edges <= CHANGE_AT)]
+    if held.size < 6:
+        raise MeasurementError(f"{held.size} edges before the change, need 6")
+    return (held.size - 1) / (held[-1] - held[0])
+
+
+def against(reference, edges):
+    """Window frequencies of `edges` less the reference run's at the same times."""
+    times, values = window_frequencies(edges, DYNAMICS_CYCLES)
+    reference_times, reference_values = window_frequencies(reference, DYNAMICS_CYCLES)
+    inside = (times >= reference_times[0]) & (times <= reference_times[-1])
+    return times[inside], values[inside] - np.interp(times[inside], reference_times, reference_values)
+
+
+def dynamics_figures(reference, start, change, step, band):
+    """Drift and lag parameters from the rising edges of the settled, start, band-change (or None)
+    and control-step runs."""
+    start_t, start_f = against(reference, start)
     late = start_t > DYNAMICS_SKIP
-    settled, amplitude, tau = relaxation(start_t[late], start_f[late], 0.0)
-
-    figures = {"start_drift_hz": amplitude, "drift_tau_s": tau, "settled_hz": settled}
+    _, amplitude, tau = relaxation(start_t[late], start_f[late], 0.0, longest=DYNAMICS_LONGEST, final=0.0)
+    figures = {"start_drift_hz": amplitude, "drift_tau_s": tau}
     if change is not None:
         codes = 1 if band % 2 == 0 else -1
-        band_t, band_f = window_frequencies(change, DYNAMICS_CYCLES)
+        band_t, band_f = against(reference, change)
         after = band_t > CHANGE_AT + DYNAMICS_SKIP
         if np.count_nonzero(after) < 3:
             raise MeasurementError("too few windows after the band change")
         figures["band_drift_hz"] = relaxation_at(band_t[after], band_f[after], CHANGE_AT, tau)[1] / codes
 
-    step = np.asarray(step, dtype=float)
-    held = step[(step >= READ_START) & (step <= CHANGE_AT)]
-    if held.size < 6:
-        raise MeasurementError(f"{held.size} edges before the control step, need 6")
-    before = (held.size - 1) / (held[-1] - held[0])
-    step_t, step_f = window_frequencies(step[step > CHANGE_AT + CODE_EDGE], DYNAMICS_CYCLES)
+    step_t, step_f = against(reference, step)
+    before = held_frequency(step) - held_frequency(reference)
+    after = step_t - DYNAMICS_CYCLES / TARGET / 2 > CHANGE_AT + CODE_EDGE
     try:
-        final, lagging, lag_tau = relaxation(step_t, step_f, CHANGE_AT)
+        final, lagging, lag_tau = relaxation(step_t[after], step_f[after], CHANGE_AT)
         fixed = False
     except MeasurementError:
         # a lag too small to fix its own time constant is fitted with the start's
-        (final, lagging), lag_tau, fixed = relaxation_at(step_t, step_f, CHANGE_AT, tau), tau, True
+        (final, lagging), lag_tau, fixed = relaxation_at(step_t[after], step_f[after], CHANGE_AT, tau), tau, True
     full = final - before
     if not full > 0:
         raise MeasurementError(f"the control step moved the frequency by {full / 1e6:.3f} MHz, not up")

@@ -114,23 +114,31 @@ def rate_edges(rate, stop, step=1e-12):
     return np.interp(np.arange(1, int(phase[-1])), phase, t)
 
 
-def dynamics_records(start_drift=4e6, start_tau=200e-9, band_drift=0.2e6, share=0.1, lag_tau=150e-9, gain=150e6):
+def dynamics_records(start_drift=4e6, start_tau=200e-9, band_drift=0.2e6, share=0.1, lag_tau=150e-9, gain=150e6,
+                     background=0.3e6):
+    """Edges of the settled, start, band-change and control-step runs, each with the same slow background drift."""
     change = runs.CHANGE_AT
-    start = rate_edges(lambda t: 2.53e9 + start_drift * np.exp(-t / start_tau), runs.DYNAMICS_RUN)
-    band = rate_edges(lambda t: np.where(t < change, 2.53e9, 2.505e9 + band_drift * np.exp(-(t - change) / start_tau)),
-                      runs.DYNAMICS_RUN / 2)
+    stop = runs.DYNAMICS_RUN
+
+    def drift(t):
+        return background * np.exp(-t / 900e-9)
+
+    reference = rate_edges(lambda t: 2.53e9 + drift(t), stop)
+    start = rate_edges(lambda t: 2.53e9 + drift(t) + start_drift * np.exp(-t / start_tau), stop)
+    band = rate_edges(lambda t: drift(t) + np.where(t < change, 2.53e9,
+                                                    2.505e9 + band_drift * np.exp(-(t - change) / start_tau)),
+                      stop * 3 / 4)
     full = gain * runs.LAG_STEP
-    step = rate_edges(lambda t: np.where(t < change, 2.53e9,
-                                         2.53e9 + full * (1 - share * np.exp(-(t - change) / lag_tau))),
-                      runs.DYNAMICS_RUN)
-    return start, band, step
+    step = rate_edges(lambda t: drift(t) + np.where(t < change, 2.53e9,
+                                                    2.53e9 + full * (1 - share * np.exp(-(t - change) / lag_tau))),
+                      stop)
+    return reference, start, band, step
 
 
 def test_dynamics_known_answer():
     figures = runs.dynamics_figures(*dynamics_records(), band=8)
     assert figures["start_drift_hz"] == pytest.approx(4e6, rel=0.05)
     assert figures["drift_tau_s"] == pytest.approx(200e-9, rel=0.05)
-    assert figures["settled_hz"] == pytest.approx(2.53e9, abs=20e3)
     assert figures["band_drift_hz"] == pytest.approx(0.2e6, rel=0.1)
     assert figures["lag_share"] == pytest.approx(0.1, rel=0.05)
     assert figures["lag_tau_s"] == pytest.approx(150e-9, rel=0.1)
@@ -153,19 +161,32 @@ def test_dynamics_with_a_tiny_lag_take_the_starts_time_constant():
 
 
 def test_dynamics_without_a_band_change():
-    start, _, step = dynamics_records()
-    figures = runs.dynamics_figures(start, None, step, band=8)
+    reference, start, _, step = dynamics_records()
+    figures = runs.dynamics_figures(reference, start, None, step, band=8)
     assert "band_drift_hz" not in figures
     assert figures["lag_share"] == pytest.approx(0.1, rel=0.05)
 
 
 def test_dynamics_fail_on_a_step_that_moves_down_or_short_records():
-    start, band, step = dynamics_records(gain=-150e6)
+    reference, start, band, step = dynamics_records(gain=-150e6)
     with pytest.raises(MeasurementError):
-        runs.dynamics_figures(start, band, step, band=8)
-    start, band, step = dynamics_records()
+        runs.dynamics_figures(reference, start, band, step, band=8)
+    reference, start, band, step = dynamics_records()
     with pytest.raises(MeasurementError):
-        runs.dynamics_figures(start[:10], band, step, band=8)
+        runs.dynamics_figures(reference, start[:10], band, step, band=8)
+
+
+def test_a_slow_start_drift_is_fixed_by_its_known_end():
+    figures = runs.dynamics_figures(*dynamics_records(start_drift=3e6, start_tau=900e-9), band=8)
+    assert figures["start_drift_hz"] == pytest.approx(3e6, rel=0.05)
+    assert figures["drift_tau_s"] == pytest.approx(900e-9, rel=0.1)
+
+
+def test_the_settled_run_takes_out_the_background():
+    without = runs.dynamics_figures(*dynamics_records(background=0.0), band=8)
+    with_background = runs.dynamics_figures(*dynamics_records(background=1e6), band=8)
+    for name in ("start_drift_hz", "lag_share", "band_drift_hz"):
+        assert with_background[name] == pytest.approx(without[name], rel=0.02)
 
 
 # Lock point
