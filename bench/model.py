@@ -529,7 +529,7 @@ def blocks(corner):
             common = float(np.mean(kicked["lp"][kicked["t"] > 7e-9]))
             return kicked, divider_run(corner, amplitude, common)
 
-        moving = pool.submit(oscillator_dynamics, corner, band, lock_voltage, 1)
+        moving = pool.submit(oscillator_dynamics, corner, band, lock_voltage)
         detected = pool.submit(offset_run)
         pumped = pool.submit(pump_run, corner, lock_voltage)
         filtered = pool.submit(filter_and_loss)
