@@ -98,7 +98,7 @@ that the covering bench or part is not built yet and the item stands in ``signof
        start at race 256 with the target in the middle of band 0 and of band 15 at every corner and
        prints ``cold_start_race256_end_high_us`` and ``cold_start_race256_end_low_us`` (model, not
        a row: the cold-start row is judged at the reset race of 128). In the CI run of the README's
-       results they are 22 to 28 µs, above the 20 µs that holds at race 128.
+       results they are 20 to 31 µs, above the 20 µs that holds at race 128.
    * - DR10
      - A self-biased ``res_high_po`` reference moved Icp·R by 0.78 to 1.33 over corners.
      - serious
@@ -174,18 +174,19 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Rows ``static_error_every_part`` (8 samples at tt, ss and ff, at most 10 ps) and
        ``detector_gain`` (at least 0.8). The model bench runs every cold start and relock again
        with the detector's offset at +10 and -10 ps, rows ``cold_start_every_part`` (20 µs) and
-       ``relock_every_part`` (4 µs). In the CI run the 8 samples lie within -4.4 to +8.0 ps at tt, -5.7 to +6.2 ps at ff and
-       -11.8 to +10.9 ps at ss, where two samples miss (open in ``signoff/pending`` with its
-       attempts), ``gain_ratio`` is at least 0.85, and every part's cold start and relock are at
-       most 14.37 and 2.55 µs. Open at ss.
+       ``relock_every_part`` (4 µs). In the CI run the 8 samples lie within -11.7 to +3.4 ps at tt, -11.5 to +2.8 ps at ss and
+       -5.8 to +6.7 ps at ff, where sample 3 misses at tt and at ss since the lock voltage moved
+       with the settled tuning curve (open in ``signoff/pending`` with its attempts), ``gain_ratio``
+       is at least 0.89, and every part's cold start and relock are at most 14.31 and 2.29 µs.
+       Open at tt and ss.
    * - DR18
      - At ff, 125 °C and 1.71 V the nominal part settled at -22.5 ps, so cold start and relock
        never reached 20 ps there.
      - serious
      - The same mend as DR17, at its cause.
      - Rows ``static_error_hot_low``, ``cold_start_hot_low`` and ``relock_hot_low`` run the
-       detector and model benches at ff with 125 °C and 1.71 V in every CI run. In the CI run the nominal part there settles at -7.8 ps, its cold start takes 11.79 µs
-       and its relock 1.09 µs. Met.
+       detector and model benches at ff with 125 °C and 1.71 V in every CI run. In the CI run the nominal part there settles at -8.8 ps, its cold start takes 11.76 µs
+       and its relock 1.05 µs. Met.
    * - DR19
      - Two extra reference edges in a gate read slow by one, and the search leaves the faster
        neighbour of a band half a resolution above the target.
@@ -202,9 +203,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Bias settling 64 cycles (0.8 µs) against a measured start-up of 0.30 to 0.60 µs, 4 settle
        cycles, and the fast-acquisition window (``doc/logic.md``). No cheaper repeat rule was found
        that holds every outage case (``doc/failures.md``). The model bench prints the timeline at
-       every corner (README). In the CI run the cold start takes 13.86, 13.24 and 11.27 µs at tt, ss and ff, so the
+       every corner (README). In the CI run the cold start takes 14.08, 13.50 and 11.39 µs at tt, ss and ff, so the
        12 µs stretch goal is met at ff only and stands in ``signoff/pending`` with its attempts.
-       Every part stays within 14.37 µs. Open (stretch).
+       Every part stays within 14.31 µs. Open (stretch).
    * - DR21
      - A release centred on zero leaves the held frequency error's tail, so relock at ss is about
        1.9 µs at best, and a loss inside the window holds 63/38 of the usual charge.
@@ -215,8 +216,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
        0.67 ns before to 0.51 ns after without the delay (model bench, eight release phases). The model bench prints the relock at each of the eight 640 MHz
        phases, and row ``relock_fast`` holds it to 2 µs. Logic bench ``window_loss``: a loss
        inside the window, then the relock with a new window. The model scales the held shift by the
-       pump code at the loss. In the CI run the worst relock is 1.75, 1.83 and 1.58 µs at tt, ss and ff, within 2 µs,
-       and 2.35 µs at ss with -40 °C and 1.71 V, where no row judges it. Met at the three corners.
+       pump code at the loss. In the CI run the worst relock is 1.43, 1.93 and 1.21 µs at tt, ss and ff, within 2 µs,
+       and 2.30 µs at ss with -40 °C and 1.71 V, where no row judges it. Met at the three corners.
    * - DR22
      - The replica buffer's offset reaches ``vctrl`` through the capacitance of ``pu`` and ``pd``
        every cycle, whatever the overlap.
@@ -224,7 +225,7 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - In the budget at 3 ps at three sigma.
      - The detector bench prints each sample's static error split by cause (current mismatch over
        the measured overlap, skew of the UP and DN paths, switching charge, buffer offset on the
-       switched capacitance, leakage, and the rest). In the CI run the buffer term is -3.4 to -11.9 ps over the three corners, of one sign in
+       switched capacitance, leakage, and the rest). In the CI run the buffer term is -3.5 to -11.2 ps over the three corners, of one sign in
        every sample (an offset of +2 to +6 mV), and -36 ps at ff with 125 °C and 1.71 V (24 mV),
        where the switching charge balances it. The budget's 3 ps is not met as a term, and the
        net static error is what the rows judge (DR17).
@@ -236,7 +237,7 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Loop bench: the settling run holds codes 63 and 13 for 81 periods from the detector's
        release and switches back on the falling reference edge, as the logic does, and ``step_tb``
        follows it. It prints ``model_error_window_pct`` and the pump's currents at codes 63 and 38.
-       The pump bench prints the code-63 currents at every corner. In the CI run the model stays within 14.8, 15.7 and 14.1 % of the settling run over the
+       The pump bench prints the code-63 currents at every corner. In the CI run the model stays within 14.1, 15.2 and 13.6 % of the settling run over the
        window at tt, ss and ff, and the code-63 current is 1.60 to 1.61 times the code-38 current
        (1.658 for an exact DAC), UP 2 to 3 % below DN. Met.
    * - R1

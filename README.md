@@ -16,9 +16,30 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit b9735ec on 8 cores. It took 32 minutes and ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at ss, is listed in `signoff/pending`. Nothing else ran on the machine during it. The commits after it change only documents, plots and the open items. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 94846db on 8 cores, with one `make loop-compare` run beside it at low priority. It took 54 minutes and ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The commits after it change only documents, plots and the open items. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
-Every binding row of the specification is met at tt, ss and ff, and so are the project's rows for fast lock in every part except the static error of two ss mismatch samples. The jitter estimate is 0.75 / 0.49 / 1.09 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 13.86 / 13.24 / 11.27 µs against 20 µs (14.37 / 13.94 / 11.64 µs with the detector's offset at ±10 ps), so the 12 µs stretch goal is met at ff only. The relock takes 1.75 / 1.83 / 1.58 µs, within the project's 2 µs goal (2.08 / 2.55 / 1.75 µs at ±10 ps, against 4 µs). At ff with 125 °C and 1.71 V the nominal part's static error is -7.8 ps, its cold start 11.79 µs and its relock 1.09 µs, and at ss with -40 °C and 1.71 V the cold start is 13.33 µs. The static error of the 8 mismatch samples lies within -4.4 to +8.0 ps at tt and -5.7 to +6.2 ps at ff, and within -11.8 to +10.9 ps at ss, where two samples miss the 10 ps row. The pump's UP/DN mismatch is at most 0.69 % and `gain_ratio` at least 0.85.
+Every binding row of the specification is met at tt, ss and ff, and so are the project's rows for fast lock in every part except the static error of one mismatch sample at tt and one at ss. The jitter estimate is 0.72 / 0.48 / 1.10 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 14.08 / 13.50 / 11.39 µs against 20 µs (14.31 / 13.84 / 11.66 µs with the detector's offset at ±10 ps), so the 12 µs stretch goal is met at ff only. The relock takes 1.43 / 1.93 / 1.21 µs, within the project's 2 µs goal (2.02 / 2.29 / 1.71 µs at ±10 ps, against 4 µs). At ff with 125 °C and 1.71 V the nominal part's static error is -8.8 ps, its cold start 11.76 µs and its relock 1.05 µs, and at ss with -40 °C and 1.71 V the cold start is 13.48 µs. The static error of the 8 mismatch samples lies within -11.7 to +3.4 ps at tt, -11.5 to +2.8 ps at ss and -5.8 to +6.7 ps at ff, and sample 3 misses the 10 ps row at tt and at ss. The pump's UP/DN mismatch is at most 0.69 % and `gain_ratio` at least 0.89.
+
+### Settled tuning
+
+Every tuning point is now read on the oscillator's settled curve (see Oscillator bench below). Before, each point was read 8 to 14 ns after a start from `lp` at 0.9 V and `ln` at 0.3 V, while the varactor gates, the bank plates, the tail gate and `vctrl` were still relaxing, and the readings were a few MHz high. The table gives the oscillator bench's figures before (runs of commit 68f05dd outside CI, one a corner) and after (the CI run above).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band that the search picks | 7 → 6 | 4 → 3 | 9 → 9 |
+| `vcal` (V) | 0.951 → 0.952 | 0.878 → 0.880 | 1.037 → 1.038 |
+| Lock voltage (V) | 0.929 → 0.785 | 0.861 → 0.702 | 0.903 → 0.929 |
+| Kvco at the low end of the pull range (MHz/V) | 118 → 126 | 128 → 143 | 119 → 107 |
+| Kvco at the high end (MHz/V) | 132 → 143 | 127 → 148 | 136 → 138 |
+| Pull-range margin to 0.4 V (MHz) | 22.6 → 24.3 | 17.9 → 21.1 | 27.8 → 26.0 |
+| Pull-range margin to vdd - 0.4 V (MHz) | 35.0 → 40.4 | 30.0 → 38.4 | 37.9 → 40.7 |
+| Lowest frequency (GHz) | 2.3302 → 2.3265 | 2.2394 → 2.2329 | 2.3985 → 2.3967 |
+| Highest frequency (GHz) | 2.8145 → 2.8148 | 2.7409 → 2.7429 | 2.8603 → 2.8587 |
+| Worst overlap of adjacent bands | 0.788 → 0.795 | 0.738 → 0.754 | 0.822 → 0.826 |
+| Margin after moving to the other temperature extreme (MHz) | 52.4 → 38.4 | 43.4 → 22.2 | 60.4 → 62.6 |
+| Largest drift over a read window (MHz) | not read → 0.057 | not read → 0.067 | not read → 0.025 |
+
+The search picks one band lower at tt and ss, because the settled curve is lower, and the lock voltage falls by 0.14 V at tt and 0.16 V at ss. The pull range's margins to the control limits grew at tt and ss and fell by 1.8 MHz at ff, and Kvco rose by 7 to 16 % at tt and ss. The margin after a move to the other temperature extreme fell most at ss, from 43.4 to 22.2 MHz, because the band searched at 125 °C now locks lower on its curve. Every oscillator row still holds at every corner. The lower lock voltage moved the detector's static error by up to about 5 ps, which is why a sample at tt now misses the every-part row.
 
 ### Static phase error in every part
 
@@ -26,19 +47,19 @@ The detector bench splits each mismatch sample's static phase error into the off
 
 | Term | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
 |---|---|---|---|---|
-| Static error | -4.4 to +8.0 (2) | -11.8 to +10.9 (3) | -5.7 to +6.2 (7) | -7.8 |
-| UP/DN current mismatch over the overlap | -0.9 to +1.8 (5) | -2.0 to +2.1 (7) | -1.0 to +1.3 (7) | -2.9 |
-| Skew of the UP and DN paths | -3.7 to +3.5 (3) | -4.3 to +3.8 (8) | -3.1 to +2.4 (8) | +0.7 |
-| Switching charge | -13.5 to +1.7 (7) | -16.3 to +4.4 (4) | -9.3 to +5.6 (1) | +28.0 |
-| Buffer offset on the switched nodes | -7.8 to -3.8 (1) | -11.9 to -6.4 (1) | -6.0 to -3.4 (3) | -36.4 |
-| Leakage onto vctrl | -0.00 to +0.00 (7) | +0.03 to +0.03 (4) | -0.00 to +0.00 (1) | +0.02 |
-| Residual | +7.7 to +14.1 (7) | +10.1 to +19.5 (4) | +6.9 to +11.2 (1) | +2.7 |
-| Overlap (ps) | 224 to 228 | 287 to 291 | 161 to 163 | 236 |
-| Buffer offset (mV) | +2.3 to +4.8 (1) | +3.4 to +6.0 (3) | +2.8 to +5.2 (3) | +24.2 |
-| UP/DN mismatch (%) | -0.81 to +0.40 (5) | -0.74 to +0.70 (7) | -0.79 to +0.60 (7) | +1.21 |
-| gain_ratio | 0.91 to 1.01 | 0.90 to 0.96 | 0.85 to 1.02 | 0.99 |
+| Static error | -11.7 to +3.4 (3) | -11.5 to +2.8 (3) | -5.8 to +6.7 (7) | -8.8 |
+| UP/DN current mismatch over the overlap | -1.3 to +1.9 (5) | -1.9 to +1.6 (3) | -0.9 to +1.3 (7) | -2.7 |
+| Skew of the UP and DN paths | -3.3 to +4.3 (2) | -4.3 to +5.3 (2) | -3.1 to +2.3 (8) | +0.9 |
+| Switching charge | -14.8 to +2.7 (4) | -13.9 to +3.0 (1) | -7.7 to +6.6 (1) | +28.1 |
+| Buffer offset on the switched nodes | -7.8 to -3.6 (1) | -11.2 to -6.5 (1) | -6.1 to -3.5 (3) | -36.0 |
+| Leakage onto vctrl | -0.00 to +0.00 (4) | +0.03 to +0.03 (4) | -0.00 to +0.00 (8) | +0.02 |
+| Residual | +6.6 to +13.3 (2) | +9.0 to +17.3 (1) | +5.8 to +9.7 (1) | +0.9 |
+| Overlap (ps) | 225 to 227 | 288 to 292 | 161 to 163 | 236 |
+| Buffer offset (mV) | +2.4 to +4.8 (3) | +3.3 to +6.0 (5) | +2.8 to +5.2 (3) | +24.0 |
+| UP/DN mismatch (%) | -0.85 to +0.58 (5) | -0.54 to +0.65 (3) | -0.82 to +0.58 (7) | +1.15 |
+| gain_ratio | 0.91 to 1.02 | 0.90 to 0.99 | 0.89 to 1.10 | 1.01 |
 
-The sample with the largest magnitude is in brackets. Before the change the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
+The sample with the largest magnitude is in brackets. Before the detector and pump were resized the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
 
 The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples still lie outside 10 ps, so `static_error_every_part` stands in `signoff/pending` with its attempts. The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
 
@@ -51,16 +72,16 @@ The cold start's timeline at 80 MHz, from the model bench's nominal run at each 
 | Bias settling ends | 0.82 | 0.82 | 0.82 | 0.82 |
 | Race 1 | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) |
 | Race 2 | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 12) | 2.59 to 4.19 (band 4) |
-| Race 3 | 4.31 to 5.91 (band 6) | 4.31 to 5.91 (band 4) | 4.31 to 5.91 (band 10) | 4.29 to 5.89 (band 4) |
-| Race 4 | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 10) | 6.01 to 7.61 (band 6) |
-| Race 5 | 7.73 to 9.33 (band 7) | 7.73 to 9.33 (band 5) | 7.73 to 9.33 (band 11) | 7.72 to 9.32 (band 5) |
+| Race 3 | 4.31 to 5.91 (band 6) | 4.31 to 5.91 (band 4) | 4.31 to 5.91 (band 10) | 4.31 to 5.91 (band 4) |
+| Race 4 | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 10) | 6.02 to 7.62 (band 6) |
+| Race 5 | 7.73 to 9.33 (band 7) | 7.73 to 9.33 (band 5) | 7.73 to 9.33 (band 11) | 7.73 to 9.33 (band 5) |
 | Race 6 | 9.44 to 11.04 (band 7) |  |  |  |
 | Races, of which repeats | 6, 2 | 5, 1 | 5, 1 | 5, 1 |
-| Pump enabled (`band_valid` just before) | 11.19 | 9.48 | 9.48 | 9.47 |
-| Phase error under 20 ps | 12.83 | 11.72 | 10.02 | 12.63 |
-| Acquisition, pump enabled to under 20 ps | 1.64 | 2.24 | 0.54 | 3.16 |
-| Cold start, worst of three targets (`cold_start`) | 13.86 | 13.24 | 11.27 | 13.33 |
-| Same with the detector offset at ±10 ps (`cold_start_every_part`) | 14.37 | 13.94 | 11.64 | 13.50 |
+| Pump enabled (`band_valid` just before) | 11.19 | 9.48 | 9.48 | 9.48 |
+| Phase error under 20 ps | 11.83 | 10.23 | 10.23 | 11.83 |
+| Acquisition, pump enabled to under 20 ps | 0.64 | 0.75 | 0.75 | 2.35 |
+| Cold start, worst of three targets (`cold_start`) | 14.08 | 13.50 | 11.39 | 13.48 |
+| Same with the detector offset at ±10 ps (`cold_start_every_part`) | 14.31 | 13.84 | 11.66 | 13.51 |
 
 The search takes 1.71 µs a race at M = 128 (4 settle cycles, the 128-cycle gate and the handshakes). Which of its two counts a band near the target reads depends on the oscillator's phase at the gate, so a search spends one or two repeats of a marginal race, and one start phase of the model says little about the mean. In Icarus runs outside CI with the parameters of a tt model bench run made before the pump and detector were resized, over 24 start phases of the oscillator, the search averaged 5.38 races (10.06 µs) and the cold start 12.00 µs at 80 MHz (at most 13.27 µs), and the fast-acquisition window took the mean acquisition from 1.65 to 1.30 µs. The 12 µs stretch goal is met at ff and missed at tt and ss, where the row takes the worst of the three targets, and stands in `signoff/pending`.
 
@@ -68,20 +89,20 @@ Relock after a 10 µs loss at each of the eight 640 MHz phases of the release, t
 
 | Phase of the 640 MHz clock at the release | tt | ss | ff | ss at -40 °C and 1.71 V |
 |---|---|---|---|---|
-| 0/8 | 0.38 | 0.51 | 0.44 | 1.40 |
-| 1/8 | 0.44 | 0.38 | 0.79 | 0.65 |
-| 2/8 | 0.91 | 0.78 | 0.99 | 0.36 |
-| 3/8 | 1.14 | 1.45 | 1.11 | 0.39 |
-| 4/8 | 1.55 | 1.73 | 1.39 | 0.72 |
-| 5/8 | 1.69 | 1.51 | 1.50 | 2.16 |
-| 6/8 | 0.81 | 0.94 | 0.70 | 1.98 |
-| 7/8 | 0.55 | 0.61 | 0.38 | 1.75 |
-| Worst of the phases and three targets (`relock`) | 1.75 | 1.83 | 1.58 | 2.35 |
-| Same with the detector offset at ±10 ps (`relock_every_part`) | 2.08 | 2.55 | 1.75 | 2.52 |
+| 0/8 | 0.59 | 0.65 | 0.38 | 1.06 |
+| 1/8 | 0.38 | 0.54 | 0.47 | 0.62 |
+| 2/8 | 0.51 | 0.38 | 0.80 | 0.49 |
+| 3/8 | 0.85 | 0.68 | 0.94 | 0.38 |
+| 4/8 | 1.01 | 0.95 | 1.04 | 0.69 |
+| 5/8 | 1.14 | 1.82 | 1.12 | 2.17 |
+| 6/8 | 1.09 | 1.57 | 0.80 | 1.98 |
+| 7/8 | 0.80 | 0.99 | 0.66 | 1.71 |
+| Worst of the phases and three targets (`relock`) | 1.43 | 1.93 | 1.21 | 2.30 |
+| Same with the detector offset at ±10 ps (`relock_every_part`) | 2.02 | 2.29 | 1.71 | 2.31 |
 
-At ss with -40 °C and 1.71 V, which only the cold-start row there judges, the worst relock is 2.35 µs, over the project's 2 µs goal.
+At ss with -40 °C and 1.71 V, which only the cold-start row there judges, the worst relock is 2.30 µs, over the project's 2 µs goal.
 
-With the divider's release delayed by about 0.5 ns, the start errors of the eight phases lie between about 0.45 ns early and 0.9 ns late at tt, and the tails of the phase step and of the held frequency error cancel over most of that range. Every cold start and relock also runs with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound: the worst cold start is 14.37 µs (tt) and the worst relock 2.55 µs (ss) (rows `cold_start_every_part` and `relock_every_part`).
+With the divider's release delayed by about 0.5 ns, the start errors of the eight phases lie between about 0.45 ns early and 0.9 ns late at tt, and the tails of the phase step and of the held frequency error cancel over most of that range. Every cold start and relock also runs with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound: the worst cold start is 14.31 µs (tt) and the worst relock 2.29 µs (ss) (rows `cold_start_every_part` and `relock_every_part`).
 
 ### Drawn divider
 
@@ -99,18 +120,21 @@ The divider bench was not run on the schematic in its present form, so that row 
 
 ### Whole transistor loop at tt
 
-`make loop-whole` ran once, on commit 07a89ed, whose circuits differ from the CI run's in the oscillator's tail gate filter, which moves no operating point, and in the `vcal` divider and the pump's PMOS units, which came later. It runs every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error, beside the loop bench's own runs.
+`make loop-whole` ran once in this work, on commit 64a16c2, whose circuits are those of the CI run. It runs every block on transistors, the extracted divider included, for 3.5 µs, from the band (7), preset (0.927 V), release and start error (1.33 ns) that the loop bench of that commit chose on the tuning curve read before the oscillator was settled. It took 4878 s of CPU (1394 s per µs) on one core. Its oscillator starts with the run, so its frequency drifts for the first few hundred ns as in the model bench's start run.
 
-| Figure | Whole run | Settling run of the same bench |
-|---|---|---|
-| Lock, peak-to-peak phase error over the last 40 cycles (ps) | 1.14 | 1.98 |
-| Start phase error (ps) | 1313 | 1314 |
-| Static phase error, mean of the last 40 cycles (ps) | -8.3 | |
-| Output edges per `fb` period over the last 40 cycles | 32 | |
-| Largest gap per cycle from the whole run, as a share of its start error | | 16.0 % (the model: 28.2 %) |
-| Reference cycles, CPU time | 276, 10582 s (3023 s per µs) | 1372 s |
+`make loop-compare` on commit 94846db then ran the loop bench with its settling run and the model in the whole run's band and from its preset, on that commit's settled curve of band 7, with the lag and the drift that the same bench measured (`start_drift_hz` 7.58 MHz with 121 ns, `lag_share` 0.079 with 118 ns), and compared both with the whole run's record cycle by cycle. It took 1762 s of CPU beside the CI run.
 
-The settling run stays within 16 % of the whole transistor loop, inside the 20 % that the model agreement row allows. The real-number model departs from the whole run by up to 28 % of the start error, more than that row allows, although the row itself, which compares the model with the settling run, gives 12.9 % in the same bench. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps against -184 and -171 ps), Runs outside CI traced most of that to the oscillator's start-up. As the swing builds, the varactor gate nodes fall about 0.2 V below their bias taps and relax over hundreds of ns, so the whole run's oscillator is 0.9 MHz below its tuning curve when the loop is released 42.5 ns after start and 4.0 MHz below it at 590 ns. The settling run and the model use the curve read 8 to 14 ns after start. A small lag between `vctrl` and the frequency (about 9 % of a step, 80 to 180 ns) adds a little. With both added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run. In a cold start or relock the oscillator has run for microseconds before the loop closes, so the drift is gone there. Neither effect is in the model yet, and the gap stays in `signoff/pending`, as does the same drift's effect on the tuning points (`oscillator-settle`). The whole run took about 2.9 hours of one core on a machine that other runs shared. The detector, pump and divider have changed since, and the whole run was not repeated on them.
+| Figure | Whole run | Settling run | Model |
+|---|---|---|---|
+| Start phase error (ps) | 1328 | 1288 | 1288 |
+| Phase error left at cycle 8 (ps) | 603 | 525 | 335 |
+| Deepest undershoot in the first 60 cycles (ps) | -54 | -90 | -116 |
+| Lock, peak-to-peak over the last 40 cycles (ps) | 0.24 | 2.89 | |
+| Static phase error, mean of the last 40 cycles (ps) | +14.5 | | |
+| Largest gap per cycle from the whole run, share of its start error | | 6.5 % | 21.5 % |
+| The same before the lag and drift were added (loop bench of 64a16c2) | | 13.0 % | 25.7 % |
+
+With the lag and the drift the settling run follows the whole transistor loop within 6.5 % of the start error, and part of that is the 40 ps by which their start errors differ. The model still departs by up to 21.5 %, over the 20 % that the model agreement row allows against the settling run (15.8 % in the same bench), so the gap stands in `signoff/pending`. It is the model against the settling run in the first 12 cycles, where the model corrects faster. In `step_tb` runs by hand on the parameters of an earlier comparison, 2.3 points of it came from the pump's code-63 current, which is 4 % below the 63/38 of the code-38 current that the model scales, and the model needed about 15 % less pump charge a cycle to come within 13 % of the whole run. The next cause is therefore the transistor pump's charge per cycle in pulses of about 1 ns, which the model takes as its DC current times the pulse width and which no bench measures yet.
 
 ### Logic flow
 
@@ -140,23 +164,22 @@ After the `vcal` change the detector bench was run again, one sample each, at ss
 
 ### CPU time
 
-CPU time per corner in that CI run, each bench on one core or a few with the others beside it on 8 cores, and nothing else on the machine. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V (82 s). The model bench also ran at ss with -40 °C and 1.71 V (491 s) and at ff with 125 °C and 1.71 V (449 s) for the rows there. The logic bench prints no CPU time.
+CPU and wall time of each bench run in the CI run, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
 
-| Bench | tt | ss | ff |
+| Bench | tt, CPU and wall | ss | ff |
 |---|---|---|---|
-| oscillator | 521 s | 480 s | 598 s |
-| loop, whole bench | 1283 s | 1203 s | 1398 s |
-| loop, settling run (5.5 µs) | 805 s | 755 s | 900 s |
-| loop, ten-cycle transistor run | 221 s | 218 s | 234 s |
-| detector, each sample | 98 to 123 s | 85 to 99 s | 97 to 111 s |
-| pump | 8 s | 11 s | 9 s |
-| model, whole bench | 466 s | 441 s | 553 s |
-| model, oscillator noise runs | 73 s | 69 s | 85 s |
-| model, other noise runs | 16 s | 15 s | 17 s |
-| divider (`signoff/cml_div4.toml`) | 184 s | 150 s | 220 s |
-| flow (no corner) | 279 s | | |
+| oscillator | 606 s, 643 s | 549 s, 581 s | 682 s, 674 s |
+| loop, whole bench | 1846 s, 2121 s | 1790 s, 2027 s | 2088 s, 2289 s |
+| loop, settling run (5.5 µs) | 976 s | 901 s | 1125 s |
+| loop, ten-cycle transistor run | 260 s | 242 s | 274 s |
+| detector, each sample | 117 to 145 s, 163 to 399 s | 107 to 123 s, 132 to 179 s | 122 to 143 s, 128 to 201 s |
+| pump | 13 s, 23 s | 10 s, 20 s | 15 s, 40 s |
+| model, whole bench | 1143 s, 801 s | 1107 s, 753 s | 1322 s, 849 s |
+| model at the crossings | | 1165 s, 748 s (-40 °C, 1.71 V) | 1018 s, 385 s (125 °C, 1.71 V) |
+| divider (`signoff/cml_div4.toml`) | 189 s, 190 s | 157 s, 164 s | 229 s, 246 s |
+| logic and flow (no corner) | 101 s, 97 s and 304 s, 459 s | | |
 
-The whole `.ci/run` took 32 minutes. `signoff run` spent 1518 s on the rows, of which the loop bench at ff set the length (about 25 minutes), and 391 s on the planted faults. The same benches took about half the CPU time per run that the previous recorded CI run took (for example 900 s against 1892 s for the settling run at ff), which ran beside a model bench of a crossing corner on a loaded machine, so CPU times here depend on the load as much as on the circuits. The dn_dac_msb fault now reruns the pump bench rather than the model bench.
+The whole `.ci/run` took 54 minutes. `signoff run` spent 2390 s on the rows and 797 s on the planted faults. The loop bench at ff sets the rows' length: it starts with the others and ends after 2289 s, of which its settling run takes about 1125 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at tt and ss together and then at ff (about 400 s of wall time each), and the other two take under 70 s. The model bench costs about twice what it did in the previous CI run (466 to 553 s of CPU), because each of its 30 oscillator points is read on the settled curve (14.5 ns against 8.5 ns a run) and it adds the four 150 to 200 ns runs of the oscillator's drift and lag. The loop bench adds three of those runs beside its curve's points. The loop bench leaves out the band-change run, which none of its figures reads, and starts its settling run as soon as its curve and the oscillator's drift and lag are known, which run side by side.
 
 ## Design
 
@@ -168,7 +191,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
 | `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
-| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with about 1.4 pF | 4.6 mA |
+| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
 | `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.5 ns, which places a relock's start error where its tails cancel | 0.12 mA |
 | `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |
@@ -195,13 +218,13 @@ Every bench is a command of `bench/characterise.py`, which only dispatches to th
 
 The transistor oscillator with its coil, bias, dividers and output buffer is run in every band at both ends of the control range (0.4 V and vdd - 0.4 V), and in the searched band in 50 mV steps.
 
-Every tuning point of every bench is read on the settled curve. Several nodes of the oscillator sit behind large resistors: the varactor gates (about 50 kΩ to their taps), the off bank units' plates (36 kΩ), the tail gate (the 92 kΩ filter) and `vctrl` itself (14.4 kΩ to its source in the oscillator bench). The swing pulls each of them off its DC value as it builds, and they take hundreds of ns to return, so a point read 10 ns after the start was a few MHz off. The tank therefore starts from a 1 mA, 100 ps current kick with every node at its operating point, and while the swing builds a servo in the deck holds the mean of each of those nodes at its DC value (each pair of varactor gates at its tap, each unit's plates at their bias, the tail gate at the bias line, `vctrl` at its source). The servos let go at 8 to 9 ns, and the point is read from 10 to 14.5 ns. Each bench prints `tuning_drift_mhz`, the largest change of frequency over a read window, and a point that drifts by more than 0.5 MHz fails its bench. A read window of 4.5 ns cannot show a slow drift, so the servos were checked on longer runs outside CI: with them, a point at tt read the same frequency within 10 kHz from 13 to 36 ns, and a point at ff stayed within 5 kHz over 300 ns. The detector bench's stepped tuning run keeps the gate, plate and tail servos on throughout, so that the gates follow each step. The oscillator noise runs of the model bench still start from the older kick (`lp` at 0.9 V and `ln` at 0.3 V) and do not hold these nodes. The band search is replayed with `vctrl` at `vcal`. The bench gives the tuning rows, the output's swing and duty cycle into 100 fF at the lock point, and the project's row `drift_after_calibration`, where the searched band is run at the other temperature extreme.
+Every tuning point of every bench is read on the settled curve. Several nodes of the oscillator sit behind large resistors: the varactor gates (about 50 kΩ to their taps), the off bank units' plates (36 kΩ), the tail gate (the 92 kΩ filter) and `vctrl` itself (14.4 kΩ to its source in the oscillator bench). The swing pulls each of them off its DC value as it builds, and they take hundreds of ns to return, so a point read 10 ns after the start was a few MHz off. The tank therefore starts from a 1 mA, 100 ps current kick with every node at its operating point, and while the swing builds a servo in the deck holds the mean of each of those nodes at its DC value (each pair of varactor gates at its tap, each unit's plates at their bias, the tail gate at the bias line, `vctrl` at its source). The servos let go at 8 to 9 ns, and the point is read from 10 to 14.5 ns. Each bench prints `tuning_drift_mhz`, the largest change of frequency over a read window, and a point that drifts by more than 0.5 MHz fails its bench. A read window of 4.5 ns cannot show a slow drift, so the servos were checked on two points run for 300 ns outside CI (band 6 at 0.70 V at tt, band 9 at 0.90 V at ff): after its read window the frequency moved by 0.12 MHz at tt and 0.05 MHz at ff over the rest of the run. The detector bench's stepped tuning run keeps the gate, plate and tail servos on throughout, so that the gates follow each step. The oscillator noise runs of the model bench still start from the older kick (`lp` at 0.9 V and `ln` at 0.3 V) and do not hold these nodes. The band search is replayed with `vctrl` at `vcal`. The bench gives the tuning rows, the output's swing and duty cycle into 100 fF at the lock point, and the project's row `drift_after_calibration`, where the searched band is run at the other temperature extreme.
 
 ### Loop bench
 
 The whole loop on transistors costs about 22 ms of CPU per 7.8 ps time step, so the 5.5 µs that it needs to settle at ss would take about three hours at each corner. The loop bench therefore uses the two-run form of the specification, and each figure names its run.
 
-1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its settled tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (about 1.6 pF). Beside the curve's runs, three longer runs (shared with the model bench's code, described there) give the oscillator's drift after the transistor loop's own start and its lag behind a `vctrl` step.
+1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its settled tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (1.4 to 1.8 pF). Beside the curve's runs, three longer runs (shared with the model bench's code, described there) give the oscillator's drift after the transistor loop's own start and its lag behind a `vctrl` step.
 2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. The integrator maps `vctrl` less its lag, (1 - `lag_share`)·`vctrl` + `lag_share`·(`vctrl` through a first-order lag of `lag_tau_s`), and adds the drift since the oscillator's start at time 0, `start_drift_hz`·exp(-t/`drift_tau_s`). `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. The pump and resistor codes go through the fast-acquisition window as the logic drives them after reset: codes 63 and 13 from the detector's release, then 38 and 16 on the falling reference edge 81 periods later. The bits that switch are driven by kit buffers from sources with 100 ps edges (the pump's three falling bits share one buffer, each resistor bit has its own), and the bits that hold stay on tie cells. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
 3. The real-number model runs from the same start and code schedule, with the same tuning curve, lag and drift, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error. `model_error_window_pct` is the same over the window and the 20 cycles after it, and `switch_back_error_ps` the settling run's phase error at the switch-back. A short DC deck prints the pump's UP and DN currents at codes 63 and 38 at the lock voltage.
 4. Transistor run, beside the settling run: every block on transistors with the same codes and preset, the divider released on a reference edge and the detector on the falling edge between, about 200 ps of start error and ten reference cycles. It must count 32 output edges in every `fb` period and move `vc1` the way that corrects the error. It gives `power_mw`.
@@ -262,7 +285,8 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
 | The divider bench at tt, on the extracted divider | `make divider` |
-| The whole transistor loop at tt for 3.5 µs, beside the loop bench (about two hours of one core) | `make loop-whole` |
+| The whole transistor loop at tt for 3.5 µs, beside the loop bench (about 1.4 to 3 hours of one core) | `make loop-whole` |
+| The loop bench's settling run and model against an earlier whole run, started alike | `make loop-compare WHOLE=build/loop_whole/spec/loop/tt` |
 | One corner of every block testbench | `make blocks CORNER=ss` |
 | Tuning and lock plots from the typical runs | `make oscillator loop && make plots` (needs matplotlib) |
 | The behavioural loop with one block at a time on transistors | `make bringup` |

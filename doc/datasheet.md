@@ -55,7 +55,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.3 to 13.9 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.3 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.4 to 14.1 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.5 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
@@ -67,43 +67,43 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
-**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.6 to 1.8 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.2 to 1.9 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
 
 **Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
 
 ## Performance
 
-The figures come from the CI run of commit b9735ec described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit 94846db described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.330 | 2.239 | 2.398 | extraction and schematic, oscillator |
-| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.815 | 2.741 | 2.860 | extraction and schematic, oscillator |
-| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.74 | 0.82 | extraction and schematic, oscillator |
-| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.030 | 1.044 | extraction and schematic, oscillator |
+| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.327 | 2.233 | 2.397 | extraction and schematic, oscillator |
+| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.815 | 2.743 | 2.859 | extraction and schematic, oscillator |
+| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.80 | 0.75 | 0.83 | extraction and schematic, oscillator |
+| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 52.4 | 43.4 | 60.4 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 1.95 | 2.24 | 5.28 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
-| Start phase error (`lock_start`) | at least 500 ps | 1330 | 1513 | 1187 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 16.1 | 13.1 | 20.1 | extraction and schematic, loop, transistor run |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 38.4 | 22.2 | 62.6 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.70 | 3.27 | 4.88 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Start phase error (`lock_start`) | at least 500 ps | 1206 | 1355 | 1092 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 16.1 | 13.0 | 20.1 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 14.8 | 15.7 | 14.1 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 8.0 | 11.8 | 6.2 | extraction and schematic, detector |
-| The same, every part (`static_error_every_part`, project) | at most 10 ps | 8.0 | 11.8, missed | 6.2 | extraction and schematic, detector |
-| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps | | | 7.8 | extraction and schematic, detector |
-| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.90 | 0.85 | schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -73.7 | -69.5 | -78.6 | extraction and schematic, detector |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 14.1 | 15.2 | 13.6 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 11.7 | 11.5 | 6.7 | extraction and schematic, detector |
+| The same, every part (`static_error_every_part`, project) | at most 10 ps | 11.7, missed | 11.5, missed | 6.7 | extraction and schematic, detector |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) |  |  | 8.8 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.90 | 0.89 | schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -72.6 | -69.3 | -78.9 | extraction and schematic, detector |
 | UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.75 | 0.49 | 1.09 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 13.86 | 13.24 | 11.27 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.37 | 13.94 | 11.64 | model, model |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.33 | | model, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs | | | 11.79 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.75 | 1.83 | 1.58 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.08 | 2.55 | 1.75 | model, model |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs | | | 1.09 | model, model |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.12, 2.24 | 2.12, 2.02 | 2.01, 2.36 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.11, 1.07 | 0.90, 0.92 | 1.41, 1.28 | model (linear loop), model |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.72 | 0.48 | 1.10 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 14.08 | 13.50 | 11.39 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.31 | 13.84 | 11.66 | model, model |
+ | 13.48 |  | | model, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) |  |  | 11.76 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.43 | 1.93 | 1.21 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.02 | 2.29 | 1.71 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) |  |  | 1.05 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.06, 2.31 | 2.14, 2.24 | 1.91, 2.32 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.26, 1.20 | 1.05, 1.04 | 1.68, 1.53 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
@@ -117,26 +117,26 @@ The same run gives these figures, which no row judges.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 7, 7 | 4, 4 | 9, 10 | oscillator, model |
+| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 4 | 9, 10 | oscillator, model |
 | Time from reset release to the pump's enable, bias settling of 0.8 µs included (µs), and races run | 11.19, 6 | 9.48, 5 | 9.48, 5 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 12.83, 13.86, 13.51 | 11.72, 13.24, 12.54 | 10.02, 11.27, 11.18 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.69, 1.75, 1.70 | 1.73, 1.77, 1.83 | 1.50, 1.58, 1.49 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 21.1, 24.4 | 22.7, 26.4 | 20.4, 26.6 | model |
-| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.88, 3.05; 1.05, 1.02 | 2.88, 2.75; 0.86, 0.88 | 2.74, 3.22; 1.33, 1.21 | model (linear loop) |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.951, 0.929 | 0.878, 0.861 | 1.037, 0.903 | oscillator |
-| Band step and smallest varactor span (MHz) | 25.3, 104 | 27.5, 89 | 23.2, 114 | oscillator |
-| Kvco at the low and high ends of the pull range (MHz/V) | 124, 131 | 130, 124 | 113, 132 | model (slope over ±50 mV) |
-| Pump current at code 38, up and down (µA) | 160.8, 162.1 | 130.3, 131.4 | 199.2, 200.7 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 11.83, 14.08, 13.19 | 10.23, 13.50, 12.25 | 10.23, 11.39, 11.12 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.14, 1.43, 1.13 | 1.83, 1.82, 1.93 | 1.13, 1.21, 1.12 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 21.4, 24.7 | 22.9, 30.6 | 20.5, 23.1 | model |
+| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.76, 3.09; 1.24, 1.20 | 2.87, 3.00; 1.05, 1.05 | 2.54, 3.09; 1.64, 1.52 | model (linear loop) |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.952, 0.785 | 0.880, 0.702 | 1.038, 0.929 | oscillator |
+| Band step and smallest varactor span (MHz) | 25.3, 108 | 27.5, 98 | 23.1, 115 | oscillator |
+| Kvco at the low and high ends of the pull range (MHz/V) | 124, 140 | 138, 145 | 110, 136 | model (slope over ±50 mV) |
+| Pump current at code 38, up and down (µA) | 161.0, 162.0 | 130.5, 131.3 | 199.5, 200.6 | model |
 | Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
-| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.62, 50.2, 1.30 + 1.29 | 17.33, 56.0, 1.46 + 1.17 | 12.34, 44.7, 1.15 + 1.38 | model |
+| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
 | Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | +2.7 | +3.2 | +4.8 | model |
-| Static offset over 8 mismatch samples (ps) | -4.4 to +8.0 | -11.8 to +10.9 | -5.7 to +6.2 | detector |
+| Detector's nominal static offset (ps) | -5.6 | -4.9 | -0.4 | model |
+| Static offset over 8 mismatch samples (ps) | -11.7 to +3.4 | -11.5 to +2.8 | -5.8 to +6.7 | detector |
 | Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) | 541, 478 | 724, 686 | 406, 465 | model |
 | First `fb` edge after a release, earliest and latest against one reference period (ps) | -446, +922 | -55, +1312 | -594, +773 | model |
-| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -20.9, 0.43 | -17.2, 0.60 | -28.0, 0.30 | model |
-| Transistor run: start error and change of `vc1` | +200 ps, +3.7 mV | +200 ps, +2.6 mV | +200 ps, +6.1 mV | loop |
-| Settling run: phase error at the window's switch-back (ps), model against it over the window (%) | -49.9, 14.8 | -71.2, 15.7 | -25.9, 14.1 | loop |
+| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -18.6, 0.43 | -14.9, 0.60 | -25.5, 0.30 | model |
+| Transistor run: start error and change of `vc1` | +200 ps, +2.7 mV | +200 ps, +1.7 mV | +200 ps, +4.0 mV | loop |
+| Settling run: phase error at the window's switch-back (ps), model against it over the window (%) | -33.2, 14.1 | -38.3, 15.2 | -19.8, 13.6 | loop |
 
 ## Noise
 
@@ -151,20 +151,20 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 | Output buffer | Edge noise as above | none, added at the output |
 | Reference | A floor of -150 dBc/Hz at 80 MHz | N²·\|H\|² |
 
-The transfer functions come from `model/loop.py` with the pump current, resistor and capacitors that the same bench measured, at the end of the pull range that gives the larger total. The jitter is integrated from 10 kHz to 40 MHz at 2.56 GHz. The oscillator dominates. Most of its noise is the bias cell's mirror noise, which the 1:225 tail mirror multiplies, and the tail gate filter's corner sits at 0.17 MHz, a decade below the loop bandwidth, because the loop suppresses little of that noise between 0.1 and 1 MHz.
+The transfer functions come from `model/loop.py` with the pump current, resistor and capacitors that the same bench measured and the oscillator's lag in Kvco, at the end of the pull range that gives the larger total. The jitter is integrated from 10 kHz to 40 MHz at 2.56 GHz. The oscillator dominates. Most of its noise is the bias cell's mirror noise, which the 1:225 tail mirror multiplies, and the tail gate filter's corner sits at 0.17 MHz, a decade below the loop bandwidth, because the loop suppresses little of that noise between 0.1 and 1 MHz.
 
 | Source (ps) | tt | ss | ff |
 |---|---|---|---|
-| Oscillator | 0.681 | 0.269 | 1.060 |
-| Reference | 0.146 | 0.144 | 0.146 |
-| Charge pump | 0.204 | 0.282 | 0.135 |
-| Loop resistor | 0.126 | 0.165 | 0.095 |
-| Detector | 0.034 | 0.046 | 0.027 |
-| Divider | 0.128 | 0.204 | 0.101 |
-| Output buffer | 0.019 | 0.027 | 0.015 |
-| Total, root sum of squares | 0.749 | 0.494 | 1.088 |
-| Free-running oscillator L(1 MHz), dBc/Hz | -106.8 | -114.8 | -102.6 |
-| Kvco of the end of the pull range used, MHz/V | 124 | 130 | 113 |
+| Oscillator | 0.653 | 0.204 | 1.074 |
+| Reference | 0.145 | 0.149 | 0.144 |
+| Charge pump | 0.205 | 0.295 | 0.135 |
+| Loop resistor | 0.125 | 0.172 | 0.093 |
+| Detector | 0.034 | 0.047 | 0.027 |
+| Divider | 0.128 | 0.211 | 0.100 |
+| Output buffer | 0.019 | 0.026 | 0.016 |
+| Total, root sum of squares | 0.723 | 0.477 | 1.101 |
+| Free-running oscillator L(1 MHz), dBc/Hz | -107.4 | -116.5 | -103.1 |
+| Kvco of the end of the pull range used, MHz/V | 124 | 145 | 110 |
 
 The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its gates grew to 16 times the unit size for matching, and the pump's from 0.16 to 0.34 ps to 0.14 to 0.28 ps.
 
@@ -178,7 +178,7 @@ The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its 
 
 ![Drawn CML divide-by-4](cml_div4_layout.png)
 
-The tuning curves, the lock transient and the phase noise come from the typical runs of that CI run (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+The tuning curves, the lock transient and the phase noise come from the typical runs of that CI run of 94846db (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
 
 ## Area
 

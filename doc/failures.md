@@ -174,3 +174,5 @@ These were found in one run of each block bench at the crossing corners, outside
 ## Whole transistor loop
 
 - In the one run of `make loop-whole` at tt the model's phase error departed from the whole transistor loop's by up to 28.2 % of the 1313 ps start error, while the settling run, whose behavioural oscillator and dividers follow the transistor oscillator's tuning curve, stayed within 16.0 % of it. The `model_agreement` row compares the model with the settling run only (12.9 % in the same bench run), so it does not see this gap. The whole run corrects the start error more slowly in its first 12 cycles (519 ps left, against 331 ps in the settling run and 162 ps in the model) and overshoots less (-16 ps at its lowest, against -184 and -171 ps). That pointed at a lag between `vctrl` and the oscillator's frequency in the varactors' bias network. Oscillator runs outside CI, with `vctrl` held through 100 Ω and stepped by 20 mV, found such a lag, but a small one: 89 to 93 % of the step arrives within 5 ns and the rest with a time constant of 80 to 180 ns at tt, ss and ff. In a linear loop at tt it slows the correction a little and deepens the undershoot, which is the opposite of the whole run. The larger effect comes from the same gate networks at start-up. As the swing builds, each varactor gate node falls about 0.2 V below its tap and relaxes over hundreds of ns, so the frequency falls by 0.9 MHz at the loop's release (42.5 ns after the oscillator starts) and by 4.0 MHz at 590 ns, with the loop filter on `vctrl` at tt. The whole run sees that drift from its first cycle, because its oscillator starts with it, while the settling run and the model use a tuning curve read 8 to 14 ns after start. With the lag and the drift added, a 0.75 µs copy of the settling run came within 5.4 % of the whole run (16.0 % without), and about 60 ps of the 188 ps gap after 12 cycles is not traced. In a cold start or a relock the oscillator has run for microseconds before the loop closes, so the drift has died out there. Neither effect is in the model or the settling run yet, and the gap stands in `signoff/pending`. The same drift means that every tuning point of the oscillator and model benches is read a few MHz above the settled frequency, which also stands in `signoff/pending` (`oscillator-settle`).
+- After the settled tuning curve, the oscillator's drift after its start and its lag behind `vctrl` were added to the settling run and the model, `make loop-compare` on commit 94846db compared both with the whole run of commit 64a16c2 (same circuits, band 7 from 0.927 V). The settling run came within 6.5 % of the whole run (13.0 % before) and the model within 21.5 % (25.7 % before), still over 20 %. The rest is the model against the settling run in the first 12 cycles: at cycle 8 the model has 335 ps left, the settling run 525 ps and the whole run 603 ps. In `step_tb` runs by hand on the parameters of an earlier comparison, giving the model the pump's measured code-63 current (4 % under 63/38 of code 38) took 2.3 points off, and about 15 % less pump charge a cycle brought it within 13 %. The next cause is the transistor pump's charge per cycle in pulses of about 1 ns, which the model takes as its DC current times the pulse width. It stays open in `signoff/pending`.
+- A first measurement of the drift and lag fitted each run on its own. At ss the control step showed a late share of -3 % and the bench stopped, and at ff with 125 °C and 1.71 V the start's drift decayed too slowly for a 300 ns run to fix its time constant, so four CI rows gave no value. Each run is now read against a settled oscillator left alone for as long, which takes out the slow drift that every run shares, and the start's drift is fitted with its known end at zero, which fixes a long time constant from its level and slope.

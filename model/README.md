@@ -53,9 +53,9 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | `preset_v` | 0.886 V | tt `vcal` |
 | `preset_tau_s` | 67.5 ns | model bench at tt |
 | `start_s` | 0.43 µs | model bench at tt |
-| `lag_share`, `lag_tau_s` | 0.042, 41 ns | model bench at tt, a 20 mV step of `vctrl` through 100 Ω on the settled oscillator |
-| `start_drift_hz`, `drift_tau_s` | +4.05 MHz, 131 ns | model bench at tt, the transistor loop's own start (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter |
-| `band_drift_hz` | +0.34 MHz per code | model bench at tt, the lowest band bit flipped on the settled oscillator |
+| `lag_share`, `lag_tau_s` | 0.042, 41 ns | model bench at tt (commit 8071b70), a 20 mV step of `vctrl` through 100 Ω on the settled oscillator. The present bench reads every run against a settled oscillator left alone, and gave 0.077 and 107 ns at tt in the CI run of 94846db |
+| `start_drift_hz`, `drift_tau_s` | +4.05 MHz, 131 ns | model bench at tt (commit 8071b70), the transistor loop's own start (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter. With `vctrl` held and against a settled oscillator, the CI run of 94846db gave +8.05 MHz and 106 ns |
+| `band_drift_hz` | +0.34 MHz per code | model bench at tt (commit 8071b70), the lowest band bit flipped on the settled oscillator (+0.20 MHz in the CI run of 94846db) |
 
 The oscillator reads `+model_tuning=PATH`, lines `band vctrl_v frequency_hz`. Every band 0 to 15 needs at least 3 points, rising in `vctrl` in file order. The frequency is linear between points and flat beyond the ends. Without a file the table is built from the tt figures with 1/f² linear in capacitance: a 21-point varactor curve in band 6 from 0.4 to 1.4 V, plus one bank unit a band. It covers 2.330 to 2.827 GHz, with a 25 MHz step at 2.56 GHz, spans of 97 MHz (band 15) to 150 MHz (band 0), band 6 at 2.56 GHz at 0.749 V and Kvco of 113 to 146 MHz/V over band 6's pull range. The top of the bank is 12 MHz above the tt oscillator bench, because a pure capacitance construction scales both the step and the span with f³.
 
