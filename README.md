@@ -179,7 +179,7 @@ CPU and wall time of each bench run in the CI run, each bench on one core or a f
 | divider (`signoff/cml_div4.toml`) | 189 s, 190 s | 157 s, 164 s | 229 s, 246 s |
 | logic and flow (no corner) | 101 s, 97 s and 304 s, 459 s | | |
 
-The whole `.ci/run` took 54 minutes. `signoff run` spent 2390 s on the rows and 797 s on the planted faults. The loop bench at ff sets the rows' length: it starts with the others and ends after 2289 s, of which its settling run takes about 1125 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at tt and ss together and then at ff (about 400 s of wall time each), and the other two take under 70 s. The model bench costs about twice what it did in the previous CI run (466 to 553 s of CPU), because each of its 30 oscillator points is read on the settled curve (14.5 ns against 8.5 ns a run) and it adds the four 150 to 200 ns runs of the oscillator's drift and lag. The loop bench adds three of those runs beside its curve's points. The loop bench leaves out the band-change run, which none of its figures reads, and starts its settling run as soon as its curve and the oscillator's drift and lag are known, which run side by side.
+The whole `.ci/run` took 54 minutes. `signoff run` spent 2390 s on the rows and 797 s on the planted faults. A second `.ci/run`, on a clean clone of commit 2e29b40 (documents only after 94846db) with nothing else running, took 59.7 minutes (2741 s on the rows, 812 s on the faults) with the same verdicts, so CI sits just inside its hour and has no margin. The loop bench at ff sets the rows' length: it starts with the others and ends after 2289 s, of which its settling run takes about 1125 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at tt and ss together and then at ff (about 400 s of wall time each), and the other two take under 70 s. The model bench costs about twice what it did in the previous CI run (466 to 553 s of CPU), because each of its 30 oscillator points is read on the settled curve (14.5 ns against 8.5 ns a run) and it adds the four 150 to 200 ns runs of the oscillator's drift and lag. The loop bench adds three of those runs beside its curve's points. The loop bench leaves out the band-change run, which none of its figures reads, and starts its settling run as soon as its curve and the oscillator's drift and lag are known, which run side by side.
 
 ## Design
 
