@@ -9,7 +9,9 @@ import threading
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh")
+# the kit varactor's overflow on a rejected Newton step, in its cosh() and in a product
+PROGRESS = re.compile(r"^\s*Reference value\s*:\s*[-+]?\d+(\.\d*)?([eE][-+]?\d+)?")
+TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh|Error: [-+0-9.eE]+, [-+0-9.eE]+ out of range for \*")
 
 
 class SimulationError(RuntimeError):
@@ -29,6 +31,19 @@ def bias_lines(name, used=("ib_cp",)):
         if pin not in used:
             lines.append(f"X{node}_load {node} {node} vdd vdd {MIRROR_LOAD}")
     return lines, outputs, f"vcal_{name}"
+
+
+def bad_lines(text):
+    """Error lines of an ngspice log.
+
+    The kit's varactor model overflows in its cosh() and in a product on wild Newton steps of
+    the operating point. ngspice rejects that step and converges, so only those exact messages
+    are let through. A .noise run's progress count has no line end, so a message may follow it
+    on its line.
+    """
+    return [line for line in text.splitlines()
+            if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix"))
+            and not TOLERATED.fullmatch(PROGRESS.sub("", line).strip())]
 
 
 def code_bits(value, bits):
@@ -111,12 +126,7 @@ class Corner:
         seconds = usage.ru_utime + usage.ru_stime
         with self.lock:
             self.cpu += seconds
-        text = log.read_text(errors="replace")
-        # The kit's varactor model overflows cosh() on wild Newton steps of the operating point.
-        # ngspice rejects that step and converges, so only this exact message is let through.
-        bad = [line for line in text.splitlines()
-               if any(word in line.lower() for word in ("error", "aborted", "timestep too small", "singular matrix"))
-               and not TOLERATED.fullmatch(line.strip())]
+        bad = bad_lines(log.read_text(errors="replace"))
         if process.returncode != 0 or bad:
             raise SimulationError(f"{deck.name}: ngspice exit {process.returncode}: {'; '.join(bad[:3])}")
         return seconds

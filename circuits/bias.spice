@@ -94,12 +94,12 @@ XMcb ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd
 XMnr nbias ncasc nr vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMn0 nr nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* output sinks, 20 uA each
-* Same size as the mirror input. They hold the current within 0.2 % from 0.5 to 1.4 V.
+* output sinks, 20 uA each, the oscillator's 100 uA
+* Units of the mirror input's size. They hold the current within 0.2 % from 0.5 to 1.4 V.
 XMccp ib_cp ncasc ncp vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMncp ncp nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMcvco ib_vco ncasc nvco vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMnvco nvco nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcvco ib_vco ncasc nvco vss sky130_fd_pr__nfet_01v8 L=0.5 W=40 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ 100 uA, five units
+XMnvco nvco nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=40 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XMcdiv ib_div ncasc ndiv vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMndiv ndiv nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcbuf ib_buf ncasc nbuf vss sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

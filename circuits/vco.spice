@@ -35,14 +35,16 @@ XVN gate_n vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
 
 .subckt vco vdd vss vctrl band0 band1 band2 band3 ib lp ln lct
 
-* tail mirror, 1:225, 5/1 units at the same density
-XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* gate filter, about 92 kohm into 10 pF, corner near 0.17 MHz
-* Most of the tail's noise is the bias cell's mirror noise, and the loop passes it above about
-* 2 MHz, so we put the corner a decade below the loop bandwidth.
-XRT ib tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=100
-* 0.8 pF, the tail gate itself adds about 9 pF
-XCT tail_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* tail mirror, 1:45, 5/1 units at the same density
+* A 100 uA reference, so the bias cell's noise is multiplied 45 times, not 225, and the bypass
+* slews the larger gate capacitance as fast as before.
+XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
+* gate filter, about 370 kohm into 50 pF, corner near 9 kHz
+* Above the corner the bias cell's noise falls as 1/(RC)^2 and the resistor's own as 1/(RC^2),
+* and both reach the tail through its full gm, so the capacitance does most of the work.
+XRT ib tail_gate vss sky130_fd_pr__res_high_po w=0.35 l=400
+* about 40 pF of PMOS gate, inverted from vdd, the tail gate itself adds about 9 pF
+XCT vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1200 nf=60 ad=174 as=174 pd=1224 ps=1224
 * 4.5 mA, L = 1 um for low flicker noise and output conductance. The current is set by
 * start-up at ss and 125 C in the lowest band, where the coil alone is down to 245 ohm.
 XPT lct tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1125 nf=225 ad=163.9 as=163.9 pd=1196 ps=1196
@@ -57,7 +59,7 @@ XND done ib vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 
 XCD done vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, opens the bypass 0.6 to 1.4 us after ib comes up
 XIPD arm done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIND arm done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNS tail_gate arm ib vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for its source at 0.47 V, small for a short turn-off kick
+XNS tail_gate arm ib vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt for its source at 0.47 V, wide enough for the 100 uA slew
 
 * cross-coupled pair
 * 192 um each, moderate inversion, small-signal loop gain 2.3 to 3.5 at ss and 125 C

@@ -153,3 +153,19 @@ def test_code_lines_follow_a_shifted_reference():
 def test_code_lines_need_a_supply(vdd):
     with pytest.raises(MeasurementError, match="supply"):
         decks.code_lines(ACQUISITION, vdd)
+
+
+def test_log_errors_pass_only_the_varactor_overflow():
+    from simulation import bad_lines
+    log = "\n".join([
+        " Reference value :  1.00000e+03Error: -711.98 out of range for cosh",
+        "Error: -718.363 out of range for cosh",
+        "    in line b.xvco.xv1.xvn.bcg",
+        "Error: -3.58991e+307, -6.66667 out of range for *",
+        "Note: Dynamic gmin stepping completed",
+    ])
+    assert bad_lines(log) == []
+    for line in ("Error: -3.58991e+307 out of range for *", "Error: 1, 2 out of range for /",
+                 "Error: singular matrix", "doAnalyses: TRAN:  Timestep too small", "Error: 1, 2 out of range for cosh",
+                 " Reference value :  6.30957e+08Error: singular matrix"):
+        assert bad_lines(f"Note: fine\n{line}\n") == [line]
