@@ -4,6 +4,7 @@ import concurrent.futures
 import importlib.util
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -462,7 +463,19 @@ def edge_rms(edges):
     return math.sqrt(sum(budget.edge_rms(edge["f"], edge["psd"], edge["gain"], edge["window"]) ** 2 for edge in edges))
 
 
-def report(corner, measured, loops, parameters):
+def figure_of_merit(jitter_s, power_mw):
+    """Jitter figure of merit in dB, 10 log10(sigma^2 P / 1 mW), from the rms jitter in s and the power in mW."""
+    for name, value in (("jitter", jitter_s), ("power", power_mw)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"the figure of merit needs a positive {name}, got {value!r}")
+    return 10 * math.log10(jitter_s ** 2 * power_mw)
+
+
+def snake(name):
+    return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+
+
+def report(corner, measured, loops, parameters, power_mw):
     """Budget at both ends of the pull range, the worse one printed and written to phase_noise.csv."""
     budget = budget_module()
     icp = (parameters["pump_up_a"] + parameters["pump_dn_a"]) / 2
@@ -479,7 +492,12 @@ def report(corner, measured, loops, parameters):
     print(f"jitter_ps = {figures['total'] * 1e12:.4f}")
     for name in budget.SOURCES:
         print(f"jitter_{name}_ps = {figures[name] * 1e12:.4f}")
-    print(f"oscillator_l_1mhz_dbc = {measured['oscillator']['l_1mhz_dbc']:.2f}")
+    print(f"jitter_fom_db = {figure_of_merit(figures['total'], power_mw):.2f}")
+    oscillator = measured["oscillator"]
+    print(f"vco_noise_1mhz_dbchz = {oscillator['l_1mhz_dbc']:.2f}")
+    print(f"vco_noise_sum_1mhz_dbchz = {oscillator['l_1mhz_sum_dbc']:.2f}")
+    for row in oscillator["sources"]:
+        print(f"vco_source_{snake(row['source'])}_pct = {row['share_pct']:.4f}")
     for key in ("white_rad2_hz", "flicker_rad2_hz2"):
         print(f"oscillator_{key} = {measured['oscillator'][key]:.6g}")
     extra = {
@@ -506,6 +524,15 @@ def report(corner, measured, loops, parameters):
           "each stage held at its crossing in a transient, over the node's capacitance times its slope (over the "
           "slope alone for AC-coupled inputs), and the buffer's is added to the output unshaped; the reference is "
           "a -150 dBc/Hz floor; resistor_noise_kohm is the series noise at 1 MHz as a 4kTR resistance")
+    print("note: vco_noise_1mhz_dbchz and jitter_fom_db are estimates from simulated impulse sensitivity and device "
+          "noise (.noise at the tank's bias points), not from a noisy transient; jitter_fom_db is "
+          "10 log10(jitter^2 P / 1 mW) with jitter_ps and model.lock_power_mw")
+    silent = [row["source"] for row in oscillator["sources"] if row["devices"] == 0]
+    print("note: vco_source_*_pct is each source's share of L(1 MHz) summed over its devices, each device taken with "
+          "its own correlation between lp and ln and the devices as independent; vco_noise_sum_1mhz_dbchz is that "
+          "sum over every device, and oscillator_noise_sources.csv ranks the sources with each one's own L(1 MHz), "
+          "the share of it from noise at the offset itself and its largest device"
+          + (f"; {', '.join(silent)} have no noisy device in the netlist" if silent else ""))
     print("note: the oscillator term is the simulated free-running density from the impulse sensitivity and the "
           ".noise runs at the tank's bias points; oscillator_white_rad2_hz and oscillator_flicker_rad2_hz2 are the "
           "a2/f^2 + a3/f^3 form that meets it at 1 MHz, printed for information")

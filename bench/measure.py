@@ -106,6 +106,62 @@ def read_wrdata(path, names):
     return t, {name: values[:, index].copy() for index, name in enumerate(names)}
 
 
+# ngspice binary rawfile
+
+def read_raw(path):
+    """Vector names and values (one row per point) of a real binary rawfile holding one plot."""
+    path = pathlib.Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: no 'Binary:' line, not a binary rawfile")
+    try:
+        lines = data[:marker].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise MeasurementError(f"{path}: the header is not text") from None
+    body = data[marker + len(b"Binary:\n"):]
+
+    def field(key):
+        found = [line.split(":", 1)[1].strip() for line in lines if line.startswith(key + ":")]
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: {len(found)} '{key}:' lines, expected one")
+        return found[0]
+
+    flags = field("Flags").lower().split()
+    if "real" not in flags or "complex" in flags:
+        raise MeasurementError(f"{path}: flags {' '.join(flags)!r}, only real data is read")
+    try:
+        count, points = int(field("No. Variables")), int(field("No. Points"))
+    except ValueError:
+        raise MeasurementError(f"{path}: the variable or point count is not a number") from None
+    if count < 1 or points < 1:
+        raise MeasurementError(f"{path}: {count} variables and {points} points")
+    if lines.count("Variables:") != 1:
+        raise MeasurementError(f"{path}: no single 'Variables:' line")
+    start = lines.index("Variables:") + 1
+    rows = lines[start:start + count]
+    names = []
+    for number, row in enumerate(rows):
+        fields = row.split("\t")
+        if len(fields) < 4 or fields[1].strip() != str(number) or not fields[2].strip():
+            raise MeasurementError(f"{path}: variable line {row!r} is not number {number}")
+        names.append(fields[2].strip())
+    if len(names) != count or start + count != len(lines):
+        raise MeasurementError(f"{path}: {len(names)} variable lines of {len(lines) - start} for {count} variables")
+    if len(set(names)) != count:
+        raise MeasurementError(f"{path}: repeated variable names")
+    if len(body) != 8 * count * points:
+        raise MeasurementError(f"{path}: {len(body)} bytes of data where {count} variables at {points} points "
+                               f"need {8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count).copy()
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: contains NaN or infinity")
+    return names, values
+
+
 # Edges and frequency
 
 def crossings(t, v, level, edge):

@@ -12,10 +12,10 @@ import numpy as np
 
 import loop_noise
 from decks import (
-    DIVIDE, PERIOD, POINT_TAIL, PUMP_CODE, READ_START, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffered_clock,
-    control_points, detector_instance, pfd_ports, stiff_oscillator_lines,
+    DIVIDE, PERIOD, POINT_TAIL, PUMP_CODE, READ_START, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffer_prelude,
+    buffered_clock, control_points, detector_instance, pfd_ports, stiff_oscillator_lines,
 )
-from measure import MeasurementError, crossings, frequency, zero_crossing
+from measure import MeasurementError, crossings, frequency, window_mean, zero_crossing
 from realnumber import compile_top, kept_run, last_printed, printed, single_printed, write_parameters
 from runs import (
     DYNAMICS_PARAMETERS, filter_run, offset_sweep, operating_point, oscillator_dynamics, pump_run, run_wrdata,
@@ -129,6 +129,79 @@ def pull_range(table, band, preset_frequency, span=0.05):
         rise = np.interp(voltage + span, voltages, curve) - np.interp(voltage - span, voltages, curve)
         ends[name] = (voltage, float(rise / (2 * span)))
     return ends, step
+
+
+# Supply in lock
+
+def oscillator_supply(corner, band, control):
+    """Mean supply current (A) of a settled oscillator point over its read window.
+
+    The deck is oscillator_point()'s: bias cell, oscillator, both dividers and the output
+    buffer on Vdd. The pump's reference input moves to the bench supply, because the pump's
+    own supply run counts it.
+    """
+    label = f"supply_b{band}_{control:.3f}"
+    lines = stiff_oscillator_lines(corner, band, control, POINT_TAIL)
+    mirror = [index for index, line in enumerate(lines) if line.startswith("Xcp_mirror ib_cp ib_cp vdd vdd ")]
+    if len(mirror) != 1:
+        raise SimulationError("the oscillator deck has no single Xcp_mirror on vdd to move")
+    lines[mirror[0]] = lines[mirror[0]].replace(" vdd vdd ", " vbench vbench ", 1)
+    lines = [line for line in lines if not line.startswith(".save")] + [".save v(lp) v(ln) i(Vdd)"]
+    t, wave = run_wrdata(corner, label, lines, ["lp", "ln", "supply"], ["v(lp)", "v(ln)", "i(Vdd)"])
+    settled_reading(corner, label, t, wave["lp"] - wave["ln"])
+    return -window_mean(t, wave["supply"], READ_START, t[-1])
+
+
+def static_supplies(corner, lock_voltage):
+    """Static supply currents (A) of the pump, the loop filter and the detector in lock, each on its own ammeter.
+
+    The pump is enabled with UP and DN off and hold low, its output and replica node held at
+    the lock voltage, the filter is at the reset resistor code with preset low, and the
+    detector sees ref and fb low. Their bias cell is on Vdd, which is not read.
+    """
+    bias, outputs, vcal = bias_lines("supply")
+    detector, _ = detector_instance(corner, "pfd", "lo", "lo", "lo", "pfd_")
+    fields = detector.split()
+    if fields.count("vdd") != 1:
+        raise SimulationError(f"the detector instance has {fields.count('vdd')} vdd nodes, expected one")
+    detector = " ".join("vdd_detector" if field == "vdd" else field for field in fields)
+    lines = buffer_prelude(corner, "static supply currents of pump, filter and detector in lock")
+    lines += bias
+    lines += [
+        "Vsupply_pump vdd vdd_pump 0",
+        "Vsupply_filter vdd vdd_filter 0",
+        "Vsupply_detector vdd vdd_detector 0",
+        f"Xpump vdd_pump 0 lo hi lo hi hi lo {code_bits(PUMP_CODE, 6)} {outputs['ib_cp']} vctrl vc1 chargepump",
+        f"Xfilter vdd_filter 0 vctrl vc1 {vcal} {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
+        detector,
+        f"Vhold vctrl 0 {lock_voltage:.4f}",
+        f"Vreplica vc1 0 {lock_voltage:.4f}",
+    ]
+    names = ("pump", "filter", "detector")
+    data = corner.folder / "supply_static.txt"
+    data.unlink(missing_ok=True)
+    lines += [".control", "op", f"echo {' '.join(f'$&i(Vsupply_{name})' for name in names)} > {data.name}", ".endc"]
+    corner.simulate("supply_static", lines)
+    text = data.read_text().split() if data.exists() else []
+    try:
+        values = [float(value) for value in text]
+    except ValueError:
+        values = []
+    if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{data}: expected {len(names)} supply currents, read {text!r}")
+    return dict(zip(names, values))
+
+
+def lock_power(vdd, currents):
+    """Power in mW of the supply currents (A) of every part at vdd; a missing, negative or empty current raises."""
+    if not currents:
+        raise MeasurementError("no supply currents")
+    for name, value in currents.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise MeasurementError(f"supply current of the {name}: {value!r} A")
+    if not vdd > 0:
+        raise MeasurementError(f"supply of {vdd!r} V")
+    return vdd * sum(currents.values()) * 1e3
 
 
 # Block runs
@@ -536,9 +609,12 @@ def blocks(corner):
         windowed = pool.submit(window_run, corner)
         started = pool.submit(start_run, corner, band, vcal)
         divided = pool.submit(start_and_divider)
+        supplied = pool.submit(oscillator_supply, corner, band, lock_voltage)
+        static = pool.submit(static_supplies, corner, lock_voltage)
         (point, offset), pump, (passive, loss) = detected.result(), pumped.result(), filtered.result()
         (late, early), tail_up, (kicked, divider) = windowed.result(), started.result(), divided.result()
         dynamics = moving.result()
+        currents = {"oscillator": supplied.result(), **static.result()}
 
     # The varactor wells sit on vctrl and load it about as much as the filter's C2 does, so
     # c2_f carries both.
@@ -596,6 +672,8 @@ def blocks(corner):
         "band_drift_mhz": dynamics["band_drift_hz"] / 1e6,
         "lag_share": dynamics["lag_share"],
         "lag_tau_ns": dynamics["lag_tau_s"] * 1e9,
+        **{f"supply_{name}_ma": value * 1e3 for name, value in currents.items()},
+        "lock_power_mw": lock_power(corner.vdd, currents),
     }
     print("note: start_drift_mhz and drift_tau_ns fit the frequency after the transistor loop's own start, less that "
           "of a settled oscillator, as amplitude * exp(-t / tau) from 10 ns, both with vctrl held at lock_vctrl_v. "
@@ -723,7 +801,7 @@ def run():
         if figure in worst:
             print(f"{figure} = {worst[figure]:.4g}")
     try:
-        loop_noise.report(corner, noise_runs.result(), loops, parameters)
+        loop_noise.report(corner, noise_runs.result(), loops, parameters, figures["lock_power_mw"])
     except (SimulationError, ValueError) as error:
         failures.append(f"noise budget: {error}")
     noise_thread.shutdown()
@@ -783,6 +861,13 @@ def run():
           "the cold-start row is judged at the reset race length of 128")
     print("note: c2_f in the model parameters and in the linear loop is c2_filter_pf plus vco_input_pf, the "
           "transistor oscillator's control input at the lock voltage, from the charge that each control step draws")
+    print("note: lock_power_mw is the supply power in lock from this corner's block currents: supply_oscillator_ma "
+          "is the mean over the read window of a settled point at the lock voltage in the searched band (bias cell, "
+          "oscillator, both dividers and the output buffer), and supply_pump_ma, supply_filter_ma and "
+          "supply_detector_ma are static currents from one operating point (pump enabled with UP and DN off and "
+          "its output at the lock voltage, filter at the reset resistor code, detector with ref and fb low). It "
+          "leaves out the control logic and the switching of the detector and the divide-by-8 beyond what the "
+          "oscillator point contains; loop.power_mw is the whole IP's from the transistor loop")
     print("note: detector_offset_ps is fb - ref at zero net pump charge per cycle, from open-loop runs of the "
           "transistor detector, pump and filter at the lock voltage without mismatch, and the model's loop settles there")
     print("note: cold_start_offset_us and relock_offset_us are the worst of the runs above and of the same runs with "

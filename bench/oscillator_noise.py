@@ -2,11 +2,12 @@
 
 import concurrent.futures
 import math
+import re
 
 import numpy as np
 
 from decks import stiff_oscillator_lines
-from measure import MeasurementError, _increasing, _series, crossings, read_wrdata
+from measure import MeasurementError, _increasing, _series, crossings, read_raw, read_wrdata
 from simulation import SimulationError
 
 FREQUENCY = 2.56e9
@@ -36,6 +37,32 @@ WORKERS = 3
 LARGEST_GAP = 0.25
 # candidates for the decay per cycle of the phase transient that a kick leaves
 RATIOS = np.round(np.arange(0.20, 0.91, 0.01), 2)
+
+# Noise sources of the oscillator deck, by instance path, first match wins. The oscillator's
+# own devices are named one by one, so a device added to the oscillator fails the bench until
+# it is placed here.
+SOURCES = (
+    ("tail device", r"xvco\.xpt"),
+    ("tail mirror diode", r"xvco\.xpb"),
+    ("gate filter resistor", r"xvco\.xrt"),
+    ("tail gate capacitor", r"xvco\.xct[^.]*(\..+)?"),
+    ("bias cell", r"xbias\..+"),
+    ("cross-coupled pair", r"xvco\.xm[12]"),
+    ("varactor bias resistors", r"xvco\.(xv\d+\.xr[pn]|xrs\d+)"),
+    ("varactors", r"xvco\.xv\d+\.xv[pn]"),
+    ("bank switches", r"xvco\.xb\d+_\d+\.xsw"),
+    ("bank plate resistors", r"xvco\.xb\d+_\d+\.xr[pn]"),
+    ("coil", r"xcoil\.r[pn]"),
+    ("start-up bypass", r"xvco\.(xns|xpm|xnd|xipd|xind)"),
+    ("band inverters", r"xvco\.xi[np]\d+"),
+    ("dividers and buffer", r"(xdiv4|xdiv8|xout)\..+"),
+    ("bench", r"rcontrol|xcp_mirror|xfb_load\..+|xtie_(hi|lo)\..+"),
+)
+# ngspice's noise generators inside a device, beside the device's own total
+MOSFET_GENERATORS = ("id", "1overf", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs")
+RESISTOR_GENERATORS = ("thermal", "1overf")
+# vectors of a noise plot that belong to no device
+PLOT_VECTORS = ("frequency", "inoise_spectrum", "onoise_spectrum")
 
 
 # Kick schedule
@@ -300,6 +327,174 @@ def read_spectrum(path):
     return frequencies, density ** 2
 
 
+# Noise by source
+
+def device_of(name):
+    """The device whose total a noise vector is, or None for one of its generators and for the plot's own vectors.
+
+    MOSFET totals are onoise.m.<path>.msky130_fd_pr__<model>, kit resistors give one total for
+    each of their rbody and rhead, and a plain resistor gives onoise_r.<path> inside a
+    subcircuit and onoise_<name> at the top. Any other name raises.
+    """
+    name = name.strip()
+    if name in PLOT_VECTORS:
+        return None
+    found = re.fullmatch(r"onoise\.m\.(.+)\.(msky130_fd_pr__\w+)(\.(\w+))?", name)
+    if found:
+        if found.group(4) is None:
+            return found.group(1)
+        if found.group(4) in MOSFET_GENERATORS:
+            return None
+        raise MeasurementError(f"noise vector {name!r}: unknown MOSFET generator {found.group(4)!r}")
+    found = (re.fullmatch(r"onoise_r\.((\w+\.)*r\w*?)(_(thermal|1overf))?", name)
+             or re.fullmatch(r"onoise_(r\w*?)(_(thermal|1overf))?", name))
+    if found:
+        if found.group(found.re.groups) is not None:
+            return None
+        path = found.group(1)
+        parent, _, last = path.rpartition(".")
+        return parent if last in ("rbody", "rhead") and parent else path
+    raise MeasurementError(f"noise vector {name!r} is neither a device total nor a known generator")
+
+
+def source_of(device, sources=SOURCES):
+    """The named source of a device, by the first pattern that its instance path matches."""
+    for source, pattern in sources:
+        if re.fullmatch(pattern, device):
+            return source
+    raise MeasurementError(f"device {device!r} belongs to no noise source of the oscillator")
+
+
+def device_densities(names, values):
+    """Frequencies and each device's noise density (the square of ngspice's per root hertz) from a noise plot.
+
+    The devices' densities must add up to the plot's total, so a total counted twice or left
+    out raises.
+    """
+    if len(names) != values.shape[1] or names[0] != "frequency" or "onoise_spectrum" not in names:
+        raise MeasurementError("the noise plot has no frequency or onoise_spectrum vector")
+    totals, generators = {}, []
+    for index, name in enumerate(names):
+        device = device_of(name)
+        if device is not None:
+            totals.setdefault(device, []).append(index)
+        elif name not in PLOT_VECTORS:
+            generators.append(name)
+    if not totals:
+        raise MeasurementError("the noise plot holds no device totals")
+    densities = {device: np.sum(values[:, columns] ** 2, axis=1) for device, columns in totals.items()}
+    total = values[:, names.index("onoise_spectrum")] ** 2
+    summed = np.sum(list(densities.values()), axis=0)
+    if not np.allclose(summed, total, rtol=1e-6, atol=0):
+        worst = float(np.max(np.abs(summed / np.where(total > 0, total, np.nan) - 1)))
+        raise MeasurementError(f"the devices' densities differ from the total by up to {worst:.3g} of it")
+    return values[:, 0], densities
+
+
+def density_at(frequencies, psd, frequency):
+    """A density that may be zero, at one frequency, on log scales where both neighbours are positive."""
+    index = int(np.searchsorted(frequencies, frequency))
+    if index == 0 or index >= frequencies.size:
+        if np.isclose(frequency, frequencies[min(index, frequencies.size - 1)], rtol=1e-9, atol=0):
+            return float(psd[min(index, frequencies.size - 1)])
+        raise MeasurementError(f"{frequency:.4g} Hz is outside the sweep")
+    low, high = psd[index - 1], psd[index]
+    share = ((math.log(frequency) - math.log(frequencies[index - 1]))
+             / (math.log(frequencies[index]) - math.log(frequencies[index - 1])))
+    if low > 0 and high > 0:
+        return float(math.exp(math.log(low) + share * (math.log(high) - math.log(low))))
+    return float(low + share * (high - low))
+
+
+def device_rates(kicked, frequencies, points, offset=ANCHOR):
+    """Rate-of-phase densities (rad^2/s^2/Hz) of every device at `offset`: from noise at the offset and from noise around f0.
+
+    `points` holds, for each bias point of `kicked` in order, the devices' densities of the
+    noise into lp, into ln and into their sum ({"p": {device: psd}, ...}). Every device is one
+    source with its own correlation between lp and ln and goes through the same arithmetic as
+    estimate(), and devices are independent, so their rates add.
+    """
+    coefficients = kicked["coefficients"]
+    h_first = fourier_value(coefficients, kicked["angles"])
+    h_second = fourier_value(coefficients, kicked["angles"] + math.pi)
+    frequencies = _increasing("frequencies", frequencies, 2)
+    if len(points) != h_first.size or not points:
+        raise MeasurementError(f"{len(points)} bias points of device noise for {h_first.size} sensitivities")
+    devices = set(points[0]["p"])
+    for found in points:
+        if set(found) != {"p", "n", "sum"} or any(set(found[output]) != devices for output in found):
+            raise MeasurementError("the bias points' outputs hold different devices")
+    near = np.flatnonzero(np.isclose(frequencies, offset, rtol=1e-6, atol=0))
+    if near.size != 1:
+        raise MeasurementError(f"the noise sweep has no point at {offset:.4g} Hz")
+    carrier_frequency = 1 / kicked["period"]
+    rates = {}
+    for device in sorted(devices):
+        spectra = {output: np.array([found[output][device] for found in points]) for output in ("p", "n", "sum")}
+        if any(array.shape != (len(points), frequencies.size) for array in spectra.values()):
+            raise MeasurementError(f"device {device}: a spectrum has another length than the sweep")
+        baseband = baseband_rate(h_first, h_second, *[spectra[output][:, near] for output in ("p", "n", "sum")])[0]
+        carrier = np.mean([rate_density(h_first[index] - coefficients[0], h_second[index] - coefficients[0],
+                                        *[density_at(frequencies, spectra[output][index], carrier_frequency)
+                                          for output in ("p", "n", "sum")])
+                           for index in range(len(points))])
+        rates[device] = (float(baseband), float(carrier))
+    return rates
+
+
+def phase_noise_dbc(rate, offset=ANCHOR):
+    """L in dBc/Hz at `offset` from a rate-of-phase density."""
+    if not rate > 0:
+        raise MeasurementError(f"a rate-of-phase density of {rate!r} has no phase noise in dB")
+    return 10 * math.log10(rate / (2 * math.pi * offset) ** 2 / 2)
+
+
+def source_shares(rates, sources=SOURCES):
+    """Each source's share of the phase noise at 1 MHz, ranked, and L(1 MHz) of the sum over devices.
+
+    A row gives the source, its share in percent of the sum over devices, its own L(1 MHz)
+    (None when no device of it has noise), the share of it from noise at the offset, its
+    device count and its largest device with that device's share. Sources without devices are
+    listed with a share of 0.
+    """
+    if not rates:
+        raise MeasurementError("no device rates")
+    grouped = {source: [] for source, _ in sources}
+    for device, (baseband, carrier) in rates.items():
+        grouped[source_of(device, sources)].append((device, baseband, carrier))
+    whole = sum(baseband + carrier for baseband, carrier in rates.values())
+    if not whole > 0:
+        raise MeasurementError("the devices give no phase noise")
+    rows = []
+    for source, members in grouped.items():
+        baseband = sum(member[1] for member in members)
+        total = baseband + sum(member[2] for member in members)
+        largest = max(members, key=lambda member: member[1] + member[2], default=None)
+        rows.append({
+            "source": source,
+            "share_pct": 100 * total / whole,
+            "l_1mhz_dbc": phase_noise_dbc(total) if total > 0 else None,
+            "baseband_share": baseband / total if total > 0 else None,
+            "devices": len(members),
+            "largest_device": largest[0] if largest else None,
+            "largest_share_pct": 100 * (largest[1] + largest[2]) / whole if largest else None,
+        })
+    rows.sort(key=lambda row: -row["share_pct"])
+    return rows, phase_noise_dbc(whole)
+
+
+def write_sources(path, rows):
+    with open(path, "w") as stream:
+        stream.write("source,share_pct,l_1mhz_dbchz,baseband_share,devices,largest_device,largest_device_share_pct\n")
+        for row in rows:
+            values = [row["source"], f"{row['share_pct']:.4f}",
+                      "" if row["l_1mhz_dbc"] is None else f"{row['l_1mhz_dbc']:.2f}",
+                      "" if row["baseband_share"] is None else f"{row['baseband_share']:.4f}",
+                      str(row["devices"]), row["largest_device"] or "",
+                      "" if row["largest_share_pct"] is None else f"{row['largest_share_pct']:.4f}"]
+            stream.write(",".join(values) + "\n")
+
+
 # Decks
 
 def transient_deck(corner, band, control, times, charge, stop):
@@ -321,7 +516,8 @@ def noise_deck(corner, band, control, label, points):
     """The oscillator with lp and ln held at each bias point in turn, and three noise runs there.
 
     The holding sources' currents are sensed by unit CCVS, and the noise of lp, of ln and of
-    their sum is written for every point.
+    their sum is written for every point, as a wrdata file of the total and as a rawfile of
+    the whole noise plot with every device's contribution beside it.
     """
     lines = [line for line in stiff_oscillator_lines(corner, band, control, 1e-9, kick=(0.9, 0.3))
              if not line.startswith((".tran", ".ic", ".save"))]
@@ -338,7 +534,8 @@ def noise_deck(corner, band, control, label, points):
         "set wr_singlescale",
         "set numdgt=12",
     ]
-    sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g}"
+    # one point per summary, so that ngspice keeps each device's output density
+    sweep = f"dec {NOISE_PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1"
     files = []
     for index, (p, n) in enumerate(points):
         lines += [f"alter Vhold_p dc = {p:.6f}", f"alter Vhold_n dc = {n:.6f}"]
@@ -346,6 +543,7 @@ def noise_deck(corner, band, control, label, points):
         for output, probe in (("p", "v(sense_p)"), ("n", "v(sense_n)"), ("sum", "v(sense_p,sense_m)")):
             data = corner.folder / f"{label}_{index}_{output}.txt"
             lines += [f"noise {probe} Vnoise_input {sweep}", f"wrdata {data.name} noise1.onoise_spectrum",
+                      "setplot noise1", "set filetype=binary", f"write {data.with_suffix('.raw').name}",
                       "destroy all"]
             names[output] = data
         files.append(names)
@@ -391,12 +589,20 @@ def sensitivity(t, lp, ln, times, charge):
 
 
 def noise_runs(corner, band, control, held, pool=None):
-    """Noise spectra of lp, ln and their sum with the tank held at each point, in WORKERS decks."""
+    """Noise spectra of lp, ln and their sum with the tank held at each point, in WORKERS decks.
+
+    Returns the total spectra at each point, each device's spectra there
+    ({"p": {device: psd}, "n": ..., "sum": ...}) and the CPU time.
+    """
     chunks = [list(range(start, len(held), WORKERS)) for start in range(WORKERS)]
 
     def run_chunk(number):
         label = f"noise{number}_b{band}_{control:.3f}"
         deck, files = noise_deck(corner, band, control, label, [held[index] for index in chunks[number]])
+        for names in files:
+            for path in names.values():
+                path.unlink(missing_ok=True)
+                path.with_suffix(".raw").unlink(missing_ok=True)
         return corner.simulate(label, deck), files
 
     if pool is None:
@@ -406,15 +612,20 @@ def noise_runs(corner, band, control, held, pool=None):
         results = list(pool.map(run_chunk, range(WORKERS)))
 
     spectra = [None] * len(held)
+    devices = [None] * len(held)
     seconds = 0.0
     for indices, (used, files) in zip(chunks, results):
         seconds += used
         for index, names in zip(indices, files):
-            found = {}
+            found, split = {}, {}
             for output, path in names.items():
                 frequencies, found[output] = read_spectrum(path)
+                grid, split[output] = device_densities(*read_raw(path.with_suffix(".raw")))
+                if grid.size != frequencies.size or not np.allclose(grid, frequencies, rtol=1e-9, atol=0):
+                    raise MeasurementError(f"{path.with_suffix('.raw')}: another frequency grid than {path.name}")
             spectra[index] = (frequencies, found)
-    return spectra, seconds
+            devices[index] = split
+    return spectra, devices, seconds
 
 
 def oscillator(corner, band, control, pool=None, charge=KICK_CHARGE, kicks=KICKS):
@@ -429,7 +640,9 @@ def oscillator(corner, band, control, pool=None, charge=KICK_CHARGE, kicks=KICKS
     of the ngspice runs. The noise current into lp, averaged over the bias points, is given
     as its density at f0 and its flicker coefficient k of k / f below 1 MHz. The offsets with
     the simulated density and the form go into oscillator_phase_noise.csv in the corner's
-    folder.
+    folder. "sources" ranks the noise sources by their share of L at 1 MHz (see
+    source_shares()), which also go into oscillator_noise_sources.csv, and "l_1mhz_sum_dbc"
+    is L at 1 MHz summed over the devices.
 
     ln's sensitivity is taken as lp's half a cycle on, since the tank is symmetric. Noise
     around f0 and its harmonics is read at f0, where the coil's series loss is filtered by its
@@ -438,13 +651,15 @@ def oscillator(corner, band, control, pool=None, charge=KICK_CHARGE, kicks=KICKS
     may be passed, which must not be the one that this call runs in.
     """
     kicked = sensitivity_run(corner, band, control, charge, kicks)
-    spectra, seconds = noise_runs(corner, band, control, kicked["held"], pool)
+    spectra, devices, seconds = noise_runs(corner, band, control, kicked["held"], pool)
     figures, table = estimate(kicked, spectra)
     with open(corner.folder / "oscillator_phase_noise.csv", "w") as stream:
         stream.write("offset_hz,s_phi_rad2_hz,form_rad2_hz\n")
         for row in zip(*table):
             stream.write(",".join(f"{value:.6e}" for value in row) + "\n")
-    return {**figures, "cpu_s": kicked["cpu_s"] + seconds}
+    sources, summed = source_shares(device_rates(kicked, spectra[0][0], devices))
+    write_sources(corner.folder / "oscillator_noise_sources.csv", sources)
+    return {**figures, "sources": sources, "l_1mhz_sum_dbc": summed, "cpu_s": kicked["cpu_s"] + seconds}
 
 
 def estimate(kicked, spectra):

@@ -713,3 +713,41 @@ def test_relaxation_fails_when_the_record_does_not_fix_tau():
 def test_relaxation_fails_on_garbled_records(times, values):
     with pytest.raises(MeasurementError):
         measure.relaxation(np.asarray(times, dtype=float) * 1e-8, values, 0.0)
+
+
+# ngspice binary rawfile
+
+def write_raw(path, names, values, flags="real", binary=True, cut=0):
+    values = np.asarray(values, dtype="<f8")
+    header = ["Title: * test deck", "Date: today", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    text = "\n".join(header) + "\n" + ("Binary:\n" if binary else "")
+    body = values.tobytes()
+    path.write_bytes(text.encode() + body[:len(body) - cut])
+    return path
+
+
+RAW_NAMES = ["frequency", "onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8", "onoise_r.xcoil.rp "]
+RAW_VALUES = [[1e3, 2.5e-9, -1.0], [1e4, 3.75e-10, 0.5], [1e5, 1e-300, 7.0]]
+
+
+def test_rawfile_reads_back_exactly(tmp_path):
+    names, values = measure.read_raw(write_raw(tmp_path / "a.raw", RAW_NAMES, RAW_VALUES))
+    assert names == ["frequency", "onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8", "onoise_r.xcoil.rp"]
+    assert values.shape == (3, 3)
+    assert np.array_equal(values, np.array(RAW_VALUES))
+    # point by point, not vector by vector
+    assert values[1, 0] == 1e4 and values[0, 1] == 2.5e-9
+
+
+@pytest.mark.parametrize("change", [{"cut": 8}, {"cut": 1}, {"binary": False}, {"flags": "complex"}])
+def test_broken_rawfile_raises(tmp_path, change):
+    path = write_raw(tmp_path / "b.raw", RAW_NAMES, RAW_VALUES, **change)
+    with pytest.raises(MeasurementError):
+        measure.read_raw(path)
+
+
+def test_missing_rawfile_raises(tmp_path):
+    with pytest.raises(MeasurementError):
+        measure.read_raw(tmp_path / "none.raw")

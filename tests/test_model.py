@@ -283,3 +283,33 @@ def test_static_error_check():
                            ("relock_us = 1.2\n", 0.0), ("", 10e-12)):
         with pytest.raises(MeasurementError):
             model.check_static_error(text, expected, "tb")
+
+
+# Power and jitter figure of merit
+
+def test_figure_of_merit_worked_example():
+    # 10 log10(0.25e-24 * 16) = -233.98
+    base = model.loop_noise.figure_of_merit(0.5e-12, 16.0)
+    assert base == pytest.approx(-233.979, abs=0.001)
+    # twice the jitter costs 6 dB, twice the power 3 dB
+    assert model.loop_noise.figure_of_merit(1e-12, 16.0) - base == pytest.approx(6.021, abs=0.001)
+    assert model.loop_noise.figure_of_merit(0.5e-12, 32.0) - base == pytest.approx(3.010, abs=0.001)
+
+
+@pytest.mark.parametrize("jitter, power", [(0.5e-12, 0.0), (0.5e-12, -16.0), (0.0, 16.0), (-1e-12, 16.0),
+                                           (None, 16.0), (0.5e-12, None), (float("nan"), 16.0)])
+def test_figure_of_merit_needs_positive_inputs(jitter, power):
+    with pytest.raises(MeasurementError):
+        model.loop_noise.figure_of_merit(jitter, power)
+
+
+def test_lock_power_adds_every_part():
+    currents = {"oscillator": 8e-3, "pump": 0.5e-3, "filter": 1e-9, "detector": 0.1e-3}
+    assert model.lock_power(1.8, currents) == pytest.approx(1.8 * 8.600001, rel=1e-12)
+
+
+@pytest.mark.parametrize("currents", [{}, {"oscillator": 8e-3, "pump": -1e-6}, {"oscillator": float("nan")},
+                                      {"oscillator": None}])
+def test_lock_power_rejects_missing_or_negative_currents(currents):
+    with pytest.raises(MeasurementError):
+        model.lock_power(1.8, currents)

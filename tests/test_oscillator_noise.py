@@ -335,3 +335,193 @@ def test_estimate_gives_the_density_over_the_whole_grid():
     with pytest.raises(MeasurementError):
         noise.estimate(kicked, [(frequencies[short], {key: value[short] for key, value in found.items()})
                                 for _, found in spectra])
+
+
+# Noise by source
+
+@pytest.mark.parametrize("name, device", [
+    ("onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8", "xvco.xpt"),
+    ("onoise.m.xdiv4.x77.x0.msky130_fd_pr__nfet_01v8", "xdiv4.x77.x0"),
+    ("onoise_r.xvco.xrt.rbody", "xvco.xrt"),
+    ("onoise_r.xvco.xrt.rhead", "xvco.xrt"),
+    ("onoise_r.xcoil.rn  ", "xcoil.rn"),
+    ("onoise_rcontrol", "rcontrol"),
+])
+def test_device_totals_by_name(name, device):
+    assert noise.device_of(name) == device
+
+
+@pytest.mark.parametrize("name", [
+    "onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8.id", "onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8.1overf",
+    "onoise.m.xvco.xm1.msky130_fd_pr__nfet_01v8_lvt.rg", "onoise_r.xvco.xrt.rbody_thermal",
+    "onoise_r.xvco.xrt.rhead_1overf", "onoise_r.xcoil.rp_thermal", "onoise_rcontrol_1overf",
+    "onoise_spectrum", "inoise_spectrum", "frequency",
+])
+def test_generators_and_plot_vectors_are_no_totals(name):
+    assert noise.device_of(name) is None
+
+
+@pytest.mark.parametrize("name", ["onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8.xyz", "onoise_d.xesd",
+                                  "onoise.q.xvco.xq1", "onoise_total"])
+def test_unknown_noise_vector_raises(name):
+    with pytest.raises(MeasurementError):
+        noise.device_of(name)
+
+
+@pytest.mark.parametrize("device, source", [
+    ("xvco.xpt", "tail device"), ("xvco.xpb", "tail mirror diode"), ("xvco.xrt", "gate filter resistor"),
+    ("xvco.xct", "tail gate capacitor"), ("xbias.xmnvco", "bias cell"), ("xvco.xm2", "cross-coupled pair"),
+    ("xvco.xv3.xrp", "varactor bias resistors"), ("xvco.xrs4", "varactor bias resistors"),
+    ("xvco.xv1.xvn", "varactors"), ("xvco.xb3_7.xsw", "bank switches"), ("xvco.xb0_0.xrn", "bank plate resistors"),
+    ("xcoil.rp", "coil"), ("xvco.xipd", "start-up bypass"), ("xvco.xin3", "band inverters"),
+    ("xdiv8.xstage1.xmn2", "dividers and buffer"), ("xout.xrf1p", "dividers and buffer"),
+    ("rcontrol", "bench"), ("xtie_lo.x2", "bench"), ("xcp_mirror", "bench"), ("xfb_load.x0", "bench"),
+])
+def test_devices_to_sources(device, source):
+    assert noise.source_of(device) == source
+
+
+@pytest.mark.parametrize("device", ["xvco.xnew", "xvco.xm3", "xvco.xpt2", "xpump.xm1", "xcoil.rs", "rkick"])
+def test_device_of_no_source_raises(device):
+    with pytest.raises(MeasurementError):
+        noise.source_of(device)
+
+
+def noise_plot(totals, generators=()):
+    """Names and values of a noise plot from device totals (per root hertz) and generator vectors."""
+    frequencies = np.array([1e3, 1e6, 1e9])
+    names = ["frequency", "inoise_spectrum"]
+    columns = [frequencies, np.ones(3)]
+    for name, value in list(totals.items()) + list(generators):
+        names.append(name)
+        columns.append(np.asarray(value, dtype=float))
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(sum(np.asarray(value, dtype=float) ** 2 for value in totals.values())))
+    return names, np.column_stack(columns)
+
+
+def test_device_densities_square_and_add_kit_resistor_parts():
+    totals = {"onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8": [2e-11, 1e-11, 1e-12],
+              "onoise_r.xvco.xrt.rbody": [3e-11, 3e-11, 3e-11],
+              "onoise_r.xvco.xrt.rhead": [4e-11, 4e-11, 4e-11]}
+    generators = [("onoise.m.xvco.xpt.msky130_fd_pr__pfet_01v8.id", [2e-11, 1e-11, 1e-12]),
+                  ("onoise_r.xvco.xrt.rbody_thermal", [3e-11, 3e-11, 3e-11])]
+    frequencies, densities = noise.device_densities(*noise_plot(totals, generators))
+    assert np.array_equal(frequencies, [1e3, 1e6, 1e9])
+    assert set(densities) == {"xvco.xpt", "xvco.xrt"}
+    assert densities["xvco.xpt"] == pytest.approx([4e-22, 1e-22, 1e-24], rel=1e-12, abs=0)
+    assert densities["xvco.xrt"] == pytest.approx([25e-22] * 3, rel=1e-12, abs=0)
+
+
+def test_device_densities_that_miss_the_total_raise():
+    names, values = noise_plot({"onoise_r.xcoil.rp": [1e-11, 1e-11, 1e-11], "onoise_r.xcoil.rn": [1e-11] * 3})
+    values[:, names.index("onoise_spectrum")] *= 1.01
+    with pytest.raises(MeasurementError):
+        noise.device_densities(names, values)
+    with pytest.raises(MeasurementError):
+        noise.device_densities(*noise_plot({"onoise_r.xcoil.rp": [1e-11] * 3}, [("onoise_x.y", [0, 0, 0])]))
+
+
+GRID = np.logspace(3, 10, 36)
+ANGLES = np.linspace(0, 2 * math.pi, 12, endpoint=False)
+
+
+def made_up_kicked(coefficients):
+    coefficients = np.asarray(coefficients, dtype=float)
+    return {"coefficients": coefficients, "angles": ANGLES, "period": 1 / 2.56e9,
+            "sensitivity": noise.fourier_value(coefficients, ANGLES), "phases": ANGLES, "charge": 5e-15,
+            "ratio": 0.6}
+
+
+def lp_only(density):
+    """A device's densities at every bias point for noise into lp alone."""
+    zero = np.zeros(GRID.size)
+    return {"p": density, "n": zero, "sum": density}
+
+
+def points_of(devices):
+    return [{output: {device: spectra[output] for device, spectra in devices.items()}
+             for output in ("p", "n", "sum")} for _ in ANGLES]
+
+
+def test_source_shares_by_hand():
+    # h(theta) = 0.5 + 2 cos(theta). The resistor's noise is into lp below 100 MHz only, so it
+    # reaches the phase through the mean 0.5 alone: 0.25 * 4e-22. The pair's is into lp above
+    # 100 MHz only, so around f0 through 2 cos(theta), whose mean square is 2: 2 * 1e-22.
+    low = np.where(GRID < 1e8, 4e-22, 0.0)
+    high = np.where(GRID >= 1e8, 1e-22, 0.0)
+    kicked = made_up_kicked([0.5, 2.0, 0.0])
+    rates = noise.device_rates(kicked, GRID, points_of({"xvco.xrt": lp_only(low), "xvco.xm1": lp_only(high)}))
+    assert rates["xvco.xrt"] == pytest.approx((1e-22, 0.0), rel=1e-9, abs=1e-40)
+    assert rates["xvco.xm1"] == pytest.approx((0.0, 2e-22), rel=1e-9, abs=1e-40)
+
+    rows, summed = noise.source_shares(rates)
+    found = {row["source"]: row for row in rows}
+    assert [row["source"] for row in rows[:2]] == ["cross-coupled pair", "gate filter resistor"]
+    assert found["cross-coupled pair"]["share_pct"] == pytest.approx(200 / 3, rel=1e-9)
+    assert found["gate filter resistor"]["share_pct"] == pytest.approx(100 / 3, rel=1e-9)
+    assert found["gate filter resistor"]["baseband_share"] == pytest.approx(1.0, rel=1e-12)
+    assert found["cross-coupled pair"]["baseband_share"] == pytest.approx(0.0, abs=1e-12)
+    scale = (2 * math.pi * 1e6) ** 2 * 2
+    assert found["gate filter resistor"]["l_1mhz_dbc"] == pytest.approx(10 * math.log10(1e-22 / scale), abs=1e-9)
+    assert summed == pytest.approx(10 * math.log10(3e-22 / scale), abs=1e-9)
+    assert found["cross-coupled pair"]["largest_device"] == "xvco.xm1"
+    assert sum(row["share_pct"] for row in rows) == pytest.approx(100, rel=1e-12)
+    assert found["varactors"]["devices"] == 0 and found["varactors"]["share_pct"] == 0
+    assert found["varactors"]["l_1mhz_dbc"] is None
+
+    # the same densities on the other devices swap the shares
+    swapped = noise.device_rates(kicked, GRID, points_of({"xvco.xrt": lp_only(high), "xvco.xm1": lp_only(low)}))
+    found = {row["source"]: row for row in noise.source_shares(swapped)[0]}
+    assert found["gate filter resistor"]["share_pct"] == pytest.approx(200 / 3, rel=1e-9)
+    assert found["cross-coupled pair"]["share_pct"] == pytest.approx(100 / 3, rel=1e-9)
+
+
+def test_source_shares_need_known_devices_and_whole_points():
+    low = np.full(GRID.size, 1e-22)
+    kicked = made_up_kicked([0.5, 2.0, 0.0])
+    rates = noise.device_rates(kicked, GRID, points_of({"xvco.xnew": lp_only(low)}))
+    with pytest.raises(MeasurementError):
+        noise.source_shares(rates)
+    points = points_of({"xvco.xrt": lp_only(low)})
+    with pytest.raises(MeasurementError):
+        noise.device_rates(kicked, GRID, points[:-1])
+    points[3]["n"] = {}
+    with pytest.raises(MeasurementError):
+        noise.device_rates(kicked, GRID, points)
+
+
+def test_one_device_gives_the_lumped_estimate():
+    kicked = made_up_kicked([0.2, 1.0, 0.3, -0.1, 0.05])
+    level = 1e-22 + 1e-16 / GRID
+    spectra, points = [], []
+    for angle in ANGLES:
+        first = level * (1 + 0.3 * math.cos(angle))
+        second = level * (1 - 0.2 * math.sin(angle))
+        found = {"p": first, "n": second, "sum": first + second + 0.8 * np.sqrt(first * second)}
+        spectra.append((GRID, found))
+        points.append({output: {"xvco.xpt": value} for output, value in found.items()})
+    figures, _ = noise.estimate(kicked, spectra)
+    rows, summed = noise.source_shares(noise.device_rates(kicked, GRID, points))
+    assert summed == pytest.approx(figures["l_1mhz_dbc"], abs=1e-9)
+    assert rows[0]["source"] == "tail device" and rows[0]["share_pct"] == pytest.approx(100, rel=1e-12)
+    # the white part is the estimate's a2 alone
+    white = 10 * math.log10(figures["white_rad2_hz"] / 1e12 / 2)
+    assert white == pytest.approx(figures["l_1mhz_white_dbc"], abs=1e-9)
+    assert rows[0]["baseband_share"] == pytest.approx(
+        10 ** (figures["l_1mhz_flicker_dbc"] / 10) / 10 ** (figures["l_1mhz_dbc"] / 10), rel=1e-9)
+
+
+def test_sources_csv_ranks_and_leaves_silent_sources_blank(tmp_path):
+    low = np.where(GRID < 1e8, 4e-22, 0.0)
+    high = np.where(GRID >= 1e8, 1e-22, 0.0)
+    rates = noise.device_rates(made_up_kicked([0.5, 2.0, 0.0]), GRID,
+                               points_of({"xvco.xrt": lp_only(low), "xvco.xm1": lp_only(high)}))
+    rows, _ = noise.source_shares(rates)
+    noise.write_sources(tmp_path / "sources.csv", rows)
+    lines = (tmp_path / "sources.csv").read_text().splitlines()
+    assert lines[0].startswith("source,share_pct,l_1mhz_dbchz")
+    assert lines[1].startswith("cross-coupled pair,66.6667,")
+    assert lines[2].startswith("gate filter resistor,33.3333,")
+    assert len(lines) == 1 + len(noise.SOURCES)
+    assert any(line.startswith("varactors,0.0000,,,0,") for line in lines)
