@@ -140,6 +140,25 @@ With the lag and the drift the settling run follows the whole transistor loop wi
 
 `flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 918 cells (10122 µm² without tap cells), with 0.500 ns of setup slack at the slow corner and 2.604 ns at the fast one, 0.358 and 0.088 ns of hold slack, and no route or antenna violation. The setup slack fell from 1.05 ns when the fast-acquisition window's code switch on the falling `ref` edge became the worst path, and the worst hold paths are the synchronisers at the fast corner. The flow took 279 s of CPU on 2 threads.
 
+### Oscillator noise by source
+
+The model bench splits the free-running oscillator's phase noise at 1 MHz by device, from each device's own `.noise` output at the 12 bias points through the same impulse sensitivity, and writes `oscillator_noise_sources.csv`. The table gives each source's share of the sum over devices. Before is the circuits of 94846db (tt from a model bench run of the bench code of 9f42331; ff from the same arithmetic in a script outside the bench, on the bias points of the CI run of 2e29b40). After is the present circuits, model bench runs of commit 3b9c4de at tt, ss and ff outside CI. These are estimates from simulated impulse sensitivity and device noise, not from a noisy transient.
+
+| Source | tt before | ff before | tt after | ff after |
+|---|---|---|---|---|
+| Bias cell (reference, mirror input `XMn0`, oscillator sink `XMnvco`) | 50.8 % | 54.9 % | 1.6 % | 3.3 % |
+| Gate filter resistor `XRT` | 38.9 % | 37.8 % | 7.0 % | 13.7 % |
+| Tail mirror diode `XPB` | 5.3 % | 5.1 % | under 0.1 % | 0.1 % |
+| Cross-coupled pair | 2.9 % | 1.3 % | 54.0 % | 50.0 % |
+| Tail device `XPT` | 1.1 % | 0.7 % | 20.1 % | 23.4 % |
+| Coil | 0.8 % | 0.2 % | 15.2 % | 8.5 % |
+| Varactor bias resistors, bank switches and plates, others | under 0.2 % | under 0.1 % | 2.1 % | 1.0 % |
+| L(1 MHz), dBc/Hz (`vco_noise_1mhz_dbchz`) | -107.4 | -103.1 | -118.8 | -116.9 |
+
+The mend is at the cause. The tail mirror is now 1:45 from a 100 µA reference (1:225 from 20 µA before), and the gate filter is about 370 kΩ into about 50 pF (a 40 pF PMOS gate capacitor beside the tail gate), a corner near 9 kHz in place of 0.17 MHz. Jitter (`jitter_ps`) went from 0.72, 0.48 and 1.10 ps to 0.35, 0.45 and 0.31 ps at tt, ss and ff, and the figure of merit `jitter_fom_db` is -237.3, -236.1 and -237.5 dB with the lock power from the blocks' currents (15.0, 12.0 and 18.8 mW, which leaves out the detector's and logic's switching). At the crossings, model bench runs of commit c44db34 outside CI gave 0.386 ps at ss, -40 °C, 1.71 V and 0.400 ps at ss, 125 °C, 1.71 V with low R and C. The other two crossings (ff, 125 °C, 1.71 V and ff, -40 °C, 1.89 V with high R and C) were not run. At ss the pump (0.30 ps) and the divider (0.21 ps) now dominate.
+
+A reset of a running PLL must now hold `rst_n` low for at least 5 µs. Restart transients of the bias cell and oscillator at tt, ss and ff after 4, 5 and 8 µs off reached 90 % of the tail current in 0.27 to 0.51 µs. After 1 or 3 µs off at tt the bypass timer had not re-armed and the tail stayed 8 to 11 % low, recovering through the filter's 18 µs time constant.
+
 ### Crossing corners
 
 These runs were made on earlier circuits, before the detector and pump were resized, the divider's release was delayed and the logic's window was added, and they were not repeated on the present ones except where a row now gates the case. Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated. Every run, here and below, takes the divider from its extraction and every other block from its schematic, and the model bench's cold start, relock, bandwidth, peaking and jitter are model figures (the real-number model, the linear loop and the noise budget) from block parameters simulated in the same run.

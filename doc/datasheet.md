@@ -59,7 +59,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
-**Reset of a running PLL.** Hold `rst_n` low for at least 3 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 3 µs. After a shorter reset the tail settles through the filter, about 1.5 µs to 90 % at tt, which is longer than the 0.8 µs of bias settling before the first race, so the first races run while the tail current still rises. This was seen in one transient at tt and is not covered by a bench.
+**Reset of a running PLL.** Hold `rst_n` low for at least 5 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 4 µs. After a shorter reset the tail settles through the filter's 18 µs time constant and stays 8 to 11 % low for tens of µs (transients at tt after 1 and 3 µs off). Transients at tt, ss and ff after 4, 5 and 8 µs off restarted cleanly. No bench covers this.
 
 **Band override.** With `band_override` enabled the search is skipped and the given band is used.
 
@@ -94,10 +94,11 @@ The figures come from the CI run of commit 94846db described in the README, at t
 | Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.90 | 0.89 | schematic, detector |
 | Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -72.6 | -69.3 | -78.9 | extraction and schematic, detector |
 | UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`) | at most 1.5 ps (stretch 1.2) | 0.72 | 0.48 | 1.10 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.35 | 0.45 | 0.31 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
 | Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 14.08 | 13.50 | 11.39 | model, model |
 | The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.31 | 13.84 | 11.66 | model, model |
- | 13.48 |  | | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.48 | | model, model |
+| Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -119.9 | -116.9 | estimate: impulse sensitivity and `.noise`, model |
 | Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) |  |  | 11.76 | model, model |
 | Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.43 | 1.93 | 1.21 | model, model |
 | The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.02 | 2.29 | 1.71 | model, model |
@@ -151,19 +152,20 @@ Random jitter and phase noise are estimates. ngspice has no periodic noise analy
 | Output buffer | Edge noise as above | none, added at the output |
 | Reference | A floor of -150 dBc/Hz at 80 MHz | N²·\|H\|² |
 
-The transfer functions come from `model/loop.py` with the pump current, resistor and capacitors that the same bench measured and the oscillator's lag in Kvco, at the end of the pull range that gives the larger total. The jitter is integrated from 10 kHz to 40 MHz at 2.56 GHz. The oscillator dominates. Most of its noise is the bias cell's mirror noise, which the 1:225 tail mirror multiplies, and the tail gate filter's corner sits at 0.17 MHz, a decade below the loop bandwidth, because the loop suppresses little of that noise between 0.1 and 1 MHz.
+The transfer functions come from `model/loop.py` with the pump current, resistor and capacitors that the same bench measured and the oscillator's lag in Kvco, at the end of the pull range that gives the larger total. The jitter is integrated from 10 kHz to 40 MHz at 2.56 GHz. The oscillator's noise is now set by its tank (the cross-coupled pair and the coil) and the tail device. The bias cell's mirror noise, which dominated before, is multiplied 45 times instead of 225 and filtered above about 9 kHz. Before is the CI run of 94846db; after is model bench runs of commit 3b9c4de outside CI, which the figures in the rows table above also come from for jitter and oscillator noise.
 
-| Source (ps) | tt | ss | ff |
+| Source (ps), before / after | tt | ss | ff |
 |---|---|---|---|
-| Oscillator | 0.653 | 0.204 | 1.074 |
-| Reference | 0.145 | 0.149 | 0.144 |
-| Charge pump | 0.205 | 0.295 | 0.135 |
-| Loop resistor | 0.125 | 0.172 | 0.093 |
-| Detector | 0.034 | 0.047 | 0.027 |
-| Divider | 0.128 | 0.211 | 0.100 |
-| Output buffer | 0.019 | 0.026 | 0.016 |
-| Total, root sum of squares | 0.723 | 0.477 | 1.101 |
-| Free-running oscillator L(1 MHz), dBc/Hz | -107.4 | -116.5 | -103.1 |
+| Oscillator | 0.653 / 0.133 | 0.204 / 0.113 | 1.074 / 0.164 |
+| Reference | 0.145 / 0.152 | 0.149 / 0.151 | 0.144 / 0.156 |
+| Charge pump | 0.205 / 0.215 | 0.295 / 0.300 | 0.135 / 0.146 |
+| Loop resistor | 0.125 / 0.132 | 0.172 / 0.175 | 0.093 / 0.103 |
+| Detector | 0.034 / 0.035 | 0.047 / 0.048 | 0.027 / 0.029 |
+| Divider | 0.128 / 0.133 | 0.211 / 0.214 | 0.100 / 0.107 |
+| Output buffer | 0.019 / 0.019 | 0.026 / 0.026 | 0.016 / 0.015 |
+| Total, root sum of squares | 0.723 / 0.352 | 0.477 / 0.453 | 1.101 / 0.309 |
+| Free-running oscillator L(1 MHz), dBc/Hz | -107.4 / -118.8 | -116.5 / -119.9 | -103.1 / -116.9 |
+| Figure of merit `jitter_fom_db`, after, dB | -237.3 | -236.1 | -237.5 |
 | Kvco of the end of the pull range used, MHz/V | 124 | 145 | 110 |
 
 The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its gates grew to 16 times the unit size for matching, and the pump's from 0.16 to 0.34 ps to 0.14 to 0.28 ps.
@@ -178,7 +180,7 @@ The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its 
 
 ![Drawn CML divide-by-4](cml_div4_layout.png)
 
-The tuning curves, the lock transient and the phase noise come from the typical runs of that CI run of 94846db (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+The phase noise plot comes from the model bench run at tt of commit 3b9c4de outside CI. The tuning curves and the lock transient come from the typical runs of the CI run of 94846db (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
 
 ## Area
 

@@ -149,7 +149,9 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - `bench/noise.py` (now `bench/oscillator_noise.py`) and `model/noise.py` both imported as `noise`, and the model bench puts `model/` first on its path. The bench side is now named for what it runs, and `model/loop.py` is loaded by file path as `linear_loop`, since the loop bench is also a module called `loop`.
 - The first budget gave 1.84 ps of jitter at ff against 1.5 ps (1.12 ps at tt), 1.82 ps of it from the oscillator, whose free-running L(1 MHz) was -96.2 dBc/Hz. A per-device `.noise` of the tank's common-mode current at ff put about 97 % of it in the tail mirror's reference path (the bias cell's NMOS and PMOS mirrors and opamp pair, and the oscillator's own diode `XPB`), which the 1:225 mirror multiplies and the tail gate filter passed up to its 0.7 MHz corner. The loop suppresses little of it between 0.1 and 1 MHz, which is where most of the integral lay, so taking the simulated density in place of the a2/f² + a3/f³ form moved the figure by under 1 %. The filter resistor went from 23 to 92 kΩ (corner 0.17 MHz), which gave 0.87, 0.59 and 0.51 ps at ff, tt and ss in model bench runs of that change.
 - Through the 92 kΩ alone the tail gate would settle with a time constant of about 0.9 µs, past the logic's 1.6 µs of bias settling at ss. A diode-connected LVT NMOS across the resistor stopped conducting near its threshold and left the rest to the resistor (2.0 µs to 90 % at ff, not settled after 3 µs at ss). A bypass gated by an RC copy of `ib` fed its discharge current into `ib` and held the tail about 4 % low for several µs. The bypass is now an NMOS switch held on by a timer (a 1 µA copy of the reference into 0.8 pF and an inverter) for 0.6 to 1.4 µs after `ib` comes up, and the tail reaches 90 % in 0.3 to 0.6 µs.
-- Open: the timer re-arms only after `en` has been low for about 3 µs at tt, because `ib` rises slowly through the larger resistor. After a shorter reset the oscillator restarts through the filter, about 1.5 µs to 90 % at tt against 0.7 µs with the old filter. Only a tt transient of the bias cell and the oscillator was run for this. A clean fix needs `en` inside the oscillator, which is a new port.
+- With the 92 kΩ filter the oscillator still gave -107.4, -116.5 and -103.1 dBc/Hz at 1 MHz (tt, ss, ff). Each device's `.noise` output put 94 to 98 % of it at tt and ff in the bias cell, the filter resistor and the tail diode. The mirror is now 1:45 from 100 µA and the filter about 370 kΩ into 50 pF, which gave -118.8, -119.9 and -116.9 dBc/Hz. The larger time constant (18 µs) makes a reset shorter than 4 µs leave the tail 8 to 11 % low, so a reset now needs 5 µs.
+- A `.noise` run at ss, 125 °C printed the kit varactor's overflow as a product ("out of range for *") and glued to the progress count, and the log check stopped the bench. Both forms now pass like the cosh form, and any other error still stops it.
+- Open: the timer re-arms only after `en` has been low for about 3 µs at tt (about 4 µs with the present filter), because `ib` rises slowly through the larger resistor. After a shorter reset the oscillator restarts through the filter, about 1.5 µs to 90 % at tt against 0.7 µs with the old filter. Only a tt transient of the bias cell and the oscillator was run for this. A clean fix needs `en` inside the oscillator, which is a new port.
 
 ## Crossing corners
 
