@@ -24,9 +24,12 @@ signoff: layout
 	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	exit $$status
 
-# typical closed loop on transistors
+# typical closed loop on transistors, with each simulation's start and end printed as it goes
+LOOP_LOG := build/signoff/alric.sim.loop/spec/loop/tt/command.log
+
 loop: layout
-	$(SIGNOFF) sim signoff/alric.toml loop --corner tt
+	rm -f $(LOOP_LOG)
+	$(PYTHON) bench/follow.py $(LOOP_LOG) -- $(SIGNOFF) sim signoff/alric.toml loop --corner tt
 
 # The loop bench, and beside it every block on transistors for 3.5 us from the settling run's
 # start, with the drawn divider. The whole run takes about two hours of one core, so it runs
@@ -65,11 +68,13 @@ LOOP_RUN ?= build/signoff/alric.sim.loop/spec/loop/tt
 plots:
 	$(PYTHON) bench/plots.py $(OSCILLATOR_RUN) $(LOOP_RUN) doc
 
-# phase noise by source from the typical run that `make model` leaves
+# phase noise by source from the typical run that `make model` leaves; MODEL_COMMIT names the
+# commit that ran it, HEAD by default
 MODEL_RUN ?= build/signoff/alric.sim.model/spec/model/tt
+MODEL_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 phase-noise:
-	$(PYTHON) model/noise.py plot $(MODEL_RUN)/phase_noise.csv doc/phase_noise_tt.png
+	$(PYTHON) model/noise.py plot $(MODEL_RUN)/phase_noise.csv doc/phase_noise_tt.png --commit $(MODEL_COMMIT) --corner tt
 
 # block testbenches at one corner (CORNER=tt|ss|ff), each run in build/blocks
 CORNER ?= tt

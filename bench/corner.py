@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model header and ngspice start-up file of one corner for the plain decks: corner.py tt|ss|ff FOLDER"""
+"""Model header, standard cells and ngspice start-up file of one corner for the plain decks: corner.py tt|ss|ff FOLDER"""
 
 import os
 import pathlib
@@ -33,13 +33,19 @@ def header(name):
     return "\n".join(lines) + "\n"
 
 
+def standard_cells():
+    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return f"* sky130_fd_sc_hd standard cells\n.include {library}\n"
+
+
 def prepare(name, folder):
-    """Write corner.spice and .spiceinit into folder and return the header's path."""
+    """Write corner.spice, standard_cells.spice and .spiceinit into folder and return the header's path."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     path = folder / "corner.spice"
     path.write_text(header(name))
+    (folder / "standard_cells.spice").write_text(standard_cells())
     return path
 
 

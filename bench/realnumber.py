@@ -10,7 +10,7 @@ import numpy as np
 from decks import TARGET, checked_schedule, switch_back
 from measure import MeasurementError, read_phase_csv
 from runs import filter_run, pump_run
-from simulation import SimulationError
+from simulation import SimulationError, progress
 from tuning import crossing_voltage
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -46,7 +46,9 @@ def icarus(corner, top, plusargs, label=None):
     label = label or top
     binary = compile_top(corner, top)
     log = corner.folder / f"{label}.log"
+    progress(f"{corner.name}: {label} started")
     ran = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True, text=True, cwd=corner.folder)
+    progress(f"{corner.name}: {label} finished")
     log.write_text(ran.stdout + ran.stderr)
     text = ran.stdout + ran.stderr
     if ran.returncode != 0 or re.search(r"^(FATAL|ERROR)", text, re.MULTILINE):

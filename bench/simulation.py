@@ -5,7 +5,9 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import threading
+import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STANDARD_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -16,6 +18,11 @@ TOLERATED = re.compile(r"Error: [-+0-9.eE]+ out of range for cosh|Error: [-+0-9.
 
 class SimulationError(RuntimeError):
     pass
+
+
+def progress(text):
+    """One line on standard error, which signoff keeps in the run's command.log as it comes."""
+    print(f"progress {time.strftime('%H:%M:%S')} {text}", file=sys.stderr, flush=True)
 
 
 # kit load on a block output that the deck does not simulate
@@ -117,6 +124,8 @@ class Corner:
         deck = self.folder / f"{name}.spice"
         log = self.folder / f"{name}.log"
         deck.write_text("\n".join(lines + [".end", ""]))
+        started = time.monotonic()
+        progress(f"{self.name}: {name} started")
         # CPU time of this child alone, since a bench may run several decks at once
         with open(log, "w") as stream:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
@@ -128,5 +137,7 @@ class Corner:
             self.cpu += seconds
         bad = bad_lines(log.read_text(errors="replace"))
         if process.returncode != 0 or bad:
+            progress(f"{self.name}: {name} failed")
             raise SimulationError(f"{deck.name}: ngspice exit {process.returncode}: {'; '.join(bad[:3])}")
+        progress(f"{self.name}: {name} finished, {time.monotonic() - started:.0f} s of wall time, {seconds:.0f} s of CPU")
         return seconds

@@ -309,7 +309,7 @@ def read_table(path):
     return f, spectra
 
 
-def plot(table, out):
+def plot(table, out, run):
     table = pathlib.Path(table)
     f, spectra = read_table(table)
 
@@ -331,7 +331,7 @@ def plot(table, out):
     axes.grid(True, which="major", lw=0.3)
     axes.legend(fontsize=7, loc="lower left", title="rms jitter 10 kHz to 40 MHz", title_fontsize=7)
     axes.set_title("ALRIC output phase noise, an estimate from the model and the noise budget", fontsize=9)
-    figure.text(0.01, 0.005, f"from {table.parent} (make phase-noise)", fontsize=6, color="grey")
+    figure.text(0.01, 0.005, f"{run} (make phase-noise)", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)
     plt.close(figure)
@@ -344,9 +344,11 @@ def main(argv=None):
     drawing = commands.add_parser("plot", help="draw L(f) by source from phase_noise.csv")
     drawing.add_argument("table")
     drawing.add_argument("out")
+    drawing.add_argument("--commit", required=True, help="commit that the model bench ran")
+    drawing.add_argument("--corner", required=True, help="corner of the model bench's run")
     options = parser.parse_args(argv)
     try:
-        figures = plot(options.table, options.out)
+        figures = plot(options.table, options.out, f"model bench at {options.corner}, commit {options.commit}")
     except NoiseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -204,7 +204,7 @@ def test_plot_command_draws_from_a_table(tmp_path):
     table = tmp_path / "phase_noise.csv"
     budget.write_table(table, f, made_up_spectra(f))
     out = tmp_path / "phase_noise.png"
-    assert budget.main(["plot", str(table), str(out)]) == 0
+    assert budget.main(["plot", str(table), str(out), "--commit", "0123abc", "--corner", "tt"]) == 0
     assert out.stat().st_size > 1000
     read_f, spectra = budget.read_table(table)
     assert np.allclose(read_f, f, rtol=1e-6)
@@ -219,7 +219,7 @@ def test_plot_command_fails_on_a_missing_column(tmp_path):
     dropped = rows[0].index("pump_rad2_hz")
     table.write_text("\n".join(",".join(row[:dropped] + row[dropped + 1:]) for row in rows) + "\n")
     out = tmp_path / "phase_noise.png"
-    assert budget.main(["plot", str(table), str(out)]) == 1
+    assert budget.main(["plot", str(table), str(out), "--commit", "0123abc", "--corner", "tt"]) == 1
     assert not out.exists()
 
 

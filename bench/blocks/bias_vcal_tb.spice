@@ -1,6 +1,6 @@
 * bias cell testbench, vcal against the oscillator's span midpoint
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/vco.spice
 .include ../../circuits/bias.spice
 .include ../coil.spice

@@ -1,6 +1,6 @@
 * chargepump testbench: Iup and Idn against vctrl, hold leakage, charge per cycle into the loop filter
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/chargepump.spice
 .include ../../circuits/loopfilter.spice
 

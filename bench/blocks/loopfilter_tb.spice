@@ -1,6 +1,6 @@
 * loopfilter testbench: ladder R, preset settling, impedance at vctrl
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/loopfilter.spice
 
 * supplies

@@ -1,7 +1,7 @@
 * pfd and chargepump together: switch timing and charge per cycle at the lock voltage
 
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/pfd.spice
 .include ../../circuits/chargepump.spice
 .include ../../circuits/loopfilter.spice

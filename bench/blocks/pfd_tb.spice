@@ -1,7 +1,7 @@
 * pfd testbench: reset pulse, transfer, phase window, lost reference and clear
 
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/pfd.spice
 
 * Every stop and force time defaults past the end of the run. step = 1 swaps

@@ -1,6 +1,6 @@
 * tspc_div8 testbench, release delay and reset behaviour
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/tspc_div8.spice
 
 .param fin=640e6 amp=0.25 vcm='vdd-0.25'

@@ -1,6 +1,6 @@
 * vco testbench: band table at both control limits, Kvco at the lock band
 .include ../../build/blocks/corner.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../build/blocks/standard_cells.spice
 .include ../../circuits/vco.spice
 .include ../coil.spice
 
