@@ -16,280 +16,59 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 94846db on 8 cores, with one `make loop-compare` run beside it at low priority. It took 54 minutes and ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The commits after it change only documents, plots and the open items. Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
-
-Every binding row of the specification is met at tt, ss and ff, and so are the project's rows for fast lock in every part except the static error of one mismatch sample at tt and one at ss. The jitter estimate is 0.72 / 0.48 / 1.10 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 14.08 / 13.50 / 11.39 µs against 20 µs (14.31 / 13.84 / 11.66 µs with the detector's offset at ±10 ps), so the 12 µs stretch goal is met at ff only. The relock takes 1.43 / 1.93 / 1.21 µs, within the project's 2 µs goal (2.02 / 2.29 / 1.71 µs at ±10 ps, against 4 µs). At ff with 125 °C and 1.71 V the nominal part's static error is -8.8 ps, its cold start 11.76 µs and its relock 1.05 µs, and at ss with -40 °C and 1.71 V the cold start is 13.48 µs. The static error of the 8 mismatch samples lies within -11.7 to +3.4 ps at tt, -11.5 to +2.8 ps at ss and -5.8 to +6.7 ps at ff, and sample 3 misses the 10 ps row at tt and at ss. The pump's UP/DN mismatch is at most 0.69 % and `gain_ratio` at least 0.89.
-
-### Settled tuning
-
-Every tuning point is now read on the oscillator's settled curve (see Oscillator bench below). Before, each point was read 8 to 14 ns after a start from `lp` at 0.9 V and `ln` at 0.3 V, while the varactor gates, the bank plates, the tail gate and `vctrl` were still relaxing, and the readings were a few MHz high. The table gives the oscillator bench's figures before (runs of commit 68f05dd outside CI, one a corner) and after (the CI run above).
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band that the search picks | 7 → 6 | 4 → 3 | 9 → 9 |
-| `vcal` (V) | 0.951 → 0.952 | 0.878 → 0.880 | 1.037 → 1.038 |
-| Lock voltage (V) | 0.929 → 0.785 | 0.861 → 0.702 | 0.903 → 0.929 |
-| Kvco at the low end of the pull range (MHz/V) | 118 → 126 | 128 → 143 | 119 → 107 |
-| Kvco at the high end (MHz/V) | 132 → 143 | 127 → 148 | 136 → 138 |
-| Pull-range margin to 0.4 V (MHz) | 22.6 → 24.3 | 17.9 → 21.1 | 27.8 → 26.0 |
-| Pull-range margin to vdd - 0.4 V (MHz) | 35.0 → 40.4 | 30.0 → 38.4 | 37.9 → 40.7 |
-| Lowest frequency (GHz) | 2.3302 → 2.3265 | 2.2394 → 2.2329 | 2.3985 → 2.3967 |
-| Highest frequency (GHz) | 2.8145 → 2.8148 | 2.7409 → 2.7429 | 2.8603 → 2.8587 |
-| Worst overlap of adjacent bands | 0.788 → 0.795 | 0.738 → 0.754 | 0.822 → 0.826 |
-| Margin after moving to the other temperature extreme (MHz) | 52.4 → 38.4 | 43.4 → 22.2 | 60.4 → 62.6 |
-| Largest drift over a read window (MHz) | not read → 0.057 | not read → 0.067 | not read → 0.025 |
-
-The search picks one band lower at tt and ss, because the settled curve is lower, and the lock voltage falls by 0.14 V at tt and 0.16 V at ss. The pull range's margins to the control limits grew at tt and ss and fell by 1.8 MHz at ff, and Kvco rose by 7 to 16 % at tt and ss. The margin after a move to the other temperature extreme fell most at ss, from 43.4 to 22.2 MHz, because the band searched at 125 °C now locks lower on its curve. Every oscillator row still holds at every corner. The lower lock voltage moved the detector's static error by up to about 5 ps, which is why a sample at tt now misses the every-part row.
-
-### Static phase error in every part
-
-The detector bench splits each mismatch sample's static phase error into the offset that each cause alone would give (see Detector bench below). Before this design's last change the largest terms were the random skew of the UP and DN paths through the minimum-size detector gates and switch drivers (up to 21 ps at ss), the pump's switching charge and the replica buffer's offset on the switched nodes. The detector now uses gates of 16 times the unit size, the switch drivers are 3 times larger, the buffer's input pairs and mirror loads and the PMOS reference branch are sized for matching, and the replica-side switch widths are fitted over the lock voltages of every corner. The spread at ss fell from 16.9 to 7.1 ps one sigma. Ranges over the 8 samples in the CI run, each term being the offset that its cause alone gives (ps, fb - ref, positive when `fb` is late):
-
-| Term | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
-|---|---|---|---|---|
-| Static error | -11.7 to +3.4 (3) | -11.5 to +2.8 (3) | -5.8 to +6.7 (7) | -8.8 |
-| UP/DN current mismatch over the overlap | -1.3 to +1.9 (5) | -1.9 to +1.6 (3) | -0.9 to +1.3 (7) | -2.7 |
-| Skew of the UP and DN paths | -3.3 to +4.3 (2) | -4.3 to +5.3 (2) | -3.1 to +2.3 (8) | +0.9 |
-| Switching charge | -14.8 to +2.7 (4) | -13.9 to +3.0 (1) | -7.7 to +6.6 (1) | +28.1 |
-| Buffer offset on the switched nodes | -7.8 to -3.6 (1) | -11.2 to -6.5 (1) | -6.1 to -3.5 (3) | -36.0 |
-| Leakage onto vctrl | -0.00 to +0.00 (4) | +0.03 to +0.03 (4) | -0.00 to +0.00 (8) | +0.02 |
-| Residual | +6.6 to +13.3 (2) | +9.0 to +17.3 (1) | +5.8 to +9.7 (1) | +0.9 |
-| Overlap (ps) | 225 to 227 | 288 to 292 | 161 to 163 | 236 |
-| Buffer offset (mV) | +2.4 to +4.8 (3) | +3.3 to +6.0 (5) | +2.8 to +5.2 (3) | +24.0 |
-| UP/DN mismatch (%) | -0.85 to +0.58 (5) | -0.54 to +0.65 (3) | -0.82 to +0.58 (7) | +1.15 |
-| gain_ratio | 0.91 to 1.02 | 0.90 to 0.99 | 0.89 to 1.10 | 1.01 |
-
-The sample with the largest magnitude is in brackets. Before the detector and pump were resized the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
-
-The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples still lie outside 10 ps, so `static_error_every_part` stands in `signoff/pending` with its attempts. The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
-
-### Cold start and relock
-
-The cold start's timeline at 80 MHz, from the model bench's nominal run at each corner in the CI run (µs from reset release, model):
-
-| Event (µs) | tt | ss | ff | ss at -40 °C and 1.71 V |
-|---|---|---|---|---|
-| Bias settling ends | 0.82 | 0.82 | 0.82 | 0.82 |
-| Race 1 | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) | 0.88 to 2.48 (band 8) |
-| Race 2 | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 4) | 2.59 to 4.19 (band 12) | 2.59 to 4.19 (band 4) |
-| Race 3 | 4.31 to 5.91 (band 6) | 4.31 to 5.91 (band 4) | 4.31 to 5.91 (band 10) | 4.31 to 5.91 (band 4) |
-| Race 4 | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 6) | 6.02 to 7.62 (band 10) | 6.02 to 7.62 (band 6) |
-| Race 5 | 7.73 to 9.33 (band 7) | 7.73 to 9.33 (band 5) | 7.73 to 9.33 (band 11) | 7.73 to 9.33 (band 5) |
-| Race 6 | 9.44 to 11.04 (band 7) |  |  |  |
-| Races, of which repeats | 6, 2 | 5, 1 | 5, 1 | 5, 1 |
-| Pump enabled (`band_valid` just before) | 11.19 | 9.48 | 9.48 | 9.48 |
-| Phase error under 20 ps | 11.83 | 10.23 | 10.23 | 11.83 |
-| Acquisition, pump enabled to under 20 ps | 0.64 | 0.75 | 0.75 | 2.35 |
-| Cold start, worst of three targets (`cold_start`) | 14.08 | 13.50 | 11.39 | 13.48 |
-| Same with the detector offset at ±10 ps (`cold_start_every_part`) | 14.31 | 13.84 | 11.66 | 13.51 |
-
-The search takes 1.71 µs a race at M = 128 (4 settle cycles, the 128-cycle gate and the handshakes). Which of its two counts a band near the target reads depends on the oscillator's phase at the gate, so a search spends one or two repeats of a marginal race, and one start phase of the model says little about the mean. In Icarus runs outside CI with the parameters of a tt model bench run made before the pump and detector were resized, over 24 start phases of the oscillator, the search averaged 5.38 races (10.06 µs) and the cold start 12.00 µs at 80 MHz (at most 13.27 µs), and the fast-acquisition window took the mean acquisition from 1.65 to 1.30 µs. The 12 µs stretch goal is met at ff and missed at tt and ss, where the row takes the worst of the three targets, and stands in `signoff/pending`.
-
-Relock after a 10 µs loss at each of the eight 640 MHz phases of the release, target at 2.56 GHz (µs, model bench in the CI run):
-
-| Phase of the 640 MHz clock at the release | tt | ss | ff | ss at -40 °C and 1.71 V |
-|---|---|---|---|---|
-| 0/8 | 0.59 | 0.65 | 0.38 | 1.06 |
-| 1/8 | 0.38 | 0.54 | 0.47 | 0.62 |
-| 2/8 | 0.51 | 0.38 | 0.80 | 0.49 |
-| 3/8 | 0.85 | 0.68 | 0.94 | 0.38 |
-| 4/8 | 1.01 | 0.95 | 1.04 | 0.69 |
-| 5/8 | 1.14 | 1.82 | 1.12 | 2.17 |
-| 6/8 | 1.09 | 1.57 | 0.80 | 1.98 |
-| 7/8 | 0.80 | 0.99 | 0.66 | 1.71 |
-| Worst of the phases and three targets (`relock`) | 1.43 | 1.93 | 1.21 | 2.30 |
-| Same with the detector offset at ±10 ps (`relock_every_part`) | 2.02 | 2.29 | 1.71 | 2.31 |
-
-At ss with -40 °C and 1.71 V, which only the cold-start row there judges, the worst relock is 2.30 µs, over the project's 2 µs goal.
-
-With the divider's release delayed by about 0.5 ns, the start errors of the eight phases lie between about 0.45 ns early and 0.9 ns late at tt, and the tails of the phase step and of the held frequency error cancel over most of that range. Every cold start and relock also runs with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound: the worst cold start is 14.31 µs (tt) and the worst relock 2.29 µs (ss) (rows `cold_start_every_part` and `relock_every_part`).
-
-### Drawn divider
-
-The CML divide-by-4 is drawn by `layout/cml_div4.py` (`make layout`), 80.35 by 34.93 µm, 2806 µm² as signoff reports it (reported, never binding). Its own configuration, `signoff/cml_div4.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS (51 devices, 7 ports) and extracts 203 fF of wiring capacitance, 8 to 15 fF on each latch output. The divider bench drives it with antiphase sines of 0.2 V per side through 100 Ω around 0.52 V, sinks the bias block's `ib_div` current at the corner from `ib`, and loads it with `tspc_div8` from its schematic. It searches upwards from 2.2 GHz in 1 GHz steps and then cuts the gap into quarters down to 20 MHz, with three frequencies of each step run side by side.
-
-| Highest input frequency divided by exactly 4 (GHz) | tt | ss | ff |
-|---|---|---|---|
-| Schematic without wire loads | not measured | not measured | not measured |
-| Extraction, in the CI run | 6.98 | 5.11 | 9.12 |
-| Bias current from `ib` (µA) | 20.1 | 16.2 | 25.0 |
-
-The divider bench was not run on the schematic in its present form, so that row has no figures. An earlier form of the bench (a fixed 20 µA bias and a search up to 6 GHz) found that the schematic divided by exactly 4 up to 5.95 GHz, the highest frequency that its search reached, at every corner (commit 5bf4335 records it). Just above its limit the extracted divider gives 22 to 26 output edges in 128 input cycles where 32 are due, so it fails by dropping cycles.
-
-![Drawn divider](doc/cml_div4_layout.png)
-
-### Whole transistor loop at tt
-
-`make loop-whole` ran once in this work, on commit 64a16c2, whose circuits are those of the CI run. It runs every block on transistors, the extracted divider included, for 3.5 µs, from the band (7), preset (0.927 V), release and start error (1.33 ns) that the loop bench of that commit chose on the tuning curve read before the oscillator was settled. It took 4878 s of CPU (1394 s per µs) on one core. Its oscillator starts with the run, so its frequency drifts for the first few hundred ns as in the model bench's start run.
-
-`make loop-compare` on commit 94846db then ran the loop bench with its settling run and the model in the whole run's band and from its preset, on that commit's settled curve of band 7, with the lag and the drift that the same bench measured (`start_drift_hz` 7.58 MHz with 121 ns, `lag_share` 0.079 with 118 ns), and compared both with the whole run's record cycle by cycle. It took 1762 s of CPU beside the CI run.
-
-| Figure | Whole run | Settling run | Model |
-|---|---|---|---|
-| Start phase error (ps) | 1328 | 1288 | 1288 |
-| Phase error left at cycle 8 (ps) | 603 | 525 | 335 |
-| Deepest undershoot in the first 60 cycles (ps) | -54 | -90 | -116 |
-| Lock, peak-to-peak over the last 40 cycles (ps) | 0.24 | 2.89 | |
-| Static phase error, mean of the last 40 cycles (ps) | +14.5 | | |
-| Largest gap per cycle from the whole run, share of its start error | | 6.5 % | 21.5 % |
-| The same before the lag and drift were added (loop bench of 64a16c2) | | 13.0 % | 25.7 % |
-
-With the lag and the drift the settling run follows the whole transistor loop within 6.5 % of the start error, and part of that is the 40 ps by which their start errors differ. The model still departs by up to 21.5 %, over the 20 % that the model agreement row allows against the settling run (15.8 % in the same bench), so the gap stands in `signoff/pending`. It is the model against the settling run in the first 12 cycles, where the model corrects faster. In `step_tb` runs by hand on the parameters of an earlier comparison, 2.3 points of it came from the pump's code-63 current, which is 4 % below the 63/38 of the code-38 current that the model scales, and the model needed about 15 % less pump charge a cycle to come within 13 % of the whole run. The next cause is therefore the transistor pump's charge per cycle in pulses of about 1 ns, which the model takes as its DC current times the pulse width and which no bench measures yet.
-
-### Logic flow
-
-`flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 918 cells (10122 µm² without tap cells), with 0.500 ns of setup slack at the slow corner and 2.604 ns at the fast one, 0.358 and 0.088 ns of hold slack, and no route or antenna violation. The setup slack fell from 1.05 ns when the fast-acquisition window's code switch on the falling `ref` edge became the worst path, and the worst hold paths are the synchronisers at the fast corner. The flow took 279 s of CPU on 2 threads.
-
-### Oscillator noise by source
-
-The model bench splits the free-running oscillator's phase noise at 1 MHz by device, from each device's own `.noise` output at the 12 bias points through the same impulse sensitivity, and writes `oscillator_noise_sources.csv`. The table gives each source's share of the sum over devices. Before is the circuits of 94846db (tt from a model bench run of the bench code of 9f42331; ff from the same arithmetic in a script outside the bench, on the bias points of the CI run of 2e29b40). After is the present circuits, model bench runs of commit 3b9c4de at tt, ss and ff outside CI. These are estimates from simulated impulse sensitivity and device noise, not from a noisy transient.
-
-| Source | tt before | ff before | tt after | ff after |
-|---|---|---|---|---|
-| Bias cell (reference, mirror input `XMn0`, oscillator sink `XMnvco`) | 50.8 % | 54.9 % | 1.6 % | 3.3 % |
-| Gate filter resistor `XRT` | 38.9 % | 37.8 % | 7.0 % | 13.7 % |
-| Tail mirror diode `XPB` | 5.3 % | 5.1 % | under 0.1 % | 0.1 % |
-| Cross-coupled pair | 2.9 % | 1.3 % | 54.0 % | 50.0 % |
-| Tail device `XPT` | 1.1 % | 0.7 % | 20.1 % | 23.4 % |
-| Coil | 0.8 % | 0.2 % | 15.2 % | 8.5 % |
-| Varactor bias resistors, bank switches and plates, others | under 0.2 % | under 0.1 % | 2.1 % | 1.0 % |
-| L(1 MHz), dBc/Hz (`vco_noise_1mhz_dbchz`) | -107.4 | -103.1 | -118.8 | -116.9 |
-
-The mend is at the cause. The tail mirror is now 1:45 from a 100 µA reference (1:225 from 20 µA before), and the gate filter is about 370 kΩ into about 50 pF (a 40 pF PMOS gate capacitor beside the tail gate), a corner near 9 kHz in place of 0.17 MHz. Jitter (`jitter_ps`) went from 0.72, 0.48 and 1.10 ps to 0.35, 0.45 and 0.31 ps at tt, ss and ff, and the figure of merit `jitter_fom_db` is -237.3, -236.1 and -237.5 dB with the lock power from the blocks' currents (15.0, 12.0 and 18.8 mW, which leaves out the detector's and logic's switching). At the crossings, model bench runs of commit c44db34 outside CI gave 0.386 ps at ss, -40 °C, 1.71 V and 0.400 ps at ss, 125 °C, 1.71 V with low R and C. The other two crossings (ff, 125 °C, 1.71 V and ff, -40 °C, 1.89 V with high R and C) were not run. At ss the pump (0.30 ps) and the divider (0.21 ps) now dominate.
-
-A reset of a running PLL must now hold `rst_n` low for at least 5 µs. Restart transients of the bias cell and oscillator at tt, ss and ff after 4, 5 and 8 µs off reached 90 % of the tail current in 0.27 to 0.51 µs. After 1 or 3 µs off at tt the bypass timer had not re-armed and the tail stayed 8 to 11 % low, recovering through the filter's 18 µs time constant.
-
-### Crossing corners
-
-These runs were made on earlier circuits, before the detector and pump were resized, the divider's release was delayed and the logic's window was added, and they were not repeated on the present ones except where a row now gates the case. Each block bench ran once outside CI at the crossings of the specification's ranges, from a configuration in `build/` that includes `signoff/alric.toml` (or `signoff/cml_div4.toml`) and adds four corners. The circuits of the table were those of commit 07a89ed, before the oscillator's tail filter change of commit d29a9fb, which moves no operating point, and before the mends below. Each run is one sample without mismatch unless stated. Every run, here and below, takes the divider from its extraction and every other block from its schematic, and the model bench's cold start, relock, bandwidth, peaking and jitter are model figures (the real-number model, the linear loop and the noise budget) from block parameters simulated in the same run.
-
-| Bench, figures | ss, -40 °C, 1.71 V | ff, 125 °C, 1.71 V | ss, 125 °C, 1.71 V, low R and C | ff, -40 °C, 1.89 V, high R and C |
-|---|---|---|---|---|
-| divider, `fmax_ghz` | 6.75 | 6.51 | 6.09 | 7.37 |
-| detector, static error (ps) and spur (dBc) | 4.8, -69.7 | 28.9, -74.7; worst of 8 mismatch samples 46.1, -73.3 | 3.5, -67.0 | 12.4, -73.8 |
-| oscillator, tuning (GHz) | 2.257 to 2.758 | 2.400 to 2.869 | 2.454 to 2.925 | 2.215 to 2.712 |
-| oscillator, overlap, swing, duty (%), drift margin (MHz) | 0.73, 1.045, 47.3, 52.7 | 0.82, 1.035, 50.8, 36.7 | 0.79, 1.031, 50.0, 36.4 | 0.78, 1.044, 50.0, 70.3 |
-| model, cold start and relock (µs) | not measured, the bench stopped | 68.9 and 60, missed | not measured, the bench stopped | 16.8 and 1.99 |
-| model, bandwidth (MHz) and peaking (dB) at both ends of the pull range | not measured | 2.21, 2.65 (missed); 1.28, 1.15 | not measured | 2.14, 2.47; 0.99, 0.94 |
-| Icp·R against tt | 0.94 | 0.99 | 0.96 | 1.05 |
-
-Every divider, detector and oscillator row held at the four crossings in those runs, the detector's worst mismatch sample at ff and 125 °C with 3.9 ps to spare. Three cases failed in the model bench, and two of them are mended in the design:
-
-- At ss and -40 °C, `vcal` fell to 0.751 V and the low end of the searched band's pull range lay 1.5 MHz beyond the 0.4 V control limit, so the model bench stopped. The `vcal` divider is now 10/22 of vdd instead of 10/23, about 65 mV higher. The row `cold_start_slow_cold` runs the model bench at ss, -40 °C and 1.71 V in every CI run, and gave 14.6 µs in the CI run of 9d95544.
-- With low resistors and capacitors at ss the `wide` window is 0.825 ns, and the model bench's window run stopped because the window's delay line still carried the previous cycle. The run now has two cycles at zero offset between the early and late sides. One model run there outside CI, with the new `vcal` divider and the old pump, met every model row (cold start 12.9 µs, relock 1.60 µs, bandwidth 1.91 and 1.97 MHz, peaking 1.38 dB, jitter 0.78 ps). No row gates this case, because a row's `at` key cannot set the resistor and capacitor corner, so it stays listed in `signoff/pending`.
-- At ff, 125 °C and 1.71 V the pump's UP current was 5 % above DN, because its PMOS reference cascode ran out of headroom. The PMOS DAC units and mirrors are now 10/2, which brings the mismatch there to +1.0 % in the model bench's pump deck and keeps it within ±1 % at the lock voltage at tt, ss, ff and ss with -40 °C. One model run there outside CI, with both changes, still settled at -22.5 ps, because the switching charge of the detector and pump is about 7 fC a cycle there against 2 fC at tt, so the cold start (70.6 µs) and relock (60 µs, the run's length) never reach 20 ps. Its bandwidth was 2.25 and 2.38 MHz, its peaking 1.27 dB and its jitter 0.79 ps. A first run of it beside a CI run reached the bench's time-out in the oscillator's `.noise` runs, which need gmin stepping at every bias point there, and alone the bench took 8.5 minutes. The first crossing run there had found no crossing in the output buffer's edge run of the noise budget, with the budget code before its commit, and neither of these runs met that again. The resized detector and pump mend it at its cause (static error -7.8 ps there), and the rows `static_error_hot_low`, `cold_start_hot_low` and `relock_hot_low` now run the detector and model benches at ff with 125 °C and 1.71 V in every CI run.
-
-After the `vcal` change the detector bench was run again, one sample each, at ss with -40 °C (static error 5.0 ps, spur -69.9 dBc) and at ff with 125 °C (25.0 ps, -85.4 dBc, and 22.3 ps, -84.3 dBc with the new pump), and the oscillator bench at ss with -40 °C met every oscillator row. These runs used a copy of the oscillator from before its tail filter change. A model run at ss, -40 °C and 1.71 V with low resistors and capacitors, which is not one of the four crossings, stopped on the model bench's own check, because the low end of the pull range (0.435 V) lies within 0.05 V of the tuning table's end at the 0.4 V limit.
-
-### CPU time
-
-CPU and wall time of each bench run in the CI run, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
-
-| Bench | tt, CPU and wall | ss | ff |
-|---|---|---|---|
-| oscillator | 606 s, 643 s | 549 s, 581 s | 682 s, 674 s |
-| loop, whole bench | 1846 s, 2121 s | 1790 s, 2027 s | 2088 s, 2289 s |
-| loop, settling run (5.5 µs) | 976 s | 901 s | 1125 s |
-| loop, ten-cycle transistor run | 260 s | 242 s | 274 s |
-| detector, each sample | 117 to 145 s, 163 to 399 s | 107 to 123 s, 132 to 179 s | 122 to 143 s, 128 to 201 s |
-| pump | 13 s, 23 s | 10 s, 20 s | 15 s, 40 s |
-| model, whole bench | 1143 s, 801 s | 1107 s, 753 s | 1322 s, 849 s |
-| model at the crossings | | 1165 s, 748 s (-40 °C, 1.71 V) | 1018 s, 385 s (125 °C, 1.71 V) |
-| divider (`signoff/cml_div4.toml`) | 189 s, 190 s | 157 s, 164 s | 229 s, 246 s |
-| logic and flow (no corner) | 101 s, 97 s and 304 s, 459 s | | |
-
-The whole `.ci/run` took 54 minutes. `signoff run` spent 2390 s on the rows and 797 s on the planted faults. A second `.ci/run`, on a clean clone of commit 2e29b40 (documents only after 94846db) with nothing else running, took 59.7 minutes (2741 s on the rows, 812 s on the faults) with the same verdicts, so CI sits just inside its hour and has no margin. The loop bench at ff sets the rows' length: it starts with the others and ends after 2289 s, of which its settling run takes about 1125 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at tt and ss together and then at ff (about 400 s of wall time each), and the other two take under 70 s. The model bench costs about twice what it did in the previous CI run (466 to 553 s of CPU), because each of its 30 oscillator points is read on the settled curve (14.5 ns against 8.5 ns a run) and it adds the four 150 to 200 ns runs of the oscillator's drift and lag. The loop bench adds three of those runs beside its curve's points. The loop bench leaves out the band-change run, which none of its figures reads, and starts its settling run as soon as its curve and the oscillator's drift and lag are known, which run side by side.
-
-## Design
-
-The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the drawn divider has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout.
-
-| Block | Circuit | Supply current at tt, block testbench |
-|---|---|---|
-| `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Four cascoded 20 µA sinks, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
-| `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
-| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
-| `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
-| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:225 through a 92 kΩ gate filter (corner 0.17 MHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
-| `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
-| `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.5 ns, which places a relock's start error where its tails cancel | 0.12 mA |
-| `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |
-
-The coil is outside the IP. `bench/coil.spice` models it as two 1.0 nH halves with 1.61 Ω each (Q = 10 at 2.56 GHz), 50 fF at each end and 20 fF at the tap.
-
-The control logic `alric_ctrl` (`rtl/`, described in `doc/logic.md`) starts the loop, runs the four-step band search, watches lock through `wide` and the reference through a ref/4 toggle, and relocks after a lost reference with the stored band and no search. Its registers reset the pump to code 38 (158 µA) and the resistor to code 16 (14.4 kΩ). For the first microsecond after each release of the loop a fast-acquisition window (on at reset) gives the analog pump code 63 and resistor code 13, which keep the damping and raise the natural frequency by 29 %, and switches back on a falling reference edge once the detector is quiet. Yosys maps it to 749 cells of sky130_fd_sc_hd (about 8070 µm², 179 flip-flops) with no latch.
-
-The real-number model (`model/`, described in `model/README.md`) has one SystemVerilog module for each analog block and runs with the logic in Icarus. `model/loop.py` is the linear loop (bandwidth, peaking and the sampled phase-step response).
-
-## Benches
-
-Every bench is a command of `bench/characterise.py`, which only dispatches to the bench's own file. The benches share no results, and each block simulation that a bench needs is run again in that bench at that corner. Their code is in two layers, and no bench file imports another.
-
-| Layer | Files | What they hold |
-|---|---|---|
-| Benches | `oscillator.py`, `loop.py`, `detector.py`, `model.py`, `pump.py`, `divider.py`, `logic.py`, `flow.py` | One bench each, its runs and the figures it prints |
-| Shared runs | `runs.py`, `realnumber.py`, `oscillator_noise.py`, `loop_noise.py` | ngspice runs that more than one bench makes (oscillator points, the lock point, the oscillator's drift and lag, the detector's operating point and offset sweep, the pump and filter), the Icarus runs of the model, and the noise simulations |
-| Decks and measurements | `decks.py`, `measure.py`, `tuning.py`, `simulation.py` | Each block's deck lines and stimulus on the corner's prelude from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the measurements, and the ngspice runner |
-
-`model/noise.py` builds the noise budget from what `bench/oscillator_noise.py` and `bench/loop_noise.py` simulate.
-
-### Oscillator bench
-
-The transistor oscillator with its coil, bias, dividers and output buffer is run in every band at both ends of the control range (0.4 V and vdd - 0.4 V), and in the searched band in 50 mV steps.
-
-Every tuning point of every bench is read on the settled curve. Several nodes of the oscillator sit behind large resistors: the varactor gates (about 50 kΩ to their taps), the off bank units' plates (36 kΩ), the tail gate (the 92 kΩ filter) and `vctrl` itself (14.4 kΩ to its source in the oscillator bench). The swing pulls each of them off its DC value as it builds, and they take hundreds of ns to return, so a point read 10 ns after the start was a few MHz off. The tank therefore starts from a 1 mA, 100 ps current kick with every node at its operating point, and while the swing builds a servo in the deck holds the mean of each of those nodes at its DC value (each pair of varactor gates at its tap, each unit's plates at their bias, the tail gate at the bias line, `vctrl` at its source). The servos let go at 8 to 9 ns, and the point is read from 10 to 14.5 ns. Each bench prints `tuning_drift_mhz`, the largest change of frequency over a read window, and a point that drifts by more than 0.5 MHz fails its bench. A read window of 4.5 ns cannot show a slow drift, so the servos were checked on two points run for 300 ns outside CI (band 6 at 0.70 V at tt, band 9 at 0.90 V at ff): after its read window the frequency moved by 0.12 MHz at tt and 0.05 MHz at ff over the rest of the run. The detector bench's stepped tuning run keeps the gate, plate and tail servos on throughout, so that the gates follow each step. The oscillator noise runs of the model bench still start from the older kick (`lp` at 0.9 V and `ln` at 0.3 V) and do not hold these nodes. The band search is replayed with `vctrl` at `vcal`. The bench gives the tuning rows, the output's swing and duty cycle into 100 fF at the lock point, and the project's row `drift_after_calibration`, where the searched band is run at the other temperature extreme.
-
-### Loop bench
-
-The whole loop on transistors costs about 22 ms of CPU per 7.8 ps time step, so the 5.5 µs that it needs to settle at ss would take about three hours at each corner. The loop bench therefore uses the two-run form of the specification, and each figure names its run.
-
-1. The transistor oscillator is measured at the corner. The band search is replayed on it with `vctrl` at `vcal`, its settled tuning curve in that band gives the lock voltage, and the charge that each control step draws gives the control input's capacitance (1.4 to 1.8 pF). Beside the curve's runs, three longer runs (shared with the model bench's code, described there) give the oscillator's drift after the transistor loop's own start and its lag behind a `vctrl` step.
-2. Settling run: detector, pump, filter and bias on transistors, with the oscillator and dividers replaced by a phase integrator that follows the measured tuning curve and a capacitor of the measured input capacitance on `vctrl`. The integrator maps `vctrl` less its lag, (1 - `lag_share`)·`vctrl` + `lag_share`·(`vctrl` through a first-order lag of `lag_tau_s`), and adds the drift since the oscillator's start at time 0, `start_drift_hz`·exp(-t/`drift_tau_s`). `vctrl` and `vc1` start at the lock voltage and the first compared `fb` edge is about 1.3 ns late. The pump and resistor codes go through the fast-acquisition window as the logic drives them after reset: codes 63 and 13 from the detector's release, then 38 and 16 on the falling reference edge 81 periods later. The bits that switch are driven by kit buffers from sources with 100 ps edges (the pump's three falling bits share one buffer, each resistor bit has its own), and the bits that hold stay on tie cells. It runs for 5.5 µs at a 100 ps maximum step and `trtol` = 1, because at the default `trtol` the trapezoid rule adds about 3 fC to every pump pulse, which showed as 25 to 38 ps of static phase error in the first loop. This run gives `lock_wander_ps` and `start_error_ps`.
-3. The real-number model runs from the same start and code schedule, with the same tuning curve, lag and drift, pump current, resistor and capacitors, and `model_error_pct` is the largest cycle-by-cycle difference between its phase error and the settling run's, as a share of the start error. `model_error_window_pct` is the same over the window and the 20 cycles after it, and `switch_back_error_ps` the settling run's phase error at the switch-back. A short DC deck prints the pump's UP and DN currents at codes 63 and 38 at the lock voltage.
-4. Transistor run, beside the settling run: every block on transistors with the same codes and preset, the divider released on a reference edge and the detector on the falling edge between, about 200 ps of start error and ten reference cycles. It must count 32 output edges in every `fb` period and move `vc1` the way that corrects the error. It gives `power_mw`.
-
-`make loop-compare WHOLE=folder` runs the loop bench again with its settling run and model started from the preset of an earlier whole run in that folder, and prints the same `whole_*` gaps against its recorded phase errors without running it again.
-
-`make loop-whole` adds a fifth run beside the others, which no row judges: every block on transistors, the extracted divider included, for 3.5 µs from the settling run's preset, band, release and start error (the reference is moved so that the first compared `fb` edge is as late as in the settling run). It prints its lock figure and static phase error, and the largest cycle-by-cycle gaps of the settling run and of the model from it as a share of its start error (`whole_*`). It runs from a configuration in `build/` that lengthens the loop bench's time-out.
-
-The lock figure is the peak-to-peak phase error t(fb) - t(ref) over the last 40 reference cycles, raised to the peak-to-peak over the last 80 cycles or to the drift still to come from the means of the last three windows, whichever is larger.
-
-### Detector bench
-
-This is the open-loop method of the plan, run for each of 8 mismatch samples at each corner. A short band search and a three-point tuning run give the lock band, the lock voltage, Kvco there and the oscillator's control-input capacitance. Detector, pump (code 38) and filter (code 16) then run at the lock voltage with `ref` and `fb` from kit buffers at fixed offsets of -60, -20, +20 and +60 ps (further out when the charge keeps one sign), two settling and four measured cycles each. The net charge per cycle against the offset gives the static phase error at its zero, and the 80 MHz ripple of `vctrl` there, through Kvco, gives the reference spur as narrowband FM (β = Kvco·A1/f_ref, spur = 20 log10(β/2)).
-
-Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, about 1.4 fC a cycle at ss, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
-
-### Pump bench
-
-The pump and its bias alone, with one switch pair steered to the output at codes 38 and 63, and `vctrl` and `vc1` tied together on a slow ramp (a DC sweep would need gmin stepping at every point). It prints the UP and DN currents at `vcal` and `mismatch_pct`, the largest |UP - DN| over their mean from `vcal` - 0.3 V to `vcal` + 0.1 V, where the lock voltages of every corner and sample lie. The code-63 currents and their ratio to code 38 are printed and not judged. It takes about 15 s of CPU a corner.
-
-### Model bench
-
-The model bench simulates, at the corner and on the schematic, every parameter of the real-number model: the tuning of every band (every band at `vcal`, the searched band in 50 mV steps, combined with 1/f² linear in capacitance), the pump's currents at code 38 and their compliance, the filter's R, C1 and C2, the oscillator's control-input capacitance, the detector's reset pulse, `hold` delay, `wide` window and static offset (the detector bench's method without mismatch), the divider's first-edge delay after release at eight phases of the 640 MHz clock, the held voltage's shift over a 10 µs loss and the return, the preset's `vcal` and time constant, the start-up time, and the oscillator's drift and lag. It writes them to its run folder and then runs `alric_ctrl` with the model in Icarus for the cold start (reset to a phase error under 20 ps, calibration included) and the relock (10 µs reference loss, stored band, worst of eight 640 MHz phases), each with the target at 2.56 GHz and at both ends of the pull range of the searched band (the band held there by the override register, and the cold start counted as the 80 MHz search plus the held run's time from `band_valid`), the worse of which is the row; every one of these again with the detector's offset at +10 and -10 ps, for a part at either edge of the static error's bound, the worst with the part's own giving `cold_start_offset_us` and `relock_offset_us`; the cold start's timeline at 80 MHz (bias settling, each race, the pump's enable and the time to 20 ps); then cold starts at race 256 with the target in the middle of band 0 and of band 15, which are printed and not judged; and `model/loop.py`, with the oscillator's lag in its Kvco, for bandwidth and peaking at both ends of the pull range, at the registers' codes (the rows) and at the window's codes 63 and 13 (printed only). The divider's release is measured at eight phases of the 640 MHz clock, and the model counts from the release delay that fits them all (`div_release_ps`). These figures are estimates from the model.
-
-The oscillator's drift and lag come from three runs at the lock voltage in the searched band. The first starts the oscillator as the transistor loop does (`lp` at 0.9 V and `ln` at 0.3 V) with `vctrl` on the filter's R, C1 and C2, and a fit of final + amplitude·exp(-t/τ) to its frequency from 10 ns to 300 ns gives `start_drift_mhz` and `drift_tau_ns` (the final value less the settled curve is `start_settled_offset_mhz`). The second flips the lowest band bit of a settled oscillator, and the amplitude per code of a relaxation with the same τ is `band_drift_mhz`. The third steps `vctrl` by 20 mV through 100 Ω, and the share of the frequency step that comes late, with its time constant, is `lag_share` and `lag_tau_ns`. A late share under 2 % that does not fix its own time constant takes the start's. The model and the linear loop carry all of them.
-
-The bench then builds the noise budget at the same corner and prints `jitter_ps`, an estimate. The oscillator's phase noise comes from its impulse sensitivity, measured with 20 charge kicks of 5 fC in one transient, and from `.noise` of the current into each tank node with the nodes held at 12 bias points through the cycle. The pump, the loop resistor, the detector, the divider and the output buffer each get their own `.noise` run, and the reference is a -150 dBc/Hz floor. `model/noise.py` shapes each source with the loop's transfer functions and integrates from 10 kHz to 40 MHz. `doc/datasheet.md` describes the budget, and `make phase-noise` draws `doc/phase_noise_tt.png` from a model run's table.
-
-### Logic bench
-
-The logic bench synthesises `alric_ctrl` with Yosys (it fails on a latch), then runs the self-checking testbench `bench/logic/alric_tb.sv` around the model with typical parameters in Icarus, case by case. The cases and what each must show are in `doc/logic.md`, and `doc/design_review.rst` names them for each review finding.
-
-### Flow bench
-
-The flow bench runs `flow/run.sh`, the stock OpenROAD flow on `alric_ctrl` for sky130hd with the settings in `flow/config.mk` and the constraints in `flow/alric_ctrl.sdc`, into its own sign-off folder, and prints the worst setup and hold slack over the slow and fast corners, the detailed-route and antenna violations, and the cell count and area. It fails when a report that it reads is missing or holds no figure. No analog corner bears on it.
-
-### Planted faults
-
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must fail its row.
-
-| Fault | Slip | Row that must fail |
-|---|---|---|
-| `pump_reference_width` | the pump's NMOS reference drawn with eight unit fingers instead of four, which halves every DAC current | `bandwidth` (model bench) |
-| `dn_dac_msb` | the most significant DN DAC unit copied from the bit below, so DN is 58 % of UP at code 38 | `pump_balance` (pump bench) |
-| `lock_clean_run` | the lock detector's clean run left at the 64 cycles of an earlier plan | `logic_bench` |
-| `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of 94846db, unless the Run column names other runs, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). That run ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The oscillator's tail mirror and gate filter were changed after it (commit c44db34), so the jitter and oscillator noise rows come from model bench runs of 3b9c4de outside CI, and every other figure is from the CI run on the circuits before the change.
+
+In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration.
+
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| `tuning_low` | at most 2.50 GHz | 2.327 | 2.233 | 2.397 | extraction and schematic | CI run of 94846db |
+| `tuning_high` | at least 2.62 GHz | 2.815 | 2.743 | 2.859 | extraction and schematic | CI run of 94846db |
+| `band_overlap` | at least 0.5 of the span | 0.80 | 0.75 | 0.83 | extraction and schematic | CI run of 94846db |
+| `output_swing` | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic | CI run of 94846db |
+| `output_duty` | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic | CI run of 94846db |
+| `lock_typical` | at most 10 ps, tt | 0.70 |  |  | extraction and schematic, settling run | CI run of 94846db |
+| `lock` | at most 10 ps | 0.70 | 3.27 | 4.88 | extraction and schematic, settling run | CI run of 94846db |
+| `lock_start` | at least 500 ps | 1206 | 1355 | 1092 | extraction and schematic, settling run | CI run of 94846db |
+| `power` | at most 36 mW, tt | 16.1 |  |  | extraction and schematic, transistor run | CI run of 94846db |
+| `model_agreement` | at most 20 % | 14.1 | 15.2 | 13.6 | model and schematic | CI run of 94846db |
+| `static_phase_error` | at most 50 ps, 8 samples | 11.7 | 11.5 | 6.7 | extraction and schematic | CI run of 94846db |
+| `reference_spur` | at most -40 dBc, 8 samples | -72.6 | -69.3 | -78.9 | extraction and schematic | CI run of 94846db |
+| `jitter` | at most 1.5 ps | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
+| `jitter_stretch` | at most 1.2 ps, stretch | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
+| `cold_start` | at most 20 µs | 14.08 | 13.50 | 11.39 | model | CI run of 94846db |
+| `cold_start_stretch` | at most 12 µs, stretch | 14.08, missed (`signoff/pending`) | 13.50, missed (`signoff/pending`) | 11.39 | model | CI run of 94846db |
+| `relock` | at most 4 µs | 1.43 | 1.93 | 1.21 | model | CI run of 94846db |
+| `bandwidth`, low and high end | 1.4 to 2.6 MHz | 2.06, 2.31 | 2.14, 2.24 | 1.91, 2.32 | model, linear loop | CI run of 94846db |
+| `peaking`, low and high end | at most 2 dB | 1.26, 1.20 | 1.05, 1.04 | 1.68, 1.53 | model, linear loop | CI run of 94846db |
+| `logic_bench` | 0 | 0 |  |  | RTL with the model | CI run of 94846db |
+| `calibration_fail` | 1 | 1 |  |  | RTL with the model | CI run of 94846db |
+| `logic_reset` | 0 | 0 |  |  | RTL | CI run of 94846db |
+| `setup_slack` | at least 0 ns | 0.500 |  |  | routed logic | CI run of 94846db |
+| `hold_slack` | at least 0 ns | 0.088 |  |  | routed logic | CI run of 94846db |
+| `route_violations` | 0 | 0 |  |  | routed logic | CI run of 94846db |
+| `antenna_violations` | 0 | 0 |  |  | routed logic | CI run of 94846db |
+| `divide_range` | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction | CI run of 94846db |
+
+The project adds its own rows beside the specification's.
+
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| `drift_after_calibration` | at least 0 MHz | 38.4 | 22.2 | 62.6 | extraction and schematic | CI run of 94846db |
+| `pump_balance` | at most 2 % | 0.69 | 0.61 | 0.63 | schematic | CI run of 94846db |
+| `detector_gain` | at least 0.8, 8 samples | 0.91 | 0.90 | 0.89 | schematic | CI run of 94846db |
+| `static_error_every_part` | at most 10 ps, 8 samples | 11.7, missed (`signoff/pending`) | 11.5, missed (`signoff/pending`) | 6.7 | extraction and schematic | CI run of 94846db |
+| `static_error_hot_low` | at most 10 ps, ff at 125 °C and 1.71 V |  |  | 8.8 | extraction and schematic | CI run of 94846db |
+| `cold_start_every_part` | at most 20 µs | 14.31 | 13.84 | 11.66 | model | CI run of 94846db |
+| `cold_start_slow_cold` | at most 20 µs, ss at -40 °C and 1.71 V |  | 13.48 |  | model | CI run of 94846db |
+| `cold_start_hot_low` | at most 20 µs, ff at 125 °C and 1.71 V |  |  | 11.76 | model | CI run of 94846db |
+| `relock_fast` | at most 2 µs | 1.43 | 1.93 | 1.21 | model | CI run of 94846db |
+| `relock_every_part` | at most 4 µs | 2.02 | 2.29 | 1.71 | model | CI run of 94846db |
+| `relock_hot_low` | at most 4 µs, ff at 125 °C and 1.71 V |  |  | 1.05 | model | CI run of 94846db |
+| `jitter_goal` | at most 0.5 ps | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
+| `oscillator_noise` | at most -114 dBc/Hz | -118.8 | -119.9 | -116.9 | model, estimate | model bench runs of 3b9c4de outside CI |
+
+Two rows are missed, and both stand in `signoff/pending` with their attempts. Mismatch sample 3 lies at -11.7 ps at tt and -11.5 ps at ss, outside the 10 ps of `static_error_every_part`, and the cold start meets its 12 µs stretch goal at ff only. The same file lists the project's other open items, among them the real-number model's gap of up to 21.5 % to the whole transistor loop, which no row judges. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
 
 ## Commands
 
@@ -297,30 +76,17 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 
 | What | Command |
 |---|---|
-| Main job: the typical closed loop | `make loop` |
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
-| One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` (the detector and model targets also run their rows' crossings, at tt with 1.71 V and -40 or 125 °C) |
-| The drawn divider's GDS, and its picture | `make layout`, `make layout-plot` |
-| The logic through the OpenROAD flow | `make flow` |
-| Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
-| The divider bench at tt, on the extracted divider | `make divider` |
-| The whole transistor loop at tt for 3.5 µs, beside the loop bench (about 1.4 to 3 hours of one core) | `make loop-whole` |
-| The loop bench's settling run and model against an earlier whole run, started alike | `make loop-compare WHOLE=build/loop_whole/spec/loop/tt` |
-| One corner of every block testbench | `make blocks CORNER=ss` |
-| Tuning and lock plots from the typical runs | `make oscillator loop && make plots` (needs matplotlib) |
-| The behavioural loop with one block at a time on transistors | `make bringup` |
+| Main job: the typical closed loop | `make loop` |
 
-`.ci/run` does the same from a clean clone, installing what it needs first.
+`.ci/run` does the same from a clean clone, installing what it needs first. Every other target is in the [command table](doc/verification.md#commands) of the verification document.
 
-The project needs `signoff`, the sign-off command of this machine, which judges every row of the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off. A failed check that `signoff/pending` lists gives SIGNOFF OPEN. The project's own open items in that file, the rows without a colon, are printed by CI and do not enter the verdict.
-
-![Tuning curves at tt](doc/tuning_tt.png) ![Lock transient at tt](doc/lock_tt.png)
-
-Both plots come from the typical runs of that same `.ci/run` (`make plots` with `OSCILLATOR_RUN` and `LOOP_RUN` set to its folders).
+The project needs `signoff`, the sign-off command of this machine, which judges every row from the project's benches, and only a run whose last line is SIGNOFF PASS is signed off. A failed check that `signoff/pending` lists gives SIGNOFF OPEN. The project's own open items in that file, the rows without a colon, are printed by CI and do not enter the verdict.
 
 ## Documents
 
-- `doc/datasheet.md`: what ALRIC is, its pins, registers and modes, every figure with its source, and the changes from the published design.
+- `doc/datasheet.md`: what ALRIC is, its pins, registers, modes and circuits, every figure with its source, and the changes from the published design.
+- `doc/verification.md`: the benches, the planted faults, the CI run and the runs outside it with their figures and discussion, CPU time, plots and every command.
 - `doc/logic.md`: the control logic, its registers and its bench cases.
 - `model/README.md`: the real-number model, its parameters and testbenches.
 - `doc/design_review.rst`: the reviews of the plan, with the test or run that covers each finding.

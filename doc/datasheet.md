@@ -73,7 +73,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit 94846db described in the README, at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit 94846db described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -181,6 +181,27 @@ The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its 
 ![Drawn CML divide-by-4](cml_div4_layout.png)
 
 The phase noise plot comes from the model bench run at tt of commit 3b9c4de outside CI. The tuning curves and the lock transient come from the typical runs of the CI run of 94846db (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+
+## Circuits
+
+The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the drawn divider has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout.
+
+| Block | Circuit | Supply current at tt, block testbench |
+|---|---|---|
+| `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Cascoded sinks of 20 µA for the pump, divider and buffer and of 100 µA for the oscillator, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
+| `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
+| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
+| `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
+| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
+| `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
+| `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.5 ns, which places a relock's start error where its tails cancel | 0.12 mA |
+| `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |
+
+The coil is outside the IP. `bench/coil.spice` models it as two 1.0 nH halves with 1.61 Ω each (Q = 10 at 2.56 GHz), 50 fF at each end and 20 fF at the tap.
+
+The control logic `alric_ctrl` (`rtl/`, described in `doc/logic.md`) starts the loop, runs the four-step band search, watches lock through `wide` and the reference through a ref/4 toggle, and relocks after a lost reference with the stored band and no search. Its registers reset the pump to code 38 (158 µA) and the resistor to code 16 (14.4 kΩ). For the first microsecond after each release of the loop a fast-acquisition window (on at reset) gives the analog pump code 63 and resistor code 13, which keep the damping and raise the natural frequency by 29 %, and switches back on a falling reference edge once the detector is quiet. Yosys maps it to 749 cells of sky130_fd_sc_hd (about 8070 µm², 179 flip-flops) with no latch.
+
+The real-number model (`model/`, described in `model/README.md`) has one SystemVerilog module for each analog block and runs with the logic in Icarus. `model/loop.py` is the linear loop (bandwidth, peaking and the sampled phase-step response).
 
 ## Area
 
