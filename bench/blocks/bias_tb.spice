@@ -5,7 +5,7 @@
 
 * supplies
 * The bias cell, the mirror loads and the enable buffer each get their own source,
-* so that the cell's supply current is read without the 4 x 20 uA that the loads carry.
+* so that the cell's supply current is read without the 3 x 20 uA and 100 uA that the loads carry.
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vld vld 0 dc {vdd} pwl(0 0 1u {vdd})
 Vlg vlg 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -22,7 +22,8 @@ Vmvco lvco ib_vco 0
 Vmdiv ldiv ib_div 0
 Vmbuf lbuf ib_buf 0
 XLcp lcp lcp vld vld sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLvco lvco lvco vld vld sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the oscillator's 100 uA reference diode, five units
+XLvco lvco lvco vld vld sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XLdiv ldiv ldiv vld vld sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLbuf lbuf lbuf vld vld sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
