@@ -47,6 +47,14 @@ CASES = {
     "window_loss": "plain",
     "window_recalibration": "plain",
     "code_change": "plain",
+    "runts_cold_start": "plain",
+    "runts_sparse": "plain",
+    "watchdog_relock": "plain",
+    "watchdog_loss": "plain",
+    "watchdog_fail": "plain",
+    "watchdog_recalibration": "plain",
+    "watchdog_quiet": "plain",
+    "watchdog_reach": "plain",
 }
 REACH_CASES = ("reach_high", "reach_low")
 

@@ -515,6 +515,17 @@ def read_timeline(text, label="cold_start_tb"):
     return figures
 
 
+def settled_start(text, label):
+    """cold_start_us of a cold_start_tb run whose phase error settled. A run that never settled
+    prints the run's length there, which is no measurement, so it fails like a missing figure."""
+    if single_printed(text, "settled", label) != 1:
+        raise MeasurementError(f"{label}: the phase error never stayed under 20 ps")
+    value = single_printed(text, "cold_start_us", label)
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{label}: cold_start_us = {value}")
+    return value
+
+
 def check_static_error(text, expected, label):
     """Fail unless a testbench ran with the detector offset that it was given, 0 for the part's own."""
     printed_ps = single_printed(text, "static_error_ps", label)
@@ -739,6 +750,8 @@ def run():
                 runs[("relock", offset, case, phase)] = (
                     "relock_tb", plusargs + knob + held + [reference, f"+div4_phase={phase}"],
                     f"relock_{prefix}{case}_{phase:.3f}")
+    runs[("runts", "own", "nominal", None)] = (
+        "cold_start_tb", plusargs + ["+runt_every=31", "+runt_us=15", "+max_us=80"], "cold_start_runts")
     for case in ("end_high", "end_low"):
         runs[("race256", "own", case, None)] = (
             "cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"], f"cold_start_race256_{case}")
@@ -746,7 +759,7 @@ def run():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         texts = dict(zip(runs, pool.map(lambda run: kept_run(corner, *run, failures), runs.values())))
 
-    relocks, race256 = {}, {}
+    relocks, race256, runts = {}, {}, None
     for (kind, offset, case, phase), text in texts.items():
         if text:
             try:
@@ -755,6 +768,11 @@ def run():
                 failures.append(str(error))
         if kind == "relock":
             relocks[(offset, case, phase)] = last_printed(text, "relock_us")
+        elif kind == "runts":
+            try:
+                runts = settled_start(text, runs[(kind, offset, case, phase)][2])
+            except MeasurementError as error:
+                failures.append(str(error))
         elif kind == "cold" and case == "nominal":
             colds[(offset, case)] = last_printed(text, "cold_start_us")
         elif kind == "cold":
@@ -838,6 +856,7 @@ def run():
            if None not in (relocks[(offset, case, phase)] for phase in RELOCK_PHASES)},
         **{f"cold_start_race256_{case}_us": value for case, (value, _) in race256.items() if value is not None},
         **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items() if chosen is not None},
+        **({"cold_start_runts_us": runts} if runts is not None else {}),
         **figures,
     }
     for name, value in summary.items():
@@ -859,6 +878,9 @@ def run():
     print("note: cold_start_race256_*_us are cold starts at race length 256 with the target in the middle of the "
           "highest (end_high, code 0) and lowest (end_low, code 15) band, from the model; they are recorded, and "
           "the cold-start row is judged at the reset race length of 128")
+    print("note: cold_start_runts_us is an 80 MHz cold start from the model with a runt pulse (0.5 ns, 3 ns into "
+          "the low half) every 31 reference cycles for the first 15 us, to the start of the final run under 20 ps; "
+          "the lock watchdog replaces a band that the search under runts left out of reach. It is recorded, not judged")
     print("note: c2_f in the model parameters and in the linear loop is c2_filter_pf plus vco_input_pf, the "
           "transistor oscillator's control input at the lock voltage, from the charge that each control step draws")
     print("note: lock_power_mw is the supply power in lock from this corner's block currents: supply_oscillator_ma "

@@ -25,7 +25,7 @@ set_max_delay 3.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # outputs to the analog blocks and the register port
-set ref_outputs [get_ports {reg_rdata[*] bias_en band[*] icp[*] rsel[*] preset div_rst_n pfd_rst
+set ref_outputs [get_ports {reg_rdata[*] bias_en band[*] icp[*] rsel[*] preset tail_fast div_rst_n pfd_rst
                             cal_busy cal_fail band_valid fb_missing}]
 set_output_delay -clock ref -max 2.5 $ref_outputs
 set_output_delay -clock ref -min 0 $ref_outputs

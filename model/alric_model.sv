@@ -8,6 +8,7 @@ module alric_model (
   input  logic [5:0] icp,
   input  logic [4:0] rsel,
   input  logic       preset,
+  input  logic       tail_fast,
   input  logic       pump_en,
   input  logic       div_rst_n,
   input  logic       pfd_rst,
@@ -20,6 +21,10 @@ module alric_model (
   real static_error_s = 0.0;
   logic fb_stuck = 1'b0;
   real div4_phase = -1.0;
+  // The pull check at release reads the reference period from the last two rising edges, which
+  // a runt pulse corrupts, and a band released out of reach on purpose fails it, so such runs
+  // switch it off.
+  bit pull_check = 1'b1;
 
   // Observables
   real vctrl;
@@ -58,7 +63,7 @@ module alric_model (
   real rise_time;
 
   alric_bias bias (
-    .en(en), .ready(ready), .vcal(vcal)
+    .en(en), .tail_fast(tail_fast), .ready(ready), .vcal(vcal)
   );
 
   alric_pfd pfd (
@@ -78,8 +83,8 @@ module alric_model (
   );
 
   alric_vco vco (
-    .ready(ready), .band(band), .preset(preset), .pump_en(pump_en), .ref_clk(ref_clk),
-    .force_offset_hz(force_offset_hz),
+    .ready(ready), .band(band), .preset(preset), .tail_fast(tail_fast), .pump_en(pump_en), .ref_clk(ref_clk),
+    .force_offset_hz(force_offset_hz), .pull_check(pull_check),
     .segment_start(segment_start), .segment_a(segment_a), .segment_b(segment_b),
     .segment_c(segment_c), .segment_tau(segment_tau), .segment_count(segment_count),
     .frequency(frequency), .frequency_low(frequency_low), .frequency_high(frequency_high),
@@ -102,6 +107,6 @@ module alric_model (
 
   // Assertion failures so far, for the benches to print
   function automatic int assertion_errors();
-    return pump.errors + filter.errors + vco.errors + div8.errors;
+    return bias.errors + pump.errors + filter.errors + vco.errors + div8.errors;
   endfunction
 endmodule

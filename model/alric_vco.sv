@@ -5,9 +5,11 @@ module alric_vco (
   input  logic       ready,
   input  logic [3:0] band,
   input  logic       preset,
+  input  logic       tail_fast,
   input  logic       pump_en,
   input  logic       ref_clk,
   input  real        force_offset_hz,
+  input  logic       pull_check,
   input  real        segment_start,
   input  real        segment_a,
   input  real        segment_b,
@@ -331,6 +333,10 @@ module alric_vco (
           $error("band changed from %0d to %0d while the pump is enabled", band_now, band);
         end else if (preset !== 1'b1)
           $warning("band changed from %0d to %0d without preset", band_now, band);
+        if (tail_fast !== 1'b1) begin
+          errors++;
+          $error("band changed from %0d to %0d with the tail filter's bypass open", band_now, band);
+        end
       end
       publish($realtime * 1.0e-9, -2);
     end
@@ -351,7 +357,7 @@ module alric_vco (
 
   // Pull at loop release inside the varactor window
   always @(posedge pump_en)
-    if (loaded && ready === 1'b1 && force_offset_hz == 0.0 && !$isunknown(band)) begin
+    if (loaded && ready === 1'b1 && force_offset_hz == 0.0 && pull_check && !$isunknown(band)) begin
       real target;
       real low;
       real high;

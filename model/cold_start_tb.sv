@@ -16,6 +16,7 @@ module cold_start_tb;
   logic [5:0] icp;
   logic [4:0] rsel;
   logic preset;
+  logic tail_fast;
   logic pump_en;
   logic div_rst_n;
   logic pfd_rst;
@@ -45,15 +46,21 @@ module cold_start_tb;
   realtime race_end[$];
   int race_band[$];
   int reruns = 0;
+  int searches = 0;
+
+  // Runt pulses of 0.5 ns, 3 ns into the low half of every runt_every-th cycle, for runt_us
+  int runt_every = 0;
+  real runt_us = 15.0;
+  int runt_cycles = 0;
 
   alric_ctrl ctrl (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .fb, .wide
   );
 
@@ -62,6 +69,20 @@ module cold_start_tb;
   start_writes setup (.ref_clk, .rst_n, .reg_rdata, .reg_we, .reg_addr, .reg_wdata);
 
   always #(period * 0.5e9) ref_clk = !ref_clk;
+
+  // The runt ends 2.75 ns before the next rising edge, so the toggle above still finds the clock low
+  always @(negedge ref_clk)
+    if (runt_every > 0 && $realtime < runt_us * 1.0e3 && ++runt_cycles % runt_every == 0) begin
+      #3.0 ref_clk = 1'b1;
+      #0.5 ref_clk = 1'b0;
+    end
+
+  // A search that starts after the runts runs on a clean reference, so its release is checked again
+  always @(posedge ctrl.search_start) begin
+    searches++;
+    if (runt_every > 0 && $realtime >= runt_us * 1.0e3)
+      model.pull_check = 1'b1;
+  end
 
   always @(posedge band_valid)
     if (band_valid_at < 0.0)
@@ -98,6 +119,14 @@ module cold_start_tb;
     void'($value$plusargs("max_us=%f", max_us));
     if ($value$plusargs("static_error_s=%f", static_error_s))
       model.static_error_s = static_error_s;
+    void'($value$plusargs("runt_every=%d", runt_every));
+    void'($value$plusargs("runt_us=%f", runt_us));
+    if (runt_every < 0)
+      $fatal(1, "cold_start_tb: +runt_every must be 0 (no runts) or a cycle count");
+    // a runt corrupts the reference period that the pull check reads, and the search under runts
+    // may release a band out of reach, which is what the watchdog is there for
+    if (runt_every > 0)
+      model.pull_check = 1'b0;
     if (max_us < 40.0)
       $fatal(1, "cold_start_tb: +max_us must be at least 40, twice the cold-start limit");
     if ($value$plusargs("trace=%s", trace_file)) begin
@@ -139,6 +168,7 @@ module cold_start_tb;
     end
     $display("races = %0d", race_start.size());
     $display("race_reruns = %0d", reruns);
+    $display("searches = %0d", searches);
     if (pump_at >= 0.0)
       $display("timeline_pump_us = %.4f", pump_at * 1.0e-3 - RELEASE_S * 1.0e6);
     if (monitor.trace != 0)

@@ -17,6 +17,7 @@ module relock_tb;
   logic [5:0] icp;
   logic [4:0] rsel;
   logic preset;
+  logic tail_fast;
   logic pump_en;
   logic div_rst_n;
   logic pfd_rst;
@@ -48,12 +49,12 @@ module relock_tb;
 
   alric_ctrl ctrl (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .fb, .wide
   );
 

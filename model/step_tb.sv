@@ -13,6 +13,7 @@ module step_tb;
   logic [5:0] icp = 6'd38;
   logic [4:0] rsel = 5'd16;
   logic preset = 1'b0;
+  logic tail_fast = 1'b0;
   logic pump_en = 1'b1;
   logic div_rst_n = 1'b0;
   logic pfd_rst = 1'b1;
@@ -39,7 +40,7 @@ module step_tb;
   int stream;
 
   alric_model dut (
-    .ref_clk(ref_clk), .en(en), .band(band), .icp(icp), .rsel(rsel), .preset(preset),
+    .ref_clk(ref_clk), .en(en), .band(band), .icp(icp), .rsel(rsel), .preset(preset), .tail_fast(tail_fast),
     .pump_en(pump_en), .div_rst_n(div_rst_n), .pfd_rst(pfd_rst), .fb(fb), .wide(wide)
   );
 

@@ -13,6 +13,7 @@ module alric_ctrl (
   output logic [5:0] icp,
   output logic [4:0] rsel,
   output logic       preset,
+  output logic       tail_fast,
   output logic       pump_en,
   output logic       div_rst_n,
   output logic       pfd_rst,
@@ -32,6 +33,8 @@ module alric_ctrl (
   logic       fast_acquisition;
   logic       window_codes;
   logic       quiet;
+  logic       wide_sync;
+  logic       watchdog_acted;
   logic [5:0] icp_code;
   logic [4:0] rsel_code;
   logic       recalibrate;
@@ -60,17 +63,18 @@ module alric_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .write_enable(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
     .icp(icp_code), .rsel(rsel_code), .override_enable, .override_band, .long_race, .fast_acquisition, .recalibrate,
-    .band, .band_valid, .cal_busy, .cal_fail, .fb_missing,
+    .band, .band_valid, .cal_busy, .cal_fail, .fb_missing, .watchdog_acted,
     .lock(locked && !lock_hold), .ref_lost(ref_lost_sync)
   );
 
   sequencer sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
-    .recalibrate, .override_enable, .fast_acquisition, .quiet, .override_band, .loss_flag, .clear_ack,
+    .recalibrate, .override_enable, .fast_acquisition, .quiet, .wide_sync, .locked, .override_band, .loss_flag,
+    .clear_ack,
     .search_band, .search_done, .search_fail, .search_fb_missing,
     .search_start, .search_abort, .clear_request, .running,
-    .bias_en, .band, .band_valid, .preset, .pump_run, .div_rst_n, .pfd_rst, .window_codes,
-    .cal_busy, .cal_fail, .fb_missing, .lock_hold
+    .bias_en, .band, .band_valid, .preset, .tail_fast, .pump_run, .div_rst_n, .pfd_rst, .window_codes,
+    .cal_busy, .cal_fail, .fb_missing, .watchdog_acted, .lock_hold
   );
 
   band_search band_search (
@@ -84,7 +88,9 @@ module alric_ctrl (
     .ref_lost, .loss_flag, .ref_silent, .ref_stretched, .clear_ack
   );
 
-  lock_detect lock_detect (.clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .quiet, .lock(locked));
+  lock_detect lock_detect (
+    .clk(ref_clk), .rst_n(ref_rst_n), .wide, .hold(lock_hold), .wide_sync, .quiet, .lock(locked)
+  );
 
   synchroniser ref_lost_synchroniser (.clk(ref_clk), .rst_n(ref_rst_n), .d(ref_lost), .q(ref_lost_sync));
 

@@ -3,11 +3,13 @@
 // Everything is held clear while the pump is off or a reference loss is pending,
 // so a search or a relock never shows a stale lock. quiet marks 4 synchronised cycles in a row
 // without wide, which the sequencer waits for before it ends the fast-acquisition window.
+// The synchronised wide also feeds the sequencer's lock watchdog.
 module lock_detect (
   input  logic clk,
   input  logic rst_n,
   input  logic wide,
   input  logic hold,
+  output logic wide_sync,
   output logic quiet,
   output logic lock
 );
@@ -18,7 +20,6 @@ module lock_detect (
 
   localparam int QUIET_CYCLES = 4;
 
-  logic              wide_sync;
   logic [8:0]        clean_count;
   logic [WINDOW-1:0] history;
   logic [WINDOW-1:0] history_next;

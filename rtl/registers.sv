@@ -18,6 +18,7 @@ module registers (
   input  logic       cal_busy,
   input  logic       cal_fail,
   input  logic       fb_missing,
+  input  logic       watchdog_acted,
   input  logic       lock,
   input  logic       ref_lost
 );
@@ -51,7 +52,7 @@ module registers (
       RSEL:     read_data = {3'b0, rsel};
       OVERRIDE: read_data = {3'b0, override_enable, override_band};
       CONTROL:  read_data = {5'b0, fast_acquisition, long_race, 1'b0};
-      STATUS:   read_data = {2'b0, ref_lost, lock, fb_missing, cal_fail, cal_busy, band_valid};
+      STATUS:   read_data = {1'b0, watchdog_acted, ref_lost, lock, fb_missing, cal_fail, cal_busy, band_valid};
       BAND:     read_data = {4'b0, band};
       default:  read_data = 8'b0;
     endcase

@@ -6,6 +6,8 @@
 // window of higher pump current and lower resistance, which closes on a falling reference edge
 // once 80 cycles have passed and the detector has been quiet for 4 cycles. A loss keeps the
 // window's codes until the relock opens a new one, so the codes never change around a loss.
+// A lock watchdog searches again when a searched band has not locked 1024 cycles after the
+// release and the loop is slipping, and gives up with cal_fail after three such searches.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -13,6 +15,8 @@ module sequencer (
   input  logic       override_enable,
   input  logic       fast_acquisition,
   input  logic       quiet,
+  input  logic       wide_sync,
+  input  logic       locked,
   input  logic [3:0] override_band,
   input  logic       loss_flag,
   input  logic       clear_ack,
@@ -28,6 +32,7 @@ module sequencer (
   output logic [3:0] band,
   output logic       band_valid,
   output logic       preset,
+  output logic       tail_fast,
   output logic       pump_run,
   output logic       div_rst_n,
   output logic       pfd_rst,
@@ -35,6 +40,7 @@ module sequencer (
   output logic       cal_busy,
   output logic       cal_fail,
   output logic       fb_missing,
+  output logic       watchdog_acted,
   output logic       lock_hold
 );
 
@@ -44,6 +50,11 @@ module sequencer (
   localparam int WINDOW_CYCLES = 80;
   // A loop still slipping after this many cycles is far from lock, so the window closes anyway.
   localparam int WINDOW_LIMIT = 256;
+
+  // lock watchdog
+  localparam int WATCH_CYCLES = 1024;
+  localparam int BLOCK_CYCLES = 256;
+  localparam int WATCH_SEARCHES = 3;
 
   typedef enum logic [2:0] {SETTLE, SEARCH, ALIGN, RELEASE, RUN, LOSS, FAIL} state_t;
 
@@ -57,6 +68,12 @@ module sequencer (
   logic       detector_release;
   logic       window;
   logic [7:0] window_cycles;
+  logic       overridden;
+  logic [9:0] run_cycles;
+  logic [8:0] wide_cycles;
+  logic [8:0] wide_total;
+  logic       slipping;
+  logic [1:0] watchdog_searches;
 
   synchroniser loss_synchroniser (.clk, .rst_n, .d(loss_flag), .q(loss_sync));
   synchroniser ack_synchroniser (.clk, .rst_n, .d(clear_ack), .q(ack_sync));
@@ -65,6 +82,13 @@ module sequencer (
   // only counts while no clear is in flight and outside the relock's own re-alignment.
   assign handshake_busy = clear_request || ack_sync;
   assign loss_seen = loss_sync && !handshake_busy && !relocking;
+
+  // A loop that tracks through sparse hits shows wide in a few cycles of a block and is left
+  // alone, while one out of reach slips and shows it in most. An override band is the host's
+  // own choice, so it is never searched again.
+  assign wide_total = wide_cycles + 9'(wide_sync);
+  assign slipping = run_cycles == 10'(WATCH_CYCLES - 1) && !locked && !overridden
+                    && wide_total >= 9'(BLOCK_CYCLES / 2);
 
   // clear request and acknowledge
   always_ff @(posedge clk or negedge rst_n)
@@ -94,6 +118,11 @@ module sequencer (
       cal_fail         <= 1'b0;
       fb_missing       <= 1'b0;
       search_start     <= 1'b0;
+      overridden       <= 1'b0;
+      run_cycles       <= '0;
+      wide_cycles      <= '0;
+      watchdog_searches <= '0;
+      watchdog_acted   <= 1'b0;
     end else begin
       search_start <= 1'b0;
       bias_en      <= 1'b1;
@@ -111,6 +140,8 @@ module sequencer (
         cal_busy         <= 1'b1;
         cal_fail         <= 1'b0;
         fb_missing       <= 1'b0;
+        watchdog_searches <= '0;
+        watchdog_acted   <= 1'b0;
       end else if (loss_seen && state != LOSS && state != FAIL) begin
         state            <= LOSS;
         cycles           <= '0;
@@ -129,9 +160,11 @@ module sequencer (
                 cycles     <= '0;
                 band       <= override_band;
                 band_valid <= 1'b1;
+                overridden <= 1'b1;
               end else begin
                 state        <= SEARCH;
                 search_start <= 1'b1;
+                overridden   <= 1'b0;
               end
             end
           end
@@ -165,10 +198,12 @@ module sequencer (
           end
 
           RELEASE: begin
-            state    <= RUN;
-            preset   <= 1'b0;
-            pump_run <= 1'b1;
-            cal_busy <= 1'b0;
+            state       <= RUN;
+            preset      <= 1'b0;
+            pump_run    <= 1'b1;
+            cal_busy    <= 1'b0;
+            run_cycles  <= '0;
+            wide_cycles <= '0;
           end
 
           RUN: begin
@@ -178,6 +213,37 @@ module sequencer (
               window_cycles <= window_cycles + 8'd1;
               if (window_cycles >= 8'(WINDOW_CYCLES - 1) && (quiet || window_cycles == 8'(WINDOW_LIMIT - 1)))
                 window <= 1'b0;
+            end
+
+            // watchdog blocks of 256 cycles, judged from cycle 1024 on
+            if (run_cycles == 10'(WATCH_CYCLES - 1))
+              run_cycles <= 10'(WATCH_CYCLES - BLOCK_CYCLES);
+            else
+              run_cycles <= run_cycles + 10'd1;
+            wide_cycles <= &run_cycles[7:0] ? '0 : wide_total;
+            if (locked)
+              watchdog_searches <= '0;
+
+            // A watchdog search clears band_valid as a recalibration does, so a loss inside it
+            // takes the cold-start path rather than relocking on a trial code.
+            if (slipping) begin
+              watchdog_acted   <= 1'b1;
+              cycles           <= '0;
+              relocking        <= 1'b0;
+              band_valid       <= 1'b0;
+              preset           <= 1'b1;
+              pump_run         <= 1'b0;
+              detector_release <= 1'b0;
+              window           <= 1'b0;
+              if (watchdog_searches == 2'(WATCH_SEARCHES)) begin
+                state    <= FAIL;
+                cal_fail <= 1'b1;
+              end else begin
+                state             <= SEARCH;
+                search_start      <= 1'b1;
+                cal_busy          <= 1'b1;
+                watchdog_searches <= watchdog_searches + 2'd1;
+              end
             end
           end
 
@@ -216,6 +282,10 @@ module sequencer (
 
   assign search_abort = state == SEARCH && (recalibrate || loss_seen);
   assign running = state == RUN;
+
+  // The oscillator's tail filter is bypassed exactly while the loop filter is preset, so every
+  // start that presets the loop also restarts the tail fast, and a relock leaves it alone.
+  assign tail_fast = preset;
   assign lock_hold = !pump_run || loss_sync;
 
 endmodule

@@ -313,3 +313,22 @@ def test_lock_power_adds_every_part():
 def test_lock_power_rejects_missing_or_negative_currents(currents):
     with pytest.raises(MeasurementError):
         model.lock_power(1.8, currents)
+
+
+def test_settled_start_reads_a_settled_run():
+    text = "band = 6\nsettled = 1\ncold_start_us = 35.3812\n"
+    assert model.settled_start(text, "runts") == pytest.approx(35.3812, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "settled = 0\ncold_start_us = 80.0000\n",
+    "settled = 1\n",
+    "cold_start_us = 35.3812\n",
+    "settled = 1\ncold_start_us = 35.3\ncold_start_us = 17.6\n",
+    "settled = 1\ncold_start_us = nan\n",
+    "settled = 1\ncold_start_us = -1.0000\n",
+    "",
+])
+def test_settled_start_rejects_a_run_without_the_figure(text):
+    with pytest.raises(MeasurementError):
+        model.settled_start(text, "runts")

@@ -19,6 +19,12 @@ module alric_tb;
   int   skip_edges = 0;
   int   extra_edges = 0;
 
+  // runt pulses every runt_every cycles until runt_until (forever when negative)
+  int      runt_every = 0;
+  realtime runt_until = -1.0;
+  int      runt_cycles = 0;
+  bit      runt_now = 1'b0;
+
   // DUT and model
   logic       rst_n;
   logic       reg_we = 1'b0;
@@ -30,6 +36,7 @@ module alric_tb;
   logic [5:0] icp;
   logic [4:0] rsel;
   logic       preset;
+  logic       tail_fast;
   logic       pump_en;
   logic       div_rst_n;
   logic       pfd_rst;
@@ -55,18 +62,19 @@ module alric_tb;
 
   alric_ctrl dut (
     .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
     .fb(fb_model), .wide(wide_model)
   );
 
   // Reference generator. A stop holds the clock at the chosen level until released, and the
   // first edge after a stop low is a rising edge at the moment of release. Each extra edge is
-  // a pulse of an eighth of a period in the middle of one low half.
+  // a pulse of an eighth of a period in the middle of one low half. A runt is a pulse of
+  // 0.5 ns starting 3 ns into a low half.
   initial
     forever begin
       ref_clk = 1'b1;
@@ -77,6 +85,9 @@ module alric_tb;
         ref_held = 1'b0;
       end
       ref_clk = 1'b0;
+      runt_now = runt_every > 0 && (runt_until < 0.0 || $realtime < runt_until);
+      if (runt_now)
+        runt_cycles++;
       if (extra_edges > 0) begin
         #(ref_period * 3.0 / 16.0);
         ref_clk = 1'b1;
@@ -84,6 +95,12 @@ module alric_tb;
         ref_clk = 1'b0;
         #(ref_period * 3.0 / 16.0);
         extra_edges--;
+      end else if (runt_now && runt_cycles % runt_every == 0) begin
+        #3.0;
+        ref_clk = 1'b1;
+        #0.5;
+        ref_clk = 1'b0;
+        #(ref_period / 2.0 - 3.5);
       end else
         #(ref_period / 2.0);
       if (ref_stop && !ref_stop_high) begin
@@ -216,6 +233,49 @@ module alric_tb;
     if (lock_window)
       early_locks++;
 
+  // Watchdog firings, searches and failures, and the reference edges since the sequencer last
+  // started the pump, as the logic counts them (runts included). At a firing the bench can let
+  // go of the oscillator, so the watchdog's search sees the real bank.
+  localparam int RUN_STATE = 4;
+  localparam int FAIL_STATE = 6;
+  localparam int WATCH_CYCLES = 1024;
+  localparam int BLOCK_CYCLES = 256;
+  int      watchdog_firings = 0;
+  int      watchdog_failures = 0;
+  real     firing_cycles = 0.0;
+  real     first_firing_cycles = 0.0;
+  realtime watchdog_fired = -1.0;
+  int      pump_cycles = 0;
+  int      search_starts = 0;
+  bit      release_at_watchdog = 1'b0;
+
+  always @(posedge ref_clk) pump_cycles++;
+  always @(posedge dut.pump_run) pump_cycles = 0;
+
+  always @(posedge ref_clk)
+    if (rst_n === 1'b1) begin
+      if (dut.search_start)
+        search_starts++;
+      if (dut.sequencer.state == RUN_STATE && dut.sequencer.slipping && !dut.recalibrate && !dut.sequencer.loss_seen) begin
+        watchdog_firings++;
+        watchdog_fired = $realtime;
+        firing_cycles = pump_cycles;
+        if (watchdog_firings == 1)
+          first_firing_cycles = firing_cycles;
+        if (dut.sequencer.watchdog_searches == 2'd3)
+          watchdog_failures++;
+        if (verbose)
+          $display("LOGIC NOTE %s %.1f ns watchdog fires %.0f cycles after the pump started, %0d wide in the block",
+                   case_name, $realtime, firing_cycles, dut.sequencer.wide_total);
+        if (release_at_watchdog) begin
+          model.force_offset_hz = 0.0;
+          model.force_vctrl = 0.0;
+          model.pull_check = 1'b1;
+          release_at_watchdog = 1'b0;
+        end
+      end
+    end
+
   // Pump code changes: the time of the last one, and those made while up or dn was high
   realtime codes_changed = 0.0;
   int      code_changes = 0;
@@ -286,7 +346,11 @@ module alric_tb;
     model.static_error_s = 0.0;
     model.fb_stuck = 1'b0;
     model.div4_phase = -1.0;
+    model.pull_check = 1'b1;
     wide_high = 1'b0;
+    runt_every = 0;
+    runt_cycles = 0;
+    release_at_watchdog = 1'b0;
   endtask
 
   // Reset with a random delay, so the reference, fb and release phases differ from run to run
@@ -314,16 +378,16 @@ module alric_tb;
 
   // Outputs seen unknown while watched, one bit each
   bit        watch_unknown = 1'b0;
-  bit [14:0] unknown_seen = '0;
+  bit [15:0] unknown_seen = '0;
 
-  function automatic bit [14:0] unknown_mask;
+  function automatic bit [15:0] unknown_mask;
     return {$isunknown(reg_rdata), $isunknown(bias_en), $isunknown(band), $isunknown(icp), $isunknown(rsel),
-            $isunknown(preset), $isunknown(pump_en), $isunknown(div_rst_n), $isunknown(pfd_rst), $isunknown(lock),
+            $isunknown(preset), $isunknown(tail_fast), $isunknown(pump_en), $isunknown(div_rst_n), $isunknown(pfd_rst), $isunknown(lock),
             $isunknown(ref_lost), $isunknown(cal_busy), $isunknown(cal_fail), $isunknown(band_valid),
             $isunknown(fb_missing)};
   endfunction
 
-  always @(reg_rdata, bias_en, band, icp, rsel, preset, pump_en, div_rst_n, pfd_rst, lock, ref_lost, cal_busy,
+  always @(reg_rdata, bias_en, band, icp, rsel, preset, tail_fast, pump_en, div_rst_n, pfd_rst, lock, ref_lost, cal_busy,
            cal_fail, band_valid, fb_missing, watch_unknown)
     if (watch_unknown) begin
       unknown_seen |= unknown_mask();
@@ -339,9 +403,11 @@ module alric_tb;
     clear_knobs();
     #(3 * ref_period);
     watch_unknown = 1'b1;
+    check(tail_fast === 1'b1 && preset === 1'b1, "tail_fast and preset high in reset");
     rst_n = 1'b1;
     wait_for_lock(40000.0, seen);
     check(seen, "cold start reaches lock");
+    check(tail_fast === 1'b0, "tail_fast low in lock");
     read_register(0, value);
     check(value == 38, $sformatf("icp resets to 38, read %0d", value));
     read_register(1, value);
@@ -528,6 +594,31 @@ module alric_tb;
     end
   endtask
 
+  // The first watchdog firing since the count was cleared came 1024 to 1280 cycles after the pump started
+  task automatic check_first_firing(input string label);
+    check(watchdog_firings >= 1 && first_firing_cycles > WATCH_CYCLES - 1.5
+          && first_firing_cycles < WATCH_CYCLES + BLOCK_CYCLES + 0.5,
+          $sformatf("%s: watchdog fires %.0f cycles after the pump started (%0d firings)", label,
+                    first_firing_cycles, watchdog_firings));
+  endtask
+
+  // The band in use can pull the oscillator to the target inside the pump's range
+  function automatic bit band_reaches;
+    return model.vco.table_frequency(band, alric::pump_low_v) <= target_hz()
+           && model.vco.table_frequency(band, alric::pump_high_v) >= target_hz();
+  endfunction
+
+  task automatic wait_for_firing(input realtime limit, output bit seen);
+    int earlier;
+    earlier = watchdog_firings;
+    while (watchdog_firings == earlier && $realtime < limit) @(posedge ref_clk);
+    seen = watchdog_firings != earlier;
+  endtask
+
+  task automatic read_status(output int value);
+    read_register(4, value);
+  endtask
+
   // Lock must not show for an oscillator off target, and must show for a settled loop with offset
   task automatic case_lock_offset;
     bit seen;
@@ -542,9 +633,11 @@ module alric_tb;
       wait_for_band_valid($realtime + 20000.0, seen);
       wait (pump_en);
       model.force_offset_hz = held[index];
+      watchdog_firings = 0;
       released = $realtime;
       wait_for_lock(released + 20000.0, seen);
       check(!seen, $sformatf("no lock in 20 us with the oscillator held %.0f MHz off", held[index] / 1.0e6));
+      check_first_firing($sformatf("oscillator held %.0f MHz off", held[index] / 1.0e6));
     end
 
     // control limit
@@ -553,9 +646,13 @@ module alric_tb;
     wait_for_band_valid($realtime + 20000.0, seen);
     wait (pump_en);
     model.force_vctrl = 0.4;
+    watchdog_firings = 0;
+    // the watchdog's search would otherwise run on the held vctrl and release a band out of reach
+    release_at_watchdog = 1'b1;
     wait_for_lock($realtime + 20000.0, seen);
     check(!seen, $sformatf("no lock in 20 us with vctrl held at the control limit (%.0f MHz off)",
                            (model.frequency - target_hz()) / 1.0e6));
+    check_first_firing("vctrl held at the control limit");
 
     // a trial band within 5 MHz of the target during the search
     clear_knobs();
@@ -707,6 +804,7 @@ module alric_tb;
     wait_for_band_valid($realtime + 20000.0, seen);
     wait (pump_en);
     model.force_offset_hz = 5.0e6;
+    watchdog_firings = 0;
     lost = 1'b0;
     seen = 1'b0;
     repeat (1600) begin
@@ -716,6 +814,7 @@ module alric_tb;
     end
     check(!lost, "no ref_lost with the loop held 5 MHz fast for 20 us");
     check(!seen, "no lock with the loop held 5 MHz fast for 20 us");
+    check_first_firing("loop held 5 MHz fast");
   endtask
 
   // A reference too slow for the search ends in cal_fail
@@ -1116,6 +1215,317 @@ module alric_tb;
                                               reference_error * 1.0e6));
   endtask
 
+  // Runts every 31 cycles through the first 15 us of a cold start, then a clean reference
+  task automatic case_runts_cold_start;
+    bit seen;
+    int value;
+    int first_band;
+    realtime ended;
+    clear_knobs();
+    model.pull_check = 1'b0;
+    runt_every = 31;
+    watchdog_firings = 0;
+    power_up(seed);
+    runt_until = $realtime + 15000.0 - 3 * ref_period;
+    ended = runt_until;
+    wait_for_band_valid($realtime + 20000.0, seen);
+    first_band = band;
+    $display("LOGIC NOTE %s search under runts leaves band %0d, in reach %b", case_name, first_band, band_reaches());
+    wait_until_time(ended);
+    release_at_watchdog = 1'b1;
+    wait_for_lock(ended + (WATCH_CYCLES + BLOCK_CYCLES) * ref_period + 20000.0, seen);
+    figure("runts_lock_us", ($realtime - ended) / 1000.0);
+    check(seen, $sformatf("lock %.2f us after the runts end, within one watchdog period and one search",
+                          ($realtime - ended) / 1000.0));
+    check(!cal_fail && band_reaches(), $sformatf("band %0d in reach at lock, no cal_fail", band));
+    check(band == first_band || watchdog_firings >= 1,
+          $sformatf("band %0d replaced only by the watchdog (%0d firings)", first_band, watchdog_firings));
+    read_status(value);
+    check(value[6] == (watchdog_firings > 0), $sformatf("status bit 6 reads %b after %0d firings", value[6],
+                                                         watchdog_firings));
+  endtask
+
+  // Runts every 97 cycles that never stop: the loop tracks and the watchdog leaves it alone
+  task automatic case_runts_sparse;
+    bit seen;
+    int value;
+    int wide_cycles = 0;
+    clear_knobs();
+    model.pull_check = 1'b0;
+    runt_every = 97;
+    runt_until = -1.0;
+    watchdog_firings = 0;
+    search_starts = 0;
+    power_up(seed);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    check(seen && band_reaches(), $sformatf("search under runts every 97 cycles leaves band %0d in reach", band));
+    wait (pump_en);
+    repeat (WATCH_CYCLES) @(posedge ref_clk);
+    repeat (4 * WATCH_CYCLES) begin
+      @(posedge ref_clk);
+      wide_cycles += dut.wide_sync;
+    end
+    figure("sparse_wide_percent", 100.0 * wide_cycles / (4 * WATCH_CYCLES));
+    check(watchdog_firings == 0 && search_starts == 1,
+          $sformatf("no watchdog search in five watchdog periods (%0d firings, %0d searches)", watchdog_firings,
+                    search_starts));
+    check(!cal_fail && pump_en && band_valid, "pump on, no cal_fail");
+    check(wide_cycles < 4 * WATCH_CYCLES / 10,
+          $sformatf("loop tracks, wide in %0d of the last %0d cycles", wide_cycles, 4 * WATCH_CYCLES));
+    read_status(value);
+    check(value[6] == 1'b0, "status bit 6 stays clear");
+  endtask
+
+  // The reference returns from a loss 48 MHz (two band steps) lower at the oscillator, out of the
+  // stored band's reach
+  task automatic case_watchdog_relock;
+    bit seen;
+    int value;
+    int stored;
+    realtime returned;
+    clear_knobs();
+    power_up(seed);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    stored = band;
+    stop_reference(1'b0);
+    #10000;
+    ref_period = 12.5 * TARGET_HZ / (TARGET_HZ - 2.0 * STEP_HZ);
+    model.pull_check = 1'b0;
+    watchdog_firings = 0;
+    search_starts = 0;
+    release_at_watchdog = 1'b1;
+    ref_stop = 1'b0;
+    returned = $realtime;
+    @(posedge pump_en);
+    check(band == stored && !band_reaches() && !tail_fast && !preset,
+          $sformatf("relock on the stored band %0d, out of reach, with tail_fast and preset low", stored));
+    wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+    check(seen && search_starts == 0, $sformatf("watchdog fires %.0f cycles after the relock", firing_cycles));
+    check_first_firing("relock out of reach");
+    @(posedge ref_clk);
+    #1;
+    check(!band_valid && preset && tail_fast && !pump_en && cal_busy,
+          "watchdog search starts with band_valid low, preset and tail_fast high and the pump off");
+    wait_for_band_valid($realtime + 20000.0, seen);
+    check(seen && !cal_fail && band_reaches(),
+          $sformatf("watchdog search leaves band %0d in reach, stored %0d", band, stored));
+    wait_for_lock(returned + (WATCH_CYCLES + BLOCK_CYCLES) * ref_period + 20000.0, seen);
+    check(seen, $sformatf("lock %.2f us after the return", ($realtime - returned) / 1000.0));
+    read_status(value);
+    check(value[6] == 1'b1 && value[2] == 1'b0, $sformatf("status reads %b, watchdog bit set", value[7:0]));
+    ref_period = 12.5;
+  endtask
+
+  // Hold the loop 5 MHz off from its release until the watchdog fires, then let go
+  task automatic start_watchdog_search(input int salt, output bit seen);
+    clear_knobs();
+    power_up(salt);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wait (pump_en);
+    model.force_offset_hz = 5.0e6;
+    watchdog_firings = 0;
+    release_at_watchdog = 1'b1;
+    wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+  endtask
+
+  // A loss of reference in the settle cycles and in each step of a watchdog search
+  task automatic case_watchdog_loss;
+    bit seen;
+    bit valid_seen;
+    int unsigned choice;
+    realtime returned;
+    for (int phase = 0; phase < 5; phase++) begin
+      start_watchdog_search(seed * 89 + phase, seen);
+      check(seen, $sformatf("watchdog fires before the loss in phase %0d", phase));
+      releases = 0;
+      valid_seen = 1'b0;
+      choice = scramble(seed * 97 + phase);
+      fork
+        begin
+          if (phase == 0)
+            wait (dut.band_search.state == 1 && dut.band_search.cycles == 3);
+          else
+            wait_inside_gate(phase - 1, choice);
+        end
+        while (1) begin
+          @(posedge ref_clk);
+          valid_seen |= band_valid;
+        end
+      join_any
+      disable fork;
+      search_starts = 0;
+      stop_reference(choice % 2);
+      #10000;
+      check(!band_valid && !valid_seen && releases == 0,
+            $sformatf("band_valid low from the watchdog through a loss in phase %0d", phase));
+      ref_stop = 1'b0;
+      returned = $realtime;
+      wait_for_band_valid(returned + 20000.0, seen);
+      check(seen && !cal_fail && band_reaches() && releases == 1 && search_starts == 1,
+            $sformatf("one new search after a loss in phase %0d leaves band %0d (%0d releases, %0d searches)", phase,
+                      band, releases, search_starts));
+      wait_for_lock(returned + 20000.0, seen);
+      check(seen, $sformatf("lock within 20 us of the return in phase %0d (%.2f us)", phase,
+                            ($realtime - returned) / 1000.0));
+    end
+  endtask
+
+  // Runts every 31 cycles that never stop: three watchdog searches, then cal_fail
+  task automatic case_watchdog_fail;
+    bit seen;
+    int value;
+    int searches;
+    clear_knobs();
+    model.pull_check = 1'b0;
+    runt_every = 31;
+    runt_until = -1.0;
+    watchdog_firings = 0;
+    watchdog_failures = 0;
+    search_starts = 0;
+    power_up(seed);
+    wait_for_fail($realtime + 4 * (WATCH_CYCLES + BLOCK_CYCLES) * ref_period + 60000.0, seen);
+    check(seen && watchdog_firings == 4 && watchdog_failures == 1 && search_starts == 4,
+          $sformatf("cal_fail after %0d searches and %0d watchdog firings", search_starts, watchdog_firings));
+    check(!pump_en && preset && !band_valid && !cal_busy, "pump off, preset high and band_valid low at cal_fail");
+    searches = search_starts;
+    repeat (3 * WATCH_CYCLES) begin
+      @(posedge ref_clk);
+      seen &= cal_fail && !pump_en;
+    end
+    check(seen && search_starts == searches && watchdog_firings == 4,
+          $sformatf("no fourth watchdog search in three periods (%0d searches)", search_starts));
+    read_status(value);
+    check(value[6] == 1'b1 && value[2] == 1'b1, $sformatf("status reads %b, watchdog and cal_fail bits", value[7:0]));
+
+    // a recalibration on a clean reference clears both and locks
+    runt_every = 0;
+    model.pull_check = 1'b1;
+    write_register(3, CONTROL_WINDOW + 1);
+    @(posedge ref_clk);
+    read_status(value);
+    check(value[6] == 1'b0 && value[2] == 1'b0, $sformatf("recalibrate clears the status to %b", value[7:0]));
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen && band_reaches(), "lock after the recalibration");
+  endtask
+
+  // A recalibration 600 cycles into the watchdog's count restarts it
+  task automatic case_watchdog_recalibration;
+    bit seen;
+    int value;
+    realtime restarted;
+    for (int run = 0; run < 2; run++) begin
+      clear_knobs();
+      power_up(seed * 101 + run);
+      wait_for_band_valid($realtime + 20000.0, seen);
+      wait (pump_en);
+      model.force_offset_hz = 5.0e6;
+      watchdog_firings = 0;
+      repeat (600) @(posedge ref_clk);
+      search_starts = 0;
+      if (run == 0)
+        model.force_offset_hz = 0.0;
+      write_register(3, CONTROL_WINDOW + 1);
+      repeat (2) @(posedge ref_clk);
+      wait_for_band_valid($realtime + 20000.0, seen);
+      wait (pump_en);
+      restarted = $realtime;
+      if (run == 0) begin
+        wait_for_lock($realtime + 20000.0, seen);
+        repeat (WATCH_CYCLES + BLOCK_CYCLES) @(posedge ref_clk);
+        check(seen && lock && watchdog_firings == 0 && search_starts == 1,
+              $sformatf("recalibration in the count: one search and lock (%0d searches, %0d firings)", search_starts,
+                        watchdog_firings));
+        read_status(value);
+        check(value[6] == 1'b0, "status bit 6 clear");
+      end else begin
+        release_at_watchdog = 1'b1;
+        wait_for_firing(restarted + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+        check(seen && watchdog_firings == 1, $sformatf("held through the recalibration, one firing %.0f cycles after the new release",
+                                                       firing_cycles));
+        check_first_firing("held through a recalibration");
+        wait_for_lock($realtime + 20000.0, seen);
+        check(seen, "lock after the watchdog's search");
+      end
+    end
+  endtask
+
+  // A locked loop over five watchdog periods
+  task automatic case_watchdog_quiet;
+    bit seen;
+    bit held;
+    clear_knobs();
+    power_up(seed);
+    watchdog_firings = 0;
+    search_starts = 0;
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen, "cold start locks");
+    held = 1'b1;
+    repeat (5 * WATCH_CYCLES) begin
+      @(posedge ref_clk);
+      held &= lock;
+    end
+    check(held && watchdog_firings == 0 && search_starts == 1,
+          $sformatf("lock holds over five watchdog periods (%0d firings, %0d searches)", watchdog_firings, search_starts));
+  endtask
+
+  // Loops held out of reach from their release: the watchdog searches again, and a lock clears
+  // its count of searches
+  task automatic case_watchdog_reach;
+    bit seen;
+    int value;
+    real held [3];
+    held[0] = 5.0e6;
+    held[1] = -5.0e6;
+    held[2] = 0.0;
+    for (int index = 0; index < 3; index++) begin
+      clear_knobs();
+      power_up(seed * 103 + index);
+      wait_for_band_valid($realtime + 20000.0, seen);
+      wait (pump_en);
+      if (index == 2)
+        model.force_vctrl = 0.4;
+      else
+        model.force_offset_hz = held[index];
+      watchdog_firings = 0;
+      release_at_watchdog = 1'b1;
+      wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+      if (index == 2)
+        check_first_firing("vctrl held at 0.4 V");
+      else
+        check_first_firing($sformatf("held %.0f MHz off", held[index] / 1.0e6));
+      @(posedge ref_clk);
+      #1;
+      check(!band_valid && preset && tail_fast && !pump_en && cal_busy && !lock,
+            $sformatf("watchdog search %0d starts with band_valid low, preset and tail_fast high, the pump off", index));
+      wait_for_lock($realtime + 20000.0, seen);
+      check(seen && band_reaches(), $sformatf("lock after watchdog search %0d", index));
+      read_status(value);
+      check(value[6] == 1'b1, "status bit 6 set");
+    end
+
+    // two searches, lock, two more: the fourth firing is still a search
+    clear_knobs();
+    power_up(seed * 103 + 3);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wait (pump_en);
+    model.force_offset_hz = 5.0e6;
+    watchdog_firings = 0;
+    watchdog_failures = 0;
+    wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+    release_at_watchdog = 1'b1;
+    wait_for_firing($realtime + 20000.0 + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen && watchdog_firings == 2, $sformatf("lock after %0d watchdog searches", watchdog_firings));
+    model.force_offset_hz = 5.0e6;
+    wait_for_firing($realtime + 20000.0, seen);
+    release_at_watchdog = 1'b1;
+    wait_for_firing($realtime + 20000.0 + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
+    wait_for_lock($realtime + 20000.0, seen);
+    check(seen && watchdog_firings == 4 && watchdog_failures == 0 && !cal_fail,
+          $sformatf("lock clears the count: %0d firings, %0d failures, lock", watchdog_firings, watchdog_failures));
+  endtask
+
   // Case selection
 
   initial begin
@@ -1155,6 +1565,14 @@ module alric_tb;
     else if (name == "window_loss") case_window_loss();
     else if (name == "window_recalibration") case_window_recalibration();
     else if (name == "code_change") case_code_change();
+    else if (name == "runts_cold_start") case_runts_cold_start();
+    else if (name == "runts_sparse") case_runts_sparse();
+    else if (name == "watchdog_relock") case_watchdog_relock();
+    else if (name == "watchdog_loss") case_watchdog_loss();
+    else if (name == "watchdog_fail") case_watchdog_fail();
+    else if (name == "watchdog_recalibration") case_watchdog_recalibration();
+    else if (name == "watchdog_quiet") case_watchdog_quiet();
+    else if (name == "watchdog_reach") case_watchdog_reach();
     else $fatal(1, "unknown case %s", name);
 
     $display("LOGIC CASE %s checks=%0d failures=%0d", case_name, checks, failures);
