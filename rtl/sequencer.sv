@@ -282,10 +282,10 @@ module sequencer (
 
   assign search_abort = state == SEARCH && (recalibrate || loss_seen);
   assign running = state == RUN;
+  assign lock_hold = !pump_run || loss_sync;
 
   // The oscillator's tail filter is bypassed exactly while the loop filter is preset, so every
   // start that presets the loop also restarts the tail fast, and a relock leaves it alone.
   assign tail_fast = preset;
-  assign lock_hold = !pump_run || loss_sync;
 
 endmodule

@@ -17,7 +17,7 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 | File | Block | What it models |
 |---|---|---|
 | `alric.sv` | package | Parameters, the file reader and the crossing solver. It must come first in the file list, because Icarus needs a package before its users |
-| `alric_bias.sv` | `bias` | `ready` rises `start_s` after `en`, `vcal` is `preset_v` |
+| `alric_bias.sv` | `bias` | `ready` rises `start_s` after `en`, `vcal` is `preset_v`. `tail_fast` (the tail filter's bypass) only enters an assertion, since the model's start does not depend on it |
 | `alric_pfd.sv` | `pfd` | Tri-state detector with a `reset_pulse_s` reset pulse. Edges that arrive during the reset pulse are lost. `hold` rises at the `fb` edge that ends `hold_fb_cycles` periods of `fb` with no `ref` edge and falls at the next `ref` edge. `wide` is the OR of two flops that sample `up` and `dn` `wide_window_s + reset_pulse_s` after their own edges, so it is set for a cycle whose error exceeds `wide_window_s`. `pfd_rst` clears everything |
 | `alric_chargepump.sv` | `chargepump` | Net current `icp/38 · (pump_up_a·up - pump_dn_a·dn) + pump_leak_a`. `pump_en` low, `hold` high or the bias not ready leave only the leakage |
 | `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift (scaled by the pump code) |
@@ -75,6 +75,7 @@ Every name below is inside `alric_model`.
 | `static_error_s` | real knob | Nonzero: the settled loop sits this far from zero |
 | `fb_stuck` | logic knob | 1 holds `fb` low |
 | `vco.started_at` | real knob | At or above 0: the time (s) from which the start drift counts, in place of the rise of `ready`. `step_tb` sets it to the settling run's time 0 |
+| `pull_check` | logic knob | 0 switches off the pull check at the loop's release, for runs with runt pulses on the reference or a band released out of reach on purpose. It starts at 1 |
 | `div4_phase` | real knob | At or above 0: the 640 MHz phase at every release of `div_rst_n`, with a rising edge at 0. It starts at -1, which keeps the oscillator's own phase, because 0 is a valid phase |
 
 `assertion_errors()` returns the number of assertion failures so far.
@@ -87,7 +88,9 @@ Every name below is inside `alric_model`.
 | Pump never on both ways past the reset pulse | `chargepump` | `up` and `dn` together for at most `reset_pulse_s` + 1 ps |
 | Band changes only under preset | `vco` | A band change with `pump_en` high is an error, one with `preset` low a warning |
 | Divider period in range | `tspc_div8` | `fb` periods after the first inside 32 periods of the table's highest frequency +2 % to its lowest -2 % |
-| Pull at loop release inside the varactor window | `vco` | When `pump_en` rises, 32 times the measured reference frequency lies between the band's frequencies at `pump_low_v` and `pump_high_v` |
+| Pull at loop release inside the varactor window | `vco` | When `pump_en` rises, 32 times the measured reference frequency lies between the band's frequencies at `pump_low_v` and `pump_high_v`, unless `pull_check` is 0 |
+| Tail bypassed at every start | `bias` | `tail_fast` high whenever `en` rises after time 0 |
+| Tail bypassed at every band change | `vco` | `tail_fast` high whenever the band changes |
 
 ## Testbenches
 
@@ -96,7 +99,7 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | Top | What it runs | Plusargs (default) | Prints |
 |---|---|---|---|
 | `step_tb` | The model alone with band 6 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between. With `window_cycles` above 0, `icp` and `rsel` hold the window's codes from the start and take `icp` and `rsel` together on the falling `ref` edge `window_cycles` periods after the detector's release, as in the loop bench's settling run (81 periods, 63 and 13, then 38 and 16) | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6), `+window_cycles` (0), `+window_icp` (38), `+window_rsel` (16), `+icp` (38), `+rsel` (16) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). `switch_back_s`, the switch to `icp` and `rsel` on that grid. Loop constants for a linear check |
-| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0 | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+trace` | `band`, `search_us` (reset release to `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `cold_start_us` |
+| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0. With `+runt_every` above 0, a runt pulse of 0.5 ns 3 ns into the low half of every that many reference cycles until `runt_us`, with `pull_check` off until a search starts after the runts | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+runt_every` (0, none), `+runt_us` (15), `+trace` | `band`, `search_us` (reset release to the first `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `searches` (searches started, the watchdog's included), `cold_start_us` |
 | `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
 
 `+static_error_s` sets the model's knob of the same name, so a nonzero value moves the settled loop to that offset in place of the measured one. The model bench runs both tops at +10 and -10 ps to stand for a part at either edge of the detector's offset budget.
@@ -139,6 +142,7 @@ These runs use the built-in parameters and table, with the RTL as it stands. CPU
 | Run | Result | CPU |
 |---|---|---|
 | `cold_start_tb`, race 128 | band 6, search 9.42 µs from reset release (five races), settles at -6.0 ps, `cold_start_us` = 11.86 | 1.0 to 1.5 s |
+| `cold_start_tb`, race 128, `+runt_every=31 +runt_us=15 +max_us=80` | search under the runts leaves band 3, out of reach, and the watchdog's search after the runts leaves band 7, `cold_start_us` = 35.38 | 1.6 s |
 | `cold_start_tb`, race 256 | band 6, search 14.12 µs (four races), `cold_start_us` = 16.43 | 1.0 to 1.5 s |
 | `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.38, 0.74, 1.10 and 1.59 | 1.1 to 2.1 s each |
 
