@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it by hand and reported only faults they could show (DR1 to DR11). A second
 reading of the plan and the specification added the cases R1 to R4, and a review of the first loop
 and the changed plan added DR12 to DR16, and a review of the built design and the plan for fast lock
-in every part added DR17 to DR23. Each line below gives the failing case, its severity, the
+in every part added DR17 to DR23, and the fourth review, of the search under reference faults, the
+reset of a running PLL and the phase race, added DR24 to DR31. Each line below gives the failing case, its severity, the
 fix and the test or run that covers it, with its state today. Logic bench cases are named as the
 bench prints them (``python3 bench/characterise.py logic``, see ``doc/logic.md``). "Pending" means
 that the covering bench or part is not built yet and the item stands in ``signoff/pending``.
@@ -240,6 +241,74 @@ that the covering bench or part is not built yet and the item stands in ``signof
        The pump bench prints the code-63 currents at every corner. In the CI run the model stays within 14.1, 15.2 and 13.6 % of the settling run over the
        window at tt, ss and ff, and the code-63 current is 1.60 to 1.61 times the code-38 current
        (1.658 for an exact DAC), UP 2 to 3 % below DN. Met.
+   * - DR24
+     - A runt pulse every 31 reference cycles for the first 15 µs of a cold start left band 3
+       instead of 6 with ``band_valid`` set, and the loop then sat at the 0.4 V control limit,
+       unlocked, with nothing to start a new search. A relock whose stored band no longer holds
+       would sit the same way.
+     - serious
+     - Lock watchdog in the sequencer: from 1024 reference cycles after each release, a loop
+       without ``lock`` whose ``wide`` was high in at least half of a 256-cycle block gets a new
+       search without bias settling. After three in a row ``cal_fail`` and the pump off until
+       ``recalibrate`` or reset. ``status[6]`` says that the watchdog acted.
+     - Logic bench ``runts_cold_start`` (lock 22.1 µs after the runts end), ``watchdog_relock``
+       (a reference returned two band steps away, new search, band 8, lock), ``watchdog_fail``
+       (runts that never stop, three searches, then ``cal_fail`` and no further search) and
+       ``watchdog_quiet`` (a locked loop over several watchdog periods, never disturbed). The model
+       bench prints ``cold_start_runts_us`` at each corner, not judged. Met.
+   * - DR25
+     - An analog timer bypassed the tail filter at start-up and re-armed only after ``en`` had
+       been low for about 4 µs, so a shorter reset left the tail 8 to 11 % low for tens of µs.
+     - serious
+     - The logic's ``tail_fast`` closes the bypass from reset and the bias enable until the
+       loop's release. The timer is gone.
+     - Tail bench: ``tail_restart_pct`` after 0.5, 1, 3 and 10 µs off at every corner, row
+       ``tail_restart`` (at most 2 %). TAIL_RESULT
+   * - DR26
+     - The counted race resolves one ``fb`` count in M, so the search takes most of the cold start.
+     - serious (against the fast-lock goal)
+     - Phase race decided at the detector, with each decision confirmed.
+     - Planned with the phase race. Not built yet; the cold start's stretch row stays in
+       ``signoff/pending``.
+   * - DR27
+     - A phase race decided inside the logic carries its clock-to-output and clock-tree delays,
+       which bias every decision towards slow by 7 to 28 MHz over the corners.
+     - serious
+     - Release retimed by a kit flop beside the divider on the detector's ``ref`` node, decision
+       by a flop at the detector that samples ``up`` on the armed ``fb`` edge.
+     - Planned with the phase race. Not built yet.
+   * - DR28
+     - ``band_valid`` stayed set through a search that the watchdog starts, so a loss inside it
+       relocked on a trial code.
+     - serious
+     - A watchdog search clears ``band_valid``, so a loss inside it takes the cold-start path.
+     - Logic bench ``watchdog_loss``: a 10 µs loss in each step of a watchdog search, a new
+       search at the return and lock 12.75 to 14.47 µs after it, ``band_valid`` low from the
+       watchdog's start until the new search completes. Met.
+   * - DR29
+     - ``lock`` needs 256 clean cycles, so a loop that tracks through sparse runts never shows it,
+       and a watchdog on ``lock`` alone would stop a tracking loop and end in ``cal_fail``.
+     - serious
+     - The watchdog fires only where ``wide`` was high in at least half of the last 256 cycles.
+     - Logic bench ``runts_sparse`` (a runt every 97 cycles that never stops, ``wide`` in 1.0 %
+       of cycles, no search and no ``cal_fail``), ``watchdog_reach``, ``lock_offset`` and
+       ``fast_loop`` (a loop held out of reach, the watchdog fires 1024 to 1280 cycles after the
+       pump starts) and ``watchdog_recalibration`` (a recalibration while the watchdog counts
+       restarts its count). Met.
+   * - DR30
+     - With ``tail_fast`` opened after the bias settling, the rest of the tail's settling decays
+       through 370 kΩ into 50 pF and is still about 3 % low at ss at the end of a cold start.
+     - minor
+     - ``tail_fast`` stays high through the whole search and opens at the loop's release, with
+       the pump off and preset high (``tail_fast`` follows ``preset``).
+     - Tail bench, as DR25, at the earliest release that the logic allows. TAIL_RESULT
+   * - DR31
+     - The plan's 5.5 µs cold start used the unconfirmed search and an acquisition measured
+       before the fast-acquisition window.
+     - minor
+     - Budget restated, with project rows ``search_fast`` (at most 4 µs) and ``cold_start_fast``
+       (at most 8 µs) at every corner.
+     - Planned with the phase race. Not built yet.
    * - R1
      - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
        stuck 44 MHz off.

@@ -50,7 +50,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 | 1 | `rsel` | [4:0] loop resistor code | 16 (14.4 kΩ) |
 | 2 | `band_override` | [4] enable, [3:0] band | off |
 | 3 | `control` | [0] recalibrate, [1] race length 256 (0 for 128), [2] fast-acquisition window | 0, 0, 1 |
-| 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost` | read only |
+| 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost`, [6] watchdog acted (sticky, cleared by reset and by `recalibrate`) | read only |
 | 5 | `band` | [3:0] band in use | read only |
 
 ## Operation
@@ -68,6 +68,8 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
 **Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.2 to 1.9 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
+
+**Lock watchdog.** The watchdog restarts the calibration when the loop cannot lock, for example after a search under a faulty reference or a relock at another reference frequency. From 1024 reference cycles after each release of the loop (cold start, recalibration or relock), the logic judges every block of 256 cycles while `lock` is low. If the detector's `wide` flag was high in at least half of the block, the watchdog turns the pump off, presets the loop, clears `band_valid` and runs a new band search without bias settling. A loop that tracks through occasional reference glitches (`wide` in about 1 % of cycles under a runt every 97 cycles) is never disturbed. After three watchdog searches without lock it sets `cal_fail` and keeps the pump off until `recalibrate` or reset. A lock, a recalibration or a reset clears the count. A band set by `band_override` is the host's choice and is never searched again. `status[6]` tells the host that the watchdog acted. In the logic bench, runts (0.5 ns, 3 ns into the reference's low half) every 31 cycles for the first 15 µs leave band 3 instead of 6, and the watchdog fires at exactly 1024 cycles with `wide` in 232 of 256 cycles; the loop locks 22.1 µs after the runts end. The model bench prints the same cold start at each corner as `cold_start_runts_us` (32.7 µs at tt to a phase error under 20 ps), which no row judges.
 
 **Calibration failure.** A reference that no band can reach (for example 20 MHz, or one above 2.96 GHz divided by 32) ends the search with `cal_fail` and the pump stays off. `fb_missing` tells that the oscillator gave no `fb` at all.
 
