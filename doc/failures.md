@@ -83,6 +83,8 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - Icarus 13 mis-compares strings in a `case` statement at run time, and rejects `string.getc()` inside expressions. The bench and the model use `if` chains and string indexing.
 - Three missing reference edges inside the gate of a band 1 to 2 resolutions slow of the target could leave the toggle's longest level at four `fb` samples, under the void threshold, and the race read three counts high (M + 2 for a band that counts M - 1). In 3 of 96 runs of the new case `outage_slow_band` the search kept a band 22 to 34 MHz below the target with `band_valid` set. A race that reads M + 2 after a stretched level (three unchanged samples) is now run once more as well.
 - A deferred check of the final band in place of the immediate repeat of every marginal race (three strikes before `cal_fail`, a failed check moving to the faster neighbour) cut the mean search at tt from 5.38 to 5.17 races, but a band within ε below the target reads M or M - 1 by phase alone, so the check failed without any outage in 2 of 24 start phases and the worst cold start over those phases rose from 13.27 to 14.96 µs (80 MHz) and from 14.13 to 15.84 µs (worst of three targets). A restart of the search on a failed check, as first planned, ended 10 of 160 healthy boundary searches in `cal_fail`. The immediate repeat was kept.
+- Under a runt every 31 reference cycles for the first 15 µs the search left band 3 instead of 6 with `band_valid` set, and the loop sat at the 0.4 V control limit with nothing to start a new search (fourth review, DR24). The sequencer now has a lock watchdog that searches again when the loop slips after 1024 cycles, and clears `band_valid` when it does (DR28).
+- Testbench: the case `watchdog_recalibration` waited on `band_valid` before the recalibration had cleared it, so it passed through at once. It waits two reference edges after the register write.
 
 ## Real-number model
 
@@ -92,6 +94,8 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The relock testbench waited for a reference edge while the reference was stopped, and never ended. It resumes the reference on its own grid.
 - The held-voltage shift was first applied when `hold` rose, so a cycle slip would also have received it. It is applied only when `hold` falls after a loss of at least 1 µs.
 - The model counted the divider from the rise of `div_rst_n`, so the release delay added to `tspc_div8` left the model's relock unchanged (1.98 µs at tt before and after). The model now counts from `div_release_s` after the release, which the model bench reads from the first `fb` edges after releases at eight phases of the 640 MHz clock.
+- The model's new check that `tail_fast` is high when `en` rises fired at time 0, because a clock edge there raises `bias_en` before the logic's reset has acted and `tail_fast` is still unknown. The check skips time 0.
+- The pull check at the loop's release reads the reference period from its last two rising edges, so a runt breaks it. The runt runs and the watchdog's relock case switch it off (`pull_check`) and check the band's reach themselves.
 
 ## Model, detector and loop benches
 
