@@ -76,7 +76,7 @@ def oscillator_stages(band):
     """Oscillator with its coil, bias, dividers, output buffer and their loads, vctrl left open."""
     return [
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xvco vdd 0 vctrl {code_bits(band, 4)} ib_vco lp ln lct vco",
+        f"Xvco vdd 0 vctrl {code_bits(band, 4)} ib_vco lo lp ln lct vco",
         "Xcoil lp ln lct 0 coil",
         "Xdiv4 vdd 0 lp ln ib_div div4p div4n cml_div4",
         "Xdiv8 vdd 0 div4p div4n hi fb tspc_div8",
@@ -468,7 +468,7 @@ def transistor_loop_lines(corner, band, preset, shift, stop, schedule=STATIC_COD
     lines += release_lines(corner, shift, RELEASED)
     lines += drivers
     lines += [
-        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi {code_bits(band, 4)} {pump} "
+        f"Xalric vdd 0 ref lp ln lct out fb vctrl hi lo {code_bits(band, 4)} {pump} "
         f"{resistor} lo hi div_rst_n pfd_rst wide alric",
         "Xcoil lp ln lct 0 coil",
         "Cload out 0 100f",

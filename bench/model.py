@@ -433,7 +433,7 @@ def start_run(corner, band, vcal):
         "Xenable_buffer enable_source 0 0 vbench vbench en sky130_fd_sc_hd__buf_2",
         f"Vdd_vco vdd_vco 0 {corner.vdd}",
         "Xbias vdd 0 en ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xvco vdd_vco 0 vctrl {bits} ib_vco lp ln lct vco",
+        f"Xvco vdd_vco 0 vctrl {bits} ib_vco hi lp ln lct vco",
         "Xcoil lp ln lct 0 coil",
         f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} hi loopfilter",
         f"Xpump vdd 0 lo hi lo hi lo lo {code_bits(PUMP_CODE, 6)} ib_cp vctrl vc1 chargepump",

@@ -53,7 +53,7 @@ SOURCES = (
     ("bank switches", r"xvco\.xb\d+_\d+\.xsw"),
     ("bank plate resistors", r"xvco\.xb\d+_\d+\.xr[pn]"),
     ("coil", r"xcoil\.r[pn]"),
-    ("start-up bypass", r"xvco\.(xns|xpm|xnd|xipd|xind)"),
+    ("tail filter bypass", r"xvco\.xnb"),
     ("band inverters", r"xvco\.xi[np]\d+"),
     ("dividers and buffer", r"(xdiv4|xdiv8|xout)\..+"),
     ("bench", r"rcontrol|xcp_mirror|xfb_load\..+|xtie_(hi|lo)\..+"),

@@ -1,5 +1,5 @@
 * ALRIC 2.56 GHz integer-N PLL, top level
-.subckt alric vdd vss ref lp ln lct out fb vctrl en band0 band1 band2 band3
+.subckt alric vdd vss ref lp ln lct out fb vctrl en tail_fast band0 band1 band2 band3
 + icp0 icp1 icp2 icp3 icp4 icp5 rsel0 rsel1 rsel2 rsel3 rsel4 preset pump_en div_rst_n pfd_rst wide
 
 Xbias vdd vss en ib_cp ib_vco ib_div ib_buf vcal bias
@@ -8,7 +8,7 @@ Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold wide pfd
 Xpump vdd vss up upb dn dnb pump_en hold icp0 icp1 icp2 icp3 icp4 icp5 ib_cp vctrl vc1 chargepump
 Xfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset loopfilter
 
-Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco lp ln lct vco
+Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco tail_fast lp ln lct vco
 Xdiv4 vdd vss lp ln ib_div div4p div4n cml_div4
 Xdiv8 vdd vss div4p div4n div_rst_n fb tspc_div8
 Xout vdd vss lp ln ib_buf out outbuf

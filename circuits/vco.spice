@@ -33,11 +33,11 @@ XVP gate_p vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
 XVN gate_n vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
 .ends vco_slice
 
-.subckt vco vdd vss vctrl band0 band1 band2 band3 ib lp ln lct
+.subckt vco vdd vss vctrl band0 band1 band2 band3 ib tail_fast lp ln lct
 
 * tail mirror, 1:45, 5/1 units at the same density
-* A 100 uA reference, so the bias cell's noise is multiplied 45 times, not 225, and the bypass
-* slews the larger gate capacitance as fast as before.
+* A 100 uA reference, so the bias cell's noise is multiplied 45 times, not 225, and the
+* reference itself slews the 50 pF of gate through the bypass.
 XPB ib ib vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=25 nf=5 ad=7.25 as=7.25 pd=52.9 ps=52.9
 * gate filter, about 370 kohm into 50 pF, corner near 9 kHz
 * Above the corner the bias cell's noise falls as 1/(RC)^2 and the resistor's own as 1/(RC^2),
@@ -49,17 +49,14 @@ XCT vdd tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1200 nf=60 ad=174 as=174
 * start-up at ss and 125 C in the lowest band, where the coil alone is down to 245 ohm.
 XPT lct tail_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=1125 nf=225 ad=163.9 as=163.9 pd=1196 ps=1196
 
-* filter bypass at start-up
-* Through XRT alone the gate settles with a tau near 0.9 us. XNS shorts XRT from the moment the
-* bias comes up until XCD has charged, so the bias cell's 20 uA slews the gate in 0.3 to 0.5 us.
-* XND resets the timer only once ib has risen past about 0.8 V, about 3 us after en falls at tt.
-* After a shorter off time the restart goes through XRT, about 1.5 us to 90 % at tt.
-XPM done ib vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA copy of the reference
-XND done ib vss vss sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, so that XPM wins with ib at 0.47 to 0.52 V
-XCD done vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, opens the bypass 0.6 to 1.4 us after ib comes up
-XIPD arm done vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIND arm done vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNS tail_gate arm ib vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt for its source at 0.47 V, wide enough for the 100 uA slew
+* filter bypass
+* tail_fast is high from the bias enable until the loop's release, so every start or reset
+* slews the gate from the diode through XNB and the filter only takes over once the gate has
+* settled. The gate sits at 0.46 to 0.50 V, so a PMOS switch would be off there.
+XNB tail_gate tail_fast ib vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1.2 V of drive at ss, under 300 ohm against the diode's 2 kohm
+* Minimum length keeps its channel and overlap charge near 10 fC, about 0.2 mV on the 50 pF
+* when it opens. Regular threshold, because open it sits with both ends at the diode voltage and
+* leaks tens of pA at ss, well under a mV across XRT.
 
 * cross-coupled pair
 * 192 um each, moderate inversion, small-signal loop gain 2.3 to 3.5 at ss and 125 C
@@ -118,8 +115,7 @@ Cwn ln vss 5f
 Cwt lct vss 10f
 Cwc vctrl vss 5f
 Cwg tail_gate vss 2f
-Cwd done vss 2f
-Cwa arm vss 2f
+Cwf tail_fast vss 2f
 Cwb0 band0 vss 2f
 Cwb1 band1 vss 3f
 Cwb2 band2 vss 5f

@@ -373,7 +373,7 @@ def test_unknown_noise_vector_raises(name):
     ("xvco.xct", "tail gate capacitor"), ("xbias.xmnvco", "bias cell"), ("xvco.xm2", "cross-coupled pair"),
     ("xvco.xv3.xrp", "varactor bias resistors"), ("xvco.xrs4", "varactor bias resistors"),
     ("xvco.xv1.xvn", "varactors"), ("xvco.xb3_7.xsw", "bank switches"), ("xvco.xb0_0.xrn", "bank plate resistors"),
-    ("xcoil.rp", "coil"), ("xvco.xipd", "start-up bypass"), ("xvco.xin3", "band inverters"),
+    ("xcoil.rp", "coil"), ("xvco.xnb", "tail filter bypass"), ("xvco.xin3", "band inverters"),
     ("xdiv8.xstage1.xmn2", "dividers and buffer"), ("xout.xrf1p", "dividers and buffer"),
     ("rcontrol", "bench"), ("xtie_lo.x2", "bench"), ("xcp_mirror", "bench"), ("xfb_load.x0", "bench"),
 ])

@@ -27,6 +27,7 @@ Vdet pfd_rst 0 PWL(0 {supply} {tdet} {supply} {tdet+100p} 0)
 
 * static controls
 Ven en 0 {supply}
+Vtail_fast tail_fast 0 0
 Vpump pump_en 0 {supply}
 Vpreset preset 0 0
 Vband0 band0 0 0
@@ -49,7 +50,7 @@ Xbias vdd vss en ib_cp ib_vco ib_div ib_buf vcal bias
 Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold wide pfd
 Xchargepump vdd vss up upb dn dnb pump_en hold icp0 icp1 icp2 icp3 icp4 icp5 ib_cp vctrl vc1 chargepump lsb={lsb}
 Xloopfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset loopfilter
-Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco lp ln lct vco kvco={kvco}
+Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco tail_fast lp ln lct vco kvco={kvco}
 Xdiv4 vdd vss lp ln ib_div div_p div_n cml_div4
 Xdiv8 vdd vss div_p div_n div_rst_n fb tspc_div8
 Xoutbuf vdd vss lp ln ib_buf out outbuf

@@ -113,7 +113,7 @@ Bpreset_c1 vc1 vcal I = logic(level(v(preset), v(vdd), v(vss)))*(v(vc1)-v(vcal))
 * LC oscillator
 * Only the offset from f0 is integrated (in cycles, on a 1 nF node), and f0 is
 * applied through time, so the phase node stays small and keeps its accuracy.
-.subckt vco vdd vss vctrl band0 band1 band2 band3 ib lp ln lct params: f0=2.56g kvco=150meg v0=0.9 band=8 step=24meg amp=0.5 vcm=0.6
+.subckt vco vdd vss vctrl band0 band1 band2 band3 ib tail_fast lp ln lct params: f0=2.56g kvco=150meg v0=0.9 band=8 step=24meg amp=0.5 vcm=0.6
 Rib vdd ib 35k
 Bcode code 0 V = u(v(band0)-v(vdd)/2) + 2*u(v(band1)-v(vdd)/2) + 4*u(v(band2)-v(vdd)/2) + 8*u(v(band3)-v(vdd)/2)
 Boffset 0 phase I = 1n*({kvco}*(v(vctrl)-{v0}) - {step}*(v(code)-{band}))

@@ -24,9 +24,13 @@ Xbuf1 band_in1 0 0 vlogic vlogic band1 sky130_fd_sc_hd__buf_2
 Xbuf2 band_in2 0 0 vlogic vlogic band2 sky130_fd_sc_hd__buf_2
 Xbuf3 band_in3 0 0 vlogic vlogic band3 sky130_fd_sc_hd__buf_2
 
+* tail filter bypass open, as in a running loop
+Vtail_fast tail_fast_in 0 0
+Xbuf_tail tail_fast_in 0 0 vlogic vlogic tail_fast sky130_fd_sc_hd__buf_2
+
 * oscillator, coil and loads
 * 25 fF on each side stands for the divider and output buffer inputs.
-Xvco vdd 0 vctrl band0 band1 band2 band3 ib lp ln lct vco
+Xvco vdd 0 vctrl band0 band1 band2 band3 ib tail_fast lp ln lct vco
 Xcoil lp ln lct 0 coil
 Cload_p lp 0 25f
 Cload_n ln 0 25f
