@@ -1,6 +1,6 @@
 // Register writes that the cold-start and relock tops make during the bias settling after reset:
 // the race length (+race=128 or 256) and a held band (+override=0 to 15, none by default).
-// Both are taken when the calibration starts, 64 reference cycles after reset. The race length
+// Both are taken when the calibration starts, 56 reference cycles after reset. The race length
 // write keeps the fast-acquisition window on. Each write is read back, and a register that does
 // not take it stops the run.
 `timescale 1ns/1fs

@@ -44,7 +44,9 @@ module sequencer (
   output logic       lock_hold
 );
 
-  localparam int BIAS_CYCLES = 64;
+  // The tail reaches 2 % of its current 0.67 us after the bias enable at ss, and tail_fast keeps
+  // its filter bypassed through the search, so the rest settles on the bypass.
+  localparam int BIAS_CYCLES = 56;
   localparam int RETURN_CYCLES = 4;
   localparam int ALIGN_CYCLES = 4;
   localparam int WINDOW_CYCLES = 80;

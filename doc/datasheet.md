@@ -31,6 +31,7 @@ The analog top is the subcircuit `alric` in `circuits/alric.spice`. The logic's 
 | `fb` | out | Divided clock to the logic, 80 MHz in lock |
 | `vctrl` | analog | Control voltage, for observation only |
 | `en` | in | Bias enable |
+| `tail_fast` | in | High closes the bypass of the oscillator's tail filter, from the bias enable until the loop's release |
 | `band0` to `band3` | in | Bank code, higher is lower frequency |
 | `icp0` to `icp5` | in | Pump current code, 4.17 µA a step |
 | `rsel0` to `rsel4` | in | Loop resistor code, 0.9 kΩ a step |
@@ -55,11 +56,11 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 0.8 µs (64 reference cycles) while the bias and the oscillator start, which the model bench measures at 0.30 to 0.60 µs over the corners. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.4 to 14.1 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.5 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.7 µs (56 reference cycles) while the bias and the oscillator start. The tail current is within 2 % of its settled value after 0.67 µs at ss, and `tail_fast` keeps the tail filter bypassed until the loop's release, so what remains settles on the bypass with about 100 ns during the search. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.4 to 14.1 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.5 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
-**Reset of a running PLL.** Hold `rst_n` low for at least 5 µs once the PLL has run. The oscillator's tail gate filter is bypassed by a timed switch for its first 0.6 to 1.4 µs after the bias comes up, and that timer re-arms only after `en` has been low for about 4 µs. After a shorter reset the tail settles through the filter's 18 µs time constant and stays 8 to 11 % low for tens of µs (transients at tt after 1 and 3 µs off). Transients at tt, ss and ff after 4, 5 and 8 µs off restarted cleanly. No bench covers this.
+**Reset of a running PLL.** A reset of any length restarts the oscillator's tail as a cold start does, so the host needs no minimum reset length. The logic drives `tail_fast` high through a reset and from the bias enable until the loop's release, with the pump off and `preset` high. While it is high the tail gate's 18 µs filter is bypassed and the 100 µA reference slews the gate directly. From a cold start the tail current is within 2 % of its settled value 0.40, 0.52 and 0.67 µs after the bias enable at ff, tt and ss, and the oscillator's swing reaches 90 % after 0.27, 0.36 and 0.50 µs (tail bench and runs of kicked decks outside CI). After 0.5, 1, 3 and 10 µs with the bias off, the tail current from the earliest release that the logic allows to 1 µs after it stays within TAILFIG of its settled value (tail bench, row `tail_restart`, at most 2 %). A relock keeps the bias running, and `tail_fast` stays low through it.
 
 **Band override.** With `band_override` enabled the search is skipped and the given band is used.
 
@@ -194,7 +195,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
 | `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
-| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz) that a timed switch bypasses for the first 0.6 to 1.4 µs after the bias comes up, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
+| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
 | `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.5 ns, which places a relock's start error where its tails cancel | 0.12 mA |
 | `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |

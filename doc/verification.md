@@ -215,7 +215,7 @@ The model bench splits the free-running oscillator's phase noise at 1 MHz by dev
 
 The mend is at the cause. The tail mirror is now 1:45 from a 100 µA reference (1:225 from 20 µA before), and the gate filter is about 370 kΩ into about 50 pF (a 40 pF PMOS gate capacitor beside the tail gate), a corner near 9 kHz in place of 0.17 MHz. Jitter (`jitter_ps`) went from 0.72, 0.48 and 1.10 ps to 0.35, 0.45 and 0.31 ps at tt, ss and ff, and the figure of merit `jitter_fom_db` is -237.3, -236.1 and -237.5 dB with the lock power from the blocks' currents (15.0, 12.0 and 18.8 mW, which leaves out the detector's and logic's switching). At the crossings, model bench runs of commit c44db34 outside CI gave 0.386 ps at ss, -40 °C, 1.71 V and 0.400 ps at ss, 125 °C, 1.71 V with low R and C. The other two crossings (ff, 125 °C, 1.71 V and ff, -40 °C, 1.89 V with high R and C) were not run. At ss the pump (0.30 ps) and the divider (0.21 ps) now dominate.
 
-A reset of a running PLL must now hold `rst_n` low for at least 5 µs. Restart transients of the bias cell and oscillator at tt, ss and ff after 4, 5 and 8 µs off reached 90 % of the tail current in 0.27 to 0.51 µs. After 1 or 3 µs off at tt the bypass timer had not re-armed and the tail stayed 8 to 11 % low, recovering through the filter's 18 µs time constant.
+With the analog bypass timer of that tail, a reset shorter than about 5 µs left the tail 8 to 11 % low for tens of µs. The logic now drives the bypass (`tail_fast`), and the tail bench judges the restart after 0.5 to 10 µs off at every corner (row `tail_restart`).
 
 ### Crossing corners
 
