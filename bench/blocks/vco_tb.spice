@@ -8,7 +8,8 @@
 * The buffers get their own supply, so i(vdd) is the oscillator alone.
 Vdd vdd 0 {vdd}
 Vlogic vlogic 0 {vdd}
-Ibias ib 0 20u
+* the bias cell's 100 uA oscillator reference
+Ibias ib 0 100u
 
 * control voltage through 1 kohm
 Vctrl vctrl_source 0 0.9
