@@ -183,7 +183,7 @@ The detector's edge noise fell from 0.10 to 0.16 ps to 0.03 to 0.05 ps when its 
 
 ![Drawn CML divide-by-4](cml_div4_layout.png)
 
-The phase noise plot comes from the model bench run at tt of commit 3b9c4de outside CI. The tuning curves and the lock transient come from the typical runs of the CI run of 94846db (`make plots` and `make phase-noise` with `OSCILLATOR_RUN`, `LOOP_RUN` and `MODEL_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
+The phase noise plot comes from a model bench run at tt of commit fb7696d outside CI (`make phase-noise` with `MODEL_RUN` and `MODEL_COMMIT` set to it), which also gives the jitter of 0.352 ps at tt. The tuning curves and the lock transient come from the typical runs of the CI run of 94846db (`make plots` with `OSCILLATOR_RUN` and `LOOP_RUN` set to its folders). The lock transient is the settling run, with the oscillator and dividers behavioural, and the phase noise is the model's estimate. The layout plot comes from `make layout-plot`.
 
 ## Circuits
 
