@@ -194,6 +194,8 @@ The divider bench was not run on the schematic in its present form, so that row 
 
 With the lag and the drift the settling run follows the whole transistor loop within 6.5 % of the start error, and part of that is the 40 ps by which their start errors differ. The model still departs by up to 21.5 %, over the 20 % that the model agreement row allows against the settling run (15.8 % in the same bench), so the gap stands in `signoff/pending`. It is the model against the settling run in the first 12 cycles, where the model corrects faster. In `step_tb` runs by hand on the parameters of an earlier comparison, 2.3 points of it came from the pump's code-63 current, which is 4 % below the 63/38 of the code-38 current that the model scales, and the model needed about 15 % less pump charge a cycle to come within 13 % of the whole run. The next cause is therefore the transistor pump's charge per cycle in pulses of about 1 ns, which the model takes as its DC current times the pulse width and which no bench measures yet.
 
+A second `make loop-whole` at tt ran on commit a4b9b12, which has the settled tuning curve, the oscillator's lag and drift in the settling run and the model, and the quieter tail. Its oscillator still had the analog bypass timer, whose switch is open once the loop runs, as the logic-driven switch is. The loop bench chose band 6 from 0.786 V with a start error of 1190 ps, and the whole run, the settling run and the model all started from there in one bench run. The settling run stayed within 6.4 % of the whole run's start error and the model within 19.7 %, just inside the 20 % allowed and still twice the 10 % goal, so the gap stays open in `signoff/pending`. The whole run's static phase error over its last 40 cycles was +6.9 ps and its lock figure 1.63 ps. It took 4286 s of CPU (1225 s per µs) at low priority beside the other runs of this work.
+
 ### Logic flow
 
 `flow/run.sh` takes `alric_ctrl` through the stock OpenROAD flow on sky130hd (SystemVerilog read by slang), with `ref` at 12.5 ns and `fb` at 10.5 ns as asynchronous clock groups, repair and timing at the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty corners and a 5 % derate. The `flow` bench runs it in its sign-off folder and reads the worst slack of each corner, the route and antenna violations and the cell count from the flow's reports. In the CI run it placed and routed 918 cells (10122 µm² without tap cells), with 0.500 ns of setup slack at the slow corner and 2.604 ns at the fast one, 0.358 and 0.088 ns of hold slack, and no route or antenna violation. The setup slack fell from 1.05 ns when the fast-acquisition window's code switch on the falling `ref` edge became the worst path, and the worst hold paths are the synchronisers at the fast corner. The flow took 279 s of CPU on 2 threads.
