@@ -201,12 +201,13 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - serious
      - Bias settling from the measured start-up, fewer settle cycles, a cheaper repeat rule and a
        fast-acquisition window.
-     - Bias settling 64 cycles (0.8 µs) against a measured start-up of 0.30 to 0.60 µs, 4 settle
-       cycles, and the fast-acquisition window (``doc/logic.md``). No cheaper repeat rule was found
-       that holds every outage case (``doc/failures.md``). The model bench prints the timeline at
-       every corner (README). In the CI run the cold start takes 14.08, 13.50 and 11.39 µs at tt, ss and ff, so the
-       12 µs stretch goal is met at ff only and stands in ``signoff/pending`` with its attempts.
-       Every part stays within 14.31 µs. Open (stretch).
+     - Bias settling 56 cycles (0.7 µs) against a tail within 2 % of its current after 0.67 µs at
+       ss, 4 settle cycles, and the fast-acquisition window (``doc/logic.md``). No cheaper repeat rule
+       was found that holds every outage case (``doc/failures.md``). The model bench prints the
+       timeline at every corner (ALRIC verification, Cold start and relock). In the CI run of b725547
+       the cold start takes 14.02, 13.40 and 11.20 µs at tt, ss and ff, so the 12 µs stretch goal is
+       met at ff only and stands in ``signoff/pending`` with its attempts. Every part stays within
+       14.25 µs. Open (stretch).
    * - DR21
      - A release centred on zero leaves the held frequency error's tail, so relock at ss is about
        1.9 µs at best, and a loss inside the window holds 63/38 of the usual charge.
@@ -263,7 +264,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - The logic's ``tail_fast`` closes the bypass from reset and the bias enable until the
        loop's release. The timer is gone.
      - Tail bench: ``tail_restart_pct`` after 0.5, 1, 3 and 10 µs off at every corner, row
-       ``tail_restart`` (at most 2 %). TAIL_RESULT
+       ``tail_restart`` (at most 2 %): 0.08, 0.49 and 0.11 % at tt, ss and ff in the CI run of b725547,
+       worst after 10 µs off at ss. Met.
    * - DR26
      - The counted race resolves one ``fb`` count in M, so the search takes most of the cold start.
      - serious (against the fast-lock goal)
@@ -301,7 +303,7 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - minor
      - ``tail_fast`` stays high through the whole search and opens at the loop's release, with
        the pump off and preset high (``tail_fast`` follows ``preset``).
-     - Tail bench, as DR25, at the earliest release that the logic allows. TAIL_RESULT
+     - Tail bench, as DR25, at the earliest release that the logic allows, 56 bias cycles and the override path. Met.
    * - DR31
      - The plan's 5.5 µs cold start used the unconfirmed search and an acquisition measured
        before the fast-acquisition window.

@@ -16,59 +16,60 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of 94846db, unless the Run column names other runs, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). That run ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The oscillator's tail mirror and gate filter were changed after it (commit c44db34), so the jitter and oscillator noise rows come from model bench runs of 3b9c4de outside CI, and every other figure is from the CI run on the circuits before the change.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of b725547 on 8 cores (`.ci/run` on a clean clone, 51.8 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The divider's configuration ended at SIGNOFF PASS. In `signoff/alric.toml` every one of the 39 row items and the 3 planted faults passed, and the run failed only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed any more. That row was taken out of the file, and its missing margin stands as the project's own item `static-error-margin` (below). The cold start's 12 µs stretch goal is printed as missed at tt and ss and gates nothing.
 
-In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration.
+In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration. Every figure below is from the CI run of b725547.
 
-| Row | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| `tuning_low` | at most 2.50 GHz | 2.327 | 2.233 | 2.397 | extraction and schematic | CI run of 94846db |
-| `tuning_high` | at least 2.62 GHz | 2.815 | 2.743 | 2.859 | extraction and schematic | CI run of 94846db |
-| `band_overlap` | at least 0.5 of the span | 0.80 | 0.75 | 0.83 | extraction and schematic | CI run of 94846db |
-| `output_swing` | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic | CI run of 94846db |
-| `output_duty` | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic | CI run of 94846db |
-| `lock_typical` | at most 10 ps, tt | 0.70 |  |  | extraction and schematic, settling run | CI run of 94846db |
-| `lock` | at most 10 ps | 0.70 | 3.27 | 4.88 | extraction and schematic, settling run | CI run of 94846db |
-| `lock_start` | at least 500 ps | 1206 | 1355 | 1092 | extraction and schematic, settling run | CI run of 94846db |
-| `power` | at most 36 mW, tt | 16.1 |  |  | extraction and schematic, transistor run | CI run of 94846db |
-| `model_agreement` | at most 20 % | 14.1 | 15.2 | 13.6 | model and schematic | CI run of 94846db |
-| `static_phase_error` | at most 50 ps, 8 samples | 11.7 | 11.5 | 6.7 | extraction and schematic | CI run of 94846db |
-| `reference_spur` | at most -40 dBc, 8 samples | -72.6 | -69.3 | -78.9 | extraction and schematic | CI run of 94846db |
-| `jitter` | at most 1.5 ps | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
-| `jitter_stretch` | at most 1.2 ps, stretch | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
-| `cold_start` | at most 20 µs | 14.08 | 13.50 | 11.39 | model | CI run of 94846db |
-| `cold_start_stretch` | at most 12 µs, stretch | 14.08, missed (`signoff/pending`) | 13.50, missed (`signoff/pending`) | 11.39 | model | CI run of 94846db |
-| `relock` | at most 4 µs | 1.43 | 1.93 | 1.21 | model | CI run of 94846db |
-| `bandwidth`, low and high end | 1.4 to 2.6 MHz | 2.06, 2.31 | 2.14, 2.24 | 1.91, 2.32 | model, linear loop | CI run of 94846db |
-| `peaking`, low and high end | at most 2 dB | 1.26, 1.20 | 1.05, 1.04 | 1.68, 1.53 | model, linear loop | CI run of 94846db |
-| `logic_bench` | 0 | 0 |  |  | RTL with the model | CI run of 94846db |
-| `calibration_fail` | 1 | 1 |  |  | RTL with the model | CI run of 94846db |
-| `logic_reset` | 0 | 0 |  |  | RTL | CI run of 94846db |
-| `setup_slack` | at least 0 ns | 0.500 |  |  | routed logic | CI run of 94846db |
-| `hold_slack` | at least 0 ns | 0.088 |  |  | routed logic | CI run of 94846db |
-| `route_violations` | 0 | 0 |  |  | routed logic | CI run of 94846db |
-| `antenna_violations` | 0 | 0 |  |  | routed logic | CI run of 94846db |
-| `divide_range` | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction | CI run of 94846db |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| `tuning_low` | at most 2.50 GHz | 2.326 | 2.233 | 2.396 | extraction and schematic |
+| `tuning_high` | at least 2.62 GHz | 2.814 | 2.743 | 2.857 | extraction and schematic |
+| `band_overlap` | at least 0.5 of the span | 0.79 | 0.75 | 0.83 | extraction and schematic |
+| `output_swing` | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic |
+| `output_duty` | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic |
+| `lock_typical` | at most 10 ps, tt | 0.87 |  |  | extraction and schematic, settling run |
+| `lock` | at most 10 ps | 0.87 | 0.54 | 4.77 | extraction and schematic, settling run |
+| `lock_start` | at least 500 ps | 1190 | 1348 | 1071 | extraction and schematic, settling run |
+| `power` | at most 36 mW, tt | 16.2 |  |  | extraction and schematic, transistor run |
+| `model_agreement` | at most 20 % | 13.8 | 15.2 | 13.4 | model and schematic |
+| `static_phase_error` | at most 50 ps, 8 samples | 5.2 | 8.5 | 8.2 | extraction and schematic |
+| `reference_spur` | at most -40 dBc, 8 samples | -72.7 | -69.4 | -79.2 | extraction and schematic |
+| `jitter` | at most 1.5 ps | 0.35 | 0.45 | 0.31 | model, estimate |
+| `jitter_stretch` | at most 1.2 ps, stretch | 0.35 | 0.45 | 0.31 | model, estimate |
+| `cold_start` | at most 20 µs | 14.02 | 13.40 | 11.20 | model |
+| `cold_start_stretch` | at most 12 µs, stretch | 14.02, missed | 13.40, missed | 11.20 | model |
+| `relock` | at most 4 µs | 1.40 | 1.87 | 1.25 | model |
+| `bandwidth`, low and high end | 1.4 to 2.6 MHz | 2.03, 2.28 | 2.22, 2.31 | 1.91, 2.31 | model, linear loop |
+| `peaking`, low and high end | at most 2 dB | 1.29, 1.24 | 1.04, 1.04 | 1.68, 1.53 | model, linear loop |
+| `logic_bench` | 0 | 0 |  |  | RTL with the model |
+| `calibration_fail` | 1 | 1 |  |  | RTL with the model |
+| `logic_reset` | 0 | 0 |  |  | RTL |
+| `setup_slack` | at least 0 ns | 0.333 |  |  | routed logic |
+| `hold_slack` | at least 0 ns | 0.095 |  |  | routed logic |
+| `route_violations` | 0 | 0 |  |  | routed logic |
+| `antenna_violations` | 0 | 0 |  |  | routed logic |
+| `divide_range` | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction |
 
 The project adds its own rows beside the specification's.
 
-| Row | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| `drift_after_calibration` | at least 0 MHz | 38.4 | 22.2 | 62.6 | extraction and schematic | CI run of 94846db |
-| `pump_balance` | at most 2 % | 0.69 | 0.61 | 0.63 | schematic | CI run of 94846db |
-| `detector_gain` | at least 0.8, 8 samples | 0.91 | 0.90 | 0.89 | schematic | CI run of 94846db |
-| `static_error_every_part` | at most 10 ps, 8 samples | 11.7, missed (`signoff/pending`) | 11.5, missed (`signoff/pending`) | 6.7 | extraction and schematic | CI run of 94846db |
-| `static_error_hot_low` | at most 10 ps, ff at 125 °C and 1.71 V |  |  | 8.8 | extraction and schematic | CI run of 94846db |
-| `cold_start_every_part` | at most 20 µs | 14.31 | 13.84 | 11.66 | model | CI run of 94846db |
-| `cold_start_slow_cold` | at most 20 µs, ss at -40 °C and 1.71 V |  | 13.48 |  | model | CI run of 94846db |
-| `cold_start_hot_low` | at most 20 µs, ff at 125 °C and 1.71 V |  |  | 11.76 | model | CI run of 94846db |
-| `relock_fast` | at most 2 µs | 1.43 | 1.93 | 1.21 | model | CI run of 94846db |
-| `relock_every_part` | at most 4 µs | 2.02 | 2.29 | 1.71 | model | CI run of 94846db |
-| `relock_hot_low` | at most 4 µs, ff at 125 °C and 1.71 V |  |  | 1.05 | model | CI run of 94846db |
-| `jitter_goal` | at most 0.5 ps | 0.35 | 0.45 | 0.31 | model, estimate | model bench runs of 3b9c4de outside CI |
-| `oscillator_noise` | at most -114 dBc/Hz | -118.8 | -119.9 | -116.9 | model, estimate | model bench runs of 3b9c4de outside CI |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| `drift_after_calibration` | at least 0 MHz | 38.5 | 22.3 | 62.8 | extraction and schematic |
+| `tail_restart` | at most 2 % | 0.08 | 0.49 | 0.11 | schematic |
+| `pump_balance` | at most 2 % | 0.69 | 0.61 | 0.63 | schematic |
+| `detector_gain` | at least 0.8, 8 samples | 0.91 | 0.91 | 0.89 | schematic |
+| `static_error_every_part` | at most 10 ps, 8 samples | 5.2 | 8.5 | 8.2 | extraction and schematic |
+| `static_error_hot_low` | at most 10 ps, ff at 125 °C and 1.71 V |  |  | 8.8 | extraction and schematic |
+| `cold_start_every_part` | at most 20 µs | 14.25 | 13.75 | 11.48 | model |
+| `cold_start_slow_cold` | at most 20 µs, ss at -40 °C and 1.71 V |  | 13.45 |  | model |
+| `cold_start_hot_low` | at most 20 µs, ff at 125 °C and 1.71 V |  |  | 13.44 | model |
+| `relock_fast` | at most 2 µs | 1.40 | 1.87 | 1.25 | model |
+| `relock_every_part` | at most 4 µs | 2.01 | 2.22 | 1.71 | model |
+| `relock_hot_low` | at most 4 µs, ff at 125 °C and 1.71 V |  |  | 1.08 | model |
+| `jitter_goal` | at most 0.5 ps | 0.35 | 0.45 | 0.31 | model, estimate |
+| `oscillator_noise` | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | model, estimate |
 
-Two rows are missed, and both stand in `signoff/pending` with their attempts. Mismatch sample 3 lies at -11.7 ps at tt and -11.5 ps at ss, outside the 10 ps of `static_error_every_part`, and the cold start meets its 12 µs stretch goal at ff only. The same file lists the project's other open items, among them the real-number model's gap of up to 21.5 % to the whole transistor loop, which no row judges. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
+Every row is met, and the stretch goal of the cold start is met at ff only. The static error of every mismatch sample is within 10 ps in this run, but the detector, pump and filter did not change for it: the oscillator's netlist lost the five devices of its old bypass timer, and with the same seeds the samples moved as a new draw would (sample 3 from -11.7 ps to -5.2 ps at tt). Earlier runs of further samples at ss found two of 16 beyond 10 ps, so the row has no margin for other draws, and `signoff/pending` keeps that as the project's own item. The same file lists the other open items, among them the real-number model's gap to the whole transistor loop (19.7 % of the start error in the run of a4b9b12, against a 10 % goal), the drawn oscillator core and charge pump, and the phase race of the band search. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
 
 ## Commands
 

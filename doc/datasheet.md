@@ -56,7 +56,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 0.7 µs (56 reference cycles) while the bias and the oscillator start. The tail current is within 2 % of its settled value after 0.67 µs at ss, and `tail_fast` keeps the tail filter bypassed until the loop's release, so what remains settles on the bypass with about 100 ns during the search. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.4 to 14.1 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.5 µs at ss with -40 °C and 1.71 V and 11.8 µs at ff with 125 °C and 1.71 V.
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.7 µs (56 reference cycles) while the bias and the oscillator start. The tail current is within 2 % of its settled value after 0.67 µs at ss, and `tail_fast` keeps the tail filter bypassed until the loop's release, so what remains settles on the bypass with about 100 ns during the search. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.2 to 14.0 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.45 µs at ss with -40 °C and 1.71 V and 13.44 µs at ff with 125 °C and 1.71 V (11.76 µs in the CI run of 94846db; the search there now spends six races, one of them the repeat of a marginal race, since a start 0.1 µs earlier moves the oscillator's phase at each gate).
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
@@ -68,7 +68,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
-**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.2 to 1.9 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
+**Loss of reference and relock.** When the reference stops, the detector's `hold` stops the pump within two `fb` periods, and the logic flags the loss within 7 `fb` cycles and masks `lock`. When the reference returns with a stored band, the divider and detector are re-aligned and the pump re-enabled with the held control voltage, no search and a new fast-acquisition window. The unreset 640 MHz clock leaves the first comparison anywhere in one 1.56 ns period, and the held shift leaves a frequency error whose tail on the loop's slow pole has the opposite sign to that of a late start. The divider's reset release is therefore delayed by about 0.5 ns, which moves the range of start errors late, to where the two tails cancel over most of it. The model gives 1.25 to 1.87 µs over the corners from the return to a phase error under 20 ps after a 10 µs loss, the worst of eight 640 MHz phases and three targets. A loss during the search starts a new cold start.
 
 **Lock watchdog.** The watchdog restarts the calibration when the loop cannot lock, for example after a search under a faulty reference or a relock at another reference frequency. From 1024 reference cycles after each release of the loop (cold start, recalibration or relock), the logic judges every block of 256 cycles while `lock` is low. If the detector's `wide` flag was high in at least half of the block, the watchdog turns the pump off, presets the loop, clears `band_valid` and runs a new band search without bias settling. A loop that tracks through occasional reference glitches (`wide` in about 1 % of cycles under a runt every 97 cycles) is never disturbed. After three watchdog searches without lock it sets `cal_fail` and keeps the pump off until `recalibrate` or reset. A lock, a recalibration or a reset clears the count. A band set by `band_override` is the host's choice and is never searched again. `status[6]` tells the host that the watchdog acted. In the logic bench, runts (0.5 ns, 3 ns into the reference's low half) every 31 cycles for the first 15 µs leave band 3 instead of 6, and the watchdog fires at exactly 1024 cycles with `wide` in 232 of 256 cycles; the loop locks 22.1 µs after the runts end. The model bench prints the same cold start at each corner as `cold_start_runts_us` (32.7 µs at tt to a phase error under 20 ps), which no row judges.
 
@@ -76,43 +76,44 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit 94846db described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit b725547 described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.327 | 2.233 | 2.397 | extraction and schematic, oscillator |
-| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.815 | 2.743 | 2.859 | extraction and schematic, oscillator |
-| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.80 | 0.75 | 0.83 | extraction and schematic, oscillator |
+| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.326 | 2.233 | 2.396 | extraction and schematic, oscillator |
+| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.814 | 2.743 | 2.857 | extraction and schematic, oscillator |
+| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.75 | 0.83 | extraction and schematic, oscillator |
 | Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 38.4 | 22.2 | 62.6 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.70 | 3.27 | 4.88 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
-| Start phase error (`lock_start`) | at least 500 ps | 1206 | 1355 | 1092 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 16.1 | 13.0 | 20.1 | extraction and schematic, loop, transistor run |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 38.5 | 22.3 | 62.8 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.87 | 0.54 | 4.77 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Start phase error (`lock_start`) | at least 500 ps | 1190 | 1348 | 1071 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 16.2 | 13.1 | 20.2 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 14.1 | 15.2 | 13.6 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 11.7 | 11.5 | 6.7 | extraction and schematic, detector |
-| The same, every part (`static_error_every_part`, project) | at most 10 ps | 11.7, missed | 11.5, missed | 6.7 | extraction and schematic, detector |
-| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) |  |  | 8.8 | extraction and schematic, detector |
-| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.90 | 0.89 | schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -72.6 | -69.3 | -78.9 | extraction and schematic, detector |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.8 | 15.2 | 13.4 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 5.2 | 8.5 | 8.2 | extraction and schematic, detector |
+| The same, every part (`static_error_every_part`, project) | at most 10 ps | 5.2 | 8.5 | 8.2 | extraction and schematic, detector |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 8.8 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.91 | 0.89 | schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -72.7 | -69.4 | -79.2 | extraction and schematic, detector |
 | UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
+| Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.08 | 0.49 | 0.11 | schematic, tail |
 | Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.35 | 0.45 | 0.31 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 14.08 | 13.50 | 11.39 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.31 | 13.84 | 11.66 | model, model |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.48 | | model, model |
-| Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -119.9 | -116.9 | estimate: impulse sensitivity and `.noise`, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) |  |  | 11.76 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.43 | 1.93 | 1.21 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.02 | 2.29 | 1.71 | model, model |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) |  |  | 1.05 | model, model |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.06, 2.31 | 2.14, 2.24 | 1.91, 2.32 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.26, 1.20 | 1.05, 1.04 | 1.68, 1.53 | model (linear loop), model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 14.02 | 13.40 | 11.20 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.25 | 13.75 | 11.48 | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.45 | | model, model |
+| Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | estimate: impulse sensitivity and `.noise`, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 13.44 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.40 | 1.87 | 1.25 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.01 | 2.22 | 1.71 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.08 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.03, 2.28 | 2.22, 2.31 | 1.91, 2.31 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.29, 1.24 | 1.04, 1.04 | 1.68, 1.53 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
-| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 0.500 | | | routed logic, flow |
-| Worst hold slack (`hold_slack`) | at least 0 ns | 0.088 | | | routed logic, flow |
+| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 0.333 | | | routed logic, flow |
+| Worst hold slack (`hold_slack`) | at least 0 ns | 0.095 | | | routed logic, flow |
 | Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
 | Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
@@ -121,13 +122,13 @@ The same run gives these figures, which no row judges.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 4 | 9, 10 | oscillator, model |
-| Time from reset release to the pump's enable, bias settling of 0.8 µs included (µs), and races run | 11.19, 6 | 9.48, 5 | 9.48, 5 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 11.83, 14.08, 13.19 | 10.23, 13.50, 12.25 | 10.23, 11.39, 11.12 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.14, 1.43, 1.13 | 1.83, 1.82, 1.93 | 1.13, 1.21, 1.12 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 21.4, 24.7 | 22.9, 30.6 | 20.5, 23.1 | model |
-| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.76, 3.09; 1.24, 1.20 | 2.87, 3.00; 1.05, 1.05 | 2.54, 3.09; 1.64, 1.52 | model (linear loop) |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.952, 0.785 | 0.880, 0.702 | 1.038, 0.929 | oscillator |
+| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 3 | 9, 10 | oscillator, model |
+| Time from reset release to the pump's enable, bias settling of 0.7 µs included (µs), and races run | 11.09, 6 | 9.38, 5 | 9.38, 5 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 12.43, 14.02, 13.15 | 12.89, 13.40, 12.28 | 9.59, 11.20, 10.85 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.13, 1.40, 1.12 | 1.73, 1.76, 1.87 | 1.13, 1.25, 1.13 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 18.5, 24.8 | 22.9, 30.5 | 20.4, 22.7 | model |
+| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.72, 3.05; 1.27, 1.23 | 2.98, 3.10; 1.05, 1.05 | 2.54, 3.08; 1.64, 1.51 | model (linear loop) |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.952, 0.786 | 0.880, 0.703 | 1.038, 0.934 | oscillator |
 | Band step and smallest varactor span (MHz) | 25.3, 108 | 27.5, 98 | 23.1, 115 | oscillator |
 | Kvco at the low and high ends of the pull range (MHz/V) | 124, 140 | 138, 145 | 110, 136 | model (slope over ±50 mV) |
 | Pump current at code 38, up and down (µA) | 161.0, 162.0 | 130.5, 131.3 | 199.5, 200.6 | model |

@@ -71,7 +71,7 @@ After reset the sequencer holds `preset` high for 56 reference cycles (0.7 µs) 
 
 Reset (`rst_n` low) clears every flop of both domains at once. While it is held, `bias_en`, `pump_en`, `lock`, `ref_lost`, `band_valid`, `cal_fail` and `fb_missing` are low, `preset`, `tail_fast`, `cal_busy` and `pfd_rst` are high, `div_rst_n` is low and `band` reads 8. The registers return to their reset values and the status bit 6 to 0. The release passes each domain's synchroniser, and `bias_en` rises on the first reference cycle after it. A reset of any length therefore restarts the bias, the tail and the search, and the logic bench sees no output X or Z from 3 cycles into reset.
 
-The model bench measures the start-up of the bias and oscillator (`start_us`) at 0.43, 0.60 and 0.30 µs at tt, ss and ff. With 56 cycles of settling, 4 settle cycles and the gate's handshake, the first gate opens 0.78 µs after reset, 0.18 µs after the slowest start. The tail bench puts the tail current within 2 % of its settled value 0.67 µs after the bias enable at ss, so the settling was shortened from 64 cycles to 56. An oscillator that starts later than that cannot spoil a count: if it starts more than 12 cycles into the gate, the race is void and runs again. The search does not wait for the tail to settle fully, because `tail_fast` keeps its filter bypassed until the release. By the first gate the tail is past 90 % of its current, and what remains of its settling, like the drift of the AC-coupled varactor gates (about 4 MHz over the first 0.6 µs at tt), is small against ε (20 MHz). It can only move a decision on a band that lies within a few MHz of ±ε from the target, and the pull budget below holds the same margin. The first race at M = 128 then ends by 2.5 µs.
+The model bench measures the start-up of the bias and oscillator (`start_us`, the tail to 90 % and the swing's build-up) at 0.39, 0.51 and 0.29 µs at tt, ss and ff in the CI run of b725547. With 56 cycles of settling, 4 settle cycles and the gate's handshake, the first gate opens 0.78 µs after reset, 0.27 µs after the slowest start. The tail bench puts the tail current within 2 % of its settled value 0.67 µs after the bias enable at ss, so the settling was shortened from 64 cycles to 56. An oscillator that starts later than that cannot spoil a count: if it starts more than 12 cycles into the gate, the race is void and runs again. The search does not wait for the tail to settle fully, because `tail_fast` keeps its filter bypassed until the release. By the first gate the tail is past 90 % of its current, and what remains of its settling, like the drift of the AC-coupled varactor gates (about 4 MHz over the first 0.6 µs at tt), is small against ε (20 MHz). It can only move a decision on a band that lies within a few MHz of ±ε from the target, and the pull budget below holds the same margin. The first race at M = 128 then ends by 2.5 µs.
 
 ## Fast-acquisition window
 

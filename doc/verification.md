@@ -74,6 +74,14 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
+### CI run of b725547
+
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit b725547 on 8 cores, with `../shared` beside it, which took 51.8 minutes (2355 s of `signoff run` on the rows and 711 s on the planted faults). `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` all 39 row items and the 3 planted faults passed, and its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed. That row was removed in the next commit, and `.ci/run` was run again on it (CI2_RESULT).
+
+The run is the first with the logic-driven tail bypass, the lock watchdog and 56 cycles of bias settling. Against the CI run of 94846db below, the oscillator rows moved by at most 0.002 GHz, the lock voltages by at most 5 mV, and the cold start fell by 0.06 to 0.19 µs at tt, ss and ff with the shorter settling (14.02 / 13.40 / 11.20 µs). At ff with 125 °C and 1.71 V it rose from 11.76 to 13.44 µs, because the search there now spends six races, one of them the repeat of a marginal race: a start 0.1 µs earlier moves the oscillator's phase at each gate. The tail bench's `tail_restart_pct` is 0.08 / 0.49 / 0.11 % against 2 %, worst after 10 µs off at ss. The model bench's cold start under a runt every 31 reference cycles for the first 15 µs, which no row judges, takes 33.5 / 30.9 / 33.7 µs. In the logic bench's same case at tt the search under the runts leaves band 3 instead of 6 and the lock watchdog replaces it. The jitter estimate and the oscillator noise are those of the model bench runs of 3b9c4de to within 0.01 ps and 0.1 dB. The static error of the 8 mismatch samples lies within 5.2 / 8.5 / 8.2 ps in magnitude, where sample 3 was at -11.7 and -11.5 ps at tt and ss before. The detector, pump and filter did not change; the oscillator's netlist lost the five devices of its bypass timer and gained one switch, and with the same seeds sample 3 at tt now searches band 7 and locks at 0.923 V. The samples therefore behave as a new draw, and the missing margin stands in `signoff/pending` as `static-error-margin`. The flow's setup slack fell from 0.500 to 0.333 ns with the watchdog's logic (1117 cells against 918), and the worst path is still the window's code switch on the falling reference edge.
+
+### CI run of 94846db
+
 The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` inside `.ci/run`, at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The run was on a clean clone of commit 94846db on 8 cores, with one `make loop-compare` run beside it at low priority. It took 54 minutes and ended with `signoff/cml_div4.toml` at SIGNOFF PASS and `signoff/alric.toml` at SIGNOFF OPEN, not signed off: 34 of its 35 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. After it the oscillator's tail mirror and gate filter were changed (commit c44db34), and the jitter and oscillator noise of the present circuits come from model bench runs of commit 3b9c4de outside CI (see Oscillator noise by source). Every ngspice run is deterministic. `doc/datasheet.md` gives every row at each corner with its source (ngspice on the extraction and the schematics, the extraction alone, the real-number model, or the routed logic) and its bench, and the figures that no row judges. The open items are in `signoff/pending`.
 
 In that run every binding row of the specification is met at tt, ss and ff, and so are the project's rows for fast lock in every part except the static error of one mismatch sample at tt and one at ss. The jitter estimate is 0.72 / 0.48 / 1.10 ps at tt / ss / ff against 1.5 ps, which also meets the 1.2 ps stretch goal. The cold start takes 14.08 / 13.50 / 11.39 µs against 20 µs (14.31 / 13.84 / 11.66 µs with the detector's offset at ±10 ps), so the 12 µs stretch goal is met at ff only. The relock takes 1.43 / 1.93 / 1.21 µs, within the project's 2 µs goal (2.02 / 2.29 / 1.71 µs at ±10 ps, against 4 µs). At ff with 125 °C and 1.71 V the nominal part's static error is -8.8 ps, its cold start 11.76 µs and its relock 1.05 µs, and at ss with -40 °C and 1.71 V the cold start is 13.48 µs. The static error of the 8 mismatch samples lies within -11.7 to +3.4 ps at tt, -11.5 to +2.8 ps at ss and -5.8 to +6.7 ps at ff, and sample 3 misses the 10 ps row at tt and at ss. The pump's UP/DN mismatch is at most 0.69 % and `gain_ratio` at least 0.89.
@@ -243,22 +251,23 @@ After the `vcal` change the detector bench was run again, one sample each, at ss
 
 ### CPU time
 
-CPU and wall time of each bench run in the CI run, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
+CPU and wall time of each bench run in the CI run of b725547, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
 
 | Bench | tt, CPU and wall | ss | ff |
 |---|---|---|---|
-| oscillator | 606 s, 643 s | 549 s, 581 s | 682 s, 674 s |
-| loop, whole bench | 1846 s, 2121 s | 1790 s, 2027 s | 2088 s, 2289 s |
-| loop, settling run (5.5 µs) | 976 s | 901 s | 1125 s |
-| loop, ten-cycle transistor run | 260 s | 242 s | 274 s |
-| detector, each sample | 117 to 145 s, 163 to 399 s | 107 to 123 s, 132 to 179 s | 122 to 143 s, 128 to 201 s |
-| pump | 13 s, 23 s | 10 s, 20 s | 15 s, 40 s |
-| model, whole bench | 1143 s, 801 s | 1107 s, 753 s | 1322 s, 849 s |
-| model at the crossings | | 1165 s, 748 s (-40 °C, 1.71 V) | 1018 s, 385 s (125 °C, 1.71 V) |
-| divider (`signoff/cml_div4.toml`) | 189 s, 190 s | 157 s, 164 s | 229 s, 246 s |
-| logic and flow (no corner) | 101 s, 97 s and 304 s, 459 s | | |
+| oscillator | 650 s, 662 s | 591 s, 615 s | 721 s, 681 s |
+| loop, whole bench | 1872 s, 2123 s | 1795 s, 1987 s | 2063 s, 2222 s |
+| loop, settling run (5.5 µs) | 967 s | 866 s | 1070 s |
+| loop, ten-cycle transistor run | 254 s | 236 s | 263 s |
+| detector, each sample | 118 to 155 s, 156 to 425 s | 99 to 125 s, 123 to 182 s | 111 to 123 s, 118 to 158 s |
+| pump | 13 s, 26 s | 12 s, 27 s | 15 s, 32 s |
+| tail | 10 s, 13 s | 10 s, 14 s | 10 s, 15 s |
+| model, whole bench | 1169 s, 802 s | 1151 s, 790 s | 1360 s, 856 s |
+| model at the crossings | | 1175 s, 688 s (-40 °C, 1.71 V) | 1050 s, 385 s (125 °C, 1.71 V) |
+| divider (`signoff/cml_div4.toml`) | DIVIDER_CPU |
+| logic and flow (no corner) | 142 s, 147 s and 343 s, 487 s | | |
 
-The whole `.ci/run` took 54 minutes. `signoff run` spent 2390 s on the rows and 797 s on the planted faults. A second `.ci/run`, on a clean clone of commit 2e29b40 (documents only after 94846db) with nothing else running, took 59.7 minutes (2741 s on the rows, 812 s on the faults) with the same verdicts, so CI sits just inside its hour and has no margin. The loop bench at ff sets the rows' length: it starts with the others and ends after 2289 s, of which its settling run takes about 1125 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at tt and ss together and then at ff (about 400 s of wall time each), and the other two take under 70 s. The model bench costs about twice what it did in the previous CI run (466 to 553 s of CPU), because each of its 30 oscillator points is read on the settled curve (14.5 ns against 8.5 ns a run) and it adds the four 150 to 200 ns runs of the oscillator's drift and lag. The loop bench adds three of those runs beside its curve's points. The loop bench leaves out the band-change run, which none of its figures reads, and starts its settling run as soon as its curve and the oscillator's drift and lag are known, which run side by side.
+The whole `.ci/run` took 51.8 minutes, 2355 s on the rows and 711 s on the planted faults, against 54 and 59.7 minutes for the two runs of 94846db and 2e29b40. The loop bench at ff still sets the rows' length: it starts with the others and ends after 2222 s, of which its settling run takes 1070 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at every corner, and the other two take a few minutes. The tail bench holds the tank still, so its five short runs of the bias and oscillator cost about 10 s of CPU a corner, and the runt cold start adds about 1.5 s to the model bench.
 
 ### Plots
 
