@@ -16,7 +16,7 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of b725547 on 8 cores (`.ci/run` on a clean clone, 51.8 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The divider's configuration ended at SIGNOFF PASS. In `signoff/alric.toml` every one of the 39 row items and the 3 planted faults passed, and the run failed only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed any more. That row was taken out of the file, and its missing margin stands as the project's own item `static-error-margin` (below). The cold start's 12 µs stretch goal is printed as missed at tt and ss and gates nothing.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of b725547 on 8 cores (`.ci/run` on a clean clone, 51.8 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The divider's configuration ended at SIGNOFF PASS. In `signoff/alric.toml` every one of the 39 row items and the 3 planted faults passed, and the run failed only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed any more. That row was taken out of the file, and its missing margin stands as the project's own item `static-error-margin` (below). `.ci/run` on a clean clone of the next commit, 25f34bc, took 52.9 minutes, gave the same figures and ended with both configurations at SIGNOFF PASS. The cold start's 12 µs stretch goal is printed as missed at tt and ss and gates nothing.
 
 In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration. Every figure below is from the CI run of b725547.
 

@@ -76,7 +76,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ### CI run of b725547
 
-The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit b725547 on 8 cores, with `../shared` beside it, which took 51.8 minutes (2355 s of `signoff run` on the rows and 711 s on the planted faults). `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` all 39 row items and the 3 planted faults passed, and its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed. That row was removed in the next commit, and `.ci/run` was run again on it (CI2_RESULT).
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit b725547 on 8 cores, with `../shared` beside it, which took 51.8 minutes (2355 s of `signoff run` on the rows and 711 s on the planted faults). `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` all 39 row items and the 3 planted faults passed, and its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed. That row was removed in the next commit, and `.ci/run` was run again on a clean clone of it, 25f34bc. That run took 52.9 minutes (2466 s on the rows, 676 s on the faults), gave every row value identical to the first (values.csv compared), and ended with both configurations at SIGNOFF PASS.
 
 The run is the first with the logic-driven tail bypass, the lock watchdog and 56 cycles of bias settling. Against the CI run of 94846db below, the oscillator rows moved by at most 0.002 GHz, the lock voltages by at most 5 mV, and the cold start fell by 0.06 to 0.19 µs at tt, ss and ff with the shorter settling (14.02 / 13.40 / 11.20 µs). At ff with 125 °C and 1.71 V it rose from 11.76 to 13.44 µs, because the search there now spends six races, one of them the repeat of a marginal race: a start 0.1 µs earlier moves the oscillator's phase at each gate. The tail bench's `tail_restart_pct` is 0.08 / 0.49 / 0.11 % against 2 %, worst after 10 µs off at ss. The model bench's cold start under a runt every 31 reference cycles for the first 15 µs, which no row judges, takes 33.5 / 30.9 / 33.7 µs. In the logic bench's same case at tt the search under the runts leaves band 3 instead of 6 and the lock watchdog replaces it. The jitter estimate and the oscillator noise are those of the model bench runs of 3b9c4de to within 0.01 ps and 0.1 dB. The static error of the 8 mismatch samples lies within 5.2 / 8.5 / 8.2 ps in magnitude, where sample 3 was at -11.7 and -11.5 ps at tt and ss before. The detector, pump and filter did not change; the oscillator's netlist lost the five devices of its bypass timer and gained one switch, and with the same seeds sample 3 at tt now searches band 7 and locks at 0.923 V. The samples therefore behave as a new draw, and the missing margin stands in `signoff/pending` as `static-error-margin`. The flow's setup slack fell from 0.500 to 0.333 ns with the watchdog's logic (1117 cells against 918), and the worst path is still the window's code switch on the falling reference edge.
 
@@ -264,7 +264,7 @@ CPU and wall time of each bench run in the CI run of b725547, each bench on one 
 | tail | 10 s, 13 s | 10 s, 14 s | 10 s, 15 s |
 | model, whole bench | 1169 s, 802 s | 1151 s, 790 s | 1360 s, 856 s |
 | model at the crossings | | 1175 s, 688 s (-40 °C, 1.71 V) | 1050 s, 385 s (125 °C, 1.71 V) |
-| divider (`signoff/cml_div4.toml`) | DIVIDER_CPU |
+| divider (`signoff/cml_div4.toml`, second run) | 220 s, 227 s | 178 s, 172 s | 263 s, 293 s |
 | logic and flow (no corner) | 142 s, 147 s and 343 s, 487 s | | |
 
 The whole `.ci/run` took 51.8 minutes, 2355 s on the rows and 711 s on the planted faults, against 54 and 59.7 minutes for the two runs of 94846db and 2e29b40. The loop bench at ff still sets the rows' length: it starts with the others and ends after 2222 s, of which its settling run takes 1070 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at every corner, and the other two take a few minutes. The tail bench holds the tank still, so its five short runs of the bias and oscillator cost about 10 s of CPU a corner, and the runt cold start adds about 1.5 s to the model bench.
