@@ -13,7 +13,8 @@ import re
 import numpy as np
 
 from decks import PERIOD, buffer_prelude, settled_start_lines
-from measure import MeasurementError, crossings, read_wrdata, window_mean
+from measure import MeasurementError, crossings, window_mean
+from runs import run_wrdata
 from simulation import MIRROR_LOAD, Corner, SimulationError, code_bits
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -180,15 +181,10 @@ def restart_lines(corner, title, reset, off, release, stop):
 
 
 def run_deck(corner, label, lines, vectors):
-    data = corner.folder / f"{label}.txt"
-    names = list(vectors)
-    lines = lines + [
-        f".save {' '.join(vectors.values())}",
-        ".control", "set wr_singlescale", "set numdgt=12", "run",
-        f"wrdata {data.name} {' '.join(vectors.values())}", ".endc",
-    ]
-    corner.simulate(label, lines)
-    return read_wrdata(data, names)
+    """Run a deck and read the named vectors. The tail current is a device quantity, which
+    ngspice keeps in a transient only when it is saved."""
+    saved = list(vectors.values())
+    return run_wrdata(corner, label, lines + [f".save {' '.join(saved)}"], list(vectors), saved)
 
 
 def quiet_tank(label, t, wave):
