@@ -368,6 +368,17 @@ module alric_tb;
     repeat (3) @(posedge ref_clk);
   endtask
 
+  // A cold start whose oscillator is held offset_hz off from the loop's release, with the
+  // watchdog's firings counted from there
+  task automatic hold_off_from_release(input int run_seed, input real offset_hz, output bit seen);
+    clear_knobs();
+    power_up(run_seed);
+    wait_for_band_valid($realtime + 20000.0, seen);
+    wait (pump_en);
+    model.force_offset_hz = offset_hz;
+    watchdog_firings = 0;
+  endtask
+
   task automatic stop_reference(input bit high);
     ref_stop_high = high;
     ref_stop = 1'b1;
@@ -628,12 +639,7 @@ module alric_tb;
     held[1] = 5.0e6;
     held[2] = -5.0e6;
     for (int index = 0; index < 3; index++) begin
-      clear_knobs();
-      power_up(seed + index);
-      wait_for_band_valid($realtime + 20000.0, seen);
-      wait (pump_en);
-      model.force_offset_hz = held[index];
-      watchdog_firings = 0;
+      hold_off_from_release(seed + index, held[index], seen);
       released = $realtime;
       wait_for_lock(released + 20000.0, seen);
       check(!seen, $sformatf("no lock in 20 us with the oscillator held %.0f MHz off", held[index] / 1.0e6));
@@ -799,12 +805,7 @@ module alric_tb;
   task automatic case_fast_loop;
     bit seen;
     bit lost;
-    clear_knobs();
-    power_up(seed);
-    wait_for_band_valid($realtime + 20000.0, seen);
-    wait (pump_en);
-    model.force_offset_hz = 5.0e6;
-    watchdog_firings = 0;
+    hold_off_from_release(seed, 5.0e6, seen);
     lost = 1'b0;
     seen = 1'b0;
     repeat (1600) begin
@@ -1319,12 +1320,7 @@ module alric_tb;
 
   // Hold the loop 5 MHz off from its release until the watchdog fires, then let go
   task automatic start_watchdog_search(input int salt, output bit seen);
-    clear_knobs();
-    power_up(salt);
-    wait_for_band_valid($realtime + 20000.0, seen);
-    wait (pump_en);
-    model.force_offset_hz = 5.0e6;
-    watchdog_firings = 0;
+    hold_off_from_release(salt, 5.0e6, seen);
     release_at_watchdog = 1'b1;
     wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
   endtask
@@ -1415,12 +1411,7 @@ module alric_tb;
     int value;
     realtime restarted;
     for (int run = 0; run < 2; run++) begin
-      clear_knobs();
-      power_up(seed * 101 + run);
-      wait_for_band_valid($realtime + 20000.0, seen);
-      wait (pump_en);
-      model.force_offset_hz = 5.0e6;
-      watchdog_firings = 0;
+      hold_off_from_release(seed * 101 + run, 5.0e6, seen);
       repeat (600) @(posedge ref_clk);
       search_starts = 0;
       if (run == 0)
@@ -1505,12 +1496,7 @@ module alric_tb;
     end
 
     // two searches, lock, two more: the fourth firing is still a search
-    clear_knobs();
-    power_up(seed * 103 + 3);
-    wait_for_band_valid($realtime + 20000.0, seen);
-    wait (pump_en);
-    model.force_offset_hz = 5.0e6;
-    watchdog_firings = 0;
+    hold_off_from_release(seed * 103 + 3, 5.0e6, seen);
     watchdog_failures = 0;
     wait_for_firing($realtime + (WATCH_CYCLES + BLOCK_CYCLES + 8) * ref_period, seen);
     release_at_watchdog = 1'b1;
