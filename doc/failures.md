@@ -70,6 +70,10 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - In the bring-up runs, including a transistor block's file after the behavioural blocks changed nothing, because ngspice keeps the first of two subcircuits of one name. The bring-up script writes a copy of the behavioural blocks without the swapped one.
 - Started from `uic`, the oscillator's tail gate filter began above vdd and the tank died within 10 ns. The oscillator's bring-up run starts from its operating point with the control voltage and a tank kick held.
 - The bring-up scripts first read their model header and ngspice start-up file from an uncommitted folder, so they could not run on a clean clone. Both now come from `bench/corner.py`.
+- The first tail bench deck stopped on an unknown subcircuit `xfilter`, because the bench lists only `vco` and `bias` as cells. `vctrl` is now held on `vcal` through 1 kΩ and 1.3 pF, as the preset holds it, and `ib_cp` feeds a mirror load.
+- In the tail bench's symmetric tank, with no kick, rounding errors grew after the bypass switch opened, and `lp - ln` was rising by 2.1 µs in the 0.5 µs run, which would have spoiled the longer off times. A 10 Ω resistor across the tank holds it still and carries no current while `lp` equals `ln`. A restart with the oscillator running agrees within 0.02 points at each corner.
+- The tail bench's running-oscillator deck stopped with "timestep too small" at the reset edge, because a 100 ps edge at 199.95 ns fell between the 20 ps step points. The reset moved to 200.05 ns, so every edge lies on the step grid.
+- A first draft of the tail bench negated the tail device's drain current, which ngspice gives as positive for the PMOS there, so its check that the current is steady before the reset failed. The current is read as given.
 
 ## Control logic
 
