@@ -3,6 +3,7 @@
 import math
 import pathlib
 import re
+import threading
 from typing import NamedTuple
 
 import numpy as np
@@ -26,6 +27,8 @@ RESISTOR_BITS = 5
 CODE_EDGE = 100e-12
 CLOCK_EDGE = 100e-12
 CONTROL_CAPACITANCE = 1.3e-12
+KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1")
+PFD_PORTS = ["vdd", "vss", "ref", "fb", "rst", "arm", "up", "upb", "dn", "dnb", "hold", "wide", "late"]
 
 # Loop start: divider and detector released on the reference grid, fb late on its first compared edge
 GRID_START = 5e-9
@@ -51,17 +54,23 @@ ACQUISITION = CodeSchedule(81, (63, 13), (PUMP_CODE, RESISTOR_CODE))
 
 
 def buffer_prelude(corner, title):
-    """The shared prelude with only the kit's buffer in place of its whole standard-cell library.
+    """The shared prelude with only the kit's buffer and flop in place of its whole standard-cell library.
 
     Parsing that library costs about 2.7 s of CPU in each ngspice run.
     """
-    cells = corner.folder / "kit_buffer.spice"
+    cells = corner.folder / "kit_cells.spice"
     if not cells.exists():
-        match = re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", STANDARD_CELLS.read_text(),
-                          re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if not match:
-            raise MeasurementError(f"{STANDARD_CELLS} has no sky130_fd_sc_hd__buf_2")
-        cells.write_text(match.group(0) + "\n")
+        text = STANDARD_CELLS.read_text()
+        found = []
+        for cell in KIT_CELLS:
+            match = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+            if not match:
+                raise MeasurementError(f"{STANDARD_CELLS} has no {cell}")
+            found.append(match.group(0))
+        # benches write it from several threads, so it appears whole or not at all
+        partial = cells.with_name(f"{cells.name}.{threading.get_ident()}")
+        partial.write_text("\n".join(found) + "\n")
+        partial.replace(cells)
     lines = corner.prelude(title)
     library = f".include {STANDARD_CELLS}"
     if lines.count(library) != 1:
@@ -260,16 +269,44 @@ def stepped_oscillator_lines(corner, band, source, series, stop, held=None):
 
 # Detector, pump and filter
 
+RTL = pathlib.Path(__file__).resolve().parents[1] / "rtl"
+# the phase race's length until band_search declares PHASE_LENGTH
+def rtl_localparam(path, name):
+    """An integer localparam of an RTL file. A missing file, or a name that is not exactly one
+    `localparam int` of a plain integer, fails."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", path.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} localparams {name} of a plain integer, expected one")
+    return int(found[0])
+
+
+def phase_length(path=RTL / "band_search.sv"):
+    """The phase race's length M, band_search's PHASE_LENGTH."""
+    value = rtl_localparam(path, "PHASE_LENGTH")
+    if not 2 <= value <= 1024:
+        raise MeasurementError(f"{path}: PHASE_LENGTH = {value} is no race length")
+    return value
+
+
+def bias_cycles(path=RTL / "sequencer.sv"):
+    """Reference cycles of the sequencer's bias settling before the first race."""
+    value = rtl_localparam(path, "BIAS_CYCLES")
+    if value < 1:
+        raise MeasurementError(f"{path} has no BIAS_CYCLES of one cycle or more")
+    return value
+
+
 def pfd_ports(netlist):
-    """Port list of the pfd in the simulated netlist, which may or may not have the wide output."""
+    """Port list of the pfd in the simulated netlist, which must be the race sampler's."""
     match = re.search(r"^\.subckt\s+pfd\s+(.*)$", pathlib.Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE)
     if not match:
         raise MeasurementError(f"{netlist} has no pfd subcircuit")
-    ports = match.group(1).split()
-    ports = [port for port in ports if "=" not in port]
-    known = ["vdd", "vss", "ref", "fb", "rst", "up", "upb", "dn", "dnb", "hold"]
-    if ports not in (known, known + ["wide"]):
-        raise MeasurementError(f"pfd ports {' '.join(ports)} are not the expected ones")
+    ports = [port for port in match.group(1).split() if "=" not in port]
+    if ports != PFD_PORTS:
+        raise MeasurementError(f"pfd ports {' '.join(ports)} are not {' '.join(PFD_PORTS)}")
     return ports
 
 
@@ -284,13 +321,19 @@ def subcircuit_ports(corner, name):
 
 
 def detector_instance(corner, name, ref, fb, rst, prefix):
-    """A pfd instance for whichever port list the netlist has, with or without `wide`."""
+    """A pfd instance with its race sampler disarmed (arm low) and every output on a node named
+    with `prefix`; also whether it has `wide`."""
     ports = subcircuit_ports(corner, "pfd")
-    nodes = {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "rst": rst}
+    nodes = {"vdd": "vdd", "vss": "0", "ref": ref, "fb": fb, "rst": rst, "arm": "lo"}
     line = [f"X{name}"]
     for port in ports:
         line.append(nodes.get(port, f"{prefix}{port}"))
     return " ".join(line + ["pfd"]), "wide" in ports
+
+
+def retime_lines(clock, release, retimed):
+    """The top's retime flop on its own: `release` taken on the rising edges of `clock`."""
+    return [f"Xretime {clock} {release} 0 0 vdd vdd {retimed} sky130_fd_sc_hd__dfxtp_1"]
 
 
 def clock_source(name, edges, vdd):
@@ -319,6 +362,8 @@ def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs,
     order, because the kit draws each device's mismatch in the order of the netlist. Only
     sources, passive loads and node names may differ.
     """
+    if list(ports) != PFD_PORTS:
+        raise MeasurementError(f"the deck is written for pfd ports {' '.join(PFD_PORTS)}, not {' '.join(ports)}")
     lines = buffer_prelude(corner, title)
     lines += [
         "* clocks through kit buffers",
@@ -329,12 +374,11 @@ def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs,
         clocks[2],
         "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        f"Xpfd vdd 0 ref fb pfd_rst {pfd_outputs}{' wide' if 'wide' in ports else ''} pfd",
+        f"Xpfd vdd 0 ref fb pfd_rst lo {pfd_outputs} wide late pfd",
         f"Xpump vdd 0 {pump_inputs} {code_bits(PUMP_CODE, 6)} ib_cp pump_out {pump_control} chargepump",
         f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
     ]
-    if "wide" in ports:
-        lines.append("Xwide_load wide 0 0 vbench vbench wide_next sky130_fd_sc_hd__buf_2")
+    lines.append("Xwide_load wide 0 0 vbench vbench wide_next sky130_fd_sc_hd__buf_2")
     lines += ["* mirror inputs of the blocks that are not simulated here"]
     for pin in ("ib_vco", "ib_div", "ib_buf"):
         lines.append(f"X{pin}_load {pin} {pin} vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=1 "
@@ -386,13 +430,20 @@ def steered_pump_lines(corner, name, code, up):
 # Loop
 
 def release_lines(corner, shift, released):
-    """Reference, divider and detector releases on the reference grid; shift moves the reference alone."""
+    """Reference, divider and detector releases on the reference grid.
+
+    div_rst_n rises on the falling reference edge before `released`, as the logic drives it, and
+    the top's retime flop releases the divider on the rising edge at `released`. A shift moves
+    the reference and, through the flop, the divider's release with it. The detector's release
+    stays on the grid.
+    """
     first = GRID_START + shift
+    divider = released + shift - PERIOD / 2
     detector = released + PERIOD / 2
     return [
         f"Vref ref_source 0 PULSE(0 {corner.vdd} {first - 50e-12:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
-        f"Vdiv_release div_source 0 PWL(0 0 {released - 50e-12:.6e} 0 {released + 50e-12:.6e} {corner.vdd})",
+        f"Vdiv_release div_source 0 PWL(0 0 {divider - 50e-12:.6e} 0 {divider + 50e-12:.6e} {corner.vdd})",
         "Xdiv_buffer div_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
         f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {detector - 50e-12:.6e} {corner.vdd} {detector + 50e-12:.6e} 0)",
         "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
@@ -469,7 +520,7 @@ def transistor_loop_lines(corner, band, preset, shift, stop, schedule=STATIC_COD
     lines += drivers
     lines += [
         f"Xalric vdd 0 ref lp ln lct out fb vctrl hi lo {code_bits(band, 4)} {pump} "
-        f"{resistor} lo hi div_rst_n pfd_rst wide alric",
+        f"{resistor} lo hi div_rst_n pfd_rst lo wide late alric",
         "Xcoil lp ln lct 0 coil",
         "Cload out 0 100f",
         f".ic v(vctrl)={preset:.4f} v(xalric.vc1)={preset:.4f} v(lp)=0.9 v(ln)=0.3",
@@ -517,7 +568,7 @@ def settling_loop_lines(corner, voltages, frequencies, preset, load, stop=LOOP_R
     lines += drivers
     lines += [
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
-        "Xpfd vdd 0 ref fb pfd_rst up upb dn dnb hold wide pfd",
+        "Xpfd vdd 0 ref fb pfd_rst lo up upb dn dnb hold wide late pfd",
         f"Xpump vdd 0 up upb dn dnb hi hold {pump} ib_cp vctrl vc1 chargepump",
         f"Xfilter vdd 0 vctrl vc1 vcal {resistor} lo loopfilter",
         "* mirror inputs of the blocks that are not simulated here",

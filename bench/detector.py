@@ -1,8 +1,12 @@
 """Detector bench: static phase error and reference spur from open-loop runs at fixed phase offsets."""
 
+import concurrent.futures
+import pathlib
+import re
+
 import numpy as np
 
-from decks import PERIOD, REFERENCE, TARGET, clock_source, detector_lines, pfd_ports
+from decks import PERIOD, REFERENCE, TARGET, buffer_prelude, clock_source, detector_lines, pfd_ports
 from measure import (
     MeasurementError, _curve, _record, crossings, value_at, window_mean, zero_crossing,
 )
@@ -143,6 +147,204 @@ def static_terms(static, overlap, skew, up, dn, switching, switched, buffer_offs
     }
     terms["residual"] = static - sum(terms.values())
     return terms
+
+
+# Race sampler
+#
+# Every offset gets its own detector and its own kit buffers, fed from one reference, release
+# and arm source, so that several offsets run in one deck. fb runs a little slow or fast from
+# the release, as a trial band does, so that its armed edge comes `offset` after the reference
+# edge that it is compared with. While the divider is held fb is high, as the divider holds it.
+# The decks arm the 4th comparison, not the M-th: the sampler sees only the edges around the
+# armed one, and a race of M costs about four times the transient for the same reading.
+SAMPLER_RACE = 4
+RACE_START = 2e-9 + PERIOD
+# the logic's controls change this long after a falling reference edge
+CONTROL_DELAY = 0.3e-9
+SAMPLER_FAR = {-PERIOD: 0, -1e-9: 0, 1e-9: 1, PERIOD: 1}
+SAMPLER_FIRST = (-100e-12, -30e-12, 0.0, 30e-12, 100e-12)
+SAMPLER_RESOLUTION = 2e-12
+SAMPLER_ROUNDS = 4
+SAMPLER_POINTS = 6
+SAMPLER_STEP = 20e-12
+SAMPLER_GROUP = 3
+
+
+def race_times(length):
+    """Release edge R0, the detector's release, arm's rise and fall, the armed reference edge, the
+    three read times (before arm, after arm falls, after one more fb edge) and the end."""
+    if isinstance(length, bool) or not isinstance(length, int) or length < 2:
+        raise MeasurementError(f"a phase race of {length!r} comparisons")
+    start = RACE_START
+    return {
+        "release": start,
+        "detector": start + PERIOD / 2 + CONTROL_DELAY,
+        "arm": (start + (length - 0.5) * PERIOD + CONTROL_DELAY, start + (length + 0.5) * PERIOD + CONTROL_DELAY),
+        "reads": (start + (length - 0.75) * PERIOD, start + (length + 0.75) * PERIOD,
+                  start + (length + 1.5) * PERIOD),
+        "compared": start + length * PERIOD,
+        "stop": start + (length + 1.6) * PERIOD,
+    }
+
+
+def race_fb_edges(offset, length, stop):
+    """Rising and falling fb edges of a trial band whose `length`-th edge lags the `length`-th
+    reference edge by `offset`, and the time that fb first falls after the release."""
+    period = PERIOD + offset / length
+    if not np.isfinite(period) or period <= PERIOD / 2:
+        raise MeasurementError(f"an offset of {offset} s in {length} cycles is no trial band")
+    edges = []
+    k = 1
+    while RACE_START + k * period < stop:
+        rise = RACE_START + k * period
+        edges.append((rise, rise + period / 2))
+        k += 1
+    return edges, RACE_START + period / 2
+
+
+def _levels(points, vdd, start):
+    """PWL text of a logic level from `start` (0 or 1), toggling at each time with 100 ps edges."""
+    level = start
+    text = [f"0 {level * vdd:g}"]
+    for when in points:
+        text += [f"{when - 50e-12:.9e} {level * vdd:g}", f"{when + 50e-12:.9e} {(1 - level) * vdd:g}"]
+        level = 1 - level
+    return "PWL(" + " ".join(text) + ")"
+
+
+def sampler_lines(corner, offsets, length):
+    """Deck of one detector per offset, released and armed as the logic does."""
+    ports = pfd_ports(corner.netlist)
+    times = race_times(length)
+    ref = [RACE_START + k * PERIOD for k in range(-1, length + 3)]
+    lines = buffer_prelude(corner, f"race sampler at {len(offsets)} offsets")
+    lines += [
+        "Vref ref_source 0 " + _levels([edge + half for edge in ref for half in (0, PERIOD / 2)], corner.vdd, 0),
+        "Vrst rst_source 0 " + _levels([times["detector"]], corner.vdd, 1),
+        "Varm arm_source 0 " + _levels(list(times["arm"]), corner.vdd, 0),
+    ]
+    for index, offset in enumerate(offsets):
+        edges, first_fall = race_fb_edges(offset, length, times["stop"])
+        toggles = [first_fall] + [when for edge in edges for when in edge]
+        nodes = {"vdd": "vdd", "vss": "0", "ref": f"ref{index}", "fb": f"fb{index}", "rst": f"rst{index}",
+                 "arm": f"arm{index}"}
+        lines.append(f"Vfb{index} fb{index}_source 0 " + _levels(toggles, corner.vdd, 1))
+        lines += [f"X{name}{index}_buffer {name}_source 0 0 vbench vbench {name}{index} sky130_fd_sc_hd__buf_2"
+                  for name in ("ref", "rst", "arm")]
+        lines.append(f"Xfb{index}_buffer fb{index}_source 0 0 vbench vbench fb{index} sky130_fd_sc_hd__buf_2")
+        lines.append(f"Xpfd{index} " + " ".join(nodes.get(port, f"{port}{index}") for port in ports) + " pfd")
+        # pump switch gates, then hold, wide and late with the logic's inputs and wire
+        lines += [f"C{pin}{index} {pin}{index} 0 15f" for pin in ("up", "upb", "dn", "dnb")]
+        lines += [f"C{pin}{index} {pin}{index} 0 5f" for pin in ("hold", "wide", "late")]
+    lines.append(f".tran 5p {times['stop']:.6e} 0 {SAMPLER_STEP}")
+    return lines, times
+
+
+def sampler_deck(corner, label, offsets, length):
+    """Pin offsets at the armed comparison and what late read, for each offset of one deck."""
+    lines, times = sampler_lines(corner, offsets, length)
+    names = [f"{kind}{index}" for index in range(len(offsets)) for kind in ("ref", "fb", "late")]
+    t, wave, _ = finish(corner, label, lines, names)
+    pins, readings = [], []
+    for index, offset in enumerate(offsets):
+        reads = [sampler_level(t, wave[f"late{index}"], when, corner.vdd) for when in times["reads"]]
+        if reads[0] != 1:
+            raise MeasurementError(f"{label}: late is low before arm at offset {offset * 1e12:.1f} ps; it must "
+                                   "stay high from the release until the armed comparison")
+        if reads[1] != reads[2]:
+            raise MeasurementError(f"{label}: late changed after arm fell at offset {offset * 1e12:.1f} ps")
+        readings.append(reads[1])
+        if abs(offset) < PERIOD / 2:
+            pins.append(edge_offset(t, wave[f"ref{index}"], wave[f"fb{index}"], corner.vdd / 2,
+                                    times["compared"] - PERIOD / 2, times["compared"] + PERIOD / 2))
+        else:
+            pins.append(float(offset))
+    return pins, readings
+
+
+def sampler_round(corner, label, offsets, length, workers):
+    """One round of offsets, SAMPLER_GROUP to a deck, with at most `workers` decks run at once.
+
+    A deck's time grows faster than its number of detectors, so small decks cost less.
+    """
+    offsets = list(offsets)
+    groups = [offsets[start:start + SAMPLER_GROUP] for start in range(0, len(offsets), SAMPLER_GROUP)]
+    with concurrent.futures.ThreadPoolExecutor(max(1, min(workers, len(groups)))) as pool:
+        results = list(pool.map(lambda item: sampler_deck(corner, f"{label}_{item[0]}", item[1], length),
+                                enumerate(groups)))
+    pins = [pin for group_pins, _ in results for pin in group_pins]
+    readings = [reading for _, group_readings in results for reading in group_readings]
+    return np.array(pins), np.array(readings)
+
+
+def sampler_level(t, wave, when, vdd):
+    """Logic level of a record at one time; a level between 20 % and 80 % of the supply fails."""
+    value = float(np.interp(when, *_record(t, wave)))
+    if 0.2 * vdd < value < 0.8 * vdd:
+        raise MeasurementError(f"late is at {value:.3f} V at {when * 1e9:.2f} ns, neither high nor low")
+    return int(value > vdd / 2)
+
+
+def sampler_flip(offsets, readings, name="late"):
+    """The offset where a flag (`name`, late by default) flips from 0 to 1, and the gap it is
+    known to. The readings, ordered by offset, must be one run of zeros and then one of ones.
+    """
+    offsets, readings = np.asarray(offsets, dtype=float), np.asarray(readings)
+    if offsets.ndim != 1 or offsets.size < 2 or readings.shape != offsets.shape or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("need two or more finite offsets with one reading each")
+    if not np.all(np.isin(readings, (0, 1))):
+        raise MeasurementError(f"readings {readings.tolist()} are not all 0 or 1")
+    order = np.argsort(offsets)
+    offsets, readings = offsets[order], readings[order].astype(int)
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasurementError("two readings at one offset")
+    if readings[0] != 0 or readings[-1] != 1 or np.any(np.diff(readings) < 0):
+        raise MeasurementError(f"{name} over offsets {np.round(offsets * 1e12, 1).tolist()} ps reads "
+                               f"{readings.tolist()}, not one step from 0 to 1")
+    index = int(np.argmax(readings))
+    return float((offsets[index - 1] + offsets[index]) / 2), float(offsets[index] - offsets[index - 1])
+
+
+def has_mismatch(header):
+    """Whether a corner's model header switches device mismatch on."""
+    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", pathlib.Path(header).read_text(),
+                       re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasurementError(f"{header} does not set MC_MM_SWITCH once to 0 or 1")
+    return found[0] == "1"
+
+
+def sampler_offset(corner, workers=1, resolution=SAMPLER_RESOLUTION):
+    """The race sampler's offset: fb - ref at the armed comparison where late flips, positive when
+    fb must lag by that much to read late, to `resolution`.
+
+    The first round also holds fb a whole period early and late and 1 ns either side, which must
+    read 0, 0, 1 and 1. Each later round spreads SAMPLER_POINTS offsets inside the last bracket.
+    """
+    nominal = sorted(set(SAMPLER_FIRST) | set(SAMPLER_FAR))
+    pins, readings = sampler_round(corner, "sampler_0", nominal, SAMPLER_RACE, workers)
+    for offset, expected in SAMPLER_FAR.items():
+        got = int(readings[nominal.index(offset)])
+        if got != expected:
+            raise MeasurementError(f"fb {offset * 1e9:+.3f} ns from the reference at the armed comparison reads "
+                                   f"late = {got}, expected {expected}")
+    inner = np.abs(np.array(nominal)) < PERIOD / 2
+    nominal, pins, readings = np.array(nominal)[inner], pins[inner], readings[inner]
+    for round_index in range(1, SAMPLER_ROUNDS + 2):
+        flip, gap = sampler_flip(pins, readings)
+        if gap <= resolution:
+            return {"offset_s": flip, "resolution_s": gap, "rounds": round_index}
+        if round_index > SAMPLER_ROUNDS:
+            break
+        order = np.argsort(pins)
+        step = int(np.argmax(readings[order]))
+        low, high = nominal[order][step - 1], nominal[order][step]
+        inside = low + (high - low) * np.arange(1, SAMPLER_POINTS + 1) / (SAMPLER_POINTS + 1)
+        more_pins, more_readings = sampler_round(corner, f"sampler_{round_index}", inside, SAMPLER_RACE, workers)
+        nominal = np.concatenate([nominal, inside])
+        pins = np.concatenate([pins, more_pins])
+        readings = np.concatenate([readings, more_readings])
+    raise MeasurementError(f"the sampler's flip is still {gap * 1e12:.1f} ps wide after {SAMPLER_ROUNDS} rounds")
 
 
 # Lock point
@@ -345,9 +547,17 @@ def run():
     })
     for offset, charge in zip(nominal, charges):
         figures[f"charge_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:.0f}ps_fc"] = charge * 1e15
+    # race sampler, in the nominal part only
+    before = corner.cpu
+    mismatched = has_mismatch(corner.header)
+    if not mismatched:
+        sampler = sampler_offset(corner)
+        figures["sampler_offset_ps"] = sampler["offset_s"] * 1e12
+        figures["sampler_resolution_ps"] = sampler["resolution_s"] * 1e12
+    figures["sampler_cpu_s"] = corner.cpu - before
     figures["oscillator_cpu_s"] = oscillator_cpu
     figures["detector_cpu_s"] = detector_cpu
-    figures["term_cpu_s"] = corner.cpu - oscillator_cpu - detector_cpu
+    figures["term_cpu_s"] = corner.cpu - oscillator_cpu - detector_cpu - figures["sampler_cpu_s"]
     print(f"tuning_drift_mhz = {corner.worst_drift() / 1e6:.4g}")
     print("note: tuning_drift_mhz is the largest change of frequency over the read window of any settled oscillator "
           "point of this bench, each started with its varactor gates, bank plates and vctrl servoed to their "
@@ -364,3 +574,11 @@ def run():
           "vctrl stepped by 50 mV, give the overlap and skew at the switch gates and, from the charge against rep - vctrl, "
           "the switched capacitance and net switching charge. term_residual_ps is what the held vctrl hides. gain_ratio "
           "is the slope of the pump's output charge from -20 to +20 ps over Icp")
+    if mismatched:
+        print("note: no sampler_offset_ps in a mismatch sample, because each detector of a sampler deck draws its "
+              "own mismatch, so the decks' offsets would belong to different parts")
+    print("note: sampler_offset_ps is fb - ref at the armed comparison where the race sampler's late flips, "
+          "positive when fb must lag by that much to read late, found to within sampler_resolution_ps by rounds of "
+          f"detectors released and armed as the logic does, each on its own kit buffers. The decks arm comparison "
+          f"{SAMPLER_RACE} of a race with fb a little slow or fast from the release; fb a whole period early and late "
+          "and 1 ns either side read 0, 0, 1 and 1, late stays high until arm, and it holds after arm falls")

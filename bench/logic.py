@@ -27,8 +27,7 @@ CASES = {
     "boundary_half": "plain",
     "boundary_one": "plain",
     "boundary_one_half": "plain",
-    "race_length_128": "plain",
-    "race_length_256": "plain",
+    "race_length": "plain",
     "search_loss": "plain",
     "fb_missing": "plain",
     "status_loss": "plain",
@@ -56,7 +55,11 @@ CASES = {
     "watchdog_quiet": "plain",
     "watchdog_reach": "plain",
 }
-REACH_CASES = ("reach_high", "reach_low")
+# cases of the search's review findings, run again in each counted race mode
+MODE_CASES = ("boundary_half", "boundary_one", "boundary_one_half", "race_length", "search_loss", "fb_missing",
+              "gate_outage", "slow_reference", "reach_high", "reach_low", "extra_edges", "outage_slow_band")
+CASES.update({f"{name}_{mode}": CASES[name] for mode in ("counted128", "counted256") for name in MODE_CASES})
+REACH_CASES = tuple(name for name in CASES if name.startswith("reach_"))
 
 CHECK_LINE = re.compile(r"LOGIC (PASS|FAIL|NOTE) (\w+) (.*)")
 FIGURE_LINE = re.compile(r"LOGIC FIGURE (\w+) (\S+)")

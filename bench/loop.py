@@ -117,7 +117,8 @@ def pump_code_figures(currents, high, low):
 def release_part(corner, band, preset):
     """The first fb edge after the divider's release on transistors, and the oscillator's offset before it."""
     half = corner.vdd / 2
-    stop = RELEASED + PERIOD + 2e-9
+    # The retime flop and a slow divider put the first fb edge up to about 2 ns late at ss.
+    stop = RELEASED + 1.5 * PERIOD
     t, wave, _ = transistor_loop(corner, "loop_release", band, preset, 0.0, stop, ["ref", "fb", "lp", "ln"])
     fb_edges = crossings(t, wave["fb"], half, "rise")
     fb_edges = fb_edges[fb_edges > RELEASED]
@@ -281,6 +282,22 @@ def whole_run(corner, band, preset, release_offset, settled, length, plumbing, s
         print(f"note: ALRIC_WHOLE_US gives a plumbing run of {length * 1e6:.3g} us in place of the whole run of "
               f"{WHOLE_RUN * 1e6:.3g} us, so none of its whole_* figures is a result")
 
+    # The retime flop releases the divider on a reference edge, so a reference shift moves the first
+    # fb edge only within the one 640 MHz period of the release error. A start error outside it
+    # cannot be repeated, which a short run shows before the long one is spent.
+    half = corner.vdd / 2
+    t, wave, _ = transistor_loop(corner, "loop_whole_start", band, preset, shift, RELEASED + 1.5 * PERIOD,
+                                 ["ref", "fb"])
+    fb_edges = crossings(t, wave["fb"], half, "rise")
+    fb_edges = fb_edges[fb_edges > RELEASED]
+    ref_edges = crossings(t, wave["ref"], half, "rise")
+    if fb_edges.size == 0:
+        raise MeasurementError("no fb edge after the divider's release in the whole run's start")
+    first = fb_edges[0] - ref_edges[np.argmin(np.abs(ref_edges - fb_edges[0]))]
+    if abs(first - start_error) > 50e-12:
+        raise MeasurementError(f"the whole run would start at {first * 1e12:.0f} ps against the settling run's "
+                               f"{start_error * 1e12:.0f} ps, outside what the retimed release allows")
+
     # the start, written before the long run so that a later settling run and model can be started alike
     with open(corner.folder / "whole_start.json", "w") as stream:
         json.dump({"band": int(band), "preset_v": float(preset), "release_offset_s": float(release_offset),
@@ -288,7 +305,6 @@ def whole_run(corner, band, preset, release_offset, settled, length, plumbing, s
 
     t, wave, cpu = transistor_loop(corner, "loop_whole", band, preset, shift, length,
                                                 ["ref", "fb", "out"], schedule=ACQUISITION)
-    half = corner.vdd / 2
     ref_edges = crossings(t, wave["ref"], half, "rise")
     compared = ref_edges[ref_edges > RELEASED + PERIOD / 2]
     times, errors = phase_record(compared, crossings(t, wave["fb"], half, "rise"))

@@ -10,7 +10,9 @@ import sys
 import numpy as np
 
 import oscillator_noise
-from decks import PERIOD, PUMP_CODE, RESISTOR_CODE, TARGET, buffer_prelude, buffered_clock, detector_instance
+from decks import (
+    PERIOD, PUMP_CODE, RESISTOR_CODE, TARGET, buffer_prelude, buffered_clock, detector_instance, retime_lines,
+)
 from measure import MeasurementError, crossings, read_wrdata
 from simulation import SimulationError, bias_lines, code_bits
 
@@ -368,20 +370,28 @@ def tank_sources(amplitude, common):
 
 
 def divider_noise(corner, amplitude, common):
-    """Edges from the tank to fb at the first fb edge after a release, driven as in the model bench."""
+    """Edges from the tank to fb at the first fb edge after a release, driven as in the model bench.
+
+    The divider is released through the top's retime flop, whose first reference edge resets it.
+    """
     bias, outputs, _ = bias_lines("divider", used=("ib_div",))
-    release = 3e-9
+    release = 3e-9 + PERIOD
     arrival = release + PERIOD
     instances = [f"Xdiv4 vdd 0 inp inn {outputs['ib_div']} div4p div4n cml_div4",
-                 "Xdiv8 vdd 0 div4p div4n div_rst_n fb tspc_div8",
+                 "Xdiv8 vdd 0 div4p div4n div_release_n fb tspc_div8",
                  "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2"]
     lines = buffer_prelude(corner, "divider edges")
     lines += bias
     lines += [
         *tank_sources(amplitude, common),
         *instances,
-        f"Vrelease release_source 0 PWL(0 0 {release - 50e-12:.6e} 0 {release + 50e-12:.6e} {corner.vdd})",
+        *buffered_clock("ref", "ref", [(release - PERIOD, release - PERIOD / 2), (release, release + PERIOD / 2)],
+                        corner.vdd),
+        f"Vrelease release_source 0 PWL(0 0 {release - PERIOD / 2 - 50e-12:.6e} 0 "
+        f"{release - PERIOD / 2 + 50e-12:.6e} {corner.vdd})",
         "Xrelease_buffer release_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
+        *retime_lines("ref", "div_rst_n", "div_release_n"),
+        "Cw_div_release_n div_release_n 0 2f",
     ]
     t, nodes, seconds = edge_transient(corner, "divider_edges", lines, arrival - 2.5e-9, arrival + 2.5e-9)
     last = first_rise(t, nodes["fb"], corner.vdd / 2, "fb")

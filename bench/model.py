@@ -11,9 +11,10 @@ import sys
 import numpy as np
 
 import loop_noise
+from detector import sampler_flip, sampler_offset
 from decks import (
-    DIVIDE, PERIOD, POINT_TAIL, PUMP_CODE, READ_START, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffer_prelude,
-    buffered_clock, control_points, detector_instance, pfd_ports, stiff_oscillator_lines,
+    DIVIDE, PERIOD, bias_cycles, phase_length, POINT_TAIL, PUMP_CODE, READ_START, RESISTOR_CODE, RESOLUTION, STEP, TARGET, buffer_prelude,
+    buffered_clock, control_points, detector_instance, pfd_ports, retime_lines, stiff_oscillator_lines,
 )
 from measure import MeasurementError, crossings, frequency, window_mean, zero_crossing
 from realnumber import compile_top, kept_run, last_printed, printed, single_printed, write_parameters
@@ -110,7 +111,7 @@ def write_tuning(path, voltages, table):
                 stream.write(f"{band} {voltage:.5f} {value:.1f}\n")
 
 
-def pull_range(table, band, preset_frequency, span=0.05):
+def pull_range(table, band, preset_frequency, span=0.05, resolution=RESOLUTION):
     """Control voltages at both ends of the pull range of a band, and the oscillator gain there.
 
     The search leaves the oscillator between one resolution above the target and one band step
@@ -121,7 +122,7 @@ def pull_range(table, band, preset_frequency, span=0.05):
     voltages, curve = np.asarray(table["voltages"], dtype=float), np.asarray(table["bands"][band], dtype=float)
     step = float(np.mean(-np.diff(table["at_preset"])))
     ends = {}
-    for name, target in (("low", preset_frequency - step - RESOLUTION), ("high", preset_frequency + RESOLUTION)):
+    for name, target in (("low", preset_frequency - step - resolution), ("high", preset_frequency + resolution)):
         voltage = crossing_voltage(voltages, curve, target)
         if voltage - span < voltages[0] or voltage + span > voltages[-1]:
             raise MeasurementError(f"the {name} end of the pull range, {voltage:.3f} V, is within {span} V "
@@ -343,27 +344,43 @@ def window_threshold(offsets, flags):
     flags = np.asarray(flags, dtype=bool)
     if offsets.size < 2 or flags.shape != offsets.shape or np.any(np.diff(offsets) <= 0):
         raise MeasurementError("need rising offsets with one flag each")
-    if flags[0] or not flags[-1] or np.any(np.diff(flags.astype(int)) < 0):
-        raise MeasurementError(f"`wide` over offsets {offsets[0] * 1e9:.2f} to {offsets[-1] * 1e9:.2f} ns "
-                               f"is {flags.astype(int).tolist()}, not one step from clear to set")
-    index = int(np.argmax(flags))
-    return float((offsets[index - 1] + offsets[index]) / 2)
+    return sampler_flip(offsets, flags.astype(int), "`wide`")[0]
+
+
+def release_schedule(phases=8, settle=3e-9):
+    """Reference edges and div_rst_n changes of the divider run, one slot of three reference
+    periods for each phase.
+
+    Each slot resets the divider on its first rising edge, releases it on its second and lets the
+    first fb edge come near its third. div_rst_n changes on the falling edges before them, as the
+    logic drives it. Slots follow each other a 640 MHz period and an eighth of one later each
+    time (3T is a whole number of 640 MHz periods), so the release meets the clock at `phases`
+    phases, the first as the run without the flop had it.
+    """
+    if phases < 1 or settle <= 0:
+        raise MeasurementError(f"{phases} phases after {settle} s")
+    slots = [settle + k * (3 * PERIOD + 1 / (phases * CLOCK_640)) for k in range(phases)]
+    edges = [(start + j * PERIOD, start + (j + 0.5) * PERIOD) for start in slots for j in range(3)]
+    releases = [start + PERIOD for start in slots]
+    changes = []
+    for start in slots:
+        changes += [(start + PERIOD / 2, 1), (start + 2.5 * PERIOD, 0)]
+    return edges, releases, changes
 
 
 def divider_run(corner, amplitude, common):
-    """Divide-by-4 and divide-by-8 released at eight phases of the 640 MHz clock."""
+    """Divide-by-4 and divide-by-8 released through the retime flop at eight phases of the 640 MHz clock."""
     bias, outputs, _ = bias_lines("divider", used=("ib_div",))
     phases = 8
-    settle, gap = 3e-9, 15e-9
-    cycle = math.ceil((settle + gap) * CLOCK_640) / CLOCK_640
-    releases = [settle + k * cycle + (k / phases) / CLOCK_640 for k in range(phases)]
+    edges, releases, changes = release_schedule(phases)
     points = ["0 0"]
-    for release in releases:
-        points += [f"{release - 50e-12:.6e} 0", f"{release + 50e-12:.6e} {corner.vdd}",
-                   f"{release + gap - 50e-12:.6e} {corner.vdd}", f"{release + gap + 50e-12:.6e} 0"]
-    stop = releases[-1] + gap
-    lines = corner.prelude("divider release at several phases")
+    for when, level in changes:
+        before, after = (0, corner.vdd) if level else (corner.vdd, 0)
+        points += [f"{when - 50e-12:.6e} {before}", f"{when + 50e-12:.6e} {after}"]
+    stop = releases[-1] + 2 * PERIOD
+    lines = corner.prelude("divider release through the retime flop at several phases")
     lines += bias
+    lines += buffered_clock("ref", "ref", edges, corner.vdd)
     lines += [
         "* tank-like drive at the oscillator's own swing, through 50 ohm",
         f"Vinp inp_source 0 SIN({common:.4f} {amplitude:.4f} {TARGET} 0 0 0)",
@@ -371,21 +388,67 @@ def divider_run(corner, amplitude, common):
         "Rinp inp_source inp 50",
         "Rinn inn_source inn 50",
         f"Xdiv4 vdd 0 inp inn {outputs['ib_div']} div4p div4n cml_div4",
-        "Xdiv8 vdd 0 div4p div4n div_rst_n fb tspc_div8",
+        "Xdiv8 vdd 0 div4p div4n div_release_n fb tspc_div8",
         "Xfb_load fb 0 0 vbench vbench fb_next sky130_fd_sc_hd__buf_2",
         f"Vrelease release_source 0 PWL({' '.join(points)})",
         "Xrelease_buffer release_source 0 0 vbench vbench div_rst_n sky130_fd_sc_hd__buf_2",
-        f".tran 5p {stop:.6e} 0 {STEP}",
+        *retime_lines("ref", "div_rst_n", "div_release_n"),
+        "* wire from the flop to the divider, as in the top level",
+        "Cw_div_release_n div_release_n 0 2f",
+        "* At a 7.8 ps maximum step this deck stopped with a time step too small on a reference",
+        "* edge at tt, so it runs at 5 ps.",
+        f".tran 5p {stop:.6e} 0 5p",
     ]
-    t, wave = run_wrdata(corner, "divider", lines, ["div4p", "div4n", "fb", "rst"],
-                         ["v(div4p)", "v(div4n)", "v(fb)", "v(div_rst_n)"])
+    t, wave = run_wrdata(corner, "divider", lines, ["div4p", "div4n", "fb", "ref", "retimed"],
+                         ["v(div4p)", "v(div4n)", "v(fb)", "v(ref)", "v(div_release_n)"])
     half = corner.vdd / 2
     clock = crossings(t, wave["div4p"] - wave["div4n"], 0.0, "rise")
-    released = crossings(t, wave["rst"], half, "rise")
+    ref_rises = crossings(t, wave["ref"], half, "rise")
+    retimed = crossings(t, wave["retimed"], half, "rise")
     fb_rises = crossings(t, wave["fb"], half, "rise")
-    if released.size != phases:
-        raise MeasurementError(f"found {released.size} releases of div_rst_n, expected {phases}")
-    return release_delays(released, clock, fb_rises, gap)
+    released = release_edges(ref_rises, retimed, releases)
+    delays = release_delays(released, clock, fb_rises, PERIOD + 2e-9)
+    delays["clock_to_release_s"] = float(np.mean(retimed - released))
+    delays.update(release_errors(delays["first_edges"]))
+    return delays
+
+
+def release_edges(ref_rises, retimed, releases, window=1e-9):
+    """The reference edge that releases the divider in each slot, checked against the retimed release.
+
+    Each planned release must have one reference edge within `window`, and the flop's output must
+    rise once after each of them and before the next reference edge.
+    """
+    ref_rises, retimed = np.asarray(ref_rises, dtype=float), np.asarray(retimed, dtype=float)
+    found = []
+    for planned in releases:
+        near = ref_rises[np.abs(ref_rises - planned) < window]
+        if near.size != 1:
+            raise MeasurementError(f"{near.size} reference edges at the release planned for {planned * 1e9:.2f} ns")
+        found.append(float(near[0]))
+    found = np.array(found)
+    if retimed.size != found.size or np.any(retimed <= found) or np.any(retimed >= found + PERIOD / 2):
+        raise MeasurementError(f"the retime flop's output rose {retimed.size} times for {found.size} releases, "
+                               "not once within half a period of each")
+    return found
+
+
+def release_errors(first_edges, period=PERIOD):
+    """Release error at each phase, the first fb edge less one reference period from the reference
+    edge that released the divider, with its least, greatest, mean and half-spread."""
+    try:
+        values = np.asarray(first_edges, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"first fb edges {first_edges!r} are not times") from None
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"need the first fb edge at two phases or more, got {first_edges!r}")
+    errors = values - period
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasurementError(f"release errors {np.round(errors * 1e9, 3).tolist()} ns: a first fb edge is "
+                               "nearer another reference edge")
+    return {"release_errors_s": errors.tolist(), "release_error_min_s": float(errors.min()),
+            "release_error_max_s": float(errors.max()), "release_error_mean_s": float(errors.mean()),
+            "release_error_half_spread_s": float((errors.max() - errors.min()) / 2)}
 
 
 def release_delays(releases, clock, fb_rises, gap):
@@ -417,6 +480,60 @@ def release_delays(releases, clock, fb_rises, gap):
         raise MeasurementError(f"no release delay fits every release ({earliest * 1e12:.0f} to {latest * 1e12:.0f} ps)")
     return {"div_prop_s": float(np.mean(delays)), "counts": counts, "first_edges": first_edges,
             "div_release_s": float((earliest + latest) / 2), "div_release_span_s": float(latest - earliest)}
+
+
+# Phase race
+
+# The detector bench reads the sampler's offset to 2 ps. Here its first round is enough: half of
+# its bracket is added to the release error's half-spread, so ε stays an upper bound, and the
+# bias moves by at most 0.2 MHz.
+MODEL_SAMPLER_RESOLUTION = 35e-12
+
+
+def race_drift(start_drift_hz, band_drift_hz, drift_tau_s, length, first_start_s, codes=4, settle_cycles=4):
+    """Time at fb that the oscillator's drift adds over one race, from its release to its M-th
+    comparison M + 1 reference cycles later: the worse of the first race, `first_start_s` after
+    the oscillator started, and a race `settle_cycles` after a band change of `codes` codes.
+
+    Returns the worse, the first race's and the band change's, each a positive time.
+    """
+    try:
+        start, band, tau, first = (float(value) for value in (start_drift_hz, band_drift_hz, drift_tau_s,
+                                                               first_start_s))
+    except (TypeError, ValueError):
+        raise MeasurementError(f"drift needs numbers, got {start_drift_hz!r}, {band_drift_hz!r}, {drift_tau_s!r}, "
+                               f"{first_start_s!r}") from None
+    if not all(math.isfinite(value) for value in (start, band, tau, first)) or tau <= 0 or first <= 0:
+        raise MeasurementError(f"drift of {start} and {band} Hz with a time constant of {tau} s from {first} s")
+    if not (isinstance(length, int) and length >= 2 and codes >= 1 and settle_cycles >= 0):
+        raise MeasurementError(f"a race of {length!r} comparisons, {codes!r} codes, {settle_cycles!r} settle cycles")
+
+    def phase(amplitude, begin):
+        end = begin + (length + 1) * PERIOD
+        return abs(amplitude) / TARGET * tau * (math.exp(-begin / tau) - math.exp(-end / tau))
+
+    first_race = phase(start, first)
+    change = phase(codes * band, settle_cycles * PERIOD)
+    return max(first_race, change), first_race, change
+
+
+def race_figures(half_spread_s, mean_error_s, sampler_offset_s, drift_s, length):
+    """Resolution and bias of the phase race in Hz at the output.
+
+    A trial band that is off by f in 2.56 GHz moves its M-th fb edge by M T f / 2.56 GHz, so a
+    time at fb of x stands for x / (M T) of the output. The resolution adds the release error's
+    half-spread, the sampler's offset and the drift. The bias is the release error's mean less
+    the sampler's offset, positive when a band on the target reads slow.
+    """
+    values = [half_spread_s, mean_error_s, sampler_offset_s, drift_s]
+    if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+           for value in values):
+        raise MeasurementError(f"race figures need finite times, got {values!r}")
+    if half_spread_s < 0 or drift_s < 0 or not (isinstance(length, int) and length >= 2):
+        raise MeasurementError(f"half-spread {half_spread_s} s, drift {drift_s} s, race of {length!r}")
+    scale = TARGET / (length * PERIOD)
+    return {"resolution_hz": (half_spread_s + abs(sampler_offset_s) + drift_s) * scale,
+            "bias_hz": (mean_error_s - sampler_offset_s) * scale}
 
 
 def start_run(corner, band, vcal):
@@ -480,6 +597,20 @@ def build_up(result, kick):
 
 
 # Model logs
+
+
+def searched_pull(text, resolution_mhz, bias_mhz, step_mhz, label="cold_start_tb"):
+    """The searched band's pull at vcal from a cold_start_tb log, checked against the race's budget."""
+    pull = single_printed(text, "release_pull_mhz", label)
+    values = [pull, resolution_mhz, bias_mhz, step_mhz]
+    if not all(np.isfinite(value) for value in values) or resolution_mhz <= 0 or step_mhz <= 0:
+        raise MeasurementError(f"{label}: pull {pull}, resolution {resolution_mhz}, bias {bias_mhz} and step "
+                               f"{step_mhz} MHz do not make a budget")
+    low, high = -resolution_mhz - abs(bias_mhz), step_mhz + resolution_mhz + abs(bias_mhz)
+    if not low <= pull <= high:
+        raise MeasurementError(f"{label}: the searched band pulls {pull:.2f} MHz, outside the phase race's budget "
+                               f"{low:.2f} to {high:.2f} MHz")
+    return pull
 
 
 def read_timeline(text, label="cold_start_tb"):
@@ -547,7 +678,7 @@ def worst_time(values, label):
 
 # Bench
 
-def review_references(at_preset, band, step):
+def review_references(at_preset, band, step, resolution=RESOLUTION):
     """Reference frequencies of the review runs, in Hz.
 
     pull_low and pull_high put the target at the two ends of the pull range of `band` (one
@@ -558,8 +689,8 @@ def review_references(at_preset, band, step):
     if step <= 0:
         raise MeasurementError(f"band step {step / 1e6:.2f} MHz: the bank's frequency does not fall with the code")
     return {
-        "pull_low": (at_preset[band] - step - RESOLUTION) / DIVIDE,
-        "pull_high": (at_preset[band] + RESOLUTION) / DIVIDE,
+        "pull_low": (at_preset[band] - step - resolution) / DIVIDE,
+        "pull_high": (at_preset[band] + resolution) / DIVIDE,
         "end_high": (at_preset[0] - step / 2) / DIVIDE,
         "end_low": (at_preset[-1] - step / 2) / DIVIDE,
     }
@@ -573,6 +704,8 @@ def cpu_seconds():
 
 def blocks(corner):
     """Every block simulation that the model needs, at this corner."""
+    length = phase_length()
+    settling = bias_cycles()
     vcal, tau = preset_run(corner)
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -622,10 +755,12 @@ def blocks(corner):
         divided = pool.submit(start_and_divider)
         supplied = pool.submit(oscillator_supply, corner, band, lock_voltage)
         static = pool.submit(static_supplies, corner, lock_voltage)
+        sampled = pool.submit(sampler_offset, corner, 2, MODEL_SAMPLER_RESOLUTION)
         (point, offset), pump, (passive, loss) = detected.result(), pumped.result(), filtered.result()
         (late, early), tail_up, (kicked, divider) = windowed.result(), started.result(), divided.result()
         dynamics = moving.result()
         currents = {"oscillator": supplied.result(), **static.result()}
+        sampler = sampled.result()
 
     # The varactor wells sit on vctrl and load it about as much as the filter's C2 does, so
     # c2_f carries both.
@@ -651,6 +786,24 @@ def blocks(corner):
         "start_s": tail_up + swing_up,
     }
     parameters.update({name: dynamics[name] for name in DYNAMICS_PARAMETERS})
+    if re.search(r"\bsampler_offset_s\b", (ROOT / "model/alric.sv").read_text()):
+        parameters["sampler_offset_s"] = sampler["offset_s"]
+    else:
+        print("note: the model does not read sampler_offset_s yet, so it is measured and printed but left out of "
+              "the parameter file, which the model would refuse")
+
+    # phase race
+    first_start = settling * PERIOD - parameters["start_s"]
+    if first_start <= 0:
+        raise MeasurementError(f"the first race would start {-first_start * 1e9:.0f} ns before the oscillator has "
+                               f"started ({settling} cycles of bias settling, start_us = {parameters['start_s'] * 1e6:.3f})")
+    drift, drift_first, drift_change = race_drift(dynamics["start_drift_hz"], dynamics["band_drift_hz"],
+                                                  dynamics["drift_tau_s"], length, first_start)
+    # The eight phases see 7/8 of the error's range, which spans one 640 MHz period, so the race
+    # takes the half-spread over every phase.
+    every_phase = divider["release_error_half_spread_s"] + 0.5 / (len(divider["counts"]) * CLOCK_640)
+    race = race_figures(every_phase + sampler["resolution_s"] / 2, divider["release_error_mean_s"], sampler["offset_s"],
+                        drift, length)
     figures = {
         "curve_band": band,
         "lock_vctrl_v": lock_voltage,
@@ -674,6 +827,20 @@ def blocks(corner):
         "div_release_span_ps": divider["div_release_span_s"] * 1e12,
         "div_first_edge_early_ps": (PERIOD - min(divider["first_edges"])) * 1e12,
         "div_first_edge_late_ps": (max(divider["first_edges"]) - PERIOD) * 1e12,
+        "div_clock_to_release_ps": divider["clock_to_release_s"] * 1e12,
+        "release_error_min_ps": divider["release_error_min_s"] * 1e12,
+        "release_error_max_ps": divider["release_error_max_s"] * 1e12,
+        "release_error_mean_ps": divider["release_error_mean_s"] * 1e12,
+        "release_error_half_spread_ps": divider["release_error_half_spread_s"] * 1e12,
+        "sampler_offset_ps": sampler["offset_s"] * 1e12,
+        "sampler_resolution_ps": sampler["resolution_s"] * 1e12,
+        "race_half_spread_ps": every_phase * 1e12,
+        "race_drift_ps": drift * 1e12,
+        "race_drift_first_ps": drift_first * 1e12,
+        "race_drift_band_ps": drift_change * 1e12,
+        "race_resolution_mhz": race["resolution_hz"] / 1e6,
+        "race_bias_mhz": race["bias_hz"] / 1e6,
+        "race_length": length,
         "held_shift_mv": parameters["held_shift_v"] * 1e3,
         "preset_tau_ns": tau * 1e9,
         "start_us": parameters["start_s"] * 1e6,
@@ -693,6 +860,21 @@ def blocks(corner):
     print(f"note: the divider's first fb edge followed 640 MHz edge {divider['counts']} after the releases at "
           f"{len(divider['counts'])} phases; the model counts from div_release_ps after a release, the middle of "
           f"the div_release_span_ps that every release allows")
+    print("note: the divider run releases the divider through the top's retime flop, clocked by the reference; "
+          "div_release_ps is counted from the reference edge, div_clock_to_release_ps is the flop's clock to output "
+          "there, and release_error_*_ps are the first fb edge less one reference period from that edge at "
+          f"{len(divider['counts'])} phases of the 640 MHz clock")
+    print(f"note: race_* take M = {length} (band_search's PHASE_LENGTH). race_half_spread_ps is release_error_half_spread_ps plus "
+          "half the step between the eight phases, since the release error spans a whole 640 MHz period over every "
+          "phase. race_resolution_mhz is race_half_spread_ps plus half of sampler_resolution_ps (the bracket that "
+          "this bench reads the sampler to) plus |sampler_offset_ps| plus race_drift_ps over M reference periods, in MHz at 2.56 GHz, and race_bias_mhz "
+          "is release_error_mean_ps less sampler_offset_ps the same way, positive when a band on the target reads "
+          "slow. sampler_offset_ps is fb - ref at the armed comparison where the detector's race sampler flips, "
+          "positive when fb must lag by that much to read late")
+    print(f"note: race_drift_ps is the worse of the first race, {settling} reference cycles of bias settling less "
+          "start_us after the oscillator started, with start_drift_mhz (race_drift_first_ps), and a race 4 cycles "
+          "after a band change of 4 codes with band_drift_mhz per code (race_drift_band_ps), each from the release "
+          "to the M-th comparison M + 1 cycles later")
     tuning = {"voltages": voltages, "bands": table, "at_preset": at_preset}
     return parameters, tuning, figures
 
@@ -730,8 +912,16 @@ def run():
     # the preset through either, so the release starts from the same state). The same again with
     # the detector's offset at +10 and -10 ps. Then race 256 with the target in the middle of
     # each end band.
-    ends, step = pull_range(tuning, band, tuning["at_preset"][band])
-    references = review_references(tuning["at_preset"], band, step)
+    # The pull range covers the counted race's resolution, or the phase race's with its bias where
+    # that is wider, so the runs at its ends hold for every race mode.
+    budget = max(RESOLUTION, (figures["race_resolution_mhz"] + abs(figures["race_bias_mhz"])) * 1e6)
+    ends, step = pull_range(tuning, band, tuning["at_preset"][band], resolution=budget)
+    references = review_references(tuning["at_preset"], band, step, resolution=budget)
+    try:
+        search_pull = searched_pull(text, figures["race_resolution_mhz"], figures["race_bias_mhz"], step / 1e6)
+    except MeasurementError as error:
+        failures.append(str(error))
+        search_pull = None
     held = [f"+override={band}"]
     offsets = {"own": [], **{name: [f"+static_error_s={value:.6e}"] for name, value in STATIC_ERRORS.items()}}
     runs = {}
@@ -752,6 +942,8 @@ def run():
                     f"relock_{prefix}{case}_{phase:.3f}")
     runs[("runts", "own", "nominal", None)] = (
         "cold_start_tb", plusargs + ["+runt_every=31", "+runt_us=15", "+max_us=80"], "cold_start_runts")
+    runs[("counted128", "own", "nominal", None)] = (
+        "cold_start_tb", plusargs + ["+race=128"], "cold_start_counted128")
     for case in ("end_high", "end_low"):
         runs[("race256", "own", case, None)] = (
             "cold_start_tb", plusargs + [f"+ref_hz={references[case]:.6e}", "+race=256"], f"cold_start_race256_{case}")
@@ -759,7 +951,7 @@ def run():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         texts = dict(zip(runs, pool.map(lambda run: kept_run(corner, *run, failures), runs.values())))
 
-    relocks, race256, runts = {}, {}, None
+    relocks, race256, runts, counted = {}, {}, None, None
     for (kind, offset, case, phase), text in texts.items():
         if text:
             try:
@@ -778,6 +970,8 @@ def run():
         elif kind == "cold":
             start, ready = last_printed(text, "cold_start_us"), last_printed(text, "search_us")
             colds[(offset, case)] = None if None in (start, ready) else search + start - ready
+        elif kind == "counted128":
+            counted = (last_printed(text, "cold_start_us"), last_printed(text, "search_us"))
         else:
             found = re.findall(r"^band = (\d+)$", text, re.MULTILINE)
             race256[case] = (last_printed(text, "cold_start_us"), int(found[-1]) if found else None)
@@ -840,6 +1034,7 @@ def run():
         "band_step_mhz": step / 1e6,
         "search_band": band,
         "search_us": search,
+        **({"search_pull_mhz": search_pull} if search_pull is not None else {}),
         **timeline,
         **{f"cold_start_{case}_us": colds[("own", case)] for case in cases if colds.get(("own", case)) is not None},
         **{f"reference_{case}_mhz": value / 1e6 for case, value in references.items()},
@@ -857,6 +1052,8 @@ def run():
         **{f"cold_start_race256_{case}_us": value for case, (value, _) in race256.items() if value is not None},
         **{f"band_race256_{case}": chosen for case, (_, chosen) in race256.items() if chosen is not None},
         **({"cold_start_runts_us": runts} if runts is not None else {}),
+        **({"cold_start_counted128_us": counted[0], "search_counted128_us": counted[1]}
+           if counted is not None and None not in counted else {}),
         **figures,
     }
     for name, value in summary.items():
@@ -875,9 +1072,16 @@ def run():
           f"range of the band searched at 80 MHz), relock_us also over {len(RELOCK_PHASES)} phases of the 640 MHz "
           "clock at the release; at the pull-range ends the band is held by the override register and "
           "cold_start_pull_*_us is the 80 MHz search time plus the held run's time from band_valid to lock")
-    print("note: cold_start_race256_*_us are cold starts at race length 256 with the target in the middle of the "
-          "highest (end_high, code 0) and lowest (end_low, code 15) band, from the model; they are recorded, and "
-          "the cold-start row is judged at the reset race length of 128")
+    print("note: cold_start_race256_*_us are cold starts with the counted race of 256 cycles and the target in the "
+          "middle of the highest (end_high, code 0) and lowest (end_low, code 15) band, from the model; they are "
+          "recorded, and the cold-start row is judged at the reset race mode, the phase race")
+    print(f"note: the pull range of the searched band runs from {budget / 1e6:.2f} MHz above its frequency at vcal "
+          "to one band step plus as much below it: the counted race's 20 MHz, or race_resolution_mhz plus "
+          "|race_bias_mhz| where that is more, and the runs at pull_low and pull_high and the linear loop take its ends")
+    print("note: search_pull_mhz is the band that the 80 MHz search left, its frequency at vcal less the target, which "
+          "must lie in [-race_resolution_mhz - |race_bias_mhz|, band_step_mhz + race_resolution_mhz + |race_bias_mhz|]. "
+          "cold_start_counted128_us and search_counted128_us are the same cold start with the counted race of 128 "
+          "cycles, recorded and not judged")
     print("note: cold_start_runts_us is an 80 MHz cold start from the model with a runt pulse (0.5 ns, 3 ns into "
           "the low half) every 31 reference cycles for the first 15 us, to the start of the final run under 20 ps; "
           "the lock watchdog replaces a band that the search under runts left out of reach. It is recorded, not judged")

@@ -352,15 +352,27 @@ def detector_run(corner, label, offsets, lock, load, ports):
         f".ic v(vctrl)={lock:.4f} v(vc1)={lock:.4f}",
         "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
         ".option trtol=1",
+        "* A few mismatch samples fail every stepping of the operating point at the default gmin, and",
+        "* the transient fallback drops the .ic. At 1e-10 S they converge, and the charges move by 0.01 fC.",
+        ".option gmin=1e-10",
         f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
     ]
     gates = [gate for pair in GATES.values() for gate in pair]
     return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", *gates, SENSE])
 
 
+def held_start(wave, voltage, label, tolerance=5e-3):
+    """Fails when a run's vctrl did not start at the voltage its .ic set."""
+    start = np.asarray(wave["vctrl"], dtype=float)[:1]
+    if start.size == 0 or not np.isfinite(start[0]) or abs(start[0] - voltage) > tolerance:
+        found = f"{start[0]:.4f} V" if start.size else "nothing"
+        raise MeasurementError(f"{label}: vctrl starts at {found}, not at the {voltage:.4f} V of its .ic")
+
+
 def offset_run(corner, label, offsets, point, ports, pump=False):
     """One detector run from the operating point, and its figures for each offset."""
     t, wave, _ = detector_run(corner, label, offsets, point["lock"], point["load"], ports)
+    held_start(wave, point["lock"], label)
     figures = offset_figures(t, wave, offsets, corner.vdd, point["load"])
     if pump:
         figures += (pump_charges(t, wave, len(offsets), corner.vdd),)

@@ -111,8 +111,10 @@ class Corner:
         ]
         if top:
             lines.append(f".include {ROOT / 'circuits/alric.spice'}")
+        # Some mismatch samples need more than the default 100 DC iterations. Without them ngspice
+        # falls back to a transient operating point, which drops every .ic.
         lines += [
-            ".option method=trap",
+            ".option method=trap itl1=500",
             f"Vdd vdd 0 {self.vdd}",
             f"Vbench vbench 0 {self.vdd}",
             "Xtie_hi vbench 0 0 vbench vbench hi sky130_fd_sc_hd__buf_2",

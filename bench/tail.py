@@ -8,11 +8,10 @@ restarts a running oscillator after the shortest off time, to compare with that 
 import concurrent.futures
 import os
 import pathlib
-import re
 
 import numpy as np
 
-from decks import PERIOD, buffer_prelude, settled_start_lines
+from decks import PERIOD, buffer_prelude, rtl_localparam, settled_start_lines
 from measure import MeasurementError, crossings, window_mean
 from runs import run_wrdata
 from simulation import MIRROR_LOAD, Corner, SimulationError, code_bits
@@ -45,16 +44,9 @@ SWING_SHARE = 0.9
 
 def sequencer_cycles(path=SEQUENCER):
     """BIAS_CYCLES and ALIGN_CYCLES of the sequencer, read from its localparams."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error})") from None
     cycles = {}
     for name in ("BIAS_CYCLES", "ALIGN_CYCLES"):
-        found = re.findall(rf"^\s*localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"{path}: {len(found)} localparams {name}, expected one")
-        cycles[name] = int(found[0])
+        cycles[name] = rtl_localparam(path, name)
         if cycles[name] < 1:
             raise MeasurementError(f"{path}: {name} = {cycles[name]}")
     return cycles["BIAS_CYCLES"], cycles["ALIGN_CYCLES"]

@@ -47,6 +47,18 @@ XMPB top b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={w
 XMPC y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+* and-or-invert, y = !(a.b + c.d)
+.subckt pfd_aoi22 a b c d y vdd vss wn=0.42 wp=0.84
+XMNA y a mida vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNB mida b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMNC y c midc vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMND midc d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+XMPA top a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPB top b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPC y c top vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMPD y d top vdd sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
 * rising-edge flip-flop with active-low clear
 * Six-nand edge-triggered structure, static so that a stopped clock loses no
 * state. wclear and wout size the gates on the clear path (X2, X6, X5), and
@@ -94,7 +106,7 @@ XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 XD2 slow out vdd vss pfd_inv
 .ends
 
-.subckt pfd vdd vss ref fb rst up upb dn dnb hold wide
+.subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late
 
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
@@ -168,6 +180,30 @@ XWOR wideup widedn wideb vdd vss pfd_nor2
 * minimum buffer for the logic's synchroniser input
 XWB wideb wide vdd vss pfd_inv
 
+* race sampler
+* The flop takes upq itself through one gate, so its offset is the detector
+* flop, that gate and a setup time against the clock's inverters. It stores
+* early (the inverse of up), so that its clear leaves late high while rst is.
+* While arm is low the gate feeds late back and the flop holds.
+XRARM arm armb vdd vss pfd_inv
+* minimum, a second light load on upq, and the dummy puts the same on dnq
+XRMUX upq arm armb late racedata vdd vss pfd_aoi22
+XRDUMMY dnq vss vss vss racedummy vdd vss pfd_aoi22
+* Six more inverters after the hold sampler's copy of fb take up most of that
+* offset. Every picosecond added here comes off the hold margin against the
+* detector's own reset of upq after the fb edge, which leaves the flop's data
+* about 0.16 ns after its clock at tt and at ss.
+XRC1 fbsample raceclock1 vdd vss pfd_inv
+XRC2 raceclock1 raceclock2 vdd vss pfd_inv
+XRC3 raceclock2 raceclock3 vdd vss pfd_inv
+XRC4 raceclock3 raceclock4 vdd vss pfd_inv
+XRC5 raceclock4 raceclock5 vdd vss pfd_inv
+XRC6 raceclock5 raceclock vdd vss pfd_inv
+* default flop size, it samples once a race
+XRS racedata raceclock rstb early vdd vss pfd_dff
+* minimum buffer for the logic's synchroniser input
+XRL early late vdd vss pfd_inv
+
 * wire loads (estimate)
 Cw1 clearb vss 3f
 Cw2 upq vss 2f
@@ -181,4 +217,9 @@ Cw9 hold vss 1f
 Cw10 wide vss 1f
 Cw11 refdelayed vss 1f
 Cw12 fbdelayed vss 1f
+Cw13 fbsample vss 1f
+Cw14 racedata vss 1f
+Cw15 early vss 1f
+Cw16 late vss 1f
+Cw17 raceclock vss 1f
 .ends

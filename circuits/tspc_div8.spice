@@ -43,13 +43,13 @@ Xout vdd vss qb q tspc_div8_inv wn=0.42 wp=0.84
 .ends tspc_div8_stage
 
 
-* release delay of about 0.5 ns at tt
-* Most of it is a res_high_po into gate capacitance, which moves less over the corners
+* release delay after the top's retime flop
+* Part of it is a res_high_po into gate capacitance, which moves less over the corners
 * than an inverter chain of the same delay.
 .subckt tspc_div8_delay vdd vss in out
 Xfirst vdd vss in slowb tspc_div8_inv
-* about 15 kOhm
-XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=14
+* about 2 kOhm
+XR slowb slow vss sky130_fd_pr__res_high_po W=0.35 L=2
 * about 30 fF together, nmos and pmos keep the load even over the swing
 XCN vss slow vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCP vdd slow vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,12 +91,17 @@ Xkeepn vdd vss sqn sqp tspc_div8_inv wn=0.42 wp=0.42 l=0.3
 Xckdrv vdd vss sqn ck tspc_div8_inv wn=0.84 wp=1.68
 Xckdummy vdd vss sqp ckdummy tspc_div8_inv wn=0.84 wp=1.68
 
-* reset release delayed by about 0.5 ns
+* reset release delayed
 * A relock starts with the held frequency error, whose tail on the loop's slow pole
 * cancels that of a late start. In model sweeps the worst relock over the 640 MHz phase
 * and the pull range was least with the count starting 0.6 to 0.7 ns after the release
-* at tt and ss. With this delay (0.48 ns at tt and 0.69 ns at ss as the model bench
-* reads it) the worst relock is 1.75 us at tt and 1.83 us at ss.
+* at tt and ss, and the relock was tuned with the count starting 0.48 ns (tt) and
+* 0.69 ns (ss) after the reference edge. rst_n now comes from the top's retime flop,
+* whose clock to output is 0.21 ns at tt, 0.30 ns at ss and 0.16 ns at ff, so this delay
+* was shortened to keep the start from the reference edge. The clear of the stages
+* follows the reference edge by 0.59 ns at tt, 0.82 ns at ss and 0.45 ns at ff, against
+* 0.60, 0.74 and 0.49 ns from rst_n before. The flop slows more at ss than the delay
+* can give back, so ss starts about 0.08 ns later than it was tuned for.
 Xrelease vdd vss rst_n rst_n_late tspc_div8_delay
 
 * reset, active high copy for the nfet clears, sized for six gates across the block

@@ -28,7 +28,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
        synchroniser, so both edges see the same latency and the count is exact to one.
      - Logic bench cases ``boundary_half``, ``boundary_one`` and ``boundary_one_half`` (target at
        ±0.5, ±1 and ±1.5 resolutions, 20 seeds each sign): no wrong decision and every band's pull in
-       [-ε, step + ε]. The model asserts that the pull at loop release lies inside the varactor
+       [-ε, step + ε], in the phase race and in both counted races (``_counted128``,
+       ``_counted256``). The model asserts that the pull at loop release lies inside the varactor
        window. Met.
    * - DR2
      - The varactor curve is narrow and shifts by 0.11 V at the process corners, so with a fixed
@@ -71,7 +72,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - ``band_valid`` set only when a search or override completes, abort on loss, a watchdog of
        2M + 16 reference cycles that ends with ``cal_fail`` and ``fb_missing``.
      - Logic bench ``search_loss`` (reference stopped for 10 µs in bias settling, the settle cycles
-       and mid-race in each step) and ``fb_missing``. Met.
+       and mid-race in each step) and ``fb_missing``, in every race mode. A loss while a phase
+       race's code settles only pauses the search, since nothing runs on ``fb`` then. Met.
    * - DR7
      - Relock at ss took up to 4.18 µs because a divider with only its first stage reset restarted
        up to 10.9 ns off and the pump dumped DN for 62 to 75 ns before the loss was seen.
@@ -95,11 +97,13 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - A race of 64 needs more pull than the span, and 256 at an end band took cold start to 20.7 µs.
      - serious
      - Race lengths 128 and 256 only. The datasheet gives the longer cold start.
-     - Logic bench ``race_length_128`` and ``race_length_256``. Met. The model bench runs a cold
+     - Logic bench ``race_length``, ``race_length_counted128`` and ``race_length_counted256``, the
+       phase race's ε being the 1.15 ns window of the bench's typical model at M = 16. Met. The
+       model bench runs a cold
        start at race 256 with the target in the middle of band 0 and of band 15 at every corner and
        prints ``cold_start_race256_end_high_us`` and ``cold_start_race256_end_low_us`` (model, not
-       a row: the cold-start row is judged at the reset race of 128). In the CI run of the README's
-       results they are 20 to 31 µs, above the 20 µs that holds at race 128.
+       a row: the cold-start row is judged at the reset value, the phase race). In the CI run of
+       b725547 they were 20 to 31 µs.
    * - DR10
      - A self-biased ``res_high_po`` reference moved Icp·R by 0.78 to 1.33 over corners.
      - serious
@@ -150,8 +154,10 @@ that the covering bench or part is not built yet and the item stands in ``signof
        race is repeated once and a second void ends in ``cal_fail``. The ``fb`` counter has 11 bits.
      - Logic bench ``gate_outage``: 1, 3, 10 and 40 missing edges in each of the four gates. One
        missing edge is too short to void a race and first left a band 31.6 MHz off with
-       ``band_valid`` set, so a race that reads fast by one count or less is now repeated once
-       (``doc/logic.md``). Met.
+       ``band_valid`` set, so a counted race that reads fast by one count or less is now repeated
+       once (``doc/logic.md``). The phase race confirms every step with a second race and a third
+       where they differ. ``gate_outage``, ``outage_slow_band`` and ``slow_reference`` run in every
+       race mode. Met.
    * - DR15
      - At pump code 32 the bandwidth fell to 1.38 MHz at the low end of the pull range at ff.
      - serious
@@ -194,8 +200,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - minor
      - No repeat for extra edges, the pull budget of -ε to one step plus ε covers them.
      - Logic bench ``extra_edges``: one and two extra edges in the gate of each step, target at
-       ±0.5 and ±1 resolution from the trial band, 3 seeds each. Pull within -14 to +44 MHz, inside
-       the budget. Met.
+       ±0.5 and ±1 resolution from the trial band, 3 seeds each, in every race mode. Pull inside
+       the budget in every run (within -14 to +44 MHz in the counted race of 128). Met.
    * - DR20
      - The cold-start budget used tt figures, and at ss 2.8 µs must go for 12 µs.
      - serious
@@ -269,16 +275,28 @@ that the covering bench or part is not built yet and the item stands in ``signof
    * - DR26
      - The counted race resolves one ``fb`` count in M, so the search takes most of the cold start.
      - serious (against the fast-lock goal)
-     - Phase race decided at the detector, with each decision confirmed.
-     - Planned with the phase race. Not built yet; the cold start's stretch row stays in
-       ``signoff/pending``.
+     - Phase race decided at the detector, M = 16, each step decided by two races that agree or by
+       a third. The counted race stays as a mode of ``control[4:3]``.
+     - Logic bench: every DR1, DR6, DR9, DR14 and DR19 case and the reference range in the phase
+       race and both counted races, the reset case with no unknown output (``arm`` included).
+       Model bench: the cold start's timeline and ``search_us`` at every corner, rows
+       ``search_fast`` and ``cold_start_fast``. In the CI run of 5e064a7 the search took 8 races and
+       3.26 µs from reset at tt, ss and ff (9 races, 3.56 µs at ss, -40 °C, 1.71 V) and the cold
+       start 6.27, 7.34 and 5.23 µs, worst of three targets. Met in the model bench; that CI run did
+       not sign off (detector bench, see ``signoff/pending``).
    * - DR27
      - A phase race decided inside the logic carries its clock-to-output and clock-tree delays,
        which bias every decision towards slow by 7 to 28 MHz over the corners.
      - serious
      - Release retimed by a kit flop beside the divider on the detector's ``ref`` node, decision
-       by a flop at the detector that samples ``up`` on the armed ``fb`` edge.
-     - Planned with the phase race. Not built yet.
+       by a flop at the detector that samples ``up`` on the armed ``fb`` edge. The divider's release
+       delay is shortened by the flop's clock-to-output.
+     - Model bench: the release error at eight 640 MHz phases from the retimed edge, the sampler's
+       offset, the drift over a race, and from them ε and the bias at every corner (``doc/logic.md``).
+       CI run of 5e064a7: ε 10.5 to 11.6 MHz and bias 1.6 to 9.8 MHz over the corners and
+       crossings, ε + bias at most 20.8 MHz, and the model bench widens its pull range to it.
+       Detector bench: the sampler's offset. Logic bench: the pull of the searched band inside
+       [-ε, step + ε] with ε from a 1.15 ns window that holds the bias. Met.
    * - DR28
      - ``band_valid`` stayed set through a search that the watchdog starts, so a loss inside it
        relocked on a trial code.
@@ -310,7 +328,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - minor
      - Budget restated, with project rows ``search_fast`` (at most 4 µs) and ``cold_start_fast``
        (at most 8 µs) at every corner.
-     - Planned with the phase race. Not built yet.
+     - Model bench, rows ``search_fast`` and ``cold_start_fast`` at tt, ss and ff, and the stretch
+       row ``cold_start`` (12 µs). CI run of 5e064a7: 3.26 µs and 6.27, 7.34 and 5.23 µs. Met.
    * - R1
      - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
        stuck 44 MHz off.

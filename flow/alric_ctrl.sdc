@@ -15,17 +15,18 @@ set register_inputs [get_ports {reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock ref -max 3.0 $register_inputs
 set_input_delay -clock ref -min 0.5 $register_inputs
 
-# Reset and the detector's wide flag are asynchronous and enter through synchronisers.
+# Reset, the detector's wide flag and the phase race's late flag are asynchronous and enter
+# through synchronisers.
 # Their input delays only give the paths a clock, while the max delay bounds the wire and
 # no hold check applies. rst_n needs both clocks because it resets flops of both domains.
-set_input_delay -clock ref 0 [get_ports {rst_n wide}]
+set_input_delay -clock ref 0 [get_ports {rst_n wide late}]
 set_input_delay -clock fb 0 -add_delay [get_ports rst_n]
-set asynchronous_inputs [get_ports {rst_n wide}]
+set asynchronous_inputs [get_ports {rst_n wide late}]
 set_max_delay 3.0 -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
 
 # outputs to the analog blocks and the register port
-set ref_outputs [get_ports {reg_rdata[*] bias_en band[*] icp[*] rsel[*] preset tail_fast div_rst_n pfd_rst
+set ref_outputs [get_ports {reg_rdata[*] bias_en band[*] icp[*] rsel[*] preset tail_fast div_rst_n pfd_rst arm
                             cal_busy cal_fail band_valid fb_missing}]
 set_output_delay -clock ref -max 2.5 $ref_outputs
 set_output_delay -clock ref -min 0 $ref_outputs

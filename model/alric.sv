@@ -22,7 +22,8 @@ package alric;
   int hold_fb_cycles = 2;
   real wide_window_s = 1.075e-9;
   real div_prop_s = 0.533e-9;
-  real div_release_s = 0.48e-9;
+  real div_release_s = 0.489e-9;
+  real sampler_offset_s = -11.7e-12;
   real held_shift_v = -0.022;
   real preset_v = 0.886;
   real preset_tau_s = 67.5e-9;
@@ -103,6 +104,8 @@ package alric;
         div_prop_s = value;
       else if (name == "div_release_s")
         div_release_s = value;
+      else if (name == "sampler_offset_s")
+        sampler_offset_s = value;
       else if (name == "held_shift_v")
         held_shift_v = value;
       else if (name == "preset_v")

@@ -12,8 +12,10 @@ module alric_model (
   input  logic       pump_en,
   input  logic       div_rst_n,
   input  logic       pfd_rst,
+  input  logic       arm,
   output logic       fb,
-  output logic       wide
+  output logic       wide,
+  output logic       late
 );
   // Bench knobs, inactive as set here
   real force_offset_hz = 0.0;
@@ -62,13 +64,25 @@ module alric_model (
   int rises;
   real rise_time;
 
+  // Retime flop beside the divider, on the detector's reference. div_release_s counts from its
+  // clock edge, so its clock-to-output is inside that figure.
+  // step_tb releases the divider at a chosen instant, so it switches the flop off.
+  bit retime = 1'b1;
+  logic divider_rst_n = 1'b0;
+  always @(posedge ref_clk)
+    if (retime)
+      divider_rst_n <= div_rst_n;
+  always @(div_rst_n)
+    if (!retime)
+      divider_rst_n = div_rst_n;
+
   alric_bias bias (
     .en(en), .tail_fast(tail_fast), .ready(ready), .vcal(vcal)
   );
 
   alric_pfd pfd (
-    .ref_clk(ref_clk), .fb(fb), .rst(pfd_rst), .static_error_s(static_error_s),
-    .up(up), .dn(dn), .hold(hold), .wide(wide), .phase_error(phase_error), .compared(compared)
+    .ref_clk(ref_clk), .fb(fb), .rst(pfd_rst), .arm(arm), .static_error_s(static_error_s),
+    .up(up), .dn(dn), .hold(hold), .wide(wide), .late(late), .phase_error(phase_error), .compared(compared)
   );
 
   alric_chargepump pump (
@@ -97,11 +111,11 @@ module alric_model (
     .rate_origin(rate_origin), .rate_start(rate_start), .rate_a(rate_a), .rate_b(rate_b),
     .rate_c(rate_c), .rate_tau(rate_tau), .rate_e(rate_e), .rate_e_tau(rate_e_tau), .rate_d(rate_d),
     .rate_d_origin(rate_d_origin), .rate_d_tau(rate_d_tau), .rate_count(rate_count),
-    .div_rst_n(div_rst_n), .div4_phase(div4_phase), .rises(rises), .rise_time(rise_time)
+    .div_rst_n(divider_rst_n), .div4_phase(div4_phase), .rises(rises), .rise_time(rise_time)
   );
 
   alric_tspc_div8 div8 (
-    .rises(rises), .rise_time(rise_time), .rst_n(div_rst_n), .fb_stuck(fb_stuck),
+    .rises(rises), .rise_time(rise_time), .rst_n(divider_rst_n), .fb_stuck(fb_stuck),
     .frequency_low(frequency_low), .frequency_high(frequency_high), .fb(fb)
   );
 

@@ -5,11 +5,13 @@ module alric_pfd (
   input  logic ref_clk,
   input  logic fb,
   input  logic rst,
+  input  logic arm,
   input  real  static_error_s,
   output logic up,
   output logic dn,
   output logic hold,
   output logic wide,
+  output logic late,
   output real  phase_error,
   output int   compared
 );
@@ -33,11 +35,14 @@ module alric_pfd (
   realtime dn_since;
   logic wide_up = 1'b0;
   logic wide_dn = 1'b0;
+  logic late_pending = 1'b0;
+  realtime armed_fb_at;
 
   initial begin
     up = 1'b0;
     dn = 1'b0;
     hold = 1'b0;
+    late = 1'b1;
     phase_error = 0.0;
     compared = 0;
     load_parameters();
@@ -112,6 +117,8 @@ module alric_pfd (
       fb_while_dn = 0;
       wide_up = 1'b0;
       wide_dn = 1'b0;
+      late = 1'b1;
+      late_pending = 1'b0;
     end
 
   // Window flops: up still high wide_window_s after a late fb would have cleared it
@@ -132,4 +139,27 @@ module alric_pfd (
   end
 
   assign wide = wide_up | wide_dn;
+
+  // Phase race sampler: at an armed fb edge, late says the reference edge came first by at least
+  // sampler_offset_s. With a negative offset a reference edge up to |offset| after fb still reads
+  // late, so that case waits for the next reference edge.
+  always @(posedge fb_inside)
+    if (!rst && arm === 1'b1) begin
+      late_pending = 1'b0;
+      if (up && ($realtime - up_since) * 1.0e-9 >= sampler_offset_s)
+        late = 1'b1;
+      else if (!up && sampler_offset_s < 0.0) begin
+        late = 1'b0;
+        late_pending = 1'b1;
+        armed_fb_at = $realtime;
+      end else
+        late = 1'b0;
+    end
+
+  always @(posedge ref_inside)
+    if (late_pending && !rst) begin
+      late_pending = 1'b0;
+      if (($realtime - armed_fb_at) * 1.0e-9 <= -sampler_offset_s)
+        late = 1'b1;
+    end
 endmodule

@@ -20,6 +20,8 @@ module cold_start_tb;
   logic pump_en;
   logic div_rst_n;
   logic pfd_rst;
+  logic arm;
+  logic late;
   logic lock;
   logic ref_lost;
   logic cal_busy;
@@ -54,14 +56,14 @@ module cold_start_tb;
   int runt_cycles = 0;
 
   alric_ctrl ctrl (
-    .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .fb, .rst_n, .wide, .late, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
-    .fb, .wide
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
+    .fb, .wide, .late
   );
 
   phase_monitor monitor (.ref_clk, .fb);
@@ -84,9 +86,14 @@ module cold_start_tb;
       model.pull_check = 1'b1;
   end
 
+  // The searched band's frequency at vcal against the target, which the pull budget bounds
+  real release_pull_hz = 0.0;
+
   always @(posedge band_valid)
-    if (band_valid_at < 0.0)
+    if (band_valid_at < 0.0) begin
       band_valid_at = $realtime;
+      release_pull_hz = model.vco.table_frequency(band, alric::preset_v) - 32.0 * ref_hz;
+    end
 
   // Bias settling ends when the sequencer first leaves the state it was reset into
   always @(ctrl.sequencer.state)
@@ -145,12 +152,14 @@ module cold_start_tb;
     final_error = monitor.final_error(40);
     settled_at = monitor.settled_near(final_error);
 
-    $display("race_length = %0d", setup.race);
+    $display("race_mode = %s", setup.race);
     $display("ref_hz = %.6e", ref_hz);
     $display("override = %0d", setup.override);
     $display("band = %0d", band);
     $display("band_valid = %0d", band_valid);
     $display("search_us = %.4f", band_valid_at < 0.0 ? -1.0 : band_valid_at * 1.0e-3 - RELEASE_S * 1.0e6);
+    if (band_valid_at >= 0.0)
+      $display("release_pull_mhz = %.3f", release_pull_hz * 1.0e-6);
     $display("cal_fail = %0d", cal_fail);
     $display("lock = %0d", lock);
     $display("vctrl_v = %.4f", model.vctrl);

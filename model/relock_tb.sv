@@ -21,6 +21,8 @@ module relock_tb;
   logic pump_en;
   logic div_rst_n;
   logic pfd_rst;
+  logic arm;
+  logic late;
   logic lock;
   logic ref_lost;
   logic cal_busy;
@@ -48,14 +50,14 @@ module relock_tb;
   real static_error_s;
 
   alric_ctrl ctrl (
-    .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .fb, .rst_n, .wide, .late, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
-    .fb, .wide
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
+    .fb, .wide, .late
   );
 
   phase_monitor monitor (.ref_clk, .fb);
@@ -121,7 +123,7 @@ module relock_tb;
     settled_at = monitor.settled_near(final_error);
 
     $display("div4_phase = %.4f", div4_phase);
-    $display("race_length = %0d", setup.race);
+    $display("race_mode = %s", setup.race);
     $display("ref_hz = %.6e", ref_hz);
     $display("override = %0d", setup.override);
     $display("band = %0d", band);

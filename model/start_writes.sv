@@ -1,7 +1,7 @@
 // Register writes that the cold-start and relock tops make during the bias settling after reset:
-// the race length (+race=128 or 256) and a held band (+override=0 to 15, none by default).
-// Both are taken when the calibration starts, 56 reference cycles after reset. The race length
-// write keeps the fast-acquisition window on. Each write is read back, and a register that does
+// the race mode (+race=phase, 128 or 256 for the counted race) and a held band (+override=0 to 15,
+// none by default). Both are taken when the calibration starts, 56 reference cycles after reset.
+// The race mode write keeps the fast-acquisition window on. Each write is read back, and a register that does
 // not take it stops the run.
 `timescale 1ns/1fs
 
@@ -16,7 +16,7 @@ module start_writes (
   localparam logic [2:0] OVERRIDE_ADDRESS = 3'd2;
   localparam logic [2:0] CONTROL_ADDRESS = 3'd3;
 
-  int race = 128;
+  string race = "phase";
   int override = -1;
 
   initial begin
@@ -39,16 +39,18 @@ module start_writes (
   endtask
 
   initial begin
-    void'($value$plusargs("race=%d", race));
+    void'($value$plusargs("race=%s", race));
     void'($value$plusargs("override=%d", override));
-    if (race != 128 && race != 256)
-      $fatal(1, "%m: +race must be 128 or 256");
+    if (race != "phase" && race != "128" && race != "256")
+      $fatal(1, "%m: +race must be phase, 128 or 256");
     if (override < -1 || override > 15)
       $fatal(1, "%m: +override must be a band code from 0 to 15");
     @(posedge rst_n);
     repeat (2) @(negedge ref_clk);
-    if (race == 256)
-      write(CONTROL_ADDRESS, 8'b110, 8'b110);
+    if (race == "128")
+      write(CONTROL_ADDRESS, 8'b0_1100, 8'b0_1100);
+    else if (race == "256")
+      write(CONTROL_ADDRESS, 8'b1_0100, 8'b1_0100);
     if (override >= 0)
       write(OVERRIDE_ADDRESS, 8'(8'h10 | override), 8'(8'h10 | override));
   end

@@ -41,7 +41,7 @@ module step_tb;
 
   alric_model dut (
     .ref_clk(ref_clk), .en(en), .band(band), .icp(icp), .rsel(rsel), .preset(preset), .tail_fast(tail_fast),
-    .pump_en(pump_en), .div_rst_n(div_rst_n), .pfd_rst(pfd_rst), .fb(fb), .wide(wide)
+    .pump_en(pump_en), .div_rst_n(div_rst_n), .pfd_rst(pfd_rst), .arm(1'b0), .fb(fb), .wide(wide), .late()
   );
 
   initial begin
@@ -61,6 +61,8 @@ module step_tb;
     real release_time;
     int waited;
 
+    // the settling run releases its divider at a chosen instant, not through the retime flop
+    dut.retime = 1'b0;
     if (!$value$plusargs("vpreset=%f", vpreset))
       $fatal(1, "step_tb: +vpreset=VOLTS is required");
     if (!$value$plusargs("out=%s", out_file))

@@ -4,6 +4,7 @@ module alric_ctrl (
   input  logic       fb,
   input  logic       rst_n,
   input  logic       wide,
+  input  logic       late,
   input  logic       reg_we,
   input  logic [2:0] reg_addr,
   input  logic [7:0] reg_wdata,
@@ -17,6 +18,7 @@ module alric_ctrl (
   output logic       pump_en,
   output logic       div_rst_n,
   output logic       pfd_rst,
+  output logic       arm,
   output logic       lock,
   output logic       ref_lost,
   output logic       cal_busy,
@@ -29,7 +31,7 @@ module alric_ctrl (
   logic       fb_rst_n;
   logic       override_enable;
   logic [3:0] override_band;
-  logic       long_race;
+  logic [1:0] race_mode;
   logic       fast_acquisition;
   logic       window_codes;
   logic       quiet;
@@ -50,6 +52,9 @@ module alric_ctrl (
   logic       search_fail;
   logic       search_fb_missing;
   logic [3:0] search_band;
+  logic       search_divider_run;
+  logic       search_detector_run;
+  logic       search_arm;
   logic       pump_run;
   logic       lock_hold;
   logic       locked;
@@ -62,7 +67,7 @@ module alric_ctrl (
   registers registers (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .write_enable(reg_we), .address(reg_addr), .write_data(reg_wdata), .read_data(reg_rdata),
-    .icp(icp_code), .rsel(rsel_code), .override_enable, .override_band, .long_race, .fast_acquisition, .recalibrate,
+    .icp(icp_code), .rsel(rsel_code), .override_enable, .override_band, .race_mode, .fast_acquisition, .recalibrate,
     .band, .band_valid, .cal_busy, .cal_fail, .fb_missing, .watchdog_acted,
     .lock(locked && !lock_hold), .ref_lost(ref_lost_sync)
   );
@@ -71,16 +76,16 @@ module alric_ctrl (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .recalibrate, .override_enable, .fast_acquisition, .quiet, .wide_sync, .locked, .override_band, .loss_flag,
     .clear_ack,
-    .search_band, .search_done, .search_fail, .search_fb_missing,
+    .search_band, .search_divider_run, .search_detector_run, .search_arm, .search_done, .search_fail, .search_fb_missing,
     .search_start, .search_abort, .clear_request, .running,
-    .bias_en, .band, .band_valid, .preset, .tail_fast, .pump_run, .div_rst_n, .pfd_rst, .window_codes,
+    .bias_en, .band, .band_valid, .preset, .tail_fast, .pump_run, .div_rst_n, .pfd_rst, .arm, .window_codes,
     .cal_busy, .cal_fail, .fb_missing, .watchdog_acted, .lock_hold
   );
 
   band_search band_search (
     .ref_clk, .ref_rst_n, .fb, .fb_rst_n,
-    .start(search_start), .abort(search_abort), .long_race, .ref_silent, .ref_stretched,
-    .band(search_band), .done(search_done), .fail(search_fail), .fb_missing(search_fb_missing)
+    .start(search_start), .abort(search_abort), .race_mode, .phase_late(late), .ref_silent, .ref_stretched,
+    .band(search_band), .divider_run(search_divider_run), .detector_run(search_detector_run), .arm(search_arm), .done(search_done), .fail(search_fail), .fb_missing(search_fb_missing)
   );
 
   ref_monitor ref_monitor (

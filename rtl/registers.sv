@@ -10,7 +10,7 @@ module registers (
   output logic [4:0] rsel,
   output logic       override_enable,
   output logic [3:0] override_band,
-  output logic       long_race,
+  output logic [1:0] race_mode,
   output logic       fast_acquisition,
   output logic       recalibrate,
   input  logic [3:0] band,
@@ -31,7 +31,7 @@ module registers (
       rsel             <= 5'd16;
       override_enable  <= 1'b0;
       override_band    <= 4'd8;
-      long_race        <= 1'b0;
+      race_mode        <= 2'd0;
       fast_acquisition <= 1'b1;
       recalibrate      <= 1'b0;
     end else begin
@@ -41,7 +41,11 @@ module registers (
           ICP:      icp <= write_data[5:0];
           RSEL:     rsel <= write_data[4:0];
           OVERRIDE: {override_enable, override_band} <= write_data[4:0];
-          CONTROL:  {fast_acquisition, long_race, recalibrate} <= write_data[2:0];
+          CONTROL: begin
+            race_mode        <= write_data[4:3];
+            fast_acquisition <= write_data[2];
+            recalibrate      <= write_data[0];
+          end
           default: ;
         endcase
     end
@@ -51,7 +55,7 @@ module registers (
       ICP:      read_data = {2'b0, icp};
       RSEL:     read_data = {3'b0, rsel};
       OVERRIDE: read_data = {3'b0, override_enable, override_band};
-      CONTROL:  read_data = {5'b0, fast_acquisition, long_race, 1'b0};
+      CONTROL:  read_data = {3'b0, race_mode, fast_acquisition, 2'b0};
       STATUS:   read_data = {1'b0, watchdog_acted, ref_lost, lock, fb_missing, cal_fail, cal_busy, band_valid};
       BAND:     read_data = {4'b0, band};
       default:  read_data = 8'b0;

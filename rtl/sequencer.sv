@@ -21,6 +21,9 @@ module sequencer (
   input  logic       loss_flag,
   input  logic       clear_ack,
   input  logic [3:0] search_band,
+  input  logic       search_divider_run,
+  input  logic       search_detector_run,
+  input  logic       search_arm,
   input  logic       search_done,
   input  logic       search_fail,
   input  logic       search_fb_missing,
@@ -36,6 +39,7 @@ module sequencer (
   output logic       pump_run,
   output logic       div_rst_n,
   output logic       pfd_rst,
+  output logic       arm,
   output logic       window_codes,
   output logic       cal_busy,
   output logic       cal_fail,
@@ -67,6 +71,7 @@ module sequencer (
   logic       ack_sync;
   logic       handshake_busy;
   logic       loss_seen;
+  logic       divider_run;
   logic       detector_release;
   logic       window;
   logic [7:0] window_cycles;
@@ -112,7 +117,7 @@ module sequencer (
       band_valid       <= 1'b0;
       preset           <= 1'b1;
       pump_run         <= 1'b0;
-      div_rst_n        <= 1'b0;
+      divider_run      <= 1'b0;
       detector_release <= 1'b0;
       window           <= 1'b0;
       window_cycles    <= '0;
@@ -136,7 +141,7 @@ module sequencer (
         band_valid       <= 1'b0;
         preset           <= 1'b1;
         pump_run         <= 1'b0;
-        div_rst_n        <= 1'b1;
+        divider_run      <= 1'b1;
         detector_release <= 1'b0;
         window           <= 1'b0;
         cal_busy         <= 1'b1;
@@ -149,11 +154,11 @@ module sequencer (
         cycles           <= '0;
         pump_run         <= 1'b0;
         detector_release <= 1'b0;
-        div_rst_n        <= 1'b1;
+        divider_run      <= 1'b1;
       end else
         case (state)
           SETTLE: begin
-            div_rst_n <= 1'b1;
+            divider_run <= 1'b1;
             if (cycles != 7'(BIAS_CYCLES - 1))
               cycles <= cycles + 7'd1;
             else if (!handshake_busy) begin
@@ -188,19 +193,20 @@ module sequencer (
           end
 
           ALIGN: begin
-            div_rst_n <= 1'b0;
+            divider_run <= 1'b0;
             cycles    <= cycles + 7'd1;
             if (cycles == 7'(ALIGN_CYCLES - 1)) begin
-              state            <= RELEASE;
-              div_rst_n        <= 1'b1;
-              detector_release <= 1'b1;
-              window           <= fast_acquisition;
-              window_cycles    <= '0;
+              state         <= RELEASE;
+              divider_run   <= 1'b1;
+              window        <= fast_acquisition;
+              window_cycles <= '0;
             end
           end
 
+          // The divider's retime flop releases it on this edge, so the detector follows now.
           RELEASE: begin
-            state       <= RUN;
+            state            <= RUN;
+            detector_release <= 1'b1;
             preset      <= 1'b0;
             pump_run    <= 1'b1;
             cal_busy    <= 1'b0;
@@ -270,20 +276,28 @@ module sequencer (
         endcase
     end
 
-  // The detector is released on the falling reference edge after the divider, so its first
-  // comparison pairs the divider's first fb edge with the next rising reference edge. The
-  // window's codes also change on a falling edge, half a period from the detector's pulses.
+  // Outputs to the analog side change on the falling reference edge. The retime flop beside the
+  // divider takes div_rst_n on the next rising edge, half a period later, so none of our delays
+  // reach the divider's release. The detector is released on the falling edge after that, so its
+  // first comparison pairs the divider's first fb edge with the next rising reference edge. The
+  // window's codes also change half a period from the detector's pulses.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
+      div_rst_n    <= 1'b0;
       pfd_rst      <= 1'b1;
+      arm          <= 1'b0;
       window_codes <= 1'b0;
     end else begin
-      pfd_rst      <= !detector_release;
+      div_rst_n    <= state == SEARCH ? search_divider_run : divider_run;
+      pfd_rst      <= !(state == SEARCH ? search_detector_run : detector_release);
+      arm          <= state == SEARCH && search_arm;
       window_codes <= window;
     end
 
   assign search_abort = state == SEARCH && (recalibrate || loss_seen);
-  assign running = state == RUN;
+  // The divider was stopped until the release, so the monitor's first fb samples of the reference
+  // are stale. Its short loss limit waits until they have passed.
+  assign running = state == RUN && run_cycles >= 10'd2;
   assign lock_hold = !pump_run || loss_sync;
 
   // The oscillator's tail filter is bypassed exactly while the loop filter is preset, so every

@@ -17,21 +17,97 @@ PERIOD = 12.5e-9
 
 
 def test_pfd_ports(tmp_path):
-    old = tmp_path / "old.spice"
-    old.write_text("* cells\n.subckt pfd_inv in out vdd vss wn=0.42\n.ends\n"
-                   ".subckt pfd vdd vss ref fb rst up upb dn dnb hold\n.ends\n")
-    new = tmp_path / "new.spice"
-    new.write_text(".SUBCKT pfd vdd vss ref fb rst up upb dn dnb hold wide\n.ends\n")
-    assert pfd_ports(old)[-1] == "hold"
-    assert pfd_ports(new)[-1] == "wide"
+    path = tmp_path / "cells.spice"
+    path.write_text("* cells\n.subckt pfd_inv in out vdd vss wn=0.42\n.ends\n"
+                    ".SUBCKT pfd vdd vss ref fb rst arm up upb dn dnb hold wide late\n.ends\n")
+    ports = pfd_ports(path)
+    assert ports[5] == "arm" and ports[-1] == "late"
 
 
-@pytest.mark.parametrize("text", ["* nothing here\n", ".subckt pfd vdd vss fb ref rst up upb dn dnb hold\n.ends\n"])
+@pytest.mark.parametrize("text", [
+    "* nothing here\n",
+    ".subckt pfd vdd vss ref fb rst up upb dn dnb hold wide\n.ends\n",
+    ".subckt pfd vdd vss ref fb rst up upb dn dnb hold wide arm late\n.ends\n",
+    ".subckt pfd vdd vss fb ref rst arm up upb dn dnb hold wide late\n.ends\n",
+])
 def test_pfd_ports_garbled(tmp_path, text):
     path = tmp_path / "cells.spice"
     path.write_text(text)
     with pytest.raises(MeasurementError):
         pfd_ports(path)
+
+
+class Netlist:
+    def __init__(self, path):
+        self.netlist = path
+
+
+def test_detector_instance_disarms_the_sampler(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late\n.ends\n")
+    line, wide = decks.detector_instance(Netlist(path), "pfd", "ref", "fb", "lo", "pfd_")
+    assert line == "Xpfd vdd 0 ref fb lo lo pfd_up pfd_upb pfd_dn pfd_dnb pfd_hold pfd_wide pfd_late pfd"
+    assert wide
+
+
+def test_release_lines_raise_div_rst_n_half_a_period_before_the_release():
+    class Corner:
+        vdd = 1.8
+    released = decks.RELEASED
+    lines = decks.release_lines(Corner(), 0.0, released)
+    source = next(line for line in lines if line.startswith("Vdiv_release "))
+    points = np.array(source[source.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    rise = points[np.argmax(points[:, 1] > 0.9), 0] - 50e-12
+    assert rise == pytest.approx(released - PERIOD / 2, abs=1e-15)
+    assert (rise - decks.GRID_START) / PERIOD % 1 == pytest.approx(0.5, abs=1e-9)
+    shifted = decks.release_lines(Corner(), 0.3e-9, released)
+    source = next(line for line in shifted if line.startswith("Vdiv_release "))
+    points = np.array(source[source.index("PWL(") + 4:-1].split(), dtype=float).reshape(-1, 2)
+    assert points[np.argmax(points[:, 1] > 0.9), 0] - 50e-12 == pytest.approx(rise + 0.3e-9, abs=1e-15)
+
+
+def test_retime_lines_use_the_kit_flop_pin_order():
+    line, = decks.retime_lines("ref", "div_rst_n", "div_release_n")
+    assert line.split() == ["Xretime", "ref", "div_rst_n", "0", "0", "vdd", "vdd", "div_release_n",
+                            "sky130_fd_sc_hd__dfxtp_1"]
+
+
+def test_phase_length_from_band_search(tmp_path):
+    path = tmp_path / "band_search.sv"
+    path.write_text("module band_search;\n  localparam int SETTLE_CYCLES = 4;\n  localparam int PHASE_LENGTH = 24;\n")
+    assert decks.phase_length(path) == 24
+    path.write_text("module band_search;\n  localparam int SETTLE_CYCLES = 4;\n")
+    with pytest.raises(MeasurementError):
+        decks.phase_length(path)
+
+
+@pytest.mark.parametrize("text", [
+    "  localparam int PHASE_LENGTH = 2 * M;\n",
+    "  localparam int PHASE_LENGTH = 16;\n  localparam int PHASE_LENGTH = 32;\n",
+    "  localparam int PHASE_LENGTH = 1;\n",
+    "  parameter PHASE_LENGTH = 16;\n",
+])
+def test_garbled_phase_length_fails(tmp_path, text):
+    path = tmp_path / "band_search.sv"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        decks.phase_length(path)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        decks.phase_length(tmp_path / "band_search.sv")
+    with pytest.raises(MeasurementError):
+        decks.bias_cycles(tmp_path / "sequencer.sv")
+
+
+def test_bias_cycles(tmp_path):
+    path = tmp_path / "sequencer.sv"
+    path.write_text("  localparam int BIAS_CYCLES = 56;\n  localparam int RETURN_CYCLES = 4;\n")
+    assert decks.bias_cycles(path) == 56
+    path.write_text("  localparam int RETURN_CYCLES = 4;\n")
+    with pytest.raises(MeasurementError):
+        decks.bias_cycles(path)
 
 
 def test_clock_source_edges():

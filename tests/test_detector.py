@@ -290,3 +290,77 @@ def test_term_figures_missing_pulse():
     wave[high][late], wave[low][late] = 0.0, VDD
     with pytest.raises(MeasurementError):
         term_figures(t, wave, schedule, VDD, 130e-6, 128e-6)
+
+
+# Race sampler
+
+import detector  # noqa: E402
+
+
+def test_sampler_flip_known_answer():
+    offsets = np.array([-30, -10, 5, 9, 40]) * PS
+    flip, gap = detector.sampler_flip(offsets, [0, 0, 0, 1, 1])
+    assert flip == pytest.approx(7 * PS) and gap == pytest.approx(4 * PS)
+    # the same readings given in another order
+    order = [4, 2, 0, 3, 1]
+    assert detector.sampler_flip(offsets[order], np.array([0, 0, 0, 1, 1])[order]) == pytest.approx((7 * PS, 4 * PS))
+    # a negative offset: fb may lead by 12 ps and still read late
+    flip, _ = detector.sampler_flip(np.array([-20, -14, -10, 0]) * PS, [0, 0, 1, 1])
+    assert flip == pytest.approx(-12 * PS)
+
+
+@pytest.mark.parametrize("offsets, readings", [
+    ([-10e-12, 10e-12], [1, 0]),
+    ([-10e-12, 0.0, 10e-12], [0, 1, 0]),
+    ([-10e-12, 10e-12], [0, 0]),
+    ([-10e-12, 10e-12], [0, 2]),
+    ([-10e-12, -10e-12, 10e-12], [0, 0, 1]),
+    ([0.0], [1]),
+    ([float("nan"), 10e-12], [0, 1]),
+])
+def test_sampler_flip_garbled_fails(offsets, readings):
+    with pytest.raises(MeasurementError):
+        detector.sampler_flip(offsets, readings)
+
+
+def test_race_fb_edges_put_the_armed_edge_at_the_offset():
+    for offset in (-1e-9, 30e-12, PERIOD):
+        edges, first_fall = detector.race_fb_edges(offset, 4, detector.RACE_START + 6 * PERIOD)
+        assert edges[3][0] - (detector.RACE_START + 4 * PERIOD) == pytest.approx(offset, abs=1e-18)
+        assert first_fall == pytest.approx(edges[0][0] - (PERIOD + offset / 4) / 2)
+    # fb a whole period late has its third edge inside the armed window, late on its reference edge
+    edges, _ = detector.race_fb_edges(PERIOD, 4, detector.RACE_START + 6 * PERIOD)
+    times = detector.race_times(4)
+    inside = [rise for rise, _ in edges if times["arm"][0] < rise < times["arm"][1]]
+    assert len(inside) == 1 and inside[0] == pytest.approx(detector.RACE_START + 3.75 * PERIOD)
+
+
+def test_race_times_place_arm_around_the_armed_comparison():
+    times = detector.race_times(16)
+    assert times["arm"][0] < times["compared"] < times["arm"][1]
+    assert times["arm"][1] - times["arm"][0] == pytest.approx(PERIOD)
+    assert times["reads"][0] < times["arm"][0] and times["arm"][1] < times["reads"][1] < times["reads"][2]
+    for length in (1, 4.0, True):
+        with pytest.raises(MeasurementError):
+            detector.race_times(length)
+
+
+def test_sampler_level():
+    t = np.linspace(0, 10e-9, 11)
+    wave = np.array([0, 0, 0, 0.9, 1.8, 1.8, 1.8, 1.8, 1.8, 0.1, 0.0])
+    assert detector.sampler_level(t, wave, 1.5e-9, 1.8) == 0
+    assert detector.sampler_level(t, wave, 6e-9, 1.8) == 1
+    with pytest.raises(MeasurementError):
+        detector.sampler_level(t, wave, 3e-9, 1.8)
+
+
+def test_has_mismatch(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert detector.has_mismatch(path)
+    path.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not detector.has_mismatch(path)
+    for text in ("* tt\n", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n", ".param MC_MM_SWITCH=x\n"):
+        path.write_text(text)
+        with pytest.raises(MeasurementError):
+            detector.has_mismatch(path)

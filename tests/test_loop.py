@@ -295,7 +295,9 @@ def whole_run(tmp_path, monkeypatch, capsys, length, plumbing, drop_out_edge=Fal
 
 def test_whole_run_on_synthetic_waveforms(tmp_path, monkeypatch, capsys):
     fake, printed = whole_run(tmp_path, monkeypatch, capsys, 2e-6, False)
-    assert fake.calls == [("loop_whole", 6, 0.749, pytest.approx(-1.0e-9), 2e-6, ("ref", "fb", "out"),
+    assert fake.calls == [("loop_whole_start", 6, 0.749, pytest.approx(-1.0e-9),
+                           pytest.approx(decks.RELEASED + 1.5 * PERIOD), ("ref", "fb"), None),
+                          ("loop_whole", 6, 0.749, pytest.approx(-1.0e-9), 2e-6, ("ref", "fb", "out"),
                            decks.ACQUISITION)]
     found = figures(printed)
     assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
@@ -344,12 +346,22 @@ def test_whole_run_starts_before_the_settling_record_exists(tmp_path, monkeypatc
         return settled
 
     corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
-    loop.whole_run(corner, 6, 0.749, 0.3e-9, later, 2e-6, False, start_error=1.2e-9)
+    loop.whole_run(corner, 6, 0.749, 0.3e-9, later, 2e-6, False, start_error=1.29e-9)
     found = figures(capsys.readouterr().out)
-    assert asked == [1]
-    assert fake.calls[0][3] == pytest.approx(-0.9e-9)
+    assert asked == [2]
+    assert fake.calls[1][3] == pytest.approx(-0.99e-9)
     assert found["whole_start_error_ps"] == pytest.approx(1300, abs=0.1)
     assert found["whole_model_gap_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_whole_run_stops_on_a_start_it_cannot_repeat(tmp_path, monkeypatch, capsys):
+    settled = settling(500)
+    fake = FakeLoop(settled, 0.3e-9)
+    monkeypatch.setattr(loop, "transistor_loop", fake)
+    corner = types.SimpleNamespace(vdd=VDD, folder=tmp_path)
+    with pytest.raises(MeasurementError, match="retimed release"):
+        loop.whole_run(corner, 6, 0.749, 0.3e-9, settled, 2e-6, False, start_error=1.2e-9)
+    assert [call[0] for call in fake.calls] == ["loop_whole_start"]
 
 
 # Comparison with an earlier whole run

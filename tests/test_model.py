@@ -332,3 +332,140 @@ def test_settled_start_reads_a_settled_run():
 def test_settled_start_rejects_a_run_without_the_figure(text):
     with pytest.raises(MeasurementError):
         model.settled_start(text, "runts")
+
+
+# Phase race
+
+def test_release_schedule_steps_an_eighth_of_the_640_mhz_clock():
+    edges, releases, changes = model.release_schedule(8)
+    period = 12.5e-9
+    clock = 1 / 640e6
+    assert len(edges) == 24 and len(releases) == 8
+    phases = [(release - releases[0]) / clock % 1 for release in releases]
+    assert phases == pytest.approx([k / 8 for k in range(8)], abs=1e-6)
+    # div_rst_n rises half a period before each release and falls before the next slot's reset edge
+    rises = [when for when, level in changes if level == 1]
+    falls = [when for when, level in changes if level == 0]
+    assert np.array(releases) - np.array(rises) == pytest.approx(period / 2, abs=1e-15)
+    assert np.array(falls) - np.array(releases) == pytest.approx(1.5 * period, abs=1e-15)
+    assert all(release in [rise for rise, _ in edges] for release in releases)
+
+
+def test_release_errors_known_answer():
+    period = 12.5e-9
+    first = period + np.array([-0.4, 0.1, 0.9, 0.3]) * 1e-9
+    result = model.release_errors(first, period)
+    assert result["release_error_min_s"] == pytest.approx(-0.4e-9)
+    assert result["release_error_max_s"] == pytest.approx(0.9e-9)
+    assert result["release_error_mean_s"] == pytest.approx(0.225e-9)
+    assert result["release_error_half_spread_s"] == pytest.approx(0.65e-9)
+    # the same edges in the other order give the same extremes
+    again = model.release_errors(first[::-1], period)
+    assert again["release_error_min_s"] == pytest.approx(-0.4e-9)
+    assert again["release_error_max_s"] == pytest.approx(0.9e-9)
+
+
+@pytest.mark.parametrize("first", [[], [12.5e-9], [12.5e-9, float("nan")], ["a", "b"], [12.5e-9, 20e-9]])
+def test_release_errors_garbled_fail(first):
+    with pytest.raises(MeasurementError):
+        model.release_errors(first, 12.5e-9)
+
+
+def test_release_edges_picks_the_reference_edge_of_each_release():
+    period = 12.5e-9
+    ref = 3e-9 + period * np.arange(6) + 20e-12
+    releases = [3e-9 + period, 3e-9 + 4 * period]
+    retimed = np.array(releases) + 0.25e-9
+    found = model.release_edges(ref, retimed, releases)
+    assert found == pytest.approx(np.array(releases) + 20e-12)
+    with pytest.raises(MeasurementError):
+        model.release_edges(ref, retimed[:1], releases)
+    with pytest.raises(MeasurementError):
+        model.release_edges(ref, np.array(releases) - 0.1e-9, releases)
+
+
+def test_race_drift_known_answer():
+    tau, length, period = 100e-9, 16, 12.5e-9
+    window = (length + 1) * period
+    # first race 300 ns after the start with 10 MHz of start drift
+    worst, first, change = model.race_drift(10e6, 0.0, tau, length, 300e-9)
+    expected = 10e6 / 2.56e9 * tau * (np.exp(-3.0) - np.exp(-(300e-9 + window) / tau))
+    assert first == pytest.approx(expected, rel=1e-9)
+    assert change == 0.0 and worst == first
+    # a band change of 4 codes at 0.25 MHz a code, the race 4 cycles after it
+    worst, first, change = model.race_drift(0.0, -0.25e6, tau, length, 300e-9)
+    expected = 1e6 / 2.56e9 * tau * (np.exp(-4 * period / tau) - np.exp(-(4 * period + window) / tau))
+    assert change == pytest.approx(expected, rel=1e-9)
+    assert worst == change and first == 0.0
+
+
+def test_race_drift_takes_the_worse_either_way():
+    small, large = model.race_drift(1e6, 0.25e6, 100e-9, 16, 300e-9), model.race_drift(50e6, 0.25e6, 100e-9, 16, 300e-9)
+    assert small[0] == small[2] > small[1]
+    assert large[0] == large[1] > large[2]
+
+
+@pytest.mark.parametrize("arguments", [
+    (None, 0.2e6, 100e-9, 16, 300e-9), (1e6, 0.2e6, 0.0, 16, 300e-9), (1e6, 0.2e6, 100e-9, 16, -1e-9),
+    (1e6, float("nan"), 100e-9, 16, 300e-9), (1e6, 0.2e6, 100e-9, 1, 300e-9), (1e6, 0.2e6, 100e-9, 16.0, 300e-9),
+])
+def test_race_drift_garbled_fails(arguments):
+    with pytest.raises(MeasurementError):
+        model.race_drift(*arguments)
+
+
+def test_race_figures_known_answer():
+    # 1 ns at fb over 16 periods of 12.5 ns is 1/200 of 2.56 GHz
+    figures = model.race_figures(0.7e-9, 0.4e-9, -0.1e-9, 0.2e-9, 16)
+    assert figures["resolution_hz"] == pytest.approx(2.56e9 / 200, rel=1e-9)
+    assert figures["bias_hz"] == pytest.approx(0.5e-9 * 2.56e9 / 200e-9, rel=1e-9)
+    # a sampler that needs fb later reads fast, so it takes from the bias
+    assert model.race_figures(0.7e-9, 0.4e-9, 0.1e-9, 0.2e-9, 16)["bias_hz"] == pytest.approx(
+        0.3e-9 * 2.56e9 / 200e-9, rel=1e-9)
+    assert model.race_figures(0.7e-9, 0.4e-9, 0.1e-9, 0.2e-9, 32)["resolution_hz"] == pytest.approx(
+        2.56e9 / 400, rel=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (-0.1e-9, 0.4e-9, 0.0, 0.2e-9, 16), (0.7e-9, None, 0.0, 0.2e-9, 16), (0.7e-9, 0.4e-9, float("inf"), 0.2e-9, 16),
+    (0.7e-9, 0.4e-9, 0.0, -0.2e-9, 16), (0.7e-9, 0.4e-9, 0.0, 0.2e-9, 0),
+])
+def test_race_figures_garbled_fail(arguments):
+    with pytest.raises(MeasurementError):
+        model.race_figures(*arguments)
+
+
+# Searched band's pull against the phase race's budget
+
+def test_searched_pull_known_answer():
+    assert model.searched_pull("release_pull_mhz = 23.406\n", 10.5, 3.3, 24.5) == pytest.approx(23.406)
+    assert model.searched_pull("release_pull_mhz = -13.0\n", 10.5, 3.3, 24.5) == pytest.approx(-13.0)
+
+
+@pytest.mark.parametrize("pull, bias", [(-14.5, 3.3), (38.5, 3.3), (-14.5, -3.3), (38.5, -3.3)])
+def test_searched_pull_outside_the_budget_fails(pull, bias):
+    with pytest.raises(MeasurementError, match="budget"):
+        model.searched_pull(f"release_pull_mhz = {pull}\n", 10.5, bias, 24.5)
+
+
+@pytest.mark.parametrize("text", ["", "release_pull_mhz = nan\n", "release_pull_mhz = 1\nrelease_pull_mhz = 2\n",
+                                  "release_pull_mhz = many\n"])
+def test_searched_pull_missing_or_garbled_fails(text):
+    with pytest.raises(MeasurementError):
+        model.searched_pull(text, 10.5, 3.3, 24.5)
+
+
+def test_searched_pull_needs_a_budget():
+    with pytest.raises(MeasurementError):
+        model.searched_pull("release_pull_mhz = 5\n", 0.0, 3.3, 24.5)
+    with pytest.raises(MeasurementError):
+        model.searched_pull("release_pull_mhz = 5\n", 10.5, 3.3, -1.0)
+
+
+def test_review_references_take_a_wider_budget():
+    at_preset = [2.5e9 + 24e6 * (15 - code) for code in range(16)]
+    narrow = model.review_references(at_preset, 6, 24e6)
+    wide = model.review_references(at_preset, 6, 24e6, resolution=25e6)
+    assert wide["pull_high"] - narrow["pull_high"] == pytest.approx(5e6 / 32)
+    assert narrow["pull_low"] - wide["pull_low"] == pytest.approx(5e6 / 32)
+    assert wide["end_high"] == narrow["end_high"]

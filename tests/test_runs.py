@@ -208,3 +208,23 @@ def test_lock_point_held_takes_the_given_band_and_preset(monkeypatch):
     assert {code for code, _ in calls} == {7}
     assert voltages[0] == pytest.approx(0.68) and voltages[-1] == pytest.approx(1.18)
     assert len(voltages) == 11
+
+
+# A held run must start at the voltage of its .ic
+
+def test_held_start_known_answer():
+    runs.held_start({"vctrl": np.array([0.7117, 0.7116])}, 0.7117, "offsets_0")
+    runs.held_start({"vctrl": np.array([0.7160, 0.7116])}, 0.7117, "offsets_0")
+
+
+@pytest.mark.parametrize("start", [0.2129, 0.7117 + 0.006, 0.7117 - 0.006, float("nan")])
+def test_held_start_elsewhere_fails(start):
+    with pytest.raises(MeasurementError, match="offsets_0"):
+        runs.held_start({"vctrl": np.array([start, 0.7117])}, 0.7117, "offsets_0")
+
+
+def test_held_start_empty_fails():
+    with pytest.raises(MeasurementError):
+        runs.held_start({"vctrl": np.array([])}, 0.7117, "offsets_0")
+    with pytest.raises(KeyError):
+        runs.held_start({}, 0.7117, "offsets_0")

@@ -26,6 +26,7 @@ Vdiv div_rst_n 0 PWL(0 0 {tdiv} 0 {tdiv+100p} {supply})
 Vdet pfd_rst 0 PWL(0 {supply} {tdet} {supply} {tdet+100p} 0)
 
 * static controls
+Varm arm 0 0
 Ven en 0 {supply}
 Vtail_fast tail_fast 0 0
 Vpump pump_en 0 {supply}
@@ -47,7 +48,7 @@ Vrsel3 rsel3 0 0
 Vrsel4 rsel4 0 {supply}
 
 Xbias vdd vss en ib_cp ib_vco ib_div ib_buf vcal bias
-Xpfd vdd vss ref fb pfd_rst up upb dn dnb hold wide pfd
+Xpfd vdd vss ref fb pfd_rst arm up upb dn dnb hold wide late pfd
 Xchargepump vdd vss up upb dn dnb pump_en hold icp0 icp1 icp2 icp3 icp4 icp5 ib_cp vctrl vc1 chargepump lsb={lsb}
 Xloopfilter vdd vss vctrl vc1 vcal rsel0 rsel1 rsel2 rsel3 rsel4 preset loopfilter
 Xvco vdd vss vctrl band0 band1 band2 band3 ib_vco tail_fast lp ln lct vco kvco={kvco}

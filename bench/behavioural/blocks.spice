@@ -38,7 +38,7 @@ Cshape out 0 1p
 .ends logic_delay
 
 * phase-frequency detector
-.subckt pfd vdd vss ref fb rst up upb dn dnb hold wide params: delay=0.3n reset_delay=0.2n window=1n
+.subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late params: delay=0.3n reset_delay=0.2n window=1n
 Bref r 0 V = logic(level(v(ref), v(vdd), v(vss)))
 Bfb f 0 V = logic(level(v(fb), v(vdd), v(vss)))
 Brst x 0 V = logic(level(v(rst), v(vdd), v(vss)))
@@ -80,6 +80,15 @@ Xwide_up_slave wide_up_m ref_late x wide_up logic_latch
 Xwide_dn_master dn_q fb_late x wide_dn_m logic_latch low=1
 Xwide_dn_slave wide_dn_m fb_late x wide_dn logic_latch
 Bwide wide vss V = (v(vdd)-v(vss))*max(logic(v(wide_up)), logic(v(wide_dn)))
+
+* race sampler
+* While armed, each fb edge stores early = !up_q; while not, it keeps early.
+* rst clears early, so late is high from the reset until the armed edge.
+Barm a 0 V = logic(level(v(arm), v(vdd), v(vss)))
+Brace_d race_d 0 V = v(a)*(1-logic(v(up_q))) + (1-v(a))*logic(v(early))
+Xrace_master race_d f x race_m logic_latch low=1
+Xrace_slave race_m f x early logic_latch
+Blate late vss V = (v(vdd)-v(vss))*(1-logic(v(early)))
 .ends pfd
 
 * charge pump

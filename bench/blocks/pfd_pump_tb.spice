@@ -38,7 +38,9 @@ Vcal vcal 0 {vlock}
 
 * detector, pump and filter at the lock voltage, rsel code 16
 Ib ib 0 20u
-Xpfd vdd 0 ref fb rst up upb dn dnb hold wide pfd
+Xpfd vdd 0 ref fb rst 0 up upb dn dnb hold wide late pfd
+* race sampler disarmed, late into the synchroniser's load
+Clate late 0 5f
 Xpump vdd 0 up upb dn dnb hi hold c0 c1 c2 c3 c4 c5 ib pump_out vc1 chargepump
 Vq pump_out vctrl 0
 Xfilter vdd 0 vctrl vc1 vcal lo lo lo lo hi lo loopfilter

@@ -48,8 +48,8 @@ Vrstin rstin 0 PWL(0 {vdd} 1n {vdd} 1.1n 0 {rst_on} 0 {rst_on+100p} {vdd} {rst_o
 + {rst2_on} 0 {rst2_on+100p} {vdd} {rst2_off} {vdd} {rst2_off+100p} 0)
 Xrstbuf rstin 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2
 
-* device under test
-Xpfd vdd_pfd 0 ref fb rst up upb dn dnb hold wide pfd
+* device under test, race sampler disarmed
+Xpfd vdd_pfd 0 ref fb rst 0 up upb dn dnb hold wide late pfd
 
 * charge pump switch gates
 Cup up 0 15f
@@ -58,8 +58,9 @@ Cdn dn 0 15f
 Cdnb dnb 0 15f
 Chold hold 0 5f
 
-* synchroniser input
+* synchroniser inputs
 Cwide wide 0 5f
+Clate late 0 5f
 
 .option method=trap
 
@@ -112,6 +113,8 @@ meas tran hold_max max v(hold) from=1.5n to=137n
 * wide in lock, away from the two 1 ns cycles and the cycle after each
 meas tran wide_lock_a max v(wide) from=1.5n to=39n
 meas tran wide_lock_b max v(wide) from=68n to=137n
+* late keeps the high that the clear left, since arm is low
+meas tran late_lock min v(late) from=1.5n to=137n
 let width_mismatch = (t_up_f - t_up_r) - (t_dn_f - t_dn_r)
 let skew_up_rise = t_up_r - t_upb_f
 let skew_up_fall = t_up_f - t_upb_r
@@ -121,7 +124,7 @@ let ref_to_up = t_up_r - t_ref
 let supply_ua = -i_avg * 1e6
 print width_mismatch ref_to_up
 print skew_up_rise skew_up_fall skew_dn_rise skew_dn_fall
-print supply_ua hold_max wide_lock_a wide_lock_b
+print supply_ua hold_max wide_lock_a wide_lock_b late_lock
 
 * fb drifts 50 ps a cycle from 0.5 ns late, then from 0.5 ns early. wide is
 * read 6 ns after each ref edge, when both window flops have sampled. Note

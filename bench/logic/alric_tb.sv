@@ -7,6 +7,10 @@ module alric_tb;
   localparam real STEP_HZ = 24.0e6;
   localparam real FB_PERIOD = 12.5;
   localparam int  CONTROL_WINDOW = 4;
+  localparam int  CONTROL_RACE = 8;
+  // Release error's spread, sampler offset and drift that a phase race must outrun, the
+  // budget of the typical model that this bench runs
+  localparam real PHASE_WINDOW_NS = 1.15;
   localparam int  WINDOW_ICP = 63;
   localparam int  WINDOW_RSEL = 13;
 
@@ -40,6 +44,8 @@ module alric_tb;
   logic       pump_en;
   logic       div_rst_n;
   logic       pfd_rst;
+  logic       arm;
+  logic       late;
   logic       lock;
   logic       ref_lost;
   logic       cal_busy;
@@ -61,14 +67,14 @@ module alric_tb;
   assign wide = fb_from_bench ? 1'b0 : (wide_high ? 1'b1 : wide_model);
 
   alric_ctrl dut (
-    .ref_clk, .fb, .rst_n, .wide, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
+    .ref_clk, .fb, .rst_n, .wide, .late, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .bias_en, .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
     .lock, .ref_lost, .cal_busy, .cal_fail, .band_valid, .fb_missing
   );
 
   alric_model model (
-    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst,
-    .fb(fb_model), .wide(wide_model)
+    .ref_clk, .en(bias_en), .band, .icp, .rsel, .preset, .tail_fast, .pump_en, .div_rst_n, .pfd_rst, .arm,
+    .fb(fb_model), .wide(wide_model), .late
   );
 
   // Reference generator. A stop holds the clock at the chosen level until released, and the
@@ -154,8 +160,38 @@ module alric_tb;
     return 32.0 / (ref_period * 1.0e-9);
   endfunction
 
+  // Race mode of the case: 0 phase race, 1 counted over 128 cycles, 2 counted over 256
+  int race_mode = 0;
+
+  function automatic int control_bits;
+    return CONTROL_WINDOW + CONTROL_RACE * race_mode;
+  endfunction
+
+  function automatic int phase_length;
+    return dut.band_search.PHASE_LENGTH;
+  endfunction
+
+  // reference cycles in the gate of one race
+  function automatic int race_cycles;
+    return race_mode == 2 ? 256 : race_mode == 1 ? 128 : phase_length() + 1;
+  endfunction
+
   function automatic real resolution_hz;
-    return target_hz() / (dut.band_search.race_length);
+    if (race_mode == 0)
+      return target_hz() * PHASE_WINDOW_NS / (phase_length() * ref_period);
+    return target_hz() / race_cycles();
+  endfunction
+
+  // Waits of the search cases. At 256 cycles a race takes 3.4 us and a search up to about 20 us,
+  // which the datasheet gives as the longer cold start of that mode.
+  function automatic real search_wait(input real base);
+    return race_mode == 2 ? base + 25000.0 : base;
+  endfunction
+
+  // A cycle inside a race's gate from a random choice: 10 to 109 in a counted gate, 1 to M - 1 in
+  // a phase race's
+  function automatic int gate_cycle(input int unsigned choice);
+    return race_mode == 0 ? 1 + (choice % (phase_length() - 1)) : 10 + (choice % 100);
   endfunction
 
   // Virtual bank: during the search the oscillator is forced to a chosen frequency for each
@@ -191,7 +227,7 @@ module alric_tb;
 
   always @(posedge ref_clk)
     if (dut.band_search.state == 3 && dut.band_search.answered && dut.band_search.done_sync
-        && !dut.band_search.abort && !dut.band_search.race_void && !dut.band_search.late
+        && !dut.band_search.abort && !dut.band_search.race_void && !dut.band_search.answer_late
         && !dut.band_search.end_race && rst_n)
       if ((gate_frequency - target_hz() > resolution_hz() && !dut.band_search.fast) ||
           (target_hz() - gate_frequency > resolution_hz() && dut.band_search.fast)) begin
@@ -299,8 +335,8 @@ module alric_tb;
 
   always @(posedge ref_clk)
     if (verbose && dut.band_search.state == 3 && dut.band_search.answered && dut.band_search.done_sync)
-      $display("LOGIC NOTE %s %.1f ns race band %0d count %0d void %b late %b", case_name, $realtime, band,
-               dut.band_search.count, dut.band_search.race_void, dut.band_search.late);
+      $display("LOGIC NOTE %s %.1f ns race band %0d count %0d sampler %b void %b late %b", case_name, $realtime, band,
+               dut.band_search.count, dut.band_search.late_sync, dut.band_search.race_void, dut.band_search.answer_late);
 
   // Helpers
 
@@ -358,7 +394,7 @@ module alric_tb;
     int delay_ps;
     // a running loop is first preset through a recalibration, so the band never moves under the pump
     if (rst_n && pump_en && !ref_stop) begin
-      write_register(3, CONTROL_WINDOW + 1);
+      write_register(3, control_bits() + 1);
       repeat (4) @(posedge ref_clk);
     end
     rst_n = 1'b0;
@@ -366,6 +402,9 @@ module alric_tb;
     #(20.0 + delay_ps / 1000.0);
     rst_n = 1'b1;
     repeat (3) @(posedge ref_clk);
+    // the race mode is taken when the search starts, after the bias settling
+    if (race_mode != 0)
+      write_register(3, control_bits());
   endtask
 
   // A cold start whose oscillator is held offset_hz off from the loop's release, with the
@@ -389,16 +428,16 @@ module alric_tb;
 
   // Outputs seen unknown while watched, one bit each
   bit        watch_unknown = 1'b0;
-  bit [15:0] unknown_seen = '0;
+  bit [16:0] unknown_seen = '0;
 
-  function automatic bit [15:0] unknown_mask;
-    return {$isunknown(reg_rdata), $isunknown(bias_en), $isunknown(band), $isunknown(icp), $isunknown(rsel),
+  function automatic bit [16:0] unknown_mask;
+    return {$isunknown(arm), $isunknown(reg_rdata), $isunknown(bias_en), $isunknown(band), $isunknown(icp), $isunknown(rsel),
             $isunknown(preset), $isunknown(tail_fast), $isunknown(pump_en), $isunknown(div_rst_n), $isunknown(pfd_rst), $isunknown(lock),
             $isunknown(ref_lost), $isunknown(cal_busy), $isunknown(cal_fail), $isunknown(band_valid),
             $isunknown(fb_missing)};
   endfunction
 
-  always @(reg_rdata, bias_en, band, icp, rsel, preset, tail_fast, pump_en, div_rst_n, pfd_rst, lock, ref_lost, cal_busy,
+  always @(arm, reg_rdata, bias_en, band, icp, rsel, preset, tail_fast, pump_en, div_rst_n, pfd_rst, lock, ref_lost, cal_busy,
            cal_fail, band_valid, fb_missing, watch_unknown)
     if (watch_unknown) begin
       unknown_seen |= unknown_mask();
@@ -439,11 +478,11 @@ module alric_tb;
       for (int run = 0; run < 20; run++) begin
         clear_knobs();
         boundary = 2 + (scramble(seed * 1000 + run * 2 + (sign + 1) / 2) % 12);
-        offset = sign * resolutions * TARGET_HZ / 128.0;
+        offset = sign * resolutions * resolution_hz();
         place_bank(boundary, offset, STEP_HZ);
         wrong_decisions = 0;
         power_up(seed * 7919 + run * 31 + sign);
-        wait_for_band_valid($realtime + 15000.0, seen);
+        wait_for_band_valid($realtime + search_wait(15000.0), seen);
         check(seen && !cal_fail, $sformatf("search ends with a band (boundary %0d, %+.1f resolutions, run %0d)",
                                             boundary, sign * resolutions, run));
         check(wrong_decisions == 0, $sformatf("%0d wrong decisions over the resolution (boundary %0d, run %0d)",
@@ -457,12 +496,14 @@ module alric_tb;
   // Race length. In the first two layouts the trial bands next to the target sit one resolution
   // less 1 MHz above or below it. In the third every band above the target sits at +(resolution
   // - 1 MHz) and every band below at -(resolution - 1 MHz), so every decision is that close.
-  task automatic case_race_length(input int length);
+  task automatic case_race_length;
     bit seen;
     int boundary;
+    int length;
     real resolution;
     real offset;
-    resolution = TARGET_HZ / length;
+    length = race_cycles();
+    resolution = resolution_hz();
     for (int layout = 0; layout < 3; layout++)
       for (int run = 0; run < (layout == 2 ? 5 : 10); run++) begin
         clear_knobs();
@@ -478,7 +519,6 @@ module alric_tb;
         end
         wrong_decisions = 0;
         power_up(seed * 613 + run * 17 + layout);
-        if (length == 256) write_register(3, CONTROL_WINDOW + 2);
         // At M = 256 a bank with every band one resolution off repeats each marginal race, so the
         // search may run ten races of about 3.4 us
         wait_for_band_valid($realtime + (length == 256 ? 40000.0 : 25000.0), seen);
@@ -499,7 +539,7 @@ module alric_tb;
     realtime returned;
     clear_knobs();
     power_up(seed);
-    wait_for_band_valid($realtime + 20000.0, seen);
+    wait_for_band_valid($realtime + search_wait(20000.0), seen);
     reference_band = release_band;
     reference_pull = release_pull;
     check(seen, $sformatf("undisturbed search picks band %0d (pull %.1f MHz)", reference_band, reference_pull / 1.0e6));
@@ -516,7 +556,8 @@ module alric_tb;
           wait (dut.band_search.gate);
           wait (!dut.band_search.gate);
         end
-        wait (dut.band_search.gate && dut.band_search.cycles == 40 + (scramble(seed + phase) % 60));
+        wait (dut.band_search.gate && dut.band_search.cycles == (race_mode == 0 ? gate_cycle(scramble(seed + phase))
+                                                                    : 40 + (scramble(seed + phase) % 60)));
       end
       releases = 0;
       stop_reference(scramble(seed + 10 * phase) % 2);
@@ -524,13 +565,14 @@ module alric_tb;
       check(!band_valid, $sformatf("no band_valid during a loss in phase %0d", phase));
       ref_stop = 1'b0;
       returned = $realtime;
-      wait_for_band_valid(returned + 20000.0, seen);
+      wait_for_band_valid(returned + search_wait(20000.0), seen);
       check(seen && !cal_fail, $sformatf("new search after a loss in phase %0d", phase));
       check(release_band == reference_band || (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz()),
             $sformatf("band %0d after a loss in phase %0d, undisturbed %0d", release_band, phase, reference_band));
       check(releases == 1, $sformatf("one band released after a loss in phase %0d, saw %0d", phase, releases));
-      wait_for_lock(returned + 20000.0, seen);
-      check(seen, $sformatf("lock within 20 us of the return in phase %0d (%.2f us)", phase, ($realtime - returned) / 1000.0));
+      wait_for_lock(returned + search_wait(20000.0), seen);
+      check(seen, $sformatf("lock within %.0f us of the return in phase %0d (%.2f us)", search_wait(20000.0) / 1000.0, phase,
+                            ($realtime - returned) / 1000.0));
     end
   endtask
 
@@ -539,18 +581,15 @@ module alric_tb;
     bit seen;
     realtime started;
     realtime limit;
-    for (int length = 128; length <= 256; length *= 2) begin
-      clear_knobs();
-      model.fb_stuck = 1'b1;
-      power_up(seed + length);
-      started = $realtime;
-      if (length == 256) write_register(3, CONTROL_WINDOW + 2);
-      limit = started + (128 + 2 * length + 16 + 8) * ref_period;
-      wait_for_fail(limit, seen);
-      check(seen && fb_missing && !band_valid,
-            $sformatf("fb held low at M = %0d gives cal_fail and fb_missing within the watchdog", length));
-      check(!cal_busy, "cal_busy falls with the watchdog");
-    end
+    clear_knobs();
+    model.fb_stuck = 1'b1;
+    power_up(seed);
+    started = $realtime;
+    limit = started + (128 + 2 * race_cycles() + 16 + 8) * ref_period;
+    wait_for_fail(limit, seen);
+    check(seen && fb_missing && !band_valid,
+          $sformatf("fb held low with %0d-cycle races gives cal_fail and fb_missing within the watchdog", race_cycles()));
+    check(!cal_busy, "cal_busy falls with the watchdog");
 
     // fb stops in the third race
     clear_knobs();
@@ -562,7 +601,7 @@ module alric_tb;
     wait (dut.band_search.state == 1);
     model.fb_stuck = 1'b1;
     started = $realtime;
-    wait_for_fail(started + (2 * 128 + 16 + 8) * ref_period, seen);
+    wait_for_fail(started + (2 * race_cycles() + 16 + 8) * ref_period, seen);
     check(seen && fb_missing && !band_valid, "fb lost in the third race gives cal_fail and fb_missing within the watchdog");
   endtask
 
@@ -634,6 +673,7 @@ module alric_tb;
   task automatic case_lock_offset;
     bit seen;
     realtime released;
+    real offset;
     real held [3];
     held[0] = 3.0e6;
     held[1] = 5.0e6;
@@ -646,18 +686,26 @@ module alric_tb;
       check_first_firing($sformatf("oscillator held %.0f MHz off", held[index] / 1.0e6));
     end
 
-    // control limit
+    // The control limit on the far side from the target. A band released at the top of the pull
+    // budget reaches the target right at the near limit.
     clear_knobs();
     power_up(seed + 5);
     wait_for_band_valid($realtime + 20000.0, seen);
     wait (pump_en);
-    model.force_vctrl = 0.4;
+    model.force_vctrl = release_pull > 0.0 ? alric::pump_high_v : alric::pump_low_v;
     watchdog_firings = 0;
     // the watchdog's search would otherwise run on the held vctrl and release a band out of reach
     release_at_watchdog = 1'b1;
-    wait_for_lock($realtime + 20000.0, seen);
-    check(!seen, $sformatf("no lock in 20 us with vctrl held at the control limit (%.0f MHz off)",
-                           (model.frequency - target_hz()) / 1.0e6));
+    released = $realtime;
+    seen = 1'b0;
+    offset = model.frequency - target_hz();
+    while ($realtime < released + 20000.0 && release_at_watchdog) begin
+      @(posedge ref_clk);
+      seen |= lock;
+    end
+    check(!seen, $sformatf("no lock with vctrl held at the control limit (%.0f MHz off) until the watchdog lets it go",
+                           offset / 1.0e6));
+    wait_until_time(released + 20000.0);
     check_first_firing("vctrl held at the control limit");
 
     // a trial band within 5 MHz of the target during the search
@@ -755,7 +803,7 @@ module alric_tb;
     lengths[3] = 40;
     clear_knobs();
     power_up(seed);
-    wait_for_band_valid($realtime + 20000.0, seen);
+    wait_for_band_valid($realtime + search_wait(20000.0), seen);
     reference_band = release_band;
     for (int gate = 0; gate < 4; gate++)
       for (int index = 0; index < 4; index++) begin
@@ -765,10 +813,10 @@ module alric_tb;
           wait (dut.band_search.gate);
           wait (!dut.band_search.gate);
         end
-        wait (dut.band_search.gate && dut.band_search.cycles == 10 + (scramble(seed + gate * 4 + index) % 100));
+        wait (dut.band_search.gate && dut.band_search.cycles == gate_cycle(scramble(seed + gate * 4 + index)));
         @(negedge ref_clk);
         skip_edges = lengths[index];
-        wait_for_band_valid($realtime + 20000.0, seen);
+        wait_for_band_valid($realtime + search_wait(20000.0), seen);
         if (cal_fail)
           check(!band_valid, $sformatf("cal_fail without a band after %0d missing edges in gate %0d", lengths[index], gate + 1));
         else
@@ -879,7 +927,7 @@ module alric_tb;
     write_register(2, 16 + (searched ^ 1));
     #1000;
     check(band == searched && lock, "override write alone leaves the running loop alone");
-    write_register(3, CONTROL_WINDOW + 1);
+    write_register(3, control_bits() + 1);
     @(posedge ref_clk);
     @(posedge ref_clk);
     #1;
@@ -889,7 +937,7 @@ module alric_tb;
 
     // back to the search
     write_register(2, 0);
-    write_register(3, CONTROL_WINDOW + 1);
+    write_register(3, control_bits() + 1);
     wait_for_band_valid($realtime + 20000.0, seen);
     check(seen && (band == searched || (release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz())),
           $sformatf("recalibration while running finds band %0d (first search %0d, pull %.1f MHz)", band, searched,
@@ -898,9 +946,11 @@ module alric_tb;
     check(seen, "lock after the recalibration");
     read_register(3, value);
     check(value == CONTROL_WINDOW, "recalibrate reads back 0");
-    write_register(3, CONTROL_WINDOW + 2);
-    read_register(3, value);
-    check(value == CONTROL_WINDOW + 2, $sformatf("race length 256 reads back, read %0d", value));
+    for (int mode = 1; mode <= 2; mode++) begin
+      write_register(3, CONTROL_WINDOW + CONTROL_RACE * mode);
+      read_register(3, value);
+      check(value == CONTROL_WINDOW + CONTROL_RACE * mode, $sformatf("race mode %0d reads back, read %0d", mode, value));
+    end
     write_register(3, 0);
     read_register(3, value);
     check(value == 0 && icp == 38 && rsel == 16, $sformatf("window off reads back, read %0d", value));
@@ -919,7 +969,7 @@ module alric_tb;
   // 10 to 109 cycles into the gate of a step, on a falling reference edge
   task automatic wait_inside_gate(int step, int unsigned choice);
     wait (dut.band_search.gate && dut.band_search.step == 2'(3 - step)
-          && dut.band_search.cycles == 10 + (choice % 100));
+          && dut.band_search.cycles == gate_cycle(choice));
     @(negedge ref_clk);
   endtask
 
@@ -943,7 +993,7 @@ module alric_tb;
             clear_knobs();
             choice = scramble(seed * 5003 + step * 97 + index * 13 + edges * 5 + run);
             boundary = first_tried(step, choice);
-            place_bank(boundary, resolutions[index] * TARGET_HZ / 128.0, STEP_HZ);
+            place_bank(boundary, resolutions[index] * resolution_hz(), STEP_HZ);
             power_up(seed * 211 + step * 53 + index * 17 + edges * 7 + run);
             wait_inside_gate(step, choice);
             // An earlier decision on a band within a resolution of the target may take another path
@@ -952,7 +1002,7 @@ module alric_tb;
             else
               $display("LOGIC NOTE %s step %0d tries band %0d, not %0d (run %0d)", case_name, step + 1, band, boundary, run);
             extra_edges = edges;
-            wait_for_band_valid($realtime + 20000.0, seen);
+            wait_for_band_valid($realtime + search_wait(20000.0), seen);
             check(seen && !cal_fail && release_pull >= -resolution_hz() && release_pull <= STEP_HZ + resolution_hz(),
                   $sformatf("band %0d (pull %.1f MHz) after %0d extra edges in step %0d, band %0d at %+.1f resolutions (run %0d)",
                             release_band, release_pull / 1.0e6, edges, step + 1, boundary, resolutions[index], run));
@@ -975,11 +1025,11 @@ module alric_tb;
           choice = scramble(seed * 7057 + step * 101 + edges * 11 + run);
           boundary = first_tried(step, choice);
           slow = 1.1 + 0.1 * run;
-          place_bank(boundary, -slow * TARGET_HZ / 128.0, STEP_HZ);
+          place_bank(boundary, -slow * resolution_hz(), STEP_HZ);
           power_up(seed * 313 + step * 41 + edges * 19 + run);
           wait_inside_gate(step, choice);
           skip_edges = edges;
-          wait_for_band_valid($realtime + 20000.0, seen);
+          wait_for_band_valid($realtime + search_wait(20000.0), seen);
           if (cal_fail)
             check(!band_valid, $sformatf("cal_fail without a band after %0d missing edges in step %0d", edges, step + 1));
           else
@@ -1358,7 +1408,10 @@ module alric_tb;
       ref_stop = 1'b0;
       returned = $realtime;
       wait_for_band_valid(returned + 20000.0, seen);
-      check(seen && !cal_fail && band_reaches() && releases == 1 && search_starts == 1,
+      // While a phase race's trial code settles, the divider is in reset and nothing runs on fb, so
+      // a loss there only pauses the search, which goes on when the reference returns.
+      check(seen && !cal_fail && band_reaches() && releases == 1
+            && (search_starts == 1 || (race_mode == 0 && phase == 0 && search_starts == 0)),
             $sformatf("one new search after a loss in phase %0d leaves band %0d (%0d releases, %0d searches)", phase,
                       band, releases, search_starts));
       wait_for_lock(returned + 20000.0, seen);
@@ -1397,7 +1450,7 @@ module alric_tb;
     // a recalibration on a clean reference clears both and locks
     runt_every = 0;
     model.pull_check = 1'b1;
-    write_register(3, CONTROL_WINDOW + 1);
+    write_register(3, control_bits() + 1);
     @(posedge ref_clk);
     read_status(value);
     check(value[6] == 1'b0 && value[2] == 1'b0, $sformatf("recalibrate clears the status to %b", value[7:0]));
@@ -1416,7 +1469,7 @@ module alric_tb;
       search_starts = 0;
       if (run == 0)
         model.force_offset_hz = 0.0;
-      write_register(3, CONTROL_WINDOW + 1);
+      write_register(3, control_bits() + 1);
       repeat (2) @(posedge ref_clk);
       wait_for_band_valid($realtime + 20000.0, seen);
       wait (pump_en);
@@ -1521,6 +1574,14 @@ module alric_tb;
     void'($value$plusargs("seed=%d", seed));
     verbose = $test$plusargs("verbose");
     case_name = name;
+    // a case of the counted modes carries the mode in its name
+    if (name.len() > 11 && name.substr(name.len() - 11, name.len() - 1) == "_counted128") begin
+      race_mode = 1;
+      name = name.substr(0, name.len() - 12);
+    end else if (name.len() > 11 && name.substr(name.len() - 11, name.len() - 1) == "_counted256") begin
+      race_mode = 2;
+      name = name.substr(0, name.len() - 12);
+    end
     // an event at time 0, so the asynchronous resets act before any clock runs
     rst_n = 1'b0;
     #0;
@@ -1531,8 +1592,7 @@ module alric_tb;
     else if (name == "boundary_half") case_boundaries(0.5);
     else if (name == "boundary_one") case_boundaries(1.0);
     else if (name == "boundary_one_half") case_boundaries(1.5);
-    else if (name == "race_length_128") case_race_length(128);
-    else if (name == "race_length_256") case_race_length(256);
+    else if (name == "race_length") case_race_length();
     else if (name == "search_loss") case_search_loss();
     else if (name == "fb_missing") case_fb_missing();
     else if (name == "status_loss") case_status_loss();

@@ -18,7 +18,7 @@ module oscillator_lag_tb;
 
   alric_model dut (
     .ref_clk(ref_clk), .en(en), .band(band), .icp(icp), .rsel(rsel), .preset(preset), .tail_fast(tail_fast),
-    .pump_en(pump_en), .div_rst_n(div_rst_n), .pfd_rst(pfd_rst), .fb(fb), .wide(wide)
+    .pump_en(pump_en), .div_rst_n(div_rst_n), .pfd_rst(pfd_rst), .arm(1'b0), .fb(fb), .wide(wide), .late()
   );
 
   function automatic real now_s();
@@ -64,6 +64,8 @@ module oscillator_lag_tb;
     // divider phase over a drift and a lag
     band = 4'd6;
     dut.force_vctrl = 0.70;
+    // no reference runs here, so the divider is released without the retime flop
+    dut.retime = 1'b0;
     div_rst_n = 1'b1;
     #20;
     first = dut.div4.rise_time;

@@ -16,6 +16,8 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
+The band search is now a confirmed phase race at the detector (`doc/logic.md`). In the CI run of 5e064a7 the model bench met every model row with it at tt, ss and ff and at the crossings, the new project rows among them: the search took 3.26 µs from reset (`search_fast`, at most 4 µs) and the cold start 6.27, 7.34 and 5.23 µs (`cold_start_fast`, at most 8 µs, and the 12 µs stretch goal of `cold_start`). That run took 89 minutes and ended at SIGNOFF FAIL: the loop bench stopped at ss because its release run ended before the retimed divider's first `fb` edge, the detector bench stopped on two tt mismatch samples whose operating point had dropped its `.ic`, and `static_error_every_part` missed at tt and ss in the new mismatch draw (`signoff/pending`). The release run now lasts half a period longer (its ss deck alone then found the edge), the two decks converge with a gmin of 1e-10, which the held decks now use (the tt detector bench then ran every sample), and the model bench now reads the sampler in one round (460 s of wall time at tt alone), but no whole `.ci/run` has been made since and the run time of the present benches is not measured. The table below is therefore still the last signed-off run, of b725547, with the counted race.
+
 The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of b725547 on 8 cores (`.ci/run` on a clean clone, 51.8 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The divider's configuration ended at SIGNOFF PASS. In `signoff/alric.toml` every one of the 39 row items and the 3 planted faults passed, and the run failed only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed any more. That row was taken out of the file, and its missing margin stands as the project's own item `static-error-margin` (below). `.ci/run` on a clean clone of the next commit, 25f34bc, took 52.9 minutes, gave the same figures and ended with both configurations at SIGNOFF PASS. The cold start's 12 µs stretch goal is printed as missed at tt and ss and gates nothing.
 
 In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration. Every figure below is from the CI run of b725547.
@@ -69,7 +71,7 @@ The project adds its own rows beside the specification's.
 | `jitter_goal` | at most 0.5 ps | 0.35 | 0.45 | 0.31 | model, estimate |
 | `oscillator_noise` | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | model, estimate |
 
-Every row is met, and the stretch goal of the cold start is met at ff only. The static error of every mismatch sample is within 10 ps in this run, but the detector, pump and filter did not change for it: the oscillator's netlist lost the five devices of its old bypass timer, and with the same seeds the samples moved as a new draw would (sample 3 from -11.7 ps to -5.2 ps at tt). Earlier runs of further samples at ss found two of 16 beyond 10 ps, so the row has no margin for other draws, and `signoff/pending` keeps that as the project's own item. The same file lists the other open items, among them the real-number model's gap to the whole transistor loop (19.7 % of the start error in the run of a4b9b12, against a 10 % goal), the drawn oscillator core and charge pump, and the phase race of the band search. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
+Every row is met, and the stretch goal of the cold start is met at ff only. The static error of every mismatch sample is within 10 ps in this run, but the detector, pump and filter did not change for it: the oscillator's netlist lost the five devices of its old bypass timer, and with the same seeds the samples moved as a new draw would (sample 3 from -11.7 ps to -5.2 ps at tt). Earlier runs of further samples at ss found two of 16 beyond 10 ps, so the row has no margin for other draws, and `signoff/pending` keeps that as the project's own item. The same file lists the other open items, among them the real-number model's gap to the whole transistor loop (19.7 % of the start error in the run of a4b9b12, against a 10 % goal), and the drawn oscillator core and charge pump. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
 
 ## Commands
 

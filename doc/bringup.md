@@ -6,6 +6,8 @@ ALRIC's loop was first closed in ngspice on behavioural models of its eight bloc
 
 `bench/behavioural/swap.py` builds each deck from `alric_tb.spice`. It includes a copy of `blocks.spice` with the swapped block taken out, then the block's own file from `circuits/`. Every run starts as the behavioural one does, with `vctrl` and `vc1` preset and the first compared `fb` edge 1.4 to 2.2 ns late, and keeps the deck's 7.8 ps maximum step and trtol of 1. The lock figure is `lock_wander` from `bench/measure.py` over windows of 40 reference cycles, and the loop counts as locked when it is under 10 ps. The static phase error is the mean of t(fb) − t(ref) over the last 40 cycles, positive when `fb` is late.
 
+The deck drives the divider's reset from a source, without the retime flop that the top now has in front of the divider, and the flop came with a shorter release delay in `tspc_div8`. With the transistor divider the deck's first `fb` edge therefore comes about 0.2 ns earlier than in the runs on this page, which were not repeated.
+
 The behavioural loop needs about 3.5 µs from a 1.5 ns start to bring the lock figure under 10 ps, so the runs are 3.5 µs long (the oscillator run 4 µs). The transistor detector and pump make a run six to seven times slower than the all-behavioural deck.
 
 ## Interfaces

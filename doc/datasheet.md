@@ -37,9 +37,11 @@ The analog top is the subcircuit `alric` in `circuits/alric.spice`. The logic's 
 | `rsel0` to `rsel4` | in | Loop resistor code, 0.9 kΩ a step |
 | `preset` | in | Holds `vctrl` and the filter's C1 at `vcal` |
 | `pump_en` | in | Pump enable. Low steers both currents into the replica branch |
-| `div_rst_n` | in | Divider reset, active low |
+| `div_rst_n` | in | Divider reset, active low. A kit flop beside the divider, clocked by `ref`, takes it on the rising `ref` edge, so it must change half a reference period before that edge |
 | `pfd_rst` | in | Detector reset |
+| `arm` | in | Arms the detector's phase-race sampler for one reference period |
 | `wide` | out | Phase error above about 1 ns in the last cycle |
+| `late` | out | Phase race decision: 1 when the reference edge came first at the armed `fb` edge. 1 while `pfd_rst` is high, held while `arm` is low |
 
 ## Registers
 
@@ -50,21 +52,21 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 | 0 | `icp` | [5:0] pump current code | 38 (158 µA) |
 | 1 | `rsel` | [4:0] loop resistor code | 16 (14.4 kΩ) |
 | 2 | `band_override` | [4] enable, [3:0] band | off |
-| 3 | `control` | [0] recalibrate, [1] race length 256 (0 for 128), [2] fast-acquisition window | 0, 0, 1 |
+| 3 | `control` | [0] recalibrate, [2] fast-acquisition window, [4:3] race mode (0 phase race, 1 counted race of 128 cycles, 2 counted race of 256 cycles) | 0, 1, 0 |
 | 4 | `status` | [0] `band_valid`, [1] `cal_busy`, [2] `cal_fail`, [3] `fb_missing`, [4] `lock`, [5] `ref_lost`, [6] watchdog acted (sticky, cleared by reset and by `recalibrate`) | read only |
 | 5 | `band` | [3:0] band in use | read only |
 
 ## Operation
 
-**Cold start.** After reset the logic holds the filter at `vcal` for 0.7 µs (56 reference cycles) while the bias and the oscillator start. The tail current is within 2 % of its settled value after 0.67 µs at ss, and `tail_fast` keeps the tail filter bypassed until the loop's release, so what remains settles on the bypass with about 100 ns during the search. It then runs a four-step binary search of the bank. Each step waits 4 reference cycles after setting its trial band and counts `fb` edges in a gate of 128 reference cycles, which resolves 20 MHz. A race that reads fast by one count, or by two after a stretched reference level, is run once more, because missing reference edges would read that way. The band left by the search is within one band step plus 20 MHz of the target at `vcal`, and the varactor pulls the loop from there. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after its release, so at tt the first comparison starts between about 0.45 ns early and 0.9 ns late (see the relock below). The model gives 11.2 to 14.0 µs from reset to a phase error under 20 ps over the corners, the worst of three targets at each, 13.45 µs at ss with -40 °C and 1.71 V and 13.44 µs at ff with 125 °C and 1.71 V (11.76 µs in the CI run of 94846db; the search there now spends six races, one of them the repeat of a marginal race, since a start 0.1 µs earlier moves the oscillator's phase at each gate).
+**Cold start.** After reset the logic holds the filter at `vcal` for 0.7 µs (56 reference cycles) while the bias and the oscillator start. The tail current is within 2 % of its settled value after 0.67 µs at ss, and `tail_fast` keeps the tail filter bypassed until the loop's release, so what remains settles on the bypass during the search. It then runs a four-step binary search of the bank, each step decided by phase races. A race sets the trial band with the divider and the detector in reset, releases the divider on a reference edge through the retime flop and the detector half a period later, and reads the detector's sampler at the 16th comparison: a band whose 16th `fb` edge comes after its reference edge is slow. Two races that agree decide a step, and a third decides where they differ, so a missing or extra reference edge in one race cannot steer the search. A race takes 0.30 to 0.33 µs, and a search of 8 races ends 3.26 µs after reset. The race resolves 10.5 to 11.6 MHz over the corners with a bias of 1.6 to 8.5 MHz towards slow (model bench), so the band left by the search is within one band step plus about 12 to 21 MHz of the target at `vcal`, and the varactor pulls the loop from there. When every decision points the same way, one more race, counted over 128 reference cycles, checks that the target is within the pull of the end band. The divider and the detector are then released on reference edges and the pump is enabled. The divider starts counting about 0.5 ns after the reference edge, so at tt the first comparison starts between about 0.44 ns early and 0.93 ns late (see the relock below). The model gives 6.27, 7.34 and 5.23 µs at tt, ss and ff from reset to a phase error under 20 ps, the worst of three targets, 7.65 µs at ss with -40 °C and 1.71 V and 5.72 µs at ff with 125 °C and 1.71 V (model bench in the CI run of 5e064a7), against 14.02, 13.40 and 11.20 µs with the counted race in the CI run of b725547. The search took 8 races (3.26 µs from reset) at every corner and 9 (3.56 µs) at ss with -40 °C and 1.71 V. The timeline is in `doc/logic.md`.
 
 **Fast acquisition.** While `control[2]` is set (the reset value), the pump runs at code 63 and the loop resistor at code 13 for the first microsecond after each release of the loop, on a cold start, a recalibration or a relock. The two codes keep the damping within 5 % and raise the natural frequency by 29 %. The codes switch in on the falling reference edge before the pump is enabled and back to the registers' codes on a falling reference edge 80 cycles after the enable, once the detector has been quiet for 4 cycles, so no pump pulse is cut. The `icp` and `rsel` registers keep their own values.
 
-**Reset of a running PLL.** A reset of any length restarts the oscillator's tail as a cold start does, so the host needs no minimum reset length. The logic drives `tail_fast` high through a reset and from the bias enable until the loop's release, with the pump off and `preset` high. While it is high the tail gate's 18 µs filter is bypassed and the 100 µA reference slews the gate directly. From a cold start the tail current is within 2 % of its settled value 0.40, 0.52 and 0.67 µs after the bias enable at ff, tt and ss, and the oscillator's swing reaches 90 % after 0.27, 0.36 and 0.50 µs (tail bench and runs of kicked decks outside CI). After 0.5, 1, 3 and 10 µs with the bias off, the tail current from the earliest release that the logic allows to 1 µs after it stays within TAILFIG of its settled value (tail bench, row `tail_restart`, at most 2 %). A relock keeps the bias running, and `tail_fast` stays low through it.
+**Reset of a running PLL.** A reset of any length restarts the oscillator's tail as a cold start does, so the host needs no minimum reset length. The logic drives `tail_fast` high through a reset and from the bias enable until the loop's release, with the pump off and `preset` high. While it is high the tail gate's 18 µs filter is bypassed and the 100 µA reference slews the gate directly. From a cold start the tail current is within 2 % of its settled value 0.40, 0.52 and 0.67 µs after the bias enable at ff, tt and ss, and the oscillator's swing reaches 90 % after 0.27, 0.36 and 0.50 µs (tail bench and runs of kicked decks outside CI). After 0.5, 1, 3 and 10 µs with the bias off, the tail current from the earliest release that the logic allows to 1 µs after it stays within 0.08, 0.49 and 0.11 % of its settled value at tt, ss and ff (tail bench in the CI run of b725547, row `tail_restart`, at most 2 %). A relock keeps the bias running, and `tail_fast` stays low through it.
 
 **Band override.** With `band_override` enabled the search is skipped and the given band is used.
 
-**Race length 256.** Setting `control[1]` halves the search's resolution step to 10 MHz and doubles each gate. The cold start then takes 20 to 27 µs in the model with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value of 128. A write to `control` sets all three bits, so a recalibration that keeps the window writes 5, or 7 with the long race.
+**Counted race.** `control[4:3]` set to 1 or 2 selects the counted race of the earlier design, which counts `fb` edges in a gate of 128 or 256 reference cycles and resolves 20 or 10 MHz. A race takes 1.71 or 3.31 µs, and a race that reads fast by one count is run once more. At 128 the nominal cold start at 2.56 GHz takes 12.46, 12.89 and 9.76 µs at tt, ss and ff in the model (CI run of 5e064a7). At 256 it takes 18.5 and 24.8 µs at tt, 22.9 and 30.5 µs at ss and 20.4 and 22.7 µs at ff with the target in band 0 and in band 15 with the target in an end band, beyond the 20 µs of the cold-start row, which is judged at the reset value, the phase race. A write to `control` sets all its bits, so a recalibration that keeps the window writes 5 with the phase race, 13 with the counted race of 128 and 21 with that of 256.
 
 **Lock.** `lock` rises after 256 reference cycles in a row with the phase error inside the `wide` window and falls when `wide` is seen in 4 of 16 cycles. It rises about 3.2 µs after the phase has settled.
 
@@ -99,14 +101,15 @@ The figures come from the CI run of commit b725547 described in ALRIC verificati
 | UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
 | Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.08 | 0.49 | 0.11 | schematic, tail |
 | Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.35 | 0.45 | 0.31 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`) | at most 20 µs (stretch 12) | 14.02 | 13.40 | 11.20 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 14.25 | 13.75 | 11.48 | model, model |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 13.45 | | model, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.27 | 7.34 | 5.23 | model, model (CI 5e064a7) |
+| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.26 | 3.26 | model, model (CI 5e064a7) |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.50 | 7.69 | 5.50 | model, model (CI 5e064a7) |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 7.65 | | model, model (CI 5e064a7) |
 | Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | estimate: impulse sensitivity and `.noise`, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 13.44 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.40 | 1.87 | 1.25 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.01 | 2.22 | 1.71 | model, model |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.08 | model, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.72 | model, model (CI 5e064a7) |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.40 | 1.88 | 1.26 | model, model (CI 5e064a7) |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.00 | 2.24 | 1.69 | model, model (CI 5e064a7) |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.07 | model, model (CI 5e064a7) |
 | Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.03, 2.28 | 2.22, 2.31 | 1.91, 2.31 | model (linear loop), model |
 | Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.29, 1.24 | 1.04, 1.04 | 1.68, 1.53 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
@@ -123,7 +126,10 @@ The same run gives these figures, which no row judges.
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 3 | 9, 10 | oscillator, model |
-| Time from reset release to the pump's enable, bias settling of 0.7 µs included (µs), and races run | 11.09, 6 | 9.38, 5 | 9.38, 5 | model |
+| Time from reset release to the pump's enable, bias settling of 0.7 µs included (µs), and races run (CI 5e064a7) | 3.32, 8 | 3.32, 8 | 3.32, 8 | model |
+| Phase race: resolution ε and bias towards slow at M = 16 (MHz, CI 5e064a7) | 10.5, 3.3 | 11.6, 8.5 | 10.5, 1.6 | model |
+| Searched band's pull at `vcal` (MHz, CI 5e064a7) | +23.4 | +25.6 | +15.3 | model |
+| Cold start with the counted race of 128, target at 2.56 GHz (µs, CI 5e064a7) | 12.46 | 12.89 | 9.76 | model |
 | Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 12.43, 14.02, 13.15 | 12.89, 13.40, 12.28 | 9.59, 11.20, 10.85 | model |
 | Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.13, 1.40, 1.12 | 1.73, 1.76, 1.87 | 1.13, 1.25, 1.13 | model |
 | Cold start at race 256, target in band 0 and in band 15 (µs) | 18.5, 24.8 | 22.9, 30.5 | 20.4, 22.7 | model |

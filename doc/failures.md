@@ -60,6 +60,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The ss samples lock between 0.67 and 0.87 V, and the nominal offset at ss rises about 26 ps/V over that range. Narrower replica-side PMOS switches flatten it, but XMPUR at 5 µm left ss sample 2 at +12.2 ps, and the best fit of the measured sensitivities (XMPUR 3.6, XMPDR 8.9 and XMNDR 17.5 µm) left it at +10.4 ps, with tt, ff and the hot crossing inside 10 ps but the hot crossing at -9.1 ps. Only XMPDR narrows the gap between the samples, and it pulls the hot crossing down, so neither change was kept.
 - The faster drivers lowered the slope of the net charge against the offset by about 8 %, so `gain_ratio` at ss went from 0.95 to 1.09 before to 0.90 to 0.96, still above 0.8.
 - A first scratch deck for the split kept ngspice's default trtol with a 20 ps step limit and put 10 to 20 ps of numerical error into single samples, and an even earlier one read the replica's offset right after 20 ns pulses, before the buffer had settled (-20 mV that was not there). Both were corrected before any figure was used.
+- With the phase race's sampler in the detector, whose devices come before the pump's in every deck, the mismatch samples became a new draw once more. In a detector bench run at ss on commit 839ee9b sample 4 lay at -18.4 ps (switching charge -13.1 ps, buffer offset -14.0 ps, residual +9.3 ps), and the other seven and every ff sample within 10 ps. The systematic part at ss is left to the drawn pump, and `static_error_every_part` stands in `signoff/pending` again.
 
 ## Benches
 
@@ -89,6 +90,14 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - A deferred check of the final band in place of the immediate repeat of every marginal race (three strikes before `cal_fail`, a failed check moving to the faster neighbour) cut the mean search at tt from 5.38 to 5.17 races, but a band within ε below the target reads M or M - 1 by phase alone, so the check failed without any outage in 2 of 24 start phases and the worst cold start over those phases rose from 13.27 to 14.96 µs (80 MHz) and from 14.13 to 15.84 µs (worst of three targets). A restart of the search on a failed check, as first planned, ended 10 of 160 healthy boundary searches in `cal_fail`. The immediate repeat was kept.
 - Under a runt every 31 reference cycles for the first 15 µs the search left band 3 instead of 6 with `band_valid` set, and the loop sat at the 0.4 V control limit with nothing to start a new search (fourth review, DR24). The sequencer now has a lock watchdog that searches again when the loop slips after 1024 cycles, and clears `band_valid` when it does (DR28).
 - Testbench: the case `watchdog_recalibration` waited on `band_valid` before the recalibration had cleared it, so it passed through at once. It waits two reference edges after the register write.
+- The first phase races voided themselves. A race restarts the divider just before its gate opens, so the monitor's two synchroniser flops and its last sample of the reference toggle still held values from before the stop, and with a band 5 % fast the stale samples and one real level made four unchanged samples. Two voids in a row ended the search in `cal_fail` in 1 of 96 runs of `extra_edges`, and the testbench then waited forever for a gate. A race now counts silence from the third `fb` cycle of its gate, when the stale samples have passed.
+- The same stale samples set the loss flag 50 ns after the loop's release in 2 of 3 cold starts of the case `window`. The retime flop releases the divider one cycle later than before, on the edge that starts the pump, so the monitor went to its short limit of 4 samples while its first samples after the stop were still stale. The relock that followed opened a second window, which the case read as a window that never closed. The sequencer now switches the monitor to the short limit 2 cycles after the pump starts.
+- Testbench: with the phase race the case `lock_offset` held `vctrl` at 0.4 V on a band that reaches the target right there (the top of the pull budget), and the watchdog's search, now 3 µs long, locked the loop inside the 20 µs in which no lock was allowed. The case now holds `vctrl` at the limit on the far side from the target and allows no lock only while it is held.
+- Testbench: a loss of reference while a phase race's trial code settles stops nothing that runs on `fb`, because the divider is in reset, so the search pauses and goes on at the return. The watchdog case expected a new search after such a loss and now accepts the paused one, which ends in a band in reach and locks.
+
+- The first run of the detector bench at ss after the race sampler was added gave 75.8 ps of static error and a gain ratio of 0.71 in mismatch sample 7. Sample 7's offset decks had failed every gmin and source stepping of the operating point, and ngspice's fallback, a transient operating point, dropped the `.ic` that holds `vctrl` at the lock voltage, so the detector ran at 0.21 V in place of 0.71 V. The same deck with the sampler's inputs cut converged and ran at 0.71 V. The new devices had only moved the draws and the iteration count. Every deck now allows 500 DC iterations (`itl1`), with which that deck converges by gmin stepping, and the detector's held runs fail unless `vctrl` starts at its `.ic`.
+- At ss the phase race's resolution and bias add to 20.1 MHz (11.6 + 8.5), just past the counted race's 20 MHz from which the model bench took the pull range of the searched band. The bench now takes the wider of the two at its corner.
+- In the CI run of 5e064a7 the loop bench stopped at ss with no `fb` edge in its release run, which ended 2 ns after the first compared reference edge. With the retime flop and the divider's release delay, the first `fb` edge came 1.61 ns after the buffered reference edge at ss in this deck, 0.07 ns after the run's end (the deck's kit buffer delays the reference by about 0.46 ns), against at most 1.33 ns in the model bench's divider run. The release runs now last half a period longer, and the CI run's release deck, run again that long outside CI, found the edge. The loop bench has not run whole at ss since.
 
 ## Real-number model
 

@@ -74,6 +74,10 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
+### CI run of 5e064a7, the first with the phase race
+
+`.ci/run` on a clean clone of commit 5e064a7, with `../shared` beside it, ran from 01:22 for 89 minutes, past the 60 minutes that CI must keep, and it ended at SIGNOFF FAIL for `signoff/alric.toml` (33 of 40 row items passed, the 3 planted faults caught) and SIGNOFF PASS for `signoff/cml_div4.toml`. Its model bench met every model row at tt, ss and ff and at the two crossings, with the phase race: `search_us` 3.26 µs at each corner (3.56 µs at ss, -40 °C, 1.71 V), cold start 6.27, 7.34 and 5.23 µs (7.65 µs at ss, -40 °C, 1.71 V, 5.72 µs at ff, 125 °C, 1.71 V), relock 1.40, 1.88 and 1.26 µs, and bandwidth, peaking and jitter as in the run of b725547 within 0.07 MHz, 0.03 dB and 0.01 ps. The loop bench stopped at ss, because its release run ended before the first `fb` edge, which the retime flop had moved to 1.61 ns after its buffered reference edge there, 0.07 ns past the run's end; the run now lasts half a period longer, its deck found the edge when run again that long, and the loop bench has not run whole at ss since. The detector bench stopped on tt mismatch samples 3 and 6, whose offset decks had failed every stepping of the operating point, so that ngspice's transient fallback dropped the `.ic` and the new check on the held `vctrl` failed them. Those decks converge with a gmin of 1e-10 (checked on the two decks alone and in the offset runs of a detector bench run at tt outside CI), which the held decks now use. `static_error_every_part` missed at tt (sample 4, -11.6 ps) and ss (sample 4, -18.4 ps) in the new mismatch draw and stands in `signoff/pending`. The model bench took 1880 to 1950 s of wall time a corner, much of it the sampler's rounds, and the loop bench 3600 to 3700 s, against about 2200 s before, beside it. The model bench now reads the sampler in one round. No whole `.ci/run` has been made since, so the run time of the present benches is not measured.
+
 ### CI run of b725547
 
 The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit b725547 on 8 cores, with `../shared` beside it, which took 51.8 minutes (2355 s of `signoff run` on the rows and 711 s on the planted faults). `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` all 39 row items and the 3 planted faults passed, and its verdict was SIGNOFF FAIL only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed. That row was removed in the next commit, and `.ci/run` was run again on a clean clone of it, 25f34bc. That run took 52.9 minutes (2466 s on the rows, 676 s on the faults), gave every row value identical to the first (values.csv compared), and ended with both configurations at SIGNOFF PASS.

@@ -18,11 +18,12 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 |---|---|---|
 | `alric.sv` | package | Parameters, the file reader and the crossing solver. It must come first in the file list, because Icarus needs a package before its users |
 | `alric_bias.sv` | `bias` | `ready` rises `start_s` after `en`, `vcal` is `preset_v`. `tail_fast` (the tail filter's bypass) only enters an assertion, since the model's start does not depend on it |
-| `alric_pfd.sv` | `pfd` | Tri-state detector with a `reset_pulse_s` reset pulse. Edges that arrive during the reset pulse are lost. `hold` rises at the `fb` edge that ends `hold_fb_cycles` periods of `fb` with no `ref` edge and falls at the next `ref` edge. `wide` is the OR of two flops that sample `up` and `dn` `wide_window_s + reset_pulse_s` after their own edges, so it is set for a cycle whose error exceeds `wide_window_s`. `pfd_rst` clears everything |
+| `alric_pfd.sv` | `pfd` | Tri-state detector with a `reset_pulse_s` reset pulse. Edges that arrive during the reset pulse are lost. `hold` rises at the `fb` edge that ends `hold_fb_cycles` periods of `fb` with no `ref` edge and falls at the next `ref` edge. `wide` is the OR of two flops that sample `up` and `dn` `wide_window_s + reset_pulse_s` after their own edges, so it is set for a cycle whose error exceeds `wide_window_s`. `pfd_rst` clears everything. The phase race's sampler sets `late` at each `fb` edge while `arm` is high: 1 when the reference edge came at least `sampler_offset_s` before it (with a negative offset, also when it comes up to that much after it). `pfd_rst` sets `late` to 1 and it holds while `arm` is low |
 | `alric_chargepump.sv` | `chargepump` | Net current `icp/38 · (pump_up_a·up - pump_dn_a·dn) + pump_leak_a`. `pump_en` low, `hold` high or the bias not ready leave only the leakage |
 | `alric_loopfilter.sv` | `loopfilter` | R = `rsel·r_unit_ohm + r_switch_ohm`, C1, C2, preset, the pump's compliance and the held shift (scaled by the pump code) |
 | `alric_vco.sv` | `vco` | Frequency from the tuning table by band and `vctrl`, less the varactor lag, plus the drift after a start or a band change, stopped until the bias is ready |
 | `alric_cml_div4.sv` | `cml_div4` | The unreset 640 MHz phase, with rising edges at oscillator phases 4k |
+| `alric_model.sv` | top | The retime flop beside the divider: `div_rst_n` reaches the dividers on the next rising `ref_clk` edge, from which `div_release_s` counts |
 | `alric_tspc_div8.sv` | `tspc_div8` | After `div_rst_n` rises, `fb` rises `div_prop_s` after the 8th 640 MHz rising edge counted from `div_release_s` after the release, then toggles every 4 edges (divide by 32) |
 
 The pump's compliance is applied in the filter, because only the filter knows when `vctrl` gets there. When a driving pump takes `vctrl` to `pump_high_v` (or `pump_low_v`), `vctrl` stays there and C1 charges through R, until the pump current changes.
@@ -48,7 +49,8 @@ At time 0 every block reads `+model_params=PATH` if it is given. Lines are `name
 | `hold_fb_cycles` | 2 | detector testbench |
 | `wide_window_s` | 1.075 ns | model bench at tt |
 | `div_prop_s` | 0.533 ns | model bench at tt |
-| `div_release_s` | 0.48 ns | model bench at tt, the delay from the divider's release to the point from which it counts 640 MHz edges, the middle of what releases at eight phases allow |
+| `div_release_s` | 0.489 ns | model bench at tt (0.478 ns before the retime flop), the delay from the reference edge that releases the divider through the retime flop to the point from which it counts 640 MHz edges, the middle of what releases at eight phases allow |
+| `sampler_offset_s` | -11.7 ps | detector bench at tt, the `fb`-minus-`ref` time at which the phase race's sampler turns from early to late |
 | `held_shift_v` | -22 mV | model bench at tt |
 | `preset_v` | 0.886 V | tt `vcal` |
 | `preset_tau_s` | 67.5 ns | model bench at tt |
@@ -76,6 +78,7 @@ Every name below is inside `alric_model`.
 | `fb_stuck` | logic knob | 1 holds `fb` low |
 | `vco.started_at` | real knob | At or above 0: the time (s) from which the start drift counts, in place of the rise of `ready`. `step_tb` sets it to the settling run's time 0 |
 | `pull_check` | logic knob | 0 switches off the pull check at the loop's release, for runs with runt pulses on the reference or a band released out of reach on purpose. It starts at 1 |
+| `retime` | logic knob | 0 passes `div_rst_n` to the dividers at once, without the retime flop, for a bench that releases the divider at a chosen instant (`step_tb`). It starts at 1 |
 | `div4_phase` | real knob | At or above 0: the 640 MHz phase at every release of `div_rst_n`, with a rising edge at 0. It starts at -1, which keeps the oscillator's own phase, because 0 is a valid phase |
 
 `assertion_errors()` returns the number of assertion failures so far.
@@ -99,12 +102,12 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | Top | What it runs | Plusargs (default) | Prints |
 |---|---|---|---|
 | `step_tb` | The model alone with band 6 and `pump_en` high, started as the transistor settling run. `vctrl` and `vc1` sit at the preset voltage, the divider is released so that its first `fb` edge is `start_error_s` late on the first compared `ref` edge, and the detector is released on the falling `ref` edge between. With `window_cycles` above 0, `icp` and `rsel` hold the window's codes from the start and take `icp` and `rsel` together on the falling `ref` edge `window_cycles` periods after the detector's release, as in the loop bench's settling run (81 periods, 63 and 13, then 38 and 16) | `+vpreset` (required), `+out` (required), `+start_error_s` (1.2e-9), `+cycles` (280), `+band` (6), `+window_cycles` (0), `+window_icp` (38), `+window_rsel` (16), `+icp` (38), `+rsel` (16) | A CSV of `t_s,phase_error_s`, one line a `ref` cycle, with times moved onto the settling run's grid (divider released at 42.5 ns). `switch_back_s`, the switch to `icp` and `rsel` on that grid. Loop constants for a linear check |
-| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0. With `+runt_every` above 0, a runt pulse of 0.5 ns 3 ns into the low half of every that many reference cycles until `runt_us`, with `pull_check` off until a search starts after the runts | `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+runt_every` (0, none), `+runt_us` (15), `+trace` | `band`, `search_us` (reset release to the first `band_valid`), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `searches` (searches started, the watchdog's included), `cold_start_us` |
-| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (128), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
+| `cold_start_tb` | `alric_ctrl` with the model, reset released at t = 0. With `+runt_every` above 0, a runt pulse of 0.5 ns 3 ns into the low half of every that many reference cycles until `runt_us`, with `pull_check` off until a search starts after the runts | `+ref_hz` (80e6), `+race` (phase), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+hold_us` (10), `+max_us` (60), `+runt_every` (0, none), `+runt_us` (15), `+trace` | `band`, `search_us` (reset release to the first `band_valid`), `release_pull_mhz` (the searched band's frequency at `preset_v` less the target), `cal_fail`, `final_phase_error_ps`, `acquisition_us`, the timeline, `searches` (searches started, the watchdog's included), `cold_start_us` |
+| `relock_tb` | Cold start, lock, reference stopped for 10 µs, returned | `+div4_phase` (-1), `+ref_hz` (80e6), `+race` (phase), `+override` (-1, none), `+static_error_s` (0, the measured offset), `+locked_us` (3), `+loss_us` (10), `+hold_us` (10), `+max_us` (60), `+trace` | `held_shift_mv`, `final_phase_error_ps`, `acquisition_us`, `relock_us` |
 
 `+static_error_s` sets the model's knob of the same name, so a nonzero value moves the settled loop to that offset in place of the measured one. The model bench runs both tops at +10 and -10 ps to stand for a part at either edge of the detector's offset budget.
 
-`cold_start_tb` also prints the cold start's timeline, read from the logic's own signals, in µs from reset release. A race at the same trial band as the race before it counts as a rerun. The end race after four fast reads at code 15 counts as one too, but only a target below the lowest band gives it.
+`cold_start_tb` also prints the cold start's timeline, read from the logic's own signals, in µs from reset release. A race at the same trial band as the race before it counts as a rerun: in the phase race every step's confirming race and any third race, in the counted race a repeat of a marginal count. The end race after four fast reads at code 15 counts as one too, but only a target below the lowest band gives it.
 
 | Figure | Event |
 |---|---|
@@ -114,7 +117,7 @@ Every top compiles with all of `model/*.sv` in sorted order, and the loop benche
 | `races`, `race_reruns` | Gates opened before `pump_en` rises, and those at the band of the race before |
 | `timeline_pump_us` | `pump_en` first rises |
 
-Both loop tops make their register writes through `start_writes`, during the bias settling after reset: the race length from `+race` (128 or 256) and, with `+override` from 0 to 15, a band held by the override register in place of the search. Each write is read back, and a register that does not take it ends the run.
+Both loop tops make their register writes through `start_writes`, during the bias settling after reset: the race mode from `+race` (`phase`, the reset value, or the counted race of `128` or `256` cycles) and, with `+override` from 0 to 15, a band held by the override register in place of the search. Each write is read back, and a register that does not take it ends the run.
 
 `cold_start_us` is the time from reset release to the first `ref` cycle after which every |t(fb) - t(ref)| stays under 20 ps, and `relock_us` the same from the first returning `ref` edge. The error is measured at the model's ports, with the `fb` edge nearest each `ref` edge, and a cycle without one counts as a full period. A run stops once the error has stayed under 20 ps for `hold_us`, or once it has settled elsewhere (under 2 ps peak-to-peak for `hold_us`). In the second case the top prints `settled = 0`, `final_phase_error_ps`, `acquisition_us` (the time to settle within 20 ps of its own final value) and, as `cold_start_us` or `relock_us`, the run's whole length `max_us`, which is a lower bound that no row can pass. `max_us` must be at least twice the row's limit.
 
@@ -123,7 +126,7 @@ iverilog -g2012 -o step_tb.vvp -s step_tb model/*.sv
 vvp -n step_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +vpreset=0.749 +start_error_s=1.2e-9 +cycles=280 +out=step.csv
 
 iverilog -g2012 -o cold_start_tb.vvp -s cold_start_tb model/*.sv rtl/*.sv
-vvp -n cold_start_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +race=128
+vvp -n cold_start_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +race=phase
 
 iverilog -g2012 -o relock_tb.vvp -s relock_tb model/*.sv rtl/*.sv
 vvp -n relock_tb.vvp +model_params=model_params.txt +model_tuning=model_tuning.txt +div4_phase=0.25
@@ -137,13 +140,14 @@ build/venv/bin/python3 model/linear_check.py --params model_params.txt --start-e
 
 ## Runs at the built-in values
 
-These runs use the built-in parameters and table, with the RTL as it stands. CPU time is for one core of this machine, which other jobs shared, so it varies by about a third.
+These runs use the built-in parameters and table, with the RTL of the phase race. CPU time is for one core of this machine, which other jobs shared, so it varies by about a third.
 
 | Run | Result | CPU |
 |---|---|---|
-| `cold_start_tb`, race 128 | band 6, search 9.42 µs from reset release (five races), settles at -6.0 ps, `cold_start_us` = 11.86 | 1.0 to 1.5 s |
-| `cold_start_tb`, race 128, `+runt_every=31 +runt_us=15 +max_us=80` | search under the runts leaves band 3, out of reach, and the watchdog's search after the runts leaves band 7, `cold_start_us` = 35.38 | 1.6 s |
-| `cold_start_tb`, race 256 | band 6, search 14.12 µs (four races), `cold_start_us` = 16.43 | 1.0 to 1.5 s |
-| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.38, 0.74, 1.10 and 1.59 | 1.1 to 2.1 s each |
+| `cold_start_tb`, phase race | band 6 (18.2 MHz above the target at `preset_v`), search 3.26 µs from reset release (eight races, four of them confirmations), settles at -6.0 ps, `cold_start_us` = 5.84 | 0.8 s |
+| `cold_start_tb`, race 128 | band 6, search 9.32 µs (five races), `cold_start_us` = 11.78 | 1.0 s |
+| `cold_start_tb`, race 256 | band 6, search 14.01 µs (four races), `cold_start_us` = 16.61 | 0.9 s |
+| `cold_start_tb`, phase race, `+runt_every=31 +runt_us=15 +max_us=80` | the watchdog replaces the band that the search under the runts leaves, and its search ends in band 6, `cold_start_us` = 21.41 | 1.5 s |
+| `relock_tb`, `div4_phase` 0, 0.25, 0.5, 0.75 | held shift -22.0 mV, `relock_us` = 0.39, 0.75, 1.11 and 1.10 | 0.9 to 1.3 s each |
 
 An earlier `linear_check.py` run at the first built-in values (C2 of 1.3 pF, a 200 ps step, 400 cycles) gave a largest difference of 4.3 % of the step from the linear loop, with an undershoot of 10.8 % in both.
