@@ -109,18 +109,4 @@ XB3_7 lp ln band3 band3_b vss vco_unit
 * fixed capacitance, 1.03 pF differential, centres the range
 XCF lp ln sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 
-* wire loads (estimate)
-Cwp lp vss 5f
-Cwn ln vss 5f
-Cwt lct vss 10f
-Cwc vctrl vss 5f
-Cwg tail_gate vss 2f
-Cwf tail_fast vss 2f
-Cwb0 band0 vss 2f
-Cwb1 band1 vss 3f
-Cwb2 band2 vss 5f
-Cwb3 band3 vss 8f
-Cwi1 band1_b vss 3f
-Cwi2 band2_b vss 5f
-Cwi3 band3_b vss 8f
 .ends vco
