@@ -87,16 +87,18 @@ blocks:
 	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \
 	done
 
-# drawn divider: GDS from its klayout.db script, and a picture of it
+# drawn divider and oscillator core: GDS from their klayout.db scripts, and a picture of each
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: layout layout-plot
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/cml_div4.py build/gds/cml_div4.gds
+	$(KLAYOUT_PYTHON) layout/vco.py build/gds/vco.gds
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cml_div4.gds doc/cml_div4_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
 
 # bring-up: the behavioural loop with one block at a time on transistors
 .PHONY: bringup
