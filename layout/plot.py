@@ -1,6 +1,6 @@
-"""PNG of the drawn cml_div4 with the kit's layer colours.
+"""PNG of a drawn cell with the kit's layer colours.
 
-$PYTHON_EXE layout/plot.py build/gds/cml_div4.gds doc/cml_div4_layout.png
+$PYTHON_EXE layout/plot.py build/gds/CELL.gds doc/CELL_layout.png
 """
 
 import os
@@ -10,10 +10,11 @@ import zlib
 
 import klayout.lay as lay
 
-SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/13", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"}
+SHOWN = {"64/20", "65/20", "65/44", "66/20", "66/13", "67/20", "68/20", "69/20", "70/20", "71/20", "72/20", "89/44"}
 
 
-def main(gds, png, width=1600):
+def main(gds, png, longest=1600):
+    cell = os.path.splitext(os.path.basename(gds))[0]
     view = lay.LayoutView()
     view.load_layout(gds, True)
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -23,12 +24,15 @@ def main(gds, png, width=1600):
         source = layer.source.split("@")[0]
         layer.visible = source in SHOWN
     view.max_hier()
-    box = view.cellview(0).layout().top_cell().dbbox()
-    height = int(width * box.height() / box.width())
+    layout = view.cellview(0).layout()
+    view.select_cell(layout.cell(cell).cell_index(), 0)
+    box = layout.cell(cell).dbbox()
+    scale = longest / max(box.width(), box.height())
+    width, height = int(scale * box.width()), int(scale * box.height())
     view.resize(width, height)
     view.zoom_box(box.enlarged(0.5, 0.5))
     view.save_image(png, width, height)
-    note(png, "Comment", "Drawn by make layout-plot (layout/plot.py) from build/gds/cml_div4.gds")
+    note(png, "Comment", f"Drawn by layout/{cell}.py into {gds}, plotted by make layout-plot (layout/plot.py)")
 
 
 def note(png, key, text):
