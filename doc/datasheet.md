@@ -194,7 +194,7 @@ The phase noise plot comes from a model bench run at tt of commit fb7696d outsid
 
 ## Circuits
 
-The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the drawn divider has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout.
+The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the two drawn ones has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout. The oscillator core's estimates were taken out when it was drawn (`layout/vco.py`), so a bench that simulates its schematic has no wiring on the tank.
 
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
