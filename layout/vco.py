@@ -144,7 +144,7 @@ def bent(c, x, y, legs, leg, pitch=LEG_PITCH):
     return pads
 
 
-def contacts(c, x, y, w, to=None, tap=False):
+def contacts(c, x, y, w, to=None):
     """Contacts up one source or drain region of width 0.17 at x, from y over w, and met1 along it, on to the height to."""
     count = max(1, int((w - 0.24 - 0.17) / 0.34 + 1e-6) + 1)
     first = nm(y + w / 2 - (count - 1) * 0.17) / 1000
@@ -285,15 +285,14 @@ def pair(c, x):
             c.via4(px, GAP + 1.65)
         c.via2(feed, bar)
         c.box("met3", feed - 0.2, -strap, feed + 0.2, bar)
-        for side_ in (-1.4, width + 1.4):
-            c.tap(x + side_ - 0.205, 0.0, x + side_ + 0.205, 5.0)
+        for offset in (-1.4, width + 1.4):
+            c.tap(x + offset - 0.205, 0.0, x + offset + 0.205, 5.0)
 
     side(ends[0], ends[1])
     with c.mirror():
         side(ends[1], ends[0])
     c.box("met1", x - 1.6, -0.3, x + width + 1.6, 0.3)
     return width
-
 
 
 # tail, its filter and bypass, the varactor ladder and the band inverters
@@ -404,7 +403,7 @@ def tail(c, x):
     xt = ladder_x + 13.5
     bottoms, straps, width = rows(c, xt, -36.0, 25, 5, 1.0, 9, 7.3, 0.95)
     reference = bottoms[-1] + 7.3
-    [reference], [reference_bar], reference_width = rows(c, xt, reference, 5, 5, 1.0, 1, 7.3, 0.95)
+    [reference], [reference_bar], _ = rows(c, xt, reference, 5, 5, 1.0, 1, 7.3, 0.95)
     supply, drain, gate, bias = xt - 0.8, xt - 1.6, xt + width + 0.8, xt + width + 1.6
     for b in bottoms + [reference]:
         c.hline("met1", supply, xt, b - 0.795, 0.32)
