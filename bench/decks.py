@@ -1,6 +1,8 @@
 """Deck lines and stimulus of the ALRIC blocks, built on the corner's prelude."""
 
+import functools
 import math
+import os
 import pathlib
 import re
 import threading
@@ -167,10 +169,29 @@ def servo_lines(name, nodes, target, capacitance, tau=SERVO_TAU):
     return lines
 
 
+@functools.lru_cache(maxsize=None)
+def inner_separator(netlist):
+    """'.' between a bank unit or slice and its own net when the oscillator core in `netlist` is the
+    schematic, '_' when it is the drawn core's flat netlist."""
+    try:
+        text = pathlib.Path(netlist).read_text().lower()
+    except OSError as error:
+        raise SimulationError(f"cannot read the netlist {netlist}: {error}") from None
+    if not re.search(r"^\.subckt\s+vco\s", text, re.MULTILINE):
+        raise SimulationError(f"{netlist} has no oscillator core")
+    if re.search(r"^\.subckt\s+vco_slice\s", text, re.MULTILINE):
+        return "."
+    if re.search(r"\sxv1_gate_p\s", text):
+        return "_"
+    raise SimulationError(f"{netlist}: the oscillator core has neither slice subcircuits nor flat slice nets")
+
+
 def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fade=SERVO_FADE,
-                        tail_reference="ib_vco"):
+                        tail_reference="ib_vco", netlist=None):
     """Kick and servos for the oscillator instance `vco`; `control` is vctrl's source node, or None
-    to leave vctrl alone. A release of None keeps the servos on for the whole run."""
+    to leave vctrl alone. A release of None keeps the servos on for the whole run. The servos'
+    inner nets are named as the netlist (SIGNOFF_NETLIST by default) names them."""
+    inner = inner_separator(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
     if release is None:
         lines = ["Vservo servo 0 1"]
     else:
@@ -179,11 +200,12 @@ def settled_start_lines(vco="xvco", control="control", release=SERVO_RELEASE, fa
     if control is not None:
         lines += servo_lines("control", ["vctrl"], control, CONTROL_NODE_CAPACITANCE)
     for index in range(1, SLICES + 1):
-        lines += servo_lines(f"gate{index}", [f"{vco}.xv{index}.gate_p", f"{vco}.xv{index}.gate_n"],
+        lines += servo_lines(f"gate{index}", [f"{vco}.xv{index}{inner}gate_p", f"{vco}.xv{index}{inner}gate_n"],
                              f"{vco}.tap{index}", GATE_CAPACITANCE)
     for bit, count in BANK_UNITS:
         for unit in range(count):
-            lines += servo_lines(f"plate{bit}_{unit}", [f"{vco}.xb{bit}_{unit}.plate_p", f"{vco}.xb{bit}_{unit}.plate_n"],
+            lines += servo_lines(f"plate{bit}_{unit}", [f"{vco}.xb{bit}_{unit}{inner}plate_p",
+                                                        f"{vco}.xb{bit}_{unit}{inner}plate_n"],
                                  f"{vco}.band{bit}_b", PLATE_CAPACITANCE)
     lines += servo_lines("tail", [f"{vco}.tail_gate"], tail_reference, TAIL_GATE_CAPACITANCE)
     return lines

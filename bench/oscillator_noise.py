@@ -40,7 +40,8 @@ RATIOS = np.round(np.arange(0.20, 0.91, 0.01), 2)
 
 # Noise sources of the oscillator deck, by instance path, first match wins. The oscillator's
 # own devices are named one by one, so a device added to the oscillator fails the bench until
-# it is placed here.
+# it is placed here. The drawn core's netlist is flat, so a bank unit's or slice's device is
+# xvco.xb1_0_xsw there and xvco.xb1_0.xsw in the schematic.
 SOURCES = (
     ("tail device", r"xvco\.xpt"),
     ("tail mirror diode", r"xvco\.xpb"),
@@ -48,10 +49,10 @@ SOURCES = (
     ("tail gate capacitor", r"xvco\.xct[^.]*(\..+)?"),
     ("bias cell", r"xbias\..+"),
     ("cross-coupled pair", r"xvco\.xm[12]"),
-    ("varactor bias resistors", r"xvco\.(xv\d+\.xr[pn]|xrs\d+)"),
-    ("varactors", r"xvco\.xv\d+\.xv[pn]"),
-    ("bank switches", r"xvco\.xb\d+_\d+\.xsw"),
-    ("bank plate resistors", r"xvco\.xb\d+_\d+\.xr[pn]"),
+    ("varactor bias resistors", r"xvco\.(xv\d+[._]xr[pn]|xrs\d+)"),
+    ("varactors", r"xvco\.xv\d+[._]xv[pn]"),
+    ("bank switches", r"xvco\.xb\d+_\d+[._]xsw"),
+    ("bank plate resistors", r"xvco\.xb\d+_\d+[._]xr[pn]"),
     ("coil", r"xcoil\.r[pn]"),
     ("tail filter bypass", r"xvco\.xnb"),
     ("band inverters", r"xvco\.xi[np]\d+"),

@@ -245,3 +245,32 @@ def test_log_errors_pass_only_the_varactor_overflow():
                  "Error: singular matrix", "doAnalyses: TRAN:  Timestep too small", "Error: 1, 2 out of range for cosh",
                  " Reference value :  6.30957e+08Error: singular matrix"):
         assert bad_lines(f"Note: fine\n{line}\n") == [line]
+
+
+# inner nets of the oscillator core
+
+def test_inner_separator_schematic_and_flat(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt vco_slice lp ln vctrl bias vss count=10\n.ends\n"
+                         ".subckt vco vdd vss lp ln\nXV1 lp ln vctrl tap1 vss vco_slice count=36\n.ends\n")
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt vco vdd vss lp ln\nXv1_xcp lp xv1_gate_p sky130_fd_pr__cap_mim_m3_1 w=27 l=27\n.ends\n")
+    assert decks.inner_separator(str(schematic)) == "."
+    assert decks.inner_separator(str(flat)) == "_"
+    lines = decks.settled_start_lines(netlist=str(flat))
+    assert any("xvco.xv1_gate_p" in line for line in lines)
+    assert any("xvco.xb3_7_plate_n" in line for line in lines)
+    assert not any("xvco.xv1.gate_p" in line for line in lines)
+
+
+@pytest.mark.parametrize("text", ["* nothing\n", ".subckt vco vdd vss lp ln\nXM1 lp ln vss vss nfet\n.ends\n"])
+def test_inner_separator_garbled(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(decks.SimulationError):
+        decks.inner_separator(str(path))
+
+
+def test_inner_separator_missing(tmp_path):
+    with pytest.raises(decks.SimulationError):
+        decks.inner_separator(str(tmp_path / "none.spice"))

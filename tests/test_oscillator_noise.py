@@ -376,6 +376,8 @@ def test_unknown_noise_vector_raises(name):
     ("xcoil.rp", "coil"), ("xvco.xnb", "tail filter bypass"), ("xvco.xin3", "band inverters"),
     ("xdiv8.xstage1.xmn2", "dividers and buffer"), ("xout.xrf1p", "dividers and buffer"),
     ("rcontrol", "bench"), ("xtie_lo.x2", "bench"), ("xcp_mirror", "bench"), ("xfb_load.x0", "bench"),
+    ("xvco.xv3_xrp", "varactor bias resistors"), ("xvco.xv1_xvn", "varactors"), ("xvco.xb3_7_xsw", "bank switches"),
+    ("xvco.xb0_0_xrn", "bank plate resistors"),
 ])
 def test_devices_to_sources(device, source):
     assert noise.source_of(device) == source
