@@ -4,16 +4,16 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise
+.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise tank
 
-check: test layout signoff
+check: test wired signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs at once, because the loop bench leaves cores idle for most of
 # its hour. Each one's report follows when all have ended.
-signoff: layout
+signoff: wired
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
@@ -27,38 +27,41 @@ signoff: layout
 # typical closed loop on transistors, with each simulation's start and end printed as it goes
 LOOP_LOG := build/signoff/alric.sim.loop/spec/loop/tt/command.log
 
-loop: layout
+loop: wired
 	rm -f $(LOOP_LOG)
 	$(PYTHON) bench/follow.py $(LOOP_LOG) -- $(SIGNOFF) sim signoff/alric.toml loop --corner tt
 
 # The loop bench, and beside it every block on transistors for 3.5 us from the settling run's
 # start, with the drawn divider. The whole run takes about two hours of one core, so it runs
 # from a configuration in build/ that lengthens the loop bench's time-out.
-loop-whole: layout
+loop-whole: wired
 	printf 'include = "signoff/alric.toml"\nname = "alric-whole"\npatience = 4\n' > build/loop_whole.toml
 	env -u ALRIC_WHOLE_US ALRIC_LOOP=whole $(SIGNOFF) sim build/loop_whole.toml loop --corner tt --out build/loop_whole
 
-oscillator: layout
+oscillator: wired
 	$(SIGNOFF) sim signoff/alric.toml oscillator --corner tt
 
-detector: layout
+detector: wired
 	$(SIGNOFF) sim signoff/alric.toml detector --corner tt
 
-pump: layout
+pump: wired
 	$(SIGNOFF) sim signoff/alric.toml pump --corner tt
 
-model: layout
+model: wired
 	$(SIGNOFF) sim signoff/alric.toml model --corner tt
 
-logic: layout
+logic: wired
 	$(SIGNOFF) sim signoff/alric.toml logic --corner tt
 
-divider: layout
+divider: wired
 	$(SIGNOFF) sim signoff/cml_div4.toml divider --corner tt
+
+tank: wired
+	$(SIGNOFF) sim signoff/vco.toml tank --corner tt
 
 # alric_ctrl through the OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow
-flow: layout
+flow: wired
 	$(SIGNOFF) sim signoff/alric.toml flow --corner tt
 
 # plots from the typical runs that `make oscillator loop` leaves, or from those of a whole run
@@ -96,6 +99,14 @@ layout:
 	$(KLAYOUT_PYTHON) layout/cml_div4.py build/gds/cml_div4.gds
 	$(KLAYOUT_PYTHON) layout/vco.py build/gds/vco.gds
 
+# The benches simulate the drawn oscillator core as its schematic, flattened, with the wiring
+# capacitors of Magic's extraction, which keeps the schematic's multi-finger devices and names.
+.PHONY: wired
+wired: layout
+	$(SIGNOFF) extract signoff/vco.toml vco
+	mkdir -p build/wired
+	$(PYTHON) layout/wired.py circuits/vco.spice vco build/extracted/vco.spice build/wired/vco.spice
+
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cml_div4.gds doc/cml_div4_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
@@ -108,6 +119,6 @@ bringup:
 # The loop bench with its settling run and model started as an earlier whole run, and compared
 # with its record (WHOLE is that run's folder, for example build/loop_whole/spec/loop/tt)
 .PHONY: loop-compare
-loop-compare: layout
+loop-compare: wired
 	test -n "$(WHOLE)"
 	ALRIC_LOOP=compare ALRIC_WHOLE_FROM=$(abspath $(WHOLE)) $(SIGNOFF) sim signoff/alric.toml loop --corner tt --out build/loop_compare
