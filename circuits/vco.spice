@@ -29,8 +29,8 @@ XRP gate_p bias vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRN gate_n bias vss sky130_fd_pr__res_high_po w=0.35 l=50
 * hvt curve, wider and with a smaller process shift than lvt. Narrow fingers (w = 2 um)
 * keep the gate resistance down, Q near 12 in accumulation against 8 at w = 5 um.
-XVP gate_p vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
-XVN gate_n vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 vm={count}
+XVP gate_p vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 m={count}
+XVN gate_n vctrl vss sky130_fd_pr__cap_var_hvt w=2 l=0.5 m={count}
 .ends vco_slice
 
 .subckt vco vdd vss vctrl band0 band1 band2 band3 ib tail_fast lp ln lct
@@ -107,6 +107,8 @@ XB3_6 lp ln band3 band3_b vss vco_unit
 XB3_7 lp ln band3 band3_b vss vco_unit
 
 * fixed capacitance, 1.03 pF differential, centres the range
-XCF lp ln sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+* Split in two halves with opposite plates, so that lp and ln see the same bottom-plate load.
+XCFP lp ln sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
+XCFN ln lp sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
 
 .ends vco

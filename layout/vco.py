@@ -17,7 +17,7 @@ MET5_LABEL = ((72, 5), (72, 16))
 GAP = 9.0                     # axis to the inner edge of every capm
 UNIT, UNIT_PITCH = 6.5, 8.0
 SLICE, SLICE_PITCH = 27.0, 28.5
-FIXED = 22.5
+FIXED, FIXED_STRAP = 15.9, 6.0
 SPINE = (GAP + 0.6, GAP + 6.0)
 SEL_Y = [3.7 + 0.6 * k for k in range(4)]     # band tracks to the switch gates, in the lp half
 PLATE_STRAP = 6.15                             # switch straps, up to the bottom plates
@@ -259,6 +259,19 @@ def slice_(c, x, row, count):
         c.via1(high[0], outer(row))
 
     c.halves(side)
+
+
+# fixed capacitor
+
+def fixed(c, left, strap):
+    """One half of the fixed capacitor from left, its bottom plate carried on met4 from strap across the axis into the other half's top plate."""
+    c.mim(left, GAP, FIXED)
+    c.plate_vias(left + 0.385, left + FIXED - 0.385, GAP + 0.91, GAP + 5.69)
+    c.box("met3", strap, GAP - 1.9, strap + FIXED_STRAP, GAP)
+    for x in grid(strap + 0.4, strap + FIXED_STRAP - 0.4, 0.4):
+        for y in (GAP - 1.3, GAP - 1.7):
+            c.around("via3", (x, y), 0.1)
+    c.box("met4", strap, -(GAP + 1.0), strap + FIXED_STRAP, GAP - 0.9)
 
 
 # cross-coupled pair
@@ -505,17 +518,13 @@ def main(path):
     c.box("met2", bank_end, -0.4, slices_end, 0.4)
     c.label("met2", "vctrl", slices_end - 1.0, -0.4, slices_end, 0.4)
 
-    # fixed capacitor, in the lp column, bottom plate carried over to the ln spine
+    # fixed capacitor, one half in each column
+    # The two bottom-plate straps cross the axis side by side, so the ln half is the lp half
+    # turned by 180 degrees, with its strap at the far end of the column.
     left = slices_end + 0.75
-    c.mim(left, GAP, FIXED)
-    c.plate_vias(left + 0.385, left + FIXED - 0.385, GAP + 0.91, GAP + 5.69)
-    c.box("met3", left + 8.0, GAP - 1.9, left + 14.5, GAP)
-    for x in grid(left + 8.4, left + 14.1, 0.4):
-        for y in (GAP - 1.3, GAP - 1.7):
-            c.around("via3", (x, y), 0.1)
-    c.box("met4", left + 8.0, -(GAP + 5.6), left + 14.5, GAP - 0.9)
+    fixed(c, left, left + 0.5)
     with c.mirror():
-        c.plate_vias(left + 8.19, left + 14.31, GAP + 0.91, GAP + 5.69)
+        fixed(c, left, left + FIXED - 0.5 - FIXED_STRAP)
     fixed_end = slices_end + FIXED + 1.5
 
     # pair, and the spines from the bank to the pair
