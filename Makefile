@@ -101,9 +101,11 @@ layout:
 
 # The benches simulate the drawn oscillator core as its schematic, flattened, with the wiring
 # capacitors of Magic's extraction, which keeps the schematic's multi-finger devices and names.
+# The extraction runs from a configuration without that netlist, which it has to write first.
 .PHONY: wired
 wired: layout
-	$(SIGNOFF) extract signoff/vco.toml vco
+	printf 'include = "signoff/vco.limits.toml"\nname = "vco-magic"\n[library]\ncells = ["vco"]\nschematic = "circuits/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n' > build/vco_magic.toml
+	$(SIGNOFF) extract build/vco_magic.toml vco
 	mkdir -p build/wired
 	$(PYTHON) layout/wired.py circuits/vco.spice vco build/extracted/vco.spice build/wired/vco.spice
 

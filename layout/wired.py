@@ -97,6 +97,88 @@ def flatten(cells, cell, prefix="", nets=None, values=None):
     return lines
 
 
+def base_model(model):
+    return "sky130_fd_pr__res_high_po" if model.startswith("sky130_fd_pr__res_high_po") else model
+
+
+def roles(model, count):
+    """Terminal roles of a kit device; a transistor's drain and source, or a resistor's ends, are alike."""
+    if "fet" in model and count == 4:
+        return ("sd", "g", "sd", "b")
+    if "res_" in model and count == 3:
+        return ("end", "end", "body")
+    if "cap_mim" in model and count == 2:
+        return ("top", "bottom")
+    if "cap_var" in model and count == 3:
+        return ("g", "well", "b")
+    raise NetlistError(f"no terminal roles for {model} with {count} terminals")
+
+
+def connections(lines):
+    """(base model, roles, nets) of every device line."""
+    devices = []
+    for line in lines:
+        words = line.split()
+        at = next((index for index, word in enumerate(words) if word.lower().startswith(KIT_PREFIX)), None)
+        if at is None:
+            raise NetlistError(f"device line {line!r} names no kit device")
+        model = base_model(words[at].lower())
+        nets = [word.lower() for word in words[1:at]]
+        devices.append((model, roles(model, len(nets)), nets))
+    return devices
+
+
+def signature(net, devices, label):
+    """What the devices on `net` are and what else they join, by role, with unnamed nets as '?'."""
+    entries = set()
+    for model, terminal_roles, nets in devices:
+        for index, name in enumerate(nets):
+            if name != net:
+                continue
+            others = tuple(sorted((terminal_roles[other], label(nets[other]))
+                                  for other in range(len(nets)) if other != index))
+            entries.add((model, terminal_roles[index], others))
+    return frozenset(entries)
+
+
+def name_unnamed(extracted_devices, schematic_devices, named):
+    """Schematic names for the extraction's unnamed nets.
+
+    Magic names a net after the schematic only where the match fixes it. Nets of identical
+    units in parallel (the bank units of one bit) stay unnamed, because any order of the units
+    matches. Each is named here by what its devices join, and where units are alike one pair
+    is chosen and the rest follows from its neighbours, as a matcher does.
+    """
+    extracted_nets = {net for _, _, nets in extracted_devices for net in nets}
+    schematic_nets = {net for _, _, nets in schematic_devices for net in nets}
+    unknown = sorted(extracted_nets - named)
+    free = sorted(schematic_nets - named)
+    mapping = {}
+    while unknown:
+        known = {net: net for net in named} | mapping
+        found = {}
+        for net in unknown:
+            found.setdefault(signature(net, extracted_devices, lambda n: known.get(n, "?")), []).append(net)
+        wanted = {}
+        for net in free:
+            wanted.setdefault(signature(net, schematic_devices, lambda n: n if n in named or n in mapping.values()
+                                        else "?"), []).append(net)
+        pairs = []
+        for key, nets in found.items():
+            if len(wanted.get(key, [])) != len(nets):
+                raise NetlistError(f"unnamed nets {nets} have no like nets in the schematic")
+            if len(nets) == 1:
+                pairs.append((nets[0], wanted[key][0]))
+        if not pairs:
+            key = min(found, key=lambda key: (len(found[key]), found[key]))
+            pairs = [(found[key][0], wanted[key][0])]
+        for net, name in pairs:
+            mapping[net] = name
+            unknown.remove(net)
+            free.remove(name)
+    return mapping
+
+
 def wiring_capacitors(text, cell):
     """Plain capacitor lines of `cell` in an extracted netlist."""
     cells = read_subcircuits(text)
@@ -112,20 +194,23 @@ def wired(schematic, cell, extracted):
     extracted_ports, capacitors = wiring_capacitors(extracted, cell)
     if extracted_ports != ports:
         raise NetlistError(f"the extraction's ports {extracted_ports} differ from the schematic's {ports}")
-    known = set(ports) | {"0"}
-    for line in devices:
-        words = line.split()
-        known.update(word for word in words[1:] if "=" not in word and not word.startswith(KIT_PREFIX))
-    total = 0.0
+    schematic_devices = connections(devices)
+    known = set(ports) | {"0"} | {net for _, _, nets in schematic_devices for net in nets}
+    extracted_devices = connections(line for line in read_subcircuits(extracted)[cell][2] if line[0].lower() == "x")
+    mapping = name_unnamed(extracted_devices, schematic_devices, known & {net for _, _, nets in extracted_devices
+                                                                         for net in nets})
+    renamed, total = [], 0.0
     for line in capacitors:
         words = line.split()
         if len(words) != 4:
             raise NetlistError(f"capacitor line {line!r} is not 'name net net value'")
-        for node in words[1:3]:
-            if node.lower() not in known:
+        nodes = [mapping.get(node.lower(), node.lower()) for node in words[1:3]]
+        for node in nodes:
+            if node not in known:
                 raise NetlistError(f"the extraction's net {node} is not in the flattened schematic")
         total += float(words[3])
-    return ports, devices, capacitors, total
+        renamed.append(f"{words[0]} {nodes[0]} {nodes[1]} {words[3]}")
+    return ports, devices, renamed, total
 
 
 def main(argv):

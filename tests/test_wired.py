@@ -60,3 +60,46 @@ def test_garbled_extraction_fails(extracted):
 def test_unknown_model_fails():
     with pytest.raises(NetlistError):
         wired(SCHEMATIC.replace("leg size=7", "limb size=7"), "top", EXTRACTED)
+
+
+UNITS = """* two alike units in parallel
+.subckt unit p n sel vss
+XCP p plate_p sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCN n plate_n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XSW plate_p sel plate_n vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4
+.ends unit
+.subckt bank p n sel vss
+XB0 p n sel vss unit
+XB1 p n sel vss unit
+.ends bank
+"""
+# Magic leaves the plates of alike units unnamed; the switch fingers join b with c and a with d
+UNITS_EXTRACTED = """* bank, extracted
+.subckt bank p n sel vss
+X0 p net_b sky130_fd_pr__cap_mim_m3_1 l=6.5 w=6.5
+X1 n net_c sky130_fd_pr__cap_mim_m3_1 l=6.5 w=6.5
+X2 p net_a sky130_fd_pr__cap_mim_m3_1 l=6.5 w=6.5
+X3 n net_d sky130_fd_pr__cap_mim_m3_1 l=6.5 w=6.5
+X4 net_b sel net_c vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X5 net_c sel net_b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X6 net_a sel net_d vss sky130_fd_pr__nfet_01v8 w=5 l=0.15
+Cw0 net_b net_c 1e-16
+Cw1 net_a net_d 2e-16
+Cw2 net_d vss 3e-16
+.ends bank
+"""
+
+
+def test_alike_units_keep_their_pairs():
+    _, _, capacitors, _ = wired(UNITS, "bank", UNITS_EXTRACTED)
+    first, second, ground = (line.split() for line in capacitors)
+    for words in (first, second):
+        units = {node.split("_plate")[0] for node in words[1:3]}
+        assert len(units) == 1 and {node.split("_plate")[1] for node in words[1:3]} == {"_p", "_n"}
+    assert ground[1].endswith("_plate_n") and ground[1].split("_plate")[0] == second[1].split("_plate")[0]
+
+
+def test_unnamed_net_without_a_match_fails():
+    odd = UNITS_EXTRACTED.replace("X6 net_a sel net_d", "X6 net_a vss net_d")
+    with pytest.raises(NetlistError):
+        wired(UNITS, "bank", odd)
