@@ -106,9 +106,10 @@ XB3_5 lp ln band3 band3_b vss vco_unit
 XB3_6 lp ln band3 band3_b vss vco_unit
 XB3_7 lp ln band3 band3_b vss vco_unit
 
-* fixed capacitance, 1.03 pF differential, centres the range
-* Split in two halves with opposite plates, so that lp and ln see the same bottom-plate load.
-XCFP lp ln sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
-XCFN ln lp sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
+* fixed capacitance, 0.87 pF differential, centres the range
+* About 0.16 pF under the schematic's first value, because the drawn tank's wiring adds about
+* 0.22 pF. Split in two halves with opposite plates, so that lp and ln see the same bottom-plate load.
+XCFP lp ln sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
+XCFN ln lp sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 
 .ends vco

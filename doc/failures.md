@@ -147,6 +147,18 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - `rpm` on the 0.35 µm resistors was 0.75 µm wide, under the 1.27 µm minimum (`rpm.1a`). It is 1.27 µm wide, and the resistor pitch is 2.2 µm to keep `rpm.2`.
 - A first cut of the wire-load group out of the schematic matched `.ends cml_div4` inside `.ends cml_div4_latch` and left the block defined twice. Only the top level's group is removed.
 
+## Drawn oscillator core
+
+- The via1 pads of the pair's stacks up to met4 were 0.32 µm tall on a 0.30 µm drain strap and left 10 nm notches (`m1.2`, `met1.2`). The straps are 0.32 µm tall, as the pads.
+- At the band inverters a 0.26 µm gate link met a 0.32 µm via pad 25 nm above the lower gate pad and left a notch (`m1.2`, `met1.2`). The link is 0.32 µm wide.
+- The via2 pads of the gate capacitor's straps came 0.13 µm from those of the tail rows on a shared `tail_gate` riser (`m2.2`, `met2.2`). The capacitor rows have their own riser, joined to the shared one through their lowest strap.
+- One end of the tap ladder was open in LVS, because the vdd riser beside the tail rows stopped below the ladder's top end. It now reaches the ladder's feed.
+- The bent 50 µm slice resistors came out at 49.3 µm in LVS. Magic counts each bend as the leg pitch less twice the width, not less the width, and the legs are now sized by that rule (three legs of 16.535 µm for 50 µm, nine of 44.265 µm for the 400 µm filter resistor).
+- Every varactor failed LVS, because the schematic wrote `vm={count}` and signoff multiplies only by `m`, so a slice compared as one 2 µm finger against `count` drawn fingers. The fingers are separate devices, and in ngspice at 0.4 V 36 of them give 109.4 fF as `m=36` does, against 104.1 fF for `vm=36`, because the model's terminal capacitors scale with `m` only. The schematic now writes `m={count}`, which also puts the missing 5 % of varactor capacitance into every bench.
+- The fixed capacitor sat in the lp column with its bottom plate strapped across to ln, so ln carried 13 fF more wiring than lp. It is now two capacitors of half the area with opposite plates, one in each column, and the two tank nodes differ by 0.1 fF.
+- Magic's extraction names the plates of alike bank units only by position, because any order of the units of one bit matches. The netlist that the benches simulate names each of them by what its devices join (`layout/wired.py`), and one pair is chosen where units are alike.
+- The extraction has one instance per finger, 779 against the schematic's 121, which would slow every oscillator run. The benches simulate the schematic, flattened, with the extraction's 421 wiring capacitors (`make wired`).
+
 ## Logic flow
 
 - `check_setup` flagged `rst_n` and `wide` as inputs with no input delay, and the `wide` synchroniser's first flop as an unconstrained endpoint, because the two inputs had only a `set_max_delay`. They now have a zero input delay against their capture clock (both clocks for `rst_n`), keep the maximum delay with `-ignore_clock_latency`, and have no hold check.
