@@ -54,6 +54,8 @@ C1 = 50e-12
 C2 = 1.31e-12
 # Steps of up to 1 ns gave the same zero crossing as steps of up to 0.4 ns within 0.01 ps.
 DETECTOR_STEP = 1e-9
+# the hold on vctrl and vc1 opens on the first step, as an .ic would leave them
+HOLD_RELEASE = 10e-12
 
 # Pump's switch gates, each pair on while the first is high and the second low
 GATES = {"up": ("xpump.upg", "xpump.upgb"), "dn": ("xpump.dng", "xpump.dngb")}
@@ -349,24 +351,34 @@ def detector_run(corner, label, offsets, lock, load, ports):
     lines = detector_lines(corner, f"detector bench, {label}", clocks, ports, load,
                            "up upb dn dnb hold", "up upb dn dnb hi hold", "vc1")
     lines += [
-        f".ic v(vctrl)={lock:.4f} v(vc1)={lock:.4f}",
+        *hold_lines(("vctrl", "vc1"), lock),
         "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
         ".option trtol=1",
-        "* A few mismatch samples fail every stepping of the operating point at the default gmin, and",
-        "* the transient fallback drops the .ic. At 1e-10 S they converge, and the charges move by 0.01 fC.",
-        ".option gmin=1e-10",
         f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
     ]
     gates = [gate for pair in GATES.values() for gate in pair]
     return finish(corner, label, lines, ["ref", "fb", "vctrl", "vc1", *gates, SENSE])
 
 
+def hold_lines(nodes, voltage, release=HOLD_RELEASE):
+    """Switches that hold `nodes` at `voltage` through the operating point and open at `release`.
+
+    An .ic does the same only while the operating point converges. Some mismatch samples fail
+    every stepping, and ngspice's transient fallback then drops the .ic, while a switch holds
+    through it. Open, a switch leaks under 0.1 pA.
+    """
+    lines = [f"Vhold hold 0 {voltage:.4f}", f"Vhold_gate hold_gate 0 PWL(0 1 {release:.4e} 0)",
+             ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    lines += [f"Shold_{node} {node} hold hold_gate 0 hold_switch" for node in nodes]
+    return lines
+
+
 def held_start(wave, voltage, label, tolerance=5e-3):
-    """Fails when a run's vctrl did not start at the voltage its .ic set."""
+    """Fails when a run's vctrl did not start at the voltage that it was held at."""
     start = np.asarray(wave["vctrl"], dtype=float)[:1]
     if start.size == 0 or not np.isfinite(start[0]) or abs(start[0] - voltage) > tolerance:
         found = f"{start[0]:.4f} V" if start.size else "nothing"
-        raise MeasurementError(f"{label}: vctrl starts at {found}, not at the {voltage:.4f} V of its .ic")
+        raise MeasurementError(f"{label}: vctrl starts at {found}, not at the {voltage:.4f} V that it was held at")
 
 
 def offset_run(corner, label, offsets, point, ports, pump=False):

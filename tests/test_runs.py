@@ -228,3 +228,12 @@ def test_held_start_empty_fails():
         runs.held_start({"vctrl": np.array([])}, 0.7117, "offsets_0")
     with pytest.raises(KeyError):
         runs.held_start({}, 0.7117, "offsets_0")
+
+
+def test_hold_lines_hold_each_node_and_open():
+    lines = runs.hold_lines(("vctrl", "vc1"), 0.71176)
+    assert "Vhold hold 0 0.7118" in lines
+    assert "Shold_vctrl vctrl hold hold_gate 0 hold_switch" in lines
+    assert "Shold_vc1 vc1 hold hold_gate 0 hold_switch" in lines
+    gate = next(line for line in lines if line.startswith("Vhold_gate"))
+    assert gate.endswith(f"PWL(0 1 {runs.HOLD_RELEASE:.4e} 0)")
