@@ -367,9 +367,9 @@ def hold_lines(nodes, voltage, release=HOLD_RELEASE):
     every stepping, and ngspice's transient fallback then drops the .ic, while a switch holds
     through it. Open, a switch leaks under 0.1 pA.
     """
-    lines = [f"Vhold hold 0 {voltage:.4f}", f"Vhold_gate hold_gate 0 PWL(0 1 {release:.4e} 0)",
-             ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
-    lines += [f"Shold_{node} {node} hold hold_gate 0 hold_switch" for node in nodes]
+    lines = [f"Vstart_hold start_hold 0 {voltage:.4f}", f"Vstart_gate start_gate 0 PWL(0 1 {release:.4e} 0)",
+             ".model start_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13"]
+    lines += [f"Sstart_{node} {node} start_hold start_gate 0 start_switch" for node in nodes]
     return lines
 
 

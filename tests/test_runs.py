@@ -232,8 +232,15 @@ def test_held_start_empty_fails():
 
 def test_hold_lines_hold_each_node_and_open():
     lines = runs.hold_lines(("vctrl", "vc1"), 0.71176)
-    assert "Vhold hold 0 0.7118" in lines
-    assert "Shold_vctrl vctrl hold hold_gate 0 hold_switch" in lines
-    assert "Shold_vc1 vc1 hold hold_gate 0 hold_switch" in lines
-    gate = next(line for line in lines if line.startswith("Vhold_gate"))
+    assert "Vstart_hold start_hold 0 0.7118" in lines
+    assert "Sstart_vctrl vctrl start_hold start_gate 0 start_switch" in lines
+    assert "Sstart_vc1 vc1 start_hold start_gate 0 start_switch" in lines
+    gate = next(line for line in lines if line.startswith("Vstart_gate"))
     assert gate.endswith(f"PWL(0 1 {runs.HOLD_RELEASE:.4e} 0)")
+
+
+def test_hold_lines_leave_the_detector_nets_alone():
+    """The detector's own hold net must never be driven by the start's hold."""
+    lines = runs.hold_lines(("vctrl", "vc1"), 0.7)
+    nets = {word for line in lines if not line.startswith(".") for word in line.split()[1:3]}
+    assert not nets & {"hold", "up", "upb", "dn", "dnb", "wide", "late", "arm"}
