@@ -73,6 +73,8 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
         self.temperature = float(os.environ["SIGNOFF_TEMP"])
         self.cpu = 0.0
+        # schematics that a bench includes beside the netlist that signoff gives it
+        self.schematics = []
         self.lock = threading.Lock()
         self.drifts = {}
 
@@ -106,6 +108,7 @@ class Corner:
             f"* ALRIC {title}, corner {self.name}",
             f".include {self.header}",
             f".include {self.netlist}",
+            *(f".include {path}" for path in self.schematics),
             f".include {STANDARD_CELLS}",
             f".include {ROOT / 'bench/coil.spice'}",
         ]

@@ -5,9 +5,11 @@ import re
 from decks import CONTROL_MARGIN
 from measure import MeasurementError
 from runs import run_oscillator
-from simulation import Corner
+from simulation import ROOT, Corner
 
 TANK_NODES = ("lp", "ln")
+# the core's bias and the stages on its tank, from their schematics
+LOADS = ("bias", "cml_div4", "tspc_div8", "outbuf")
 VALUE = re.compile(r"^([-+]?\d+(\.\d*)?([eE][-+]?\d+)?)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -54,6 +56,7 @@ def wiring_capacitance(netlist, cell, nodes=TANK_NODES):
 
 def run():
     corner = Corner()
+    corner.schematics = [ROOT / f"circuits/{cell}.spice" for cell in LOADS]
     top = round(corner.vdd - CONTROL_MARGIN, 4)
     point = run_oscillator(corner, 0, top, name="tank_b0_top")
     wiring = wiring_capacitance(corner.netlist.read_text(), "vco")
@@ -64,5 +67,5 @@ def run():
     print(f"tank_wiring_difference_ff = {(wiring['lp'] - wiring['ln']) * 1e15:.6g}")
     print(f"tuning_drift_mhz = {point['drift'] / 1e6:.4g}")
     print("note: fmax_ghz is band 0 with vctrl at vdd - 0.4 V on the settled oscillator, with the coil's pi model, "
-          "the bias cell, the dividers and the output buffer; *_wiring_ff sum the wiring capacitors of the oscillator "
+          "and the schematics of the bias cell, the dividers and the output buffer; *_wiring_ff sum the wiring capacitors of the oscillator "
           "core's netlist on each tank node")
