@@ -194,7 +194,7 @@ The phase noise plot comes from a model bench run at tt of commit fb7696d outsid
 
 ## Circuits
 
-The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the two drawn ones has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout. The oscillator core's estimates were taken out when it was drawn (`layout/vco.py`), so a bench that simulates its schematic has no wiring on the tank.
+The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the two drawn ones has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout, and the oscillator core's from its extraction's wiring capacitors (see Drawn oscillator core below), so a bench that simulates the core's bare schematic has no wiring on the tank.
 
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
@@ -202,7 +202,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
 | `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
-| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
+| `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches, a fixed capacitor of 0.87 pF in two halves. Drawn (`layout/vco.py`) and simulated with its extraction's wiring. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
 | `tspc_div8` | AC-coupled self-biased converter and three TSPC stages, every stage reset, with the reset state putting the first `fb` edge one reference period after release. The release reaches the stages through a `res_high_po` delay of about 0.5 ns, which places a relock's start error where its tails cancel | 0.12 mA |
 | `outbuf` | Two AC-coupled self-biased stages with cross-coupled averaging, and a driver for 100 fF | 1.7 mA |
@@ -213,9 +213,32 @@ The control logic `alric_ctrl` (`rtl/`, described in `doc/logic.md`) starts the 
 
 The real-number model (`model/`, described in `model/README.md`) has one SystemVerilog module for each analog block and runs with the logic in Icarus. `model/loop.py` is the linear loop (bandwidth, peaking and the sampled phase-step response).
 
+## Drawn oscillator core
+
+The oscillator core is drawn by `layout/vco.py` (the coil stays outside the cell). The tank is two mirrored columns about the cell's axis, lp on one side and ln on the other: the 15 bank units with their switches across the axis, the four varactor slices with their fingers about the axis, the two halves of the fixed capacitor with opposite plates, and the cross-coupled pair at the end. The tail with its gate filter, the bypass, the tap ladder and the band inverters sit beyond the pair. `lp`, `ln` and `lct` are labelled on met5 for the coil. The cell measures 52883 µm² (reported, never binding).
+
+![Drawn oscillator core](vco_layout.png)
+
+Every bench simulates the core as its schematic, flattened, with the 421 wiring capacitors of Magic's extraction (`make wired`, `layout/wired.py`), because Magic's own netlist has one instance per finger (779 against 121) and renames the devices that the noise budget and the tail bench read. Capacitance only is extracted. The capacitors on each tank node add up to 457.1 fF on lp and 457.0 fF on ln. Most of it is coupling that Magic counts between met4 and met3 inside every MIM (about 63 fF from each node to each slice's gate and 4 fF to each bank unit's plate, on top of the MIM devices themselves), then about 86 fF from each node to vss, half of it in the pair's interleaved fingers, and 63 fF between lp and ln. The first cut lowered the band-0 top at ss from 2.743 to 2.580 GHz, under the 2.62 GHz of `tank_top`. The fixed capacitor was then cut from 1.03 to 0.87 pF to centre the range again.
+
+The table compares the oscillator bench on the schematic core (CI run of 9196a54, whose schematic still had the first fixed capacitor, `vm` on the varactors and 5 fF of estimated wiring per tank node) with the same bench on the drawn core (runs of commit 790979f outside CI, one a corner). The divider is extracted in both.
+
+| Figure | tt, schematic | tt, drawn | ss, schematic | ss, drawn | ff, schematic | ff, drawn |
+|---|---|---|---|---|---|---|
+| Lowest frequency (GHz) | 2.3265 | 2.3127 | 2.2329 | 2.2265 | 2.3965 | 2.3755 |
+| Highest frequency (GHz) | 2.8141 | 2.7756 | 2.7426 | 2.7109 | 2.8567 | 2.8066 |
+| Worst overlap of adjacent bands | 0.795 | 0.801 | 0.754 | 0.759 | 0.826 | 0.831 |
+| Band that the search picks, lock voltage (V) | 6, 0.786 | 5, 0.814 | 3, 0.703 | 3, 0.866 | 9, 0.934 | 8, 1.037 |
+| Kvco at the low and high end of the pull range (MHz/V) | 125, 143 | 124, 142 | 143, 148 | 138, 143 | 107, 138 | 111, 134 |
+| Pull-range margin to 0.4 V and to vdd - 0.4 V (MHz) | 24.2, 40.2 | 25.1, 39.9 | 21.1, 38.3 | 20.2, 36.5 | 26.0, 40.3 | 26.1, 38.5 |
+| Margin after moving to the other temperature extreme (MHz) | 38.5 | 42.4 | 22.3 | 47.1 | 62.8 | 62.1 |
+| Output swing (of vdd), duty (%) | 1.046, 49.7 | 1.045, 49.7 | 1.032, 49.9 | 1.032, 50.1 | 1.044, 49.7 | 1.044, 49.7 |
+
+The `tank` bench of `signoff/vco.toml` gives the band-0 top at vdd - 0.4 V of the drawn core with the schematics of the bias cell, the dividers and the buffer as load: 2.778, 2.714 and 2.810 GHz at tt, ss and ff (run of commit 454e548 outside CI), against at least 2.62 GHz.
+
 ## Area
 
-Area is reported and never binding. The CML divide-by-4 is the only drawn block, 80.35 by 34.93 µm (2806 µm²). The control logic, placed and routed by the OpenROAD flow on sky130hd, takes 918 standard cells and 10122 µm² without its tap cells (`flow` bench, CI run). The other blocks are schematics, and the coil is outside the block.
+Area is reported and never binding. The drawn blocks are the CML divide-by-4, 80.35 by 34.93 µm (2806 µm²), and the oscillator core without its coil (52883 µm²). The control logic, placed and routed by the OpenROAD flow on sky130hd, takes 918 standard cells and 10122 µm² without its tap cells (`flow` bench, CI run). The other blocks are schematics, and the coil is outside the block.
 
 ## Changes from the published design
 
