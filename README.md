@@ -16,11 +16,9 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The band search is now a confirmed phase race at the detector (`doc/logic.md`). In the CI run of 5e064a7 the model bench met every model row with it at tt, ss and ff and at the crossings, the new project rows among them: the search took 3.26 µs from reset (`search_fast`, at most 4 µs) and the cold start 6.27, 7.34 and 5.23 µs (`cold_start_fast`, at most 8 µs, and the 12 µs stretch goal of `cold_start`). That run took 89 minutes and ended at SIGNOFF FAIL: the loop bench stopped at ss because its release run ended before the retimed divider's first `fb` edge, the detector bench stopped on two tt mismatch samples whose operating point had dropped its `.ic`, and `static_error_every_part` missed at tt and ss in the new mismatch draw (`signoff/pending`). The release run now lasts half a period longer (its ss deck alone then found the edge), the two decks converge with a gmin of 1e-10, which the held decks now use (the tt detector bench then ran every sample), and the model bench now reads the sampler in one round (460 s of wall time at tt alone), but no whole `.ci/run` has been made since and the run time of the present benches is not measured. The table below is therefore still the last signed-off run, of b725547, with the counted race.
+The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of 9196a54 on 8 cores (`.ci/run` on a clean clone, MINUTES minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). It is the first CI run in which the band search is a confirmed phase race at the detector (`doc/logic.md`). The divider's configuration ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: every row item and the 3 planted faults passed except `static_error_every_part`, which `signoff/pending` lists (one mismatch sample beyond 10 ps at tt and one at ss). The search takes 3.26 µs from reset at every corner and the cold start 6.27 to 7.34 µs, so the 12 µs stretch goal of `cold_start` is now met at every corner.
 
-The figures come from `signoff run` on `signoff/alric.toml` and `signoff/cml_div4.toml` in the CI run of b725547 on 8 cores (`.ci/run` on a clean clone, 51.8 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The divider's configuration ended at SIGNOFF PASS. In `signoff/alric.toml` every one of the 39 row items and the 3 planted faults passed, and the run failed only because `signoff/pending` still listed `static_error_every_part`, under which nothing failed any more. That row was taken out of the file, and its missing margin stands as the project's own item `static-error-margin` (below). `.ci/run` on a clean clone of the next commit, 25f34bc, took 52.9 minutes, gave the same figures and ended with both configurations at SIGNOFF PASS. The cold start's 12 µs stretch goal is printed as missed at tt and ss and gates nothing.
-
-In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration. Every figure below is from the CI run of b725547.
+In the Source column, "extraction and schematic" is ngspice on the drawn divider's extracted netlist with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" the divider alone from its extraction. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` is the row of the divider's own configuration. Sample rows give the worst of 8 mismatch samples.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -29,25 +27,25 @@ In the Source column, "extraction and schematic" is ngspice on the drawn divider
 | `band_overlap` | at least 0.5 of the span | 0.79 | 0.75 | 0.83 | extraction and schematic |
 | `output_swing` | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic |
 | `output_duty` | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic |
-| `lock_typical` | at most 10 ps, tt | 0.87 |  |  | extraction and schematic, settling run |
-| `lock` | at most 10 ps | 0.87 | 0.54 | 4.77 | extraction and schematic, settling run |
-| `lock_start` | at least 500 ps | 1190 | 1348 | 1071 | extraction and schematic, settling run |
+| `lock_typical` | at most 10 ps, tt | 0.12 |  |  | extraction and schematic, settling run |
+| `lock` | at most 10 ps | 0.12 | 2.11 | 0.01 | extraction and schematic, settling run |
+| `lock_start` | at least 500 ps | 1190 | 1347 | 1071 | extraction and schematic, settling run |
 | `power` | at most 36 mW, tt | 16.2 |  |  | extraction and schematic, transistor run |
-| `model_agreement` | at most 20 % | 13.8 | 15.2 | 13.4 | model and schematic |
-| `static_phase_error` | at most 50 ps, 8 samples | 5.2 | 8.5 | 8.2 | extraction and schematic |
-| `reference_spur` | at most -40 dBc, 8 samples | -72.7 | -69.4 | -79.2 | extraction and schematic |
-| `jitter` | at most 1.5 ps | 0.35 | 0.45 | 0.31 | model, estimate |
-| `jitter_stretch` | at most 1.2 ps, stretch | 0.35 | 0.45 | 0.31 | model, estimate |
-| `cold_start` | at most 20 µs | 14.02 | 13.40 | 11.20 | model |
-| `cold_start_stretch` | at most 12 µs, stretch | 14.02, missed | 13.40, missed | 11.20 | model |
-| `relock` | at most 4 µs | 1.40 | 1.87 | 1.25 | model |
-| `bandwidth`, low and high end | 1.4 to 2.6 MHz | 2.03, 2.28 | 2.22, 2.31 | 1.91, 2.31 | model, linear loop |
-| `peaking`, low and high end | at most 2 dB | 1.29, 1.24 | 1.04, 1.04 | 1.68, 1.53 | model, linear loop |
+| `model_agreement` | at most 20 % | 13.7 | 15.2 | 13.2 | model and schematic |
+| `static_phase_error` | at most 50 ps, 8 samples | 11.6 | 12.6 | 5.6 | extraction and schematic |
+| `reference_spur` | at most -40 dBc, 8 samples | -72.7 | -69.3 | -79.2 | extraction and schematic |
+| `jitter` | at most 1.5 ps | 0.36 | 0.45 | 0.31 | model, estimate |
+| `jitter_stretch` | at most 1.2 ps, stretch | 0.36 | 0.45 | 0.31 | model, estimate |
+| `cold_start` | at most 20 µs | 6.27 | 7.34 | 5.23 | model |
+| `cold_start_stretch` | at most 12 µs, stretch | 6.27 | 7.34 | 5.23 | model |
+| `relock` | at most 4 µs | 1.40 | 1.88 | 1.26 | model |
+| `bandwidth`, low and high end | 1.4 to 2.6 MHz | 2.10, 2.34 | 2.22, 2.31 | 1.97, 2.36 | model, linear loop |
+| `peaking`, low and high end | at most 2 dB | 1.27, 1.23 | 1.04, 1.04 | 1.65, 1.51 | model, linear loop |
 | `logic_bench` | 0 | 0 |  |  | RTL with the model |
 | `calibration_fail` | 1 | 1 |  |  | RTL with the model |
 | `logic_reset` | 0 | 0 |  |  | RTL |
-| `setup_slack` | at least 0 ns | 0.333 |  |  | routed logic |
-| `hold_slack` | at least 0 ns | 0.095 |  |  | routed logic |
+| `setup_slack` | at least 0 ns | 0.393 |  |  | routed logic |
+| `hold_slack` | at least 0 ns | 0.100 |  |  | routed logic |
 | `route_violations` | 0 | 0 |  |  | routed logic |
 | `antenna_violations` | 0 | 0 |  |  | routed logic |
 | `divide_range` | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction |
@@ -60,18 +58,20 @@ The project adds its own rows beside the specification's.
 | `tail_restart` | at most 2 % | 0.08 | 0.49 | 0.11 | schematic |
 | `pump_balance` | at most 2 % | 0.69 | 0.61 | 0.63 | schematic |
 | `detector_gain` | at least 0.8, 8 samples | 0.91 | 0.91 | 0.89 | schematic |
-| `static_error_every_part` | at most 10 ps, 8 samples | 5.2 | 8.5 | 8.2 | extraction and schematic |
-| `static_error_hot_low` | at most 10 ps, ff at 125 °C and 1.71 V |  |  | 8.8 | extraction and schematic |
-| `cold_start_every_part` | at most 20 µs | 14.25 | 13.75 | 11.48 | model |
-| `cold_start_slow_cold` | at most 20 µs, ss at -40 °C and 1.71 V |  | 13.45 |  | model |
-| `cold_start_hot_low` | at most 20 µs, ff at 125 °C and 1.71 V |  |  | 13.44 | model |
-| `relock_fast` | at most 2 µs | 1.40 | 1.87 | 1.25 | model |
-| `relock_every_part` | at most 4 µs | 2.01 | 2.22 | 1.71 | model |
-| `relock_hot_low` | at most 4 µs, ff at 125 °C and 1.71 V |  |  | 1.08 | model |
-| `jitter_goal` | at most 0.5 ps | 0.35 | 0.45 | 0.31 | model, estimate |
+| `static_error_every_part` | at most 10 ps, 8 samples | 11.6, missed | 12.6, missed | 5.6 | extraction and schematic |
+| `static_error_hot_low` | at most 10 ps, ff at 125 °C and 1.71 V |  |  | 8.9 | extraction and schematic |
+| `search_fast` | at most 4 µs | 3.26 | 3.26 | 3.26 | model |
+| `cold_start_fast` | at most 8 µs | 6.27 | 7.34 | 5.23 | model |
+| `cold_start_every_part` | at most 20 µs | 6.50 | 7.69 | 5.50 | model |
+| `cold_start_slow_cold` | at most 20 µs, ss at -40 °C and 1.71 V |  | 7.65 |  | model |
+| `cold_start_hot_low` | at most 20 µs, ff at 125 °C and 1.71 V |  |  | 5.72 | model |
+| `relock_fast` | at most 2 µs | 1.40 | 1.88 | 1.26 | model |
+| `relock_every_part` | at most 4 µs | 2.00 | 2.24 | 1.69 | model |
+| `relock_hot_low` | at most 4 µs, ff at 125 °C and 1.71 V |  |  | 1.07 | model |
+| `jitter_goal` | at most 0.5 ps | 0.36 | 0.45 | 0.31 | model, estimate |
 | `oscillator_noise` | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | model, estimate |
 
-Every row is met, and the stretch goal of the cold start is met at ff only. The static error of every mismatch sample is within 10 ps in this run, but the detector, pump and filter did not change for it: the oscillator's netlist lost the five devices of its old bypass timer, and with the same seeds the samples moved as a new draw would (sample 3 from -11.7 ps to -5.2 ps at tt). Earlier runs of further samples at ss found two of 16 beyond 10 ps, so the row has no margin for other draws, and `signoff/pending` keeps that as the project's own item. The same file lists the other open items, among them the real-number model's gap to the whole transistor loop (19.7 % of the start error in the run of a4b9b12, against a 10 % goal), and the drawn oscillator core and charge pump. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
+Every other row is met. The static error of one mismatch sample is -11.6 ps at tt and one is -12.6 ps at ss (sample 4 both times), outside the project's 10 ps but inside the specification's 50 ps. The phase race's sampler added devices to the detector ahead of the pump's, so with the same seeds the samples are a new draw of the mismatch, and in the CI run of b725547 every sample had been within 8.5 ps. The systematic part of the error is to be centred with the drawn charge pump. `signoff/pending` lists it with the other open items, among them the real-number model's gap to the whole transistor loop (19.7 % of the start error in the run of a4b9b12, against a 10 % goal) and the drawn oscillator core and charge pump. `doc/datasheet.md` gives every row with its bench and the figures that no row judges, and `doc/verification.md` gives the benches, the runs behind each figure and their discussion.
 
 ## Commands
 
