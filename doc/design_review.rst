@@ -280,10 +280,9 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Logic bench: every DR1, DR6, DR9, DR14 and DR19 case and the reference range in the phase
        race and both counted races, the reset case with no unknown output (``arm`` included).
        Model bench: the cold start's timeline and ``search_us`` at every corner, rows
-       ``search_fast`` and ``cold_start_fast``. In the CI run of 5e064a7 the search took 8 races and
-       3.26 µs from reset at tt, ss and ff (9 races, 3.56 µs at ss, -40 °C, 1.71 V) and the cold
-       start 6.27, 7.34 and 5.23 µs, worst of three targets. Met in the model bench; that CI run did
-       not sign off (detector bench, see ``signoff/pending``).
+       ``search_fast`` and ``cold_start_fast``. In the CI run of 9196a54 the search took 8 races and
+       3.26 µs from reset at tt, ss and ff and the cold start 6.27, 7.34 and 5.23 µs, worst of
+       three targets (7.65 µs at ss, -40 °C, 1.71 V). The logic bench's 56 cases passed. Met.
    * - DR27
      - A phase race decided inside the logic carries its clock-to-output and clock-tree delays,
        which bias every decision towards slow by 7 to 28 MHz over the corners.
@@ -329,7 +328,7 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Budget restated, with project rows ``search_fast`` (at most 4 µs) and ``cold_start_fast``
        (at most 8 µs) at every corner.
      - Model bench, rows ``search_fast`` and ``cold_start_fast`` at tt, ss and ff, and the stretch
-       row ``cold_start`` (12 µs). CI run of 5e064a7: 3.26 µs and 6.27, 7.34 and 5.23 µs. Met.
+       row ``cold_start`` (12 µs). CI run of 9196a54: 3.26 µs and 6.27, 7.34 and 5.23 µs. Met.
    * - R1
      - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
        stuck 44 MHz off.

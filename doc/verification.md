@@ -41,6 +41,10 @@ This is the open-loop method of the plan, run for each of 8 mismatch samples at 
 
 Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, about 1.4 fC a cycle at ss, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
 
+### Tank bench
+
+The bench of `signoff/vco.toml`. It reads the drawn core's band-0 top with `vctrl` at vdd - 0.4 V on the settled oscillator (`fmax_ghz`, row `tank_top`), with the coil's pi model and the schematics of the bias cell, the dividers and the output buffer, and prints the wiring capacitance on lp and ln from the core's netlist. It takes about a minute of CPU a corner.
+
 ### Pump bench
 
 The pump and its bias alone, with one switch pair steered to the output at codes 38 and 63, and `vctrl` and `vc1` tied together on a slow ramp (a DC sweep would need gmin stepping at every point). It prints the UP and DN currents at `vcal` and `mismatch_pct`, the largest |UP - DN| over their mean from `vcal` - 0.3 V to `vcal` + 0.1 V, where the lock voltages of every corner and sample lie. The code-63 currents and their ratio to code 38 are printed and not judged. It takes about 15 s of CPU a corner.
@@ -73,6 +77,14 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
 
 ## Results
+
+### CI run of 9196a54, the phase race signed off
+
+`.ci/run` on a clean clone of commit 9196a54, with `../shared` beside it, exited 0 after 62.9 minutes (2998 s on the rows and 751 s on the planted faults). Oscillator, detector and tank bench runs of this work ran beside it on the same 8 cores for about 25 minutes, so the time is longer than the run alone would take; the run of 396de37 before it took 55.2 minutes with only a layout script beside it. `signoff/cml_div4.toml` ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: 39 of its 40 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The model bench met every model row with the phase race at tt, ss and ff and at the two crossings. The search takes 3.26 µs at each corner and the cold start 6.27, 7.34 and 5.23 µs (7.65 µs at ss, -40 °C, 1.71 V, and 5.72 µs at ff, 125 °C, 1.71 V), so the 12 µs stretch goal is met at every corner. The relock takes 1.40, 1.88 and 1.26 µs. The lock figure of the settling run is 0.12, 2.11 and 0.01 ps.
+
+Two runs before it failed. In the run of 396de37 (55.2 minutes) the offset decks of ss mismatch sample 2 failed every stepping of the operating point, and ngspice's transient fallback dropped the `.ic` on `vctrl`. The same happened in the model bench's offset runs at tt under the planted `pump_reference_width`, so that fault was not caught. The decks now hold `vctrl` and `vc1` by switches through the operating point. In the run of 96ad6ef (51.4 minutes) those switches were fed from a net that is also the detector's `hold` output, which broke the detector bench at tt and ff, and they now have nets of their own (`doc/failures.md`).
+
+The static error of the 8 mismatch samples lies within -11.6 to +3.3 ps at tt, -12.6 to +0.7 ps at ss and -5.6 to +5.3 ps at ff. Sample 4 misses the project's 10 ps at tt and ss, with switching charge of -14.7 and -13.6 ps, buffer offsets of -9.1 and -14.0 ps and residuals of +12.6 and +16.5 ps. The nominal part at ff, 125 °C and 1.71 V gives 8.9 ps.
 
 ### CI run of 5e064a7, the first with the phase race
 
@@ -188,6 +200,14 @@ The divider bench was not run on the schematic in its present form, so that row 
 
 ![Drawn divider](cml_div4_layout.png)
 
+### Drawn oscillator core
+
+The oscillator core is drawn by `layout/vco.py` (`make layout`), 52883 µm² as signoff reports it (reported, never binding). Its configuration, `signoff/vco.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules and matches LVS (121 devices, 12 ports). Magic's extraction has one instance per finger, 779 in all, so the benches simulate the core's schematic, flattened, with the extraction's 421 wiring capacitors (3484 fF in all), which `make wired` writes with `layout/wired.py` into `build/wired/vco.spice`. Both configurations name it as the core's extracted netlist. The plates of alike bank units are left unnamed by the match, because any order of the units of one bit matches, and `layout/wired.py` names each of them by the devices that it joins. Extraction is capacitance only.
+
+The `tank` bench reads the band-0 top with `vctrl` at vdd - 0.4 V on the settled oscillator, with the coil's pi model, and with the schematics of the bias cell, the dividers and the output buffer that it includes itself, because signoff gives it the core alone. It also sums the wiring capacitors on each tank node. The first drawing put 464.5 fF of wiring on lp and 468.8 fF on ln, with the fixed capacitor's bottom plate on ln, and the band-0 top at ss fell from 2.743 GHz on the schematic to 2.580 GHz. The fixed capacitor was split into two halves with opposite plates (lp and ln then differ by 0.1 fF) and cut from 1.03 to 0.87 pF, after which the top is 2.778, 2.714 and 2.810 GHz at tt, ss and ff (runs of commit 454e548 outside CI), and every oscillator row holds at every corner on the drawn core (`doc/datasheet.md`, Drawn oscillator core).
+
+![Drawn oscillator core](vco_layout.png)
+
 ### Whole transistor loop at tt
 
 `make loop-whole` ran once in this work, on commit 64a16c2, whose circuits are those of the CI run. It runs every block on transistors, the extracted divider included, for 3.5 µs, from the band (7), preset (0.927 V), release and start error (1.33 ns) that the loop bench of that commit chose on the tuning curve read before the oscillator was settled. It took 4878 s of CPU (1394 s per µs) on one core. Its oscillator starts with the run, so its frequency drifts for the first few hundred ns as in the model bench's start run.
@@ -288,7 +308,9 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 | Main job: the typical closed loop | `make loop` |
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
 | One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` (the detector and model targets also run their rows' crossings, at tt with 1.71 V and -40 or 125 °C) |
-| The drawn divider's GDS, and its picture | `make layout`, `make layout-plot` |
+| The drawn divider's and oscillator core's GDS, and their pictures | `make layout`, `make layout-plot` |
+| The oscillator core's netlist for the benches: its schematic, flattened, with the wiring of its extraction | `make wired` |
+| The tank bench at tt, on the drawn oscillator core | `make tank` |
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
 | The divider bench at tt, on the extracted divider | `make divider` |
