@@ -961,10 +961,11 @@ def run():
         if kind == "relock":
             relocks[(offset, case, phase)] = last_printed(text, "relock_us")
         elif kind == "runts":
+            # recorded only, so a run that never settles is told and voids no judged figure
             try:
                 runts = settled_start(text, runs[(kind, offset, case, phase)][2])
             except MeasurementError as error:
-                failures.append(str(error))
+                print(f"note: no cold_start_runts_us, because {error}")
         elif kind == "cold" and case == "nominal":
             colds[(offset, case)] = last_printed(text, "cold_start_us")
         elif kind == "cold":

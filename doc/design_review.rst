@@ -292,8 +292,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
        delay is shortened by the flop's clock-to-output.
      - Model bench: the release error at eight 640 MHz phases from the retimed edge, the sampler's
        offset, the drift over a race, and from them ε and the bias at every corner (``doc/logic.md``).
-       CI run of 5e064a7: ε 10.5 to 11.6 MHz and bias 1.6 to 9.8 MHz over the corners and
-       crossings, ε + bias at most 20.8 MHz, and the model bench widens its pull range to it.
+       CI run of 171b41d: ε 10.5 to 12.7 MHz and bias 1.5 to 9.8 MHz over the corners and
+       crossings, ε + bias at most 21.2 MHz, and the model bench widens its pull range to it.
        Detector bench: the sampler's offset. Logic bench: the pull of the searched band inside
        [-ε, step + ε] with ε from a 1.15 ns window that holds the bias. Met.
    * - DR28

@@ -78,76 +78,75 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit b725547 described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn divider's extracted netlist (capacitance only) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit 171b41d described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core as its schematic with the wiring capacitors of its extraction) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.326 | 2.233 | 2.396 | extraction and schematic, oscillator |
-| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.814 | 2.743 | 2.857 | extraction and schematic, oscillator |
-| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.79 | 0.75 | 0.83 | extraction and schematic, oscillator |
-| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.046 | 1.032 | 1.044 | extraction and schematic, oscillator |
-| Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 49.9 | 49.7 | extraction and schematic, oscillator |
-| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 38.5 | 22.3 | 62.8 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.87 | 0.54 | 4.77 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
-| Start phase error (`lock_start`) | at least 500 ps | 1190 | 1348 | 1071 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 16.2 | 13.1 | 20.2 | extraction and schematic, loop, transistor run |
+| Lowest frequency of the bank (`tuning_low`) | at most 2.50 GHz | 2.313 | 2.227 | 2.376 | extraction and schematic, oscillator |
+| Highest frequency of the bank (`tuning_high`) | at least 2.62 GHz | 2.776 | 2.711 | 2.807 | extraction and schematic, oscillator |
+| Worst overlap of adjacent bands (`band_overlap`) | at least 0.5 of the span | 0.80 | 0.76 | 0.83 | extraction and schematic, oscillator |
+| Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.032 | 1.044 | extraction and schematic, oscillator |
+| Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 50.1 | 49.7 | extraction and schematic, oscillator |
+| Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 42.4 | 47.1 | 62.1 | extraction and schematic, oscillator |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 2.07 | 2.14 | 4.83 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Start phase error (`lock_start`) | at least 500 ps | 1195 | 1344 | 1080 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 16.2 | 13.2 | 20.2 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.8 | 15.2 | 13.4 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 5.2 | 8.5 | 8.2 | extraction and schematic, detector |
-| The same, every part (`static_error_every_part`, project) | at most 10 ps | 5.2 | 8.5 | 8.2 | extraction and schematic, detector |
-| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 8.8 | extraction and schematic, detector |
-| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.91 | 0.89 | schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -72.7 | -69.4 | -79.2 | extraction and schematic, detector |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.8 | 14.9 | 12.4 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 12.0 | 7.8 | 6.5 | extraction and schematic, detector |
+| The same, every part (`static_error_every_part`, project) | at most 10 ps | 12.0, missed | 7.8 | 6.5 | extraction and schematic, detector |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 8.9 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.89 | 0.97 | schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -73.9 | -70.0 | -79.6 | extraction and schematic, detector |
 | UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
-| Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.08 | 0.49 | 0.11 | schematic, tail |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.35 | 0.45 | 0.31 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.27 | 7.34 | 5.23 | model, model (CI 5e064a7) |
-| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.26 | 3.26 | model, model (CI 5e064a7) |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.50 | 7.69 | 5.50 | model, model (CI 5e064a7) |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs | | 7.65 | | model, model (CI 5e064a7) |
-| Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -120.0 | -116.9 | estimate: impulse sensitivity and `.noise`, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.72 | model, model (CI 5e064a7) |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.40 | 1.88 | 1.26 | model, model (CI 5e064a7) |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.00 | 2.24 | 1.69 | model, model (CI 5e064a7) |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.07 | model, model (CI 5e064a7) |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.03, 2.28 | 2.22, 2.31 | 1.91, 2.31 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.29, 1.24 | 1.04, 1.04 | 1.68, 1.53 | model (linear loop), model |
+| Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.09 | 0.55 | 0.12 | extraction and schematic, tail |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.36 | 0.45 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.20 | 7.12 | 5.16 | model, model |
+| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.28 | 3.26 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.44 | 7.81 | 5.54 | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs |  | 7.61 |  | model, model |
+| Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -119.7 | -116.1 | estimate: impulse sensitivity and `.noise`, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.66 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.43 | 1.70 | 1.54 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.02 | 2.20 | 1.71 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.04 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.09, 2.32 | 2.22, 2.31 | 2.01, 2.37 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.31, 1.27 | 1.05, 1.05 | 1.64, 1.52 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
-| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 0.333 | | | routed logic, flow |
-| Worst hold slack (`hold_slack`) | at least 0 ns | 0.095 | | | routed logic, flow |
+| Worst setup slack, slow and fast corners with 5 % derate (`setup_slack`) | at least 0 ns | 0.393 |  |  | routed logic, flow |
+| Worst hold slack (`hold_slack`) | at least 0 ns | 0.100 |  |  | routed logic, flow |
 | Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
 | Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
 
-The same run gives these figures, which no row judges.
+The same run gives these figures, which no row judges. The rows marked with the CI run of b725547 were not refreshed from the present run.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 6, 7 | 3, 3 | 9, 10 | oscillator, model |
-| Time from reset release to the pump's enable, bias settling of 0.7 µs included (µs), and races run (CI 5e064a7) | 3.32, 8 | 3.32, 8 | 3.32, 8 | model |
-| Phase race: resolution ε and bias towards slow at M = 16 (MHz, CI 5e064a7) | 10.5, 3.3 | 11.6, 8.5 | 10.5, 1.6 | model |
-| Searched band's pull at `vcal` (MHz, CI 5e064a7) | +23.4 | +25.6 | +15.3 | model |
-| Cold start with the counted race of 128, target at 2.56 GHz (µs, CI 5e064a7) | 12.46 | 12.89 | 9.76 | model |
-| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 12.43, 14.02, 13.15 | 12.89, 13.40, 12.28 | 9.59, 11.20, 10.85 | model |
-| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.13, 1.40, 1.12 | 1.73, 1.76, 1.87 | 1.13, 1.25, 1.13 | model |
-| Cold start at race 256, target in band 0 and in band 15 (µs) | 18.5, 24.8 | 22.9, 30.5 | 20.4, 22.7 | model |
-| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) | 2.72, 3.05; 1.27, 1.23 | 2.98, 3.10; 1.05, 1.05 | 2.54, 3.08; 1.64, 1.51 | model (linear loop) |
-| `vcal` (V) and lock voltage in the searched band (V) | 0.952, 0.786 | 0.880, 0.703 | 1.038, 0.934 | oscillator |
-| Band step and smallest varactor span (MHz) | 25.3, 108 | 27.5, 98 | 23.1, 115 | oscillator |
-| Kvco at the low and high ends of the pull range (MHz/V) | 124, 140 | 138, 145 | 110, 136 | model (slope over ±50 mV) |
-| Pump current at code 38, up and down (µA) | 161.0, 162.0 | 130.5, 131.3 | 199.5, 200.6 | model |
-| Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
-| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
-| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | -5.6 | -4.9 | -0.4 | model |
-| Static offset over 8 mismatch samples (ps) | -11.7 to +3.4 | -11.5 to +2.8 | -5.8 to +6.7 | detector |
-| Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) | 541, 478 | 724, 686 | 406, 465 | model |
-| First `fb` edge after a release, earliest and latest against one reference period (ps) | -446, +922 | -55, +1312 | -594, +773 | model |
-| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) | -18.6, 0.43 | -14.9, 0.60 | -25.5, 0.30 | model |
-| Transistor run: start error and change of `vc1` | +200 ps, +2.7 mV | +200 ps, +1.7 mV | +200 ps, +4.0 mV | loop |
-| Settling run: phase error at the window's switch-back (ps), model against it over the window (%) | -33.2, 14.1 | -38.3, 15.2 | -19.8, 13.6 | loop |
+| Band picked by the oscillator bench's search at `vcal`, and by the model's gated search | 5, 5 | 3, 2 | 8, 7 | oscillator, model |
+| Phase race: resolution ε and bias towards slow at M = 16 (MHz) | 10.8, 3.4 | 12.7, 8.4 | 10.5, 1.5 | model |
+| Searched band's pull at `vcal` (MHz) | +19.5 | +29.7 | +20.9 | model |
+| Cold start with the counted race of 128, worst of three targets (µs) | 10.84 | 12.74 | 10.21 | model |
+| Cold start at 2.56 GHz and at the low and high ends of the pull range (µs) | 5.76, 6.20, 5.29 | 6.78, 7.12, 6.52 | 4.86, 5.16, 5.11 | model |
+| Relock at 2.56 GHz and at the low and high ends of the pull range, worst phase (µs) | 1.36, 1.43, 1.33 | 1.68, 1.70, 1.64 | 1.50, 1.54, 1.48 | model |
+| Cold start at race 256, target in band 0 and in band 15 (µs) | 21.9, 24.7 | 22.6, 26.4 | 20.4, 26.6 | model |
+| Bandwidth and peaking at the window's codes 63 and 13, low and high ends (MHz, dB) (CI b725547, not refreshed) | 2.72, 3.05; 1.27, 1.23 | 2.98, 3.10; 1.05, 1.05 | 2.54, 3.08; 1.64, 1.51 | model (linear loop) |
+| `vcal` (V) and lock voltage in the searched band (V) | 0.952, 0.814 | 0.880, 0.866 | 1.038, 1.037 | oscillator |
+| Band step and smallest varactor span (MHz) | 23.8, 105 | 26.0, 94 | 21.4, 110 | oscillator |
+| Kvco at the low and high ends of the pull range (MHz/V) | 128, 143 | 142, 149 | 115, 138 | model (slope over ±50 mV) |
+| Pump current at code 38, up and down (µA) | 161.0, 162.0 | 130.3, 131.4 | 199.2, 200.7 | model |
+| Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) (CI b725547, not refreshed) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
+| R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) (CI b725547, not refreshed) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
+| Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) (CI b725547, not refreshed) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
+| Detector's nominal static offset (ps) | -5.2 | +2.3 | +5.3 | model |
+| Static offset over 8 mismatch samples (ps) | -12.0 to +0.6 | -7.8 to +7.1 | -6.5 to +5.1 | detector |
+| Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) (CI b725547, not refreshed) | 541, 478 | 724, 686 | 406, 465 | model |
+| First `fb` edge after a release, earliest and latest against one reference period (ps) | -436, +931 | -42, +1325 | -585, +782 | model |
+| Held-voltage shift over a 10 µs loss (mV), start-up time (µs) (CI b725547, not refreshed) | -18.6, 0.43 | -14.9, 0.60 | -25.5, 0.30 | model |
+| Transistor run: start error and change of `vc1` | +200 ps, +2.2 mV | +1760 ps, +17.0 mV | +200 ps, +3.6 mV | loop |
+| Settling run: phase error at the window's switch-back (ps), model against it over the window (%) | -26.2, 13.8 | -30.1, 14.9 | -18.0, 12.4 | loop |
 
 ## Noise
 
@@ -221,7 +220,7 @@ The oscillator core is drawn by `layout/vco.py` (the coil stays outside the cell
 
 Every bench simulates the core as its schematic, flattened, with the 421 wiring capacitors of Magic's extraction (`make wired`, `layout/wired.py`), because Magic's own netlist has one instance per finger (779 against 121) and renames the devices that the noise budget and the tail bench read. Capacitance only is extracted. The capacitors on each tank node add up to 457.1 fF on lp and 457.0 fF on ln. Most of it is coupling that Magic counts between met4 and met3 inside every MIM (about 63 fF from each node to each slice's gate and 4 fF to each bank unit's plate, on top of the MIM devices themselves), then about 86 fF from each node to vss, half of it in the pair's interleaved fingers, and 63 fF between lp and ln. The first cut lowered the band-0 top at ss from 2.743 to 2.580 GHz, under the 2.62 GHz of `tank_top`. The fixed capacitor was then cut from 1.03 to 0.87 pF to centre the range again.
 
-The table compares the oscillator bench on the schematic core (CI run of 9196a54, whose schematic still had the first fixed capacitor, `vm` on the varactors and 5 fF of estimated wiring per tank node) with the same bench on the drawn core (runs of commit 790979f outside CI, one a corner). The divider is extracted in both.
+The table compares the oscillator and model benches on the schematic core (CI run of 9196a54, whose schematic still had the first fixed capacitor, `vm` on the varactors and 5 fF of estimated wiring per tank node) with the same benches on the drawn core (CI run of 171b41d, whose oscillator figures equal those of runs of commit 790979f outside CI). The divider is extracted in both, and the noise figures are the model bench's estimates.
 
 | Figure | tt, schematic | tt, drawn | ss, schematic | ss, drawn | ff, schematic | ff, drawn |
 |---|---|---|---|---|---|---|
@@ -233,8 +232,11 @@ The table compares the oscillator bench on the schematic core (CI run of 9196a54
 | Pull-range margin to 0.4 V and to vdd - 0.4 V (MHz) | 24.2, 40.2 | 25.1, 39.9 | 21.1, 38.3 | 20.2, 36.5 | 26.0, 40.3 | 26.1, 38.5 |
 | Margin after moving to the other temperature extreme (MHz) | 38.5 | 42.4 | 22.3 | 47.1 | 62.8 | 62.1 |
 | Output swing (of vdd), duty (%) | 1.046, 49.7 | 1.045, 49.7 | 1.032, 49.9 | 1.032, 50.1 | 1.044, 49.7 | 1.044, 49.7 |
+| Free-running L(1 MHz) (dBc/Hz), estimate | -118.8 | -118.8 | -120.0 | -119.7 | -116.9 | -116.1 |
+| Integrated jitter, 10 kHz to 40 MHz (ps), estimate | 0.36 | 0.36 | 0.45 | 0.45 | 0.31 | 0.32 |
+| Wiring on lp and on ln (fF) | 5, 5 (estimate) | 457.1, 457.0 | 5, 5 | 457.1, 457.0 | 5, 5 | 457.1, 457.0 |
 
-The `tank` bench of `signoff/vco.toml` gives the band-0 top at vdd - 0.4 V of the drawn core with the schematics of the bias cell, the dividers and the buffer as load: 2.778, 2.714 and 2.810 GHz at tt, ss and ff (run of commit 454e548 outside CI), against at least 2.62 GHz.
+The `tank` bench of `signoff/vco.toml` gives the band-0 top at vdd - 0.4 V of the drawn core with the schematics of the bias cell, the dividers and the buffer as load: 2.778, 2.714 and 2.810 GHz at tt, ss and ff in the CI run of 171b41d, against at least 2.62 GHz.
 
 ## Area
 

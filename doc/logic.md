@@ -122,15 +122,15 @@ The resolution is ε = (half-spread + |t_s| + drift) / (MT), and the mean of δ 
 
 | Corner | Release error over 8 phases (ns) | Mean (ns) | Sampler offset (ps) | Drift (ps) | ε (MHz) | b (MHz) |
 |---|---|---|---|---|---|---|
-| tt | -0.44 to +0.93 | 0.25 | -11.7 | 24 | 10.5 | 3.3 |
-| ss | -0.04 to +1.33 | 0.64 | -25.0 | 101 | 11.6 | 8.5 |
-| ff | -0.59 to +0.78 | 0.10 | -26.8 | 11 | 10.5 | 1.6 |
-| ss, -40 °C, 1.71 V | +0.03 to +1.40 | 0.72 | -49.6 | 28 | 11.0 | 9.8 |
-| ff, 125 °C, 1.71 V | -0.50 to +0.87 | 0.19 | +11.7 | 51 | 10.8 | 2.3 |
+| tt | -0.44 to +0.93 | 0.25 | -15.0 | 31 | 10.8 | 3.4 |
+| ss | -0.04 to +1.33 | 0.64 | -15.1 | 184 | 12.7 | 8.4 |
+| ff | -0.59 to +0.78 | 0.10 | -15.6 | 11 | 10.5 | 1.5 |
+| ss, -40 °C, 1.71 V | +0.03 to +1.40 | 0.72 | -45.5 | 47 | 11.2 | 9.8 |
+| ff, 125 °C, 1.71 V | -0.50 to +0.87 | 0.19 | +14.9 | 47 | 11.0 | 2.2 |
 
-The figures are from the model bench in the CI run of 5e064a7, which read the sampler's offset to 2 ps.
+The figures are from the model bench in the CI run of 171b41d, on the drawn oscillator core. The bench reads the sampler's offset in one round to within about 30 ps (10 ps at ss, -40 °C, 1.71 V), and half of that bracket is added to ε.
 
-We chose M = 16. It puts ε + b between 12.1 MHz (ff) and 20.8 MHz (ss at -40 °C and 1.71 V), about the 20 MHz of the counted race at M = 128, and a race takes 24 to 26 reference cycles (0.30 to 0.33 µs). The model bench takes the pull range of the searched band from the wider of the two budgets at its corner, so its runs at the pull range's ends and its linear loop cover every race mode. The oscillator bench's pull-range margins, which no row judges, keep the counted race's 20 MHz. M = 12 would push ε + b to about 27 MHz at ss, and M = 20 would take it to 16 MHz at the cost of 4 cycles a race (0.4 µs a search), which the cold start at ss, 7.3 µs against the 8 µs of its row, can spare only barely.
+We chose M = 16. It puts ε + b between 12.0 MHz (ff) and 21.2 MHz (ss), about the 20 MHz of the counted race at M = 128, and a race takes 24 to 26 reference cycles (0.30 to 0.33 µs). The model bench takes the pull range of the searched band from the wider of the two budgets at its corner, so its runs at the pull range's ends and its linear loop cover every race mode. The oscillator bench's pull-range margins, which no row judges, keep the counted race's 20 MHz. M = 12 would push ε + b to about 27 MHz at ss, and M = 20 would take it to 16 MHz at the cost of 4 cycles a race (0.4 µs a search), which the cold start at ss, 7.1 µs against the 8 µs of its row, can spare only barely.
 
 A missing reference edge inside a race delays the M-th reference edge by a whole period, so the race reads fast by 1/M (6 %, about 160 MHz), and an extra edge reads slow by as much. `hold` sees a missing edge only while `fb` stays within one cycle of the reference, and nothing sees an extra one, so a single race cannot be trusted under such faults. Each step is therefore decided by two races that must agree, and a third decides where they differ. A search takes 8 races when no pair disagrees, 3.26 µs from reset release with the 0.70 µs of bias settling, and each disagreement adds one race of 0.30 µs. At most 12 races (4.5 µs) are possible, which takes a fault or a band within ε of the target in every step.
 

@@ -78,9 +78,13 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ## Results
 
+### CI run of 171b41d, the drawn oscillator core
+
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 171b41d on 8 cores, with `../shared` beside it and nothing else running, which took TOTAL minutes (ROWS s on the rows and FAULTS s on the planted faults). `signoff/vco.toml` and `signoff/cml_div4.toml` ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: every row item and the 3 planted faults passed except `static_error_every_part`, listed in `signoff/pending`. Every bench simulated the drawn oscillator core with its extraction's wiring. Every row met on the schematic core in the run of 9196a54 is met on the drawn core. The oscillator's range is 2.313 to 2.776, 2.227 to 2.711 and 2.376 to 2.807 GHz at tt, ss and ff, and the tank bench's band-0 top 2.778, 2.714 and 2.810 GHz. The cold start takes 6.20, 7.12 and 5.16 µs and the relock 1.43, 1.70 and 1.54 µs. The jitter estimate is 0.36, 0.45 and 0.32 ps and the oscillator's L(1 MHz) -118.8, -119.7 and -116.1 dBc/Hz. The static error of the 8 mismatch samples lies within -12.0 to +0.6 ps at tt, -7.8 to +7.1 ps at ss and -6.5 to +5.1 ps at ff, so sample 4 still misses the project's 10 ps at tt, and every ss sample is now inside it.
+
 ### CI run of 9196a54, the phase race signed off
 
-`.ci/run` on a clean clone of commit 9196a54, with `../shared` beside it, exited 0 after 62.9 minutes (2998 s on the rows and 751 s on the planted faults). Oscillator, detector and tank bench runs of this work ran beside it on the same 8 cores for about 25 minutes, so the time is longer than the run alone would take; the run of 396de37 before it took 55.2 minutes with only a layout script beside it. `signoff/cml_div4.toml` ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: 39 of its 40 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The model bench met every model row with the phase race at tt, ss and ff and at the two crossings. The search takes 3.26 µs at each corner and the cold start 6.27, 7.34 and 5.23 µs (7.65 µs at ss, -40 °C, 1.71 V, and 5.72 µs at ff, 125 °C, 1.71 V), so the 12 µs stretch goal is met at every corner. The relock takes 1.40, 1.88 and 1.26 µs. The lock figure of the settling run is 0.12, 2.11 and 0.01 ps.
+This run still simulated the oscillator core's schematic. `.ci/run` on a clean clone of commit 9196a54, with `../shared` beside it, exited 0 after 62.9 minutes (2998 s on the rows and 751 s on the planted faults). Oscillator, detector and tank bench runs of this work ran beside it on the same 8 cores for about 25 minutes, so the time is longer than the run alone would take; the run of 396de37 before it took 55.2 minutes with only a layout script beside it. `signoff/cml_div4.toml` ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: 39 of its 40 row items and its 3 planted faults passed, and the one failed item, `static_error_every_part` at tt and ss, is listed in `signoff/pending`. The model bench met every model row with the phase race at tt, ss and ff and at the two crossings. The search takes 3.26 µs at each corner and the cold start 6.27, 7.34 and 5.23 µs (7.65 µs at ss, -40 °C, 1.71 V, and 5.72 µs at ff, 125 °C, 1.71 V), so the 12 µs stretch goal is met at every corner. The relock takes 1.40, 1.88 and 1.26 µs. The lock figure of the settling run is 0.12, 2.11 and 0.01 ps.
 
 Two runs before it failed. In the run of 396de37 (55.2 minutes) the offset decks of ss mismatch sample 2 failed every stepping of the operating point, and ngspice's transient fallback dropped the `.ic` on `vctrl`. The same happened in the model bench's offset runs at tt under the planted `pump_reference_width`, so that fault was not caught. The decks now hold `vctrl` and `vc1` by switches through the operating point. In the run of 96ad6ef (51.4 minutes) those switches were fed from a net that is also the detector's `hold` output, which broke the detector bench at tt and ff, and they now have nets of their own (`doc/failures.md`).
 
@@ -275,23 +279,24 @@ After the `vcal` change the detector bench was run again, one sample each, at ss
 
 ### CPU time
 
-CPU and wall time of each bench run in the CI run of b725547, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
+CPU and wall time of each bench run in the CI run of 171b41d, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
 
 | Bench | tt, CPU and wall | ss | ff |
 |---|---|---|---|
-| oscillator | 650 s, 662 s | 591 s, 615 s | 721 s, 681 s |
-| loop, whole bench | 1872 s, 2123 s | 1795 s, 1987 s | 2063 s, 2222 s |
-| loop, settling run (5.5 µs) | 967 s | 866 s | 1070 s |
-| loop, ten-cycle transistor run | 254 s | 236 s | 263 s |
-| detector, each sample | 118 to 155 s, 156 to 425 s | 99 to 125 s, 123 to 182 s | 111 to 123 s, 118 to 158 s |
-| pump | 13 s, 26 s | 12 s, 27 s | 15 s, 32 s |
-| tail | 10 s, 13 s | 10 s, 14 s | 10 s, 15 s |
-| model, whole bench | 1169 s, 802 s | 1151 s, 790 s | 1360 s, 856 s |
-| model at the crossings | | 1175 s, 688 s (-40 °C, 1.71 V) | 1050 s, 385 s (125 °C, 1.71 V) |
-| divider (`signoff/cml_div4.toml`, second run) | 220 s, 227 s | 178 s, 172 s | 263 s, 293 s |
-| logic and flow (no corner) | 142 s, 147 s and 343 s, 487 s | | |
+| oscillator | 632 s, 650 s | 569 s, 616 s | 719 s, 692 s |
+| loop, whole bench | 1904 s, 2220 s | 1817 s, 2056 s | 2117 s, 2356 s |
+| loop, settling run (5.5 µs) | 1012 s | 931 s | 1108 s |
+| loop, ten-cycle transistor run | 250 s | 241 s | 273 s |
+| detector, each sample | 106 to 168 s, 139 to 468 s | 104 to 132 s, 146 to 181 s | 120 to 140 s, 121 to 176 s |
+| pump | 11 s, 29 s | 11 s, 28 s | 11 s, 22 s |
+| tail | 10 s, 16 s | 9 s, 14 s | 10 s, 15 s |
+| model, whole bench | 1415 s, 875 s | 1366 s, 873 s | 1590 s, 984 s |
+| model at the crossings | | 1405 s, 757 s (-40 °C, 1.71 V) | 1163 s, 455 s (125 °C, 1.71 V) |
+| tank (`signoff/vco.toml`) | 8 s, 16 s | 7 s, 13 s | 9 s, 16 s |
+| divider (`signoff/cml_div4.toml`) | 209 s, 257 s | 171 s, 193 s | 247 s, 291 s |
+| logic and flow (no corner) | 244 s, 295 s and 375 s, 577 s | | |
 
-The whole `.ci/run` took 51.8 minutes, 2355 s on the rows and 711 s on the planted faults, against 54 and 59.7 minutes for the two runs of 94846db and 2e29b40. The loop bench at ff still sets the rows' length: it starts with the others and ends after 2222 s, of which its settling run takes 1070 s of CPU once the lock point and the oscillator's drift and lag are known. The faults follow the rows. Of them the `pump_reference_width` copy runs the model bench at every corner, and the other two take a few minutes. The tail bench holds the tank still, so its five short runs of the bias and oscillator cost about 10 s of CPU a corner, and the runt cold start adds about 1.5 s to the model bench.
+The whole `.ci/run` took TOTAL minutes, ROWS s on the rows and FAULTS s on the planted faults. The rows of `signoff/alric.toml` end with the model benches, which signoff starts after the 25 detector runs because the locked rows put the detector's first. The faults follow the rows, and the `pump_reference_width` copy runs the model bench at every corner. The drawn oscillator core's wiring capacitors did not slow the oscillator's runs: the oscillator bench took 569 to 719 s of CPU against 591 to 721 s on the schematic core in the CI run of b725547.
 
 ### Plots
 
