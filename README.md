@@ -16,7 +16,7 @@ ALRIC is a 2.56 GHz integer-N charge-pump PLL for the sampling clock of a multic
 
 ## Results
 
-The figures come from `signoff run` on `signoff/alric.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml` in the CI run of 171b41d on 8 cores (`.ci/run` on a clean clone, MINUTES minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The band search is a confirmed phase race at the detector (`doc/logic.md`), and the oscillator core and the divider are drawn. The configurations of both drawn blocks ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: every row item and the 3 planted faults passed except `static_error_every_part`, which `signoff/pending` lists (one mismatch sample beyond 10 ps at tt). The search takes 3.26 to 3.28 µs from reset and the cold start 5.16 to 7.12 µs, so the 12 µs stretch goal of `cold_start` is met at every corner.
+The figures come from `signoff run` on `signoff/alric.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml` in the CI run of 171b41d on 8 cores (`.ci/run` on a clean clone, 55.1 minutes), at the corners of the specification: tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). The band search is a confirmed phase race at the detector (`doc/logic.md`), and the oscillator core and the divider are drawn. The configurations of both drawn blocks ended at SIGNOFF PASS. In `signoff/alric.toml` every row item passed except `static_error_every_part`, which `signoff/pending` lists (one mismatch sample beyond 10 ps at tt), but its verdict was SIGNOFF FAIL, because the planted fault `pump_reference_width` was not caught: under the fault the model bench stopped at ss and ff on a cold start under runts, which no row judges, that never settled, so the bench gave no bandwidth there. The bench now notes such a run and goes on (commit f27392d), and no whole `.ci/run` has been made since. The search takes 3.26 to 3.28 µs from reset and the cold start 5.16 to 7.12 µs, so the 12 µs stretch goal of `cold_start` is met at every corner.
 
 In the Source column, "extraction and schematic" is ngspice on the drawn blocks' extracted netlists (the divider from Magic's extraction, the oscillator core as its schematic with the wiring capacitors of its extraction) with every other block from its schematic, "schematic" is ngspice on the schematics alone and "extraction" a drawn block alone. "Model" is the real-number model and `model/loop.py` with parameters that the model bench simulated at the same corner on those netlists, and the jitter and oscillator noise are estimates from its noise budget. The logic rows run the RTL with the model in Icarus or the routed logic, and `divide_range` and `tank_top` are the rows of the drawn blocks' own configurations. Sample rows give the worst of 8 mismatch samples.
 

@@ -98,6 +98,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - The first run of the detector bench at ss after the race sampler was added gave 75.8 ps of static error and a gain ratio of 0.71 in mismatch sample 7. Sample 7's offset decks had failed every gmin and source stepping of the operating point, and ngspice's fallback, a transient operating point, dropped the `.ic` that holds `vctrl` at the lock voltage, so the detector ran at 0.21 V in place of 0.71 V. The same deck with the sampler's inputs cut converged and ran at 0.71 V. The new devices had only moved the draws and the iteration count. Every deck now allows 500 DC iterations (`itl1`), with which that deck converges by gmin stepping, and the detector's held runs fail unless `vctrl` starts at its `.ic`.
 - In the CI run of 396de37 the offset decks of ss sample 2 failed every stepping of the operating point again, with 500 iterations and a gmin of 1e-10, and the transient fallback dropped the `.ic`, so `vctrl` started at 0.40 V. The same happened in the model bench's offset runs under the planted `pump_reference_width`, so that fault was not caught at tt. The decks now hold `vctrl` and `vc1` at the lock voltage through the operating point by switches that open on the first step, which the fallback keeps, and the gmin is the default again.
 - The first cut of those switches was fed from a net named `hold`, which is also the detector's `hold` output into the pump. It pinned the pump's hold input at the lock voltage, and in the CI run of 96ad6ef the detector bench failed at tt and ff (no zero crossing of the charge), the static error at ff with 125 °C and 1.71 V read 100.6 ps, and the model bench at ff stopped. The switches have nets of their own, and a test keeps them off the detector's nets.
+- In the CI run of 171b41d, the first on the drawn oscillator core, the planted `pump_reference_width` (half the pump current) was not caught, because the model bench of the faulted copy stopped at ss and ff: its cold start under runts, which is recorded and never judged, never settled, and the bench counted that as a failed run, so it printed no bandwidth there. Such a run is now told in a note and the judged figures go on.
 - At ss the phase race's resolution and bias add to 20.1 MHz (11.6 + 8.5), just past the counted race's 20 MHz from which the model bench took the pull range of the searched band. The bench now takes the wider of the two at its corner.
 - In the CI run of 5e064a7 the loop bench stopped at ss with no `fb` edge in its release run, which ended 2 ns after the first compared reference edge. With the retime flop and the divider's release delay, the first `fb` edge came 1.61 ns after the buffered reference edge at ss in this deck, 0.07 ns after the run's end (the deck's kit buffer delays the reference by about 0.46 ns), against at most 1.33 ns in the model bench's divider run. The release runs now last half a period longer, and the CI run's release deck, run again that long outside CI, found the edge. The loop bench has not run whole at ss since.
 

@@ -80,7 +80,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 ### CI run of 171b41d, the drawn oscillator core
 
-The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 171b41d on 8 cores, with `../shared` beside it and nothing else running, which took TOTAL minutes (ROWS s on the rows and FAULTS s on the planted faults). `signoff/vco.toml` and `signoff/cml_div4.toml` ended at SIGNOFF PASS, and `signoff/alric.toml` at SIGNOFF OPEN: every row item and the 3 planted faults passed except `static_error_every_part`, listed in `signoff/pending`. Every bench simulated the drawn oscillator core with its extraction's wiring. Every row met on the schematic core in the run of 9196a54 is met on the drawn core. The oscillator's range is 2.313 to 2.776, 2.227 to 2.711 and 2.376 to 2.807 GHz at tt, ss and ff, and the tank bench's band-0 top 2.778, 2.714 and 2.810 GHz. The cold start takes 6.20, 7.12 and 5.16 µs and the relock 1.43, 1.70 and 1.54 µs. The jitter estimate is 0.36, 0.45 and 0.32 ps and the oscillator's L(1 MHz) -118.8, -119.7 and -116.1 dBc/Hz. The static error of the 8 mismatch samples lies within -12.0 to +0.6 ps at tt, -7.8 to +7.1 ps at ss and -6.5 to +5.1 ps at ff, so sample 4 still misses the project's 10 ps at tt, and every ss sample is now inside it.
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 171b41d on 8 cores, with `../shared` beside it and nothing else running, which took 55.1 minutes (2541 s on the rows and 733 s on the planted faults). `signoff/vco.toml` and `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` every row item passed except `static_error_every_part`, listed in `signoff/pending`, and two of its three planted faults were caught. The third, `pump_reference_width`, was not: in the faulted copy the model bench stopped at ss and ff because its cold start under runts, a figure that no row judges, never settled with half the pump current, so no bandwidth came out there, and the verdict was SIGNOFF FAIL. The bench now prints a note for such a run and goes on (commit f27392d). Its faulted copy was then run at ss and at ff outside CI (see Planted faults), but no whole `.ci/run` has been made since. Every bench simulated the drawn oscillator core with its extraction's wiring. Every row met on the schematic core in the run of 9196a54 is met on the drawn core. The oscillator's range is 2.313 to 2.776, 2.227 to 2.711 and 2.376 to 2.807 GHz at tt, ss and ff, and the tank bench's band-0 top 2.778, 2.714 and 2.810 GHz. The cold start takes 6.20, 7.12 and 5.16 µs and the relock 1.43, 1.70 and 1.54 µs. The jitter estimate is 0.36, 0.45 and 0.32 ps and the oscillator's L(1 MHz) -118.8, -119.7 and -116.1 dBc/Hz. The static error of the 8 mismatch samples lies within -12.0 to +0.6 ps at tt, -7.8 to +7.1 ps at ss and -6.5 to +5.1 ps at ff, so sample 4 still misses the project's 10 ps at tt, and every ss sample is now inside it.
 
 ### CI run of 9196a54, the phase race signed off
 
@@ -296,7 +296,7 @@ CPU and wall time of each bench run in the CI run of 171b41d, each bench on one 
 | divider (`signoff/cml_div4.toml`) | 209 s, 257 s | 171 s, 193 s | 247 s, 291 s |
 | logic and flow (no corner) | 244 s, 295 s and 375 s, 577 s | | |
 
-The whole `.ci/run` took TOTAL minutes, ROWS s on the rows and FAULTS s on the planted faults. The rows of `signoff/alric.toml` end with the model benches, which signoff starts after the 25 detector runs because the locked rows put the detector's first. The faults follow the rows, and the `pump_reference_width` copy runs the model bench at every corner. The drawn oscillator core's wiring capacitors did not slow the oscillator's runs: the oscillator bench took 569 to 719 s of CPU against 591 to 721 s on the schematic core in the CI run of b725547.
+The whole `.ci/run` took 55.1 minutes, 2541 s on the rows and 733 s on the planted faults. The rows of `signoff/alric.toml` end with the model benches, which signoff starts after the 25 detector runs because the locked rows put the detector's first. The faults follow the rows, and the `pump_reference_width` copy runs the model bench at every corner. The drawn oscillator core's wiring capacitors did not slow the oscillator's runs: the oscillator bench took 569 to 719 s of CPU against 591 to 721 s on the schematic core in the CI run of b725547.
 
 ### Plots
 
