@@ -76,6 +76,8 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `lock_clean_run` | the lock detector's clean run left at the 64 cycles of an earlier plan | `logic_bench` |
 | `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
 
+After the CI run of 171b41d the model bench was run outside CI on a copy with `pump_reference_width` applied, at ss and at ff, on commit f27392d. It printed a bandwidth of 1.14 to 1.19 MHz at ss and 1.05 to 1.24 MHz at ff, under the row's 1.4 MHz, so the row fails there as it must. The faulted cold start did not settle and printed its run's length (62.6 µs) as its bound.
+
 ## Results
 
 ### CI run of 171b41d, the drawn oscillator core
