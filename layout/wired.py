@@ -179,24 +179,25 @@ def name_unnamed(extracted_devices, schematic_devices, named):
     return mapping
 
 
-def wiring_capacitors(text, cell):
-    """Plain capacitor lines of `cell` in an extracted netlist."""
+def extracted_cell(text, cell):
+    """Ports, plain capacitor lines and device lines of `cell` in an extracted netlist."""
     cells = read_subcircuits(text)
     if cell not in cells:
         raise NetlistError(f"the extraction has no subcircuit {cell}")
-    return cells[cell][0], [line for line in cells[cell][2] if line[0].lower() == "c"]
+    ports, _, body = cells[cell]
+    return ports, [line for line in body if line[0].lower() == "c"], [line for line in body if line[0].lower() == "x"]
 
 
 def wired(schematic, cell, extracted):
     cells = read_subcircuits(schematic)
     devices = flatten(cells, cell)
     ports = cells[cell][0]
-    extracted_ports, capacitors = wiring_capacitors(extracted, cell)
+    extracted_ports, capacitors, extracted_lines = extracted_cell(extracted, cell)
     if extracted_ports != ports:
         raise NetlistError(f"the extraction's ports {extracted_ports} differ from the schematic's {ports}")
     schematic_devices = connections(devices)
     known = set(ports) | {"0"} | {net for _, _, nets in schematic_devices for net in nets}
-    extracted_devices = connections(line for line in read_subcircuits(extracted)[cell][2] if line[0].lower() == "x")
+    extracted_devices = connections(extracted_lines)
     mapping = name_unnamed(extracted_devices, schematic_devices, known & {net for _, _, nets in extracted_devices
                                                                          for net in nets})
     renamed, total = [], 0.0
