@@ -438,6 +438,60 @@ def pump_code_lines(corner, lock_voltage, codes):
     return lines, meters
 
 
+PULSE_WIDTHS = (0.25e-9, 0.5e-9, 1e-9, 2e-9)
+PULSE_CODES = (PUMP_CODE, 63)
+PULSE_START = 5e-9
+PULSE_SPACING = 12.5e-9
+PULSE_ON = 20e-9
+
+
+def pulse_schedule():
+    """Start of each single pulse, then the start and end of the long pulse that gives Icp."""
+    starts = [PULSE_START + PULSE_SPACING * index for index in range(len(PULSE_WIDTHS))]
+    steady = starts[-1] + PULSE_SPACING
+    return starts, (steady, steady + PULSE_ON)
+
+
+def pulse_charge_lines(corner, lock_voltage):
+    """Pumps with vctrl and the replica's input held at the lock voltage, each fed single UP or
+    DN pulses of every width and then one long pulse, at each code.
+
+    Each pump's switch pair is driven from its own complementary kit buffers, and its other pair
+    stays on the replica.
+    """
+    starts, steady = pulse_schedule()
+    pulses = [(start, start + width) for start, width in zip(starts, PULSE_WIDTHS)] + [steady]
+    lines = corner.prelude("pump charge per pulse")
+    for name, high, low in (("pulse", corner.vdd, 0.0), ("pulse_b", 0.0, corner.vdd)):
+        points = [f"0 {low:g}"]
+        for rise, fall in pulses:
+            points += [f"{rise - 50e-12:.6e} {low:g}", f"{rise + 50e-12:.6e} {high:g}",
+                       f"{fall - 50e-12:.6e} {high:g}", f"{fall + 50e-12:.6e} {low:g}"]
+        lines.append(f"V{name} {name}_source 0 PWL({' '.join(points)})")
+    lines.append(f"Vlock lock 0 {lock_voltage:.4f}")
+    meters = []
+    for code in PULSE_CODES:
+        for direction in ("up", "dn"):
+            name = f"{direction}{code}"
+            bias, outputs, _ = bias_lines(name)
+            pins = f"pulse_{name} pulse_b_{name} lo hi" if direction == "up" else f"lo hi pulse_{name} pulse_b_{name}"
+            lines += bias
+            lines += [
+                f"Xpulse_{name} pulse_source 0 0 vbench vbench pulse_{name} sky130_fd_sc_hd__buf_4",
+                f"Xpulse_b_{name} pulse_b_source 0 0 vbench vbench pulse_b_{name} sky130_fd_sc_hd__buf_4",
+                f"Vmeter_{name} lock vctrl_{name} 0",
+                f"Xpump_{name} vdd 0 {pins} hi lo {code_bits(code, PUMP_BITS)} {outputs['ib_cp']} "
+                f"vctrl_{name} lock chargepump",
+            ]
+            meters.append(f"i(Vmeter_{name})")
+    lines += [
+        "* Gear, because with vctrl held by a source the trapezoid rule leaves the sensed current ringing",
+        ".option method=gear reltol=1e-4",
+        f".tran 10p {steady[1] + 2e-9:.6e} 0 10p",
+    ]
+    return lines, meters
+
+
 def steered_pump_lines(corner, name, code, up):
     """Bias and pump with one switch pair steered to the output, the output on the sweep."""
     bias, outputs, vcal = bias_lines(name)

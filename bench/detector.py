@@ -10,9 +10,8 @@ from decks import PERIOD, REFERENCE, TARGET, buffer_prelude, clock_source, detec
 from measure import (
     MeasurementError, _curve, _record, crossings, value_at, window_mean, zero_crossing,
 )
-from runs import DETECTOR_START, GATES, GUESSED_GAIN, SENSE, finish, offset_sweep, operating_point, search_frequency
+from runs import DETECTOR_START, GATES, SENSE, band_lock_point, finish, offset_sweep
 from simulation import Corner
-from tuning import search_band
 
 INNER_OFFSET = 20e-12
 
@@ -347,24 +346,6 @@ def sampler_offset(corner, workers=1, resolution=SAMPLER_RESOLUTION):
     raise MeasurementError(f"the sampler's flip is still {gap * 1e12:.1f} ps wide after {SAMPLER_ROUNDS} rounds")
 
 
-# Lock point
-
-def lock_point(corner):
-    """Band that the search picks at vcal, the lock voltage in it, Kvco there and the control input's load."""
-    found = {}
-
-    def measured(code):
-        found[code] = search_frequency(corner, code)
-        return found[code][0]
-
-    band, _ = search_band(measured, TARGET)
-    if band not in found:
-        measured(band)
-    at_vcal, vcal = found[band]
-    centre = vcal + (TARGET - at_vcal) / GUESSED_GAIN
-    return {"band": band, "vcal": vcal, **operating_point(corner, band, centre)}
-
-
 # Pump terms
 
 def _held_lines(corner, point, ports, title, pfd_outputs, pump_hold, clocks):
@@ -497,7 +478,7 @@ def term_figures(t, wave, schedule, vdd, up, dn):
 def run():
     corner = Corner()
     ports = pfd_ports(corner.netlist)
-    point = lock_point(corner)
+    point = band_lock_point(corner)
     oscillator_cpu = corner.cpu
 
     nominal, offsets, charges, phasors, pump = offset_sweep(corner, point, ports, pump=True)

@@ -616,3 +616,31 @@ def relaxation_at(times, values, origin, tau):
     basis = np.column_stack([np.ones_like(times), np.exp(-(times - origin) / tau)])
     (final, amplitude), _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
     return float(final), float(amplitude)
+
+
+def pulse_charge_ratios(t, drive, current, level, count, before=1e-9, after=9e-9, quiet=2e-9, steady=(10e-9, 1e-9)):
+    """Charge of each of `count` single pulses over Icp times its width, and Icp.
+
+    `drive` is the switch input: `count` single pulses and then one long one. A pulse's charge is
+    the current from `before` ahead of its rise to `after` past it, less the mean current of the
+    `quiet` window ahead of that. Icp is the mean current of the long pulse from steady[0] before
+    its fall to steady[1] before it. Either sign of current is taken, as long as the long pulse and
+    every single pulse have the same.
+    """
+    t, drive = _record(t, drive)
+    _, current = _record(t, current)
+    rises, falls = crossings(t, drive, level, "rise"), crossings(t, drive, level, "fall")
+    if rises.size != count + 1 or falls.size != count + 1 or np.any(falls <= rises):
+        raise MeasurementError(f"the drive has {rises.size} rises and {falls.size} falls, expected {count + 1} pulses")
+    icp = window_mean(t, current, falls[-1] - steady[0], falls[-1] - steady[1])
+    if not icp:
+        raise MeasurementError("no current in the long pulse")
+    ratios = []
+    for rise, fall in zip(rises[:-1], falls[:-1]):
+        baseline = window_mean(t, current, rise - before - quiet, rise - before)
+        charge = (window_mean(t, current, rise - before, rise + after) - baseline) * (before + after)
+        ratio = charge / (icp * (fall - rise))
+        if ratio <= 0:
+            raise MeasurementError(f"the pulse at {rise * 1e9:.2f} ns moves charge against Icp")
+        ratios.append((float(fall - rise), float(ratio)))
+    return ratios, float(icp)

@@ -10,11 +10,12 @@ import numpy as np
 from decks import (
     CHANGE_AT, CODE_EDGE, DYNAMICS_RUN, LAG_STEP, changed_oscillator_lines,
     CONTROL_CAPACITANCE, CONTROL_MARGIN, DRIFT_LIMIT, PERIOD, POINT_TAIL, PUMP_CODE, READ_CYCLES, READ_START, REFERENCE,
-    RESISTOR_CODE, TARGET, detector_lines, clock_source, oscillator_lines, stepped_oscillator_lines,
+    PULSE_CODES, PULSE_WIDTHS, RESISTOR_CODE, TARGET, detector_lines, clock_source, oscillator_lines,
+    pulse_charge_lines, stepped_oscillator_lines,
 )
 from measure import (
     MeasurementError, _mean_over, charge_from_voltage, charge_per_cycle, crossings, fourier_component, frequency,
-    frequency_drift, phase_errors, read_wrdata, relaxation, relaxation_at, sampled_charge,
+    frequency_drift, phase_errors, pulse_charge_ratios, read_wrdata, relaxation, relaxation_at, sampled_charge,
     window_frequencies,
 )
 from simulation import bias_lines, code_bits
@@ -332,6 +333,22 @@ def operating_point(corner, band, centre):
     return {"lock": lock, "gain": gain, "load": load}
 
 
+def band_lock_point(corner):
+    """Band that the search picks at vcal, the lock voltage in it, Kvco there and the control input's load."""
+    found = {}
+
+    def measured(code):
+        found[code] = search_frequency(corner, code)
+        return found[code][0]
+
+    band, _ = search_band(measured, TARGET)
+    if band not in found:
+        measured(band)
+    at_vcal, vcal = found[band]
+    centre = vcal + (TARGET - at_vcal) / GUESSED_GAIN
+    return {"band": band, "vcal": vcal, **operating_point(corner, band, centre)}
+
+
 # Detector, pump and filter
 
 def detector_run(corner, label, offsets, lock, load, ports):
@@ -450,6 +467,22 @@ def offset_sweep(corner, point, ports, pump=False):
 
 
 # Pump and filter at the lock voltage
+
+def pulse_charges(corner, lock_voltage):
+    """{(direction, code): [(width, ratio), ...]} and {(direction, code): Icp} of single pulses into the
+    held lock voltage, the ratio being the pulse's charge over Icp times its width at the pump's pins."""
+    lines, meters = pulse_charge_lines(corner, lock_voltage)
+    names = [f"{direction}{code}" for code in PULSE_CODES for direction in ("up", "dn")]
+    drives = [f"pulse_{name}" for name in names]
+    t, wave = run_wrdata(corner, "pulse_charge", lines, drives + meters, [f"v({drive})" for drive in drives] + meters)
+    ratios, currents = {}, {}
+    for code in PULSE_CODES:
+        for direction in ("up", "dn"):
+            key, name = (direction, code), f"{direction}{code}"
+            ratios[key], currents[key] = pulse_charge_ratios(t, wave[f"pulse_{name}"], wave[f"i(Vmeter_{name})"],
+                                                             corner.vdd / 2, len(PULSE_WIDTHS))
+    return ratios, currents
+
 
 def pump_run(corner, lock_voltage):
     """Pump with UP on, with DN on, and held with the filter: currents and compliance."""

@@ -179,9 +179,13 @@ XMNSB2 vbn2 vbn2 sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 p
 XMNSB1 sn sn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSP vbp2 nbias vss vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPSP2 vbp2 vbp2 sp vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPSP1 sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPSP1 sp sp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * output devices carry the full code-63 current either way
-XMPO rep gp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=36 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+* At W=36 the pmos output idled with gp within 0.16 V of vdd at ff, 125 C and 1.71 V, which
+* starved XMPF and XMP4 and left rep 24 mV above vc1 (3 to 4 mV at the other corners). At W=6,
+* with XMPSP1 cut to keep the 1:6 idle ratio, gp idles 0.35 V lower and the held offset is
+* 0.6 to 2.3 mV at every corner. gp then falls to about 0.6 V to source the code-63 current.
+XMPO rep gp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=6 ad=0.87 as=1.16 pd=7.74 ps=10.32
 XMNO rep gn vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 * 1 pF miller capacitors and 1 pF on rep
 XCCP rep gp sky130_fd_pr__cap_mim_m3_1 W=22 L=22

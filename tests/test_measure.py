@@ -751,3 +751,54 @@ def test_broken_rawfile_raises(tmp_path, change):
 def test_missing_rawfile_raises(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_raw(tmp_path / "none.raw")
+
+
+# charge per pulse
+
+def pulse_record(widths, extra, icp=160e-6, long=(60e-9, 80e-9), sign=1.0):
+    """Drive and pump current for single pulses of `widths`, each carrying `extra` charge over
+    Icp times its width, spread over 1 ns after its fall, then a long pulse."""
+    t = np.arange(0.0, 85e-9, 5e-12)
+    starts = 5e-9 + 12.5e-9 * np.arange(len(widths))
+    pulses = [(start, start + width) for start, width in zip(starts, widths)] + [long]
+    drive = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for index, (rise, fall) in enumerate(pulses):
+        on = (t >= rise) & (t < fall)
+        drive[on] = 1.8
+        current[on] += icp
+        if index < len(widths):
+            current[(t >= fall) & (t < fall + 1e-9)] += extra[index] / 1e-9
+    return t, drive, sign * current
+
+
+def test_pulse_ratios_read_known_charges():
+    widths = (0.25e-9, 0.5e-9, 1e-9, 2e-9)
+    extra = (4e-15, 0.0, -16e-15, 8e-15)
+    t, drive, current = pulse_record(widths, extra)
+    ratios, icp = measure.pulse_charge_ratios(t, drive, current, 0.9, 4)
+    assert icp == pytest.approx(160e-6, rel=1e-3)
+    expected = [1 + charge / (160e-6 * width) for width, charge in zip(widths, extra)]
+    assert [width for width, _ in ratios] == pytest.approx(widths, abs=10e-12)
+    assert [ratio for _, ratio in ratios] == pytest.approx(expected, rel=0.02)
+    assert expected[0] == pytest.approx(1.1) and expected[2] == pytest.approx(0.9)
+
+
+def test_pulse_ratios_take_a_sinking_pump_and_an_offset_baseline():
+    widths = (0.5e-9, 1e-9)
+    t, drive, current = pulse_record(widths, (8e-15, 0.0), sign=-1.0)
+    ratios, icp = measure.pulse_charge_ratios(t, drive, current - 3e-9, 0.9, 2)
+    assert icp < 0
+    assert [ratio for _, ratio in ratios] == pytest.approx([1.1, 1.0], rel=0.02)
+
+
+def test_pulse_ratios_refuse_a_wrong_pulse_count_and_a_reversed_pulse():
+    t, drive, current = pulse_record((0.5e-9, 1e-9), (0.0, 0.0))
+    with pytest.raises(MeasurementError):
+        measure.pulse_charge_ratios(t, drive, current, 0.9, 3)
+    backwards = current.copy()
+    backwards[(t > 4e-9) & (t < 9e-9)] *= -1
+    with pytest.raises(MeasurementError):
+        measure.pulse_charge_ratios(t, drive, backwards, 0.9, 2)
+    with pytest.raises(MeasurementError):
+        measure.pulse_charge_ratios(t, drive, current[:-5], 0.9, 2)
