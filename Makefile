@@ -90,7 +90,7 @@ blocks:
 	    (cd build/blocks && ngspice -b ../../$$deck) > build/blocks/$$(basename $$deck .spice).$(CORNER).log 2>&1 || exit 1; \
 	done
 
-# drawn divider and oscillator core: GDS from their klayout.db scripts, and a picture of each
+# drawn divider, oscillator core and charge pump: GDS from their klayout.db scripts, and a picture of each
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 .PHONY: layout layout-plot
@@ -98,20 +98,25 @@ layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/cml_div4.py build/gds/cml_div4.gds
 	$(KLAYOUT_PYTHON) layout/vco.py build/gds/vco.gds
+	$(KLAYOUT_PYTHON) layout/chargepump.py build/gds/chargepump.gds
 
-# The benches simulate the drawn oscillator core as its schematic, flattened, with the wiring
-# capacitors of Magic's extraction, which keeps the schematic's multi-finger devices and names.
-# The extraction runs from a configuration without that netlist, which it has to write first.
+# The benches simulate the drawn oscillator core and charge pump as their schematics, flattened, with
+# the wiring capacitors of Magic's extraction, which keeps the schematic's multi-finger devices and
+# names. Each extraction runs from a configuration without that netlist, which it has to write first.
 .PHONY: wired
 wired: layout
 	printf 'include = "signoff/vco.limits.toml"\nname = "vco-magic"\n[library]\ncells = ["vco"]\nschematic = "circuits/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n' > build/vco_magic.toml
 	$(SIGNOFF) extract build/vco_magic.toml vco
 	mkdir -p build/wired
 	$(PYTHON) layout/wired.py circuits/vco.spice vco build/extracted/vco.spice build/wired/vco.spice
+	printf 'include = "signoff/chargepump.limits.toml"\nname = "chargepump-magic"\n[library]\ncells = ["chargepump"]\nschematic = "circuits/{cell}.spice"\nlayout = "build/gds/{cell}.gds"\n' > build/chargepump_magic.toml
+	$(SIGNOFF) extract build/chargepump_magic.toml chargepump
+	$(PYTHON) layout/wired.py circuits/chargepump.spice chargepump build/extracted/chargepump.spice build/wired/chargepump.spice
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/cml_div4.gds doc/cml_div4_layout.png
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/vco.gds doc/vco_layout.png
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/chargepump.gds doc/chargepump_layout.png
 
 # bring-up: the behavioural loop with one block at a time on transistors
 .PHONY: bringup

@@ -188,24 +188,4 @@ XCCP rep gp sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCCN rep gn sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 XCREP rep vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
-* wire loads (estimate)
-CVCTRL vctrl vss 10f
-CREP rep vss 8f
-CGP gp vss 3f
-CGN gn vss 3f
-CPU pu vss 4f
-CPD pd vss 4f
-CNBIAS nbias vss 6f
-CPBIAS pbias vss 6f
-CNS ns vss 4f
-CPS ps vss 4f
-CVCN vcn vss 4f
-CVCP vcp vss 4f
-CVC1 vc1 vss 5f
-CUPG upg vss 3f
-CUPGB upgb vss 3f
-CDNG dng vss 3f
-CDNGB dngb vss 3f
-CIB ib vss 5f
-
 .ends chargepump
