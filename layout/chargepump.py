@@ -15,6 +15,7 @@ RAIL = {False: "vss", True: "vdd"}
 PITCH = 0.8          # channel tracks, so that a via3 pad clears the next track
 GAP = 1.0            # between the devices of a row
 RISER = 0.55         # a source riser beside its device
+CASCODES = ("XMPC", "XMNC")   # on pu and pd: short metal, few gate contacts
 BUS = 0.4            # met4 bus width
 
 
@@ -65,6 +66,25 @@ class Pump(Canvas):
         self.risers = []
         self.buses = {}
         self.landings = {}
+
+    def mos(self, x, y, nf, w, l, reach=None, first="S", **options):
+        """Canvas.mos; with reach, every source or drain column has mcon and met1 only over its last reach toward
+        its own strap and li beyond, so that drain and source met1 never run side by side along the fingers."""
+        self.window = None if reach is None else (["SD"[(n + (first == "D")) % 2] for n in range(nf + 1)], reach)
+        try:
+            return super().mos(x, y, nf, w, l, first=first, **options)
+        finally:
+            self.window = None
+
+    def mcon_column(self, x, y0, y1):
+        window = getattr(self, "window", None)
+        if window is not None:
+            kinds, reach = window
+            if kinds.pop(0) == "S":
+                y1 = min(y1, y0 + reach)
+            else:
+                y0 = max(y0, y1 - reach)
+        return super().mcon_column(x, y0, y1)
 
     def claim(self, net, x0, y0, x1, y1):
         self.risers.append((net, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -207,8 +227,10 @@ class Strip:
         first = "D" if mirrored and nf % 2 else "S"
         sources = sum(1 for n in range(nf + 1) if (n + (first == "D")) % 2 == 0)
 
+        short = name in CASCODES
         c.axis = edge if pmos else None
-        found = c.mos(x, y, nf, w, l, pmos=pmos, lvt=device["lvt"], first=first, gates=range(sources),
+        found = c.mos(x, y, nf, w, l, pmos=pmos, lvt=device["lvt"], first=first,
+                      gates=(0, sources - 1) if short else range(sources), reach=1.0 if short else None,
                       source_to=rail_y if source == rail else y - 0.45, drain_to=edge + 0.95)
         c.box("met1", min(found["D"]) - 0.13, edge + 0.65, max(found["D"]) + 0.13, edge + 0.95)
         pick = -1 if mirrored else 0
@@ -382,7 +404,9 @@ def dac(c, table, prefix, x, y, lines_to, drain_x):
         for bit, line in enumerate(lines):
             mirrored = 2 * strap - line
             for height in (line, mirrored):
-                c.box("met2", lines_to[bit] - 0.15, height - 0.15, right, height + 0.15)
+                # as tall as a via2 pad, so that a pad beside a finger's via1 leaves no notch
+                c.box("met2", min(lines_to[bit] - 0.185, x), height - 0.185, max(lines_to[bit] + 0.185, right),
+                      height + 0.185)
                 c.via2(lines_to[bit], height)
             c.box("met3", lines_to[bit] - 0.2, line, lines_to[bit] + 0.2, mirrored)
             c.tap_bus(gates[bit], lines_to[bit], strap)
@@ -475,10 +499,24 @@ def power(c, net, y, x0, x1, bus):
 CORRIDOR = {"vss": 61.0, "vdd": 62.5, "nbias": 64.0, "pbias": 65.0, "vcn": 66.0, "ib": 67.0}
 AXIS = 112.0
 TILE = 9.4
+DAC_X = 2.0
+MIM_X = 70.0
+
+
+def right_of(x):
+    """Right edge of a DAC drawn from x: 18 fingers of 2 um."""
+    return x + 18 * 2.29 + SD
 
 
 def place(c, table):
-    # code bits: one tile for each, inverter, transmission gates and pull-downs
+    # dn DAC at the bottom left
+    gn_lines = {bit: 1.5 + TILE * bit + 4.0 for bit in range(6)}
+    gp_lines = {bit: 1.5 + TILE * bit + 7.0 for bit in range(6)}
+    rails, right, top = dac(c, table, "XMNS", DAC_X, 0.0, gn_lines, right_of(DAC_X) + 1.5)
+    for y in rails:
+        power(c, "vss", y, DAC_X - 0.6, right + 0.6, CORRIDOR["vss"])
+
+    # code bits over it: one tile for each, inverter, transmission gates and pull-downs
     nmos, pmos = [], []
     for bit in range(6):
         x = 1.5 + TILE * bit
@@ -487,15 +525,16 @@ def place(c, table):
         for name, offset in (("XMPIC", 0.0), ("XMPGN", 2.4), ("XMPGP", 4.8), ("XMPOFF", 7.6)):
             pmos.append((f"{name}{bit}", x + offset, False))
     levels = [tuple(f"{net}{bit}" for bit in range(6)) for net in ("icp", "icpb", "gn", "gp")] + ["nbias", "pbias"]
+    bits = Strip(c, table, top + 1.0, levels, nmos=nmos, pmos=pmos, left=0.0, right=CORRIDOR["vss"] - 1.0)
 
-    # dn DAC at the bottom, its cascode and the nmos references over it
-    lines = {bit: 1.5 + TILE * bit + 4.0 for bit in range(6)}
-    rails, right, top = dac(c, table, "XMNS", 70.0, 0.0, lines, 113.0)
-    for y in rails:
-        power(c, "vss", y, 70.0 - 0.6, right + 0.6, CORRIDOR["vss"])
+    # up DAC over the code bits; its bottom rail abuts theirs, so the nwells and implants merge (nwell.2a, nsdm.1)
+    rails, right, _ = dac(c, table, "XMPS", DAC_X, bits.top, gp_lines, right_of(DAC_X) + 1.5)
+    for y in rails[1:]:
+        power(c, "vdd", y, DAC_X - 0.6, right + 0.6, CORRIDOR["vdd"])
 
+    # right of the corridor, from the bottom: dn cascode and the nmos references
     low = along(table, ["XMNC", "XMNREF", "XMNREFC", "XMNVCN", "XMNPS", "XMNPSC", "XMNVS", "XMNVSC"], AXIS + 0.4)
-    bias_n = Strip(c, table, top + 1.5, ["pd", "ns", "vcn", "nbias", "nref", "npref", "pbias", "nvcp", "vcp"],
+    bias_n = Strip(c, table, 1.0, ["ns", "vcn", "nbias", "nref", "npref", "pbias", "nvcp", "vcp", "pd"],
                    nmos=low, left=CORRIDOR["vss"] + 1.0)
 
     # switches and their drivers mirrored about the axis, the enable gate on the left, the replica buffer on the right
@@ -521,29 +560,19 @@ def place(c, table):
                   "gn", "gp", "vbp2", "pbias", "tp", "sp", "rung", ("upm", "dnm")],
                  nmos=core_n, pmos=core_p, left=CORRIDOR["vss"] + 1.0)
 
-    # up cascode and the pmos references, under the up DAC
+    # up cascode and the pmos references
     width = extent(table["XMPC"])
     high = [("XMPC", AXIS - 0.6 - width, True)] + along(
         table, ["XMPREFC", "XMPREFS", "XMPVCP", "XMPIB", "XMPREF", "XMPVCN"], AXIS + 1.0)
     bias_p = Strip(c, table, core.top + 1.0, ["pu", "vcp", "ps", "pbias", "pref", "ib", "nbias", "vcn"], pmos=high)
 
-    # up DAC on top
-    # The DAC's bottom rail abuts the strip's top rail, so their nwells and implants merge (nwell.2a, nsdm.1).
-    rails, right, top = dac(c, table, "XMPS", 70.0, bias_p.top, {bit: 1.5 + TILE * bit + 7.0 for bit in range(6)},
-                            113.0)
-    for y in rails[1:]:
-        power(c, "vdd", y, 70.0 - 0.6, right + 0.6, CORRIDOR["vdd"])
-
-    # code bits beside the switches
-    bits = Strip(c, table, core.bottom, levels, nmos=nmos, pmos=pmos, left=0.0, right=CORRIDOR["vss"] - 1.0)
-
-    for strip in (bias_n, core, bias_p, bits):
+    for strip in (bits, bias_n, core, bias_p):
         strip.draw()
         for net, y in strip.rails().items():
             power(c, net, y, strip.left, strip.right, CORRIDOR[net])
 
-    # capacitors over the pmos references, beside the up DAC
-    rep, bottoms, end = mims(c, table, 120.0, bias_p.top + 3.0, 1.5)
+    # capacitors on top
+    rep, bottoms, end = mims(c, table, MIM_X, bias_p.top + 3.0, 1.5)
     plates = {net: (x, y) for net, x, y in bottoms}
     for net in ("gp", "gn"):
         x, y = plates[net]
@@ -553,7 +582,7 @@ def place(c, table):
     c.tap_bus("vss", x, y)
     c.stack(x, core.rail_n, top="met4")
     c.buses.setdefault(("vss", x), []).append(core.rail_n)
-    joint = 120.0 + table["XCCP"]["w"] + 0.75
+    joint = MIM_X + table["XCCP"]["w"] + 0.75
     c.buses.setdefault((rep, joint), []).append(bias_p.top + 12.0)
     c.tap_bus(rep, joint, core.wires.add(rep, joint))
 
@@ -563,15 +592,15 @@ def place(c, table):
         for strip in (bits, bias_n, core, bias_p):
             if net in strip.wires.ends:
                 c.tap_bus(net, x, strip.wires.add(net, x))
+    drains = right_of(DAC_X) + 1.5
     for net, x, strips in (("pu", AXIS - 2.8, (core, bias_p)), ("pd", AXIS + 2.8, (core, bias_n)),
-                           ("vcp", AXIS + 60.0, (bias_n, bias_p)), ("ps", 113.0, (bias_p,)),
-                           ("ns", 113.0, (bias_n,))):
+                           ("vcp", AXIS + 60.0, (bias_n, bias_p)), ("ps", drains, (bias_p,)),
+                           ("ns", drains, (bias_n,))):
         for strip in strips:
             c.tap_bus(net, x, strip.wires.add(net, x))
     for bit in range(6):
-        c.tap_bus(f"gn{bit}", lines[bit], bits.wires.add(f"gn{bit}", lines[bit]))
-        x = 1.5 + TILE * bit + 7.0
-        c.tap_bus(f"gp{bit}", x, bits.wires.add(f"gp{bit}", x))
+        c.tap_bus(f"gn{bit}", gn_lines[bit], bits.wires.add(f"gn{bit}", gn_lines[bit]))
+        c.tap_bus(f"gp{bit}", gp_lines[bit], bits.wires.add(f"gp{bit}", gp_lines[bit]))
 
     # ports
     for strip, names in ((core, ("up", "upb", "dn", "dnb", "en", "hold", "vctrl", "vc1")), (bias_p, ("ib",)),
@@ -582,9 +611,9 @@ def place(c, table):
             c.label("met3", net, x, y - 0.2, x + 0.4, y + 0.2)
     for net, y in (("vss", core.rail_n), ("vdd", core.rail_p)):
         x = CORRIDOR[net]
-        c.label("met4", net, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        c.label("met4", net, x - 0.2, y - 0.2, x + 0.4 - 0.2, y + 0.2)
 
-    for strip in (bias_n, core, bias_p, bits):
+    for strip in (bits, bias_n, core, bias_p):
         strip.wires.draw(c)
 
 
