@@ -425,7 +425,7 @@ def mims(c, table, x, y, side_of):
     """The three capacitors in a row from (x, y); their top plates are all one net, joined on met4.
 
     Each bottom plate is let out below its capacitor, since via3 must keep clear of capm. Returns the top plate's
-    net and the bottom plates' nets with the points where they are let out.
+    net, and the bottom plates' nets with the points where they are let out.
     """
     names = ("XCCP", "XCCN", "XCREP")
     tops = {table[name]["nets"][0] for name in names}
@@ -444,7 +444,7 @@ def mims(c, table, x, y, side_of):
         end = left + side
         left = end + side_of
     c.box("met4", x + 0.195, y + 8.0, left - side_of - 0.195, y + 10.0)
-    return tops.pop(), bottoms, left - side_of
+    return tops.pop(), bottoms
 
 
 # floorplan
@@ -503,16 +503,16 @@ DAC_X = 2.0
 MIM_X = 70.0
 
 
-def right_of(x):
-    """Right edge of a DAC drawn from x: 18 fingers of 2 um."""
-    return x + 18 * 2.29 + SD
+def right_of(table, prefix, x):
+    """Right edge of the DAC of prefix drawn from x, 18 fingers."""
+    return x + 18 * (table[prefix + "0"]["l"] + SD) + SD
 
 
 def place(c, table):
     # dn DAC at the bottom left
     gn_lines = {bit: 1.5 + TILE * bit + 4.0 for bit in range(6)}
     gp_lines = {bit: 1.5 + TILE * bit + 7.0 for bit in range(6)}
-    rails, right, top = dac(c, table, "XMNS", DAC_X, 0.0, gn_lines, right_of(DAC_X) + 1.5)
+    rails, right, top = dac(c, table, "XMNS", DAC_X, 0.0, gn_lines, right_of(table, "XMNS", DAC_X) + 1.5)
     for y in rails:
         power(c, "vss", y, DAC_X - 0.6, right + 0.6, CORRIDOR["vss"])
 
@@ -528,7 +528,7 @@ def place(c, table):
     bits = Strip(c, table, top + 1.0, levels, nmos=nmos, pmos=pmos, left=0.0, right=CORRIDOR["vss"] - 1.0)
 
     # up DAC over the code bits; its bottom rail abuts theirs, so the nwells and implants merge (nwell.2a, nsdm.1)
-    rails, right, _ = dac(c, table, "XMPS", DAC_X, bits.top, gp_lines, right_of(DAC_X) + 1.5)
+    rails, right, _ = dac(c, table, "XMPS", DAC_X, bits.top, gp_lines, right_of(table, "XMPS", DAC_X) + 1.5)
     for y in rails[1:]:
         power(c, "vdd", y, DAC_X - 0.6, right + 0.6, CORRIDOR["vdd"])
 
@@ -572,7 +572,7 @@ def place(c, table):
             power(c, net, y, strip.left, strip.right, CORRIDOR[net])
 
     # capacitors on top
-    rep, bottoms, end = mims(c, table, MIM_X, bias_p.top + 3.0, 1.5)
+    rep, bottoms = mims(c, table, MIM_X, bias_p.top + 3.0, 1.5)
     plates = {net: (x, y) for net, x, y in bottoms}
     for net in ("gp", "gn"):
         x, y = plates[net]
@@ -592,10 +592,10 @@ def place(c, table):
         for strip in (bits, bias_n, core, bias_p):
             if net in strip.wires.ends:
                 c.tap_bus(net, x, strip.wires.add(net, x))
-    drains = right_of(DAC_X) + 1.5
     for net, x, strips in (("pu", AXIS - 2.8, (core, bias_p)), ("pd", AXIS + 2.8, (core, bias_n)),
-                           ("vcp", AXIS + 60.0, (bias_n, bias_p)), ("ps", drains, (bias_p,)),
-                           ("ns", drains, (bias_n,))):
+                           ("vcp", AXIS + 60.0, (bias_n, bias_p)),
+                           ("ps", right_of(table, "XMPS", DAC_X) + 1.5, (bias_p,)),
+                           ("ns", right_of(table, "XMNS", DAC_X) + 1.5, (bias_n,))):
         for strip in strips:
             c.tap_bus(net, x, strip.wires.add(net, x))
     for bit in range(6):

@@ -103,3 +103,11 @@ def test_unnamed_net_without_a_match_fails():
     odd = UNITS_EXTRACTED.replace("X6 net_a sel net_d", "X6 net_a vss net_d")
     with pytest.raises(NetlistError):
         wired(UNITS, "bank", odd)
+
+
+def test_shorted_dummies_are_left_out():
+    """A dummy finger with every terminal on one rail is in the extraction only; it names nothing and is dropped."""
+    dummies = UNITS_EXTRACTED.replace("Cw0 ", "X7 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15\nCw0 ")
+    _, devices, capacitors, _ = wired(UNITS, "bank", dummies)
+    assert len(devices) == 6
+    assert capacitors == wired(UNITS, "bank", UNITS_EXTRACTED)[2]
