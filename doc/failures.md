@@ -162,6 +162,20 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - Magic's extraction names the plates of alike bank units only by position, because any order of the units of one bit matches. The netlist that the benches simulate names each of them by what its devices join (`layout/wired.py`), and one pair is chosen where units are alike.
 - The extraction has one instance per finger, 779 against the schematic's 121, which would slow every oscillator run. The benches simulate the schematic, flattened, with the extraction's 421 wiring capacitors (`make wired`).
 
+## Drawn charge pump
+
+- Two pmos and nmos of a switch pair with different gate nets stood one above the other, and their gate risers clashed. XMPUR and XMPDR are drawn with their gates on the far side, and the enable nmos sits at the pmos' x.
+- The code-bit strip's rail taps ran into the core strip's taps at the same height, with two contact grids overlapping (`licon.2`, `ct.2`). The code-bit rails stop before the corridor, and met1 alone carries them on.
+- XMPC started left of its strip's edge, half of it outside the nwell. The strip edges are taken from the devices.
+- Pmos fingers of 16 to 18 µm had their far end more than 15 µm from the rail's n tap (Magic `LU.3`). Every pmos row has a second n tap strip on its channel side.
+- Two risers of one net less than 0.4 µm apart landed on one met3 track (`via2.2`), and a track of a single via2 was too short (`met3.6`). Close vias are bridged in met2, and tracks are at least 0.8 µm long.
+- The up DAC's bottom rail left its nwell and n tap implant too close to the switch strip's (`nwell.2a`, `nsdm.1`). The DAC's rail abuts the strip's.
+- LVS found every body of `vdd` and `vss` open, because their met4 labels sat below the buses' lowest rail, off the metal. The labels are on the buses.
+- After the DACs moved to the left column, the gates of the bits whose bus lies inside the array were open. The gate lines span the whole array.
+- XMPC's own drain columns beside its sources and gates put 31 fF on `pu` (57 fF in all). Its columns carry met1 only for 1 µm towards their strap and li beyond, and `pu` has 43.8 fF of wiring (`pd` 24.8 fF).
+- Most of the 227 fF of wiring on `rep` is Magic's coupling between the plates of the three MIM capacitors, outside `capm`, not routing.
+- The replica buffer held `rep` 3 to 4 mV above `vc1` at tt, ss and ff and 24 mV above it at ff, 125 °C and 1.71 V (a DC sweep of the held pump from 0.6 to 1.1 V). Its pmos output device was so wide that `gp` idled within 0.16 V of vdd, which left XMPF and the load mirror's XMP4 with too little drain voltage, and the input pairs took up the difference. At a sixth of the width, with the translinear diode cut to keep the idle ratio, the offset is 0.6, 0.7, 1.1 and 2.3 mV. That offset had been balancing part of the switching charge. With it gone, the nominal static error of the detector, pump and filter at a held lock voltage rose to +9.1 to +17.7 ps at the hot crossing (0.72 to 0.96 V), and ss sample 7 went from +7.1 to +13.0 ps, while every tt sample came inside 10 ps (-9.3 to +3.2 ps).
+
 ## Logic flow
 
 - `check_setup` flagged `rst_n` and `wide` as inputs with no input delay, and the `wide` synchroniser's first flop as an unconstrained endpoint, because the two inputs had only a `set_max_delay`. They now have a zero input delay against their capture clock (both clocks for `rst_n`), keep the maximum delay with `-ignore_clock_latency`, and have no hold check.
