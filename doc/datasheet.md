@@ -193,13 +193,13 @@ The phase noise plot comes from a model bench run at tt of commit fb7696d outsid
 
 ## Circuits
 
-The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the two drawn ones has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout, and the oscillator core's from its extraction's wiring capacitors (see Drawn oscillator core below), so a bench that simulates the core's bare schematic has no wiring on the tank.
+The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined by `circuits/alric.spice`. Every device carries junction areas, every block but the three drawn ones has a labelled group of estimated wire loads, and the reason for each size is next to the device. The divider's loads come from its extracted layout, and the oscillator core's from its extraction's wiring capacitors (see Drawn oscillator core below), so a bench that simulates the core's bare schematic has no wiring on the tank.
 
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
 | `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Cascoded sinks of 20 µA for the pump, divider and buffer and of 100 µA for the oscillator, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
 | `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
-| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted from runs at 0.65 to 1.1 V at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced | 0.38 mA |
+| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted on the drawn pump's wired netlist at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced. Drawn (`layout/chargepump.py`) and simulated with its extraction's wiring | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
 | `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches, a fixed capacitor of 0.87 pF in two halves. Drawn (`layout/vco.py`) and simulated with its extraction's wiring. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |
@@ -237,6 +237,44 @@ The table compares the oscillator and model benches on the schematic core (CI ru
 | Wiring on lp and on ln (fF) | 5, 5 (estimate) | 457.1, 457.0 | 5, 5 | 457.1, 457.0 | 5, 5 | 457.1, 457.0 |
 
 The `tank` bench of `signoff/vco.toml` gives the band-0 top at vdd - 0.4 V of the drawn core with the schematics of the bias cell, the dividers and the buffer as load: 2.778, 2.714 and 2.810 GHz at tt, ss and ff in the CI run of 171b41d, against at least 2.62 GHz.
+
+## Drawn charge pump
+
+The charge pump is drawn by `layout/chargepump.py`, which reads every device's size from `circuits/chargepump.spice` when it runs. The two DACs stand in a column on the left, each in four rows of 16 unit slots mirrored about the array's centre with a shorted dummy at every row end, and the code-bit switches between them. The UP and DN switch pairs and their drivers are mirrored about one axis, with `vctrl` and `rep` routed alike, and the replica buffer with its ABBA input pairs shares their strip under its three MIM capacitors. The cell measures 27543 µm². Every bench simulates the schematic, flattened, with the 660 wiring capacitors of its Magic extraction (`make wired`), 2.76 pF in all. The switched nodes carry 43.8 fF (`pu`) and 24.8 fF (`pd`) of wiring, most of the difference inside the 32-finger PMOS cascode, and `rep` carries 227 fF, mostly the MIM plates' own edges.
+
+![Drawn charge pump](chargepump_layout.png)
+
+The wiring on `pu` and `pd` moved the static error of the detector, pump and filter at a held lock voltage by about +18 ps at every corner. Two changes centre it at its causes:
+
+- The replica buffer's PMOS output device was so wide that `gp` idled within 0.16 V of vdd at ff, 125 °C and 1.71 V, and the buffer held `rep` 24 mV above `vc1` there (3 to 4 mV at tt, ss and ff). At a sixth of its width the offset is 0.6 to 2.3 mV at every corner.
+- The replica-side PMOS switches (XMPUR, XMPDR) were widened from 7 and 8.5 µm to 13 and 15.5 µm, fitted on the wired netlist from the free-`vctrl` offset at 0.72, 0.84 and 0.96 V at tt, ss, ff and ff at 125 °C and 1.71 V.
+
+| Static offset of the detector bench (ps) | tt | ss | ff |
+|---|---|---|---|
+| Schematic pump, 8 samples (CI run of 171b41d) | -12.0 to +0.6 | -7.8 to +7.1 | -6.5 to +5.1 |
+| Drawn pump, 8 samples (runs of 7addfc9 outside CI) | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 |
+| Drawn pump, nominal, `charge` bench (pump_offset, at most 10 ps) | +0.8 | +4.5 | -3.2 |
+
+The terms of the 8 samples on the drawn pump, from the same runs:
+
+| Term (ps) | tt | ss | ff |
+|---|---|---|---|
+| Current mismatch over the overlap | -2.0 to +1.8 | -2.1 to +2.3 | -1.2 to +1.2 |
+| Skew of the UP and DN paths | -4.2 to +4.2 | -6.6 to +4.8 | -2.0 to +3.9 |
+| Switching charge | -11.6 to -5.3 | -10.2 to -4.1 | -11.3 to -5.8 |
+| Buffer offset on the switched nodes | -7.4 to +1.3 | -9.0 to +3.1 | -6.9 to -0.3 |
+| Residual of the held-`vctrl` decks | +6.8 to +14.4 | +9.9 to +17.8 | +4.4 to +9.6 |
+
+The `charge` bench also drives single pulses into `vctrl` held at the lock voltage. As a ratio to Icp times the width at the pump's pins:
+
+| Pulse | 0.25 ns | 0.5 ns | 1 ns | 2 ns |
+|---|---|---|---|---|
+| UP, code 38, tt / ss / ff | 1.18 / 0.93 / 1.17 | 1.13 / 1.16 / 1.10 | 1.07 / 1.08 / 1.05 | 1.04 / 1.04 / 1.03 |
+| DN, code 38, tt / ss / ff | 0.98 / 0.98 / 0.93 | 0.99 / 0.99 / 0.97 | 1.00 / 0.99 / 0.99 | 1.00 / 1.00 / 1.00 |
+| UP, code 63, tt / ss / ff | 1.14 / 0.93 / 1.13 | 1.11 / 1.13 / 1.08 | 1.06 / 1.07 / 1.05 | 1.04 / 1.04 / 1.03 |
+| DN, code 63, tt / ss / ff | 1.01 / 0.96 / 0.97 | 1.01 / 1.02 / 0.99 | 1.01 / 1.01 / 1.00 | 1.01 / 1.00 / 1.00 |
+
+A lone UP pulse carries about 8 to 12 fC beyond its width. At ss the slower switch drivers do not open the UP pair fully within 0.25 ns. The real-number model's pump does not take these ratios yet (see `model/README.md`).
 
 ## Area
 

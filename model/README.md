@@ -28,6 +28,8 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 
 The pump's compliance is applied in the filter, because only the filter knows when `vctrl` gets there. When a driving pump takes `vctrl` to `pump_high_v` (or `pump_low_v`), `vctrl` stays there and C1 charges through R, until the pump current changes.
 
+The pump is a current that is on exactly while `up` or `dn` is high, so a pulse carries Icp times its width. The transistor pump does not: the `charge` bench of `signoff/chargepump.toml` drives single pulses into a held lock voltage, and at tt on the drawn pump an UP pulse carries 1.15, 1.12, 1.07 and 1.04 times Icp times its width at 0.25, 0.5, 1 and 2 ns, and a DN pulse 1.03, 1.02, 1.01 and 1.01 times. A lone UP pulse thus leaves about 8 to 12 fC more than its width. In the locked loop both pulses run together and the extra charges largely cancel, as the detector bench's static error shows, so the lone-pulse ratios cannot simply scale every pulse. The model does not take them yet, and `signoff/pending` lists that under `model-whole-gap`.
+
 The detector's offset works as a skew of its inputs. The settled loop sits at `static_error_s` when that knob is nonzero, else at `detector_offset_s` when the file gives a nonzero value, else at the offset that the pump mismatch gives over the reset pulse.
 
 The held shift is set, not simulated. The pump's own pulses before `hold` rises still run, but when `hold` falls after a loss of 1 µs or more in a running loop, the charge on C1 is changed so that `vctrl` settles `held_shift_v` away from its value at the last `ref` edge before the loss. The shift is the pump's charge, so it is scaled by the pump code at that edge over 38, which gives 63/38 of it for a loss inside the fast-acquisition window. Leakage is counted against a 10 µs loss, so a 10 µs loss at code 38 gives exactly `held_shift_v`. Shorter holds, such as a cycle slip with `hold_fb_cycles` at 2, keep their own charge.
