@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise tank
+.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise tank charge
 
 check: test wired signoff
 
@@ -58,6 +58,9 @@ divider: wired
 
 tank: wired
 	$(SIGNOFF) sim signoff/vco.toml tank --corner tt
+
+charge: wired
+	$(SIGNOFF) sim signoff/chargepump.toml charge --corner tt
 
 # alric_ctrl through the OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow

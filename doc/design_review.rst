@@ -181,11 +181,10 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - Rows ``static_error_every_part`` (8 samples at tt, ss and ff, at most 10 ps) and
        ``detector_gain`` (at least 0.8). The model bench runs every cold start and relock again
        with the detector's offset at +10 and -10 ps, rows ``cold_start_every_part`` (20 µs) and
-       ``relock_every_part`` (4 µs). In the CI run the 8 samples lie within -11.7 to +3.4 ps at tt, -11.5 to +2.8 ps at ss and
-       -5.8 to +6.7 ps at ff, where sample 3 misses at tt and at ss since the lock voltage moved
-       with the settled tuning curve (open in ``signoff/pending`` with its attempts), ``gain_ratio``
-       is at least 0.89, and every part's cold start and relock are at most 14.31 and 2.29 µs.
-       Open at tt and ss.
+       ``relock_every_part`` (4 µs). On the drawn pump, with the replica buffer's idle point moved
+       and the replica-side PMOS switches refitted on its wired netlist (ALRIC datasheet, Drawn
+       charge pump), the 8 samples lie within -5.7 to +3.5 ps at tt, -7.5 to +9.4 ps at ss and
+       -7.9 to -0.9 ps at ff in detector bench runs of 7addfc9 outside CI. Met in those runs.
    * - DR18
      - At ff, 125 °C and 1.71 V the nominal part settled at -22.5 ps, so cold start and relock
        never reached 20 ps there.
@@ -193,7 +192,8 @@ that the covering bench or part is not built yet and the item stands in ``signof
      - The same mend as DR17, at its cause.
      - Rows ``static_error_hot_low``, ``cold_start_hot_low`` and ``relock_hot_low`` run the
        detector and model benches at ff with 125 °C and 1.71 V in every CI run. In the CI run the nominal part there settles at -8.8 ps, its cold start takes 11.76 µs
-       and its relock 1.05 µs. Met.
+       and its relock 1.05 µs. On the drawn pump the nominal part there settles at -7.9 ps
+       (detector bench run of 7addfc9 outside CI). Met.
    * - DR19
      - Two extra reference edges in a gate read slow by one, and the search leaves the faster
        neighbour of a band half a resolution above the target.
@@ -235,8 +235,12 @@ that the covering bench or part is not built yet and the item stands in ``signof
        the measured overlap, skew of the UP and DN paths, switching charge, buffer offset on the
        switched capacitance, leakage, and the rest). In the CI run the buffer term is -3.5 to -11.2 ps over the three corners, of one sign in
        every sample (an offset of +2 to +6 mV), and -36 ps at ff with 125 °C and 1.71 V (24 mV),
-       where the switching charge balances it. The budget's 3 ps is not met as a term, and the
-       net static error is what the rows judge (DR17).
+       where the switching charge balanced it. Its systematic part came from the buffer's PMOS
+       output device, which idled with ``gp`` within 0.16 V of vdd. At a sixth of its width the
+       held offset is 0.6 to 2.3 mV at every corner (DC sweep from 0.6 to 1.1 V), and on the drawn
+       pump the term is -9.0 to +3.1 ps over the 24 samples (runs of 7addfc9 outside CI), which
+       is the random part. The budget's 3 ps is not met as a term, and the net static error is
+       what the rows judge (DR17).
    * - DR23
      - The window would run only in the model, and at code 63 the shared DAC cascodes run at
        twice the density that their reference cells copy.

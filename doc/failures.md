@@ -175,6 +175,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 - XMPC's own drain columns beside its sources and gates put 31 fF on `pu` (57 fF in all). Its columns carry met1 only for 1 µm towards their strap and li beyond, and `pu` has 43.8 fF of wiring (`pd` 24.8 fF).
 - Most of the 227 fF of wiring on `rep` is Magic's coupling between the plates of the three MIM capacitors, outside `capm`, not routing.
 - The replica buffer held `rep` 3 to 4 mV above `vc1` at tt, ss and ff and 24 mV above it at ff, 125 °C and 1.71 V (a DC sweep of the held pump from 0.6 to 1.1 V). Its pmos output device was so wide that `gp` idled within 0.16 V of vdd, which left XMPF and the load mirror's XMP4 with too little drain voltage, and the input pairs took up the difference. At a sixth of the width, with the translinear diode cut to keep the idle ratio, the offset is 0.6, 0.7, 1.1 and 2.3 mV. That offset had been balancing part of the switching charge. With it gone, the nominal static error of the detector, pump and filter at a held lock voltage rose to +9.1 to +17.7 ps at the hot crossing (0.72 to 0.96 V), and ss sample 7 went from +7.1 to +13.0 ps, while every tt sample came inside 10 ps (-9.3 to +3.2 ps).
+- On the wired netlist the pump's static error at its nominal lock voltage was +15.9, +24.0 and +16.8 ps at tt, ss and ff with the replica-side switches fitted on the schematic, which had assumed 4 fF on `pu` and `pd`. The replica-side PMOS switches were refitted on the wired netlist (13 and 15.5 µm in place of 7 and 8.5 µm), which gives +0.8, +4.5 and -3.2 ps, and every mismatch sample within 10 ps.
 
 ## Logic flow
 

@@ -45,6 +45,10 @@ Each sample's static error is then split by cause, each term being the offset th
 
 The bench of `signoff/vco.toml`. It reads the drawn core's band-0 top with `vctrl` at vdd - 0.4 V on the settled oscillator (`fmax_ghz`, row `tank_top`), with the coil's pi model and the schematics of the bias cell, the dividers and the output buffer, and prints the wiring capacitance on lp and ln from the core's netlist. It takes about a minute of CPU a corner.
 
+### Charge bench
+
+The bench of `signoff/chargepump.toml`. Signoff gives it the drawn pump alone, and it includes the schematics of the detector, the filter, the bias cell and the oscillator core with its stages itself. The band search runs on the oscillator's schematic, and at that band's lock voltage the detector, pump and filter run open loop at fixed offsets as in the detector bench. The offset of zero net charge per cycle, in magnitude, is `static_error_ps` (row `pump_offset`, at most 10 ps, nominal part). A second deck drives single UP and DN pulses of 0.25, 0.5, 1 and 2 ns at codes 38 and 63 into `vctrl` held at the lock voltage, each pump from its own kit buffers, and prints each pulse's charge over Icp times its width at the pump's pins, Icp being read at the end of a 20 ns pulse. It takes about two minutes of CPU a corner.
+
 ### Pump bench
 
 The pump and its bias alone, with one switch pair steered to the output at codes 38 and 63, and `vctrl` and `vc1` tied together on a slow ramp (a DC sweep would need gmin stepping at every point). It prints the UP and DN currents at `vcal` and `mismatch_pct`, the largest |UP - DN| over their mean from `vcal` - 0.3 V to `vcal` + 0.1 V, where the lock voltages of every corner and sample lie. The code-63 currents and their ratio to code 38 are printed and not judged. It takes about 15 s of CPU a corner.
@@ -149,7 +153,7 @@ The detector bench splits each mismatch sample's static phase error into the off
 
 The sample with the largest magnitude is in brackets. Before the detector and pump were resized the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
 
-The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples still lie outside 10 ps, so `static_error_every_part` stands in `signoff/pending` with its attempts. The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
+The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples lay outside 10 ps in that run. On the drawn pump, after the buffer's idle point and the replica-side switches were mended, every sample lies within 10 ps (see Drawn charge pump below). The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
 
 ### Cold start and relock
 
@@ -213,6 +217,29 @@ The oscillator core is drawn by `layout/vco.py` (`make layout`), 52883 µm² as 
 The `tank` bench reads the band-0 top with `vctrl` at vdd - 0.4 V on the settled oscillator, with the coil's pi model, and with the schematics of the bias cell, the dividers and the output buffer that it includes itself, because signoff gives it the core alone. It also sums the wiring capacitors on each tank node. The first drawing put 464.5 fF of wiring on lp and 468.8 fF on ln, with the fixed capacitor's bottom plate on ln, and the band-0 top at ss fell from 2.743 GHz on the schematic to 2.580 GHz. The fixed capacitor was split into two halves with opposite plates (lp and ln then differ by 0.1 fF) and cut from 1.03 to 0.87 pF, after which the top is 2.778, 2.714 and 2.810 GHz at tt, ss and ff (runs of commit 454e548 outside CI), and every oscillator row holds at every corner on the drawn core (`doc/datasheet.md`, Drawn oscillator core).
 
 ![Drawn oscillator core](vco_layout.png)
+
+### Drawn charge pump
+
+The charge pump is drawn by `layout/chargepump.py` (`make layout`), 27543 µm² as signoff reports it. Its configuration, `signoff/chargepump.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules and matches LVS, and Magic extracts the 16 shorted dummies of the DAC arrays, which LVS drops. As for the oscillator core, every bench simulates the pump's schematic, flattened, with the extraction's 660 wiring capacitors (2.76 pF), in `build/wired/chargepump.spice`, and the two planted faults in the pump rebuild that netlist from the faulted schematic. The first `signoff run signoff/chargepump.toml` on the wired pump, with the replica-side switches as fitted on the schematic, gave +15.9, +24.0 and +16.8 ps at tt, ss and ff, against -2.9 ps at tt for the same bench on the schematic: the 43.8 and 24.8 fF of wiring on `pu` and `pd` moved the static error by about +18 ps.
+
+The static error was centred at two causes (`doc/datasheet.md`, Drawn charge pump). A DC sweep of the held pump from 0.6 to 1.1 V found the replica buffer 3 to 4 mV above `vc1` at tt, ss and ff and 24 mV above it at ff, 125 °C and 1.71 V, from a PMOS output device that idled with `gp` near vdd. At a sixth of its width the offset is 0.6 to 2.3 mV. The replica-side PMOS switches were then fitted with the detector, pump and filter's free-`vctrl` offset at 0.72, 0.84 and 0.96 V at tt, ss, ff and ff at 125 °C and 1.71 V, nominal, on the wired netlist. With XMPUR and XMPDR at 7 and 8.5 µm (as before) it ran from +8.4 to +28.9 ps, at 10 and 12 µm from +6.9 to +15.2 ps, and at 13 and 15.5 µm (kept) from -9.8 to +5.8 ps. These scratch sweeps were run outside the benches with the benches' own run functions, and are not repeated in CI.
+
+With the kept sizes (commit 7addfc9, runs outside CI), `signoff run signoff/chargepump.toml` gave SIGNOFF PASS with the static error at +0.8, +4.5 and -3.2 ps at tt, ss and ff, and the detector bench of `signoff/alric.toml` gave every one of the 8 mismatch samples within 10 ps at every corner:
+
+| Term (ps) | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
+|---|---|---|---|---|
+| Static error | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 | -7.9 |
+| UP/DN current mismatch over the overlap | -2.0 to +1.8 | -2.1 to +2.3 | -1.2 to +1.2 | |
+| Skew of the UP and DN paths | -4.2 to +4.2 | -6.6 to +4.8 | -2.0 to +3.9 | |
+| Switching charge | -11.6 to -5.3 | -10.2 to -4.1 | -11.3 to -5.8 | -2.5 |
+| Buffer offset on the switched nodes | -7.4 to +1.3 | -9.0 to +3.1 | -6.9 to -0.3 | -6.8 |
+| Residual | +6.8 to +14.4 | +9.9 to +17.8 | +4.4 to +9.6 | +3.6 |
+| Buffer offset (mV) | -0.7 to +4.0 | -1.3 to +3.6 | +0.2 to +4.5 | +3.7 |
+| Switched capacitance (pF) | 0.30 to 0.32 | 0.31 to 0.32 | 0.30 to 0.31 | |
+
+The buffer's offset now has both signs, so what it leaves is its random part. The switching charge and the residual are still of one sign each and cancel in the mean, and ss sample 2, at the lowest lock voltage (0.71 V), has the largest error, +9.4 ps.
+
+![Drawn charge pump](chargepump_layout.png)
 
 ### Whole transistor loop at tt
 
@@ -315,9 +342,10 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 | Main job: the typical closed loop | `make loop` |
 | Tests: unit tests of the measurements, then `signoff run` on every configuration | `python3 -m pip install -r requirements.txt && make check` |
 | One bench at tt | `make oscillator`, `make detector`, `make pump`, `make model`, `make logic` (the detector and model targets also run their rows' crossings, at tt with 1.71 V and -40 or 125 °C) |
-| The drawn divider's and oscillator core's GDS, and their pictures | `make layout`, `make layout-plot` |
-| The oscillator core's netlist for the benches: its schematic, flattened, with the wiring of its extraction | `make wired` |
+| The drawn divider's, oscillator core's and charge pump's GDS, and their pictures | `make layout`, `make layout-plot` |
+| The oscillator core's and charge pump's netlists for the benches: each schematic, flattened, with the wiring of its extraction | `make wired` |
 | The tank bench at tt, on the drawn oscillator core | `make tank` |
+| The charge bench at tt, on the drawn charge pump | `make charge` |
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
 | The divider bench at tt, on the extracted divider | `make divider` |
