@@ -78,7 +78,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit 171b41d described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core as its schematic with the wiring capacitors of its extraction) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit 424498a described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core and the charge pump as their schematics with the wiring capacitors of their extractions) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -88,30 +88,30 @@ The figures come from the CI run of commit 171b41d described in ALRIC verificati
 | Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.032 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 50.1 | 49.7 | extraction and schematic, oscillator |
 | Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 42.4 | 47.1 | 62.1 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 2.07 | 2.14 | 4.83 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 3.20 | 2.27 | 3.86 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
 | Start phase error (`lock_start`) | at least 500 ps | 1195 | 1344 | 1080 | extraction and schematic, loop, settling run |
 | Power in lock (`power`) | at most 36 mW at tt | 16.2 | 13.2 | 20.2 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 13.8 | 14.9 | 12.4 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 12.0 | 7.8 | 6.5 | extraction and schematic, detector |
-| The same, every part (`static_error_every_part`, project) | at most 10 ps | 12.0, missed | 7.8 | 6.5 | extraction and schematic, detector |
-| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 8.9 | extraction and schematic, detector |
-| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.91 | 0.89 | 0.97 | schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -73.9 | -70.0 | -79.6 | extraction and schematic, detector |
-| UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.69 | 0.61 | 0.63 | schematic, pump |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 16.3 | 17.6 | 14.6 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
+| The same, every part (`static_error_every_part`, project) | at most 10 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 7.9 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.87 | 0.85 | 0.90 | extraction and schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -74.8 | -70.6 | -81.2 | extraction and schematic, detector |
+| UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.73 | 0.65 | 0.66 | extraction of the pump, schematic bias, pump |
 | Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.09 | 0.55 | 0.12 | extraction and schematic, tail |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.36 | 0.45 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.20 | 7.12 | 5.16 | model, model |
-| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.28 | 3.26 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.44 | 7.81 | 5.54 | model, model |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs |  | 7.61 |  | model, model |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.36 | 0.44 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.02 | 7.09 | 5.22 | model, model |
+| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.26 | 3.26 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.43 | 7.77 | 5.41 | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs |  | 6.87 |  | model, model |
 | Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -119.7 | -116.1 | estimate: impulse sensitivity and `.noise`, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.66 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.43 | 1.70 | 1.54 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.02 | 2.20 | 1.71 | model, model |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.04 | model, model |
-| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.09, 2.32 | 2.22, 2.31 | 2.01, 2.37 | model (linear loop), model |
-| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.31, 1.27 | 1.05, 1.05 | 1.64, 1.52 | model (linear loop), model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.62 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.58 | 1.66 | 1.16 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.01 | 2.18 | 1.71 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.05 | model, model |
+| Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.09, 2.32 | 2.22, 2.31 | 1.95, 2.32 | model (linear loop), model |
+| Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.31, 1.27 | 1.05, 1.05 | 1.66, 1.53 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
 | Calibration-failed flag for a reference out of reach (`calibration_fail`) | 1 | 1 | | | RTL with the model, logic |
 | Outputs unknown after reset (`logic_reset`) | 0 | 0 | | | RTL, logic |
@@ -120,8 +120,9 @@ The figures come from the CI run of commit 171b41d described in ALRIC verificati
 | Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
 | Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
+| Static phase error of the drawn pump, nominal (`pump_offset`, `signoff/chargepump.toml`) | at most 10 ps | 0.8 | 4.5 | 3.2 | extraction of the pump, schematic neighbours, charge |
 
-The same run gives these figures, which no row judges. The rows marked with the CI run of b725547 were not refreshed from the present run.
+These figures, which no row judges, come from the CI run of 171b41d, before the charge pump was drawn, and were not refreshed from the run of 424498a, except the static offsets of the mismatch samples. The rows marked with the CI run of b725547 are older still.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -141,7 +142,7 @@ The same run gives these figures, which no row judges. The rows marked with the 
 | R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) (CI b725547, not refreshed) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
 | Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) (CI b725547, not refreshed) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
 | Detector's nominal static offset (ps) | -5.2 | +2.3 | +5.3 | model |
-| Static offset over 8 mismatch samples (ps) | -12.0 to +0.6 | -7.8 to +7.1 | -6.5 to +5.1 | detector |
+| Static offset over 8 mismatch samples (ps), CI run of 424498a on the drawn pump | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 | detector |
 | Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) (CI b725547, not refreshed) | 541, 478 | 724, 686 | 406, 465 | model |
 | First `fb` edge after a release, earliest and latest against one reference period (ps) | -436, +931 | -42, +1325 | -585, +782 | model |
 | Held-voltage shift over a 10 µs loss (mV), start-up time (µs) (CI b725547, not refreshed) | -18.6, 0.43 | -14.9, 0.60 | -25.5, 0.30 | model |

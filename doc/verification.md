@@ -80,13 +80,19 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `lock_clean_run` | the lock detector's clean run left at the 64 cycles of an earlier plan | `logic_bench` |
 | `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
 
+The two faults in the pump carry a `build` step that writes the wired netlist again from the faulted schematic, because the benches simulate the schematic's devices with the extraction's wiring. Both were caught in the CI run of 424498a.
+
 After the CI run of 171b41d the model bench was run outside CI on a copy with `pump_reference_width` applied, at ss and at ff, on commit f27392d. It printed a bandwidth of 1.14 to 1.19 MHz at ss and 1.05 to 1.24 MHz at ff, under the row's 1.4 MHz, so the row fails there as it must. The faulted cold start did not settle and printed its run's length (62.6 µs) as its bound.
 
 ## Results
 
+### CI run of 424498a, the drawn charge pump
+
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 424498a on 8 cores, with `../shared` beside it and nothing else running, which took 51.3 minutes (2317 s on the rows of `signoff/alric.toml` and 732 s on its planted faults). Every configuration ended at SIGNOFF PASS: `signoff/alric.toml` with all 40 row items and all 3 planted faults, `signoff/chargepump.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml`. Every bench simulated the drawn oscillator core and the drawn charge pump with their extractions' wiring, and the divider from its extraction. The pump's static error in its own configuration is +0.8, +4.5 and -3.2 ps at tt, ss and ff. The static error of the 8 mismatch samples lies within -5.7 to +3.5 ps at tt, -7.5 to +9.4 ps at ss and -7.9 to -0.9 ps at ff, and -7.9 ps for the nominal part at ff, 125 °C and 1.71 V, the same figures as the runs of 7addfc9 outside CI (see Drawn charge pump). The cold start takes 6.02, 7.09 and 5.22 µs and the relock 1.58, 1.66 and 1.16 µs. The model against the settling run moved from 13.8, 14.9 and 12.4 % in the run of 171b41d to 16.3, 17.6 and 14.6 %, inside the row's 20 %, and the lock's peak-to-peak phase error from 2.07, 2.14 and 4.83 ps to 3.20, 2.27 and 3.86 ps. The jitter estimate is 0.36, 0.44 and 0.32 ps. The charge bench took 184 to 198 s of CPU a corner. Commit 517a5c6 and those after it change documents and add the `make charge` target only.
+
 ### CI run of 171b41d, the drawn oscillator core
 
-The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 171b41d on 8 cores, with `../shared` beside it and nothing else running, which took 55.1 minutes (2541 s on the rows and 733 s on the planted faults). `signoff/vco.toml` and `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` every row item passed except `static_error_every_part`, listed in `signoff/pending`, and two of its three planted faults were caught. The third, `pump_reference_width`, was not: in the faulted copy the model bench stopped at ss and ff because its cold start under runts, a figure that no row judges, never settled with half the pump current, so no bandwidth came out there, and the verdict was SIGNOFF FAIL. The bench now prints a note for such a run and goes on (commit f27392d). Its faulted copy was then run at ss and at ff outside CI (see Planted faults), but no whole `.ci/run` has been made since. Every bench simulated the drawn oscillator core with its extraction's wiring. Every row met on the schematic core in the run of 9196a54 is met on the drawn core. The oscillator's range is 2.313 to 2.776, 2.227 to 2.711 and 2.376 to 2.807 GHz at tt, ss and ff, and the tank bench's band-0 top 2.778, 2.714 and 2.810 GHz. The cold start takes 6.20, 7.12 and 5.16 µs and the relock 1.43, 1.70 and 1.54 µs. The jitter estimate is 0.36, 0.45 and 0.32 ps and the oscillator's L(1 MHz) -118.8, -119.7 and -116.1 dBc/Hz. The static error of the 8 mismatch samples lies within -12.0 to +0.6 ps at tt, -7.8 to +7.1 ps at ss and -6.5 to +5.1 ps at ff, so sample 4 still misses the project's 10 ps at tt, and every ss sample is now inside it.
+The results table and the datasheet's rows before the pump was drawn came from `.ci/run` on a clean clone of commit 171b41d on 8 cores, with `../shared` beside it and nothing else running, which took 55.1 minutes (2541 s on the rows and 733 s on the planted faults). `signoff/vco.toml` and `signoff/cml_div4.toml` ended at SIGNOFF PASS. In `signoff/alric.toml` every row item passed except `static_error_every_part`, listed in `signoff/pending`, and two of its three planted faults were caught. The third, `pump_reference_width`, was not: in the faulted copy the model bench stopped at ss and ff because its cold start under runts, a figure that no row judges, never settled with half the pump current, so no bandwidth came out there, and the verdict was SIGNOFF FAIL. The bench now prints a note for such a run and goes on (commit f27392d). Its faulted copy was then run at ss and at ff outside CI (see Planted faults), but no whole `.ci/run` has been made since. Every bench simulated the drawn oscillator core with its extraction's wiring. Every row met on the schematic core in the run of 9196a54 is met on the drawn core. The oscillator's range is 2.313 to 2.776, 2.227 to 2.711 and 2.376 to 2.807 GHz at tt, ss and ff, and the tank bench's band-0 top 2.778, 2.714 and 2.810 GHz. The cold start takes 6.20, 7.12 and 5.16 µs and the relock 1.43, 1.70 and 1.54 µs. The jitter estimate is 0.36, 0.45 and 0.32 ps and the oscillator's L(1 MHz) -118.8, -119.7 and -116.1 dBc/Hz. The static error of the 8 mismatch samples lies within -12.0 to +0.6 ps at tt, -7.8 to +7.1 ps at ss and -6.5 to +5.1 ps at ff, so sample 4 still misses the project's 10 ps at tt, and every ss sample is now inside it.
 
 ### CI run of 9196a54, the phase race signed off
 
