@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise tank charge
+.PHONY: check test signoff loop loop-whole oscillator detector pump model logic plots blocks divider phase-noise tank charge settled
 
 check: test wired signoff
 
@@ -61,6 +61,10 @@ tank: wired
 
 charge: wired
 	$(SIGNOFF) sim signoff/chargepump.toml charge --corner tt
+
+# static error at the low end of the pull range, at its row's corner (ss, -40 C, 1.71 V), nominal part
+settled: wired
+	$(SIGNOFF) sim signoff/alric.toml settled --corner ss --at temp=-40 --at vdd=1.71 --samples 0
 
 # alric_ctrl through the OpenROAD flow, timed at the slow and fast corners
 .PHONY: flow

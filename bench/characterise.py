@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|pump|model|logic|divider|flow|tail|tank|charge."""
+"""ALRIC command benches, run by signoff once per corner: characterise.py oscillator|loop|detector|pump|model|logic|divider|flow|tail|tank|charge|settled."""
 
 import importlib
 import pathlib
@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasurementError  # noqa: E402
 from simulation import SimulationError  # noqa: E402
 
-BENCHES = ("oscillator", "loop", "detector", "pump", "model", "logic", "divider", "flow", "tail", "tank", "charge")
+BENCHES = ("oscillator", "loop", "detector", "pump", "model", "logic", "divider", "flow", "tail", "tank", "charge",
+           "settled")
 
 
 def main(argv):

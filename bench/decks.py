@@ -377,8 +377,43 @@ def buffered_clock(name, node, edges, vdd):
             f"X{name}_buffer {name}_source 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"]
 
 
-def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs, pump_control):
+def divider_output_lines(netlist, source, node):
+    """The divider's last two inverters, copied from its subcircuit, from `source` to `node`, with
+    the subcircuit's wire loads on their nets."""
+    match = re.search(r"^\.subckt\s+tspc_div8\s+(.*?)^\.ends", pathlib.Path(netlist).read_text(),
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise MeasurementError(f"{netlist} has no tspc_div8 subcircuit")
+    body = [line.split() for line in match.group(1).splitlines()[1:] if line.strip() and not line.startswith("*")]
+    ports = match.group(1).splitlines()[0].split()
+    if ports[-1] != "fb":
+        raise MeasurementError(f"tspc_div8's last port is {ports[-1]}, not fb")
+
+    def driver(net):
+        found = [fields for fields in body if len(fields) > 4 and fields[0].upper().startswith("X")
+                 and fields[4] == net and fields[3] != net]
+        if len(found) != 1:
+            raise MeasurementError(f"tspc_div8 has {len(found)} drivers of {net}, expected one inverter")
+        return found[0]
+
+    last = driver("fb")
+    first = driver(last[3])
+    nets = {first[3]: source, last[3]: f"{node}_inner", "fb": node, "vdd": "vdd", "vss": "0"}
+    lines = []
+    for fields in (first, last):
+        lines.append(" ".join([f"Xdivider_{fields[0][1:]}"] + [nets[net] for net in fields[1:5]] + fields[5:]))
+    for fields in body:
+        if fields[0].upper().startswith("C") and len(fields) == 4 and fields[1] in nets and fields[2] == "vss":
+            lines.append(f"Cdivider_{fields[0][1:]} {nets[fields[1]]} 0 {fields[3]}")
+    return lines
+
+
+def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs, pump_control, top=False):
     """Detector, pump and filter with the pump's output through a sense source into vctrl.
+
+    The clocks come through kit buffers. With `top`, fb comes on through the divider's own output
+    stage and ref also clocks the top's retime flop, so that the detector's inputs see the edges
+    that they see in the top level.
 
     Every deck of the bench that measures the pump must list the same instances in the same
     order, because the kit draws each device's mismatch in the order of the netlist. Only
@@ -392,7 +427,7 @@ def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs,
         clocks[0],
         "Xref_buffer ref_source 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2",
         clocks[1],
-        "Xfb_buffer fb_source 0 0 vbench vbench fb sky130_fd_sc_hd__buf_2",
+        f"Xfb_buffer fb_source 0 0 vbench vbench {'fb_stage' if top else 'fb'} sky130_fd_sc_hd__buf_2",
         clocks[2],
         "Xpfd_buffer pfd_source 0 0 vbench vbench pfd_rst sky130_fd_sc_hd__buf_2",
         "Xbias vdd 0 hi ib_cp ib_vco ib_div ib_buf vcal bias",
@@ -400,6 +435,15 @@ def detector_lines(corner, title, clocks, ports, load, pfd_outputs, pump_inputs,
         f"Xpump vdd 0 {pump_inputs} {code_bits(PUMP_CODE, 6)} ib_cp pump_out {pump_control} chargepump",
         f"Xfilter vdd 0 vctrl vc1 vcal {code_bits(RESISTOR_CODE, 5)} lo loopfilter",
     ]
+    if top:
+        # after the blocks, so that they draw the same mismatch as in the decks without
+        lines += [
+            "* fb through the divider's output stage and ref into the retime flop, as in the top level",
+            *divider_output_lines(corner.netlist, "fb_stage", "fb"),
+            *retime_lines("ref", "lo", "retimed"),
+            "Cw_fb fb 0 5f",
+            "Cw_ref_retime ref 0 3f",
+        ]
     lines.append("Xwide_load wide 0 0 vbench vbench wide_next sky130_fd_sc_hd__buf_2")
     lines += ["* mirror inputs of the blocks that are not simulated here"]
     for pin in ("ib_vco", "ib_div", "ib_buf"):

@@ -318,16 +318,17 @@ def tuning_run(corner, band, voltages):
     return np.array(means), np.array(frequencies), np.array(capacitances)
 
 
-def operating_point(corner, band, centre):
-    """Lock voltage, Kvco and the control input's load in a band, from tuning runs around a first guess."""
+def operating_point(corner, band, centre, target=TARGET):
+    """Voltage at which a band runs at `target` (the lock voltage at 2.56 GHz), Kvco there and the
+    control input's load, from tuning runs around a first guess."""
     centre = float(np.clip(centre, CONTROL_MARGIN + CONTROL_SPACING, corner.vdd - CONTROL_MARGIN - CONTROL_SPACING))
     voltages = [round(centre + CONTROL_SPACING * step, 4) for step in (-1, 0, 1)]
     means, frequencies, capacitances = tuning_run(corner, band, voltages)
-    if not frequencies[0] < TARGET <= frequencies[-1]:
-        shift = CONTROL_SPACING * (1 if frequencies[-1] < TARGET else -1) * 2
+    if not frequencies[0] < target <= frequencies[-1]:
+        shift = CONTROL_SPACING * (1 if frequencies[-1] < target else -1) * 2
         voltages = [round(voltage + shift, 4) for voltage in voltages]
         means, frequencies, capacitances = tuning_run(corner, band, voltages)
-    lock = crossing_voltage(means, frequencies, TARGET)
+    lock = crossing_voltage(means, frequencies, target)
     gain = local_gain(means, frequencies, lock)
     load = float(np.mean(capacitances)) - CONTROL_CAPACITANCE
     return {"lock": lock, "gain": gain, "load": load}
@@ -351,9 +352,11 @@ def band_lock_point(corner):
 
 # Detector, pump and filter
 
-def detector_run(corner, label, offsets, lock, load, ports):
-    """Detector, pump and filter at the lock voltage, fb shifted by each offset in turn."""
-    per_offset = SETTLING_CYCLES + MEASURED_CYCLES
+def detector_run(corner, label, offsets, lock, load, ports, per_offset=SETTLING_CYCLES + MEASURED_CYCLES,
+                 top=False, options=()):
+    """Detector, pump and filter from the lock voltage, fb shifted by each offset in turn for
+    `per_offset` cycles. `top` drives the detector as in the top level (detector_lines), and
+    `options` are more .option settings."""
     cycles = per_offset * len(offsets)
     ref_edges = DETECTOR_START + PERIOD * np.arange(cycles + 1)
     fb_edges = ref_edges + np.repeat(list(offsets) + [offsets[-1]], [per_offset] * len(offsets) + [1])
@@ -366,11 +369,12 @@ def detector_run(corner, label, offsets, lock, load, ports):
         f"Vpfd_release pfd_source 0 PWL(0 {corner.vdd} {release - 50e-12:.6e} {corner.vdd} {release + 50e-12:.6e} 0)",
     ]
     lines = detector_lines(corner, f"detector bench, {label}", clocks, ports, load,
-                           "up upb dn dnb hold", "up upb dn dnb hi hold", "vc1")
+                           "up upb dn dnb hold", "up upb dn dnb hi hold", "vc1", top=top)
     lines += [
         *hold_lines(("vctrl", "vc1"), lock),
         "* At the default trtol the trapezoid rule adds about 3 fC to every pump pulse at this step",
         ".option trtol=1",
+        *(f".option {option}" for option in options),
         f".tran 10p {stop:.6e} 0 {DETECTOR_STEP}",
     ]
     gates = [gate for pair in GATES.values() for gate in pair]

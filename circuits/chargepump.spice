@@ -138,21 +138,22 @@ XMPDN4 dngb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48
 * steering switches
 * The two gates of a pair swing together, so both pairs are off through the
 * middle of each edge and pu and pd float. Whatever the replica-side pair
-* releases into them then goes to vctrl on the next make, as does the
-* difference between the drops across the two pairs of a side. The replica-side
-* pmos sizes set that charge. They were fitted on the wired netlist of the drawn
-* pump, whose 44 and 25 fF of wiring on pu and pd moved the static error by about
-* +18 ps, from the free-vctrl offset of the detector, pump and filter at 0.72,
-* 0.84 and 0.96 V at tt, ss, ff and ff at 125 C and 1.71 V.
-* vctrl side: lvt at 16/0.35 keeps the drop under 40 mV over the vctrl range
-XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* releases into them then goes to vctrl on the next make. The nmos channel
+* charge grows as vctrl falls, where the pmos channel vanishes, so the nmos
+* switches are at minimum length, which cuts that charge about fivefold at the
+* same drop. The replica-side pmos sizes set what is left. They were fitted on
+* the wired netlist from the free-vctrl offset of the detector, pump and filter
+* at the lock voltages of tt, ss, ff and ff at 125 C and 1.71 V, and at 0.49 and
+* 0.80 V at ss, -40 C and 1.71 V.
+* vctrl side: lvt nmos at 8/0.15 and pmos at 16/0.35
+XMNUO pu upg vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPUO pu upgb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=13 nf=2 ad=1.885 as=3.77 pd=13.58 ps=27.16
-XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNUR pu upgb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=7 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+XMPUR pu upg rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=11.75 nf=2 ad=1.70375 as=3.4075 pd=12.33 ps=24.66
+XMNDO pd dng vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMPDO pd dngb vctrl vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=18 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=15.5 nf=2 ad=2.248 as=4.495 pd=16.08 ps=32.16
+XMNDR pd dngb rep vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8.4 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96
+XMPDR pd dng rep vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=14.25 nf=2 ad=2.06625 as=4.1325 pd=14.83 ps=29.66
 
 * replica buffer: complementary input pairs into a class-AB output, so rep can source or sink the whole Icp
 * input stage tails, 8.3 uA each, the pmos tail two DAC units

@@ -108,13 +108,22 @@ XD2 slow out vdd vss pfd_inv
 
 .subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late
 
+* input buffers, alike on ref and fb
+* They keep the flops and delay lines off the pins, so that the flops see the same
+* sharp edges whatever drives ref and fb. Behind slow edges the lock offset at the
+* pins follows the shape of each driver's edge.
+XIR1 ref refa vdd vss pfd_inv wn=3.78 wp=7.56
+XIR2 refa refi vdd vss pfd_inv wn=15.12 wp=30.24
+XIF1 fb fba vdd vss pfd_inv wn=3.78 wp=7.56
+XIF2 fba fbi vdd vss pfd_inv wn=15.12 wp=30.24
+
 * detector flops
 * Clear path upsized because its delay is most of the reset pulse width.
-* Every gate from ref and fb to the pump is sixteen times the unit gate. At unit
+* Every gate from refi and fbi to the pump is sixteen times the unit gate. At unit
 * size the random skew between the up and dn paths, switch drivers included,
 * was about 16 ps (one sigma) at ss, and about 4.5 ps at eight times.
-XUP vdd ref clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
-XDN vdd fb clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
+XUP vdd refi clearb upq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
+XDN vdd fbi clearb dnq vdd vss pfd_dff wclear=1.26 wout=1.68 size=16
 
 * reset gate
 * No delay stage is added. The loop through this gate and the flop clear
@@ -134,16 +143,16 @@ XAUP upqb upb up vdd vss pfd_align size=16
 XADN dnqb dnb dn vdd vss pfd_align size=16
 
 * hold detection
-* The sample flop is clocked through two inverters and ref gets a dummy
-* inverter, so that ref and fb see the same load and the lock offset stays
+* The sample flop is clocked through two inverters and refi gets a dummy
+* inverter, so that both buffers see the same load and the lock offset stays
 * near zero. The dn copy is taken after the output driver and a nor, which
 * keeps it well behind the sampling edge (hold margin), so each fb edge sees
 * the dn left by the fb edge before it. hold therefore rises at the second fb
 * edge with no ref edge between, and the next ref edge clears it through up.
 * minimum inverters, light loads
-XSF1 fb fbb vdd vss pfd_inv
+XSF1 fbi fbb vdd vss pfd_inv
 XSF2 fbb fbsample vdd vss pfd_inv
-XSR1 ref refdummy vdd vss pfd_inv
+XSR1 refi refdummy vdd vss pfd_inv
 * The sample clear lasts only as long as the up pulse, so this nor is
 * widened to pull the clear inputs down well inside it.
 XSCLR up rst sampleclearb vdd vss pfd_nor2 wn=0.84 wp=1.68
@@ -158,9 +167,9 @@ XH2 holdb hold vdd vss pfd_inv
 * phase window
 * wide is set when upq or dnq is still high as its own clock edge comes back
 * through a delay line, which takes the reset pulse plus about 1 ns of phase
-* error. Both delay lines load ref and fb alike.
-XWDR ref refdelayed vdd vss pfd_delay
-XWDF fb fbdelayed vdd vss pfd_delay
+* error. Both delay lines load refi and fbi alike.
+XWDR refi refdelayed vdd vss pfd_delay
+XWDF fbi fbdelayed vdd vss pfd_delay
 XWRST rst rstb vdd vss pfd_inv
 * Each flop samples its detector flop through four minimum inverters. The
 * detector flops are large and clear fast, so without this gate delay the

@@ -471,6 +471,22 @@ def outward(table, names, axis, start, side):
     return placed
 
 
+def outward_columns(table, nmos, pmos, count, axis, start, side):
+    """outward() for an nmos and a pmos row at once. The first count pairs share columns as wide as the wider device,
+    each device against the column's edge that carries its pins, so that a pair's risers sit as they would for two
+    devices of one width; the rest of each row follows on its own."""
+    placed_n, placed_p, distance = [], [], start
+    for names in zip(nmos[:count], pmos[:count]):
+        widths = [extent(table[name]) for name in names]
+        column = max(widths)
+        left = axis - distance - column if side < 0 else axis + distance
+        for name, width, placed in zip(names, widths, (placed_n, placed_p)):
+            placed.append((name, left if side < 0 else left + column - width, side > 0))
+        distance += column + GAP + (0.7 if any(has_riser(table, name) for name in names) else 0)
+    return (placed_n + outward(table, nmos[count:], axis, distance, side),
+            placed_p + outward(table, pmos[count:], axis, distance, side))
+
+
 def along(table, names, x):
     """Devices laid out from x to the right, source risers on their left."""
     placed = []
@@ -540,8 +556,11 @@ def place(c, table):
     # switches and their drivers mirrored about the axis, the enable gate on the left, the replica buffer on the right
     up_n = ["XMNUO", "XMNUR", "XMNUP3", "XMNUP4", "XMNUP2", "XMNUP1"]
     up_p = ["XMPUO", "XMPUR", "XMPUP3", "XMPUP4", "XMPUP2", "XMPUP1"]
-    core_n = outward(table, up_n, AXIS, 1.0, -1) + outward(table, [mirror_name(n) for n in up_n], AXIS, 1.0, 1)
-    core_p = outward(table, up_p, AXIS, 1.0, -1) + outward(table, [mirror_name(n) for n in up_p], AXIS, 1.0, 1)
+    # the switch pairs share columns, because their nmos are shorter than their pmos
+    up_columns = outward_columns(table, up_n, up_p, 2, AXIS, 1.0, -1)
+    dn_columns = outward_columns(table, [mirror_name(n) for n in up_n], [mirror_name(n) for n in up_p], 2, AXIS, 1.0, 1)
+    core_n = up_columns[0] + dn_columns[0]
+    core_p = up_columns[1] + dn_columns[1]
     edge_n = min(x for _, x, _ in core_n)
     edge_p = min(x for _, x, _ in core_p)
     enable = outward(table, ["XMPRB", "XMPG2", "XMPG1", "XMPEN"], AXIS, AXIS - min(edge_n, edge_p) + 1.5, -1)

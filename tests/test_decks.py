@@ -42,6 +42,38 @@ class Netlist:
         self.netlist = path
 
 
+DIVIDER = """.subckt tspc_div8 vdd vss inp inn rst_n fb
+Xstage3 vdd vss q2 rst rst_n_late q3 tspc_div8_stage
+Xbuf1 vdd vss q3 q3b tspc_div8_inv wn=0.42 wp=0.84
+Xbuf2 vdd vss q3b fb tspc_div8_inv wn=1 wp=2
+Cw_q3 q3 vss 1f
+Cw_fb fb vss 3f
+.ends tspc_div8
+"""
+
+
+def test_divider_output_lines(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(DIVIDER)
+    lines = decks.divider_output_lines(path, "fb_stage", "fb")
+    assert lines == ["Xdivider_buf1 vdd 0 fb_stage fb_inner tspc_div8_inv wn=0.42 wp=0.84",
+                     "Xdivider_buf2 vdd 0 fb_inner fb tspc_div8_inv wn=1 wp=2",
+                     "Cdivider_w_q3 fb_stage 0 1f", "Cdivider_w_fb fb 0 3f"]
+
+
+@pytest.mark.parametrize("text", [
+    "* no divider\n",
+    DIVIDER.replace("Xbuf2 vdd vss q3b fb", "Xbuf2 vdd vss q3b fbx"),
+    DIVIDER.replace("Cw_q3 q3 vss 1f", "Xextra vdd vss q2 fb tspc_div8_inv"),
+    DIVIDER.replace("rst_n fb\n", "rst_n fbout\n", 1),
+])
+def test_divider_output_lines_garbled(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        decks.divider_output_lines(path, "fb_stage", "fb")
+
+
 def test_detector_instance_disarms_the_sampler(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late\n.ends\n")
