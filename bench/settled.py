@@ -14,9 +14,10 @@ BANDS = 16
 # The ripple that each cycle leaves on vctrl relaxes through R into C2 and the oscillator's input
 # over about 60 ns, and the pump's charge per cycle follows it for about 15 cycles, by several fC
 # at offsets far from the zero. The zero itself moved by under 0.1 ps between cycles 4 to 13, 14
-# to 23 and 24 to 33 in 34-cycle runs of six samples at ss, -40 C and 1.71 V.
-CYCLES = 24
-READ = 10
+# to 23 and 24 to 33 in 34-cycle runs of six samples at ss, -40 C and 1.71 V, and between cycles
+# 4 to 9, 10 to 15 and 14 to 23 in the 24-cycle runs of the 8 samples there.
+CYCLES = 16
+READ = 6
 # the first two offsets at the pins, each side of zero
 FIRST = (-30e-12, 30e-12)
 SKEW_CYCLES = 3

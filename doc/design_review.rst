@@ -6,7 +6,8 @@ concrete cases through it by hand and reported only faults they could show (DR1 
 reading of the plan and the specification added the cases R1 to R4, and a review of the first loop
 and the changed plan added DR12 to DR16, and a review of the built design and the plan for fast lock
 in every part added DR17 to DR23, and the fourth review, of the search under reference faults, the
-reset of a running PLL and the phase race, added DR24 to DR31. Each line below gives the failing case, its severity, the
+reset of a running PLL and the phase race, added DR24 to DR31, and a run of the detector, pump and
+filter at the crossing of slow devices with cold and the low supply added DR32. Each line below gives the failing case, its severity, the
 fix and the test or run that covers it, with its state today. Logic bench cases are named as the
 bench prints them (``python3 bench/characterise.py logic``, see ``doc/logic.md``). "Pending" means
 that the covering bench or part is not built yet and the item stands in ``signoff/pending``.
@@ -333,6 +334,11 @@ that the covering bench or part is not built yet and the item stands in ``signof
        (at most 8 µs) at every corner.
      - Model bench, rows ``search_fast`` and ``cold_start_fast`` at tt, ss and ff, and the stretch
        row ``cold_start`` (12 µs). CI run of 9196a54: 3.26 µs and 6.27, 7.34 and 5.23 µs. Met.
+   * - DR32
+     - At ss, -40 °C and 1.71 V the pull range reaches 0.49 V, where the static error was 51 ps.
+     - serious
+     - Buffered detector inputs, minimum-length nmos pump switches.
+     - Row ``static_error_slow_cold``, 8 samples, ``vctrl`` free. Met.
    * - R1
      - A lock detector that counts ``fb`` against ``ref`` over 32 cycles reports lock for a loop
        stuck 44 MHz off.

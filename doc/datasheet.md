@@ -78,7 +78,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit 424498a described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core and the charge pump as their schematics with the wiring capacitors of their extractions) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's.
+The figures come from the CI run of commit 424498a described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core and the charge pump as their schematics with the wiring capacitors of their extractions) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's. The pull range is that of the searched band: from one band step plus ε below the band's frequency at `vcal` to ε above it, where ε is the race's resolution (control logic, Band search). Its ends are the lock voltages of parts whose band sits at either edge of that window. It is narrower than the control range of 0.4 V to vdd - 0.4 V, towards whose ends Kvco falls.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -94,11 +94,11 @@ The figures come from the CI run of commit 424498a described in ALRIC verificati
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
 | Model against the settling run (`model_agreement`) | at most 20 % of the start error | 16.3 | 17.6 | 14.6 | model and schematic, loop |
 | Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
-| The same, every part (`static_error_every_part`, project) | at most 10 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
+| The same, worst of the 8 CI samples (`static_error_every_part`, project) | at most 10 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
 | Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 7.9 | extraction and schematic, detector |
 | Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.87 | 0.85 | 0.90 | extraction and schematic, detector |
 | Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -74.8 | -70.6 | -81.2 | extraction and schematic, detector |
-| UP/DN mismatch at code 38 over the lock voltages (`pump_balance`, project) | at most 2 % | 0.73 | 0.65 | 0.66 | extraction of the pump, schematic bias, pump |
+| UP/DN mismatch at code 38 over the lock voltages, `vcal` - 0.3 V to `vcal` + 0.1 V (`pump_balance`, project) | at most 2 % | 0.73 | 0.65 | 0.66 | extraction of the pump, schematic bias, pump |
 | Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.09 | 0.55 | 0.12 | extraction and schematic, tail |
 | Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.36 | 0.44 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
 | Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.02 | 7.09 | 5.22 | model, model |
@@ -199,8 +199,8 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
 | `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Cascoded sinks of 20 µA for the pump, divider and buffer and of 100 µA for the oscillator, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
-| `pfd` | Static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.54 mA |
-| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The replica-side switch widths are fitted on the drawn pump's wired netlist at every corner, so that the charge that the floating switch nodes pass to `vctrl` stays balanced. Drawn (`layout/chargepump.py`) and simulated with its extraction's wiring | 0.38 mA |
+| `pfd` | Matched two-inverter buffers on `ref` and `fb`, so that the flops see the same sharp edges whatever drives the pins, into static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.60 mA |
+| `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The NMOS switches are at minimum length (8/0.15 on the `vctrl` side), which keeps the channel charge that they move through `vctrl` small where the PMOS switches no longer conduct, at low control voltages in the cold. The replica-side switch widths are fitted on the drawn pump's wired netlist at the lock voltages of every corner and at 0.49 and 0.80 V at ss, -40 °C and 1.71 V (the low end of the pull range there and near `vcal`), so that the charge that the floating switch nodes pass to `vctrl` stays balanced. Drawn (`layout/chargepump.py`) and simulated with its extraction's wiring | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
 | `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches, a fixed capacitor of 0.87 pF in two halves. Drawn (`layout/vco.py`) and simulated with its extraction's wiring. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
 | `cml_div4` | Two CML divide-by-2 stages, AC coupled from the tank, `res_high_po` loads. Drawn (`layout/cml_div4.py`) and simulated from its extraction | 1.2 mA |

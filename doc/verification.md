@@ -8,7 +8,7 @@ Every bench is a command of `bench/characterise.py`, which only dispatches to th
 
 | Layer | Files | What they hold |
 |---|---|---|
-| Benches | `oscillator.py`, `loop.py`, `detector.py`, `model.py`, `pump.py`, `divider.py`, `logic.py`, `flow.py` | One bench each, its runs and the figures it prints |
+| Benches | `oscillator.py`, `loop.py`, `detector.py`, `settled.py`, `model.py`, `pump.py`, `divider.py`, `logic.py`, `flow.py` | One bench each, its runs and the figures it prints |
 | Shared runs | `runs.py`, `realnumber.py`, `oscillator_noise.py`, `loop_noise.py` | ngspice runs that more than one bench makes (oscillator points, the lock point, the oscillator's drift and lag, the detector's operating point and offset sweep, the pump and filter), the Icarus runs of the model, and the noise simulations |
 | Decks and measurements | `decks.py`, `measure.py`, `tuning.py`, `simulation.py` | Each block's deck lines and stimulus on the corner's prelude from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the measurements, and the ngspice runner |
 
@@ -40,6 +40,10 @@ The lock figure is the peak-to-peak phase error t(fb) - t(ref) over the last 40 
 This is the open-loop method of the plan, run for each of 8 mismatch samples at each corner. A short band search and a three-point tuning run give the lock band, the lock voltage, Kvco there and the oscillator's control-input capacitance. Detector, pump (code 38) and filter (code 16) then run at the lock voltage with `ref` and `fb` from kit buffers at fixed offsets of -60, -20, +20 and +60 ps (further out when the charge keeps one sign), two settling and four measured cycles each. The net charge per cycle against the offset gives the static phase error at its zero, and the 80 MHz ripple of `vctrl` there, through Kvco, gives the reference spur as narrowband FM (β = Kvco·A1/f_ref, spur = 20 log10(β/2)).
 
 Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, about 1.4 fC a cycle at ss, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
+
+### Settled bench
+
+It runs for the row `static_error_slow_cold` at ss, -40 °C and 1.71 V, for each of 8 mismatch samples, where the searched band's pull range reaches lowest. The band search is replayed on the transistor oscillator at `vcal`, the bank's mean step comes from bands 0 and 15 there, and a tuning run in the searched band gives the control voltage where the band runs one step plus the counted race's 20 MHz below its frequency at `vcal`. That is the lock voltage of a part at the low end of the pull range (0.49 V for the nominal part), and the control input's capacitance there. The detector, pump and filter start with `vctrl` and `vc1` at that voltage and run free on the filter for 16 reference cycles at a fixed offset, with the detector's inputs driven as in the top level: `ref` from a kit buffer that also clocks the retime flop, and `fb` through the divider's own two output inverters, copied from its schematic. A short run first measures the pin skew of the two paths, so that the first two offsets fall about 30 ps either side of zero at the pins. The static error is the offset at the pins where the pump's charge over the last 6 cycles is zero, interpolated between the two nearest offsets, and the bench fails when that zero moves by more than 1 ps from the 6 cycles before. The runs use reltol 1e-4.
 
 ### Tank bench
 
@@ -352,6 +356,7 @@ On a fresh machine of this kind (ngspice 45, Icarus Verilog 13, Yosys with `read
 | The oscillator core's and charge pump's netlists for the benches: each schematic, flattened, with the wiring of its extraction | `make wired` |
 | The tank bench at tt, on the drawn oscillator core | `make tank` |
 | The charge bench at tt, on the drawn charge pump | `make charge` |
+| The settled bench at its row's corner (ss, -40 °C, 1.71 V), nominal part | `make settled` |
 | The logic through the OpenROAD flow | `make flow` |
 | Phase noise by source from a typical model run | `make model && make phase-noise` (needs matplotlib) |
 | The divider bench at tt, on the extracted divider | `make divider` |
