@@ -78,7 +78,7 @@ Writes are taken on the rising `ref` edge. Reads need the reference running, so 
 
 ## Performance
 
-The figures come from the CI run of commit 424498a described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core and the charge pump as their schematics with the wiring capacitors of their extractions) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's. The pull range is that of the searched band: from one band step plus ε below the band's frequency at `vcal` to ε above it, where ε is the race's resolution (control logic, Band search). Its ends are the lock voltages of parts whose band sits at either edge of that window. It is narrower than the control range of 0.4 V to vdd - 0.4 V, towards whose ends Kvco falls.
+The figures come from the CI run of commit 09ec386 described in ALRIC verification (Results), at tt (1.8 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, -40 °C, low). "Extraction and schematic" means ngspice on the drawn blocks' extracted netlists (capacitance only: the divider from Magic's extraction, the oscillator core and the charge pump as their schematics with the wiring capacitors of their extractions) with every other block from its schematic. The model's figures come from the real-number model and `model/loop.py` with parameters that the same bench simulated at that corner. Rows marked "project" are the project's own, beside the specification's. The pull range is that of the searched band: from one band step plus ε below the band's frequency at `vcal` to ε above it, where ε is the race's resolution (control logic, Band search). Its ends are the lock voltages of parts whose band sits at either edge of that window. It is narrower than the control range of 0.4 V to vdd - 0.4 V, towards whose ends Kvco falls.
 
 | Row | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -88,28 +88,29 @@ The figures come from the CI run of commit 424498a described in ALRIC verificati
 | Output swing into 100 fF (`output_swing`) | at least 0.9 of vdd | 1.045 | 1.032 | 1.044 | extraction and schematic, oscillator |
 | Output duty cycle (`output_duty`) | 45 to 55 % | 49.7 | 50.1 | 49.7 | extraction and schematic, oscillator |
 | Band searched at one temperature extreme, margin at the other (`drift_after_calibration`, project) | at least 0 MHz | 42.4 | 47.1 | 62.1 | extraction and schematic, oscillator |
-| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 3.20 | 2.27 | 3.86 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
-| Start phase error (`lock_start`) | at least 500 ps | 1195 | 1344 | 1080 | extraction and schematic, loop, settling run |
-| Power in lock (`power`) | at most 36 mW at tt | 16.2 | 13.2 | 20.2 | extraction and schematic, loop, transistor run |
+| Lock, peak-to-peak phase error (`lock_typical`, `lock`) | at most 10 ps | 0.22 | 1.28 | 3.75 | extraction and schematic, loop, settling run of 5.5 µs through the fast-acquisition window |
+| Start phase error (`lock_start`) | at least 500 ps | 1189 | 1335 | 1075 | extraction and schematic, loop, settling run |
+| Power in lock (`power`) | at most 36 mW at tt | 16.3 | 13.2 | 20.3 | extraction and schematic, loop, transistor run |
 | Output edges per `fb` period | 32 | 32 | 32 | 32 | extraction and schematic, loop, transistor run |
-| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 16.3 | 17.6 | 14.6 | model and schematic, loop |
-| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
-| The same, worst of the 8 CI samples (`static_error_every_part`, project) | at most 10 ps | 5.7 | 9.4 | 7.9 | extraction and schematic, detector |
-| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 7.9 | extraction and schematic, detector |
-| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.87 | 0.85 | 0.90 | extraction and schematic, detector |
-| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -74.8 | -70.6 | -81.2 | extraction and schematic, detector |
-| UP/DN mismatch at code 38 over the lock voltages, `vcal` - 0.3 V to `vcal` + 0.1 V (`pump_balance`, project) | at most 2 % | 0.73 | 0.65 | 0.66 | extraction of the pump, schematic bias, pump |
+| Model against the settling run (`model_agreement`) | at most 20 % of the start error | 14.5 | 15.2 | 13.4 | model and schematic, loop |
+| Static phase error, worst of 8 mismatch samples (`static_phase_error`) | at most 50 ps | 6.1 | 7.5 | 4.7 | extraction and schematic, detector |
+| The same, worst of the 8 CI samples (`static_error_every_part`, project) | at most 10 ps | 6.1 | 7.5 | 4.7 | extraction and schematic, detector |
+| Static phase error at ss, -40 °C, 1.71 V at the low end of the pull range, `vctrl` free, worst of 8 mismatch samples (`static_error_slow_cold`, project) | at most 50 ps |  | 22.0 |  | extraction and schematic, settled |
+| Static phase error at ff, 125 °C, 1.71 V, nominal (`static_error_hot_low`, project) | at most 10 ps |  |  | 4.2 | extraction and schematic, detector |
+| Charge slope over Icp, worst of 8 samples (`detector_gain`, project) | at least 0.8 | 0.92 | 0.91 | 0.86 | extraction and schematic, detector |
+| Reference spur, worst of 8 mismatch samples (`reference_spur`) | at most -40 dBc | -80.4 | -80.1 | -82.0 | extraction and schematic, detector |
+| UP/DN mismatch at code 38 over the lock voltages, `vcal` - 0.3 V to `vcal` + 0.1 V (`pump_balance`, project) | at most 2 % | 0.71 | 0.63 | 0.64 | extraction of the pump, schematic bias, pump |
 | Tail current at the loop's earliest release after 0.5 to 10 µs with the bias off, worst error (`tail_restart`, project) | at most 2 % | 0.09 | 0.55 | 0.12 | extraction and schematic, tail |
-| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.36 | 0.44 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
-| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.02 | 7.09 | 5.22 | model, model |
-| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.26 | 3.26 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.43 | 7.77 | 5.41 | model, model |
-| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs |  | 6.87 |  | model, model |
+| Integrated random jitter, 10 kHz to 40 MHz (`jitter`, and `jitter_goal`, project) | at most 1.5 ps (stretch 1.2, project goal 0.5) | 0.35 | 0.44 | 0.32 | estimate: linear loop and noise budget from impulse sensitivity and `.noise`, model |
+| Cold start to a phase error under 20 ps, worst of three targets (`cold_start`, and `cold_start_fast`, project) | at most 20 µs (stretch 12, project 8) | 6.03 | 7.17 | 5.46 | model, model |
+| Reset release to `band_valid`, bias settling and the phase-race search (`search_fast`, project) | at most 4 µs | 3.26 | 3.26 | 3.56 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`cold_start_every_part`, project) | at most 20 µs | 6.42 | 7.77 | 5.73 | model, model |
+| Cold start at ss, -40 °C and 1.71 V (`cold_start_slow_cold`, project) | at most 20 µs |  | 6.77 |  | model, model |
 | Free-running oscillator L(1 MHz) (`oscillator_noise`, project) | at most -114 dBc/Hz | -118.8 | -119.7 | -116.1 | estimate: impulse sensitivity and `.noise`, model |
-| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.62 | model, model |
-| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.58 | 1.66 | 1.16 | model, model |
-| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.01 | 2.18 | 1.71 | model, model |
-| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.05 | model, model |
+| Cold start at ff, 125 °C and 1.71 V (`cold_start_hot_low`, project) | at most 20 µs |  |  | 5.49 | model, model |
+| Relock after a 10 µs loss, worst of eight 640 MHz phases and three targets (`relock`, `relock_fast`) | at most 4 µs (project goal 2) | 1.56 | 1.59 | 1.35 | model, model |
+| The same with the detector's offset at +10 and -10 ps (`relock_every_part`, project) | at most 4 µs | 2.01 | 2.18 | 1.73 | model, model |
+| Relock at ff, 125 °C and 1.71 V (`relock_hot_low`, project) | at most 4 µs |  |  | 1.10 | model, model |
 | Bandwidth at the low and high ends of the pull range (`bandwidth`) | 1.4 to 2.6 MHz | 2.09, 2.32 | 2.22, 2.31 | 1.95, 2.32 | model (linear loop), model |
 | Peaking at the low and high ends of the pull range (`peaking`) | at most 2 dB | 1.31, 1.27 | 1.05, 1.05 | 1.66, 1.53 | model (linear loop), model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | 0 | | | RTL with the model, logic |
@@ -120,9 +121,11 @@ The figures come from the CI run of commit 424498a described in ALRIC verificati
 | Detailed-route violations (`route_violations`) | 0 | 0 | | | routed logic, flow |
 | Antenna violations (`antenna_violations`) | 0 | 0 | | | routed logic, flow |
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
-| Static phase error of the drawn pump, nominal (`pump_offset`, `signoff/chargepump.toml`) | at most 10 ps | 0.8 | 4.5 | 3.2 | extraction of the pump, schematic neighbours, charge |
+| Static phase error of the drawn pump, nominal (`pump_offset`, `signoff/chargepump.toml`) | at most 10 ps | 1.3 | 0.8 | 2.2 | extraction of the pump, schematic neighbours, charge |
 
-These figures, which no row judges, come from the CI run of 171b41d, before the charge pump was drawn, and were not refreshed from the run of 424498a, except the static offsets of the mismatch samples. The rows marked with the CI run of b725547 are older still.
+The 10 ps of `static_error_every_part` is no bound on every part: it holds the 8 samples of the CI draw at tt, ss and ff, each at its lock voltage, while at ss, -40 °C and 1.71 V at the low end of the pull range 8 mismatch samples settle at 6.7 to 22.0 ps, and the ±10 ps of the every-part cold start and relock rows is an assumed offset, not a measured bound. A part there whose offset passes 20 ps would not reach the 20 ps to which cold start and relock are judged, and `signoff/pending` lists that case as open.
+
+These figures, which no row judges, come from the CI run of 171b41d, before the charge pump was drawn, and were not refreshed from the runs of 424498a and 09ec386, except the rows marked with the CI run of 09ec386. The rows marked with the CI run of b725547 are older still.
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -141,8 +144,8 @@ These figures, which no row judges, come from the CI run of 171b41d, before the 
 | Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) (CI b725547, not refreshed) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
 | R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) (CI b725547, not refreshed) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
 | Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) (CI b725547, not refreshed) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
-| Detector's nominal static offset (ps) | -5.2 | +2.3 | +5.3 | model |
-| Static offset over 8 mismatch samples (ps), CI run of 424498a on the drawn pump | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 | detector |
+| Detector's nominal static offset (ps) (CI 09ec386) | -0.8 | +0.2 | -0.2 | model |
+| Static offset over 8 mismatch samples (ps) (CI 09ec386) | -6.1 to +3.2 | -6.8 to +7.5 | -4.7 to +3.8 | detector |
 | Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) (CI b725547, not refreshed) | 541, 478 | 724, 686 | 406, 465 | model |
 | First `fb` edge after a release, earliest and latest against one reference period (ps) | -436, +931 | -42, +1325 | -585, +782 | model |
 | Held-voltage shift over a 10 µs loss (mV), start-up time (µs) (CI b725547, not refreshed) | -18.6, 0.43 | -14.9, 0.60 | -25.5, 0.30 | model |
@@ -241,41 +244,44 @@ The `tank` bench of `signoff/vco.toml` gives the band-0 top at vdd - 0.4 V of th
 
 ## Drawn charge pump
 
-The charge pump is drawn by `layout/chargepump.py`, which reads every device's size from `circuits/chargepump.spice` when it runs. The two DACs stand in a column on the left, each in four rows of 16 unit slots mirrored about the array's centre with a shorted dummy at every row end, and the code-bit switches between them. The UP and DN switch pairs and their drivers are mirrored about one axis, with `vctrl` and `rep` routed alike, and the replica buffer with its ABBA input pairs shares their strip under its three MIM capacitors. The cell measures 27543 µm². Every bench simulates the schematic, flattened, with the 660 wiring capacitors of its Magic extraction (`make wired`), 2.76 pF in all. The switched nodes carry 43.8 fF (`pu`) and 24.8 fF (`pd`) of wiring, most of the difference inside the 32-finger PMOS cascode, and `rep` carries 227 fF, mostly the MIM plates' own edges.
+The charge pump is drawn by `layout/chargepump.py`, which reads every device's size from `circuits/chargepump.spice` when it runs. The two DACs stand in a column on the left, each in four rows of 16 unit slots mirrored about the array's centre with a shorted dummy at every row end, and the code-bit switches between them. The UP and DN switch pairs and their drivers are mirrored about one axis, with `vctrl` and `rep` routed alike, and the replica buffer with its ABBA input pairs shares their strip under its three MIM capacitors. The cell measures 27543 µm². Every bench simulates the schematic, flattened, with the 658 wiring capacitors of its Magic extraction (`make wired`), 2.75 pF in all. The switched nodes carry 43.3 fF (`pu`) and 24.1 fF (`pd`) of wiring, most of the difference inside the 32-finger PMOS cascode, and `rep` carries 222 fF, mostly the MIM plates' own edges.
 
 ![Drawn charge pump](chargepump_layout.png)
 
-The wiring on `pu` and `pd` moved the static error of the detector, pump and filter at a held lock voltage by about +18 ps at every corner. Two changes centre it at its causes:
+The pump's static error is held small at its causes:
 
-- The replica buffer's PMOS output device was so wide that `gp` idled within 0.16 V of vdd at ff, 125 °C and 1.71 V, and the buffer held `rep` 24 mV above `vc1` there (3 to 4 mV at tt, ss and ff). At a sixth of its width the offset is 0.6 to 2.3 mV at every corner.
-- The replica-side PMOS switches (XMPUR, XMPDR) were widened from 7 and 8.5 µm to 13 and 15.5 µm, fitted on the wired netlist from the free-`vctrl` offset at 0.72, 0.84 and 0.96 V at tt, ss, ff and ff at 125 °C and 1.71 V.
+- The replica buffer's PMOS output device is narrow enough that `gp` idles well below vdd at every corner, so the buffer holds `rep` within 0.6 to 2.3 mV of `vc1` (a DC sweep of the held pump from 0.6 to 1.1 V) and its offset across the switched nodes is small.
+- The NMOS switches are at minimum length (8/0.15 µm on the `vctrl` side). Where the control voltage is low and the PMOS switches barely conduct, as at ss, -40 °C and 1.71 V at the low end of the pull range, the channel charge that the NMOS switches move through `vctrl` on each pulse is about a fifth of what 16/0.35 µm switches move at about the same drop (runs outside CI, `doc/failures.md`).
+- The replica-side switches (NMOS XMNUR, XMNDR at 7 and 8.4 µm, PMOS XMPUR, XMPDR at 11.75 and 14.25 µm) are fitted on the wired netlist, from the free-`vctrl` offset at the lock voltages of tt, ss, ff and ff at 125 °C and 1.71 V, at 0.49 and 0.80 V at ss, -40 °C and 1.71 V, and over the detector bench's 8 samples at ss, so that the charge that `pu` and `pd` carry between `rep` and `vctrl` stays balanced.
+- The detector's matched input buffers give its flops the same sharp edges whatever drives `ref` and `fb`, so the lock offset does not follow the drivers' edge shapes.
 
-| Static offset of the detector bench (ps) | tt | ss | ff |
+| Static offset (ps, `fb` - `ref`), CI run of 09ec386 | tt | ss | ff |
 |---|---|---|---|
-| Schematic pump, 8 samples (CI run of 171b41d) | -12.0 to +0.6 | -7.8 to +7.1 | -6.5 to +5.1 |
-| Drawn pump, 8 samples (runs of 7addfc9 outside CI) | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 |
-| Drawn pump, nominal, `charge` bench (pump_offset, at most 10 ps) | +0.8 | +4.5 | -3.2 |
+| Detector bench, 8 samples at the lock voltage | -6.1 to +3.2 | -6.8 to +7.5 | -4.7 to +3.8 |
+| Detector bench, nominal, 125 °C and 1.71 V | | | -4.2 |
+| Settled bench, 8 samples at the low end of the pull range, -40 °C and 1.71 V, `vctrl` free | | +6.7 to +22.0 | |
+| Drawn pump, nominal, `charge` bench (`pump_offset`) | -1.3 | +0.8 | -2.2 |
 
-The terms of the 8 samples on the drawn pump, from the same runs:
+The settled bench reads the nominal part at +13.0 ps there, with its low end at 0.49 V (`make settled` on the circuits of 09ec386, outside CI). Its samples' low ends lie at 0.42 to 0.55 V, and the largest error, +22.0 ps, is that of sample 4, whose low end is the lowest. The terms of the detector bench's 8 samples, from the same run:
 
 | Term (ps) | tt | ss | ff |
 |---|---|---|---|
-| Current mismatch over the overlap | -2.0 to +1.8 | -2.1 to +2.3 | -1.2 to +1.2 |
-| Skew of the UP and DN paths | -4.2 to +4.2 | -6.6 to +4.8 | -2.0 to +3.9 |
-| Switching charge | -11.6 to -5.3 | -10.2 to -4.1 | -11.3 to -5.8 |
-| Buffer offset on the switched nodes | -7.4 to +1.3 | -9.0 to +3.1 | -6.9 to -0.3 |
-| Residual of the held-`vctrl` decks | +6.8 to +14.4 | +9.9 to +17.8 | +4.4 to +9.6 |
+| Current mismatch over the overlap | -2.6 to +3.6 | -3.3 to +3.9 | -2.2 to +2.6 |
+| Skew of the UP and DN paths | -2.7 to +3.5 | -4.1 to +4.3 | -1.9 to +2.2 |
+| Switching charge | +3.8 to +8.3 | +3.8 to +12.3 | +1.9 to +9.2 |
+| Buffer offset on the switched nodes | -5.1 to -0.0 | -5.5 to +1.0 | -5.0 to -1.0 |
+| Residual of the held-`vctrl` decks | -5.6 to -1.2 | -5.8 to -1.0 | -5.1 to -1.1 |
 
 The `charge` bench also drives single pulses into `vctrl` held at the lock voltage. As a ratio to Icp times the width at the pump's pins:
 
 | Pulse | 0.25 ns | 0.5 ns | 1 ns | 2 ns |
 |---|---|---|---|---|
-| UP, code 38, tt / ss / ff | 1.18 / 0.93 / 1.17 | 1.13 / 1.16 / 1.10 | 1.07 / 1.08 / 1.05 | 1.04 / 1.04 / 1.03 |
-| DN, code 38, tt / ss / ff | 0.98 / 0.98 / 0.93 | 0.99 / 0.99 / 0.97 | 1.00 / 0.99 / 0.99 | 1.00 / 1.00 / 1.00 |
-| UP, code 63, tt / ss / ff | 1.14 / 0.93 / 1.13 | 1.11 / 1.13 / 1.08 | 1.06 / 1.07 / 1.05 | 1.04 / 1.04 / 1.03 |
-| DN, code 63, tt / ss / ff | 1.01 / 0.96 / 0.97 | 1.01 / 1.02 / 0.99 | 1.01 / 1.01 / 1.00 | 1.01 / 1.00 / 1.00 |
+| UP, code 38, tt / ss / ff | 1.13 / 0.93 / 1.10 | 1.09 / 1.11 / 1.06 | 1.05 / 1.06 / 1.03 | 1.03 / 1.03 / 1.02 |
+| DN, code 38, tt / ss / ff | 1.01 / 0.99 / 0.98 | 1.01 / 1.01 / 0.99 | 1.01 / 1.01 / 1.00 | 1.00 / 1.00 / 1.00 |
+| UP, code 63, tt / ss / ff | 1.11 / 0.95 / 1.09 | 1.08 / 1.10 / 1.05 | 1.05 / 1.05 / 1.03 | 1.03 / 1.03 / 1.02 |
+| DN, code 63, tt / ss / ff | 1.03 / 0.97 / 1.00 | 1.02 / 1.03 / 1.00 | 1.01 / 1.02 / 1.01 | 1.01 / 1.01 / 1.01 |
 
-A lone UP pulse carries about 8 to 12 fC beyond its width. At ss the slower switch drivers do not open the UP pair fully within 0.25 ns. The real-number model's pump does not take these ratios yet (see `model/README.md`).
+These come from the CI run of 09ec386. A lone UP pulse at code 38 carries about 5 to 9 fC beyond its width at tt. At ss the slower switch drivers do not open the UP pair fully within 0.25 ns. The real-number model's pump does not take these ratios yet (see `model/README.md`).
 
 ## Area
 

@@ -181,7 +181,7 @@ Each note gives what failed, its cause and the fix. They were met in schematic s
 
 - At ss, -40 °C and 1.71 V the searched band's pull range reaches down to 0.49 V, and there the nominal part's static error was 51.4 ps with `vctrl` free on the filter and `fb` through the divider's own output stage (the `settled` bench), over the specification's 50 ps. The detector bench had not seen it, because it runs each corner at its lock voltage (0.81 to 1.04 V), drives `fb` through a kit buffer and reads six cycles after a held start. Two causes added up.
 - The detector's sixteen-times flops and delay lines hung on its pins, so their edges took 0.7 to 0.8 ns there, and the flops trigger partway up such an edge. With `ref` from a kit buffer and `fb` from the divider's output stage, whose edges differ in shape, the lock offset at the pins came 26 ps above the figure with kit buffers on both (+14 ps at ss, +7.5 ps at tt, +0.3 ps at ff, each at the low end of its pull range). Matched two-inverter buffers now take both pins into the detector. With the first buffers (1.26/2.52 and 5.04/10.08 µm) and the pump before its last refit, the static error there was +12.8 ps with kit buffers on both pins and +11.5 ps with the top level's drivers. Those buffers, though, added random skew between the UP and DN paths: in the detector bench's 8 samples at ss two parts came to +11.8 and -12.2 ps, with path skew terms of +10.3 and -7.7 ps. At three times that size (3.78/7.56 and 15.12/30.24 µm) the same two parts have skew terms of +4.5 and -3.9 ps, and four times gave little more.
-- The pump's nmos switches (16/0.35, lvt) moved about 35 fC of channel charge out of and back into `vctrl` on each pulse at 0.49 V, against 14 fC at 0.80 V, and about 5 % of it stayed. With kit buffers on both pins and 24 cycles at reltol 1e-4, the pump alone gave +21.7 ps at 0.49 V and +4.3 ps at 0.80 V. With `vctrl` held by a source the same deck read +5.0 and -7.5 ps, so the held decks miss part of it. Dummy switches on `vctrl` at half and full size moved the error by -14 and -28 ps at 0.49 V and by -12 and -22 ps at 0.80 V, and equal switch sizes on both sides of each pair moved it by 0 to -9 ps, so neither mends the dependence on `vctrl`. At minimum length (8/0.15 on the `vctrl` side) the nmos carry about a fifth of the charge at about the same drop, which gave +5.2 and -4.9 ps. The replica-side switches were then refitted (nmos 7 and 8.4 µm at 0.15 µm, pmos 12.25 and 14.75 µm) to centre the offset at the lock voltages of tt, ss, ff and ff at 125 °C and 1.71 V, where the same deck gave -1.2, -0.1, -1.3 and -6.6 ps, and +6.4 and -7.3 ps at 0.49 and 0.80 V at ss, -40 °C and 1.71 V. With the larger detector buffers six of the detector bench's 8 samples at ss lay from -8.3 to +5.7 ps with those pmos and all 8 from -5.3 to +9.3 ps at 11.25 and 13.75 µm, and the replica-side pmos were set between, at 11.75 and 14.25 µm, where the 8 lie from -6.8 to +7.5 ps.
+- The pump's nmos switches (16/0.35, lvt) moved about 35 fC of channel charge out of and back into `vctrl` on each pulse at 0.49 V, against 14 fC at 0.80 V, and about 5 % of it stayed. With kit buffers on both pins and 24 cycles at reltol 1e-4, the pump alone gave +21.7 ps at 0.49 V and +4.3 ps at 0.80 V. With `vctrl` held by a source the same deck read +5.0 and -7.5 ps, so the held decks miss part of it. Dummy switches on `vctrl` at half and full size moved the error by -14 and -28 ps at 0.49 V and by -12 and -22 ps at 0.80 V, and equal switch sizes on both sides of each pair moved it by 0 to -9 ps, so neither mends the dependence on `vctrl`. At minimum length (8/0.15 on the `vctrl` side) the nmos carry about a fifth of the charge at about the same drop, which gave +5.2 and -4.9 ps. The replica-side switches were then refitted (nmos 7 and 8.4 µm at 0.15 µm, pmos 12.25 and 14.75 µm) to centre the offset at the lock voltages of tt, ss, ff and ff at 125 °C and 1.71 V, where the same deck gave -1.2, -0.1, -1.3 and -6.6 ps, and +6.4 and -7.3 ps at 0.49 and 0.80 V at ss, -40 °C and 1.71 V. With the larger detector buffers six of the detector bench's 8 samples at ss lay from -8.3 to +5.7 ps with those pmos and all 8 from -5.3 to +9.3 ps at 11.25 and 13.75 µm, and the replica-side pmos were set between, at 11.75 and 14.25 µm, where the 8 lie from -6.8 to +7.5 ps. With these sizes the nominal part at 0.49 V reads +13.0 ps with the top level's drivers (`make settled`) and +7.2 ps with kit buffers on both pins, so about 6 ps of the drive's effect remains.
 - At the default reltol of 1e-3 the free-`vctrl` runs read the zero 2.5 to 3.8 ps lower than at 1e-4, where the trapezoid rule and Gear agree within 0.2 ps, so the `settled` bench runs at 1e-4.
 
 ## Logic flow

@@ -39,7 +39,7 @@ The lock figure is the peak-to-peak phase error t(fb) - t(ref) over the last 40 
 
 This is the open-loop method of the plan, run for each of 8 mismatch samples at each corner. A short band search and a three-point tuning run give the lock band, the lock voltage, Kvco there and the oscillator's control-input capacitance. Detector, pump (code 38) and filter (code 16) then run at the lock voltage with `ref` and `fb` from kit buffers at fixed offsets of -60, -20, +20 and +60 ps (further out when the charge keeps one sign), two settling and four measured cycles each. The net charge per cycle against the offset gives the static phase error at its zero, and the 80 MHz ripple of `vctrl` there, through Kvco, gives the reference spur as narrowband FM (β = Kvco·A1/f_ref, spur = 20 log10(β/2)).
 
-Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, about 1.4 fC a cycle at ss, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
+Each sample's static error is then split by cause, each term being the offset that the cause alone would give. Two more decks list the same instances in the same order as the offset runs, so they carry the same mismatch. DC points give the UP and DN currents at the lock voltage, the held pump's leakage into `vctrl` and the replica buffer's offset (`rep` against `vctrl`). A short transient with `vctrl` held at the lock voltage and at ±50 mV from it gives the overlap of the UP and DN switch gates, the skew between the two paths, the capacitance that the switched nodes `pu` and `pd` carry between `rep` and `vctrl` (`switched_pf`) and the pump's switching charge. The terms are `term_mismatch_ps` (-overlap·(I_UP - I_DN)/Icp), `term_skew_ps`, `term_switching_ps`, `term_buffer_ps` (-C_sw·V_os/Icp) and `term_leakage_ps`, and `term_residual_ps` is what they leave of the static error. The residual has one sign in every sample. It is the difference between the pump's charge into a held `vctrl` and into the real filter, 0.1 to 0.6 fC a cycle at ss in the CI run of 09ec386, and no budget line covers it. `gain_ratio` is the slope of the pump's charge per cycle between the -20 and +20 ps offsets over Icp, which a dead zone would pull under 1.
 
 ### Settled bench
 
@@ -84,15 +84,19 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `lock_clean_run` | the lock detector's clean run left at the 64 cycles of an earlier plan | `logic_bench` |
 | `cml_div4_hold_via` | the via1 on the qp side of every latch's hold-node bridge left out of the layout script, which splits the hold node | `lvs` of `signoff/cml_div4.toml` |
 
-The two faults in the pump carry a `build` step that writes the wired netlist again from the faulted schematic, because the benches simulate the schematic's devices with the extraction's wiring. Both were caught in the CI run of 424498a.
+The two faults in the pump carry a `build` step that writes the wired netlist again from the faulted schematic, because the benches simulate the schematic's devices with the extraction's wiring. Both were caught in the CI runs of 424498a and 09ec386.
 
 After the CI run of 171b41d the model bench was run outside CI on a copy with `pump_reference_width` applied, at ss and at ff, on commit f27392d. It printed a bandwidth of 1.14 to 1.19 MHz at ss and 1.05 to 1.24 MHz at ff, under the row's 1.4 MHz, so the row fails there as it must. The faulted cold start did not settle and printed its run's length (62.6 µs) as its bound.
 
 ## Results
 
+### CI run of 09ec386, the static error at the low end of the pull range
+
+The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 09ec386 on 8 cores, with `../shared` beside it and nothing else running, which took 84.2 minutes (4065 s on the rows of `signoff/alric.toml` and 928 s on its planted faults), over the 60 minutes that CI should keep to (see CPU time). Every configuration ended at SIGNOFF PASS: `signoff/alric.toml` with all 41 row items and all 3 planted faults, `signoff/chargepump.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml`. Every bench simulated the drawn oscillator core and the drawn charge pump with their extractions' wiring, the divider from its extraction and every other block from its schematic. The new row `static_error_slow_cold` gives +6.7 to +22.0 ps for its 8 samples at ss, -40 °C and 1.71 V (sample 4 worst), against 50 ps. The detector bench's 8 samples lie within -6.1 to +3.2 ps at tt, -6.8 to +7.5 ps at ss and -4.7 to +3.8 ps at ff, and the nominal part at ff, 125 °C and 1.71 V at -4.2 ps. The pump's own configuration gives -1.3, +0.8 and -2.2 ps. The cold start takes 6.03, 7.17 and 5.46 µs, the search 3.26, 3.26 and 3.56 µs, the relock 1.56, 1.59 and 1.35 µs, and the every-part cold start and relock at most 7.77 and 2.18 µs. The model against the settling run is 14.5, 15.2 and 13.4 %, the lock's peak-to-peak phase error 0.22, 1.28 and 3.75 ps, the worst spur -80.1 dBc and the jitter estimate 0.35, 0.44 and 0.32 ps. An earlier CI run of c03d1c5, with the settled bench at 24 cycles, gave the same figures within 0.1 ps and failed only its lock check, because `signoff/pfd.limits.toml` had not been copied from the lock. Commits after 09ec386 change documents, the pump's layout plot and the wording of a pending row only.
+
 ### CI run of 424498a, the drawn charge pump
 
-The README's results table and the datasheet's rows come from `.ci/run` on a clean clone of commit 424498a on 8 cores, with `../shared` beside it and nothing else running, which took 51.3 minutes (2317 s on the rows of `signoff/alric.toml` and 732 s on its planted faults). Every configuration ended at SIGNOFF PASS: `signoff/alric.toml` with all 40 row items and all 3 planted faults, `signoff/chargepump.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml`. Every bench simulated the drawn oscillator core and the drawn charge pump with their extractions' wiring, and the divider from its extraction. The pump's static error in its own configuration is +0.8, +4.5 and -3.2 ps at tt, ss and ff. The static error of the 8 mismatch samples lies within -5.7 to +3.5 ps at tt, -7.5 to +9.4 ps at ss and -7.9 to -0.9 ps at ff, and -7.9 ps for the nominal part at ff, 125 °C and 1.71 V, the same figures as the runs of 7addfc9 outside CI (see Drawn charge pump). The cold start takes 6.02, 7.09 and 5.22 µs and the relock 1.58, 1.66 and 1.16 µs. The model against the settling run moved from 13.8, 14.9 and 12.4 % in the run of 171b41d to 16.3, 17.6 and 14.6 %, inside the row's 20 %, and the lock's peak-to-peak phase error from 2.07, 2.14 and 4.83 ps to 3.20, 2.27 and 3.86 ps. The jitter estimate is 0.36, 0.44 and 0.32 ps. The charge bench took 184 to 198 s of CPU a corner. Commit 517a5c6 and those after it change documents and add the `make charge` target only.
+The results table and the datasheet's rows before the detector's input buffers and the pump's short switches came from `.ci/run` on a clean clone of commit 424498a on 8 cores, with `../shared` beside it and nothing else running, which took 51.3 minutes (2317 s on the rows of `signoff/alric.toml` and 732 s on its planted faults). Every configuration ended at SIGNOFF PASS: `signoff/alric.toml` with all 40 row items and all 3 planted faults, `signoff/chargepump.toml`, `signoff/vco.toml` and `signoff/cml_div4.toml`. Every bench simulated the drawn oscillator core and the drawn charge pump with their extractions' wiring, and the divider from its extraction. The pump's static error in its own configuration is +0.8, +4.5 and -3.2 ps at tt, ss and ff. The static error of the 8 mismatch samples lies within -5.7 to +3.5 ps at tt, -7.5 to +9.4 ps at ss and -7.9 to -0.9 ps at ff, and -7.9 ps for the nominal part at ff, 125 °C and 1.71 V, the same figures as the runs of 7addfc9 outside CI (see Drawn charge pump). The cold start takes 6.02, 7.09 and 5.22 µs and the relock 1.58, 1.66 and 1.16 µs. The model against the settling run moved from 13.8, 14.9 and 12.4 % in the run of 171b41d to 16.3, 17.6 and 14.6 %, inside the row's 20 %, and the lock's peak-to-peak phase error from 2.07, 2.14 and 4.83 ps to 3.20, 2.27 and 3.86 ps. The jitter estimate is 0.36, 0.44 and 0.32 ps. The charge bench took 184 to 198 s of CPU a corner. Commit 517a5c6 and those after it change documents and add the `make charge` target only.
 
 ### CI run of 171b41d, the drawn oscillator core
 
@@ -145,25 +149,25 @@ The search picks one band lower at tt and ss, because the settled curve is lower
 
 ### Static phase error in every part
 
-The detector bench splits each mismatch sample's static phase error into the offset that each cause alone would give (see Detector bench above). Before this design's last change the largest terms were the random skew of the UP and DN paths through the minimum-size detector gates and switch drivers (up to 21 ps at ss), the pump's switching charge and the replica buffer's offset on the switched nodes. The detector now uses gates of 16 times the unit size, the switch drivers are 3 times larger, the buffer's input pairs and mirror loads and the PMOS reference branch are sized for matching, and the replica-side switch widths are fitted over the lock voltages of every corner. The spread at ss fell from 16.9 to 7.1 ps one sigma. Ranges over the 8 samples in the CI run, each term being the offset that its cause alone gives (ps, fb - ref, positive when `fb` is late):
+The detector bench splits each mismatch sample's static phase error into the offset that each cause alone would give (see Detector bench above). The detector's flops and gates are 16 times the unit size behind matched input buffers, the switch drivers are 3 times larger, the buffer's input pairs and mirror loads and the PMOS reference branch are sized for matching, and the replica-side switch widths are fitted on the wired netlist (see Drawn charge pump). Ranges over the 8 samples in the CI run of 09ec386, each term being the offset that its cause alone gives (ps, fb - ref, positive when `fb` is late):
 
 | Term | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
 |---|---|---|---|---|
-| Static error | -11.7 to +3.4 (3) | -11.5 to +2.8 (3) | -5.8 to +6.7 (7) | -8.8 |
-| UP/DN current mismatch over the overlap | -1.3 to +1.9 (5) | -1.9 to +1.6 (3) | -0.9 to +1.3 (7) | -2.7 |
-| Skew of the UP and DN paths | -3.3 to +4.3 (2) | -4.3 to +5.3 (2) | -3.1 to +2.3 (8) | +0.9 |
-| Switching charge | -14.8 to +2.7 (4) | -13.9 to +3.0 (1) | -7.7 to +6.6 (1) | +28.1 |
-| Buffer offset on the switched nodes | -7.8 to -3.6 (1) | -11.2 to -6.5 (1) | -6.1 to -3.5 (3) | -36.0 |
-| Leakage onto vctrl | -0.00 to +0.00 (4) | +0.03 to +0.03 (4) | -0.00 to +0.00 (8) | +0.02 |
-| Residual | +6.6 to +13.3 (2) | +9.0 to +17.3 (1) | +5.8 to +9.7 (1) | +0.9 |
-| Overlap (ps) | 225 to 227 | 288 to 292 | 161 to 163 | 236 |
-| Buffer offset (mV) | +2.4 to +4.8 (3) | +3.3 to +6.0 (5) | +2.8 to +5.2 (3) | +24.0 |
-| UP/DN mismatch (%) | -0.85 to +0.58 (5) | -0.54 to +0.65 (3) | -0.82 to +0.58 (7) | +1.15 |
-| gain_ratio | 0.91 to 1.02 | 0.90 to 0.99 | 0.89 to 1.10 | 1.01 |
+| Static error | -6.1 to +3.2 (6) | -6.8 to +7.5 (4) | -4.7 to +3.8 (2) | -4.2 |
+| UP/DN current mismatch over the overlap | -2.6 to +3.6 (3) | -3.3 to +3.9 (5) | -2.2 to +2.6 (3) | -3.1 |
+| Skew of the UP and DN paths | -2.7 to +3.5 (4) | -4.1 to +4.3 (4) | -1.9 to +2.2 (4) | -0.1 |
+| Switching charge | +3.8 to +8.3 (8) | +3.8 to +12.3 (1) | +1.9 to +9.2 (1) | +13.0 |
+| Buffer offset on the switched nodes | -5.1 to -0.0 (8) | -5.5 to +1.0 (8) | -5.0 to -1.0 (8) | -5.7 |
+| Leakage onto vctrl | -0.00 to +0.00 | +0.01 to +0.01 | -0.00 to +0.00 | +0.01 |
+| Residual | -5.6 to -1.2 (6) | -5.8 to -1.0 (1) | -5.1 to -1.1 (6) | -8.3 |
+| Overlap (ps) | 230 to 232 | 294 to 297 | 167 to 168 | 243 |
+| Buffer offset (mV) | +0.0 to +3.0 (8) | -0.5 to +2.6 (8) | +0.7 to +3.8 (8) | +3.7 |
+| UP/DN mismatch at the lock voltage (%) | -1.56 to +1.12 (3) | -1.31 to +1.11 (5) | -1.53 to +1.32 (3) | +1.27 |
+| gain_ratio | 0.92 to 0.96 | 0.91 to 0.94 | 0.86 to 1.05 | 0.95 |
 
-The sample with the largest magnitude is in brackets. Before the detector and pump were resized the same bench gave -12.3 to +28.3 ps at tt, -15.3 to +40.8 ps at ss, -15.9 to +11.8 ps at ff and -22.4 ps for the nominal part at ff, 125 °C and 1.71 V.
+The sample with the largest magnitude is in brackets. The switching charge and the residual each have one sign in every sample and cancel in part, and the buffer's offset is mostly of one sign, small against them. The residual is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which no budget line covers.
 
-The residual has one sign in every sample. It is the difference between the pump's charge into the held `vctrl` of the split's decks and into the real filter, which checks at three samples put at 11.1, 13.4 and 2.2 ps against residuals of 11.1, 11.2 and 0.7 ps. The buffer's offset is also of one sign (+2 to +6 mV at the three corners), so two systematic terms of about 10 ps cancel in the mean. At ff, 125 °C and 1.71 V the buffer's offset grows to 24 mV, and the switching charge, fitted over the corners, balances it to within 8 ps, which is a balance of large terms rather than small ones, and about 2.8 ps of the detector-path spread follows the mismatch of the bench's own kit buffers on `ref` and `fb`. Two ss samples lay outside 10 ps in that run. On the drawn pump, after the buffer's idle point and the replica-side switches were mended, every sample lies within 10 ps (see Drawn charge pump below). The nominal part at ff, 125 °C and 1.71 V now settles at -7.8 ps (-22.5 ps before), where its cold start and relock are 11.79 and 1.09 µs.
+The 10 ps of the row `static_error_every_part` holds these 8 samples at each corner's lock voltage and is no bound on every part. A run of the detector bench with 16 samples at tt and ss outside CI (`signoff sim signoff/alric.toml detector --corner ss,tt --samples 16` on the circuits of 09ec386, whose samples 1 to 8 are the CI draw) gave samples 9 to 16 at -7.7 to +4.5 ps at tt and -9.2 to +8.7 ps at ss, and at ss, -40 °C and 1.71 V at the low end of the pull range the settled bench's 8 samples settle at +6.7 to +22.0 ps. The ±10 ps of the rows `cold_start_every_part` and `relock_every_part` is an assumed offset, not a measured bound.
 
 ### Cold start and relock
 
@@ -230,24 +234,11 @@ The `tank` bench reads the band-0 top with `vctrl` at vdd - 0.4 V on the settled
 
 ### Drawn charge pump
 
-The charge pump is drawn by `layout/chargepump.py` (`make layout`), 27543 µm² as signoff reports it. Its configuration, `signoff/chargepump.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules and matches LVS, and Magic extracts the 16 shorted dummies of the DAC arrays, which LVS drops. As for the oscillator core, every bench simulates the pump's schematic, flattened, with the extraction's 660 wiring capacitors (2.76 pF), in `build/wired/chargepump.spice`, and the two planted faults in the pump rebuild that netlist from the faulted schematic. The first `signoff run signoff/chargepump.toml` on the wired pump, with the replica-side switches as fitted on the schematic, gave +15.9, +24.0 and +16.8 ps at tt, ss and ff, against -2.9 ps at tt for the same bench on the schematic: the 43.8 and 24.8 fF of wiring on `pu` and `pd` moved the static error by about +18 ps.
+The charge pump is drawn by `layout/chargepump.py` (`make layout`), 27543 µm² as signoff reports it. Its configuration, `signoff/chargepump.toml`, finds no DRC error in the kit's KLayout deck or in Magic's full rules and matches LVS, and Magic extracts the 16 shorted dummies of the DAC arrays, which LVS drops. As for the oscillator core, every bench simulates the pump's schematic, flattened, with the extraction's 658 wiring capacitors (2.75 pF), in `build/wired/chargepump.spice`, and the two planted faults in the pump rebuild that netlist from the faulted schematic. The switched nodes `pu` and `pd` carry 43.3 and 24.1 fF of that wiring.
 
-The static error was centred at two causes (`doc/datasheet.md`, Drawn charge pump). A DC sweep of the held pump from 0.6 to 1.1 V found the replica buffer 3 to 4 mV above `vc1` at tt, ss and ff and 24 mV above it at ff, 125 °C and 1.71 V, from a PMOS output device that idled with `gp` near vdd. At a sixth of its width the offset is 0.6 to 2.3 mV. The replica-side PMOS switches were then fitted with the detector, pump and filter's free-`vctrl` offset at 0.72, 0.84 and 0.96 V at tt, ss, ff and ff at 125 °C and 1.71 V, nominal, on the wired netlist. With XMPUR and XMPDR at 7 and 8.5 µm (as before) it ran from +8.4 to +28.9 ps, at 10 and 12 µm from +6.9 to +15.2 ps, and at 13 and 15.5 µm (kept) from -9.8 to +5.8 ps. These scratch sweeps were run outside the benches with the benches' own run functions, and are not repeated in CI.
+The replica-side switch widths (NMOS 7 and 8.4 µm at 0.15 µm, PMOS 11.75 and 14.25 µm) were fitted on the wired netlist with scratch sweeps outside the benches, which call the benches' own run functions: the free-`vctrl` offset of the nominal part at the lock voltages of tt, ss, ff and ff at 125 °C and 1.71 V, and at 0.49 and 0.80 V at ss, -40 °C and 1.71 V, then the detector bench's 8 samples at ss for two PMOS pairs either side of the kept one. These sweeps are not repeated in CI. In the CI run of 09ec386 the pump's own configuration gives -1.3, +0.8 and -2.2 ps at tt, ss and ff (`pump_offset`), the detector bench's 8 samples lie within -6.1 to +3.2, -6.8 to +7.5 and -4.7 to +3.8 ps, the nominal part at ff, 125 °C and 1.71 V at -4.2 ps, and the settled bench's 8 samples at ss, -40 °C and 1.71 V at +6.7 to +22.0 ps (`doc/datasheet.md`, Drawn charge pump, with the terms of each cause).
 
-With the kept sizes (commit 7addfc9, runs outside CI), `signoff run signoff/chargepump.toml` gave SIGNOFF PASS with the static error at +0.8, +4.5 and -3.2 ps at tt, ss and ff, and the detector bench of `signoff/alric.toml` gave every one of the 8 mismatch samples within 10 ps at every corner:
-
-| Term (ps) | tt, 8 samples | ss, 8 samples | ff, 8 samples | ff, 125 °C, 1.71 V, nominal |
-|---|---|---|---|---|
-| Static error | -5.7 to +3.5 | -7.5 to +9.4 | -7.9 to -0.9 | -7.9 |
-| UP/DN current mismatch over the overlap | -2.0 to +1.8 | -2.1 to +2.3 | -1.2 to +1.2 | |
-| Skew of the UP and DN paths | -4.2 to +4.2 | -6.6 to +4.8 | -2.0 to +3.9 | |
-| Switching charge | -11.6 to -5.3 | -10.2 to -4.1 | -11.3 to -5.8 | -2.5 |
-| Buffer offset on the switched nodes | -7.4 to +1.3 | -9.0 to +3.1 | -6.9 to -0.3 | -6.8 |
-| Residual | +6.8 to +14.4 | +9.9 to +17.8 | +4.4 to +9.6 | +3.6 |
-| Buffer offset (mV) | -0.7 to +4.0 | -1.3 to +3.6 | +0.2 to +4.5 | +3.7 |
-| Switched capacitance (pF) | 0.30 to 0.32 | 0.31 to 0.32 | 0.30 to 0.31 | |
-
-The buffer's offset now has both signs, so what it leaves is its random part. The switching charge and the residual are still of one sign each and cancel in the mean, and ss sample 2, at the lowest lock voltage (0.71 V), has the largest error, +9.4 ps.
+The switching charge and the residual of the held decks are each of one sign in every sample, and of opposite signs (+1.9 to +12.3 ps and -5.8 to -1.0 ps over the three corners), and the buffer's offset term is mostly negative, so systematic terms of a few picoseconds cancel in the mean. The settled bench's samples all lie positive, at low ends from 0.42 to 0.55 V, and the largest error is that of sample 4, whose low end is the lowest (0.42 V). The others do not fall in the order of their low ends, so their mismatch adds to the dependence on the control voltage.
 
 ![Drawn charge pump](chargepump_layout.png)
 
@@ -318,24 +309,25 @@ After the `vcal` change the detector bench was run again, one sample each, at ss
 
 ### CPU time
 
-CPU and wall time of each bench run in the CI run of 171b41d, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes'. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
+CPU time of each bench run in the CI run of 09ec386, each bench on one core or a few with the others beside it on 8 cores. CPU time is each bench's own and its finished child processes', as the benches print it. The detector bench runs once for each of 8 mismatch samples and once more, without mismatch, at ff with 125 °C and 1.71 V, and the settled bench once for each of 8 samples at ss with -40 °C and 1.71 V. The model bench also runs at ss with -40 °C and 1.71 V and at ff with 125 °C and 1.71 V for the rows there.
 
-| Bench | tt, CPU and wall | ss | ff |
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| oscillator | 632 s, 650 s | 569 s, 616 s | 719 s, 692 s |
-| loop, whole bench | 1904 s, 2220 s | 1817 s, 2056 s | 2117 s, 2356 s |
-| loop, settling run (5.5 µs) | 1012 s | 931 s | 1108 s |
-| loop, ten-cycle transistor run | 250 s | 241 s | 273 s |
-| detector, each sample | 106 to 168 s, 139 to 468 s | 104 to 132 s, 146 to 181 s | 120 to 140 s, 121 to 176 s |
-| pump | 11 s, 29 s | 11 s, 28 s | 11 s, 22 s |
-| tail | 10 s, 16 s | 9 s, 14 s | 10 s, 15 s |
-| model, whole bench | 1415 s, 875 s | 1366 s, 873 s | 1590 s, 984 s |
-| model at the crossings | | 1405 s, 757 s (-40 °C, 1.71 V) | 1163 s, 455 s (125 °C, 1.71 V) |
-| tank (`signoff/vco.toml`) | 8 s, 16 s | 7 s, 13 s | 9 s, 16 s |
-| divider (`signoff/cml_div4.toml`) | 209 s, 257 s | 171 s, 193 s | 247 s, 291 s |
-| logic and flow (no corner) | 244 s, 295 s and 375 s, 577 s | | |
+| oscillator | 866 s | 795 s | 1008 s |
+| loop, whole bench | 3002 s | 2744 s | 3243 s |
+| loop, settling run (5.5 µs) | 1722 s | 1509 s | 1793 s |
+| loop, ten-cycle transistor run | 375 s | 342 s | 413 s |
+| detector, each sample | 153 to 249 s | 148 to 188 s | 189 to 219 s; 603 s at 125 °C and 1.71 V |
+| settled, each sample | | 241 to 334 s (-40 °C, 1.71 V) | |
+| pump | 19 s | 16 s | 18 s |
+| tail | 12 s | 13 s | 13 s |
+| model, whole bench | 1944 s | 1887 s | 2369 s |
+| model at the crossings | | 2007 s (-40 °C, 1.71 V) | 1302 s (125 °C, 1.71 V) |
+| charge (`signoff/chargepump.toml`) | 320 s | 315 s | 360 s |
+| divider (`signoff/cml_div4.toml`) | 240 s | 201 s | 286 s |
+| flow (no corner) | 463 s | | |
 
-The whole `.ci/run` took 55.1 minutes, 2541 s on the rows and 733 s on the planted faults. The rows of `signoff/alric.toml` end with the model benches, which signoff starts after the 25 detector runs because the locked rows put the detector's first. The faults follow the rows, and the `pump_reference_width` copy runs the model bench at every corner. The drawn oscillator core's wiring capacitors did not slow the oscillator's runs: the oscillator bench took 569 to 719 s of CPU against 591 to 721 s on the schematic core in the CI run of b725547.
+The whole `.ci/run` took 84.2 minutes and 589 minutes of CPU, 4065 s on the rows of `signoff/alric.toml` and 928 s on its planted faults, which follow the rows; the other three configurations ran beside them. The longest chain is the loop bench at ff, which ran from the start of the rows for 63 minutes of wall time, followed by the faults. The 60 minutes that CI should keep to are missed by 24 minutes. On the same circuits the oscillator bench took 795 to 1008 s of CPU here, against 569 to 719 s in the CI run of 171b41d, and the tail bench 12 to 13 s against 9 to 10 s, so this run's machine ran these benches 24 to 40 % slower. The settled bench adds 37 CPU-minutes, and the loop bench's settling run took 1509 to 1793 s against 931 to 1108 s, more than the machine alone explains, which points at the detector's input buffers and the pump's shorter switches, whose faster edges take more time steps; this was not measured apart. The CI run of 424498a took 51.3 minutes on 8 cores.
 
 ### Plots
 

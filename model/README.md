@@ -28,7 +28,7 @@ We find crossings (table points, compliance limits) by Newton's method inside a 
 
 The pump's compliance is applied in the filter, because only the filter knows when `vctrl` gets there. When a driving pump takes `vctrl` to `pump_high_v` (or `pump_low_v`), `vctrl` stays there and C1 charges through R, until the pump current changes.
 
-The pump is a current that is on exactly while `up` or `dn` is high, so a pulse carries Icp times its width. The transistor pump does not: the `charge` bench of `signoff/chargepump.toml` drives single pulses into a held lock voltage, and at tt on the drawn pump an UP pulse carries 1.15, 1.12, 1.07 and 1.04 times Icp times its width at 0.25, 0.5, 1 and 2 ns, and a DN pulse 1.03, 1.02, 1.01 and 1.01 times. A lone UP pulse thus leaves about 8 to 12 fC more than its width. In the locked loop both pulses run together and the extra charges largely cancel, as the detector bench's static error shows, so the lone-pulse ratios cannot simply scale every pulse. The model does not take them yet, and `signoff/pending` lists that under `model-whole-gap`.
+The pump is a current that is on exactly while `up` or `dn` is high, so a pulse carries Icp times its width. The transistor pump does not: the `charge` bench of `signoff/chargepump.toml` drives single pulses into a held lock voltage, and at tt on the drawn pump, in the CI run of 09ec386, an UP pulse at code 38 carries 1.13, 1.09, 1.05 and 1.03 times Icp times its width at 0.25, 0.5, 1 and 2 ns, and a DN pulse 1.01, 1.01, 1.01 and 1.00 times. A lone UP pulse thus leaves about 5 to 9 fC more than its width. In the locked loop both pulses run together and the extra charges largely cancel, as the detector bench's static error shows, so the lone-pulse ratios cannot simply scale every pulse. The model does not take them yet, and `signoff/pending` lists that under `model-whole-gap`.
 
 The detector's offset works as a skew of its inputs. The settled loop sits at `static_error_s` when that knob is nonzero, else at `detector_offset_s` when the file gives a nonzero value, else at the offset that the pump mismatch gives over the reset pulse.
 
