@@ -109,9 +109,9 @@ XD2 slow out vdd vss pfd_inv
 .subckt pfd vdd vss ref fb rst arm up upb dn dnb hold wide late
 
 * input buffers, alike on ref and fb
-* They keep the flops and delay lines off the pins, so that the flops see the same
-* sharp edges whatever drives ref and fb. Behind slow edges the lock offset at the
-* pins follows the shape of each driver's edge.
+* They keep the flops and delay lines off the pins and give the flops sharper edges.
+* That reduces, but does not remove, the dependence of the lock offset at the pins
+* on the edges that drive ref and fb.
 XIR1 ref refa vdd vss pfd_inv wn=3.78 wp=7.56
 XIR2 refa refi vdd vss pfd_inv wn=15.12 wp=30.24
 XIF1 fb fba vdd vss pfd_inv wn=3.78 wp=7.56

@@ -123,7 +123,7 @@ The figures come from the CI run of commit 09ec386 described in ALRIC verificati
 | Highest input frequency divided by exactly 4 (`divide_range`, `signoff/cml_div4.toml`) | at least 3.0 GHz | 6.98 | 5.11 | 9.12 | extraction, divider |
 | Static phase error of the drawn pump, nominal (`pump_offset`, `signoff/chargepump.toml`) | at most 10 ps | 1.3 | 0.8 | 2.2 | extraction of the pump, schematic neighbours, charge |
 
-The 10 ps of `static_error_every_part` is no bound on every part: it holds the 8 samples of the CI draw at tt, ss and ff, each at its lock voltage, while at ss, -40 °C and 1.71 V at the low end of the pull range 8 mismatch samples settle at 6.7 to 22.0 ps, and the ±10 ps of the every-part cold start and relock rows is an assumed offset, not a measured bound. A part there whose offset passes 20 ps would not reach the 20 ps to which cold start and relock are judged, and `signoff/pending` lists that case as open.
+The 10 ps of `static_error_every_part` is no bound on every part: it holds the 8 samples of the CI draw at tt, ss and ff, each at its lock voltage, while at ss, -40 °C and 1.71 V at the low end of the pull range 8 mismatch samples settle at 6.7 to 22.0 ps, and the ±10 ps of the every-part cold start and relock rows is an assumed offset, not a measured bound. A part there whose offset passes 20 ps would not reach the 20 ps to which cold start and relock are judged, and `signoff/pending` lists that case as open. The detector bench drives `ref` and `fb` from kit buffers, while in the top level `fb` comes from the divider's output stage, which moves the static error away from these figures. The `settled` bench is the one that drives `fb` as the top level does.
 
 These figures, which no row judges, come from the CI run of 171b41d, before the charge pump was drawn, and were not refreshed from the runs of 424498a and 09ec386, except the rows marked with the CI run of 09ec386. The rows marked with the CI run of b725547 are older still.
 
@@ -144,7 +144,7 @@ These figures, which no row judges, come from the CI run of 171b41d, before the 
 | Pump current at code 63, up and down (µA), and its ratio to code 38 (63/38 = 1.658) (CI b725547, not refreshed) | 256.2, 262.3, 1.61 | 208.1, 212.7, 1.61 | 317.4, 323.5, 1.60 | pump |
 | R at code 16 (kΩ), C1 (pF), C2 and the oscillator's control input (pF) (CI b725547, not refreshed) | 14.56, 50.1, 1.30 + 1.62 | 17.22, 55.9, 1.46 + 1.44 | 12.30, 44.7, 1.15 + 1.77 | model |
 | Detector reset pulse (ps), `hold` (`fb` periods), `wide` window (ns) (CI b725547, not refreshed) | 219, 2, 1.025 | 282, 2, 1.075 | 154, 2, 0.975 | model |
-| Detector's nominal static offset (ps) (CI 09ec386) | -0.8 | +0.2 | -0.2 | model |
+| Detector's nominal static offset with `ref` and `fb` from kit buffers, which the model takes for cold start and relock (ps) (CI 09ec386) | -0.8 | +0.2 | -0.2 | model |
 | Static offset over 8 mismatch samples (ps) (CI 09ec386) | -6.1 to +3.2 | -6.8 to +7.5 | -4.7 to +3.8 | detector |
 | Divider's delay from the 640 MHz clock to `fb`, and from its release to its count (ps) (CI b725547, not refreshed) | 541, 478 | 724, 686 | 406, 465 | model |
 | First `fb` edge after a release, earliest and latest against one reference period (ps) | -436, +931 | -42, +1325 | -585, +782 | model |
@@ -202,7 +202,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, joined
 | Block | Circuit | Supply current at tt, block testbench |
 |---|---|---|
 | `bias` | An opamp forces vdd/2 across a `res_high_po` resistor built from the loop resistor's own unit, so Icp·R follows only the supply. Cascoded sinks of 20 µA for the pump, divider and buffer and of 100 µA for the oscillator, start-up, `vcal` = (20/22)·vdd minus a replica of the tank's common mode, buffered for the 51 pF preset | 0.39 mA |
-| `pfd` | Matched two-inverter buffers on `ref` and `fb`, so that the flops see the same sharp edges whatever drives the pins, into static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.60 mA |
+| `pfd` | Matched two-inverter buffers on `ref` and `fb`, which keep the flops off the pins and reduce, but do not remove, the dependence of the lock offset on the edges that drive them, into static edge-triggered flops at 16 times the unit gate, because the random skew of the UP and DN paths through minimum gates was the largest part of the static error, an AOI21 reset (about 220 ps pulse at tt), cross-coupled alignment latches on `up/upb` and `dn/dnb`. `hold` rises when `dn` set by one `fb` edge is still high at the next, two `fb` periods after the last reference edge. `wide` samples `up` and `dn` about 1 ns after their own edges through `res_high_po` delay lines into gate capacitance and four inverters (window 0.98 to 1.08 ns over the corners) | 0.60 mA |
 | `chargepump` | Current steering with transmission gates, a class-AB replica buffer held to `vc1`, a 6-bit binary DAC of 4.17 µA units (PMOS units 10/2, for headroom at ff, 125 °C and 1.71 V) with shared cascodes, `en` low or `hold` high steering both currents into the replica. The buffer's input pairs (16 times their first area) and mirror loads, the PMOS reference branch (16 units) and the switch drivers (3 times) are sized for matching. The NMOS switches are at minimum length (8/0.15 on the `vctrl` side), which keeps the channel charge that they move through `vctrl` small where the PMOS switches no longer conduct, at low control voltages in the cold. The replica-side switch widths are fitted on the drawn pump's wired netlist at the lock voltages of every corner and at 0.49 and 0.80 V at ss, -40 °C and 1.71 V (the low end of the pull range there and near `vcal`), so that the charge that the floating switch nodes pass to `vctrl` stays balanced. Drawn (`layout/chargepump.py`) and simulated with its extraction's wiring | 0.38 mA |
 | `loopfilter` | 5-bit ladder of 31 `res_high_po` units (0.9 kΩ each) with transmission-gate bypasses, C1 = 50 pF and C2 = 1.3 pF of MIM, preset gates to `vcal` | 0 |
 | `vco` | PMOS tail of 4.5 mA into the coil's centre tap, mirrored 1:45 from a 100 µA reference through a gate filter of about 370 kΩ into about 50 pF (corner near 9 kHz), which an NMOS switch driven by the logic's `tail_fast` bypasses from the bias enable until the loop's release, 192 µm `nfet_01v8_lvt` cross-coupled pair, four `cap_var_hvt` slices AC coupled and biased from staggered taps, 15 equal MIM bank units with virtual-ground NMOS switches, a fixed capacitor of 0.87 pF in two halves. Drawn (`layout/vco.py`) and simulated with its extraction's wiring. The varactor wells sit on `vctrl`, which they load with 1.4 to 1.8 pF once the gates have settled | 4.6 mA |
@@ -253,7 +253,7 @@ The pump's static error is held small at its causes:
 - The replica buffer's PMOS output device is narrow enough that `gp` idles well below vdd at every corner, so the buffer holds `rep` within 0.6 to 2.3 mV of `vc1` (a DC sweep of the held pump from 0.6 to 1.1 V) and its offset across the switched nodes is small.
 - The NMOS switches are at minimum length (8/0.15 µm on the `vctrl` side). Where the control voltage is low and the PMOS switches barely conduct, as at ss, -40 °C and 1.71 V at the low end of the pull range, the channel charge that the NMOS switches move through `vctrl` on each pulse is about a fifth of what 16/0.35 µm switches move at about the same drop (runs outside CI, `doc/failures.md`).
 - The replica-side switches (NMOS XMNUR, XMNDR at 7 and 8.4 µm, PMOS XMPUR, XMPDR at 11.75 and 14.25 µm) are fitted on the wired netlist, from the free-`vctrl` offset at the lock voltages of tt, ss, ff and ff at 125 °C and 1.71 V, at 0.49 and 0.80 V at ss, -40 °C and 1.71 V, and over the detector bench's 8 samples at ss, so that the charge that `pu` and `pd` carry between `rep` and `vctrl` stays balanced.
-- The detector's matched input buffers give its flops the same sharp edges whatever drives `ref` and `fb`, so the lock offset does not follow the drivers' edge shapes.
+- The detector's matched input buffers reduce the dependence of the lock offset on the edges that drive `ref` and `fb`, but do not remove it.
 
 | Static offset (ps, `fb` - `ref`), CI run of 09ec386 | tt | ss | ff |
 |---|---|---|---|
